@@ -1,0 +1,41 @@
+# AMADCO: benches, tests and sign-off
+CONFIG  := signoff/amadco.toml
+CORNER  ?= tt
+BENCH   ?= loop
+PYTHON  ?= python3
+BUILD   := build
+
+.PHONY: all loop sim test build lint-rtl model-build signoff wires plots clean
+
+all: loop
+
+# Loop bench at one corner (default tt)
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Any bench at one corner: make sim BENCH=dco CORNER=ss
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Every test of the project's own code
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Everything that builds from source: RTL lint and synthesis parse, model compile
+build: lint-rtl model-build
+
+lint-rtl:
+	mkdir -p $(BUILD)/lint
+	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDPARAM --top-module amadco_logic -f rtl/files.f
+	cd $(BUILD)/lint && yosys -q -p "read_slang $(addprefix $(CURDIR)/,$(shell cat rtl/files.f)) --top amadco_logic; hierarchy -check -top amadco_logic; proc; check -assert"
+
+model-build:
+	mkdir -p $(BUILD)/model
+	verilator --binary --timing -Wno-fatal -Mdir $(BUILD)/model/obj --top-module model_tb -f model/files.f -o model_tb >$(BUILD)/model/build.log 2>&1 || (tail -20 $(BUILD)/model/build.log; exit 1)
+
+# Whole sign-off, every corner
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,95 @@
+// Loop bench wrapper: the logic with one input and two output vectors for d_cosim
+`include "loop_preset.svh"
+
+module loop_cosim (
+    input  logic [12:0] din,
+    output logic [31:0] fine_out,
+    output logic [15:0] ctl_out
+);
+    // bench inputs
+    logic clk_ref, reset, bb, pclk_in, strobe_in, gate_ack, dco, model_mode, in_lock;
+    logic [3:0] phase_in;
+    assign clk_ref = din[0];
+    assign reset = din[1];
+    assign bb = din[2];
+    assign pclk_in = din[3];
+    assign strobe_in = din[4];
+    assign phase_in = din[8:5];
+    assign gate_ack = din[9];
+    assign dco = din[10];
+    assign model_mode = din[11];
+    assign in_lock = din[12];
+
+    // preset writes through the register port, one a reference cycle after reset
+    logic [4:0] reg_addr;
+    logic [15:0] reg_wdata, reg_rdata;
+    logic reg_we;
+    logic [7:0] step;
+    always_ff @(posedge clk_ref or posedge reset)
+        if (reset) step <= 8'd0;
+        else if (step <= 8'(PRESET_WRITES)) step <= step + 8'd1;
+
+    always_comb begin
+        reg_we = 1'b0;
+        reg_addr = 5'd0;
+        reg_wdata = 16'd0;
+        if (step >= 8'd1 && step <= 8'(PRESET_WRITES)) begin
+            reg_we = 1'b1;
+            {reg_addr, reg_wdata} = PRESET[32'(step) - 1];
+        end
+    end
+
+    // behavioural prescaler, capture and divider of the settling run, on the DCO clock
+    logic [3:0] johnson, captured;
+    logic first, strobe_model, fb_next;
+    logic [3:0] count;
+    logic [2:0] div_p;
+    logic div_sync;
+    always_ff @(posedge dco)
+        johnson <= {johnson[2:0], ~johnson[3]};
+
+    always_ff @(posedge dco) begin
+        first <= clk_ref;
+        strobe_model <= first;
+        if (first && !strobe_model) captured <= johnson;
+    end
+
+    // The count advances on falling DCO edges so that fb_next is steady when the bench's
+    // retiming flop samples it on the next rising edge. The modulus follows div_p at once,
+    // as the 2/3 chain does.
+    always_ff @(negedge dco or posedge div_sync)
+        if (div_sync) begin
+            count <= 4'd0;
+            fb_next <= 1'b0;
+        end else if (count + 4'd1 >= 4'd8 + {1'b0, div_p}) begin
+            count <= 4'd0;
+            fb_next <= 1'b1;
+        end else begin
+            count <= count + 4'd1;
+            if (count + 4'd1 == (4'd8 + {1'b0, div_p}) >> 1) fb_next <= 1'b0;
+        end
+
+    logic pclk, strobe;
+    logic [3:0] phase;
+    assign pclk = model_mode ? johnson[3] : pclk_in;
+    assign strobe = model_mode ? strobe_model : strobe_in;
+    assign phase = model_mode ? captured : phase_in;
+
+    logic [4:0] band;
+    logic [31:0] fine;
+    logic dco_en, prop_en, ldo_en, gate_en, lock, halted;
+    amadco_logic logic_top (
+        .clk_ref, .reset, .halt(1'b0), .n(PRESET_N), .bb, .pclk, .strobe, .phase, .gate_ack,
+        .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+        .band, .fine, .dco_en, .prop_en, .ldo_en, .div_sync, .gate_en, .div_p, .lock, .halted
+    );
+
+    assign fine_out = fine;
+    // A ten-cycle run ends long before lock can qualify, so for a start in lock the bench opens the
+    // output gate itself (it still opens through its own DCO-domain handshake) and holds the loop
+    // filter in its last gear, which the register port cannot preset.
+    always @(posedge clk_ref)
+        if (in_lock) force logic_top.filter.gear_age = 6'd48;
+
+    assign ctl_out = {fb_next, halted, lock, div_p, gate_en | in_lock, div_sync, ldo_en, prop_en, dco_en, band};
+endmodule

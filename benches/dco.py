@@ -1,0 +1,342 @@
+#!/usr/bin/env python3
+"""DCO range, band overlap and fine step, with the LDO powering vdco."""
+
+import json
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+import spicerun as sr
+
+LOAD_PINS = {"prescaler": "in", "capture": "dco", "divider": "in", "outgate": "clk"}
+EDGE = 10e-12
+CODE_DELAY = 40e-12
+START = 20e-12
+STEP = "1p"
+
+# Period shape relative to band 0, fine 0, from the typical corner with some room for the
+# other corners. It only sizes the windows: every figure comes from the measured edges.
+BAND_SHARE = 0.075
+FINE_SHARE = 0.16
+MARGIN = 1.04
+
+
+def clock_pin_load():
+    """Gate fins on the clock pins of the blocks that out drives, as dummy gates on out."""
+    fins = {}
+    for block, pin in LOAD_PINS.items():
+        path = sr.ROOT / "spice" / f"{block}.sp"
+        if not path.exists():
+            raise sr.SimulationError(f"{path} is missing, so out has no load")
+        for line in path.read_text().splitlines():
+            words = line.split("$")[0].split()
+            if len(words) < 6 or not words[0].upper().startswith("N") or words[2] != pin:
+                continue
+            found = re.search(r"nfin=(\d+)", line)
+            fins[words[5]] = fins.get(words[5], 0) + int(found[1])
+    if not fins:
+        raise sr.SimulationError("no clock-pin devices found for the out load")
+    lines = []
+    for k, (model, count) in enumerate(sorted(fins.items())):
+        rail = "vdco" if model.startswith("pmos") else "0"
+        lines.append(f"Nload{k} {rail} out {rail} {rail} {model} l=20n nfin={count}")
+    return "\n".join(lines)
+
+
+def ldo_state(name, load_ma):
+    """Operating point of the LDO alone at a DC load, used as the start of a DCO run."""
+    deck = sr.header() + f"""
+Vdd vdd 0 {{vdd}}
+Vref vref_s 0 {{vref}}
+Rref vref_s vref {{10k*rscale}}
+Ven en 0 {{vdd}}
+Xldo vdd 0 vref en vdco ldo
+Iload vdco 0 {load_ma:.6g}m
+.control
+op
+print all > {name}.txt
+quit
+.endc
+"""
+    sr.run(deck, name)
+    text = (sr.workdir() / f"{name}.txt").read_text()
+    values = dict(re.findall(r"^\s*(\S+)\s+=\s+(\S+)", text, re.M))
+    state = {node: float(value) for node, value in values.items() if node.startswith("xldo.") or node == "vdco"}
+    if "vdco" not in state:
+        raise sr.SimulationError("LDO operating point has no vdco")
+    return state
+
+
+def code_bits(band, legs):
+    """Band bits and the 32 fine bits for a leg count filled stage by stage from stage 0."""
+    stages = [min(15, max(0, legs - 15 * i)) for i in range(8)]
+    fine = [(stages[i // 4] >> (i % 4)) & 1 for i in range(32)]
+    return [(band >> i) & 1 for i in range(5)], fine
+
+
+def pwl(points, scale="vdd"):
+    """Piecewise-linear source through (time, level) steps with real edges."""
+    out = [(0.0, points[0][1])]
+    for t, level in points[1:]:
+        if level != out[-1][1]:
+            out += [(t, out[-1][1]), (t + EDGE, level)]
+    return " ".join(f"{t:.6g} {{{v}*{scale}}}" for t, v in out)
+
+
+class Schedule:
+    """Codes, enable and stand-in load of one transient, with the windows to measure."""
+
+    def __init__(self, period_00):
+        self.period_00 = period_00
+        self.time = START
+        self.steps = [(0.0, 0, 0, 0, 0.0)]
+        self.windows = []
+
+    def bound(self, band, legs):
+        return self.period_00 * (1 + BAND_SHARE * band + FINE_SHARE * legs / 120) * MARGIN
+
+    def hold(self, band, legs, load_ma=0.0, extra=0.0, label=None):
+        """Run at one code for a settle cycle and two measured cycles (more if the ring is faster)."""
+        if not self.steps or self.steps[-1][1:4] != (band, legs, 1):
+            self.steps.append((self.time, band, legs, 1, load_ma))
+        start = self.time
+        self.time += 3 * self.bound(band, legs) + CODE_DELAY + extra
+        self.windows.append({"label": label or (band, legs), "start": start + extra, "end": self.time})
+
+    def stop(self, band, load_ma):
+        """Stop the ring, change the band once every tap has come to rest, and wait to restart."""
+        self.steps.append((self.time, self.steps[-1][1], self.steps[-1][2], 0, load_ma))
+        self.time += 0.6 * self.bound(31, 0) + 100e-12
+        self.steps.append((self.time, band, 0, 0, load_ma))
+        self.time += 100e-12
+
+    def sources(self):
+        lines = []
+        bits = [code_bits(band, legs) for _, band, legs, _, _ in self.steps]
+        for i in range(5):
+            points = [(s[0], b[0][i]) for s, b in zip(self.steps, bits)]
+            lines.append(f"Vb{i} bs{i} 0 pwl({pwl(points)})\nRb{i} bs{i} b{i} 1k")
+        for i in range(32):
+            points = [(s[0], b[1][i]) for s, b in zip(self.steps, bits)]
+            lines.append(f"Vf{i} fs{i} 0 pwl({pwl(points)})\nRf{i} fs{i} f{i} 1k")
+        enable = [(s[0], s[3]) for s in self.steps]
+        lines.append(f"Ven en_s 0 pwl({pwl(enable)})\nRen en_s dco_en 1k")
+        # While the ring is stopped a bench current stands in for it, so vdco stays where it will run.
+        load = [(0.0, self.steps[0][4])]
+        for s in self.steps[1:]:
+            if s[4] != load[-1][1]:
+                load += [(s[0], load[-1][1]), (s[0] + EDGE, s[4])]
+        lines.append("Ipre vdco 0 pwl(" + " ".join(f"{t:.6g} {i * 1e-3:.6g}" for t, i in load) + ")")
+        return "\n".join(lines)
+
+
+def ring_deck(name, schedule, state=None, supply=None):
+    """One transient of the DCO on the LDO (state given) or on a bench supply (supply points given)."""
+    lines = [sr.header(["dco"]), "Vdd vdd 0 {vdd}"]
+    if supply is None:
+        lines.append("Vref vref_s 0 {vref}\nRref vref_s vref {10k*rscale}\nVen_ldo ldo_en 0 {vdd}")
+        lines.append("Xldo vdd 0 vref ldo_en vdco ldo")
+        rail = state["vdco"]
+    else:
+        lines.append("Vdco vdco 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in supply) + ")")
+        rail = supply[0][1]
+    lines.append(schedule.sources())
+    lines.append("Vbb bbs 0 0\nRbb bbs bb_now 1k\nVpe pes 0 0\nRpe pes prop_en 1k")
+    lines.append("Xdco dco_en " + " ".join(f"b{i}" for i in range(5)) + " " + " ".join(f"f{i}" for i in range(32))
+                 + " bb_now prop_en out vdco 0 dco")
+    lines.append(clock_pin_load())
+
+    # The full DCO has no reliable operating point, so the run starts from the stopped state.
+    ic = [f"v({node})={value:.6g}" for node, value in (state or {}).items()]
+    ic += [f"v(xdco.x{k})={rail:.6g}" for k in range(33)]
+    ic += [f"v(xdco.t{k})=0" for k in range(32)]
+    ic += [f"v(xdco.n{i})={rail if i % 2 == 0 else 0:.6g}" for i in range(9)]
+    if supply is not None:
+        ic.append(f"v(vdco)={rail:.6g}")
+    lines.append(".ic " + " ".join(ic))
+    lines.append(".options method=trap")
+    lines.append(f".control\ntran {STEP} {schedule.time:.6g} 0 {STEP} uic\n"
+                 f"wrdata {name}.dat v(out) v(vdco) {'i(Vdd)' if supply is None else 'i(Vdco)'}\nquit\n.endc")
+    sr.run("\n".join(lines), name)
+    t, (out, vdco, current) = sr.read_wrdata(sr.workdir() / f"{name}.dat", 3)
+    return t, out, vdco, -current
+
+
+def measure(schedule, t, out, vdco):
+    """Mean period, cycle count and mean vdco of each window, after its settle cycle."""
+    rises = sr.crossings(t, out, 0.5 * float(np.median(vdco)), rising=True)
+    results = []
+    for window in schedule.windows:
+        inside = rises[(rises > window["start"] + CODE_DELAY) & (rises < window["end"])]
+        if len(inside) < 3:
+            raise sr.SimulationError(f"window {window['label']} from {window['start'] * 1e12:.0f} ps holds "
+                                     f"{len(inside)} edges, too few for a settle cycle and a measured one")
+        mask = (t >= inside[0]) & (t <= inside[-1])
+        results.append({"label": window["label"], "period": (inside[-1] - inside[0]) / (len(inside) - 1),
+                        "cycles": len(inside) - 1, "vdco": float(np.mean(vdco[mask]))})
+    return results
+
+
+def main():
+    corner = sr.corner()["name"]
+    workers = ThreadPoolExecutor(max_workers=2)
+
+    nominal = ldo_state("ldo_nominal", 1.0)
+    period_00, ring_ma = probe_ring(nominal["vdco"])
+
+    def sweep():
+        """Band 0: every leg count of stage 0, each further stage full, then the first code again."""
+        state = ldo_state("ldo_sweep", ring_ma)
+        schedule = Schedule(period_00)
+        schedule.steps = [(0.0, 0, 0, 0, ring_ma)]
+        steps = list(range(16)) + [15 * k for k in range(2, 9)]
+        schedule.hold(0, 0, extra=schedule.bound(0, 0))
+        for legs in steps[1:]:
+            schedule.hold(0, legs)
+        schedule.hold(0, 0, label="repeat")
+        t, out, vdco, _ = ring_deck("sweep", schedule, state=state)
+        return measure(schedule, t, out, vdco)
+
+    def bands():
+        """Both ends of bands 1, 30 and 31, each band started afresh after a stop."""
+        load = {b: ring_ma / (1 + 0.0619 * b) for b in (1, 30, 31)}
+        state = ldo_state("ldo_bands", load[1])
+        schedule = Schedule(period_00)
+        schedule.steps = [(0.0, 1, 0, 0, load[1])]
+        for k, band in enumerate((1, 30, 31)):
+            if k:
+                schedule.stop(band, load[band])
+            schedule.hold(band, 0, extra=schedule.bound(band, 0))
+            schedule.hold(band, 120)
+        t, out, vdco, _ = ring_deck("bands", schedule, state=state)
+        return measure(schedule, t, out, vdco)
+
+    def supply_slope():
+        """Period against vdco on a bench supply stepped 10 mV either side, near the 3.0 GHz codes."""
+        band = int(round((1 / 3.0e9 / period_00 - 1 - 0.133 * 0.5) / 0.0619))
+        band = min(31, max(0, band))
+        schedule = Schedule(period_00)
+        level = nominal["vdco"]
+        levels = [level, level + 0.01, level - 0.01]
+        supply = [(0.0, level)]
+        schedule.steps = [(0.0, band, 60, 0, 0.0)]
+        for k, value in enumerate(levels):
+            if k:
+                supply += [(schedule.time, levels[k - 1]), (schedule.time + 20e-12, value)]
+            schedule.hold(band, 60, extra=schedule.bound(band, 60) if k == 0 else 20e-12, label=value)
+        t, out, vdco, _ = ring_deck("slope", schedule, supply=supply)
+        found = measure(schedule, t, out, vdco)
+        slope = (found[1]["period"] - found[2]["period"]) / (levels[1] - levels[2]) * 1e12 / 1e3
+        return {"band": band, "legs": 60, "period_ps": found[0]["period"] * 1e12, "ps_per_mv": slope}
+
+    sweep_job = workers.submit(sweep)
+    bands_job = workers.submit(bands)
+    slope_job = workers.submit(supply_slope)
+    band0, ends, slope = sweep_job.result(), bands_job.result(), slope_job.result()
+    workers.shutdown()
+
+    report_figures(corner, band0, ends, slope, period_00, ring_ma)
+
+
+def probe_ring(level):
+    """Period and supply current of the ring at band 0, fine 0 on a bench supply at the LDO's level.
+    The period sizes the windows and the current sets the LDO's start, so the regulated runs begin
+    without a load step."""
+    guess = {"tt": 235e-12, "ss": 300e-12, "ff": 215e-12}.get(sr.corner()["name"], 300e-12)
+    schedule = Schedule(guess * 1.25)
+    schedule.hold(0, 0, extra=schedule.bound(0, 0))
+    t, out, _, current = ring_deck("probe", schedule, supply=[(0.0, level)])
+    rises = sr.crossings(t, out, 0.5 * level, rising=True)
+    if len(rises) < 4:
+        raise sr.SimulationError(f"probe run gave only {len(rises)} rising edges")
+    mask = (t >= rises[-3]) & (t <= rises[-1])
+    if mask.sum() < 20:
+        raise sr.SimulationError("probe current has too few points in its last two cycles")
+    span, level_current = t[mask], current[mask]
+    charge = np.sum(0.5 * (level_current[1:] + level_current[:-1]) * np.diff(span))
+    average = float(charge / (span[-1] - span[0]))
+    return (rises[-1] - rises[-3]) / 2, average * 1e3
+
+
+def report_figures(corner, band0, ends, slope, period_00, ring_ma):
+    periods = [w["period"] for w in band0]
+    legs = np.array(periods[:16])
+    fills = np.array([periods[15]] + periods[16:23])
+    steps_ps = np.concatenate((np.diff(legs), np.diff(fills) / 15)) * 1e12
+    repeat_ps = (periods[23] - periods[0]) * 1e12
+
+    table = {0: (periods[0], periods[22])}
+    for k, band in enumerate((1, 30, 31)):
+        table[band] = (ends[2 * k]["period"], ends[2 * k + 1]["period"])
+    overlaps = []
+    for low, high in ((0, 1), (30, 31)):
+        span = table[low][1] - table[low][0]
+        if span <= 0:
+            raise sr.SimulationError(f"band {low} has no fine range ({span * 1e12:.3f} ps)")
+        overlaps.append((table[low][1] - table[high][0]) / span * 100)
+
+    fit = fit_summary(corner, table, periods, steps_ps, slope)
+    fit.update({"probe_period_ps": period_00 * 1e12, "probe_ring_ma": ring_ma, "repeat_ps": repeat_ps,
+                "sweep": [{**w, "period": w["period"] * 1e12} for w in band0],
+                "bands": [{**w, "label": list(w["label"]), "period": w["period"] * 1e12} for w in ends]})
+    (sr.workdir() / "dco_fit.json").write_text(json.dumps(fit, indent=1, default=str))
+
+    sr.report(fmin_ghz=1e-9 / table[31][1], fmax_ghz=1e-9 / table[0][0], band_overlap_pct=min(overlaps),
+              fine_step_min_ps=float(steps_ps.min()), fine_step_max_ps=float(steps_ps.max()),
+              fine_reversals=int(np.sum(steps_ps <= 0)), repeat_error_ps=repeat_ps,
+              dT_dvdco_ps_per_mv=slope["ps_per_mv"])
+
+
+def fit_summary(corner, table, periods, steps_ps, slope):
+    """Straight-line band model and fine curve from the measured points, and codes for three targets."""
+    bands = np.array(sorted(table))
+    low = np.array([table[b][0] for b in bands])
+    high = np.array([table[b][1] for b in bands])
+    fill_legs = np.array(list(range(16)) + [15 * k for k in range(2, 9)])
+    fill_periods = np.array(periods[:23])
+    shape = (fill_periods - fill_periods[0]) / (fill_periods[-1] - fill_periods[0])
+
+    def period(band, legs):
+        start = np.interp(band, bands, low)
+        span = np.interp(band, bands, high - low)
+        return start + span * np.interp(legs, fill_legs, shape)
+
+    codes = {}
+    for target in (2.0, 3.0, 3.5):
+        goal = 1e-9 / target
+        best = None
+        for band in range(32):
+            if not period(band, 0) <= goal <= period(band, 120):
+                continue
+            grid = np.arange(121)
+            legs = int(grid[np.argmin(np.abs([period(band, g) - goal for g in grid]))])
+            if best is None or abs(legs - 60) < abs(best[1] - 60):
+                best = (band, legs)
+        codes[f"{target:.1f}GHz"] = best
+    return {
+        "corner": corner,
+        "source": "schematic, dco bench (LDO and DCO), band model interpolated between bands 0, 1, 30 and 31",
+        "T0_ps": table[0][0] * 1e12,
+        "Tc_ps": (table[31][0] - table[0][0]) / 31 * 1e12,
+        "Tc_band0_to_1_ps": (table[1][0] - table[0][0]) * 1e12,
+        "fine_range_ps": {str(b): (table[b][1] - table[b][0]) * 1e12 for b in bands},
+        "leg_step_mean_ps": float(np.mean(steps_ps)),
+        "leg_step_min_ps": float(steps_ps.min()),
+        "leg_step_max_ps": float(steps_ps.max()),
+        "leg_step_std_ps": float(np.std(steps_ps)),
+        "leg_steps_ps": steps_ps.tolist(),
+        "band_periods_ps": {str(b): [table[b][0] * 1e12, table[b][1] * 1e12] for b in bands},
+        "dT_dvdco_ps_per_mv": slope["ps_per_mv"],
+        "dT_dvdco_at": slope,
+        "codes_band_legs": codes,
+    }
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sr.SimulationError, OSError, ValueError, KeyError, IndexError) as error:
+        print(f"dco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,168 @@
+"""LDO bench: dropout, PSRR, loop phase margin, start-up and output level at one corner."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spicerun import SimulationError, corner, header, read_wrdata, report, run  # noqa: E402
+
+RIPPLE_TROUGH = 0.0175
+LOADS = {"light": 0.05e-3, "heavy": 4e-3}
+DROPOUT_FALL = 0.006
+
+
+def open_loop_cell():
+    """The netlisted ldo with its sensing side moved from vdco to a new port fb, so the loop can be broken there.
+
+    The pass device drain, the resistors and the capacitors stay on vdco; every other terminal on vdco senses it."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    found = re.search(r"^\.subckt\s+ldo\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise SimulationError("no .subckt ldo in the netlist")
+    ports, body = found.group(1).split(), found.group(2).splitlines()
+    if ports != ["vdd", "vss", "vref", "en", "vdco"]:
+        raise SimulationError(f"ldo ports are {ports}")
+    moved = passes = 0
+    for k, line in enumerate(body):
+        fields = line.split()
+        if not fields or fields[0][:1].upper() != "N" or "vdco" not in fields[1:5]:
+            continue
+        if fields[1] == "vdco" and fields[3] == "vdd":
+            passes += 1
+            continue
+        fields[1:5] = ["fb" if net == "vdco" else net for net in fields[1:5]]
+        body[k] = " ".join(fields)
+        moved += 1
+    if passes < 1 or moved < 1:
+        raise SimulationError(f"ldo: found {passes} pass devices and {moved} sensing devices on vdco")
+    return "\n".join([".subckt ldo_open vdd vss vref en vdco fb"] + body + [".ends ldo_open"]) + "\n"
+
+
+def supplies(rail):
+    return (f"Vdd vdd 0 dc {rail} ac 1\n"
+            "Vref vref_source 0 dc {vref}\n"
+            "Rref vref_source vref {10k*rscale}\n"
+            f"Ven en_source 0 dc {rail}\n"
+            "Ren en_source en 1k\n")
+
+
+def ac_runs(rail, folder):
+    """Closed-loop PSRR and open-loop gain at both loads; returns PSRR (dB), phase margin (deg), amp gain."""
+    deck = [f"* ldo ac at {rail:.4f} V", header(), open_loop_cell(), supplies(rail)]
+    deck += ["Xclosed vdd 0 vref en out_closed ldo",
+             "Iclosed out_closed 0 dc 4m",
+             "Xopen vdd 0 vref en out_open fb ldo_open",
+             "Iopen out_open 0 dc 4m",
+             "Lbreak out_open fb 1e6",
+             "Cinject fb inject 1",
+             "Vinject inject 0 dc 0 ac 0",
+             ".control", "set num_threads=1"]
+    for name, load in LOADS.items():
+        deck += [f"alter Iclosed dc={load}", f"alter Iopen dc={load}",
+                 "alter Vdd ac=1", "alter Vinject ac=0",
+                 "ac dec 50 1e4 1e10",
+                 f"wrdata {name}_psrr.txt v(out_closed)",
+                 "alter Vdd ac=0", "alter Vinject ac=1",
+                 "ac dec 50 1e4 1e10",
+                 f"wrdata {name}_loop.txt v(out_open) v(fb) v(xopen.gate)"]
+    deck += ["quit", ".endc", ".end"]
+    run("\n".join(deck), "ldo_ac", folder)
+
+    psrr, margins, gains = [], [], []
+    for name in LOADS:
+        freq, (ripple,) = read_complex(folder / f"{name}_psrr.txt", 1)
+        psrr.append(-20 * np.log10(abs(np.interp(1e7, freq, ripple.real) + 1j * np.interp(1e7, freq, ripple.imag))))
+        freq, (out, fb, gate) = read_complex(folder / f"{name}_loop.txt", 3)
+        loop = -out / fb
+        magnitude = np.abs(loop)
+        if magnitude[0] <= 1 or magnitude[-1] >= 1:
+            raise SimulationError(f"{name} load: loop gain does not cross unity in the sweep")
+        cross = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+        phase = np.degrees(np.unwrap(np.angle(loop)))
+        if phase[0] < -90 or phase[0] > 90:
+            raise SimulationError(f"{name} load: loop gain is not positive at low frequency")
+        margins.append(min(180 + np.interp(0, -np.log(magnitude[[k, k + 1]]), phase[[k, k + 1]]) for k in cross))
+        amp = np.abs(gate / fb)
+        gains.append(np.interp(7, np.log10(freq), amp))
+    return min(psrr), min(margins), min(gains)
+
+
+def read_complex(path, columns):
+    """wrdata of complex vectors: frequency, then real and imaginary parts of each."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 3 * columns:
+        raise SimulationError(f"{path}: expected {columns} complex signals, found shape {data.shape}")
+    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(columns)]
+
+
+def dc_run(rail, folder):
+    """Output at the rail trough and 4 mA, and the dropout where the output has fallen by 1 %."""
+    deck = [f"* ldo dc at {rail:.4f} V", header(), supplies(rail),
+            "Xldo vdd 0 vref en vdco ldo", "Iload vdco 0 dc 4m",
+            ".control", "set num_threads=1",
+            f"dc Vdd {rail + 0.02:.4f} 0.55 -0.0005",
+            "wrdata dropout.txt v(vdco)", "quit", ".endc", ".end"]
+    run("\n".join(deck), "ldo_dc", folder)
+    vin, (vout,) = read_wrdata(folder / "dropout.txt", 1)
+    order = np.argsort(vin)
+    vin, vout = vin[order], vout[order]
+    regulated = np.interp(rail, vin, vout)
+    low = vout < regulated - DROPOUT_FALL
+    if not low.any() or low[-1]:
+        raise SimulationError("dropout point not found in the rail sweep")
+    edge = np.nonzero(low[:-1] & ~low[1:])[0]
+    if len(edge) != 1 or vin[edge[0] + 1] > rail:
+        raise SimulationError("the output falls out of regulation more than once or above the trough")
+    k = edge[0]
+    limit = regulated - DROPOUT_FALL
+    vin_drop = vin[k] + (limit - vout[k]) * (vin[k + 1] - vin[k]) / (vout[k + 1] - vout[k])
+    return regulated, vin_drop - limit
+
+
+def start_run(rail, folder):
+    """Enable edge into a resistive load at each current; time to settle within 1 % of the final output."""
+    times = []
+    for name, load in LOADS.items():
+        deck = [f"* ldo start-up, {name} load", header(),
+                f"Vdd vdd 0 dc {rail}",
+                "Vref vref_source 0 dc {vref}", "Rref vref_source vref {10k*rscale}",
+                f"Ven en_source 0 dc 0 pulse(0 {rail} 1n 20p 20p 1 2)", "Ren en_source en 1k",
+                "Xldo vdd 0 vref en vdco ldo",
+                f"Rload vdco 0 {0.6 / load:.6g}",
+                ".ic v(vdco)=0",
+                ".control", "set num_threads=1",
+                "tran 1p 151n 0 1p uic",
+                f"wrdata start_{name}.txt v(vdco) v(en)", "quit", ".endc", ".end"]
+        run("\n".join(deck), f"ldo_start_{name}", folder)
+        t, (vout, enable) = read_wrdata(folder / f"start_{name}.txt", 2)
+        edge = t[np.argmax(enable > rail / 2)]
+        final = vout[t > 141e-9].mean()
+        outside = np.abs(vout - final) > 0.01 * final
+        if not outside.any() or outside[-1] or np.ptp(vout[t > 141e-9]) > 0.01 * final:
+            raise SimulationError(f"{name} load: output not settled by the end of the start-up run")
+        last = np.nonzero(outside)[0][-1]
+        times.append(t[last + 1] - edge)
+    return max(times)
+
+
+def main():
+    params = corner()
+    rail = params["vdd"] - RIPPLE_TROUGH
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdco, dropout = dc_run(rail, folder)
+    psrr, margin, gain = ac_runs(rail, folder)
+    start = start_run(params["vdd"], folder)
+    report(dropout_mv=dropout * 1e3, psrr_10mhz_db=psrr, start_ns=start * 1e9,
+           phase_margin_deg=margin, vdco_v=vdco, amp_gain_10mhz=gain)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, OSError, ValueError) as failure:
+        print(f"ldo bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

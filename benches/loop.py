@@ -1,0 +1,782 @@
+#!/usr/bin/env python3
+"""Whole-loop bench: a settling run on a fitted behavioural oscillator, then ten reference cycles on transistors."""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spicerun import ROOT, SimulationError, corner, crossings, header, report, run, workdir  # noqa: E402
+import periodjitter  # noqa: E402
+
+N = 12
+F_OUT = 3.0e9
+T_REF = 4e-9
+T_TARGET = T_REF / N
+SETTLE_ERROR = 30e-12          # fb late at the first decision of the settling run
+TRANSISTOR_ERROR = 18e-12      # the same for the transistor run
+SETTLE_LIMIT = 1.6e-6          # the settling run gives up here
+LOCK_HOLD = 20 * T_REF         # lock must stay up this long
+TRANSISTOR_CYCLES = 10
+JITTER_CYCLES = 4              # the last cycles of the transistor run, stepped at 0.5 ps
+FAST_REF = 0.3e-9              # reference period through reset and the preset writes
+RAMP = 20e-12                  # reference edge, 0 to 100 %
+LOGIC_DELAY = 30e-12           # clock to output of the logic
+BRIDGE_EDGE = 15e-12           # rise and fall of logic outputs, like the cells'
+CODE_R = 2e3                   # output resistance of a logic driver
+FLOP_DELAY = 3e-12             # clock to output of the behavioural divider flop alone
+RING_START = 0.2e-9            # enable edge of the fit runs
+
+LEAVES = ["ldo", "dco_fine", "dco_prop", "dco_coarse", "dco_mux", "prescaler", "capture", "div23",
+          "sense_amp", "retime", "refbuf", "outgate", "lvlshift", "outbuf"]
+PARENTS = ["dco", "divider", "amadco_analog"]
+
+REG_CONTROL, REG_SET_BAND, REG_SET_FINE = 0x10, 0x11, 0x12
+
+# logic vectors as the wrapper declares them
+INPUTS = ["clk_ref", "reset", "bb", "pclk", "strobe", "phase0", "phase1", "phase2", "phase3", "gate_ack", "dco",
+          "model_mode", "in_lock"]
+FINE_BITS = [f"f{i}" for i in range(32)]
+CONTROL_BITS = ["b0", "b1", "b2", "b3", "b4", "dco_en", "prop_en", "ldo_en", "div_sync", "gate_en",
+                "p0", "p1", "p2", "lock", "halted", "fb_next"]
+
+
+def legs_to_fine(legs):
+    """Stage i gets floor((f + i) / 8) legs, as the logic spreads them."""
+    return [(legs + i) // 8 for i in range(8)]
+
+
+# logic build
+
+def build_logic(folder, band, legs):
+    """Verilator library of the wrapper around the RTL, with the preset writes compiled in."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*"):
+        shutil.rmtree(stale) if stale.is_dir() else stale.unlink()
+    writes = [(REG_SET_BAND, band), (REG_SET_FINE, legs), (REG_CONTROL, 0b10)]
+    entries = ", ".join(f"{{5'd{address}, 16'd{value}}}" for address, value in writes)
+    (folder / "loop_preset.svh").write_text(
+        f"localparam int PRESET_WRITES = {len(writes)};\n"
+        f"localparam logic [3:0] PRESET_N = 4'd{N};\n"
+        f"localparam logic [20:0] PRESET [PRESET_WRITES] = '{{{entries}}};\n")
+    sources = [str(ROOT / "benches" / "cosim" / "loop_cosim.sv")]
+    for line in (ROOT / "rtl" / "files.f").read_text().split():
+        path = Path(line) if Path(line).is_absolute() else ROOT / line
+        if not path.exists():
+            raise SimulationError(f"rtl/files.f names {line}, which is missing")
+        sources.append(str(path))
+    command = ["ngspice", "-b", "/usr/local/share/ngspice/scripts/vlnggen", "--", "-Wno-fatal", "-Wno-lint",
+               "-Wno-style", "--top-module", "loop_cosim", f"+incdir+{folder}", *sources]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=900)
+    (folder / "build.log").write_text(done.stdout + done.stderr)
+    library = folder / ".so"
+    if done.returncode != 0 or not library.exists() or "%Error" in done.stdout + done.stderr:
+        raise SimulationError(f"Verilator build failed; see {folder / 'build.log'}")
+    library.rename(folder / "loop_cosim.so")
+    return folder / "loop_cosim.so", port_order(folder / "_obj_dir")
+
+
+def port_order(objects):
+    """d_cosim lists the output vectors in the order vlnggen found them, each most significant bit first."""
+    found = {}
+    for kind in ("inputs", "outputs"):
+        names = re.findall(r"VL_DATA\(\d*,(\w+),(\d+),(\d+)\)", (objects / f"{kind}.h").read_text())
+        found[kind] = [(name, int(msb), int(lsb)) for name, msb, lsb in names]
+    if found["inputs"] != [("din", len(INPUTS) - 1, 0)]:
+        raise SimulationError(f"unexpected wrapper inputs {found['inputs']}")
+    bits = {"fine_out": FINE_BITS, "ctl_out": CONTROL_BITS}
+    order = []
+    for name, msb, lsb in found["outputs"]:
+        if name not in bits or msb - lsb + 1 != len(bits[name]):
+            raise SimulationError(f"unexpected wrapper output {name}[{msb}:{lsb}]")
+        order += list(reversed(bits[name]))
+    return order
+
+
+def logic_block(library, outputs, vdd, model_mode, in_lock=False):
+    """The logic between bridges: every delay set, edges like the cells'."""
+    low, high = 0.35 * vdd, 0.65 * vdd
+    ins = " ".join(f"d_{name}" for name in reversed(INPUTS))
+    outs = " ".join(f"d_{name}" for name in outputs)
+    lines = [
+        f".model to_logic adc_bridge in_low={low:.4g} in_high={high:.4g} rise_delay=1e-12 fall_delay=1e-12",
+        f".model to_logic_dco adc_bridge in_low=0.24 in_high=0.36 rise_delay=1e-12 fall_delay=1e-12",
+        f".model from_logic dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} input_load=1e-15 "
+        f"t_rise={BRIDGE_EDGE:.3g} t_fall={BRIDGE_EDGE:.3g}",
+        f".model logic_core d_cosim simulation=\"{library}\" delay={LOGIC_DELAY:.3g} queue_size=512",
+        f"Vmode mode 0 {vdd if model_mode else 0}",
+        f"Vin_lock in_lock 0 {vdd if in_lock else 0}",
+    ]
+    for name in INPUTS:
+        source = {"clk_ref": "clk_ref", "reset": "reset", "bb": "bb", "gate_ack": "ack_hi", "dco": "dco_out",
+                  "model_mode": "mode", "in_lock": "in_lock", "pclk": "pclk_hi", "strobe": "strobe_hi"}.get(name, name.replace("phase", "ph_hi"))
+        model = "to_logic_dco" if name == "dco" else "to_logic"
+        lines.append(f"Aa_{name} [{source}] [d_{name}] {model}")
+    lines.append(f"Alogic [{ins}] [{outs}] logic_core")
+    for name in outputs:
+        lines.append(f"Ad_{name} [d_{name}] [l_{name}] from_logic")
+    return "\n".join(lines)
+
+
+# reference: fast edges through reset and the preset writes, then a second source that the run places
+
+def reference(vdd, t_limit):
+    """The first source runs at FAST_REF; the control script switches to the 4 ns source and sets its phase."""
+    points, t = ["0 0"], 0.15e-9
+    while t < t_limit:
+        points += [f"{t:.6e} 0", f"{t + RAMP:.6e} {vdd:.4g}", f"{t + FAST_REF / 2:.6e} {vdd:.4g}",
+                   f"{t + FAST_REF / 2 + RAMP:.6e} 0"]
+        t += FAST_REF
+    return "\n".join([
+        f"Vfast fast 0 pwl({' '.join(points)})",
+        f"Vslow slow 0 pulse(0 {vdd:.4g} 1 {RAMP:.3g} {RAMP:.3g} {T_REF / 2 - RAMP:.4g} {T_REF:.4g})",
+        "Vpick pick 0 pwl(0 0 1 0)",
+        "Bref refsrc 0 V = v(fast) * (1 - v(pick)) + v(slow) * v(pick)",
+        "Rsource refsrc refpad 50",
+        "Cpad refpad 0 0.5f",
+    ])
+
+
+def control(vdd, t_stop, saves, settle, first_edge, divider_delay, target, raw):
+    # aim at the first feedback edge that comes after the ring edges are read
+    while first_edge * T_TARGET < 3.8e-9:
+        first_edge += N
+    """Start the ring, switch to the 4 ns reference, place its phase from the first ring edges, then run on.
+
+    The settling run stops once lock has held for LOCK_HOLD; the transistor run after TRANSISTOR_CYCLES decisions,
+    with steps of 0.5 ps over the cycles where the period jitter is read."""
+    half = vdd / 2
+    lines = [
+        ".control",
+        "set filetype=binary",
+        f"save {' '.join(saves)}",
+        f"stop when v(l_dco_en) > {half:.4g}",
+        f"tran 0.5p {t_stop:.4e} 0 1p uic",
+        f"meas tran start_edge when v(clk_ref)={half:.4g} rise=LAST",
+        f"meas tran source_edge when v(refsrc)={half:.4g} rise=LAST",
+        "let refbuf_delay = start_edge - source_edge",
+        f"let pick_at = source_edge + {FAST_REF * 0.7:.4g}",
+        "let pick_done = pick_at + 1p",
+        "alter @vpick[pwl] = [ 0 0 $&pick_at 0 $&pick_done 1 ]",
+        "delete all",
+        "let look = start_edge + 2.6n",
+        "stop when time = $&look",
+        "resume",
+    ]
+    lines += [f"meas tran ring{k} when v(dco_out)=0.3 rise={k} td=$&start_edge" for k in range(3, 8)]
+    lines += [
+        "let ring_period = (ring7 - ring3) / 4",
+        f"let feedback_edge = ring7 + {first_edge - 7} * ring_period + {divider_delay:.4g}",
+        f"let slow_delay = feedback_edge - {target:.4g} - refbuf_delay - {RAMP / 2:.4g}",
+        f"alter @vslow[pulse] = [ 0 {vdd:.4g} $&slow_delay {RAMP:.3g} {RAMP:.3g} {T_REF / 2 - RAMP:.4g} {T_REF:.4g} ]",
+        "echo placed $&feedback_edge $&slow_delay $&ring_period $&refbuf_delay",
+        "delete all",
+    ]
+    if settle:
+        lines += [
+            f"stop when v(l_lock) > {half:.4g}",
+            "resume",
+            "let now = time[length(time) - 1]",
+            f"if now < {t_stop * 0.999:.4e}",
+            f"  let hold_end = now + {LOCK_HOLD:.4g}",
+            "  delete all",
+            "  stop when time = $&hold_end",
+            "  resume",
+            "end",
+        ]
+    else:
+        lines += [
+            f"let fine_from = feedback_edge + {(TRANSISTOR_CYCLES - JITTER_CYCLES) * T_REF:.4g}",
+            f"let run_end = feedback_edge + {TRANSISTOR_CYCLES * T_REF + 0.5e-9:.4g}",
+            "alter @vgrid[pulse] = [ 0 1u $&fine_from 0.5p 0.5p 0 1p ]",
+            "stop when time = $&run_end",
+            "resume",
+        ]
+    lines += [f"write {raw} {' '.join(saves)}", "rusage all", ".endc"]
+    return "\n".join(lines)
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file, by name."""
+    blob = Path(path).read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path}: not a binary raw file")
+    head = blob[:marker].decode(errors="replace")
+    count = int(re.search(r"No\. Variables:\s*(\d+)", head)[1])
+    points = int(re.search(r"No\. Points:\s*(\d+)", head)[1])
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", head.split("Variables:")[-1], re.M)[:count]
+    data = np.frombuffer(blob[marker + 8:], dtype=np.float64)
+    if data.size < count * points or points < 2:
+        raise SimulationError(f"{path}: {data.size} values for {count} x {points}")
+    table = data[:count * points].reshape(points, count)
+    vectors = {}
+    for k, name in enumerate(names):
+        name = name.lower()
+        vectors[name[2:-1] if name.startswith("v(") else name] = table[:, k]
+    return vectors
+
+
+# the two decks
+
+def common(c, logic_lines):
+    vdd = c["vdd"]
+    return "\n".join([
+        f"Vdd vdd 0 {vdd:.4g}",
+        f"Vrefsrc vref_src 0 {c['vref']:.4g}",
+        "Rvref vref_src vref 10k",
+        f"Vreset reset 0 pwl(0 {vdd:.4g} 0.35n {vdd:.4g} {0.35e-9 + RAMP:.4e} 0)",
+        logic_lines,
+        "* The LDO runs from the start, so vdco is at its preset voltage; the logic takes over its enable",
+        "* from the first reference edge after reset.",
+        f"Vpower_on power_on 0 pwl(0 {vdd:.4g} 1n {vdd:.4g} {1e-9 + BRIDGE_EDGE:.4e} 0)",
+        "Bldo_en ldo_en_drive 0 V = max(v(l_ldo_en), v(power_on))",
+        "Rldo_en ldo_en_drive ldo_en 500",
+        "Xldo vdd 0 vref ldo_en vdco ldo",
+        "Xrefbuf refpad clk_ref vdd 0 refbuf",
+        "Xsense clk_ref fb fb_b outp outn vdd 0 sense_amp",
+        "Xretime outp outn clk_ref bb_now bb vdd 0 retime",
+        "Rgate_en l_gate_en gate_en 500",
+        "Xgate dco_out gate_en ack gated vdco 0 outgate",
+        "Xshift_out gated gated_hi vdco vdd 0 lvlshift",
+        "Xbuffer gated_hi out_clk vdd 0 outbuf",
+        "Cspine out_clk 0 20f",
+        "Xshift_ack ack ack_hi vdco vdd 0 lvlshift",
+    ])
+
+
+def settling_deck(c, fit, logic_lines, raw, ldo):
+    """Transistor LDO, reference buffer, detector and output path around the fitted oscillator and dividers."""
+    vdd = c["vdd"]
+    legs = " + ".join(f"{1 << (i % 4)} * v(l_f{i})" for i in range(32))
+    turn = 2 * np.pi * max(fit["divider_delay"] - FLOP_DELAY, 0) / fit["period"]
+    period = (f"({fit['period']:.6e} + {fit['per_leg']:.6e} * (v(legs) - {fit['legs']})"
+              f" + {fit['prop']:.6e} * min(max(v(l_prop_en) * v(bb_now), 0), {vdd * vdd:.4g}) / {vdd * vdd:.4g})"
+              f" * (1 - {fit['per_volt']:.6e} * (v(vdco) - {fit['vdco']:.6e}))")
+    body = [
+        common(c, logic_lines),
+        "* fitted oscillator: a rotating phasor whose rate follows T(b, f, vdco)",
+        f"Blegs legs 0 V = ({legs}) / {vdd:.4g}",
+        f"Bperiod period 0 V = {period}",
+        f"Brun run 0 V = min(max(v(l_dco_en) / {vdd:.4g}, 0), 1)",
+        "Cx px 0 1p",
+        "Cy py 0 1p",
+        "Bx 0 px I = 1p * v(run) * (-6.283185307 * v(py) / v(period) + 0.2 / v(period) * v(px) * (1 - v(px)^2 - v(py)^2))",
+        "By 0 py I = 1p * v(run) * (6.283185307 * v(px) / v(period) + 0.2 / v(period) * v(py) * (1 - v(px)^2 - v(py)^2))",
+        ".ic v(px)=0 v(py)=-1",
+        initial(ldo),
+        "Bhigh high 0 V = 0.5 + 0.5 * tanh(8 * v(py))",
+        "Bdco dco_drive 0 V = v(vdco) * v(high)",
+        "Rdco dco_drive dco_out 100",
+        f"Bload vdco 0 I = v(run) * ({fit['load_static']:.6e} + {fit['load_charge']:.6e} / v(period))",
+        "* divider output flop on the fitted count, clocked a fitted delay after the ring edge",
+        f"Bsample sample 0 V = 0.5 + 0.5 * tanh(8 * (v(py) * {np.cos(turn):.6f} - v(px) * {np.sin(turn):.6f}))",
+        "Cmaster master 0 1f",
+        f"Bmaster 0 master I = 1f / 2p * (1 - v(sample)) * (v(l_fb_next) / {vdd:.4g} - v(master))",
+        "Cfb fb 0 1f",
+        "Cfb_b fb_b 0 1f",
+        "Bfb 0 fb I = 1f / 2p * v(sample) * (v(vdco) * v(master) - v(fb))",
+        "Bfb_b 0 fb_b I = 1f / 2p * v(sample) * (v(vdco) * (1 - v(master)) - v(fb_b))",
+        ".ic v(fb)=0 v(fb_b)=0.6 v(master)=0",
+        "* loads: the proportional leg input and the clock inputs of capture and logic",
+        "Nbb_p bb_load bb_now vdco vdco pmos_lvt l=20n nfin=1",
+        "Nbb_n bb_load bb_now 0 0 nmos_lvt l=20n nfin=1",
+        "Cclock_load clk_ref 0 4f",
+        reference(vdd, 40e-9),
+        "* prescaler and capture are inside the logic wrapper in this run",
+        "Rtie_pclk pclk_hi 0 1k",
+        "Rtie_strobe strobe_hi 0 1k",
+        *[f"Rtie_phase{k} ph_hi{k} 0 1k" for k in range(4)],
+    ]
+    saves = ["clk_ref", "fb", "bb_now", "bb", "dco_out", "out_clk", "vdco", "l_lock", "l_dco_en", "l_div_sync",
+             "legs", "period", "i(vdd)", "refsrc"]
+    body.append(control(vdd, SETTLE_LIMIT, saves, True, N + 1, max(fit["divider_delay"], FLOP_DELAY), SETTLE_ERROR,
+                        raw))
+    return "\n".join(body)
+
+
+def transistor_deck(c, divider_first, divider_delay, logic_lines, raw, t_stop, ldo):
+    """Every analog block on transistors (the analog top), the logic through its bridges."""
+    vdd = c["vdd"]
+    fine = " ".join(f"f{i}" for i in range(32))
+    body = [
+        f"Vdd vdd 0 {vdd:.4g}",
+        f"Vrefsrc vref_src 0 {c['vref']:.4g}",
+        "Rvref vref_src vref 10k",
+        f"Vreset reset 0 pwl(0 {vdd:.4g} 0.35n {vdd:.4g} {0.35e-9 + RAMP:.4e} 0)",
+        logic_lines,
+        "* The LDO runs from the start, so vdco is at its preset voltage; the logic takes over its enable",
+        "* from the first reference edge after reset.",
+        f"Vpower_on power_on 0 pwl(0 {vdd:.4g} 1n {vdd:.4g} {1e-9 + BRIDGE_EDGE:.4e} 0)",
+        "Bldo_en ldo_en_drive 0 V = max(v(l_ldo_en), v(power_on))",
+        "Rldo_en ldo_en_drive ldo_en 500",
+        *[f"Rcode_f{i} l_f{i} f{i} {CODE_R:.4g}" for i in range(32)],
+        *[f"Rcode_b{i} l_b{i} b{i} {CODE_R:.4g}" for i in range(5)],
+        *[f"Rcode_p{i} l_p{i} dp{i} {CODE_R:.4g}" for i in range(3)],
+        *[f"Rcontrol_{name} l_{name} {name} 500" for name in ("dco_en", "prop_en", "gate_en")],
+        "* The divider is held cleared as the logic's reset holds it; the bridge shows no state before",
+        "* its first event, and a divider left counting with its clock stopped has no operating point.",
+        "Bdiv_sync div_sync_drive 0 V = max(v(l_div_sync), v(power_on))",
+        "Rcontrol_div_sync div_sync_drive div_sync 500",
+        f"Xana refpad vref ldo_en dco_en prop_en div_sync gate_en b0 b1 b2 b3 b4 {fine} dp0 dp1 dp2",
+        "+ clk_ref bb pclk_hi strobe_hi ph_hi0 ph_hi1 ph_hi2 ph_hi3 ack_hi out_clk vdd 0 amadco_analog",
+        "Cspine out_clk 0 20f",
+        "Cclock_load clk_ref 0 2f",
+        "Rtie_dco dco_out 0 1k",
+        initial(ldo, prefix="xana."),
+        reference(vdd, 40e-9),
+        "* corners every 0.5 ps once the control script moves it into the run",
+        "Vgrid grid 0 pulse(0 1u 1 0.5p 0.5p 0 1p)",
+        "Rgrid grid 0 1meg",
+    ]
+    saves = ["clk_ref", "xana.fb", "xana.bb_now", "bb", "xana.dco", "out_clk", "xana.vdco", "l_lock", "l_dco_en",
+             "l_div_sync", "pclk_hi", "strobe_hi", "ph_hi0", "ph_hi1", "ph_hi2", "ph_hi3", "xana.q0", "xana.q1",
+             "xana.q2", "xana.q3", "i(vdd)", "refsrc", "l_prop_en"]
+    deck = "\n".join(body) + "\n" + control(vdd, t_stop, saves, False, divider_first, divider_delay,
+                                               TRANSISTOR_ERROR, raw)
+    return deck.replace("v(fb)", "v(xana.fb)").replace("v(dco_out)", "v(xana.dco)")
+
+
+def inside(data):
+    """Names of the analog top's inner nets as the settling run uses them."""
+    for inner, outer in (("xana.fb", "fb"), ("xana.bb_now", "bb_now"), ("xana.dco", "dco_out"),
+                         ("xana.vdco", "vdco"), ("xana.q0", "q0"), ("xana.q1", "q1"), ("xana.q2", "q2"),
+                         ("xana.q3", "q3")):
+        data[outer] = data.pop(inner)
+    return data
+
+
+# fits on transistors
+
+def ring_deck(c, band, steps, vdco, raw, full=False, t_segment=2.4e-9, ldo=None):
+    """The ring at one band; each step is (fine legs, bb_now, vdco) held for one segment.
+
+    full adds the LDO and every block on vdco, with dco_en and div_sync released together as the logic does."""
+    vdd = c["vdd"]
+    lines = [f"Vdd vdd 0 {vdd:.4g}"]
+    if full:
+        lines += [
+            f"Vrefsrc vref_src 0 {c['vref']:.4g}",
+            "Rvref vref_src vref 10k",
+            f"Vldo_en s_ldo_en 0 {vdd:.4g}",
+            "Rldo_en s_ldo_en ldo_en 500",
+            "Xldo vdd 0 vref ldo_en ldo_out ldo",
+            "Vload ldo_out vdco 0",
+            initial(ldo, outputs=("ldo_out", "vdco")),
+        ]
+    else:
+        levels = [v for _, _, v in steps]
+        points = " ".join(f"{k * t_segment + 0.3e-9:.5e} {levels[max(k - 1, 0)]:.4g} {k * t_segment + 0.35e-9:.5e} {v:.4g}"
+                          for k, v in enumerate(levels))
+        lines += [f"Vdco vdco 0 pwl({points})"]
+
+    def code_source(name, values):
+        points, previous = [], vdd if values[0] else 0
+        for k, value in enumerate(values):
+            level = vdd if value else 0
+            points += [f"{k * t_segment + 0.02e-9:.5e} {previous:.4g}",
+                       f"{k * t_segment + 0.02e-9 + BRIDGE_EDGE:.5e} {level:.4g}"]
+            previous = level
+        return f"V{name} s_{name} 0 pwl({' '.join(points)})\nR{name} s_{name} {name} {CODE_R:.4g}"
+
+    stages = [legs_to_fine(legs) for legs, _, _ in steps]
+    for i in range(32):
+        lines.append(code_source(f"f{i}", [(stage[i // 4] >> (i % 4)) & 1 for stage in stages]))
+    for i in range(5):
+        lines.append(code_source(f"b{i}", [(band >> i) & 1] * len(steps)))
+    lines.append(code_source("bbn", [bb for _, bb, _ in steps]))
+    start = RING_START
+    lines += [
+        f"Ven s_en 0 pwl(0 0 {start:.4g} 0 {start + BRIDGE_EDGE:.4g} {vdd:.4g})",
+        "Ren s_en dco_en 500",
+        f"Vprop s_prop 0 {vdd:.4g}",
+        "Rprop s_prop prop_en 500",
+        f"Xdco dco_en b0 b1 b2 b3 b4 {' '.join(f'f{i}' for i in range(32))} bbn prop_en out vdco 0 dco",
+    ]
+    if full:
+        lines += [
+            f"Vsync s_sync 0 pwl(0 {vdd:.4g} {start:.4g} {vdd:.4g} {start + BRIDGE_EDGE:.4g} 0)",
+            "Rsync s_sync sync 500",
+            *[f"Vp{i} dp{i} 0 {vdd if ((N - 8) >> i) & 1 else 0:.4g}" for i in range(3)],
+            f"Vclock s_clock 0 pulse(0 {vdd:.4g} 1n {RAMP:.3g} {RAMP:.3g} {T_REF / 2 - RAMP:.4g} {T_REF:.4g})",
+            "Rclock s_clock clk_ref 50",
+            "Xprescaler out dco_en q0 q1 q2 q3 pclk vdco 0 prescaler",
+            "Xcapture clk_ref out q0 q1 q2 q3 strobe p0 p1 p2 p3 vdco 0 capture",
+            "Xdivider out dp0 dp1 dp2 sync fb fb_b vdco 0 divider",
+            f"Vgate s_gate 0 {vdd:.4g}",
+            "Rgate s_gate gate_en 500",
+            "Xgate out gate_en ack gated vdco 0 outgate",
+            "Xshift_out gated gated_hi vdco vdd 0 lvlshift",
+            "Cshift gated_hi 0 1f",
+            "Xshift_pclk pclk pclk_hi vdco vdd 0 lvlshift",
+            "Xshift_strobe strobe strobe_hi vdco vdd 0 lvlshift",
+            *[f"Xshift_phase{k} p{k} ph_hi{k} vdco vdd 0 lvlshift" for k in range(4)],
+            "Xshift_ack ack ack_hi vdco vdd 0 lvlshift",
+            "Xsense_load clk_ref fb fb_b outp outn vdd 0 sense_amp",
+        ]
+    else:
+        lines += ["Nout_p out_load out vdco vdco pmos_lvt l=20n nfin=2", "Nout_n out_load out 0 0 nmos_lvt l=20n nfin=2"]
+    saves = ["out", "vdco"] + (["fb", "i(vload)"] if full else ["i(vdco)"])
+    t_stop = len(steps) * t_segment
+    lines += [".control", "set filetype=binary", f"save {' '.join(saves)}",
+              f"tran 0.5p {t_stop:.5e} 0 1p{' uic' if full else ''}", f"write {raw} {' '.join(saves)}", ".endc"]
+    return "\n".join(lines)
+
+
+def segment_periods(data, steps, t_segment, settle=0.9e-9):
+    """Mean ring period, vdco and supply current in the steady part of each segment."""
+    t = data["time"]
+    rising = crossings(t, data["out"], 0.3)
+    current = data.get("i(vload)", data.get("i(vdco)"))
+    found = []
+    for k in range(len(steps)):
+        start, stop = k * t_segment + settle, (k + 1) * t_segment
+        edges = rising[(rising > start) & (rising < stop)]
+        if edges.size < 3:
+            raise SimulationError(f"ring segment {k}: {edges.size} edges, the ring did not run")
+        span = (t >= edges[0]) & (t <= edges[-1])
+        mean = lambda v: float(np.trapezoid(v[span], t[span]) / (t[span][-1] - t[span][0]))
+        found.append({"period": float((edges[-1] - edges[0]) / (edges.size - 1)), "vdco": mean(data["vdco"]),
+                      "current": abs(mean(current)), "edges": edges})
+    return found
+
+
+def run_pair(jobs):
+    """Two ngspice runs side by side; any failure raises."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(run, deck, name) for deck, name in jobs]
+        return [future.result() for future in futures]
+
+
+def ldo_state(c, head, load):
+    """DC state of the LDO alone on a steady load. The loop decks have no operating point that ngspice finds
+    reliably (the counters' dynamic nodes with the ring stopped), so they start from this state with uic."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    found = re.search(r"^\.subckt\s+ldo\s+(.*?)$(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if not found:
+        raise SimulationError("no .subckt ldo in the netlist")
+    nets = set()
+    for line in found[2].splitlines():
+        words = line.split()
+        if words and words[0][0] in "NnRrCc":
+            nets.update(words[1:5] if words[0][0] in "Nn" else words[1:3])
+    nets = sorted(nets - set(found[1].split()) - {"0"})
+    probes = ["v(vdco)"] + [f"v(xldo.{net})" for net in nets]
+    deck = "\n".join([head, f"Vdd vdd 0 {c['vdd']:.4g}", f"Vrefsrc vref_src 0 {c['vref']:.4g}",
+                      "Rvref vref_src vref 10k", f"Ven en 0 {c['vdd']:.4g}", "Xldo vdd 0 vref en vdco ldo",
+                      f"Iload vdco 0 {load:.6g}", ".control", "op", f"print {' '.join(probes)}", ".endc"])
+    log = run(deck, "ldo_state")
+    state = {}
+    for probe in probes:
+        value = re.search(rf"^{re.escape(probe)}\s*=\s*(\S+)", log, re.M)
+        if not value:
+            raise SimulationError(f"LDO state: {probe} not printed")
+        state[probe[2:-1]] = float(value[1])
+    if abs(state["vdco"] - c["vref"]) > 0.05:
+        raise SimulationError(f"LDO state: vdco {state['vdco']:.3f} V at {load * 1e3:.2f} mA")
+    return state
+
+
+def initial(state, prefix="", outputs=("vdco",)):
+    """The LDO's state as initial conditions, for an LDO instance under prefix."""
+    values = []
+    for net, value in state.items():
+        values += [f"v({prefix}{name})={value:.6f}" for name in outputs] if net == "vdco" else \
+                  [f"v({prefix}{net})={value:.6f}"]
+    return ".ic " + " ".join(values)
+
+
+def fits(c, folder, head):
+    """Light fits of the ring at this corner: the band for 3.0 GHz, then T(f, vdco), the proportional step, the
+    load current and the divider's first edge around the preset codes."""
+    # band nearest 3.0 GHz at mid code, from two bands; the fine reach of about one band either side
+    # of mid code covers the rest
+    segment = 2.4e-9
+    probe = [(60, 0, 0.6)]
+    bands = (2, 12)
+    jobs = [(head + ring_deck(c, band, probe, 0.6, f"band{band}.raw", t_segment=3.2e-9), f"fit_band{band}")
+            for band in bands]
+    run_pair(jobs)
+    probes = [segment_periods(read_raw(folder / f"band{band}.raw"), probe, 3.2e-9)[0] for band in bands]
+    mid = np.array([found["period"] for found in probes])
+    per_band = (mid[1] - mid[0]) / (bands[1] - bands[0])
+    if per_band <= 0:
+        raise SimulationError(f"band {bands[1]} is not slower than band {bands[0]}: {mid * 1e12} ps")
+    band = int(round(bands[0] + (T_TARGET - mid[0]) / per_band))
+    if not 0 <= band <= 31:
+        raise SimulationError(f"no band reaches {T_TARGET * 1e12:.1f} ps: {mid * 1e12} ps at bands {bands}")
+    guess = int(np.clip(60 + (T_TARGET - (mid[0] + per_band * (band - bands[0]))) / (per_band / 50), 12, 108))
+    first, second = guess - 12, guess + 12
+
+    # around the preset: the whole vdco domain on the LDO, and the ring alone on two supplies
+    domain = [(first, 0, 0.6), (second, 0, 0.6), (second, 1, 0.6)]
+    supply = [(guess, 0, 0.59), (guess, 0, 0.61)]
+    # the ring draws about half of what the whole vdco domain draws
+    ldo = ldo_state(c, head, 2 * probes[0]["current"] * probes[0]["period"] / T_TARGET)
+    run_pair([(head + ring_deck(c, band, domain, 0.6, "domain.raw", full=True, ldo=ldo), "fit_domain"),
+              (head + ring_deck(c, band, supply, 0.6, "supply.raw"), "fit_supply")])
+    domain_data = read_raw(folder / "domain.raw")
+    near = segment_periods(domain_data, domain, segment)
+    rails = segment_periods(read_raw(folder / "supply.raw"), supply, segment)
+    per_leg = (near[1]["period"] - near[0]["period"]) / (second - first)
+    if per_leg <= 0:
+        raise SimulationError(f"fine slope {per_leg * 1e12:.3f} ps per leg at band {band} is not positive")
+    legs = int(round(first + (T_TARGET - near[0]["period"]) / per_leg))
+    if not 0 <= legs <= 120:
+        raise SimulationError(f"preset legs {legs} out of range at band {band}")
+    period = near[0]["period"] + per_leg * (legs - first)
+    per_volt = -(rails[1]["period"] - rails[0]["period"]) / ((rails[1]["vdco"] - rails[0]["vdco"])
+                                                             * 0.5 * (rails[0]["period"] + rails[1]["period"]))
+
+    # load current of the vdco domain against the period
+    i1, i2, t1, t2 = near[0]["current"], near[1]["current"], near[0]["period"], near[1]["period"]
+    charge = (i1 - i2) / (1 / t1 - 1 / t2)
+    static = i1 - charge / t1
+    if charge <= 0 or static < 0:
+        charge, static = 0.5 * (i1 * t1 + i2 * t2), 0.0
+
+    # the divider's first edge after the common release, counted in ring edges
+    t = domain_data["time"]
+    feedback = crossings(t, domain_data["fb"], 0.3)
+    ring = crossings(t, domain_data["out"], 0.3)
+    feedback, ring = feedback[feedback > RING_START], ring[ring > RING_START]
+    if feedback.size == 0:
+        raise SimulationError("the divider gave no feedback edge in the fit run")
+    before = np.nonzero(ring < feedback[0])[0]
+    if before.size == 0:
+        raise SimulationError("feedback edge before the first ring edge in the fit run")
+    return {
+        "band": band, "legs": legs, "period": period, "per_leg": per_leg,
+        "prop": near[2]["period"] - near[1]["period"], "per_volt": per_volt, "vdco": near[0]["vdco"],
+        "load_static": static, "load_charge": charge,
+        "divider_first": int(before[-1] + 1), "divider_delay": float(feedback[0] - ring[before[-1]]),
+        "band_mid_ps": list(mid * 1e12),
+    }
+
+
+# analysis
+
+JOHNSON = {(0, 0, 0, 0): 0, (1, 0, 0, 0): 1, (1, 1, 0, 0): 2, (1, 1, 1, 0): 3,
+           (1, 1, 1, 1): 4, (0, 1, 1, 1): 5, (0, 0, 1, 1): 6, (0, 0, 0, 1): 7}
+
+
+def sample(t, v, when):
+    return np.interp(when, t, v)
+
+
+def decisions(data, vdd):
+    """Reference edges on the 4 ns source, the feedback edge nearest each, and the latched decision."""
+    t = data["time"]
+    reference_edges = crossings(t, data["clk_ref"], vdd / 2)
+    slow = reference_edges[1:][np.diff(reference_edges) > 0.75 * T_REF]
+    feedback = crossings(t, data["fb"], 0.3)
+    if slow.size < 3 or feedback.size < 3:
+        raise SimulationError(f"{slow.size} reference and {feedback.size} feedback edges: the loop did not run")
+    errors, kept = [], []
+    for edge in slow:
+        near = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(near - edge) < T_REF / 2 and edge + 1.5e-9 < t[-1]:
+            errors.append(near - edge)
+            kept.append(edge)
+    kept = np.array(kept)
+    if kept.size < 3:
+        raise SimulationError("fewer than three decisions with a feedback edge nearby")
+    early = sample(t, data["bb_now"], kept + 1.0e-9) > vdd / 2
+    return kept, np.array(errors), early
+
+
+def analyse_settling(data, vdd):
+    edges, errors, early = decisions(data, vdd)
+    t = data["time"]
+    lock = data["l_lock"] > vdd / 2
+    rise = np.nonzero(lock[1:] & ~lock[:-1])[0]
+    locked = 0
+    lock_at = float("nan")
+    if rise.size:
+        lock_at = t[rise[0] + 1]
+        held = bool(lock[rise[0] + 1:].all()) and t[-1] - lock_at >= 0.99 * LOCK_HOLD
+        last = errors[edges > lock_at]
+        locked = int(held and last.size >= 8 and abs(last.mean()) < 15e-12)
+    return {"locked": locked, "initial_error": errors[0], "lock_at": lock_at - edges[0],
+            "final_error": errors[-8:].mean(), "cycles": edges.size}
+
+
+def count_check(data, edges, vdd, period):
+    """8 C + J at each strobe from the captured Johnson state and the pclk edges; and ring edges per cycle."""
+    t = data["time"]
+    ring = crossings(t, data["dco_out"], 0.3)
+    per_cycle = np.array([np.count_nonzero((ring > a) & (ring <= b)) for a, b in zip(edges[:-1], edges[1:])])
+    strobes = crossings(t, data["strobe_hi"], vdd / 2)
+    strobes = strobes[strobes > edges[0]]
+    pclk = crossings(t, data["pclk_hi"], vdd / 2)
+    state = lambda names, when, level: tuple(int(sample(t, data[n], when) > level) for n in names)
+
+    # the prescaler state that each pclk edge belongs to
+    marks = set()
+    for edge in pclk[pclk > edges[0]]:
+        before = ring[ring < edge]
+        if before.size:
+            found = state(["q0", "q1", "q2", "q3"], before[-1] + 0.5 * period, 0.3)
+            if found not in JOHNSON:
+                raise SimulationError(f"prescaler in illegal state {found}")
+            marks.add(JOHNSON[found])
+    if len(marks) != 1:
+        raise SimulationError(f"pclk rises at prescaler states {sorted(marks)}, expected one")
+    mark = marks.pop()
+
+    counts = []
+    for strobe in strobes:
+        if strobe + period > t[-1]:
+            break
+        found = state([f"ph_hi{k}" for k in range(4)], strobe + period, vdd / 2)
+        if found not in JOHNSON:
+            raise SimulationError(f"captured an illegal prescaler state {found}")
+        j = JOHNSON[found]
+        c = np.count_nonzero(pclk < strobe + (4 - (j - mark) % 8) * period)
+        counts.append(8 * c + j)
+    return per_cycle, np.diff(counts)
+
+
+def analyse_transistor(data, vdd, period):
+    edges, errors, early = decisions(data, vdd)
+    per_cycle, steps = count_check(data, edges, vdd, period)
+    counted = bool(per_cycle.size >= TRANSISTOR_CYCLES - 1 and np.all(per_cycle == N)
+                   and steps.size >= TRANSISTOR_CYCLES - 2 and np.all(steps == N))
+
+    # the limit cycle: from the first change of decision to the end
+    change = np.nonzero(early[1:] != early[:-1])[0]
+    if change.size == 0 or edges.size - (change[0] + 1) < 3:
+        raise SimulationError(f"the decision did not settle into a limit cycle in {edges.size} cycles: "
+                              f"errors {np.round(errors * 1e12, 1)} ps")
+    window = slice(change[0] + 1, None)
+    static = errors[window].mean()
+
+    # Decisions are judged against the lock point rather than zero, because the detector's own offset
+    # moves the point where it flips. Every clear decision must point the right way, and the first
+    # cycles must bring the error toward the lock point.
+    offset = errors - static
+    clear = np.abs(offset) > 5e-12
+    agree = bool(np.all(early[clear] == (offset[clear] < 0)))
+    shrink = bool(abs(offset[min(3, change[0] + 1)]) < abs(offset[0]))
+    t = data["time"]
+    start = max(edges[window][0], edges[-1] - (JITTER_CYCLES - 0.5) * T_REF)
+    out_edges = periodjitter.edges(t, data["out_clk"], vdd / 2)
+    jitter = periodjitter.period_jitter_pp(out_edges, start=start, stop=edges[-1])
+    span = (t >= start) & (t <= edges[-1])
+    power = -vdd * np.trapezoid(data["i(vdd)"][span], t[span]) / (t[span][-1] - t[span][0])
+    return {"locked": int(counted and agree and shrink), "counted": counted, "agree": agree, "shrink": shrink,
+            "initial_error": errors[0], "static_error": static, "jitter": jitter, "power": power,
+            "errors": errors, "early": early, "per_cycle": per_cycle, "steps": steps, "window_start": start}
+
+
+def count_transistors(netlist, top):
+    """Devices under each instance, following subcircuits down."""
+    cells, current = {}, None
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            cells[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            cells[current].append(words)
+
+    def devices(cell):
+        total = 0
+        for words in cells[cell]:
+            if words[0][0] in "Nn":
+                total += 1
+            elif words[0][0] in "Xx":
+                name = next(w for w in reversed(words) if "=" not in w).lower()
+                total += devices(name)
+        return total
+
+    return sum(devices(cell) for cell in top)
+
+
+def usage(log):
+    found = re.search(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", log)
+    points = re.search(r"Transient timepoints = (\d+)", log)
+    if not found or not points:
+        raise SimulationError("ngspice printed no run statistics")
+    return float(found[1]), int(points[1])
+
+
+def main():
+    began = time.time()
+    c = corner()
+    folder = workdir()
+    vdd = c["vdd"]
+    head = header(PARENTS)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
+    missing = [cell for cell in LEAVES if f".subckt {cell} " not in netlist]
+    if missing:
+        raise SimulationError(f"signoff netlisted no {', '.join(missing)}")
+
+    fit = fits(c, folder, head)
+    fitted = time.time()
+    library, order = build_logic(folder / "logic", fit["band"], fit["legs"])
+
+    ldo = ldo_state(c, head, fit["load_static"] + fit["load_charge"] / fit["period"])
+    settle_deck = head + settling_deck(c, fit, logic_block(library, order, vdd, True), "settle.raw", ldo)
+    whole_deck = head + transistor_deck(c, fit["divider_first"], fit["divider_delay"],
+                                        logic_block(library, order, vdd, False, in_lock=True), "whole.raw",
+                                        60e-9, ldo)
+    settle_log, whole_log = run_pair([(settle_deck, "settle"), (whole_deck, "whole")])
+    for name, log in (("settle", settle_log), ("whole", whole_log)):
+        if "placed" not in log:
+            raise SimulationError(f"{name}: the ring never started, so the reference was not placed")
+
+    settle = analyse_settling(read_raw(folder / "settle.raw"), vdd)
+    whole = analyse_transistor(inside(read_raw(folder / "whole.raw")), vdd, fit["period"])
+
+    cpu, points = usage(whole_log)
+    parents = "".join((ROOT / "spice" / f"{name}.sp").read_text().lower() for name in PARENTS)
+    devices = count_transistors(netlist + parents, ["amadco_analog"])
+    simulated = (read_raw(folder / "whole.raw")["time"][-1]) * 1e12
+    report(
+        locked=int(settle["locked"] and whole["locked"]),
+        static_phase_error_ps=whole["static_error"] * 1e12,
+        period_jitter_pp_ps=whole["jitter"] * 1e12,
+        analog_power_mw=whole["power"] * 1e3,
+        settle_locked=settle["locked"],
+        settle_initial_error_ps=settle["initial_error"] * 1e12,
+        settle_lock_ns=settle["lock_at"] * 1e9,
+        settle_final_error_ps=settle["final_error"] * 1e12,
+        transistor_locked=whole["locked"],
+        transistor_initial_error_ps=whole["initial_error"] * 1e12,
+        transistor_count_right=int(whole["counted"]),
+        transistor_sign_right=int(whole["agree"] and whole["shrink"]),
+        fit_band=fit["band"],
+        fit_legs=fit["legs"],
+        fit_leg_step_ps=fit["per_leg"] * 1e12,
+        fit_prop_step_ps=fit["prop"] * 1e12,
+        transistors=devices,
+        cpu_us_per_transistor_ps=cpu / devices / simulated * 1e6,
+        fit_minutes=(fitted - began) / 60,
+        wall_minutes=(time.time() - began) / 60,
+    )
+    print(f"# errors ps {np.round(whole['errors'] * 1e12, 2).tolist()}", file=sys.stderr)
+    print(f"# early {whole['early'].astype(int).tolist()} ring edges {whole['per_cycle'].tolist()} "
+          f"count steps {whole['steps'].tolist()}", file=sys.stderr)
+    print(f"# fit {json.dumps(fit)}", file=sys.stderr)
+    print(f"# transistor run {cpu:.0f} s CPU, {points} points, {simulated / 1e3:.1f} ns", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, periodjitter.JitterError, OSError, ValueError, KeyError) as failure:
+        print(f"loop: {failure}", file=sys.stderr)
+        sys.exit(1)

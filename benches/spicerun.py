@@ -1,0 +1,96 @@
+"""Shared plumbing for the command benches: corner header, ngspice runs and waveform reading."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+_ERROR = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+    r"Unable to open input file|^Too (few|many) parameters for subcircuit|could not find a valid modelname",
+    re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner name and parameters that signoff set, or the typical corner for a run by hand."""
+    env = os.environ
+    return {
+        "name": env.get("SIGNOFF_CORNER", "tt"),
+        "vdd": float(env.get("SIGNOFF_VDD", 0.70)),
+        "temp": float(env.get("SIGNOFF_TEMP", 25)),
+        "cwire": float(env.get("SIGNOFF_CWIRE", 0.15e-15)),
+        "rscale": float(env.get("SIGNOFF_RSCALE", 1.0)),
+        "cscale": float(env.get("SIGNOFF_CSCALE", 1.0)),
+        "vref": float(env.get("SIGNOFF_VREF", 0.60)),
+    }
+
+
+def workdir():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bench"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def header(parents=()):
+    """Models and corner parameters, the leaf cells signoff netlisted, then our parent levels."""
+    try:
+        head = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set; run the bench through signoff") from None
+    lines = [head, cells]
+    lines += [f".include {ROOT / 'spice' / (name + '.sp')}" for name in parents]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, name, folder=None, timeout_s=3600):
+    """Run one deck in batch mode; any error line, a non-zero exit or a time-out raises."""
+    folder = Path(folder or workdir())
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice did not finish in {timeout_s} s") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = _ERROR.findall(log)
+    if done.returncode != 0 or found:
+        bad = [line for line in log.splitlines() if _ERROR.search(line)][:3]
+        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): {bad}; see {folder / name}.log")
+    return log
+
+
+def read_wrdata(path, columns):
+    """Columns written by wrdata: pairs of (x, y); returns x and each y."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path}: expected {columns} signals, found shape {data.shape}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def crossings(t, v, level, rising=True):
+    """Interpolated times where v crosses level in one direction."""
+    above = v > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def report(**figures):
+    """Print figures as signoff reads them: one 'name = number' a line."""
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    sys.stdout.flush()

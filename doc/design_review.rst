@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand and with small
+cycle models of the counting and bang-bang arithmetic. A second reading of the plan against the specification added
+cases R15 to R20. No limit was changed by either. The table keeps each failing case, how bad it was, what the design
+does about it, and the run that now covers it. Where that run does not exist yet, the table says so, and the item is
+on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Counting pclk periods (8 DCO cycles) is too coarse for the band search. At N = 8 and W = 16 one count is
+       6.25 % of the frequency, about two bands, and a third of starts ended on a band that could not reach the
+       target.
+     - high
+     - The count is in DCO cycles, 8·C + J, with J the Johnson prescaler state captured on a reference edge
+       retimed into the DCO domain. The band steps by one when fine saturates and the residue keeps its sign.
+     - model bench (lock_time at every N), logic bench band-edge case
+   * - R2
+     - Gain calibration read a zero slope on good parts (N = 8, ff), setting cal_error on a working DCO.
+     - high
+     - DCO-cycle counts give 9 to 17 counts across the fine range, and a zero difference is measured once more.
+     - logic bench cases for a slope at the table edge and for a calibration that cannot succeed
+   * - R3
+     - The bang-bang loop could not capture what counting left (±1 pclk count is 62 to 125 MHz) and slipped cycles
+       at N = 8.
+     - high
+     - Hand-off at ±1 DCO-cycle count, the divider re-phased at hand-off, and a gear shift of P from 16 legs to 1
+       and I from 2 to 1/16 over 48 cycles.
+     - model bench (lock_time, relock_time), logic bench hand-off case
+   * - R4
+     - With one cycle of latency the limit cycle runs 3 to 4 equal decisions, 3.9 to 5.4 ps rms at tt.
+     - high
+     - P acts in the same cycle through the proportional leg driven by the detector's latch, and the integral
+       fraction is dithered by a first-order sigma-delta.
+     - loop bench (period_jitter); the jitter bench for integrated_jitter is not built yet
+   * - R5
+     - A lock criterion of 32 alternating decisions is never met by a real limit cycle.
+     - high
+     - Lock after 32 cycles with the residue within one count, a sign change of bb in every 16 cycles (R15) and
+       the accumulator within 4 legs.
+     - model bench (lock_time), logic bench
+   * - R6
+     - After an N change the stored gain and band step were wrong by the square of the N ratio, up to 3.06 times.
+     - high
+     - Slope and band period are kept in period terms and scaled by (N_cal/N)² for each N.
+     - model bench (relock_time over all 42 ordered N changes)
+   * - R7
+     - out_clk was gated by lock, which fell only after the DCO had moved, so band jumps showed 150 to 200 ps
+       periods and reset cut a runt.
+     - high
+     - On every N change, loss of lock, halt and reset the gate closes first and nothing moves until its
+       acknowledge returns from the DCO domain.
+     - halt bench (halt_min_period), model bench (model_min_period and its assertions)
+   * - R8
+     - With a NAND enable the ring stops with its output high.
+     - medium
+     - out is taken from a node that rests low, halted asserts after out has been low a full reference cycle, and
+       bb and acc freeze while dco_en is low.
+     - halt bench (halt_stopped_low), logic bench halt case
+   * - R9
+     - DCO control gates on the 0.70 V rail bypass the LDO and add 0.5 to 1.2 ps pp of ripple jitter.
+     - high
+     - Every DCO control input ends in an inverter on vdco, and the ripple bench drives the codes from cells on the
+       rippled rail.
+     - ripple bench (ripple_jitter)
+   * - R10
+     - The LDO sits near dropout at ss, with 8 to 15 dB of PSRR and 4.4 to 9.3 ps of ripple jitter.
+     - high
+     - Pass device sized for 20 mV of dropout at 4 mA at ss, error amplifier gain of 21 or more at 10 MHz, ripple
+       budgeted at the ss trough.
+     - ripple bench, ldo bench (dropout_mv, psrr_10mhz_db)
+   * - R11
+     - The static phase error budget could not close: 8 ps aperture plus 8 ps mismatch plus 3.4 ps of dither
+       asymmetry is 19.4 ps against 15 ps.
+     - medium
+     - A matched replica on the clock side holds the aperture offset to 3 ps, and mismatch is budgeted at 8 ps.
+     - detector bench (detector_offset), loop bench (static_phase_error)
+   * - R12
+     - The loop bench could not settle a +30 ps step in 16 transistor cycles, and a settle on transistors would
+       cost about 4 hours a corner.
+     - high
+     - The loop rows come from the two runs the specification allows, tracking starts with I ≤ P/16, and the full
+       transistor loop at tt is a make target outside CI.
+     - loop bench (lock_typical, lock_corners); the full-loop make target is not built yet
+   * - R13
+     - The CPU time of the plan was understated (DCO of at least 652 transistors, CI of 73 to 96 minutes).
+     - medium
+     - Binary groups of identical legs, transistors counted from the netlists, the two-run loop and faults on
+       short benches.
+     - transistor counts and bench CPU times in the README
+   * - R14
+     - Loss of lock fires only after lock, so an acquisition that never locks waits for ever.
+     - medium
+     - An acquisition that has not locked in 3 µs starts again from the band search.
+     - logic bench case with a reference that stops and returns
+   * - R15
+     - With the specified 35 mV, 10 MHz rail sine the phase swings about 90 ps pp and bb keeps one sign for about
+       12 cycles, so a sign change in every 8 cycles never comes and lock never asserts.
+     - high
+     - A sign change is required in every 16 cycles, longer than half a ripple period.
+     - model bench runs lock, relock and hold with the rail sine applied
+   * - R16
+     - A Johnson prescaler can power up in the closed loop of eight illegal states and count three times too fast.
+     - high
+     - dco_en low forces the prescaler to 0000, which releases before the first DCO edge.
+     - counters bench (prescaler_recovers, started from 0100)
+   * - R17
+     - The count 8·C + J can be eight low when the reference edge falls just after the prescaler wraps, because C
+       changes later than J.
+     - high
+     - C is sampled at the strobe and again half a pclk period later, and J selects which sample to use.
+     - logic bench case with a realistic counter delay
+   * - R18
+     - An N change during halt wakes the tile at the old frequency with lock high.
+     - high
+     - The N the codes were found for is stored, and a different N at wake keeps the gate closed and runs the
+       N-change sequence.
+     - logic bench halt-with-N-change case
+   * - R19
+     - A ripple run from a trough to a crest of the rail can report half the real period jitter, because vdco
+       ripple leads the rail.
+     - medium
+     - The ripple bench fits a 10 MHz sine of free phase and offset to the period data (or simulates a whole
+       period) and reports the full peak-to-peak.
+     - ripple bench
+   * - R20
+     - Accumulating the residue across windows made acquisition an undamped double integrator that looks settled
+       while 2 % off.
+     - high
+     - acc is updated from each window's own residue, and at hand-off the divider restarts with div_sync and the
+       accumulated count is cleared.
+     - model bench (lock_time, relock_time), logic bench hand-off case

@@ -1,0 +1,69 @@
+// Ring DCO: each half period from the codes and vdco at the edge
+`timescale 1ps/1fs
+module dco_model (
+  input  logic        dco_en,
+  input  logic [4:0]  band,
+  input  logic [31:0] fine,
+  input  logic        bb_now,
+  input  logic        prop_en,
+  input  real         vdco,
+  output logic        out,
+  output logic        running,
+  output int          edges
+);
+  import model_pkg::*;
+
+  // T(b, f, vdco) = (t0 + drift + b*tc + f*(g1 + gbf*b) + g2*f^2 + prop) * (1 - kv*(vdco - vnom)),
+  // where f counts the three-input legs and drift is a slow shift a testbench may apply, as temperature would.
+  real t0, tc, g1, g2, gbf, kv, vnom, tprop, vmin, drift;
+  logic ring;
+
+  initial begin
+    t0 = need("dco_t0_ps");
+    tc = need("dco_tc_ps");
+    g1 = need("dco_g1_ps");
+    g2 = need("dco_g2_ps");
+    gbf = need("dco_gbf_ps");
+    kv = need("dco_kv");
+    vnom = need("dco_vnom");
+    tprop = need("dco_tprop_ps");
+    vmin = need("dco_vmin");
+    drift = 0.0;
+  end
+
+  function automatic int legs(logic [31:0] code);
+    int total = 0;
+    for (int i = 0; i < 8; i++) total += int'(code[4*i +: 4]);
+    return total;
+  endfunction
+
+  function automatic real period();
+    real f = real'(legs(fine));
+    real b = real'(band);
+    real nominal = t0 + drift + b * tc + f * (g1 + gbf * b) + g2 * f * f;
+    if (prop_en && bb_now) nominal += tprop;
+    return nominal * (1.0 - kv * (vdco - vnom));
+  endfunction
+
+  // The output is gated by the enable, so a falling dco_en ends a high phase at once.
+  assign out = ring & dco_en;
+
+  initial begin
+    ring = 1'b0;
+    running = 1'b0;
+    edges = 0;
+    forever begin
+      wait (dco_en && vdco > vmin);
+      running = 1'b1;
+      #(0.5 * period());
+      while (dco_en) begin
+        ring = 1'b1;
+        edges++;
+        #(0.5 * period());
+        ring = 1'b0;
+        #(0.5 * period());
+      end
+      running = 1'b0;
+    end
+  end
+endmodule

@@ -1,0 +1,72 @@
+// Lock qualification and loss of lock
+module amadco_lock_detect (
+    input  logic               clk_ref,
+    input  logic               clear,
+    input  logic               freeze,
+    input  logic               restart,
+    input  logic               qualify,
+    input  logic               short_count,
+    input  logic               bb,
+    input  logic               window_done,
+    input  logic signed [15:0] residue,
+    input  logic [10:0]        acc,
+    output logic               qualified,
+    output logic               lost,
+    output logic [5:0]         count
+);
+    // Lock needs 32 cycles (16 at wake) in which every window read within one
+    // count, bb changed sign at least once in every 16 cycles and acc stayed
+    // within 4 legs. Sixteen, not eight, because rail ripple alone can hold bb
+    // on one sign for about twelve cycles while the phase is fine.
+    logic        bb_last;
+    logic        changed;
+    logic [1:0]  settle;
+    logic [4:0]  run;
+    logic [10:0] acc_start;
+    logic [1:0]  misses;
+    logic        outside;
+    logic        drift;
+    logic        stuck;
+    logic [11:0] distance;
+
+    assign outside  = residue > 16'sd1 || residue < -16'sd1;
+    assign distance = acc > acc_start ? 12'(acc - acc_start) : 12'(acc_start - acc);
+    assign drift    = distance > 12'd64;
+    assign stuck    = run >= 5'd16;
+
+    always_ff @(posedge clk_ref)
+        if (clear || restart) begin
+            bb_last   <= bb;
+            changed   <= 1'b0;
+            settle    <= '0;
+            run       <= '0;
+            acc_start <= acc;
+            misses    <= '0;
+            count     <= '0;
+        end else if (!freeze && qualify) begin
+            bb_last <= bb;
+            if (settle != 2'd2)
+                settle <= settle + 2'd1;
+            if (bb != bb_last && settle == 2'd2) begin
+                run     <= '0;
+                changed <= 1'b1;
+            end else if (!stuck) begin
+                run <= run + 5'd1;
+            end
+
+            if (window_done)
+                misses <= outside ? (misses == 2'd2 ? 2'd2 : misses + 2'd1) : 2'd0;
+
+            if (stuck || drift || (window_done && outside)) begin
+                count     <= '0;
+                changed   <= 1'b0;
+                acc_start <= acc;
+            end else if (count != 6'd63) begin
+                count <= count + 6'd1;
+            end
+        end
+
+    // a count of 16 at wake cannot see a 16-cycle run, so it also needs a change
+    assign qualified = count >= (short_count ? 6'd16 : 6'd32) && changed && !stuck;
+    assign lost      = misses == 2'd2;
+endmodule

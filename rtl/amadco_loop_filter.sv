@@ -1,0 +1,151 @@
+// Fine-code accumulator, gear shift and sigma-delta dither
+//
+// acc holds the fine leg count with four fractional bits (0 to 1920). Each
+// acquisition window adds residue << shift. In tracking every cycle adds or
+// takes I, and the code is acc plus or minus (P-1)/2 legs, dithered by a
+// first-order sigma-delta, so the mean code does not move as P steps from 64,
+// 32 or 16 legs down to 1 with I = P/16, eight cycles a stage.
+module amadco_loop_filter (
+    input  logic               clk_ref,
+    input  logic               clear,
+    input  logic               freeze,
+    input  logic               load,
+    input  logic [10:0]        load_value,
+    input  logic               window_update,
+    input  logic signed [15:0] residue,
+    input  logic [3:0]         shift,
+    input  logic               track,
+    input  logic               track_start,
+    input  logic               wake_start,
+    input  logic               settled_start,
+    input  logic               bb,
+    output logic [6:0]         legs,
+    output logic [31:0]        fine,
+    output logic [10:0]        acc,
+    output logic               at_top,
+    output logic               at_bottom,
+    output logic               geared_down
+);
+    localparam int TOP = 120 * 16;
+
+    logic [5:0]         gear_age;
+    logic               pulled_in;
+    logic [2:0]         waiting;
+    logic               woken;
+    logic               bb_last;
+    logic [1:0]         changes;
+    logic [2:0]         stage;
+    logic [3:0]         dither;
+    logic [6:0]         propo;
+    logic [5:0]         first_gear;
+
+    function automatic logic [10:0] saturate(input logic signed [20:0] value);
+        if (value < 0)
+            return '0;
+        if (value > 21'(TOP))
+            return 11'(TOP);
+        return 11'(value);
+    endfunction
+
+    // P in legs and I in 1/16 legs are the same number. The first stage comes
+    // from the gain table, so that P exceeds the two counts of frequency error
+    // a hand-off can leave (16 legs at 0.2 ps a leg, nearly 40 at 0.1 ps and
+    // N = 8). A wake starts there too, since the restart can leave a DCO
+    // period of phase.
+    assign stage      = gear_age[5:3];
+    assign propo      = 7'd64 >> stage;
+    assign first_gear = shift >= 4'd9 ? 6'd0 : shift == 4'd8 ? 6'd8 : 6'd16;
+
+    // Both outcomes of bb are worked out from registers and bb only picks one
+    // at the end. It arrives half a cycle late from the retiming flop, and the
+    // adders, saturation, dither and mapping behind it did not fit in the rest.
+    logic [10:0] next_acc [2];
+    logic [3:0]  next_dither [2];
+    logic [6:0]  next_legs [2];
+    logic [31:0] next_fine [2];
+
+    for (genvar decision = 0; decision < 2; decision++) begin : outcome
+        logic signed [20:0] total;
+        logic signed [20:0] code;
+        logic [10:0]        code_sat;
+        logic [4:0]         dither_sum;
+        logic [7:0]         code_dither;
+
+        always_comb begin
+            total = 21'(acc);
+            if (load)
+                total = 21'(load_value);
+            else if (window_update)
+                total = 21'(acc) + (21'(residue) <<< shift);
+            else if (track && pulled_in)
+                total = decision != 0 ? 21'(acc) + 21'(propo) : 21'(acc) - 21'(propo);
+            next_acc[decision] = saturate(total);
+
+            code = 21'(next_acc[decision]);
+            if (track)
+                code = decision != 0 ? code + 21'(propo - 7'd1) * 21'd8 : code - 21'(propo - 7'd1) * 21'd8;
+            code_sat    = saturate(code);
+            dither_sum  = {1'b0, dither} + {1'b0, code_sat[3:0]};
+            code_dither = {1'b0, code_sat[10:4]} + {7'd0, dither_sum[4]};
+            next_dither[decision] = dither_sum[3:0];
+            next_legs[decision]   = code_dither > 8'd120 ? 7'd120 : code_dither[6:0];
+        end
+
+        amadco_fine_map mapping (.legs(next_legs[decision]), .fine(next_fine[decision]));
+    end
+
+    always_ff @(posedge clk_ref)
+        if (clear) begin
+            acc      <= 11'(60 * 16);
+            dither   <= '0;
+            legs     <= 7'd60;
+            fine     <= 32'h8888_7777;
+            gear_age  <= '0;
+            pulled_in <= 1'b0;
+            waiting   <= '0;
+            woken     <= 1'b0;
+            bb_last   <= 1'b0;
+            changes   <= '0;
+        end else if (!freeze) begin
+            acc     <= next_acc[bb];
+            dither  <= next_dither[bb];
+            legs    <= next_legs[bb];
+            fine    <= next_fine[bb];
+            bb_last <= bb;
+            if (track_start) begin
+                // a start in lock begins in the last gear, already pulled in
+                gear_age  <= settled_start ? 6'd48 : first_gear;
+                pulled_in <= settled_start;
+                waiting   <= '0;
+                woken     <= wake_start;
+                changes   <= '0;
+            end else if (track && !pulled_in) begin
+                // The integral path and the gears wait for the first bb sign
+                // change, at most eight cycles after a hand-off (whose
+                // frequency error P may not hold) and without limit after a
+                // wake. The first two decisions see no real divider edge yet.
+                pulled_in <= (bb != bb_last && waiting >= 3'd2) || (waiting == 3'd7 && !woken);
+                if (waiting != 3'd7)
+                    waiting <= waiting + 3'd1;
+            end else if (track && gear_age != 6'd48) begin
+                // A stage hands over after two sign changes in its eight
+                // cycles. A gear taken while the phase still slews leaves a
+                // small P facing a large error and the loop slips cycles.
+                if (gear_age[2:0] == 3'd7) begin
+                    changes <= '0;
+                    if (changes == 2'd2 || (changes == 2'd1 && bb != bb_last))
+                        gear_age <= gear_age + 6'd1;
+                    else
+                        gear_age <= {gear_age[5:3], 3'd0};
+                end else begin
+                    gear_age <= gear_age + 6'd1;
+                    if (bb != bb_last && changes != 2'd2)
+                        changes <= changes + 2'd1;
+                end
+            end
+        end
+
+    assign at_top    = acc == 11'(TOP);
+    assign at_bottom = acc == '0;
+    assign geared_down = gear_age == 6'd48;
+endmodule

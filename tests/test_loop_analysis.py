@@ -1,0 +1,114 @@
+"""Measurements of the loop bench against signals with known answers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
+
+VDD = 0.7
+STEP = 0.5e-12
+
+
+def square(t, rises, width, high, edge=10e-12):
+    """A clock that rises at each time in rises, with linear edges."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        up = np.clip((t - rise + edge / 2) / edge, 0, 1)
+        down = np.clip((t - rise - width + edge / 2) / edge, 0, 1)
+        v = np.maximum(v, high * (up - down))
+    return v
+
+
+def loop_signals(offsets, early):
+    """Reference edges every 4 ns after a fast start, feedback edges offset from them, and the decisions."""
+    slow = 10e-9 + loop.T_REF * np.arange(len(offsets))
+    t = np.arange(0, slow[-1] + 3e-9, STEP)
+    rises = np.concatenate([[2e-9, 6e-9], slow])
+    feedback = slow + np.array(offsets)
+    decision = np.zeros_like(t)
+    for edge, value in zip(slow, early):
+        decision[t >= edge + 0.3e-9] = VDD * value
+    return {"time": t, "clk_ref": square(t, rises, 2e-9, VDD), "fb": square(t, feedback, 2e-9, 0.6),
+            "bb_now": decision}
+
+
+@pytest.mark.parametrize("offsets", [[12e-12, -7e-12, 3e-12, 0.5e-12], [-7e-12, 12e-12, 0.5e-12, 3e-12]])
+def test_decisions_give_the_feedback_offset_with_its_sign(offsets):
+    early = [1, 0, 1, 0]
+    edges, errors, decided = loop.decisions(loop_signals(offsets, early), VDD)
+    assert edges.size == len(offsets)
+    assert np.allclose(errors, offsets, atol=0.05e-12)
+    assert decided.astype(int).tolist() == early
+
+
+def test_decisions_fail_without_feedback():
+    data = loop_signals([1e-12, 2e-12, 3e-12, 4e-12], [0, 0, 0, 0])
+    data["fb"] = np.zeros_like(data["fb"])
+    with pytest.raises(SimulationError):
+        loop.decisions(data, VDD)
+
+
+def test_fine_spread_keeps_the_leg_count_and_order():
+    previous = [0] * 8
+    for legs in range(121):
+        stages = loop.legs_to_fine(legs)
+        assert sum(stages) == legs
+        assert all(now >= before for now, before in zip(stages, previous))
+        assert max(stages) <= 15
+        previous = stages
+
+
+def test_transistor_count_follows_subcircuits():
+    netlist = """
+.subckt leaf a b vss
+Nn1 a b vss vss nmos_lvt l=20n nfin=1
+Np1 a b vdd vdd pmos_lvt l=20n nfin=1
+Cw_a a vss 1f
+.ends leaf
+.subckt pair a b vss
+X1 a m vss leaf
+X2 m b vss leaf
+Nn3 a b vss vss nmos_lvt l=20n nfin=2
+.ends pair
+"""
+    assert loop.count_transistors(netlist, ["pair"]) == 5
+    assert loop.count_transistors(netlist, ["leaf", "pair", "leaf"]) == 9
+
+
+def test_port_order_reads_the_generated_headers(tmp_path):
+    (tmp_path / "inputs.h").write_text(f"VL_DATA(16,din,{len(loop.INPUTS) - 1},0)\n")
+    (tmp_path / "outputs.h").write_text("VL_DATA(16,ctl_out,15,0)\nVL_DATA(,fine_out,31,0)\n")
+    order = loop.port_order(tmp_path)
+    assert order[0] == loop.CONTROL_BITS[-1]
+    assert order[15] == loop.CONTROL_BITS[0]
+    assert order[16] == "f31" and order[-1] == "f0"
+
+
+def test_port_order_rejects_a_changed_wrapper(tmp_path):
+    (tmp_path / "inputs.h").write_text(f"VL_DATA(16,din,{len(loop.INPUTS) - 1},0)\n")
+    (tmp_path / "outputs.h").write_text("VL_DATA(16,ctl_out,14,0)\nVL_DATA(,fine_out,31,0)\n")
+    with pytest.raises(SimulationError):
+        loop.port_order(tmp_path)
+
+
+def test_raw_reader_rejects_text(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_text("Title: x\nNo. Variables: 2\nNo. Points: 3\nValues:\n0 0 1\n")
+    with pytest.raises(SimulationError):
+        loop.read_raw(path)
+
+
+def test_raw_reader_reads_binary(tmp_path):
+    path = tmp_path / "run.raw"
+    head = ("Title: x\nDate: now\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 3\n"
+            "Variables:\n\t0\ttime\ttime\n\t1\tv(fb)\tvoltage\nBinary:\n")
+    values = np.array([[0, 0.1], [1e-12, 0.2], [2e-12, 0.3]], dtype=np.float64)
+    path.write_bytes(head.encode() + values.tobytes())
+    data = loop.read_raw(path)
+    assert np.allclose(data["fb"], [0.1, 0.2, 0.3])
+    assert np.allclose(data["time"], [0, 1e-12, 2e-12])

@@ -1,0 +1,127 @@
+# Design failures
+
+Each entry is a failure met while building the first loop: what was seen, why, and what changed.
+
+## LDO
+
+**Error amplifier gain of 0.1 to 0.4.** In the first cut stage one sat in triode (mirror at 0.30 V, tail at
+0.255 V). The input pair is now a high-threshold device with headroom, in a two-stage amplifier.
+
+**No regulation at light load, ss 125 C.** vdco rose to the rail because an slvt pass device leaked about 0.2 mA and
+the drive device had a current floor. The pass device is lvt and the drive was resized.
+
+**PSRR of 12 to 18 dB at ss.** Splitting the supplies in simulation showed the first stage's mirror on the rail putting
+as much ripple on its output as the pass device injected itself. The first stage runs from vdco, with a start-up
+device that lifts it while vdco is low.
+
+**Phase margin of 4 to 38 degrees at ff.** The loop gain spreads about ten times between ss at 125 C and ff at -40 C.
+A gain-limiting resistor collapsed the gain and a cross-coupled first stage helped only near balance. A 3 nF output
+capacitor with a 0.25 Ω zero gives 57.6 degrees at ff.
+
+**Second DC state at 0.33 V.** With an rvt drive device the regulator could settle at vdco = 0.33 V (ff, 4 mA), where
+the start-up device could not lift stage one. The drive device stays lvt, and the ldo bench starts into a 4 mA load at
+every corner.
+
+**Too few edges in the ripple code search.** Bands 8 and 24 are slow at ss (472 and 839 ps), so the search window saw
+three edges. The search measures bands 0 and 8 over a 2.2 ns window.
+
+## DCO
+
+**Leg step five to ten times too small.** The first fine legs moved the period by 0.03 to 0.05 ps. Velocity
+saturation makes the lower device of a stack matter little, and the output fall was set by the input slope. The
+legs are now weak rvt devices with a long third input, and an 80-fin pull-up lets the legs set the fall.
+
+**Period quantised by the time step at ff.** Periods moved in whole picoseconds, giving flat fine steps. The
+maximum step is 0.5 ps in the dco bench. A quantised point shows as a reversal, so the bench catches it.
+
+**Last fine stage stepped a third as far as the others.** It drove only the enable NAND. The NAND's ring input is now
+sized like a fine stage's input.
+
+**Several edges launched at restart.** With dco_en on the fine stages' enable, every fine stage fell at once when the
+ring restarted. The fine stages' enable is tied to vdco, so the stopped ring has every tap low (the band can change)
+and a restart sends one edge.
+
+**Operating point of the whole DCO fails.** At ff and at band 1 the DC solution gave NaN, and gmin and source
+stepping failed even with .nodeset. The benches start the ring from initial conditions.
+
+## Prescaler, capture and divider
+
+**TSPC divider cells lost their state.** At 4 GHz and tt, N = 8 came out as 9, 10 or 5. In the second and third
+2/3 cells a clock phase lasts 250 ps or more, and a floating input node rose to 0.22 V through leakage and coupling,
+which drained the precharged node and flipped the output. The 2/3 cells are static master-slave flops with clocked
+keepers. TSPC is kept where the DCO itself is the clock (prescaler, capture, retiming), with a keeper on the
+precharged node.
+
+**Keeper too strong in the TSPC 2/3 cell.** One keeper device beat the one-fin pull-down pair, so the extra cycle was
+lost (p = 7 divided by 8). The static cell removed this.
+
+**Capture output inverted.** The slave latch was fed from the wrong master node, so p was the inverse of q at every
+phase. The slave now takes the right node.
+
+**Prescaler left its illegal loop by itself at ff.** With a single-device keeper the first stage's precharged node
+was slow enough to lose a hold race with the next data node. A keeper of two devices in series fixed it. Recovery
+through en, started from the illegal state 0100, passes at every corner.
+
+**Operating point of the counters fails at ff.** With the DCO stopped, TSPC outputs and some internal nodes float
+and the static latches can settle either way, so Newton, gmin and source stepping fail. Benches set initial
+conditions on the state nodes and a 10 GΩ shunt on every node (60 pA at 0.6 V).
+
+## Output path and halt
+
+**No operating point for the halt deck at ff.** Every node came out NaN at -40 C. The halt bench starts from zero
+with initial conditions on the gate flops and lets the circuit settle for 0.6 ns before any pulse is judged.
+
+**NaN from single-point PWL sources.** A PWL with one point gave NaN in the transient. Every PWL now has an end point.
+
+**Power-up blip on out_clk.** A pulse at 6 ps appeared under the zero start. It is a start-up artefact, so pulses
+are judged only after the settle, and the bench checks that the circuit has settled first.
+
+## Logic
+
+**Bang-bang decision path missed timing.** The first stock-flow run had -0.196 ns of setup slack after global
+routing. bb arrives half a reference cycle late and then went through the adders, saturation, dither and fine
+mapping. Both outcomes of a decision are now computed ahead, and bb only selects one.
+
+**Integral wind-up at hand-off.** After hand-off bb held one sign for over 40 cycles and the accumulator ran to its
+limit. The divider restart leaves up to one DCO period of phase, and an integral of 2 legs a cycle wound up while P
+pulled it in. The integral path and the gear shift now wait for the first sign change (at most 8 cycles), and
+I = P/16 at every gear.
+
+**Gear shift too fast.** The loop slipped cycles at N = 8. A gear now hands over only after two sign changes in its
+eight cycles.
+
+**P too small for small legs.** At 0.1 ps a leg, a hand-off error of one count is about 40 legs, more than P = 16
+can hold. The starting P (64, 32 or 16 legs) is chosen from the gain table.
+
+**Relock too slow after an N change.** A full band search took 0.84 to over 1 µs. One more calibration window four
+bands away now gives the band period, and an N change jumps straight to the predicted band and fine code. A
+straight-line estimate of the band period read 6 % high and landed one band off, so the jump uses the exact
+relation between count and period.
+
+**Count sampling race.** With no delay on the pclk counter, 62 of 307 count stamps were wrong by eight. Two copies of
+the count are kept, one on each pclk edge, and the captured prescaler phase J picks the copy that has settled.
+Stamps are exact for counter delays of 0 to 700 ps.
+
+**Dead fine line accepted.** Count noise gives a difference of ±1, which was taken as a slope, so the loop never
+locked and never set cal_error. Slopes below 3 counts are rejected, and the 3 µs time-out discards the calibration.
+
+**Wake swallowed and lock qualified falsely.** The halted state froze the loop filter and missed the wake's start,
+and the first decisions after a restart qualified lock. The wake edge now reaches the filter, the first two
+decisions are ignored, and the 16-cycle requalification needs a sign change.
+
+**Register writes lost at reset.** Writes made during the reset handshake were cleared. Writes take effect from the
+third reference cycle after reset is released.
+
+## Detector
+
+**StrongARM latch stuck half-way.** When fb changed while the clock was high, the outputs stopped near 0.31 V and
+0.65 V with no decision. The winning side lost its only path to ground through its input device. A one-fin device
+with its gate on vdd now bridges the two internal nodes.
+
+**Aperture offset too large.** The detector's aperture offset was 9.1, 10.5 and 7.6 ps at tt, ss and ff against a
+3 ps budget, because the latch samples that long after the clock crosses mid-rail. Two inverters on each fb input
+inside the sense amp match that delay, leaving 0.12 to 0.22 ps. The replica sits on the fb side, not the clock side,
+since delay added to the clock would only grow the offset.
+
+**Detector bench operating point.** The first operating point was slow at every corner and gave NaN at ff, because
+the latches were solved at their balance point. The bench starts from the state after one full reference cycle.
