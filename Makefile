@@ -31,7 +31,11 @@ lint-rtl:
 
 model-build:
 	mkdir -p $(BUILD)/model
-	verilator --binary --timing -Wno-fatal -Mdir $(BUILD)/model/obj --top-module model_tb -f model/files.f -o model_tb >$(BUILD)/model/build.log 2>&1 || (tail -20 $(BUILD)/model/build.log; exit 1)
+	for top in model_tb logic_tb; do \
+	    verilator --binary --timing --timescale 1ps/1fs -Wno-fatal -Wno-lint -Wno-style --build-jobs 2 \
+	        --top-module $$top -Mdir $(BUILD)/model/obj_$$top -f rtl/files.f -f model/files.f model/$$top.sv \
+	        >$(BUILD)/model/$$top.log 2>&1 || { tail -20 $(BUILD)/model/$$top.log; exit 1; }; \
+	done
 
 # Whole sign-off, every corner
 signoff:

@@ -15,6 +15,10 @@ EDGE = 10e-12
 CODE_DELAY = 40e-12
 START = 20e-12
 STEP = "1p"
+# At ff a 1 ps step lets each ring edge land on the time grid with a phase that slides from cycle to
+# cycle, which moves single periods by up to 0.3 ps. The fine sweep and the supply slope therefore run
+# at 0.5 ps, which holds a period to a few fs.
+FINE_STEP = "0.5p"
 
 # Period shape relative to band 0, fine 0, from the typical corner with some room for the
 # other corners. It only sizes the windows: every figure comes from the measured edges.
@@ -82,7 +86,7 @@ def pwl(points, scale="vdd"):
     for t, level in points[1:]:
         if level != out[-1][1]:
             out += [(t, out[-1][1]), (t + EDGE, level)]
-    return " ".join(f"{t:.6g} {{{v}*{scale}}}" for t, v in out)
+    return " ".join(f"{t:.12g} {{{v}*{scale}}}" for t, v in out)
 
 
 class Schedule:
@@ -128,11 +132,11 @@ class Schedule:
         for s in self.steps[1:]:
             if s[4] != load[-1][1]:
                 load += [(s[0], load[-1][1]), (s[0] + EDGE, s[4])]
-        lines.append("Ipre vdco 0 pwl(" + " ".join(f"{t:.6g} {i * 1e-3:.6g}" for t, i in load) + ")")
+        lines.append("Ipre vdco 0 pwl(" + " ".join(f"{t:.12g} {i * 1e-3:.6g}" for t, i in load) + ")")
         return "\n".join(lines)
 
 
-def ring_deck(name, schedule, state=None, supply=None):
+def ring_deck(name, schedule, state=None, supply=None, step=STEP):
     """One transient of the DCO on the LDO (state given) or on a bench supply (supply points given)."""
     lines = [sr.header(["dco"]), "Vdd vdd 0 {vdd}"]
     if supply is None:
@@ -140,7 +144,7 @@ def ring_deck(name, schedule, state=None, supply=None):
         lines.append("Xldo vdd 0 vref ldo_en vdco ldo")
         rail = state["vdco"]
     else:
-        lines.append("Vdco vdco 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in supply) + ")")
+        lines.append("Vdco vdco 0 pwl(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in supply) + ")")
         rail = supply[0][1]
     lines.append(schedule.sources())
     lines.append("Vbb bbs 0 0\nRbb bbs bb_now 1k\nVpe pes 0 0\nRpe pes prop_en 1k")
@@ -148,7 +152,9 @@ def ring_deck(name, schedule, state=None, supply=None):
                  + " bb_now prop_en out vdco 0 dco")
     lines.append(clock_pin_load())
 
-    # The full DCO has no reliable operating point, so the run starts from the stopped state.
+    # The stopped state goes in as .ic. On the LDO the run starts from an operating point with those
+    # nodes held, because a start from uic kicks vdco by 2 mV and the LDO takes tens of ns to recover.
+    # rshunt gives the dummy gates' internal nodes a DC path, without which that operating point fails.
     ic = [f"v({node})={value:.6g}" for node, value in (state or {}).items()]
     ic += [f"v(xdco.x{k})={rail:.6g}" for k in range(33)]
     ic += [f"v(xdco.t{k})=0" for k in range(32)]
@@ -156,8 +162,10 @@ def ring_deck(name, schedule, state=None, supply=None):
     if supply is not None:
         ic.append(f"v(vdco)={rail:.6g}")
     lines.append(".ic " + " ".join(ic))
-    lines.append(".options method=trap")
-    lines.append(f".control\ntran {STEP} {schedule.time:.6g} 0 {STEP} uic\n"
+    start = " uic" if supply is not None else ""
+    # itl4 lets a step through the many simultaneous code edges converge before the step is cut.
+    lines.append(".options method=trap itl4=100" + ("" if start else " rshunt=1e12"))
+    lines.append(f".control\ntran {step} {schedule.time:.6g} 0 {step}{start}\n"
                  f"wrdata {name}.dat v(out) v(vdco) {'i(Vdd)' if supply is None else 'i(Vdco)'}\nquit\n.endc")
     sr.run("\n".join(lines), name)
     t, (out, vdco, current) = sr.read_wrdata(sr.workdir() / f"{name}.dat", 3)
@@ -181,22 +189,22 @@ def measure(schedule, t, out, vdco):
 
 def main():
     corner = sr.corner()["name"]
-    workers = ThreadPoolExecutor(max_workers=2)
+    workers = ThreadPoolExecutor(max_workers=3)
 
     nominal = ldo_state("ldo_nominal", 1.0)
     period_00, ring_ma = probe_ring(nominal["vdco"])
 
-    def sweep():
-        """Band 0: every leg count of stage 0, each further stage full, then the first code again."""
-        state = ldo_state("ldo_sweep", ring_ma)
+    def sweep(name, codes, repeat=False):
+        """Band 0 through the given leg counts in one transient, then optionally the first code again."""
+        state = ldo_state(f"ldo_{name}", ring_ma)
         schedule = Schedule(period_00)
-        schedule.steps = [(0.0, 0, 0, 0, ring_ma)]
-        steps = list(range(16)) + [15 * k for k in range(2, 9)]
-        schedule.hold(0, 0, extra=schedule.bound(0, 0))
-        for legs in steps[1:]:
+        schedule.steps = [(0.0, 0, codes[0], 0, ring_ma)]
+        schedule.hold(0, codes[0], extra=schedule.bound(0, codes[0]))
+        for legs in codes[1:]:
             schedule.hold(0, legs)
-        schedule.hold(0, 0, label="repeat")
-        t, out, vdco, _ = ring_deck("sweep", schedule, state=state)
+        if repeat:
+            schedule.hold(0, 0, label="repeat")
+        t, out, vdco, _ = ring_deck(name, schedule, state=state, step=FINE_STEP)
         return measure(schedule, t, out, vdco)
 
     def bands():
@@ -226,16 +234,21 @@ def main():
             if k:
                 supply += [(schedule.time, levels[k - 1]), (schedule.time + 20e-12, value)]
             schedule.hold(band, 60, extra=schedule.bound(band, 60) if k == 0 else 20e-12, label=value)
-        t, out, vdco, _ = ring_deck("slope", schedule, supply=supply)
+        t, out, vdco, _ = ring_deck("slope", schedule, supply=supply, step=FINE_STEP)
         found = measure(schedule, t, out, vdco)
         slope = (found[1]["period"] - found[2]["period"]) / (levels[1] - levels[2]) * 1e12 / 1e3
         return {"band": band, "legs": 60, "period_ps": found[0]["period"] * 1e12, "ps_per_mv": slope}
 
-    sweep_job = workers.submit(sweep)
+    # The band 0 sweep is split in two transients that run side by side. Leg count 11 is measured in
+    # both, so every fine step still compares two codes of one run.
+    low_job = workers.submit(sweep, "sweep_low", list(range(12)))
+    high_job = workers.submit(sweep, "sweep_high", list(range(11, 16)) + [15 * k for k in range(2, 9)], True)
     bands_job = workers.submit(bands)
     slope_job = workers.submit(supply_slope)
-    band0, ends, slope = sweep_job.result(), bands_job.result(), slope_job.result()
+    low, high = low_job.result(), high_job.result()
+    ends, slope = bands_job.result(), slope_job.result()
     workers.shutdown()
+    band0 = {"low": low, "high": high}
 
     report_figures(corner, band0, ends, slope, period_00, ring_ma)
 
@@ -261,13 +274,13 @@ def probe_ring(level):
 
 
 def report_figures(corner, band0, ends, slope, period_00, ring_ma):
-    periods = [w["period"] for w in band0]
-    legs = np.array(periods[:16])
-    fills = np.array([periods[15]] + periods[16:23])
-    steps_ps = np.concatenate((np.diff(legs), np.diff(fills) / 15)) * 1e12
-    repeat_ps = (periods[23] - periods[0]) * 1e12
+    first = [w["period"] for w in band0["low"]]
+    second = [w["period"] for w in band0["high"]]
+    steps_ps = np.concatenate((np.diff(first), np.diff(second[:5]), np.diff(second[4:12]) / 15)) * 1e12
+    repeat_ps = (second[12] - first[0]) * 1e12
+    periods = first + second[1:]
 
-    table = {0: (periods[0], periods[22])}
+    table = {0: (first[0], second[11])}
     for k, band in enumerate((1, 30, 31)):
         table[band] = (ends[2 * k]["period"], ends[2 * k + 1]["period"])
     overlaps = []
@@ -279,7 +292,8 @@ def report_figures(corner, band0, ends, slope, period_00, ring_ma):
 
     fit = fit_summary(corner, table, periods, steps_ps, slope)
     fit.update({"probe_period_ps": period_00 * 1e12, "probe_ring_ma": ring_ma, "repeat_ps": repeat_ps,
-                "sweep": [{**w, "period": w["period"] * 1e12} for w in band0],
+                "legs11_runs_ps": (second[0] - first[11]) * 1e12,
+                "sweep": {run: [{**w, "period": w["period"] * 1e12} for w in found] for run, found in band0.items()},
                 "bands": [{**w, "label": list(w["label"]), "period": w["period"] * 1e12} for w in ends]})
     (sr.workdir() / "dco_fit.json").write_text(json.dumps(fit, indent=1, default=str))
 

@@ -18,7 +18,6 @@ from spicerun import ROOT, SimulationError, corner, crossings, header, report, r
 import periodjitter  # noqa: E402
 
 N = 12
-F_OUT = 3.0e9
 T_REF = 4e-9
 T_TARGET = T_REF / N
 SETTLE_ERROR = 30e-12          # fb late at the first decision of the settling run
@@ -115,9 +114,10 @@ def logic_block(library, outputs, vdd, model_mode, in_lock=False):
         f"Vmode mode 0 {vdd if model_mode else 0}",
         f"Vin_lock in_lock 0 {vdd if in_lock else 0}",
     ]
+    sources = {"gate_ack": "ack_hi", "dco": "dco_out", "model_mode": "mode", "pclk": "pclk_hi",
+               "strobe": "strobe_hi"}
     for name in INPUTS:
-        source = {"clk_ref": "clk_ref", "reset": "reset", "bb": "bb", "gate_ack": "ack_hi", "dco": "dco_out",
-                  "model_mode": "mode", "in_lock": "in_lock", "pclk": "pclk_hi", "strobe": "strobe_hi"}.get(name, name.replace("phase", "ph_hi"))
+        source = sources.get(name, name.replace("phase", "ph_hi"))
         model = "to_logic_dco" if name == "dco" else "to_logic"
         lines.append(f"Aa_{name} [{source}] [d_{name}] {model}")
     lines.append(f"Alogic [{ins}] [{outs}] logic_core")
@@ -680,7 +680,7 @@ def analyse_transistor(data, vdd, period):
 def count_transistors(netlist, top):
     """Devices under each instance, following subcircuits down."""
     cells, current = {}, None
-    for line in netlist.splitlines():
+    for line in re.sub(r"\n\s*\+", " ", netlist).splitlines():
         words = line.split()
         if not words:
             continue
@@ -732,7 +732,7 @@ def main():
     settle_deck = head + settling_deck(c, fit, logic_block(library, order, vdd, True), "settle.raw", ldo)
     whole_deck = head + transistor_deck(c, fit["divider_first"], fit["divider_delay"],
                                         logic_block(library, order, vdd, False, in_lock=True), "whole.raw",
-                                        60e-9, ldo)
+                                        80e-9, ldo)
     settle_log, whole_log = run_pair([(settle_deck, "settle"), (whole_deck, "whole")])
     for name, log in (("settle", settle_log), ("whole", whole_log)):
         if "placed" not in log:

@@ -25,6 +25,7 @@ DETECTOR = {"det_offset_ps": 0.0, "det_aperture_ps": 1.0, "det_latency_ps": 60.0
 # Band, leg count and vdco step of each fit point; the last gives dT/dvdco.
 FIT_POINTS = [(0, 0, 0.0), (8, 0, 0.0), (0, 60, 0.0), (0, 120, 0.0), (0, 0, VDCO_STEP)]
 SLOWDOWN = {"ss": 1.5, "tt": 1.0, "ff": 0.8}
+ENABLE_PS = 40
 
 SEEDS = (1, 2, 3, 4)
 RIPPLE_SEEDS = (5, 6)
@@ -47,11 +48,30 @@ def fine_bits(legs):
     return bits
 
 
+def stopped_state(band, legs, rail, vdco):
+    """Node voltages of the stopped ring with its controls settled, as spice/dco.sp builds it.
+
+    The inputs sit at the rail and every control passes two vdco inverters. The enable gate holds
+    x0 high, each coarse pair keeps its polarity with its tap inverted, the fine stages
+    alternate from n0 high and the three output inverters leave out low.
+    """
+    state = {"dco_en": 0.0, "xdco.en_n": vdco, "xdco.ring_en": 0.0}
+    bits = [(f"b{k}", f"s{k}", (band >> k) & 1) for k in range(5)]
+    bits += [(f"f{k}", f"c{k}", bit) for k, bit in enumerate(fine_bits(legs))]
+    for pin, inner, bit in bits:
+        state.update({pin: rail * bit, f"xdco.{pin}_n": vdco * (1 - bit), f"xdco.{inner}": vdco * bit})
+    state.update({f"xdco.x{k}": vdco for k in range(33)})
+    state.update({f"xdco.t{k}": 0.0 for k in range(32)})
+    state.update({f"xdco.n{i}": vdco * (1 - i % 2) for i in range(9)})
+    state.update({"xdco.o1": 0.0, "xdco.o2": vdco, "out": 0.0})
+    return state
+
+
 def dco_deck(band, legs, vdco, tstop):
     rail = corner()["vdd"]
     lines = [f"* model fit: DCO at band {band}, {legs} legs, vdco {vdco:.4f} V", header(("dco",))]
     lines += [f"Vdco vdco 0 dc {vdco}",
-              f"Vstart start_source 0 pulse(0 {rail} 20p 15p 15p 1 2)",
+              f"Vstart start_source 0 pulse(0 {rail} {ENABLE_PS}p 15p 15p 1 2)",
               "Rstart start_source dco_en 1k"]
     controls = [f"b{k}" for k in range(5)] + [f"f{k}" for k in range(32)]
     levels = [(band >> k) & 1 for k in range(5)] + fine_bits(legs)
@@ -60,9 +80,15 @@ def dco_deck(band, legs, vdco, tstop):
     lines += ["Vbb bb_source 0 dc 0", "Rbb bb_source bb_now 1k",
               "Vprop prop_source 0 dc 0", "Rprop prop_source prop_en 1k",
               "Xdco dco_en " + " ".join(controls) + " bb_now prop_en out vdco 0 dco",
-              f"Cload out 0 {{{OUT_LOAD}*cscale}}",
-              "* 10 Gohm on every node, so stack nodes left floating by a stopped ring have an operating point",
-              ".options method=trap rshunt=1e10",
+              f"Cload out 0 {{{OUT_LOAD}*cscale}}"]
+
+    # The operating point of the stopped ring alone fails to converge at some bands, so every ring
+    # and control node is held at its stopped value while it is found. A start from uic is no
+    # better, because the device charges then begin at zero and the first step kicks every node.
+    # rshunt gives the stack nodes of the stopped stages a DC path.
+    state = stopped_state(band, legs, rail, vdco)
+    lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in state.items()),
+              ".options method=trap rshunt=1e12",
               f".tran 1p {tstop:.0f}p 0 1p",
               ".control", "set num_threads=1", "run",
               "wrdata fit.txt v(out)", "quit", ".endc", ".end"]
@@ -70,25 +96,28 @@ def dco_deck(band, legs, vdco, tstop):
 
 
 def dco_point(band, legs, vdco, expected, folder):
-    """Period in ps between the second and third rising edges, from a run of about three periods.
+    """Mean period in ps from the second rising edge after the enable, in a run of about three periods.
 
-    The first cycle after the enable is a little short, and the later ones agree to 0.01 ps.
+    The first full cycle after the enable can be up to 0.6 ps short, and the later ones agree to 0.05 ps.
     """
     name = f"fit_b{band}_f{legs}_v{vdco * 1000:.0f}"
     point = folder / name
     point.mkdir(parents=True, exist_ok=True)
 
     # A ring slower than expected gets one longer run.
-    for stop in (50 + 3.2 * expected, 50 + 6 * expected):
+    for stop in (ENABLE_PS + 30 + 3.2 * expected, ENABLE_PS + 30 + 6 * expected):
         run(dco_deck(band, legs, vdco, stop), "fit", point)
         t, (out,) = read_wrdata(point / "fit.txt", 1)
+        if np.interp(ENABLE_PS * 1e-12, t, out) > 0.5 * vdco:
+            raise ModelError(f"{name}: out is high when the ring is enabled, so the stopped state is wrong")
         try:
             rising = edges(t, out, 0.5 * vdco)
         except JitterError:
             rising = np.zeros(0)
+        rising = rising[rising > ENABLE_PS * 1e-12]
         if rising.size >= 3:
             return (rising[-1] - rising[1]) / (rising.size - 2) * 1e12
-    raise ModelError(f"{name}: {rising.size} rising edges in {stop:.0f} ps, need 3")
+    raise ModelError(f"{name}: {rising.size} rising edges after the enable in {stop:.0f} ps, need 3")
 
 
 def fit_dco(folder, vnom):

@@ -29,8 +29,8 @@ CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist
 # Runs, in seconds of simulated time.  The DCO starts on a dco_en edge at START, and the search runs measure
 # the mean period over the last SEARCH_MEASURE of each run.
 START = 100e-12
-SEARCH_STOP = 3.0e-9
-SEARCH_MEASURE = 2.2e-9
+SEARCH_STOP = 2.2e-9
+SEARCH_MEASURE = 1.5e-9
 QUIET_SETTLE = 2.0e-9
 QUIET_STOP = 8.0e-9
 RIPPLE_SETTLE = 6.0e-9
@@ -244,8 +244,11 @@ def main():
     state, _ = ldo_state(params, drawn - quiescent, folder)
     found, _ = oscillator_run(band, legs, params, folder, "quiet", QUIET_STOP, STEP, False, state,
                               QUIET_SETTLE)
+    # The LDO is still settling by a millivolt or so in the quiet run, so its slow drift comes out with a
+    # straight-line fit and only the spread around it counts as the numerical floor.
     quiet_spans = np.diff(found)
-    quiet = float(np.ptp(quiet_spans))
+    middles = (found[1:] + found[:-1]) / 2
+    quiet = float(np.ptp(quiet_spans - np.polyval(np.polyfit(middles, quiet_spans, 1), middles)))
 
     found, _ = oscillator_run(band, legs, params, folder, "ripple", RIPPLE_SETTLE + RIPPLE_WINDOW, STEP,
                               True, state, RIPPLE_SETTLE)

@@ -46,7 +46,7 @@ on the pending list.
      - A lock criterion of 32 alternating decisions is never met by a real limit cycle.
      - high
      - Lock after 32 cycles with the residue within one count, a sign change of bb in every 16 cycles (R15) and
-       the accumulator within 4 legs.
+       the accumulator, averaged over 16 cycles, within 4 legs.
      - model bench (lock_time), logic bench
    * - R6
      - After an N change the stored gain and band step were wrong by the square of the N ratio, up to 3.06 times.
@@ -75,8 +75,9 @@ on the pending list.
    * - R10
      - The LDO sits near dropout at ss, with 8 to 15 dB of PSRR and 4.4 to 9.3 ps of ripple jitter.
      - high
-     - Pass device sized for 20 mV of dropout at 4 mA at ss, error amplifier gain of 21 or more at 10 MHz, ripple
-       budgeted at the ss trough.
+     - Pass device sized for 20 mV of dropout at 4 mA at ss, and the first stage powered from vdco. The pass device
+       regulates at gm/gds of about 1.7 rather than 0.14, so 21 dB of PSRR at the ss trough is held directly as a
+       row and the planned amplifier gain of 21 at 10 MHz is not needed (it is 2.5 at ss, light load).
      - ripple bench, ldo bench (dropout_mv, psrr_10mhz_db)
    * - R11
      - The static phase error budget could not close: 8 ps aperture plus 8 ps mismatch plus 3.4 ps of dither
@@ -106,7 +107,8 @@ on the pending list.
      - With the specified 35 mV, 10 MHz rail sine the phase swings about 90 ps pp and bb keeps one sign for about
        12 cycles, so a sign change in every 8 cycles never comes and lock never asserts.
      - high
-     - A sign change is required in every 16 cycles, longer than half a ripple period.
+     - A sign change is required in every 16 cycles, longer than half a ripple period, and the accumulator is
+       judged through a 16-cycle low-pass so that ripple tracking does not restart the lock count.
      - model bench runs lock, relock and hold with the rail sine applied
    * - R16
      - A Johnson prescaler can power up in the closed loop of eight illegal states and count three times too fast.
@@ -117,8 +119,9 @@ on the pending list.
      - The count 8·C + J can be eight low when the reference edge falls just after the prescaler wraps, because C
        changes later than J.
      - high
-     - C is sampled at the strobe and again half a pclk period later, and J selects which sample to use.
-     - logic bench case with a realistic counter delay
+     - The counter is copied on both pclk edges, and J selects the copy that has settled (exact for counter delays
+       of 0 to 700 ps).
+     - Icarus loop test with counter delays from 0 to 1000 ps
    * - R18
      - An N change during halt wakes the tile at the old frequency with lock high.
      - high

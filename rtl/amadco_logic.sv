@@ -33,6 +33,7 @@ module amadco_logic (
     output logic        halted
 );
     logic               ack_sync;
+    logic               ring_stop;
     logic               core_reset;
     logic               hold;
     logic [3:0]         n_sync;
@@ -112,7 +113,7 @@ module amadco_logic (
     amadco_sync ack_input (.clk(clk_ref), .in(gate_ack), .out(ack_sync));
 
     amadco_reset_ctl reset_order (
-        .clk_ref, .reset, .ack_sync, .core_reset, .hold
+        .clk_ref, .reset, .ack_sync, .ring_stop, .core_reset, .hold
     );
 
     // N is taken once two samples agree, and held to 8 to 14
@@ -228,6 +229,7 @@ module amadco_logic (
         .freeze(filter_freeze),
         .restart(detect_restart),
         .qualify(track),
+        .wake(wake_start),
         .short_count,
         .bb,
         .window_done,
@@ -281,6 +283,7 @@ module amadco_logic (
     amadco_sequencer sequencer (
         .clk_ref,
         .reset,
+        .ring_stop,
         .core_reset,
         .hold,
         .ack_sync,

@@ -33,7 +33,9 @@ module amadco_loop_filter (
     logic [2:0]         waiting;
     logic               woken;
     logic               bb_last;
-    logic [1:0]         changes;
+    logic               turned;
+    logic [4:0]         streak;
+    logic               short_turn;
     logic [2:0]         stage;
     logic [3:0]         dither;
     logic [6:0]         propo;
@@ -50,8 +52,11 @@ module amadco_loop_filter (
     // P in legs and I in 1/16 legs are the same number. The first stage comes
     // from the gain table, so that P exceeds the two counts of frequency error
     // a hand-off can leave (16 legs at 0.2 ps a leg, nearly 40 at 0.1 ps and
-    // N = 8). A wake starts there too, since the restart can leave a DCO
-    // period of phase.
+    // N = 8). A wake has no frequency error but restarts up to half a DCO
+    // period off in phase, which P alone pulls in while the integral path
+    // waits. It pulls in at the first stage, the largest P, and drops to the
+    // gain table's stage at the first bb sign change, so the phase is in
+    // before the lock detector's 16-cycle count runs out.
     assign stage      = gear_age[5:3];
     assign propo      = 7'd64 >> stage;
     assign first_gear = shift >= 4'd9 ? 6'd0 : shift == 4'd8 ? 6'd8 : 6'd16;
@@ -105,45 +110,59 @@ module amadco_loop_filter (
             waiting   <= '0;
             woken     <= 1'b0;
             bb_last   <= 1'b0;
-            changes   <= '0;
+            turned    <= 1'b0;
+            streak    <= '0;
         end else if (!freeze) begin
             acc     <= next_acc[bb];
             dither  <= next_dither[bb];
             legs    <= next_legs[bb];
             fine    <= next_fine[bb];
             bb_last <= bb;
+            if (track_start || bb != bb_last)
+                streak <= '0;
+            else if (streak != 5'd31)
+                streak <= streak + 5'd1;
+
             if (track_start) begin
                 // a start in lock begins in the last gear, already pulled in
-                gear_age  <= settled_start ? 6'd48 : first_gear;
+                gear_age  <= settled_start ? 6'd48 : wake_start ? 6'd0 : first_gear;
                 pulled_in <= settled_start;
                 waiting   <= '0;
                 woken     <= wake_start;
-                changes   <= '0;
+                turned    <= 1'b0;
             end else if (track && !pulled_in) begin
                 // The integral path and the gears wait for the first bb sign
                 // change, at most eight cycles after a hand-off (whose
                 // frequency error P may not hold) and without limit after a
                 // wake. The first two decisions see no real divider edge yet.
                 pulled_in <= (bb != bb_last && waiting >= 3'd2) || (waiting == 3'd7 && !woken);
+                if (woken && bb != bb_last && waiting >= 3'd2)
+                    gear_age <= first_gear;
                 if (waiting != 3'd7)
                     waiting <= waiting + 3'd1;
             end else if (track && gear_age != 6'd48) begin
-                // A stage hands over after two sign changes in its eight
-                // cycles. A gear taken while the phase still slews leaves a
-                // small P facing a large error and the loop slips cycles.
+                // A stage hands over after a bb sign change in its eight
+                // cycles that ends a run of at most 16 cycles, and starts
+                // again otherwise. A gear taken while the phase still slews
+                // leaves a small P facing a large error and the loop slips
+                // cycles, and a slewing phase only turns after a long run.
+                // Rail ripple alone holds bb on one sign for about twelve
+                // cycles, so a rule asking for two changes stalls under it.
                 if (gear_age[2:0] == 3'd7) begin
-                    changes <= '0;
-                    if (changes == 2'd2 || (changes == 2'd1 && bb != bb_last))
+                    turned <= 1'b0;
+                    if (turned || short_turn)
                         gear_age <= gear_age + 6'd1;
                     else
                         gear_age <= {gear_age[5:3], 3'd0};
                 end else begin
                     gear_age <= gear_age + 6'd1;
-                    if (bb != bb_last && changes != 2'd2)
-                        changes <= changes + 2'd1;
+                    if (short_turn)
+                        turned <= 1'b1;
                 end
             end
         end
+
+    assign short_turn = bb != bb_last && streak < 5'd16;
 
     assign at_top    = acc == 11'(TOP);
     assign at_bottom = acc == '0;

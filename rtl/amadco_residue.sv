@@ -35,7 +35,15 @@ module amadco_residue (
             first   <= '0;
             done    <= 1'b0;
             residue <= '0;
-        end else if (!freeze) begin
+        end else if (freeze) begin
+            // A stop on the way out of CLOSE must still end the window, or
+            // the window closes later across the stopped ring (at a wake, on
+            // its very edge) and reads a false residue.
+            if (stop) begin
+                running <= 1'b0;
+                done    <= 1'b0;
+            end
+        end else begin
             done <= 1'b0;
             if (start) begin
                 age     <= 6'd1;

@@ -9,6 +9,7 @@
 module amadco_sequencer (
     input  logic               clk_ref,
     input  logic               reset,
+    input  logic               ring_stop,
     input  logic               core_reset,
     input  logic               hold,
     input  logic               ack_sync,
@@ -419,7 +420,13 @@ module amadco_sequencer (
                 TRACK: begin
                     track      = 1'b1;
                     timer_next = timer + 10'd1;
-                    if (lost) begin
+                    if (lost && !cal_valid) begin
+                        // a preset start has no gain table to acquire with
+                        search_init      = 1'b1;
+                        valid_codes_next = 1'b0;
+                        resume_next      = SEARCH;
+                        next             = STOP;
+                    end else if (lost) begin
                         div_sync_next   = 1'b1;
                         prop_en_next    = 1'b0;
                         start_next      = 1'b1;
@@ -455,7 +462,12 @@ module amadco_sequencer (
                                 window_stop   = 1'b1;
                                 next          = HALT_STOP;
                             end
-                            FOR_LOSS: begin
+                            FOR_LOSS: if (!cal_valid) begin
+                                search_init      = 1'b1;
+                                valid_codes_next = 1'b0;
+                                resume_next      = SEARCH;
+                                next             = STOP;
+                            end else begin
                                 div_sync_next   = 1'b1;
                                 prop_en_next    = 1'b0;
                                 start_next      = 1'b1;
@@ -638,6 +650,10 @@ module amadco_sequencer (
             window_wide       <= 1'b0;
             window_continuous <= 1'b0;
             short_count       <= 1'b0;
+        end else if (ring_stop) begin
+            dco_en            <= 1'b0;
+            prop_en           <= 1'b0;
+            div_sync          <= 1'b1;
         end else if (!hold) begin
             current           <= next;
             resume            <= resume_next;

@@ -103,3 +103,41 @@ def test_summary_fails_when_a_change_is_missing():
 def test_summary_fails_without_runs():
     with pytest.raises(model.ModelError):
         model.summarise([])
+
+
+def test_stopped_state_follows_the_codes():
+    state = model.stopped_state(8, 60, 0.7, 0.6)
+    assert state["b3"] == 0.7 and state["xdco.b3_n"] == 0.0 and state["xdco.s3"] == 0.6
+    assert all(state[f"xdco.s{k}"] == 0.0 for k in (0, 1, 2, 4))
+    for k, bit in enumerate(model.fine_bits(60)):
+        assert state[f"f{k}"] == 0.7 * bit
+        assert state[f"xdco.c{k}"] == 0.6 * bit
+    assert state["dco_en"] == state["xdco.ring_en"] == state["out"] == 0.0
+    assert all(state[f"xdco.x{k}"] == 0.6 for k in range(33))
+    assert [state[f"xdco.n{i}"] for i in range(9)] == [0.6, 0.0] * 4 + [0.6]
+
+
+def square_wave(period_ps, first_rise_ps, glitch=False):
+    t = np.arange(0.0, first_rise_ps + 3.5 * period_ps, 0.5) * 1e-12
+    phase = ((t * 1e12 - first_rise_ps) % period_ps) < period_ps / 2
+    out = np.where(t * 1e12 >= first_rise_ps, 0.6 * phase, 0.0)
+    if glitch:
+        out[(t > 15e-12) & (t < 25e-12)] = 0.6
+    return t, [out]
+
+
+@pytest.mark.parametrize("glitch", [False, True])
+def test_dco_point_counts_edges_after_the_enable(monkeypatch, tmp_path, glitch):
+    monkeypatch.setattr(model, "run", lambda deck, name, folder: None)
+    monkeypatch.setattr(model, "read_wrdata", lambda path, columns: square_wave(300.0, 150.0, glitch))
+    monkeypatch.setattr(model, "header", lambda parents=(): "")
+    assert model.dco_point(0, 0, 0.6, 300.0, tmp_path) == pytest.approx(300.0, abs=0.5)
+
+
+def test_dco_point_refuses_a_ring_running_at_the_enable(monkeypatch, tmp_path):
+    early = model.ENABLE_PS - 10.0
+    monkeypatch.setattr(model, "run", lambda deck, name, folder: None)
+    monkeypatch.setattr(model, "read_wrdata", lambda path, columns: square_wave(300.0, early))
+    monkeypatch.setattr(model, "header", lambda parents=(): "")
+    with pytest.raises(model.ModelError):
+        model.dco_point(0, 0, 0.6, 300.0, tmp_path)

@@ -56,24 +56,23 @@ def test_lock_and_every_far_n_change(image, dco):
     assert max(figure(log, r"relock to N \d+")) < 1.0
 
 
-@pytest.mark.parametrize("dco", ["0.25 ps", "0.5 ps"])
+@pytest.mark.parametrize("dco", list(DCO))
 def test_halt_and_wake(image, dco):
     failures, log = run(image, "halt", *DCO[dco])
     assert failures == 0, log
-
-
-@pytest.mark.xfail(strict=True, reason="a wake that restarts a DCO period off in phase takes over 200 ns "
-                                        "to pull in with legs of 0.15 ps or less")
-@pytest.mark.parametrize("dco", ["0.1 ps", "0.15 ps, slow count"])
-def test_wake_with_small_legs(image, dco):
-    failures, log = run(image, "halt", *DCO[dco])
-    assert failures == 0, log
+    assert figure(log, "wake to lock")[0] < 100
 
 
 def test_loss_of_lock_closes_the_gate_and_relocks(image):
     failures, log = run(image, "loss")
     assert failures == 0, log
     assert figure(log, "relock after a 10 ps step")[0] < 1.0
+
+
+def test_reset_while_running_stops_the_ring_before_the_codes_move(image):
+    failures, log = run(image, "reset")
+    assert failures == 0, log
+    assert figure(log, "lock after a reset while running")[0] < 2.0
 
 
 def test_manual_codes_then_back_to_the_loop(image):
@@ -91,12 +90,14 @@ def test_start_in_lock_holds_and_still_sees_a_loss(image):
     assert failures == 0, log
     assert figure(log, "write to lock")[0] <= 20
     assert figure(log, "acc steps in lock")[0] > 200
+    assert figure(log, "relock after a start in lock")[0] < 2.0
 
 
 def test_start_in_lock_off_frequency_drops_lock(image):
     failures, log = run(image, "locked_off", "+preset_band=6", "+preset_legs=80")
     assert failures == 0, log
     assert figure(log, "loss after the start in lock")[0] < 1.0
+    assert figure(log, "relock after a start in lock")[0] < 2.0
 
 
 def test_calibration_without_slope_never_locks(image):

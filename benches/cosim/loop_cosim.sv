@@ -20,22 +20,26 @@ module loop_cosim (
     assign model_mode = din[11];
     assign in_lock = din[12];
 
-    // preset writes through the register port, one a reference cycle after reset
+    // preset writes through the register port, one a reference cycle, once the logic's own reset
+    // sequence has let go of the registers
+    localparam int FIRST_WRITE = 16;
     logic [4:0] reg_addr;
     logic [15:0] reg_wdata, reg_rdata;
     logic reg_we;
     logic [7:0] step;
     always_ff @(posedge clk_ref or posedge reset)
         if (reset) step <= 8'd0;
-        else if (step <= 8'(PRESET_WRITES)) step <= step + 8'd1;
+        else if (step < 8'(FIRST_WRITE + PRESET_WRITES)) step <= step + 8'd1;
 
     always_comb begin
         reg_we = 1'b0;
         reg_addr = 5'd0;
         reg_wdata = 16'd0;
-        if (step >= 8'd1 && step <= 8'(PRESET_WRITES)) begin
+        if (step >= 8'(FIRST_WRITE) && step < 8'(FIRST_WRITE + PRESET_WRITES)) begin
             reg_we = 1'b1;
-            {reg_addr, reg_wdata} = PRESET[32'(step) - 1];
+            {reg_addr, reg_wdata} = PRESET[32'(step) - FIRST_WRITE];
+            // The ten-cycle transistor run starts in lock: last gear, lock and gate on.
+            if (reg_addr == 5'h10) reg_wdata[2] = in_lock;
         end
     end
 
@@ -71,7 +75,8 @@ module loop_cosim (
 
     logic pclk, strobe;
     logic [3:0] phase;
-    assign pclk = model_mode ? johnson[3] : pclk_in;
+    // pclk rises as the ring wraps to state 0000 (J = 0), as the prescaler's does
+    assign pclk = model_mode ? ~johnson[3] : pclk_in;
     assign strobe = model_mode ? strobe_model : strobe_in;
     assign phase = model_mode ? captured : phase_in;
 
@@ -85,11 +90,5 @@ module loop_cosim (
     );
 
     assign fine_out = fine;
-    // A ten-cycle run ends long before lock can qualify, so for a start in lock the bench opens the
-    // output gate itself (it still opens through its own DCO-domain handshake) and holds the loop
-    // filter in its last gear, which the register port cannot preset.
-    always @(posedge clk_ref)
-        if (in_lock) force logic_top.filter.gear_age = 6'd48;
-
-    assign ctl_out = {fb_next, halted, lock, div_p, gate_en | in_lock, div_sync, ldo_en, prop_en, dco_en, band};
+    assign ctl_out = {fb_next, halted, lock, div_p, gate_en, div_sync, ldo_en, prop_en, dco_en, band};
 endmodule

@@ -152,10 +152,11 @@ module loop_tb;
     always @(negedge dco_en) captures.delete();
 
     // after reference edge m the logic holds the stamp of edge m - 2, and the
-    // capture of edge m - 1 is the last one made
+    // capture of edge m - 1 is the last one made; the reset pin clears the
+    // counter while the ring still runs, so no stamp is judged during a reset
     always @(posedge clk_ref) begin
         #1;
-        if (dco_en === 1'b1 && captures.size() >= 4) begin
+        if (dco_en === 1'b1 && captures.size() >= 4 && reset !== 1'b1) begin
             if (stamp_usable) begin
                 stamp_checks++;
                 if (((int'(dut.stamp) - int'(stamp_last)) & 32767)
@@ -168,6 +169,19 @@ module loop_tb;
         end
         stamp_last = dut.stamp;
     end
+
+    // reset while running: the gate closes, then the ring stops, and only a
+    // cycle later may the codes and the divider move
+    logic reset_watch = 1'b0;
+    real  ring_stop_time = 0.0;
+    always @(negedge dco_en) begin
+        ring_stop_time = $realtime;
+        if (reset_watch && (gate_open || gate_ack))
+            fail("dco_en fell with the gate open");
+    end
+    always @(band or fine or div_p)
+        if (reset_watch && (dco_en !== 1'b0 || $realtime - ring_stop_time < 2000.0))
+            fail("codes or divider moved with the ring running");
 
     // helpers
     task automatic cycles_ref(input int count);
@@ -334,8 +348,8 @@ module loop_tb;
                 fail("no loss of lock within 1 us");
             if (gate_en)
                 fail("gate enable still high after lock dropped");
-            // No gain table was measured, so the first acquisition runs to its
-            // time-out and the loop then searches and calibrates.
+            // No gain table was measured, so the loop searches and
+            // calibrates before it acquires.
             wait_lock(10.0, took);
             $display("relock after a start in lock: %0.3f us", took);
             if (!lock)
@@ -371,6 +385,23 @@ module loop_tb;
                     fail("no relock within 1 us of a loss of lock");
                 else
                     check_frequency("relocked after loss");
+            end
+
+            if (scenario == "reset") begin
+                cycles_ref(50);
+                #1300;
+                reset_watch = 1'b1;
+                reset = 1'b1;
+                cycles_ref(10);
+                reset = 1'b0;
+                wait (dco_en === 1'b1);
+                reset_watch = 1'b0;
+                wait_lock(2.0, took);
+                $display("lock after a reset while running: %0.3f us", took);
+                if (!lock)
+                    fail("no lock within 2 us of a reset while running");
+                else
+                    check_frequency("locked after reset");
             end
 
             if (scenario == "manual") begin

@@ -41,6 +41,24 @@ sized like a fine stage's input.
 ring restarted. The fine stages' enable is tied to vdco, so the stopped ring has every tap low (the band can change)
 and a restart sends one edge.
 
+**Fastest band too slow at ss.** fmax at ss was 3.67 GHz, under 5 % above the 3.5 GHz row. A smaller fine pull-up
+reached 3.92 GHz but pushed the ff leg step under 0.1 ps, and resizing the mux did not help. The tap inverter of each
+coarse pair went from 2 to 4 fins, giving 3.86 GHz at ss with the leg step unchanged.
+
+**vdco drift in the dco bench.** The first tt sweep measured the same code 0.217 ps apart at its start and end. A
+zero start pulled vdco down about 2 mV and the LDO took tens of ns to recover. The bench starts the LDO from an
+operating point with the stopped ring held by initial conditions (0.012 ps apart), with a 1 TΩ shunt on every node
+so that the dummy load gates converge.
+
+**Fine steps reversed at ff.** The ff sweep read a smallest step of -0.109 ps and two reversals, and the same code
+read 0.19 ps apart at the start and end of the sweep. Held codes showed the period wandering ±0.15 ps over about ten
+cycles at a 1 ps step, and ±0.003 ps at 0.5 ps, while vdco stayed flat. The fast ff edges land at a drifting place on
+the time grid, which two measured cycles cannot average out. The fine sweep runs at a 0.5 ps step, split into two
+transients side by side (ff: smallest step 0.127 ps, no reversal, repeat error 0.001 ps).
+
+**Time step too small in the ss sweep.** The ss sweep aborted at 14.1 ns. PWL times were written with six digits,
+which we suspect put two breakpoints nearly together. Times are written with twelve digits and itl4 is raised.
+
 **Operating point of the whole DCO fails.** At ff and at band 1 the DC solution gave NaN, and gmin and source
 stepping failed even with .nodeset. The benches start the ring from initial conditions.
 
@@ -87,8 +105,10 @@ limit. The divider restart leaves up to one DCO period of phase, and an integral
 pulled it in. The integral path and the gear shift now wait for the first sign change (at most 8 cycles), and
 I = P/16 at every gear.
 
-**Gear shift too fast.** The loop slipped cycles at N = 8. A gear now hands over only after two sign changes in its
-eight cycles.
+**Gear shift too fast.** The loop slipped cycles at N = 8. The first fix handed a gear over only after two sign
+changes in its eight cycles, which stalled the gears at P = 8 legs under rail ripple, where bb keeps one sign for
+about 12 cycles. A gear now hands over after a sign change that ends a run of at most 16 cycles. A slewing phase
+turns only after a long run, so it still holds its gear.
 
 **P too small for small legs.** At 0.1 ps a leg, a hand-off error of one count is about 40 legs, more than P = 16
 can hold. The starting P (64, 32 or 16 legs) is chosen from the gain table.
@@ -109,6 +129,27 @@ locked and never set cal_error. Slopes below 3 counts are rejected, and the 3 µ
 and the first decisions after a restart qualified lock. The wake edge now reaches the filter, the first two
 decisions are ignored, and the 16-cycle requalification needs a sign change.
 
+**Band moved with the ring running at reset.** In the model an asynchronous reset set band to 16 at once while the
+ring ran, breaking the rule that the band moves only with the ring stopped. Reset now clears gate_en and lock at once,
+drops dco_en after the acknowledge (or after 8 cycles when none can come), and resets band, fine and div_p one cycle
+after that.
+
+**Lock never asserted under rail ripple.** With the specified 35 mV, 10 MHz rail sine, acc swings about 6 legs and
+the lock detector restarted whenever acc left its 4-leg window. Drift is now judged on acc through a 16-cycle
+low-pass, still against 4 legs, so a drifting loop still fails.
+
+**Lock held through a stopped reference.** After a 1 µs stop the first window read 2743 counts, but loss of lock
+needed two windows, so out_clk ran while the loop rang with ±1 ns of phase. A window more than 8 counts out now drops
+lock and closes the gate at once.
+
+**Slow relock after a start from presets.** With no gain table measured, a loss of lock acquired with a default gain
+that swung fine from end to end, relocking only after the 3 µs time-out (4.3 µs). With no gain table the loop now goes
+to the band search and calibration (1.25 µs).
+
+**Stale window after wake.** A residue window frozen through the gate closing ended exactly on the wake edge and read
+32 counts, which the gross-miss rule took as loss of lock (one wake of 361 ns at ss). A window stop now takes effect
+even while the window is frozen.
+
 **Register writes lost at reset.** Writes made during the reset handshake were cleared. Writes take effect from the
 third reference cycle after reset is released.
 
@@ -125,3 +166,54 @@ since delay added to the clock would only grow the offset.
 
 **Detector bench operating point.** The first operating point was slow at every corner and gave NaN at ff, because
 the latches were solved at their balance point. The bench starts from the state after one full reference cycle.
+
+## System model
+
+**Every modelled period read 1 ps.** A `real period = ...` declared inside an always block is static in
+SystemVerilog, so it was set once. It is now declared, then assigned.
+
+**First feedback edge early after a divider restart.** The divider model kept the modulus it had latched when sync
+rose, so at N = 14 the first feedback edge came six DCO cycles early. The modulus is read at the first edge after
+release.
+
+**Output gate opened inside a high phase.** The gate model was a latch and gave a 277.5 ps period at ff. It is a flop
+on the falling edge, as the transistor gate is.
+
+**LDO rejection read with the regulator off.** An AC analysis with a pulsed enable runs at the enable's time-zero
+value, so the model's PSRR is fitted from a transient with the rail sine.
+
+**DCO fit too slow, then failing.** The first fit took 9.5 CPU minutes. One period after the start-up cycle agrees
+with later ones to 0.01 ps, so five short runs now do it in about 2 minutes. Once the coarse tap inverter grew, the
+stopped ring's DC solve at band 8 failed ("trouble with node dco_en"). The fit decks hold every ring and control node
+at its stopped value during that solve, and the bench fails if out is high at the enable. A zero start was tried and
+rejected, because the first time step kicked every node and out rose before the enable.
+
+## Loop bench
+
+**No operating point for the loop decks.** With the divider and capture clocks stopped their dynamic nodes float, and
+Newton, gmin, source stepping and a transient operating point all failed (the last left vdco at 0.2 to 0.3 V). The
+LDO's state comes from an operating point of the LDO alone on its fitted load, and the run starts from it with
+initial conditions.
+
+**Preset writes lost.** The register writes that start the loop from its presets came during the reset sequence and
+were cleared, so the first tt run made an ordinary band search. The bench writes 16 reference cycles after reset.
+
+**Settling run never locked.** The behavioural prescaler gave pclk rising at J = 4, while the counter expects it at
+J = 0, and the behavioural divider latched its modulus at the asynchronous sync. pclk is now the inverse of the last
+Johnson bit, and the modulus is combinational, as in the 2/3 chain.
+
+**Floating bridge inputs crash ngspice.** An unused d_cosim input left open segfaulted the run. Unused inputs are
+tied low.
+
+**Wide vectors break the Verilator shim.** The generated code fails above 32 bits and orders ports by width, so the
+wrapper has one input vector and two output vectors (fine and control), and the bench reads the port order from the
+generated header.
+
+## Ripple bench
+
+**Drift counted as jitter.** At ss the LDO was still settling during the quiet run, so its raw period spread (1.07 ps)
+was mostly a slow drift, and subtracting it would have flattered the figure. A straight line is fitted out before the
+quiet spread is taken (0.36 ps), which makes the reported figure larger.
+
+**Bench cut by its time-out.** A corner takes about 48 minutes of wall time on a loaded machine, so the bench's limit
+is 60 minutes.

@@ -1,0 +1,214 @@
+# AMADCO
+
+AMADCO is a per-tile clock generator for a many-core accelerator with per-tile voltage and frequency scaling. It
+multiplies a 250 MHz reference by N = 8 to 14, giving 2.0 to 3.5 GHz in 250 MHz steps. It is an all-digital
+bang-bang PLL on the ASAP7 predictive FinFET kit. A ring DCO runs from a local 0.60 V LDO, and its fine stages set
+their delay by switching unit legs between two- and three-input NAND stacks, the differential fine-tuned delay of
+*An All-Digital Clock Generator Firm-Core Based on Differential Fine-Tuned Delay for Reusable Microprocessor Cores*
+(section 4). The loop finds a coarse band, measures its own code-to-frequency slope, pulls in by counting DCO cycles
+through a power-of-two gain table, and then tracks phase with a bang-bang detector.
+
+```
+ ref_clk --50 ohm--> refbuf --clk_ref--> sense_amp + retime --bb--> amadco_logic (250 MHz)
+                        |                     \--bb_now--> DCO proportional leg, same cycle
+                        +--> capture <-- prescaler state          | band, fine, dco_en, prop_en,
+                        |      | strobe, phase                    | div_p, div_sync, gate_en, ldo_en
+                        +------+----------> amadco_logic <-- pclk |
+ vdd 0.70 V --> ldo --vdco 0.60 V--> dco ring --+--> outgate --> lvlshift --> outbuf --> out_clk (20 fF)
+                                                +--> prescaler /8 --> pclk
+                                                +--> divider /N (three 2/3 cells, retimed) --> fb, fb_b --> sense_amp
+```
+
+## Results
+
+<!-- results begin -->
+Schematic means pre-layout transistors, and nothing here is extracted. Each row names the run that made
+its figures; the runs are listed below the table.
+
+| Row | Limit | tt | ss | ff | Bench | Source | Run |
+|---|---|---|---|---|---|---|---|
+| range_low | ≤ 2 GHz |  | 1.099 |  | dco | schematic | B |
+| range_high | ≥ 3.5 GHz |  | 3.863 |  | dco | schematic | B |
+| band_overlap | ≥ 25 % |  | 47.19 |  | dco | schematic | B |
+| fine_step_min | ≥ 0.1 ps |  | 0.1773 |  | dco | schematic | B |
+| fine_step_max | ≤ 0.5 ps |  | 0.3752 |  | dco | schematic | B |
+| fine_monotonic | ≤ 0 |  | 0 |  | dco | schematic | B |
+| ripple_jitter | ≤ 3 ps | not measured |  |  | ripple | schematic |  |
+| ripple_jitter_stretch | ≤ 1.5 (stretch) ps | not measured |  |  | ripple | schematic |  |
+| detector_offset | ≤ 8 ps | 1.289 |  |  | detector | schematic | A |
+| halt_stopped_low | ≥ 1 | not measured |  |  | halt | schematic |  |
+| halt_min_period | ≥ 271 ps | not measured |  |  | halt | schematic |  |
+| lock_typical | ≥ 1 | not measured |  |  | loop | schematic |  |
+| lock_corners | ≥ 1 | not measured |  |  | loop | schematic |  |
+| static_phase_error | ≥ -15 and ≤ 15 ps | not measured |  |  | loop | schematic |  |
+| period_jitter | ≤ 5 ps | not measured |  |  | loop | schematic |  |
+| analog_power | ≤ 12 mW | not measured |  |  | loop | schematic |  |
+| model_phase_step | ≤ 20 % | not measured |  |  | loop | model |  |
+| model_n_step | ≤ 20 % | not measured |  |  | loop | model |  |
+| lock_time | ≤ 2 us | not measured |  |  | model | model |  |
+| relock_time | ≤ 1 us | not measured |  |  | model | model |  |
+| wake_time | ≤ 100 (stretch) ns | not measured |  |  | model | model |  |
+| model_min_period | ≥ 271 ps | not measured |  |  | model | model |  |
+| integrated_jitter | ≤ 5 ps | not measured |  |  | jitter | model |  |
+| logic_failures | ≤ 0 | not measured |  |  | logic | model |  |
+| logic_cases | ≥ 7 | not measured |  |  | logic | RTL |  |
+| reset_unknowns | ≤ 0 | not measured |  |  | reset | RTL |  |
+| flow_violations | ≤ 0 | not measured |  |  | flow | RTL |  |
+| flow_setup_slack | ≥ 0 ns | not measured |  |  | flow | RTL |  |
+| flow_hold_slack | ≥ 0 ns | not measured |  |  | flow | RTL |  |
+| ldo_dropout | ≤ 20 mV | not measured |  |  | ldo | schematic |  |
+| ldo_psrr | ≥ 21 dB | not measured |  |  | ldo | schematic |  |
+| ldo_start | ≤ 100 ns | not measured |  |  | ldo | schematic |  |
+| ldo_phase_margin | ≥ 45 deg | not measured |  |  | ldo | schematic |  |
+| prescaler_fmax | ≥ 8 GHz | not measured |  |  | counters | schematic |  |
+| prescaler_recovers | ≥ 1 | not measured |  |  | counters | schematic |  |
+| divider_ratios | ≤ 0 | not measured |  |  | counters | schematic |  |
+| capture_phases | ≤ 0 | not measured |  |  | counters | schematic |  |
+
+Runs: (A) test
+<!-- results end -->
+
+The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at the
+typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is
+`SIGNOFF PASS` is signed off. Until then, every row that is not met, and every part of the specification that is
+not built, stands in `signoff/pending`, which CI prints.
+
+## Using it
+
+| Command | What it does |
+|---|---|
+| `make` | the loop bench at the typical corner (`make loop CORNER=ss` for another) |
+| `make sim BENCH=dco CORNER=ff` | any bench at one corner |
+| `make test` | every unit test of the project's own code (pytest) |
+| `make build` | RTL lint and synthesis parse, model compile |
+| `make signoff` | the whole sign-off, every bench at every corner |
+| `bash .ci/run` | what CI runs: installs, `make test`, `make build`, the whole sign-off |
+
+## Ports
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| ref_clk | in | 1 | 250 MHz reference, driven through 50 Ω |
+| n | in | 4 | multiplication factor, 8 to 14 |
+| reset | in | 1 | asynchronous assert, synchronous release |
+| halt | in | 1 | stop the DCO low with its codes kept |
+| out_clk | out | 1 | N × 250 MHz into a 20 fF clock-spine input, running only while lock is high |
+| lock | out | 1 | loop locked |
+| halted | out | 1 | DCO stopped low, codes kept |
+| reg_addr, reg_wdata, reg_we, reg_rdata | in, out | 5, 16, 1, 16 | register port on clk_ref |
+| vdd, vss | supply | | tile rail 0.70 V ±5 % with ripple, ground |
+| vref | in | | 0.60 V from the chip reference |
+
+Registers are read one reference cycle after the address is set.
+
+| Address | Name | Read | Write |
+|---|---|---|---|
+| 0x00 | STATUS | state [4:0], lock [8], halted [9], cal_error [10] | |
+| 0x01 | BAND | coarse band | |
+| 0x02 | FINE | fine leg count, 0 to 120 | |
+| 0x03 | ACC | accumulator, 4 fractional bits | |
+| 0x04 | RESIDUE | last window's residue, signed | |
+| 0x05 | SHIFT | gain shift plus 4 | |
+| 0x06 | LOCK_COUNT | lock qualification count | |
+| 0x07 | CAL | calibration difference [11:0], cal_error [15] | |
+| 0x08 | N_ACTIVE | N the codes were found for | |
+| 0x10 | CONTROL | as written | manual [0], start from the presets in tracking [1], start locked [2] |
+| 0x11 | SET_BAND | preset band | band for manual mode and preset starts |
+| 0x12 | SET_FINE | preset legs | leg count for manual mode and preset starts, clipped at 120 |
+
+Writes take effect from the third reference cycle after reset is released. The preset starts are for benches:
+bit 1 starts tracking from the presets as if hand-off had just happened, and bits 1 and 2 together start in the last
+gear with lock asserted.
+
+## How it works
+
+The DCO period is T(b, f) = T0 + b·Tc + F(f). The band b (0 to 31) sets how many coarse inverter pairs are in the
+ring through a balanced transmission-gate mux, and f (0 to 120) is the number of fine legs in three-input mode,
+spread over the 8 fine stages so that stage i holds floor((f + i)/8) of them. Each fine stage is a NAND of 15
+identical unit legs in binary groups of 1, 2, 4 and 8. A leg is a two-input stack when its group's short device is
+on, and a three-input stack with a long third device when it is off, so the stage delay depends only on how many
+legs are in three-input mode and the fine line is monotonic by construction. The band changes only while the ring
+is stopped, and every control input of the DCO ends in an inverter on vdco, so no gate in the ring sees the
+rippled rail.
+
+After reset the logic enables the LDO, searches the 32 bands at fine code 60, calibrates the fine gain from counts at
+fine 0 and 120, and acquires frequency by adding each window's residue, shifted by the gain table, to the
+accumulator. The count is in DCO cycles, 8·C + J, from a Gray counter on pclk and the Johnson prescaler state J
+captured on the reference edge retimed into the DCO domain. Once the residue is within one count, the divider is
+restarted in phase (div_sync) and the bang-bang detector takes over. The proportional leg acts in the same reference
+cycle straight from the detector's latch, the integral path adds I·bb with 4 fractional bits dithered into fine by a
+first-order sigma-delta, and a gear shift brings P from up to 64 legs down to one leg with I = P/16. Lock asserts
+after 32 cycles with the residue within one count, a bb sign change in every 16 cycles and the low-passed accumulator
+within 4 legs. The output gate opens only while lock is high, and it closes and opens only in the DCO's low phase.
+On every N change, loss of lock, halt and reset the gate closes first, and nothing moves until its acknowledge returns
+from the DCO domain.
+
+## Blocks
+
+Every analog block is a hand-written subcircuit in `spice/`, one block a file, with the reason for each size beside
+the device. Every local net carries `{cwire}` and the ideal passives are scaled by `{rscale}` and `{cscale}`. The
+counts below are BSIM-CMG devices, parents expanded (`python3 benches/transistors.py`, checked by a test).
+
+| Block | Transistors | Circuit |
+|---|---|---|
+| ldo | 11 | two-stage FinFET error amplifier on vdco, PMOS pass device, 3 nF output capacitor with a series zero, enable |
+| dco_fine | 56 | NAND of 15 unit legs in groups of 1, 2, 4 and 8, shared footer, group selects |
+| dco_prop | 8 | one unit leg on the first fine stage, switched by bb_now and prop_en |
+| dco_coarse | 4 | inverter pair with a tap |
+| dco_mux | 154 | 32-way balanced transmission-gate tree |
+| dco (parent) | 900 | enable NAND, 8 fine stages, proportional leg, 32 coarse pairs, mux, vdco control inverters |
+| prescaler | 60 | Johnson ring of four TSPC flops, forced to 0000 while disabled |
+| capture | 106 | reference retimed by two DCO-clocked flops, prescaler state captured on the strobe |
+| div23 | 48 | 2/3 cell of static master-slave flops with clocked keepers |
+| divider (parent) | 195 | three 2/3 cells, modulus 8 + p, DCO-clocked retiming, complementary outputs |
+| sense_amp | 20 | StrongARM latch with fb-side delay replica |
+| retime | 28 | SR latch for bb_now, flop on the falling reference edge for bb |
+| refbuf | 8 | four-inverter chain, 0.4 fF input |
+| outgate | 70 | DCO-clocked glitch-free gate with acknowledge |
+| lvlshift | 4 | 0.60 to 0.70 V shifter |
+| outbuf | 8 | tapered chain into 20 fF |
+| amadco_analog (whole loop) | 1438 | every block above, with eight level shifters |
+
+## Benches
+
+Benches are in `benches/`, named as the rows name them, and run through `signoff` with `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`. Each simulates one corner in one ngspice thread with trap integration and a step of at most
+1 ps.
+
+| Bench | What it runs | Rows | CPU a corner (helper runs, loaded machine) |
+|---|---|---|---|
+| dco | LDO and DCO: band ends at bands 0, 1, 30 and 31, every leg count of one stage and each further stage full, in two long transients with the codes stepped while the ring runs | range_low, range_high, band_overlap, fine_step_min, fine_step_max, fine_monotonic | 15 to 17 min |
+| ldo | LDO alone: dropout at the rail trough, PSRR and loop gain by AC, start-up by transient | ldo_dropout, ldo_psrr, ldo_start, ldo_phase_margin | 1 min |
+| ripple | LDO on the rippled rail powering the DCO at its 3.0 GHz codes, codes from kit cells on the same rail, a half ripple period with a fitted 10 MHz sine | ripple_jitter, ripple_jitter_stretch | see pending list |
+| counters | prescaler up to 10 GHz and from the illegal state 0100, divider moduli at 4 GHz, capture over 12 reference phases | prescaler_fmax, prescaler_recovers, divider_ratios, capture_phases | 7 min |
+| detector | refbuf, sense amp and retime over 100 fixed mismatch seeds, flip point by bisection to 0.1 ps | detector_offset | 2 min |
+| halt | DCO at the 3.5 GHz codes with outgate, lvlshift and outbuf: halt, band change, wake, reset while running | halt_stopped_low, halt_min_period | 5 min |
+| model | DCO and LDO fits on transistors, then the real-number model around the RTL: lock at every N, all 42 N changes, halt and wake, with and without the rail sine | lock_time, relock_time, wake_time, model_min_period | 4 min |
+| loop | light fits, the settling run and the ten-cycle transistor run side by side | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power | LOOP_CPU |
+| logic | self-checking Verilator bench around the model, 11 scenarios | logic_failures, logic_cases | 13 s, once |
+| reset | Icarus power-up test with every flop unknown | reset_unknowns | seconds, once |
+| flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack | 20 to 27 min wall on 2 cores, once |
+
+The whole loop would take well over 30 minutes a corner to settle on transistors, so the loop bench makes the two
+runs the specification allows in its place. The settling run has a behavioural DCO, prescaler, capture and divider,
+fitted by the bench at the corner, with the transistor LDO, refbuf, detector and output path and the real RTL through
+`d_cosim` with Verilator. It starts from the preset codes with a +30 ps phase error and runs until lock has asserted
+and held. The transistor run has every analog block as transistors and the RTL through `d_cosim`, and runs ten
+reference cycles at N = 12 from lock with a phase error. `locked` is 1 only when both runs show lock.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | analog blocks, one subcircuit a file, and the parents `dco`, `divider`, `amadco_analog` |
+| `rtl/` | loop logic, SystemVerilog, compile order in `rtl/files.f` |
+| `model/` | real-number system model around the real RTL |
+| `benches/` | benches, the period-jitter extractor and shared bench plumbing |
+| `flow/` | the stock ORFS flow of the logic |
+| `tests/` | unit tests, with test inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `doc/` | design review, failure notes and datasheet |
+
+pytest is installed from PyPI by `.ci/run`. Every other tool (ngspice 45 with OSDI, Verilator, Icarus, Yosys with
+`read_slang`, OpenROAD with ORFS, the ASAP7 kit and `signoff`) comes with the design machine's image, and `.ci/run`
+fails at once when one is missing.
