@@ -23,19 +23,19 @@ on the pending list.
      - high
      - The count is in DCO cycles, 8·C + J, with J the Johnson prescaler state captured on a reference edge
        retimed into the DCO domain. The band steps by one when fine saturates and the residue keeps its sign.
-     - model bench (lock_time at every N), logic bench band-edge case
+     - model bench (lock_time at every N), logic bench case band_edge
    * - R2
      - Gain calibration read a zero slope on good parts (N = 8, ff), setting cal_error on a working DCO.
      - high
      - DCO-cycle counts give 9 to 17 counts across the fine range, and a zero difference is measured once more.
-     - logic bench cases for a slope at the table edge and for a calibration that cannot succeed
+     - logic bench case calibration_failure; a slope at the table's edge has no case yet
    * - R3
      - The bang-bang loop could not capture what counting left (±1 pclk count is 62 to 125 MHz) and slipped cycles
        at N = 8.
      - high
      - Hand-off at ±1 DCO-cycle count, the divider re-phased at hand-off, and a gear shift of P from 16 legs to 1
        and I from 2 to 1/16 over 48 cycles.
-     - model bench (lock_time, relock_time), logic bench hand-off case
+     - model bench (lock_time, relock_time), logic bench lock cases
    * - R4
      - With one cycle of latency the limit cycle runs 3 to 4 equal decisions, 3.9 to 5.4 ps rms at tt.
      - high
@@ -65,7 +65,7 @@ on the pending list.
      - medium
      - out is taken from a node that rests low, halted asserts after out has been low a full reference cycle, and
        bb and acc freeze while dco_en is low.
-     - halt bench (halt_stopped_low), logic bench halt case
+     - halt bench (halt_stopped_low), logic bench case halt_wake
    * - R9
      - DCO control gates on the 0.70 V rail bypass the LDO and add 0.5 to 1.2 ps pp of ripple jitter.
      - high
@@ -102,14 +102,14 @@ on the pending list.
      - Loss of lock fires only after lock, so an acquisition that never locks waits for ever.
      - medium
      - An acquisition that has not locked in 3 µs starts again from the band search.
-     - logic bench case with a reference that stops and returns
+     - logic bench case reference_stop
    * - R15
      - With the specified 35 mV, 10 MHz rail sine the phase swings about 90 ps pp and bb keeps one sign for about
        12 cycles, so a sign change in every 8 cycles never comes and lock never asserts.
      - high
      - A sign change is required in every 16 cycles, longer than half a ripple period, and the accumulator is
        judged through a 16-cycle low-pass so that ripple tracking does not restart the lock count.
-     - model bench runs lock, relock and hold with the rail sine applied
+     - logic bench case lock_ripple, and the model bench's lock, relock and hold with the rail sine
    * - R16
      - A Johnson prescaler can power up in the closed loop of eight illegal states and count three times too fast.
      - high
@@ -127,7 +127,7 @@ on the pending list.
      - high
      - The N the codes were found for is stored, and a different N at wake keeps the gate closed and runs the
        N-change sequence.
-     - logic bench halt-with-N-change case
+     - logic bench case halt_n_change
    * - R19
      - A ripple run from a trough to a crest of the rail can report half the real period jitter, because vdco
        ripple leads the rail.
@@ -141,4 +141,4 @@ on the pending list.
      - high
      - acc is updated from each window's own residue, and at hand-off the divider restarts with div_sync and the
        accumulated count is cleared.
-     - model bench (lock_time, relock_time), logic bench hand-off case
+     - model bench (lock_time, relock_time), logic bench lock and N-change cases

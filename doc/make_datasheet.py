@@ -40,24 +40,28 @@ def bench_figures(run):
 
 
 def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
     parts = []
     if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
+        parts.append(f"≥ {row['min']:g}{unit}")
     if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
-    return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
+        parts.append(f"≤ {row['max']:g}{unit}")
+    return " and ".join(parts) + (", stretch" if row.get("stretch") else "")
 
 
 def cell(value):
     return "" if value is None else f"{value:.4g}"
 
 
+SOURCES = {"model": "model on schematic fits", "jitter": "estimate and model", "logic": "RTL around the model",
+           "reset": "RTL (Icarus)", "flow": "RTL through the stock flow"}
+
+
 def source(row):
-    about = row.get("about", "")
-    for word in ("model", "estimate", "schematic"):
-        if word in about.lower():
-            return word
-    return "schematic" if row["figure"].split(".")[0] not in ("logic", "reset", "flow") else "RTL"
+    bench = row["figure"].split(".")[0]
+    if row["name"].startswith("model_") and bench == "loop":
+        return "model against schematic"
+    return SOURCES.get(bench, "schematic")
 
 
 def results_table(table, labels, spec):
@@ -71,9 +75,8 @@ def results_table(table, labels, spec):
             where = ["not measured", "", ""]
         else:
             where = [cell(value) for value in where]
-        unit = f" {row['unit']}" if row.get("unit") else ""
-        lines.append(f"| {row['name']} | {limit_text(row)}{unit} | {' | '.join(where)} | "
-                     f"{row['figure'].split('.')[0]} | {source(row)} | {', '.join(labels.get(row['name'], []))} |")
+        lines.append(f"| {row['name']} | {limit_text(row)} | {' | '.join(where)} | "
+                     f"{row['figure'].split('.')[0]} | {source(row)} | {', '.join(dict.fromkeys(labels.get(row['name'], {}).values()))} |")
     return "\n".join(lines)
 
 
@@ -88,8 +91,7 @@ def main():
     for label, run in pairs:
         for name, where in values(run).items():
             table.setdefault(name, {}).update(where)
-            if label not in labels.setdefault(name, []):
-                labels[name].append(label)
+            labels.setdefault(name, {}).update(dict.fromkeys(where, label))
         for bench, corners in bench_figures(run).items():
             figures.setdefault(bench, {}).update(corners)
     results = results_table(table, labels, spec) + "\n\n" + runs_text

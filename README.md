@@ -27,46 +27,59 @@ its figures; the runs are listed below the table.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 2 GHz |  | 1.099 |  | dco | schematic | B |
-| range_high | ≥ 3.5 GHz |  | 3.863 |  | dco | schematic | B |
-| band_overlap | ≥ 25 % |  | 47.19 |  | dco | schematic | B |
-| fine_step_min | ≥ 0.1 ps |  | 0.1773 |  | dco | schematic | B |
-| fine_step_max | ≤ 0.5 ps |  | 0.3752 |  | dco | schematic | B |
-| fine_monotonic | ≤ 0 |  | 0 |  | dco | schematic | B |
-| ripple_jitter | ≤ 3 ps | not measured |  |  | ripple | schematic |  |
-| ripple_jitter_stretch | ≤ 1.5 (stretch) ps | not measured |  |  | ripple | schematic |  |
-| detector_offset | ≤ 8 ps | 1.289 |  |  | detector | schematic | A |
-| halt_stopped_low | ≥ 1 | not measured |  |  | halt | schematic |  |
-| halt_min_period | ≥ 271 ps | not measured |  |  | halt | schematic |  |
+| range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | D |
+| range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.238 | dco | schematic | D |
+| band_overlap | ≥ 25 % | 54.23 | 47.19 | 54.53 | dco | schematic | D |
+| fine_step_min | ≥ 0.1 ps | 0.156 | 0.1773 | 0.127 | dco | schematic | D |
+| fine_step_max | ≤ 0.5 ps | 0.3173 | 0.3752 | 0.2627 | dco | schematic | D |
+| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | D |
+| ripple_jitter | ≤ 3 ps | 0.3433 | 2.665 | 0.3004 | ripple | schematic | R |
+| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.3433 | 2.665 | 0.3004 | ripple | schematic | R |
+| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | C |
+| halt_stopped_low | ≥ 1 | 1 |  | 1 | halt | schematic | H |
+| halt_min_period | ≥ 271 ps | 283.6 |  | 287.4 | halt | schematic | H |
 | lock_typical | ≥ 1 | not measured |  |  | loop | schematic |  |
 | lock_corners | ≥ 1 | not measured |  |  | loop | schematic |  |
-| static_phase_error | ≥ -15 and ≤ 15 ps | not measured |  |  | loop | schematic |  |
+| static_phase_error | ≥ -15 ps and ≤ 15 ps | not measured |  |  | loop | schematic |  |
 | period_jitter | ≤ 5 ps | not measured |  |  | loop | schematic |  |
 | analog_power | ≤ 12 mW | not measured |  |  | loop | schematic |  |
-| model_phase_step | ≤ 20 % | not measured |  |  | loop | model |  |
-| model_n_step | ≤ 20 % | not measured |  |  | loop | model |  |
-| lock_time | ≤ 2 us | not measured |  |  | model | model |  |
-| relock_time | ≤ 1 us | not measured |  |  | model | model |  |
-| wake_time | ≤ 100 (stretch) ns | not measured |  |  | model | model |  |
-| model_min_period | ≥ 271 ps | not measured |  |  | model | model |  |
-| integrated_jitter | ≤ 5 ps | not measured |  |  | jitter | model |  |
-| logic_failures | ≤ 0 | not measured |  |  | logic | model |  |
-| logic_cases | ≥ 7 | not measured |  |  | logic | RTL |  |
-| reset_unknowns | ≤ 0 | not measured |  |  | reset | RTL |  |
-| flow_violations | ≤ 0 | not measured |  |  | flow | RTL |  |
-| flow_setup_slack | ≥ 0 ns | not measured |  |  | flow | RTL |  |
-| flow_hold_slack | ≥ 0 ns | not measured |  |  | flow | RTL |  |
-| ldo_dropout | ≤ 20 mV | not measured |  |  | ldo | schematic |  |
-| ldo_psrr | ≥ 21 dB | not measured |  |  | ldo | schematic |  |
-| ldo_start | ≤ 100 ns | not measured |  |  | ldo | schematic |  |
-| ldo_phase_margin | ≥ 45 deg | not measured |  |  | ldo | schematic |  |
-| prescaler_fmax | ≥ 8 GHz | not measured |  |  | counters | schematic |  |
-| prescaler_recovers | ≥ 1 | not measured |  |  | counters | schematic |  |
-| divider_ratios | ≤ 0 | not measured |  |  | counters | schematic |  |
-| capture_phases | ≤ 0 | not measured |  |  | counters | schematic |  |
+| model_phase_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
+| model_n_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
+| lock_time | ≤ 2 us | 1.58 | 1.58 | 1.578 | model | model on schematic fits | M |
+| relock_time | ≤ 1 us | 0.6553 | 0.7677 | 0.6188 | model | model on schematic fits | M |
+| wake_time | ≤ 100 ns, stretch | 79.23 | 79.69 | 79.76 | model | model on schematic fits | M |
+| model_min_period | ≥ 271 ps | 284.4 | 284.8 | 284.6 | model | model on schematic fits | M |
+| integrated_jitter | ≤ 5 ps | not measured |  |  | jitter | estimate and model |  |
+| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | C |
+| logic_cases | ≥ 7 | 11 |  |  | logic | RTL around the model | C |
+| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | C |
+| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | C |
+| flow_setup_slack | ≥ 0 ns | 0.1287 |  |  | flow | RTL through the stock flow | C |
+| flow_hold_slack | ≥ 0 ns | 0.01981 |  |  | flow | RTL through the stock flow | C |
+| ldo_dropout | ≤ 20 mV | 5.145 | 12.9 | 2.828 | ldo | schematic | C |
+| ldo_psrr | ≥ 21 dB | 42.31 | 23.54 | 51.78 | ldo | schematic | C |
+| ldo_start | ≤ 100 ns | 12.34 | 48.27 | 6.472 | ldo | schematic | C |
+| ldo_phase_margin | ≥ 45 deg | 78.98 | 97.22 | 57.56 | ldo | schematic | C |
+| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | C |
+| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | C |
+| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
+| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
 
-Runs: (A) test
+Runs: (C) a rehearsal of CI, `signoff run signoff/amadco.toml` in a clean clone with an empty HOME, 17:47 to 18:52 on 2026-12-20; (D) `signoff sim signoff/amadco.toml dco` on the final dco bench, tt at 18:03, ff and ss at 18:14 to 18:35; (R) `signoff sim ... ripple`, ss at 17:05 and tt and ff at 18:10 to 19:02; (M) `signoff sim ... model --corner tt,ss,ff` at 18:27; (H) `signoff sim ... halt --corner tt,ff` at 18:55. Rows marked not measured are open in `signoff/pending`.
 <!-- results end -->
+
+## Status
+
+The first loop closes and locks in the settling run at tt and ss, with the transistor LDO, refbuf, detector and
+output path and the real RTL, and a behavioural DCO, prescaler, capture and divider fitted at the corner. The
+ten-cycle run of the whole loop on transistors (1438 devices) has not completed at any corner: in the rehearsal of CI
+the ring gave no edge within 2.6 ns of dco_en at tt and ss, and at ff the bench's first fit found no operating point.
+So `lock_typical` and every row taken from the transistor run are still open, each with its reason in
+`signoff/pending`. The DCO range and fine step, the detector offset, the halt rows, the ripple row, the model's lock,
+relock and wake, and the logic's bench, reset test and flow are met at every corner where they apply.
+
+The rehearsal of CI took about 65 minutes of wall time on 8 cores, against an aim of 30 to 60, with other simulations on
+the machine. The loop and ripple benches are the long poles at about an hour of wall time each.
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at the
 typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is
@@ -175,7 +188,7 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 `$SIGNOFF_NETLIST`. Each simulates one corner in one ngspice thread with trap integration and a step of at most
 1 ps.
 
-| Bench | What it runs | Rows | CPU a corner (helper runs, loaded machine) |
+| Bench | What it runs | Rows | CPU a corner (development runs on a loaded machine) |
 |---|---|---|---|
 | dco | LDO and DCO: band ends at bands 0, 1, 30 and 31, every leg count of one stage and each further stage full, in two long transients with the codes stepped while the ring runs | range_low, range_high, band_overlap, fine_step_min, fine_step_max, fine_monotonic | 15 to 17 min |
 | ldo | LDO alone: dropout at the rail trough, PSRR and loop gain by AC, start-up by transient | ldo_dropout, ldo_psrr, ldo_start, ldo_phase_margin | 1 min |
@@ -184,7 +197,7 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | detector | refbuf, sense amp and retime over 100 fixed mismatch seeds, flip point by bisection to 0.1 ps | detector_offset | 2 min |
 | halt | DCO at the 3.5 GHz codes with outgate, lvlshift and outbuf: halt, band change, wake, reset while running | halt_stopped_low, halt_min_period | 5 min |
 | model | DCO and LDO fits on transistors, then the real-number model around the RTL: lock at every N, all 42 N changes, halt and wake, with and without the rail sine | lock_time, relock_time, wake_time, model_min_period | 4 min |
-| loop | light fits, the settling run and the ten-cycle transistor run side by side | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power | LOOP_CPU |
+| loop | light fits, the settling run and the ten-cycle transistor run side by side | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power | about 60 min wall: fits, then the settling run (10 to 15 CPU min) beside the transistor run (about 40 CPU min, 27 µs per transistor per ps) |
 | logic | self-checking Verilator bench around the model, 11 scenarios | logic_failures, logic_cases | 13 s, once |
 | reset | Icarus power-up test with every flop unknown | reset_unknowns | seconds, once |
 | flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack | 20 to 27 min wall on 2 cores, once |

@@ -9,72 +9,167 @@ its figures; the runs are listed below the table.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 2 GHz |  | 1.099 |  | dco | schematic | B |
-| range_high | ≥ 3.5 GHz |  | 3.863 |  | dco | schematic | B |
-| band_overlap | ≥ 25 % |  | 47.19 |  | dco | schematic | B |
-| fine_step_min | ≥ 0.1 ps |  | 0.1773 |  | dco | schematic | B |
-| fine_step_max | ≤ 0.5 ps |  | 0.3752 |  | dco | schematic | B |
-| fine_monotonic | ≤ 0 |  | 0 |  | dco | schematic | B |
-| ripple_jitter | ≤ 3 ps | not measured |  |  | ripple | schematic |  |
-| ripple_jitter_stretch | ≤ 1.5 (stretch) ps | not measured |  |  | ripple | schematic |  |
-| detector_offset | ≤ 8 ps | 1.289 |  |  | detector | schematic | A |
-| halt_stopped_low | ≥ 1 | not measured |  |  | halt | schematic |  |
-| halt_min_period | ≥ 271 ps | not measured |  |  | halt | schematic |  |
+| range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | D |
+| range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.238 | dco | schematic | D |
+| band_overlap | ≥ 25 % | 54.23 | 47.19 | 54.53 | dco | schematic | D |
+| fine_step_min | ≥ 0.1 ps | 0.156 | 0.1773 | 0.127 | dco | schematic | D |
+| fine_step_max | ≤ 0.5 ps | 0.3173 | 0.3752 | 0.2627 | dco | schematic | D |
+| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | D |
+| ripple_jitter | ≤ 3 ps | 0.3433 | 2.665 | 0.3004 | ripple | schematic | R |
+| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.3433 | 2.665 | 0.3004 | ripple | schematic | R |
+| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | C |
+| halt_stopped_low | ≥ 1 | 1 |  | 1 | halt | schematic | H |
+| halt_min_period | ≥ 271 ps | 283.6 |  | 287.4 | halt | schematic | H |
 | lock_typical | ≥ 1 | not measured |  |  | loop | schematic |  |
 | lock_corners | ≥ 1 | not measured |  |  | loop | schematic |  |
-| static_phase_error | ≥ -15 and ≤ 15 ps | not measured |  |  | loop | schematic |  |
+| static_phase_error | ≥ -15 ps and ≤ 15 ps | not measured |  |  | loop | schematic |  |
 | period_jitter | ≤ 5 ps | not measured |  |  | loop | schematic |  |
 | analog_power | ≤ 12 mW | not measured |  |  | loop | schematic |  |
-| model_phase_step | ≤ 20 % | not measured |  |  | loop | model |  |
-| model_n_step | ≤ 20 % | not measured |  |  | loop | model |  |
-| lock_time | ≤ 2 us | not measured |  |  | model | model |  |
-| relock_time | ≤ 1 us | not measured |  |  | model | model |  |
-| wake_time | ≤ 100 (stretch) ns | not measured |  |  | model | model |  |
-| model_min_period | ≥ 271 ps | not measured |  |  | model | model |  |
-| integrated_jitter | ≤ 5 ps | not measured |  |  | jitter | model |  |
-| logic_failures | ≤ 0 | not measured |  |  | logic | model |  |
-| logic_cases | ≥ 7 | not measured |  |  | logic | RTL |  |
-| reset_unknowns | ≤ 0 | not measured |  |  | reset | RTL |  |
-| flow_violations | ≤ 0 | not measured |  |  | flow | RTL |  |
-| flow_setup_slack | ≥ 0 ns | not measured |  |  | flow | RTL |  |
-| flow_hold_slack | ≥ 0 ns | not measured |  |  | flow | RTL |  |
-| ldo_dropout | ≤ 20 mV | not measured |  |  | ldo | schematic |  |
-| ldo_psrr | ≥ 21 dB | not measured |  |  | ldo | schematic |  |
-| ldo_start | ≤ 100 ns | not measured |  |  | ldo | schematic |  |
-| ldo_phase_margin | ≥ 45 deg | not measured |  |  | ldo | schematic |  |
-| prescaler_fmax | ≥ 8 GHz | not measured |  |  | counters | schematic |  |
-| prescaler_recovers | ≥ 1 | not measured |  |  | counters | schematic |  |
-| divider_ratios | ≤ 0 | not measured |  |  | counters | schematic |  |
-| capture_phases | ≤ 0 | not measured |  |  | counters | schematic |  |
+| model_phase_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
+| model_n_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
+| lock_time | ≤ 2 us | 1.58 | 1.58 | 1.578 | model | model on schematic fits | M |
+| relock_time | ≤ 1 us | 0.6553 | 0.7677 | 0.6188 | model | model on schematic fits | M |
+| wake_time | ≤ 100 ns, stretch | 79.23 | 79.69 | 79.76 | model | model on schematic fits | M |
+| model_min_period | ≥ 271 ps | 284.4 | 284.8 | 284.6 | model | model on schematic fits | M |
+| integrated_jitter | ≤ 5 ps | not measured |  |  | jitter | estimate and model |  |
+| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | C |
+| logic_cases | ≥ 7 | 11 |  |  | logic | RTL around the model | C |
+| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | C |
+| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | C |
+| flow_setup_slack | ≥ 0 ns | 0.1287 |  |  | flow | RTL through the stock flow | C |
+| flow_hold_slack | ≥ 0 ns | 0.01981 |  |  | flow | RTL through the stock flow | C |
+| ldo_dropout | ≤ 20 mV | 5.145 | 12.9 | 2.828 | ldo | schematic | C |
+| ldo_psrr | ≥ 21 dB | 42.31 | 23.54 | 51.78 | ldo | schematic | C |
+| ldo_start | ≤ 100 ns | 12.34 | 48.27 | 6.472 | ldo | schematic | C |
+| ldo_phase_margin | ≥ 45 deg | 78.98 | 97.22 | 57.56 | ldo | schematic | C |
+| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | C |
+| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | C |
+| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
+| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
 
-Runs: (A) test
+Runs: (C) a rehearsal of CI, `signoff run signoff/amadco.toml` in a clean clone with an empty HOME, 17:47 to 18:52 on 2026-12-20; (D) `signoff sim signoff/amadco.toml dco` on the final dco bench, tt at 18:03, ff and ss at 18:14 to 18:35; (R) `signoff sim ... ripple`, ss at 17:05 and tt and ff at 18:10 to 19:02; (M) `signoff sim ... model --corner tt,ss,ff` at 18:27; (H) `signoff sim ... halt --corner tt,ff` at 18:55. Rows marked not measured are open in `signoff/pending`.
 
 ## Every figure the benches print
 
+### counters
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| capture_errors | 0 | 0 | 0 |
+| divider_ratio_errors | 0 | 0 | 0 |
+| prescaler_fmax_ghz | 10 | 10 | 10 |
+| prescaler_recovers | 1 | 1 | 1 |
+| strobe_delay_max_cycles | 1.399 | 1.426 | 1.379 |
+| strobe_delay_min_cycles | 0.7313 | 0.7591 | 0.7117 |
+
 ### dco
 
-| Figure | ss |
-|---|---|
-| band_overlap_pct | 47.19 |
-| dT_dvdco_ps_per_mv | -0.7499 |
-| fine_reversals | 0 |
-| fine_step_max_ps | 0.3752 |
-| fine_step_min_ps | 0.1773 |
-| fmax_ghz | 3.863 |
-| fmin_ghz | 1.099 |
-| repeat_error_ps | -0.0425 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band_overlap_pct | 54.23 | 47.19 | 54.53 |
+| dT_dvdco_ps_per_mv | -0.8813 | -0.7499 | -0.8554 |
+| fine_reversals | 0 | 0 | 0 |
+| fine_step_max_ps | 0.3173 | 0.3752 | 0.2627 |
+| fine_step_min_ps | 0.156 | 0.1773 | 0.127 |
+| fmax_ghz | 4.461 | 3.863 | 5.238 |
+| fmin_ghz | 1.326 | 1.099 | 1.595 |
+| repeat_error_ps | 0.01291 | -0.0425 | 0.001093 |
 
 ### detector
 
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| aperture_offset_ps | 0.1426 | 0.2156 | 0.1175 |
+| latency_bb_now_ps | 56.98 | 75.12 | 44.34 |
+| latency_bb_ps | 2057 | 2075 | 2045 |
+| mismatch_sigma_ratio | 1.002 | 1.002 | 1.002 |
+| offset_3sigma_ps | 1.289 | 1.756 | 0.9341 |
+| offset_mean_ps | 0.2265 | 0.3088 | 0.1104 |
+| offset_sigma_ps | 0.3542 | 0.4823 | 0.2745 |
+| refbuf_delay_ps | 30.13 | 39.3 | 23.77 |
+| refbuf_input_ff | 0.3826 | 0.3573 | 0.4225 |
+| resolve_worst_ps | 50.09 | 59.68 | 37.88 |
+
+### flow
+
 | Figure | tt |
 |---|---|
-| aperture_offset_ps | 0.1426 |
-| latency_bb_now_ps | 56.98 |
-| latency_bb_ps | 2057 |
-| mismatch_sigma_ratio | 1.002 |
-| offset_3sigma_ps | 1.289 |
-| offset_mean_ps | 0.2265 |
-| offset_sigma_ps | 0.3542 |
-| refbuf_delay_ps | 30.13 |
-| refbuf_input_ff | 0.3826 |
-| resolve_worst_ps | 50.09 |
+| hold_slack_ns | 0.01981 |
+| route_violations | 0 |
+| setup_slack_ns | 0.1287 |
+| wall_minutes | 27.19 |
+
+### halt
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| min_period_ps | 283.6 | 285.1 | 287.4 |
+| stopped_low | 1 | 1 | 1 |
+| wake_period_ps | 283.6 | 285.1 | 287.6 |
+
+### ldo
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| amp_gain_10mhz | 29.5 | 2.51 | 56.16 |
+| dropout_mv | 5.145 | 12.9 | 2.828 |
+| phase_margin_deg | 78.98 | 97.22 | 57.56 |
+| psrr_10mhz_db | 42.31 | 23.54 | 51.78 |
+| start_ns | 12.34 | 48.27 | 6.472 |
+| vdco_v | 0.5972 | 0.601 | 0.5968 |
+
+### logic
+
+| Figure | tt |
+|---|---|
+| cases | 11 |
+| failures | 0 |
+
+### loop
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+
+### model
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| check_failures | 0 | 0 | 0 |
+| fit_cpu_s | 83.81 | 101.5 | 91.82 |
+| fit_kv_per_v | 2.65 | 2.273 | 2.642 |
+| fit_leg_ps | 0.1533 | 0.1666 | 0.1384 |
+| fit_psrr_db | 39.51 | 24.56 | 48.14 |
+| fit_t0_ps | 225 | 263.5 | 191 |
+| fit_tc_ps | 16.18 | 20.28 | 13.31 |
+| fit_vdco_v | 0.5977 | 0.603 | 0.597 |
+| hold_lock_losses_ripple | 0 | 0 | 0 |
+| hold_period_pp_ps | 0.408 | 0.422 | 0.352 |
+| hold_period_pp_ripple_ps | 0.984 | 2.244 | 0.472 |
+| lock_time_ripple_us | 1.611 | 2.17 | 1.516 |
+| lock_time_us | 1.58 | 1.58 | 1.578 |
+| min_period_ps | 284.4 | 284.8 | 284.6 |
+| min_period_ripple_ps | 284.6 | 284.3 | 284.7 |
+| phase_error_mean_ps | 0.54 | 0.627 | 0.573 |
+| relock_time_ripple_us | 0.7086 | 4.742 | 0.6514 |
+| relock_time_us | 0.6553 | 0.7677 | 0.6188 |
+| wake_time_ns | 79.23 | 79.69 | 79.76 |
+| wake_time_ripple_ns | 79.88 | 79.35 | 79.99 |
+
+### reset
+
+| Figure | tt |
+|---|---|
+| unknown_outputs | 0 |
+
+### ripple
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band | 6 | 2 | 10 |
+| dco_current_ma | 1.369 | 1.754 | 1.268 |
+| fine_legs | 59 | 67 | 57 |
+| period_jitter_pp_ps | 0.3433 | 2.665 | 0.3004 |
+| period_ps | 332.5 | 330.9 | 333 |
+| period_spread_quiet_ps | 0.3422 | 0.3611 | 0.3696 |
+| ripple_amplitude_ps | 0.1105 | 1.004 | 0.07873 |
+| ripple_residual_ps | 0.4645 | 1.018 | 0.5125 |
