@@ -36,8 +36,8 @@ its figures; the runs are listed below the table.
 | ripple_jitter | ≤ 3 ps | 0.3433 | 2.665 | 0.3004 | ripple | schematic | R |
 | ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.3433 | 2.665 | 0.3004 | ripple | schematic | R |
 | detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | C |
-| halt_stopped_low | ≥ 1 | 1 |  | 1 | halt | schematic | H |
-| halt_min_period | ≥ 271 ps | 283.6 |  | 287.4 | halt | schematic | H |
+| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | H |
+| halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.4 | halt | schematic | H |
 | lock_typical | ≥ 1 | not measured |  |  | loop | schematic |  |
 | lock_corners | ≥ 1 | not measured |  |  | loop | schematic |  |
 | static_phase_error | ≥ -15 ps and ≤ 15 ps | not measured |  |  | loop | schematic |  |
@@ -65,7 +65,7 @@ its figures; the runs are listed below the table.
 | divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
 | capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
 
-Runs: (C) a rehearsal of CI, `signoff run signoff/amadco.toml` in a clean clone with an empty HOME, 17:47 to 18:52 on 2026-12-20; (D) `signoff sim signoff/amadco.toml dco` on the final dco bench, tt at 18:03, ff and ss at 18:14 to 18:35; (R) `signoff sim ... ripple`, ss at 17:05 and tt and ff at 18:10 to 19:02; (M) `signoff sim ... model --corner tt,ss,ff` at 18:27; (H) `signoff sim ... halt --corner tt,ff` at 18:55. Rows marked not measured are open in `signoff/pending`.
+Runs: (C) a rehearsal of CI, `signoff run signoff/amadco.toml` in a clean clone with an empty HOME, 17:47 to 18:52 on 2026-12-20; (D) `signoff sim signoff/amadco.toml dco` on the final dco bench, tt at 18:03, ff and ss at 18:14 to 18:35; (R) `signoff sim ... ripple` on the final ripple bench, ss in the afternoon and tt and ff at 18:10 to 19:02; (M) `signoff sim ... model --corner tt,ss,ff` at 18:27; (H) `signoff sim ... halt`, tt and ff at 18:55, ss at 19:04. Rows marked not measured are open in `signoff/pending`.
 <!-- results end -->
 
 ## Status
@@ -73,7 +73,9 @@ Runs: (C) a rehearsal of CI, `signoff run signoff/amadco.toml` in a clean clone 
 The first loop closes and locks in the settling run at tt and ss, with the transistor LDO, refbuf, detector and
 output path and the real RTL, and a behavioural DCO, prescaler, capture and divider fitted at the corner. The
 ten-cycle run of the whole loop on transistors (1438 devices) has not completed at any corner: in the rehearsal of CI
-the ring gave no edge within 2.6 ns of dco_en at tt and ss, and at ff the bench's first fit found no operating point.
+dco_en never rose during the 133 preamble reference cycles at tt and ss, so the start from the presets never
+happened, and at ff the bench's first fit found no operating point. The output gate's acknowledge, which has no reset
+and cannot move while the ring is stopped, is the first suspect.
 So `lock_typical` and every row taken from the transistor run are still open, each with its reason in
 `signoff/pending`. The DCO range and fine step, the detector offset, the halt rows, the ripple row, the model's lock,
 relock and wake, and the logic's bench, reset test and flow are met at every corner where they apply.

@@ -18,8 +18,8 @@ its figures; the runs are listed below the table.
 | ripple_jitter | ≤ 3 ps | 0.3433 | 2.665 | 0.3004 | ripple | schematic | R |
 | ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.3433 | 2.665 | 0.3004 | ripple | schematic | R |
 | detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | C |
-| halt_stopped_low | ≥ 1 | 1 |  | 1 | halt | schematic | H |
-| halt_min_period | ≥ 271 ps | 283.6 |  | 287.4 | halt | schematic | H |
+| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | H |
+| halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.4 | halt | schematic | H |
 | lock_typical | ≥ 1 | not measured |  |  | loop | schematic |  |
 | lock_corners | ≥ 1 | not measured |  |  | loop | schematic |  |
 | static_phase_error | ≥ -15 ps and ≤ 15 ps | not measured |  |  | loop | schematic |  |
@@ -47,7 +47,7 @@ its figures; the runs are listed below the table.
 | divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
 | capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
 
-Runs: (C) a rehearsal of CI, `signoff run signoff/amadco.toml` in a clean clone with an empty HOME, 17:47 to 18:52 on 2026-12-20; (D) `signoff sim signoff/amadco.toml dco` on the final dco bench, tt at 18:03, ff and ss at 18:14 to 18:35; (R) `signoff sim ... ripple`, ss at 17:05 and tt and ff at 18:10 to 19:02; (M) `signoff sim ... model --corner tt,ss,ff` at 18:27; (H) `signoff sim ... halt --corner tt,ff` at 18:55. Rows marked not measured are open in `signoff/pending`.
+Runs: (C) a rehearsal of CI, `signoff run signoff/amadco.toml` in a clean clone with an empty HOME, 17:47 to 18:52 on 2026-12-20; (D) `signoff sim signoff/amadco.toml dco` on the final dco bench, tt at 18:03, ff and ss at 18:14 to 18:35; (R) `signoff sim ... ripple` on the final ripple bench, ss in the afternoon and tt and ff at 18:10 to 19:02; (M) `signoff sim ... model --corner tt,ss,ff` at 18:27; (H) `signoff sim ... halt`, tt and ff at 18:55, ss at 19:04. Rows marked not measured are open in `signoff/pending`.
 
 ## Every figure the benches print
 

@@ -209,6 +209,12 @@ tied low.
 wrapper has one input vector and two output vectors (fine and control), and the bench reads the port order from the
 generated header.
 
+**Transistor run never started (open).** In the rehearsal of CI the ten-cycle transistor run at tt and ss saw dco_en
+stay low through all 133 preamble reference cycles, so the start from the presets never happened and the ring
+measures that place the reference failed. The settling run, with the same RTL and wrapper, starts and locks. The
+cause is not confirmed. The first suspect is gate_ack from the transistor output gate, whose flops have no reset and
+cannot move while the ring is stopped. No fix yet; lock_typical stays open.
+
 ## Ripple bench
 
 **Drift counted as jitter.** At ss the LDO was still settling during the quiet run, so its raw period spread (1.07 ps)
