@@ -78,7 +78,8 @@ happened, and at ff the bench's first fit found no operating point. The output g
 and cannot move while the ring is stopped, is the first suspect.
 So `lock_typical` and every row taken from the transistor run are still open, each with its reason in
 `signoff/pending`. The DCO range and fine step, the detector offset, the halt rows, the ripple row, the model's lock,
-relock and wake, and the logic's bench, reset test and flow are met at every corner where they apply.
+relock and wake, and the logic's bench, reset test and flow are met at every corner where they apply. The ripple
+stretch row (1.5 ps) is missed at ss, at 2.67 ps.
 
 The rehearsal of CI took about 65 minutes of wall time on 8 cores, against an aim of 30 to 60, with other simulations on
 the machine. The loop and ripple benches are the long poles at about an hour of wall time each.
