@@ -74,8 +74,9 @@ The first loop closes and locks in the settling run at tt and ss, with the trans
 output path and the real RTL, and a behavioural DCO, prescaler, capture and divider fitted at the corner. The
 ten-cycle run of the whole loop on transistors (1438 devices) has not completed at any corner: in the rehearsal of CI
 dco_en never rose during the 133 preamble reference cycles at tt and ss, so the start from the presets never
-happened, and at ff the bench's first fit found no operating point. The output gate's acknowledge, which has no reset
-and cannot move while the ring is stopped, is the first suspect.
+happened, and at ff the bench's first fit found no operating point. The logic's gate-closing state waits for the
+output gate's acknowledge with no bound, and that acknowledge has no reset and cannot move while the ring is stopped,
+which is the first suspect.
 So `lock_typical` and every row taken from the transistor run are still open, each with its reason in
 `signoff/pending`. The DCO range and fine step, the detector offset, the halt rows, the ripple row, the model's lock,
 relock and wake, and the logic's bench, reset test and flow are met at every corner where they apply. The ripple

@@ -212,8 +212,9 @@ generated header.
 **Transistor run never started (open).** In the rehearsal of CI the ten-cycle transistor run at tt and ss saw dco_en
 stay low through all 133 preamble reference cycles, so the start from the presets never happened and the ring
 measures that place the reference failed. The settling run, with the same RTL and wrapper, starts and locks. The
-cause is not confirmed. The first suspect is gate_ack from the transistor output gate, whose flops have no reset and
-cannot move while the ring is stopped. No fix yet; lock_typical stays open.
+cause is not confirmed by a run. The sequencer's CLOSE state waits for gate_ack low with no bound, and the transistor
+output gate's flops have no reset and cannot move the acknowledge while the ring is stopped, so an acknowledge that
+powers up high holds the start for ever. No fix yet; lock_typical stays open.
 
 ## Ripple bench
 
