@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicerun import ROOT, SimulationError, corner, crossings, header, report, run, workdir  # noqa: E402
 import periodjitter  # noqa: E402
+import transistors  # noqa: E402
 
 N = 12
 T_REF = 4e-9
@@ -679,30 +680,8 @@ def analyse_transistor(data, vdd, period):
 
 def count_transistors(netlist, top):
     """Devices under each instance, following subcircuits down."""
-    cells, current = {}, None
-    for line in re.sub(r"\n\s*\+", " ", netlist).splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            current = words[1].lower()
-            cells[current] = []
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            cells[current].append(words)
-
-    def devices(cell):
-        total = 0
-        for words in cells[cell]:
-            if words[0][0] in "Nn":
-                total += 1
-            elif words[0][0] in "Xx":
-                name = next(w for w in reversed(words) if "=" not in w).lower()
-                total += devices(name)
-        return total
-
-    return sum(devices(cell) for cell in top)
+    table = transistors.parse(netlist)
+    return sum(transistors.count(cell, table) for cell in top)
 
 
 def usage(log):
