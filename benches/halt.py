@@ -95,7 +95,7 @@ def common_lines():
         "Vdco vdco 0 {vref}",
         dco_instance(),
         f"Cclock_inputs dco_out 0 {CLOCK_INPUTS}",
-        "Xgate dco_out gate_en ack gate_out vdco 0 outgate",
+        "Xgate dco_out gate_en dco_en ack gate_out vdco 0 outgate",
         "Xshift gate_out shift_out vdco vdd 0 lvlshift",
         "Xbuf shift_out out_clk vdd 0 outbuf",
         f"Cspine out_clk 0 {SPINE_LOAD}",

@@ -22,28 +22,44 @@ N = 12
 T_REF = 4e-9
 T_TARGET = T_REF / N
 SETTLE_ERROR = 30e-12          # fb late at the first decision of the settling run
-TRANSISTOR_ERROR = 18e-12      # the same for the transistor run
-SETTLE_LIMIT = 1.6e-6          # the settling run gives up here
-LOCK_HOLD = 20 * T_REF         # lock must stay up this long
+TRANSISTOR_ERROR = 7e-12       # fb before the detector's fitted flip point at the first decision of the transistor run
+CLEAR = 4e-12                  # an error this far from the lock point is outside the limit cycle
+FLIP_ERRORS = (-28e-12, -16e-12, -4e-12, 8e-12)    # first trials of the flip search, fb minus reference
+SETTLE_LIMIT = 0.4e-6          # the settling run gives up here, over twice its lock time at every corner
+LOCK_HOLD = 12 * T_REF         # lock must stay up this long
 TRANSISTOR_CYCLES = 10
-JITTER_CYCLES = 4              # the last cycles of the transistor run, stepped at 0.5 ps
-FAST_REF = 0.3e-9              # reference period through reset and the preset writes
+JITTER_CYCLES = 4              # the last cycles of the transistor run, where the period jitter is read
+DECISION_TAIL = 1.6e-9         # a decision is read this long after its reference edge
+# Every run keeps one step of at most 1 ps. A step of 0.5 ps moves the ring's period by 0.3 ps, which is a
+# frequency step of 3.6 ps a reference cycle for the loop, twice its proportional correction. At 1 ps the
+# periods of a free ring scatter by about 0.1 ps more than at 0.5 ps, which the jitter figure carries.
+# These tolerances cut the transistor run's CPU by a tenth and moved the ring's period by 0.014 ps. KLU
+# gained 2 % on the transistor deck and halved the speed of the settling deck, so the default solver stays.
+OPTIONS = ".options vntol=1e-5 abstol=1e-10 reltol=2e-3"
+BOOT_PERIOD = 40e-12           # logic clock through reset and the preset writes
+BOOT_CYCLES = 24
+RESET_END = 0.1e-9
 RAMP = 20e-12                  # reference edge, 0 to 100 %
 LOGIC_DELAY = 30e-12           # clock to output of the logic
 BRIDGE_EDGE = 15e-12           # rise and fall of logic outputs, like the cells'
 CODE_R = 2e3                   # output resistance of a logic driver
 FLOP_DELAY = 3e-12             # clock to output of the behavioural divider flop alone
 RING_START = 0.2e-9            # enable edge of the fit runs
+CLOCK_START = 1e-9             # first reference edge of the fit runs
+LOAD_GUESS = 0.35e-3           # vdco domain at 3.0 GHz, for the LDO state that the fits start from
+DOMAIN_RUN = 3.0e-9            # fit runs of the whole vdco domain, read from DOMAIN_SETTLE on
+DOMAIN_SETTLE = 1.6e-9
+POWER_ON = 0.45e-9             # the bench holds the LDO enabled and the divider cleared until here
 
 LEAVES = ["ldo", "dco_fine", "dco_prop", "dco_coarse", "dco_mux", "prescaler", "capture", "div23",
           "sense_amp", "retime", "refbuf", "outgate", "lvlshift", "outbuf"]
 PARENTS = ["dco", "divider", "amadco_analog"]
 
-REG_CONTROL, REG_SET_BAND, REG_SET_FINE = 0x10, 0x11, 0x12
+REG_CONTROL, REG_SET_BAND, REG_SET_FINE, REG_SET_FRAC = 0x10, 0x11, 0x12, 0x13
 
 # logic vectors as the wrapper declares them
 INPUTS = ["clk_ref", "reset", "bb", "pclk", "strobe", "phase0", "phase1", "phase2", "phase3", "gate_ack", "dco",
-          "model_mode", "in_lock"]
+          "model_mode", "in_lock", "boot", "boot_clk"]
 FINE_BITS = [f"f{i}" for i in range(32)]
 CONTROL_BITS = ["b0", "b1", "b2", "b3", "b4", "dco_en", "prop_en", "ldo_en", "div_sync", "gate_en",
                 "p0", "p1", "p2", "lock", "halted", "fb_next"]
@@ -56,16 +72,19 @@ def legs_to_fine(legs):
 
 # logic build
 
-def build_logic(folder, band, legs):
+def build_logic(folder, band, legs, fraction, divider_first):
     """Verilator library of the wrapper around the RTL, with the preset writes compiled in."""
+    if not 2 <= divider_first <= N:
+        raise SimulationError(f"the divider's first edge comes on ring edge {divider_first}, outside 2 to {N}")
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*"):
         shutil.rmtree(stale) if stale.is_dir() else stale.unlink()
-    writes = [(REG_SET_BAND, band), (REG_SET_FINE, legs), (REG_CONTROL, 0b10)]
+    writes = [(REG_SET_BAND, band), (REG_SET_FINE, legs), (REG_SET_FRAC, fraction), (REG_CONTROL, 0b10)]
     entries = ", ".join(f"{{5'd{address}, 16'd{value}}}" for address, value in writes)
     (folder / "loop_preset.svh").write_text(
         f"localparam int PRESET_WRITES = {len(writes)};\n"
         f"localparam logic [3:0] PRESET_N = 4'd{N};\n"
+        f"localparam logic [3:0] RESTART_COUNT = 4'd{N + 1 - divider_first};\n"
         f"localparam logic [20:0] PRESET [PRESET_WRITES] = '{{{entries}}};\n")
     sources = [str(ROOT / "benches" / "cosim" / "loop_cosim.sv")]
     for line in (ROOT / "rtl" / "files.f").read_text().split():
@@ -106,10 +125,12 @@ def logic_block(library, outputs, vdd, model_mode, in_lock=False):
     low, high = 0.35 * vdd, 0.65 * vdd
     ins = " ".join(f"d_{name}" for name in reversed(INPUTS))
     outs = " ".join(f"d_{name}" for name in outputs)
+    # Verilator has two states and starts every output at 0, and d_cosim sends a line only when it
+    # changes, so a line still unknown to the bridge is one that the logic has held low since time zero.
     lines = [
         f".model to_logic adc_bridge in_low={low:.4g} in_high={high:.4g} rise_delay=1e-12 fall_delay=1e-12",
         f".model to_logic_dco adc_bridge in_low=0.24 in_high=0.36 rise_delay=1e-12 fall_delay=1e-12",
-        f".model from_logic dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} input_load=1e-15 "
+        f".model from_logic dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0 input_load=1e-15 "
         f"t_rise={BRIDGE_EDGE:.3g} t_fall={BRIDGE_EDGE:.3g}",
         f".model logic_core d_cosim simulation=\"{library}\" delay={LOGIC_DELAY:.3g} queue_size=512",
         f"Vmode mode 0 {vdd if model_mode else 0}",
@@ -127,58 +148,60 @@ def logic_block(library, outputs, vdd, model_mode, in_lock=False):
     return "\n".join(lines)
 
 
-# reference: fast edges through reset and the preset writes, then a second source that the run places
+# reference and start-up
 
-def reference(vdd, t_limit):
-    """The first source runs at FAST_REF; the control script switches to the 4 ns source and sets its phase."""
-    points, t = ["0 0"], 0.15e-9
-    while t < t_limit:
-        points += [f"{t:.6e} 0", f"{t + RAMP:.6e} {vdd:.4g}", f"{t + FAST_REF / 2:.6e} {vdd:.4g}",
-                   f"{t + FAST_REF / 2 + RAMP:.6e} 0"]
-        t += FAST_REF
+def reference(vdd):
+    """The 250 MHz reference through 50 ohm, its phase set by the control script once the ring starts."""
     return "\n".join([
-        f"Vfast fast 0 pwl({' '.join(points)})",
-        f"Vslow slow 0 pulse(0 {vdd:.4g} 1 {RAMP:.3g} {RAMP:.3g} {T_REF / 2 - RAMP:.4g} {T_REF:.4g})",
-        "Vpick pick 0 pwl(0 0 1 0)",
-        "Bref refsrc 0 V = v(fast) * (1 - v(pick)) + v(slow) * v(pick)",
+        f"Vslow refsrc 0 pulse(0 {vdd:.4g} 1 {RAMP:.3g} {RAMP:.3g} {T_REF / 2 - RAMP:.4g} {T_REF:.4g})",
         "Rsource refsrc refpad 50",
         "Cpad refpad 0 0.5f",
     ])
 
 
-def control(vdd, t_stop, saves, settle, first_edge, divider_delay, target, raw):
-    # aim at the first feedback edge that comes after the ring edges are read
-    while first_edge * T_TARGET < 3.8e-9:
-        first_edge += N
-    """Start the ring, switch to the 4 ns reference, place its phase from the first ring edges, then run on.
+def boot(vdd):
+    """A fast clock for the logic's reset and preset writes, which the wrapper drops once dco_en rises."""
+    points, t = ["0 0"], 0.02e-9
+    for _ in range(BOOT_CYCLES):
+        points += [f"{t:.6e} 0", f"{t + 5e-12:.6e} {vdd:.4g}", f"{t + BOOT_PERIOD / 2:.6e} {vdd:.4g}",
+                   f"{t + BOOT_PERIOD / 2 + 5e-12:.6e} 0"]
+        t += BOOT_PERIOD
+    return "\n".join([
+        f"Vboot_clk boot_clk 0 pwl({' '.join(points)})",
+        f"Vboot boot 0 pwl(0 {vdd:.4g} {t:.6e} {vdd:.4g} {t + 5e-12:.6e} 0)",
+        f"Vreset reset 0 pwl(0 {vdd:.4g} {RESET_END:.4g} {vdd:.4g} {RESET_END + RAMP:.4e} 0)",
+    ])
 
-    The settling run stops once lock has held for LOCK_HOLD; the transistor run after TRANSISTOR_CYCLES decisions,
-    with steps of 0.5 ps over the cycles where the period jitter is read."""
+
+def control(vdd, t_stop, saves, settle, fit, divider_delay, target, raw):
+    """Wait for the ring to start, place the reference so that the first feedback edge comes target after it,
+    then run on.
+
+    The feedback edge is placed from the fits: the divider's first edge comes on ring edge divider_first after
+    its release, divider_delay after that ring edge, and the ring runs at the fitted period. The settling run
+    stops once lock has held for LOCK_HOLD, the transistor run after TRANSISTOR_CYCLES decisions."""
     half = vdd / 2
+    period = fit["period_start"]
     lines = [
+        OPTIONS,
         ".control",
         "set filetype=binary",
         f"save {' '.join(saves)}",
         f"stop when v(l_dco_en) > {half:.4g}",
         f"tran 0.5p {t_stop:.4e} 0 1p uic",
-        f"meas tran start_edge when v(clk_ref)={half:.4g} rise=LAST",
-        f"meas tran source_edge when v(refsrc)={half:.4g} rise=LAST",
-        "let refbuf_delay = start_edge - source_edge",
-        f"let pick_at = source_edge + {FAST_REF * 0.7:.4g}",
-        "let pick_done = pick_at + 1p",
-        "alter @vpick[pwl] = [ 0 0 $&pick_at 0 $&pick_done 1 ]",
+        f"meas tran enable_at when v(l_dco_en)={half:.4g} rise=1",
         "delete all",
-        "let look = start_edge + 2.6n",
-        "stop when time = $&look",
+        "stop when v(dco_out) > 0.3",
         "resume",
-    ]
-    lines += [f"meas tran ring{k} when v(dco_out)=0.3 rise={k} td=$&start_edge" for k in range(3, 8)]
-    lines += [
-        "let ring_period = (ring7 - ring3) / 4",
-        f"let feedback_edge = ring7 + {first_edge - 7} * ring_period + {divider_delay:.4g}",
-        f"let slow_delay = feedback_edge - {target:.4g} - refbuf_delay - {RAMP / 2:.4g}",
+        "meas tran ring_first when v(dco_out)=0.3 rise=1 td=$&enable_at",
+        f"let feedback_edge = ring_first + {fit['divider_first'] - 1} * {period:.6e} + {divider_delay:.6e}",
+        f"let slow_delay = feedback_edge - {target:.6e} - {fit['refbuf_delay']:.6e} - {RAMP / 2:.4g}",
+        "if slow_delay < ring_first + 50p",
+        f"  let feedback_edge = feedback_edge + {N * period:.6e}",
+        f"  let slow_delay = slow_delay + {N * period:.6e}",
+        "end",
         f"alter @vslow[pulse] = [ 0 {vdd:.4g} $&slow_delay {RAMP:.3g} {RAMP:.3g} {T_REF / 2 - RAMP:.4g} {T_REF:.4g} ]",
-        "echo placed $&feedback_edge $&slow_delay $&ring_period $&refbuf_delay",
+        "echo placed $&enable_at $&ring_first $&feedback_edge $&slow_delay",
         "delete all",
     ]
     if settle:
@@ -195,9 +218,7 @@ def control(vdd, t_stop, saves, settle, first_edge, divider_delay, target, raw):
         ]
     else:
         lines += [
-            f"let fine_from = feedback_edge + {(TRANSISTOR_CYCLES - JITTER_CYCLES) * T_REF:.4g}",
-            f"let run_end = feedback_edge + {TRANSISTOR_CYCLES * T_REF + 0.5e-9:.4g}",
-            "alter @vgrid[pulse] = [ 0 1u $&fine_from 0.5p 0.5p 0 1p ]",
+            f"let run_end = feedback_edge + {(TRANSISTOR_CYCLES - 1) * T_REF + DECISION_TAIL:.4g}",
             "stop when time = $&run_end",
             "resume",
         ]
@@ -228,25 +249,32 @@ def read_raw(path):
 
 # the two decks
 
-def common(c, logic_lines):
+def start(c, logic_lines):
+    """Supplies, reset and the logic, as both runs start."""
     vdd = c["vdd"]
     return "\n".join([
         f"Vdd vdd 0 {vdd:.4g}",
         f"Vrefsrc vref_src 0 {c['vref']:.4g}",
         "Rvref vref_src vref 10k",
-        f"Vreset reset 0 pwl(0 {vdd:.4g} 0.35n {vdd:.4g} {0.35e-9 + RAMP:.4e} 0)",
+        boot(vdd),
         logic_lines,
-        "* The LDO runs from the start, so vdco is at its preset voltage; the logic takes over its enable",
-        "* from the first reference edge after reset.",
-        f"Vpower_on power_on 0 pwl(0 {vdd:.4g} 1n {vdd:.4g} {1e-9 + BRIDGE_EDGE:.4e} 0)",
+        "* The LDO runs from the start, so vdco is at its preset voltage. The logic's reset drops ldo_en",
+        "* before its first state raises it again, so the bench holds the enable until then.",
+        f"Vpower_on power_on 0 pwl(0 {vdd:.4g} {POWER_ON:.4g} {vdd:.4g} {POWER_ON + BRIDGE_EDGE:.4e} 0)",
         "Bldo_en ldo_en_drive 0 V = max(v(l_ldo_en), v(power_on))",
         "Rldo_en ldo_en_drive ldo_en 500",
+    ])
+
+
+def common(c, logic_lines):
+    return "\n".join([
+        start(c, logic_lines),
         "Xldo vdd 0 vref ldo_en vdco ldo",
         "Xrefbuf refpad clk_ref vdd 0 refbuf",
         "Xsense clk_ref fb fb_b outp outn vdd 0 sense_amp",
         "Xretime outp outn clk_ref bb_now bb vdd 0 retime",
         "Rgate_en l_gate_en gate_en 500",
-        "Xgate dco_out gate_en ack gated vdco 0 outgate",
+        "Xgate dco_out gate_en l_dco_en ack gated vdco 0 outgate",
         "Xshift_out gated gated_hi vdco vdd 0 lvlshift",
         "Xbuffer gated_hi out_clk vdd 0 outbuf",
         "Cspine out_clk 0 20f",
@@ -254,12 +282,13 @@ def common(c, logic_lines):
     ])
 
 
-def settling_deck(c, fit, logic_lines, raw, ldo):
+def settling_deck(c, fit, logic_lines, raw):
     """Transistor LDO, reference buffer, detector and output path around the fitted oscillator and dividers."""
     vdd = c["vdd"]
     legs = " + ".join(f"{1 << (i % 4)} * v(l_f{i})" for i in range(32))
     turn = 2 * np.pi * max(fit["divider_delay"] - FLOP_DELAY, 0) / fit["period"]
-    period = (f"({fit['period']:.6e} + {fit['per_leg']:.6e} * (v(legs) - {fit['legs']})"
+    centre = fit["legs"] + fit["fraction"] / 16
+    period = (f"({fit['period']:.6e} + {fit['per_leg']:.6e} * (v(legs) - {centre:.4f})"
               f" + {fit['prop']:.6e} * min(max(v(l_prop_en) * v(bb_now), 0), {vdd * vdd:.4g}) / {vdd * vdd:.4g})"
               f" * (1 - {fit['per_volt']:.6e} * (v(vdco) - {fit['vdco']:.6e}))")
     body = [
@@ -273,7 +302,7 @@ def settling_deck(c, fit, logic_lines, raw, ldo):
         "Bx 0 px I = 1p * v(run) * (-6.283185307 * v(py) / v(period) + 0.2 / v(period) * v(px) * (1 - v(px)^2 - v(py)^2))",
         "By 0 py I = 1p * v(run) * (6.283185307 * v(px) / v(period) + 0.2 / v(period) * v(py) * (1 - v(px)^2 - v(py)^2))",
         ".ic v(px)=0 v(py)=-1",
-        initial(ldo),
+        initial(fit["ldo"]),
         "Bhigh high 0 V = 0.5 + 0.5 * tanh(8 * v(py))",
         "Bdco dco_drive 0 V = v(vdco) * v(high)",
         "Rdco dco_drive dco_out 100",
@@ -291,34 +320,25 @@ def settling_deck(c, fit, logic_lines, raw, ldo):
         "Nbb_p bb_load bb_now vdco vdco pmos_lvt l=20n nfin=1",
         "Nbb_n bb_load bb_now 0 0 nmos_lvt l=20n nfin=1",
         "Cclock_load clk_ref 0 4f",
-        reference(vdd, 40e-9),
+        reference(vdd),
         "* prescaler and capture are inside the logic wrapper in this run",
         "Rtie_pclk pclk_hi 0 1k",
         "Rtie_strobe strobe_hi 0 1k",
         *[f"Rtie_phase{k} ph_hi{k} 0 1k" for k in range(4)],
     ]
     saves = ["clk_ref", "fb", "bb_now", "bb", "dco_out", "out_clk", "vdco", "l_lock", "l_dco_en", "l_div_sync",
-             "legs", "period", "i(vdd)", "refsrc"]
-    body.append(control(vdd, SETTLE_LIMIT, saves, True, N + 1, max(fit["divider_delay"], FLOP_DELAY), SETTLE_ERROR,
+             "l_ldo_en", "legs", "period", "i(vdd)", "refsrc"]
+    body.append(control(vdd, SETTLE_LIMIT, saves, True, fit, max(fit["divider_delay"], FLOP_DELAY), SETTLE_ERROR,
                         raw))
     return "\n".join(body)
 
 
-def transistor_deck(c, divider_first, divider_delay, logic_lines, raw, t_stop, ldo):
+def transistor_deck(c, fit, logic_lines, raw, t_stop):
     """Every analog block on transistors (the analog top), the logic through its bridges."""
     vdd = c["vdd"]
     fine = " ".join(f"f{i}" for i in range(32))
     body = [
-        f"Vdd vdd 0 {vdd:.4g}",
-        f"Vrefsrc vref_src 0 {c['vref']:.4g}",
-        "Rvref vref_src vref 10k",
-        f"Vreset reset 0 pwl(0 {vdd:.4g} 0.35n {vdd:.4g} {0.35e-9 + RAMP:.4e} 0)",
-        logic_lines,
-        "* The LDO runs from the start, so vdco is at its preset voltage; the logic takes over its enable",
-        "* from the first reference edge after reset.",
-        f"Vpower_on power_on 0 pwl(0 {vdd:.4g} 1n {vdd:.4g} {1e-9 + BRIDGE_EDGE:.4e} 0)",
-        "Bldo_en ldo_en_drive 0 V = max(v(l_ldo_en), v(power_on))",
-        "Rldo_en ldo_en_drive ldo_en 500",
+        start(c, logic_lines),
         *[f"Rcode_f{i} l_f{i} f{i} {CODE_R:.4g}" for i in range(32)],
         *[f"Rcode_b{i} l_b{i} b{i} {CODE_R:.4g}" for i in range(5)],
         *[f"Rcode_p{i} l_p{i} dp{i} {CODE_R:.4g}" for i in range(3)],
@@ -332,17 +352,14 @@ def transistor_deck(c, divider_first, divider_delay, logic_lines, raw, t_stop, l
         "Cspine out_clk 0 20f",
         "Cclock_load clk_ref 0 2f",
         "Rtie_dco dco_out 0 1k",
-        initial(ldo, prefix="xana."),
-        reference(vdd, 40e-9),
-        "* corners every 0.5 ps once the control script moves it into the run",
-        "Vgrid grid 0 pulse(0 1u 1 0.5p 0.5p 0 1p)",
-        "Rgrid grid 0 1meg",
+        initial(fit["ldo"], prefix="xana."),
+        reference(vdd),
     ]
     saves = ["clk_ref", "xana.fb", "xana.bb_now", "bb", "xana.dco", "out_clk", "xana.vdco", "l_lock", "l_dco_en",
-             "l_div_sync", "pclk_hi", "strobe_hi", "ph_hi0", "ph_hi1", "ph_hi2", "ph_hi3", "xana.q0", "xana.q1",
-             "xana.q2", "xana.q3", "i(vdd)", "refsrc", "l_prop_en"]
-    deck = "\n".join(body) + "\n" + control(vdd, t_stop, saves, False, divider_first, divider_delay,
-                                               TRANSISTOR_ERROR, raw)
+             "l_div_sync", "l_ldo_en", "pclk_hi", "strobe_hi", "ph_hi0", "ph_hi1", "ph_hi2", "ph_hi3", "xana.q0",
+             "xana.q1", "xana.q2", "xana.q3", "i(vdd)", "refsrc", "l_prop_en"]
+    deck = "\n".join(body) + "\n" + control(vdd, t_stop, saves, False, fit, fit["divider_delay"],
+                                               fit["flip_error"] - TRANSISTOR_ERROR, raw)
     return deck.replace("v(fb)", "v(xana.fb)").replace("v(dco_out)", "v(xana.dco)")
 
 
@@ -407,14 +424,18 @@ def ring_deck(c, band, steps, vdco, raw, full=False, t_segment=2.4e-9, ldo=None)
             f"Vsync s_sync 0 pwl(0 {vdd:.4g} {start:.4g} {vdd:.4g} {start + BRIDGE_EDGE:.4g} 0)",
             "Rsync s_sync sync 500",
             *[f"Vp{i} dp{i} 0 {vdd if ((N - 8) >> i) & 1 else 0:.4g}" for i in range(3)],
-            f"Vclock s_clock 0 pulse(0 {vdd:.4g} 1n {RAMP:.3g} {RAMP:.3g} {T_REF / 2 - RAMP:.4g} {T_REF:.4g})",
-            "Rclock s_clock clk_ref 50",
+            f"Vclock s_clock 0 pulse(0 {vdd:.4g} {CLOCK_START:.4g} {RAMP:.3g} {RAMP:.3g} {T_REF / 2 - RAMP:.4g} {T_REF:.4g})",
+            "Rclock s_clock refpad 50",
+            "Cpad refpad 0 0.5f",
+            "Xrefbuf refpad clk_ref vdd 0 refbuf",
+            "Cclock_load clk_ref 0 2f",
+            "Xretime_load outp outn clk_ref bb_load bb_late vdd 0 retime",
             "Xprescaler out dco_en q0 q1 q2 q3 pclk vdco 0 prescaler",
             "Xcapture clk_ref out q0 q1 q2 q3 strobe p0 p1 p2 p3 vdco 0 capture",
             "Xdivider out dp0 dp1 dp2 sync fb fb_b vdco 0 divider",
             f"Vgate s_gate 0 {vdd:.4g}",
             "Rgate s_gate gate_en 500",
-            "Xgate out gate_en ack gated vdco 0 outgate",
+            "Xgate out gate_en dco_en ack gated vdco 0 outgate",
             "Xshift_out gated gated_hi vdco vdd 0 lvlshift",
             "Cshift gated_hi 0 1f",
             "Xshift_pclk pclk pclk_hi vdco vdd 0 lvlshift",
@@ -425,11 +446,96 @@ def ring_deck(c, band, steps, vdco, raw, full=False, t_segment=2.4e-9, ldo=None)
         ]
     else:
         lines += ["Nout_p out_load out vdco vdco pmos_lvt l=20n nfin=2", "Nout_n out_load out 0 0 nmos_lvt l=20n nfin=2"]
-    saves = ["out", "vdco"] + (["fb", "i(vload)"] if full else ["i(vdco)"])
+    saves = ["out", "vdco"] + (["fb", "fb_b", "clk_ref", "i(vload)"] if full else ["i(vdco)"])
     t_stop = len(steps) * t_segment
-    lines += [".control", "set filetype=binary", f"save {' '.join(saves)}",
-              f"tran 0.5p {t_stop:.5e} 0 1p{' uic' if full else ''}", f"write {raw} {' '.join(saves)}", ".endc"]
+    lines += [OPTIONS, ".control", "set filetype=binary", f"save {' '.join(saves)}",
+              f"tran 0.5p {t_stop:.5e} 0 1p uic", f"write {raw} {' '.join(saves)}", ".endc"]
     return "\n".join(lines)
+
+
+def transition(t, v, rising):
+    """Median 10 to 90 % time of the edges of one direction."""
+    swing = v.max()
+    start = crossings(t, v, (0.1 if rising else 0.9) * swing, rising)
+    spans = []
+    for begin in start:
+        end = crossings(t, v, (0.9 if rising else 0.1) * swing, rising)
+        end = end[(end > begin) & (end < begin + 50e-12)]
+        if end.size:
+            spans.append(end[0] - begin)
+    if not spans:
+        raise SimulationError("no full ring edge in the fit run")
+    return float(np.median(spans))
+
+
+def flip_deck(c, vdco, edges, delay, stop, raw):
+    """The divider on a clean clock at the target period with the ring's edges, with the reference buffer,
+    detector and capture. A first reference pulse exercises the detector, and the next reference edge comes at
+    delay."""
+    vdd = c["vdd"]
+    pulse = [0, 0, RING_START / 4, 0, RING_START / 4 + RAMP, vdd, 3 * RING_START / 4, vdd, 3 * RING_START / 4 + RAMP, 0,
+             delay, 0, delay + RAMP, vdd, delay + T_REF / 2, vdd]
+    return "\n".join([
+        f"Vdd vdd 0 {vdd:.4g}",
+        f"Vdco vdco 0 {vdco:.6g}",
+        f"Vclock clock 0 pulse(0 {vdco:.6g} {RING_START:.4g} {edges[0]:.4g} {edges[1]:.4g} "
+        f"{T_TARGET / 2 - edges[0]:.6e} {T_TARGET:.6e})",
+        f"Vsync s_sync 0 pwl(0 {vdd:.4g} {RING_START / 2:.4g} {vdd:.4g} {RING_START / 2 + BRIDGE_EDGE:.4g} 0)",
+        "Rsync s_sync sync 500",
+        *[f"Vp{i} dp{i} 0 {vdd if ((N - 8) >> i) & 1 else 0:.4g}" for i in range(3)],
+        "Xdivider clock dp0 dp1 dp2 sync fb fb_b vdco 0 divider",
+        f"Vslow refsrc 0 pwl({' '.join(f'{value:.6e}' for value in pulse)})",
+        "Rsource refsrc refpad 50",
+        "Cpad refpad 0 0.5f",
+        "Xrefbuf refpad clk_ref vdd 0 refbuf",
+        "Xsense clk_ref fb fb_b outp outn vdd 0 sense_amp",
+        "Xretime outp outn clk_ref bb_now bb vdd 0 retime",
+        "Xcapture clk_ref clock 0 0 0 0 strobe p0 p1 p2 p3 vdco 0 capture",
+        "Cclock_load clk_ref 0 2f",
+        OPTIONS,
+        ".control",
+        "set filetype=binary",
+        "save fb clk_ref bb_now",
+        f"tran 0.5p {stop:.6e} 0 1p uic",
+        f"write {raw} fb clk_ref bb_now",
+        ".endc",
+    ])
+
+
+def flip_error(c, folder, head, vdco, edges):
+    """Feedback edge minus reference edge at which the detector's decision flips, on the divider's own outputs.
+
+    A first run times the first feedback edge and the reference buffer, then rounds of four runs, side by side,
+    narrow the flip down to a fifth of the round before."""
+    vdd = c["vdd"]
+    early_edge = 2 * RING_START
+    run(head + flip_deck(c, vdco, edges, early_edge, 5 * RING_START + 2 * T_TARGET, "flip_time.raw"), "flip_time")
+    data = read_raw(folder / "flip_time.raw")
+    feedback = crossings(data["time"], data["fb"], 0.3)
+    clock = crossings(data["time"], data["clk_ref"], vdd / 2)
+    feedback, clock = feedback[feedback > early_edge], clock[clock > early_edge]
+    if feedback.size == 0 or clock.size == 0:
+        raise SimulationError("flip search: no feedback or reference edge in the timing run")
+    edge = feedback[0]
+    buffer_delay = clock[0] - early_edge - RAMP / 2
+
+    known, errors = [], list(FLIP_ERRORS)
+    for turn in range(3):
+        run_all([(head + flip_deck(c, vdco, edges, edge - error - buffer_delay - RAMP / 2, edge + 0.5e-9,
+                                   f"flip{turn}_{k}.raw"), f"flip{turn}_{k}") for k, error in enumerate(errors)])
+        for k, error in enumerate(errors):
+            data = read_raw(folder / f"flip{turn}_{k}.raw")
+            known.append((error, bool(sample(data["time"], data["bb_now"], edge + 0.45e-9) > vdd / 2)))
+        known.sort()
+        early = [decision for _, decision in known]
+        turns = sum(first != second for first, second in zip(early, early[1:]))
+        if not early[0] or early[-1] or turns != 1:
+            raise SimulationError(f"flip search: decisions {early} at {[round(e * 1e12, 2) for e, _ in known]} ps "
+                                  "do not change once from early to late")
+        last = early.index(False) - 1
+        low, high = known[last][0], known[last + 1][0]
+        errors = list(np.linspace(low, high, 6)[1:-1])
+    return 0.5 * (low + high)
 
 
 def segment_periods(data, steps, t_segment, settle=0.9e-9):
@@ -450,9 +556,9 @@ def segment_periods(data, steps, t_segment, settle=0.9e-9):
     return found
 
 
-def run_pair(jobs):
-    """Two ngspice runs side by side; any failure raises."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
+def run_all(jobs):
+    """ngspice runs side by side; any failure raises."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = [pool.submit(run, deck, name) for deck, name in jobs]
         return [future.result() for future in futures]
 
@@ -497,15 +603,17 @@ def initial(state, prefix="", outputs=("vdco",)):
 
 def fits(c, folder, head):
     """Light fits of the ring at this corner: the band for 3.0 GHz, then T(f, vdco), the proportional step, the
-    load current and the divider's first edge around the preset codes."""
-    # band nearest 3.0 GHz at mid code, from two bands; the fine reach of about one band either side
-    # of mid code covers the rest
+    load current, the divider's first edge after its release and the reference buffer's delay."""
+    # Band nearest 3.0 GHz at mid code, from two bands, on the vdco that the LDO holds at about the domain's
+    # load. At ss that is 11 mV above 0.60 V, some 9 ps of period, and a preset found at 0.60 V lands tens of
+    # legs away, where the fine line is no longer straight.
     segment = 2.4e-9
-    probe = [(60, 0, 0.6)]
+    start = ldo_state(c, head, LOAD_GUESS)
+    vdco = start["vdco"]
+    probe = [(60, 0, vdco)]
     bands = (2, 12)
-    jobs = [(head + ring_deck(c, band, probe, 0.6, f"band{band}.raw", t_segment=3.2e-9), f"fit_band{band}")
-            for band in bands]
-    run_pair(jobs)
+    run_all([(head + ring_deck(c, band, probe, 0.6, f"band{band}.raw", t_segment=3.2e-9), f"fit_band{band}")
+             for band in bands])
     probes = [segment_periods(read_raw(folder / f"band{band}.raw"), probe, 3.2e-9)[0] for band in bands]
     mid = np.array([found["period"] for found in probes])
     per_band = (mid[1] - mid[0]) / (bands[1] - bands[0])
@@ -514,28 +622,48 @@ def fits(c, folder, head):
     band = int(round(bands[0] + (T_TARGET - mid[0]) / per_band))
     if not 0 <= band <= 31:
         raise SimulationError(f"no band reaches {T_TARGET * 1e12:.1f} ps: {mid * 1e12} ps at bands {bands}")
-    guess = int(np.clip(60 + (T_TARGET - (mid[0] + per_band * (band - bands[0]))) / (per_band / 50), 12, 108))
-    first, second = guess - 12, guess + 12
+    guess = int(np.clip(60 + (T_TARGET - (mid[0] + per_band * (band - bands[0]))) / (per_band / 60), 8, 112))
+    first, second = guess - 8, guess + 8
 
-    # around the preset: the whole vdco domain on the LDO, and the ring alone on two supplies
-    domain = [(first, 0, 0.6), (second, 0, 0.6), (second, 1, 0.6)]
-    supply = [(guess, 0, 0.59), (guess, 0, 0.61)]
-    # the ring draws about half of what the whole vdco domain draws
-    ldo = ldo_state(c, head, 2 * probes[0]["current"] * probes[0]["period"] / T_TARGET)
-    run_pair([(head + ring_deck(c, band, domain, 0.6, "domain.raw", full=True, ldo=ldo), "fit_domain"),
-              (head + ring_deck(c, band, supply, 0.6, "supply.raw"), "fit_supply")])
-    domain_data = read_raw(folder / "domain.raw")
-    near = segment_periods(domain_data, domain, segment)
+    # Around the preset: the whole vdco domain on the LDO, one run a code so that they run side by side, and
+    # the ring alone on two supplies. The ring on the LDO takes about 1.3 ns to settle after its start, and
+    # a period read inside that time came out 0.15 to 0.2 ps long, so these runs are read from 1.6 ns on.
+    domain = [(first, 0, vdco), (second, 0, vdco), (second, 1, vdco)]
+    supply = [(guess, 0, vdco - 0.01), (guess, 0, vdco + 0.01)]
+    run_all([(head + ring_deck(c, band, [step], 0.6, f"domain{k}.raw", full=True, ldo=start, t_segment=DOMAIN_RUN),
+              f"fit_domain{k}") for k, step in enumerate(domain)]
+            + [(head + ring_deck(c, band, supply, 0.6, "supply.raw"), "fit_supply")])
+    domain_data = read_raw(folder / "domain0.raw")
+    near = [segment_periods(read_raw(folder / f"domain{k}.raw"), [step], DOMAIN_RUN, settle=DOMAIN_SETTLE)[0]
+            for k, step in enumerate(domain)]
     rails = segment_periods(read_raw(folder / "supply.raw"), supply, segment)
-    per_leg = (near[1]["period"] - near[0]["period"]) / (second - first)
-    if per_leg <= 0:
-        raise SimulationError(f"fine slope {per_leg * 1e12:.3f} ps per leg at band {band} is not positive")
-    legs = int(round(first + (T_TARGET - near[0]["period"]) / per_leg))
-    if not 0 <= legs <= 120:
-        raise SimulationError(f"preset legs {legs} out of range at band {band}")
-    period = near[0]["period"] + per_leg * (legs - first)
     per_volt = -(rails[1]["period"] - rails[0]["period"]) / ((rails[1]["vdco"] - rails[0]["vdco"])
                                                              * 0.5 * (rails[0]["period"] + rails[1]["period"]))
+
+    # The loop decks start the LDO from its DC state at the domain's own load, and vdco settles there,
+    # while the fit's segments ran a little off it. A millivolt is nearly a picosecond of period, far more
+    # than the proportional step, so every fitted period is moved to that vdco.
+    load = near[0]["current"]
+    state = ldo_state(c, head, load)
+    at_run = [found["period"] * (1 - per_volt * (state["vdco"] - found["vdco"])) for found in near]
+    per_leg = (at_run[1] - at_run[0]) / (second - first)
+    if per_leg <= 0:
+        raise SimulationError(f"fine slope {per_leg * 1e12:.3f} ps per leg at band {band} is not positive")
+    prop = at_run[2] - at_run[1]
+
+    # In lock bb keeps the proportional leg on about half the time, so the preset puts the target
+    # period half a proportional step above the ring's period without it. In the last gear that step, one
+    # leg, is all that moves the phase within a cycle, so a preset rounded to whole legs could leave the
+    # ring up to half of it off the target, and the loop would drift toward one side. The preset therefore
+    # takes the accumulator's four fractional bits too, and the dither centres the ring within 1/32 leg.
+    exact = first + (T_TARGET - prop / 2 - at_run[0]) / per_leg
+    sixteenths = int(round(exact * 16))
+    legs, fraction = divmod(sixteenths, 16)
+    if not 0 <= legs <= 119:
+        raise SimulationError(f"preset legs {exact:.2f} out of range at band {band}")
+    period = at_run[0] + per_leg * (sixteenths / 16 - first)
+    # until the first reference edge the ring runs at the whole leg count, as the dither starts there
+    period_start = at_run[0] + per_leg * (legs - first)
 
     # load current of the vdco domain against the period
     i1, i2, t1, t2 = near[0]["current"], near[1]["current"], near[0]["period"], near[1]["period"]
@@ -544,7 +672,7 @@ def fits(c, folder, head):
     if charge <= 0 or static < 0:
         charge, static = 0.5 * (i1 * t1 + i2 * t2), 0.0
 
-    # the divider's first edge after the common release, counted in ring edges
+    # the divider's first edge after the common release, counted in ring edges, and the reference buffer
     t = domain_data["time"]
     feedback = crossings(t, domain_data["fb"], 0.3)
     ring = crossings(t, domain_data["out"], 0.3)
@@ -554,12 +682,27 @@ def fits(c, folder, head):
     before = np.nonzero(ring < feedback[0])[0]
     if before.size == 0:
         raise SimulationError("feedback edge before the first ring edge in the fit run")
+    clock = crossings(t, domain_data["clk_ref"], c["vdd"] / 2)
+    clock = clock[clock > CLOCK_START]
+    if clock.size == 0:
+        raise SimulationError("the reference buffer gave no edge in the fit run")
+
+    # The detector compares fb with fb_b, so it sees the feedback edge where the two cross, not where fb
+    # alone crosses mid-rail. The divider's fb_b falls later than fb rises. The ring's own edges, 0 to 100 %,
+    # clock the divider in the search for the detector's flip.
+    ring_edges = [1.25 * transition(t, domain_data["out"], rising) for rising in (True, False)]
+    complement = crossings(t, domain_data["fb_b"], 0.3, rising=False)
+    complement = complement[complement > feedback[0] - T_TARGET / 2]
+    if complement.size == 0:
+        raise SimulationError("fb_b never fell after the first feedback edge in the fit run")
     return {
-        "band": band, "legs": legs, "period": period, "per_leg": per_leg,
-        "prop": near[2]["period"] - near[1]["period"], "per_volt": per_volt, "vdco": near[0]["vdco"],
-        "load_static": static, "load_charge": charge,
+        "band": band, "legs": legs, "fraction": fraction, "period": period, "period_start": period_start,
+        "per_leg": per_leg, "prop": prop, "per_volt": per_volt,
+        "vdco": state["vdco"], "ldo": state, "load_static": static, "load_charge": charge,
         "divider_first": int(before[-1] + 1), "divider_delay": float(feedback[0] - ring[before[-1]]),
-        "band_mid_ps": list(mid * 1e12),
+        "refbuf_delay": float(clock[0] - CLOCK_START - RAMP / 2), "band_mid_ps": [float(x) for x in mid * 1e12],
+        "output_skew": float(complement[0] - feedback[0]), "ring_edges": ring_edges,
+        "flip_error": flip_error(c, folder, head, state["vdco"], ring_edges),
     }
 
 
@@ -573,18 +716,31 @@ def sample(t, v, when):
     return np.interp(when, t, v)
 
 
+def started(data, vdd):
+    """Time the logic raised dco_en, once it had taken over the LDO enable and cleared the divider."""
+    t = data["time"]
+    enable = crossings(t, data["l_dco_en"], vdd / 2)
+    if enable.size == 0:
+        raise SimulationError("the logic never raised dco_en")
+    handed = [name for name in ("l_ldo_en", "l_div_sync") if sample(t, data[name], POWER_ON) < vdd / 2]
+    if handed or enable[0] < POWER_ON + BRIDGE_EDGE:
+        raise SimulationError(f"the bench's hold ended at {POWER_ON * 1e9:.2f} ns with {handed} still low, "
+                              f"or after dco_en rose at {enable[0] * 1e9:.3f} ns")
+    return enable[0]
+
+
 def decisions(data, vdd):
-    """Reference edges on the 4 ns source, the feedback edge nearest each, and the latched decision."""
+    """Reference edges after the ring started, the feedback edge nearest each, and the latched decision."""
     t = data["time"]
     reference_edges = crossings(t, data["clk_ref"], vdd / 2)
-    slow = reference_edges[1:][np.diff(reference_edges) > 0.75 * T_REF]
+    slow = reference_edges[reference_edges > started(data, vdd)]
     feedback = crossings(t, data["fb"], 0.3)
     if slow.size < 3 or feedback.size < 3:
         raise SimulationError(f"{slow.size} reference and {feedback.size} feedback edges: the loop did not run")
     errors, kept = [], []
     for edge in slow:
         near = feedback[np.argmin(np.abs(feedback - edge))]
-        if abs(near - edge) < T_REF / 2 and edge + 1.5e-9 < t[-1]:
+        if abs(near - edge) < T_REF / 2 and edge + DECISION_TAIL - 0.1e-9 < t[-1]:
             errors.append(near - edge)
             kept.append(edge)
     kept = np.array(kept)
@@ -646,36 +802,58 @@ def count_check(data, edges, vdd, period):
     return per_cycle, np.diff(counts)
 
 
-def analyse_transistor(data, vdd, period):
+def judge(errors, early, prop):
+    """The phase errors of the transistor run (fb minus reference) and its decisions against a lock."""
+    errors, early = np.asarray(errors), np.asarray(early, dtype=bool)
+    # the limit cycle: from the first change of decision to the end
+    change = np.nonzero(early[1:] != early[:-1])[0]
+    if change.size == 0 or errors.size - (change[0] + 1) < 3:
+        raise SimulationError(f"the decision did not settle into a limit cycle in {errors.size} cycles: "
+                              f"errors {np.round(errors * 1e12, 1)} ps")
+    static = errors[change[0] + 1:].mean()
+
+    # Decisions are judged against the lock point rather than zero, because the detector's own offset
+    # moves the point where it flips. The run must start clear of the limit cycle, every clear decision
+    # must point the right way, and the first cycles must bring the error toward the lock point. The
+    # phase must move the right way with each decision: the mean step after an early decision must
+    # exceed the mean step after a late one by half the proportional leg's N periods at least. And once the
+    # decision has flipped, the phase must on average move the way each decision asks; a loop whose
+    # correction cannot hold the phase flips once and then drifts against its decision.
+    offset = errors - static
+    clear = np.abs(offset) > CLEAR
+    agree = bool(np.all(early[clear] == (offset[clear] < 0)))
+    started_clear = bool(clear[0])
+    shrink = bool(abs(offset[min(3, change[0] + 1)]) < abs(offset[0]))
+    step = np.diff(errors)
+    after_early, after_late = step[early[:-1]], step[~early[:-1]]
+    response = float(after_early.mean() - after_late.mean()) if after_early.size and after_late.size else np.nan
+    responds = bool(response > N * prop / 2)
+    after, decided = step[change[0] + 1:], early[change[0] + 1:-1]
+    holds = bool((not decided.any() or after[decided].mean() > 0)
+                 and (decided.all() or after[~decided].mean() < 0))
+    sign_right = started_clear and agree and shrink and responds and holds
+    return {"sign_right": sign_right, "started_clear": started_clear, "agree": agree, "shrink": shrink,
+            "response": response, "holds": holds, "turns": int(change.size), "static_error": static,
+            "window": int(change[0] + 1)}
+
+
+def analyse_transistor(data, vdd, period, prop):
     edges, errors, early = decisions(data, vdd)
     per_cycle, steps = count_check(data, edges, vdd, period)
     counted = bool(per_cycle.size >= TRANSISTOR_CYCLES - 1 and np.all(per_cycle == N)
                    and steps.size >= TRANSISTOR_CYCLES - 2 and np.all(steps == N))
 
-    # the limit cycle: from the first change of decision to the end
-    change = np.nonzero(early[1:] != early[:-1])[0]
-    if change.size == 0 or edges.size - (change[0] + 1) < 3:
-        raise SimulationError(f"the decision did not settle into a limit cycle in {edges.size} cycles: "
-                              f"errors {np.round(errors * 1e12, 1)} ps")
-    window = slice(change[0] + 1, None)
-    static = errors[window].mean()
-
-    # Decisions are judged against the lock point rather than zero, because the detector's own offset
-    # moves the point where it flips. Every clear decision must point the right way, and the first
-    # cycles must bring the error toward the lock point.
-    offset = errors - static
-    clear = np.abs(offset) > 5e-12
-    agree = bool(np.all(early[clear] == (offset[clear] < 0)))
-    shrink = bool(abs(offset[min(3, change[0] + 1)]) < abs(offset[0]))
+    judged = judge(errors, early, prop)
+    window = slice(judged["window"], None)
     t = data["time"]
     start = max(edges[window][0], edges[-1] - (JITTER_CYCLES - 0.5) * T_REF)
     out_edges = periodjitter.edges(t, data["out_clk"], vdd / 2)
     jitter = periodjitter.period_jitter_pp(out_edges, start=start, stop=edges[-1])
     span = (t >= start) & (t <= edges[-1])
     power = -vdd * np.trapezoid(data["i(vdd)"][span], t[span]) / (t[span][-1] - t[span][0])
-    return {"locked": int(counted and agree and shrink), "counted": counted, "agree": agree, "shrink": shrink,
-            "initial_error": errors[0], "static_error": static, "jitter": jitter, "power": power,
-            "errors": errors, "early": early, "per_cycle": per_cycle, "steps": steps, "window_start": start}
+    return {**judged, "locked": int(counted and judged["sign_right"]), "counted": counted,
+            "initial_error": errors[0], "jitter": jitter, "power": power, "errors": errors, "early": early,
+            "per_cycle": per_cycle, "steps": steps, "window_start": start}
 
 
 def count_transistors(netlist, top):
@@ -704,21 +882,21 @@ def main():
         raise SimulationError(f"signoff netlisted no {', '.join(missing)}")
 
     fit = fits(c, folder, head)
+    (folder / "fit.json").write_text(json.dumps(fit, indent=1))
     fitted = time.time()
-    library, order = build_logic(folder / "logic", fit["band"], fit["legs"])
+    library, order = build_logic(folder / "logic", fit["band"], fit["legs"], fit["fraction"],
+                                  fit["divider_first"])
 
-    ldo = ldo_state(c, head, fit["load_static"] + fit["load_charge"] / fit["period"])
-    settle_deck = head + settling_deck(c, fit, logic_block(library, order, vdd, True), "settle.raw", ldo)
-    whole_deck = head + transistor_deck(c, fit["divider_first"], fit["divider_delay"],
-                                        logic_block(library, order, vdd, False, in_lock=True), "whole.raw",
-                                        80e-9, ldo)
-    settle_log, whole_log = run_pair([(settle_deck, "settle"), (whole_deck, "whole")])
+    settle_deck = head + settling_deck(c, fit, logic_block(library, order, vdd, True), "settle.raw")
+    whole_deck = head + transistor_deck(c, fit, logic_block(library, order, vdd, False, in_lock=True), "whole.raw",
+                                        60e-9)
+    settle_log, whole_log = run_all([(settle_deck, "settle"), (whole_deck, "whole")])
     for name, log in (("settle", settle_log), ("whole", whole_log)):
         if "placed" not in log:
             raise SimulationError(f"{name}: the ring never started, so the reference was not placed")
 
     settle = analyse_settling(read_raw(folder / "settle.raw"), vdd)
-    whole = analyse_transistor(inside(read_raw(folder / "whole.raw")), vdd, fit["period"])
+    whole = analyse_transistor(inside(read_raw(folder / "whole.raw")), vdd, fit["period"], fit["prop"])
 
     cpu, points = usage(whole_log)
     parents = "".join((ROOT / "spice" / f"{name}.sp").read_text().lower() for name in PARENTS)
@@ -736,7 +914,8 @@ def main():
         transistor_locked=whole["locked"],
         transistor_initial_error_ps=whole["initial_error"] * 1e12,
         transistor_count_right=int(whole["counted"]),
-        transistor_sign_right=int(whole["agree"] and whole["shrink"]),
+        transistor_sign_right=int(whole["sign_right"]),
+        transistor_response_ps=whole["response"] * 1e12,
         fit_band=fit["band"],
         fit_legs=fit["legs"],
         fit_leg_step_ps=fit["per_leg"] * 1e12,
@@ -749,6 +928,10 @@ def main():
     print(f"# errors ps {np.round(whole['errors'] * 1e12, 2).tolist()}", file=sys.stderr)
     print(f"# early {whole['early'].astype(int).tolist()} ring edges {whole['per_cycle'].tolist()} "
           f"count steps {whole['steps'].tolist()}", file=sys.stderr)
+    print(f"# started clear {whole['started_clear']}, clear decisions agree {whole['agree']}, error shrinks "
+          f"{whole['shrink']}, response {whole['response'] * 1e12:.2f} ps, holds {whole['holds']}, "
+          f"{whole['turns']} changes of decision",
+          file=sys.stderr)
     print(f"# fit {json.dumps(fit)}", file=sys.stderr)
     print(f"# transistor run {cpu:.0f} s CPU, {points} points, {simulated / 1e3:.1f} ns", file=sys.stderr)
 

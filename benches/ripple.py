@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,14 +28,16 @@ DRIVERS = (START_DRIVER, HIGH_DRIVER, LOW_DRIVER)
 CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
 
 # Runs, in seconds of simulated time.  The DCO starts on a dco_en edge at START, and the search runs measure
-# the mean period over the last SEARCH_MEASURE of each run.
+# the mean period over the last SEARCH_MEASURE of each run. The ripple run holds the rail at the sine's crest
+# until QUIET_STOP, measures the numerical floor from QUIET_SETTLE on, then lets the sine run for the window.
 START = 100e-12
 SEARCH_STOP = 2.2e-9
 SEARCH_MEASURE = 1.5e-9
 QUIET_SETTLE = 2.0e-9
 QUIET_STOP = 8.0e-9
-RIPPLE_SETTLE = 6.0e-9
 RIPPLE_WINDOW = 0.5 / RIPPLE_HZ
+# The ripple run takes about an hour of CPU, longer than the default time-out of a run.
+RIPPLE_TIMEOUT_S = 6000
 # A 1 ps step is over 300 steps a cycle at 3.0 GHz.
 STEP = 1e-12
 DRIVE_RESISTANCE = 1e3
@@ -88,14 +91,14 @@ def ldo_nets():
     return sorted(nets - ports - {"0"})
 
 
-def ldo_state(params, load, folder):
-    """DC state of the LDO alone at the rail with a steady load, to start the oscillator runs from."""
+def ldo_state(params, load, folder, rail):
+    """DC state of the LDO alone at a steady rail and load, to start the oscillator runs from."""
     nets = ldo_nets()
     probes = ["v(vdco)", "v(vref)", "i(Vrail)"] + [f"v(xldo.{net})" for net in nets]
     lines = ["* ripple bench, LDO state", header(),
-             f"Vrail vdd 0 dc {params['vdd']}",
+             f"Vrail vdd 0 dc {rail:.6g}",
              "Vref vref_source 0 dc {vref}", "Rref vref_source vref {10k*rscale}",
-             f"Ven ldo_en 0 dc {params['vdd']}",
+             f"Ven ldo_en 0 dc {rail:.6g}",
              "Xldo vdd 0 vref ldo_en vdco ldo",
              f"Iload vdco 0 dc {load:.6g}",
              ".control", "set num_threads=1", "op",
@@ -123,13 +126,14 @@ def fine_bits(legs):
     return bits
 
 
-def deck(band, legs, params, name, stop, step, ripple, ldo_state, cells):
+def deck(band, legs, params, name, stop, step, ripple_start, ldo_state, cells):
     """LDO on the rail powering the DCO and its loads, every control input from a buffer on the same rail."""
     vdd = params["vdd"]
     lines = [f"* ripple bench, {name}", header(["dco", "divider"]), driver_cells() if cells else ""]
-    # The sine starts at its crest, where its slope is zero, so the LDO starts from its own DC state. The LDO
-    # has a source of its own on the same waveform, so its current can be read apart from the drivers.
-    wave = f"sin({vdd} {RIPPLE_PP / 2} {RIPPLE_HZ:g} 0 0 90)" if ripple else ""
+    # Before its delay the sine source holds the value at its starting phase, so a 90 degree phase keeps the
+    # rail at the crest until ripple_start, and the sine then leaves it with zero slope. The LDO has a source
+    # of its own on the same waveform, so its current can be read apart from the drivers.
+    wave = "" if ripple_start is None else f"sin({vdd} {RIPPLE_PP / 2} {RIPPLE_HZ:g} {ripple_start:g} 0 90)"
     lines += [f"Vrail vdd 0 dc {vdd} {wave}",
               f"Vrail_ldo vdd_ldo 0 dc {vdd} {wave}",
               "Vref vref_source 0 dc {vref}",
@@ -160,7 +164,8 @@ def deck(band, legs, params, name, stop, step, ripple, ldo_state, cells):
     # The full deck has no operating point that ngspice finds reliably, so every run starts from the LDO's own
     # DC state and lets the rest settle from zero before the enable edge.
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ldo_state.items()))
-    lines += [".control", "set num_threads=1",
+    # KLU runs this deck 7 % faster and moves no edge by more than 1e-4 ps.
+    lines += [".options klu", ".control", "set num_threads=1",
               f"tran {step:g} {stop:g} 0 {step:g} uic",
               f"wrdata {name}.txt v(out) v(vdco) i(Vrail_ldo)",
               "quit", ".endc", ".end"]
@@ -171,12 +176,13 @@ def loads():
     """The DCO's own next stages: prescaler, divider and output gate, enabled and running."""
     return ["Xprescaler out code_high q0 q1 q2 q3 pclk vdco 0 prescaler",
             "Xdivider out code_low code_low code_low code_low fb fb_b vdco 0 divider",
-            "Xoutgate out code_high ack gated vdco 0 outgate"]
+            "Xoutgate out code_high dco_en ack gated vdco 0 outgate"]
 
 
-def oscillator_run(band, legs, params, folder, name, stop, step, ripple, state, settle, cells=True):
+def oscillator_run(band, legs, params, folder, name, stop, step, ripple_start, state, settle, cells=True,
+                   timeout=3600):
     """Rising edges of out after settle, and the mean current the LDO draws from the rail over that time."""
-    run(deck(band, legs, params, name, stop, step, ripple, state, cells), name, folder)
+    run(deck(band, legs, params, name, stop, step, ripple_start, state, cells), name, folder, timeout)
     t, (v, _, current) = read_wrdata(folder / f"{name}.txt", 3)
     found = edges(t, v, params["vref"] / 2)
     found = found[found >= settle]
@@ -189,7 +195,7 @@ def oscillator_run(band, legs, params, folder, name, stop, step, ripple, state, 
 
 def measure(band, legs, params, folder, state):
     name = f"search_b{band}_f{legs}"
-    found, drawn = oscillator_run(band, legs, params, folder, name, SEARCH_STOP, STEP, False, state,
+    found, drawn = oscillator_run(band, legs, params, folder, name, SEARCH_STOP, STEP, None, state,
                                   SEARCH_STOP - SEARCH_MEASURE, cells=False)
     return float(np.diff(found).mean()), drawn
 
@@ -199,8 +205,9 @@ def search_codes(params, folder, state):
 
     Also returns the rail current of the LDO in the last run at mid fine code of the chosen band."""
     low, high = 0, 8
-    period_low, drawn = measure(low, 60, params, folder, state)
-    period_high, _ = measure(high, 60, params, folder, state)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(measure, band, 60, params, folder, state) for band in (low, high)]
+        (period_low, drawn), (period_high, _) = [job.result() for job in runs]
     per_band = (period_high - period_low) / (high - low)
     if per_band <= 0:
         raise SimulationError("the DCO period does not grow with the band")
@@ -237,21 +244,25 @@ def fit_ripple(times, spans):
 def main():
     params = corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    state, quiescent = ldo_state(params, LOAD_GUESS, folder)
+    state, quiescent = ldo_state(params, LOAD_GUESS, folder, params["vdd"])
     band, legs, drawn = search_codes(params, folder, state)
 
-    # the LDO state again, at the current the oscillator drew at its band
-    state, _ = ldo_state(params, drawn - quiescent, folder)
-    found, _ = oscillator_run(band, legs, params, folder, "quiet", QUIET_STOP, STEP, False, state,
-                              QUIET_SETTLE)
-    # The LDO is still settling by a millivolt or so in the quiet run, so its slow drift comes out with a
-    # straight-line fit and only the spread around it counts as the numerical floor.
-    quiet_spans = np.diff(found)
-    middles = (found[1:] + found[:-1]) / 2
+    # LDO state at the crest, at the current the oscillator drew at its band
+    state, _ = ldo_state(params, drawn - quiescent, folder, params["vdd"] + RIPPLE_PP / 2)
+    found, _ = oscillator_run(band, legs, params, folder, "ripple", QUIET_STOP + RIPPLE_WINDOW, STEP,
+                              QUIET_STOP, state, QUIET_SETTLE, timeout=RIPPLE_TIMEOUT_S)
+
+    # The LDO is still settling by a millivolt or so before the sine starts, so its slow drift comes out with
+    # a straight-line fit and only the spread around it counts as the numerical floor.
+    quiet_edges = found[found <= QUIET_STOP]
+    if quiet_edges.size < 0.8 * (QUIET_STOP - QUIET_SETTLE) / TARGET_PERIOD:
+        raise SimulationError(f"ripple run: only {quiet_edges.size} edges before the sine")
+    quiet_spans = np.diff(quiet_edges)
+    middles = (quiet_edges[1:] + quiet_edges[:-1]) / 2
     quiet = float(np.ptp(quiet_spans - np.polyval(np.polyfit(middles, quiet_spans, 1), middles)))
 
-    found, _ = oscillator_run(band, legs, params, folder, "ripple", RIPPLE_SETTLE + RIPPLE_WINDOW, STEP,
-                              True, state, RIPPLE_SETTLE)
+    # ripple window
+    found = found[found >= QUIET_STOP]
     if found.size < 0.8 * RIPPLE_WINDOW / TARGET_PERIOD:
         raise SimulationError(f"ripple run: only {found.size} edges in the window")
     spans = np.diff(found)

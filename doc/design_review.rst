@@ -142,3 +142,123 @@ on the pending list.
      - acc is updated from each window's own residue, and at hand-off the divider restarts with div_sync and the
        accumulated count is cleared.
      - model bench (lock_time, relock_time), logic bench lock and N-change cases
+
+Review of the first landing
+---------------------------
+
+The first landed design was read once more, netlists, benches, RTL and model, with a few single-cell simulations, and
+the revised plan after it. Cases L15 to L29 are what that reading found, and L30 and L31 came from the loop
+bench's transistor runs. Most are answered by later work, and the table says so where nothing covers a case yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L15
+     - The output gate's flops had no reset and CLOSE waited for the acknowledge with no bound, so a gate that
+       powered up open held the start from the presets for ever, and could pass DCO pulses before lock.
+     - high
+     - The gate's flops are cleared while dco_en and gate_en are both low, and CLOSE gives up after eight cycles
+       and sets ack_timeout.
+     - logic bench case ack_stuck_high; loop bench transistor run; a halt bench case with the gate powered up open
+       is not built yet
+   * - L16
+     - In the loop bench every logic output sat at the bridge's undefined level until its first change, which the
+       gate's enable inverter on vdco reads as a 1.
+     - high
+     - The bridges show a line that has not changed yet at 0 V, where Verilator starts it, and the transistor run
+       starts from the LDO's state at its load through a fast logic clock, not a long preamble.
+     - loop bench transistor run at every corner
+   * - L17
+     - The first feedback edge after div_sync comes 8 + p DCO cycles after release in the model and the settling run,
+       and 3 on transistors, and the loop bench placed each run's reference from its own first edge.
+     - high
+     - The settling run's divider restarts on the ring edge measured on transistors, and both runs place the
+       reference from the fits. The model's divider still restarts after 8 + p cycles.
+     - loop bench; the counters bench row for the restart and the model's fix are not built yet
+   * - L18
+     - Lock, relock and wake were held only on a quiet rail; with the 35 mV, 10 MHz rail sine at ss the model
+       relocks in 4.74 µs after one N change.
+     - high
+     - Rows with the rail sine were added and are printed at every corner. The loop does not meet them at ss yet.
+     - model bench rows lock_ripple, relock_ripple, wake_ripple, model_min_period_ripple
+   * - L19
+     - The LDO is not buildable per tile: a 3 nF output capacitor, 16,000 pass fins and no limit on the enable
+       current.
+     - high
+     - None yet.
+     - not built yet
+   * - L20
+     - The halt bench powers vdco from an ideal source, and halted is a timer that never looks at the ring.
+     - medium
+     - None yet.
+     - not built yet
+   * - L21
+     - Band overlap is measured only at the ends of the band range, where it is largest.
+     - medium
+     - None yet.
+     - not built yet
+   * - L22
+     - The ripple figure fits half a ripple period with no drift term, and a millivolt of LDO drift is about
+       0.67 ps of period.
+     - medium
+     - None yet.
+     - not built yet
+   * - L23
+     - CI took 65 to 88 minutes on 8 cores against an aim of 30 and a cut at 120.
+     - medium
+     - The transistor run starts at once from the fits instead of after a preamble, the fits run side by side, and
+       the CPU of each bench is kept in the README.
+     - CI wall and CPU time in the README
+   * - L24
+     - The 2/3 divider cells are static flops, while the specification names TSPC cells.
+     - medium
+     - None yet.
+     - not built yet
+   * - L25
+     - An LDO with a few hundred pF cannot meet PSRR and phase margin; about 2 nF is the floor for a 4 mA pass
+       device, less for the load the DCO really draws.
+     - high
+     - None yet.
+     - not built yet
+   * - L26
+     - A proportional step large enough to follow the ripple's phase slew would break the jitter rows, and the slow
+       relock under ripple has another cause.
+     - high
+     - The last gear stays at one leg. The cause of the slow relock is not found yet.
+     - not built yet
+   * - L27
+     - CI cannot meet 45 minutes: its floor is about 415 CPU minutes, and a ten-cycle transistor run alone needs
+       about 36 CPU minutes.
+     - high
+     - The ten-cycle run reads its last decision 1.6 ns after its reference edge and starts within 1.6 ns.
+     - CI wall and CPU time in the README
+   * - L28
+     - Comparing the model's N step with the settling run compares the model with its own fitted blocks.
+     - medium
+     - None yet.
+     - not built yet
+   * - L29
+     - halted qualified by a sample of the DCO output on the reference clock cannot tell a running ring from a
+       stopped one.
+     - medium
+     - None yet.
+     - not built yet
+   * - L30
+     - The divider's fb_b fell 11 to 14 ps after fb rose, one dynamic stage more, and the detector compares the
+       two, so the loop held fb 9 to 16 ps early on transistors (-15.6 ps at ss, over the static phase error row).
+     - high
+     - Both outputs come from one retiming flop through two stages each, a transmission gate standing in for an
+       inverter; they cross within 0.6 ps at tt, ss and ff.
+     - loop bench transistor run (static_phase_error); a deck of the divider alone
+   * - L31
+     - A preset rounded to whole legs leaves the ring up to half a leg off, as much as the last gear's whole
+       proportional correction, so a start in lock drifts away for the integral path to recover.
+     - medium
+     - A preset start takes four fractional bits as well (SET_FRAC).
+     - loop bench transistor run

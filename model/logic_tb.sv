@@ -324,6 +324,29 @@ module logic_tb;
     check_frequency(12);
   endtask
 
+  // The logic sees an acknowledge stuck high, while the gate itself still works. The N change must
+  // go on once CLOSE has waited its bound, and the status must say so.
+  task automatic ack_stuck_high();
+    logic locked;
+    logic [15:0] status;
+    real start;
+    lock_at(10, 2.0e6, locked);
+    if (!locked) return;
+    check_frequency(10);
+    read_reg(STATUS, status);
+    check(!status[11], $sformatf("status %h flags the acknowledge before it stuck", status));
+    force dut.logic_top.gate_ack = 1'b1;
+    n = 4'd12;
+    start = $realtime;
+    wait_lock(start, 1.0e6, "after N 10 to 12 with the acknowledge stuck high", locked);
+    read_reg(STATUS, status);
+    check(status[11], $sformatf("status %h after a stuck acknowledge", status));
+    release dut.logic_top.gate_ack;
+    if (!locked) return;
+    $display("relock with the acknowledge stuck high after %0.3f us", (lock_rise - start) * 1e-6);
+    check_frequency(12);
+  endtask
+
   task automatic reset_running();
     logic locked;
     lock_at(12, 2.0e6, locked);
@@ -349,6 +372,7 @@ module logic_tb;
       "start_tracking":      start_tracking();
       "reset_running":       reset_running();
       "lock_ripple":         lock_from_reset(12);
+      "ack_stuck_high":      ack_stuck_high();
       default: $fatal(1, "unknown scenario %s", scenario);
     endcase
     $display("failures %0d", failures + dut.checks.failures);

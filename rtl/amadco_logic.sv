@@ -83,9 +83,11 @@ module amadco_logic (
     logic               settled_start;
     logic [4:0]         preset_band;
     logic [6:0]         preset_legs;
+    logic [3:0]         preset_frac;
     logic [3:0]         n_active;
     logic [4:0]         state;
     logic               cal_error;
+    logic               ack_timeout;
     logic               search_init;
     logic               search_step;
     logic               take_low;
@@ -263,6 +265,7 @@ module amadco_logic (
         .lock,
         .halted,
         .cal_error,
+        .ack_timeout,
         .band,
         .legs,
         .acc,
@@ -277,7 +280,8 @@ module amadco_logic (
         .start_request,
         .start_locked,
         .preset_band,
-        .preset_legs
+        .preset_legs,
+        .preset_frac
     );
 
     amadco_sequencer sequencer (
@@ -296,6 +300,7 @@ module amadco_logic (
         .start_locked,
         .preset_band,
         .preset_legs,
+        .preset_frac,
         .window_done,
         .residue,
         .search_trial,
@@ -327,6 +332,7 @@ module amadco_logic (
         .n_active,
         .state,
         .cal_error,
+        .ack_timeout,
         .search_init,
         .search_step,
         .take_low,

@@ -12,6 +12,7 @@ module amadco_regs (
     input  logic               lock,
     input  logic               halted,
     input  logic               cal_error,
+    input  logic               ack_timeout,
     input  logic [4:0]         band,
     input  logic [6:0]         legs,
     input  logic [10:0]        acc,
@@ -26,7 +27,8 @@ module amadco_regs (
     output logic               start_request,
     output logic               start_locked,
     output logic [4:0]         preset_band,
-    output logic [6:0]         preset_legs
+    output logic [6:0]         preset_legs,
+    output logic [3:0]         preset_frac
 );
     localparam logic [4:0] STATUS     = 5'h00;
     localparam logic [4:0] BAND       = 5'h01;
@@ -40,6 +42,7 @@ module amadco_regs (
     localparam logic [4:0] CONTROL    = 5'h10;
     localparam logic [4:0] SET_BAND   = 5'h11;
     localparam logic [4:0] SET_FINE   = 5'h12;
+    localparam logic [4:0] SET_FRAC   = 5'h13;
 
     // writes
     always_ff @(posedge clk_ref)
@@ -49,6 +52,7 @@ module amadco_regs (
             start_locked  <= 1'b0;
             preset_band   <= 5'd16;
             preset_legs   <= 7'd60;
+            preset_frac   <= 4'd0;
         end else begin
             if (start_taken)
                 start_request <= 1'b0;
@@ -62,6 +66,7 @@ module amadco_regs (
                     end
                     SET_BAND: preset_band <= wdata[4:0];
                     SET_FINE: preset_legs <= wdata[6:0] > 7'd120 ? 7'd120 : wdata[6:0];
+                    SET_FRAC: preset_frac <= wdata[3:0];
                     default: ;
                 endcase
         end
@@ -72,7 +77,7 @@ module amadco_regs (
             rdata <= '0;
         else
             case (addr)
-                STATUS:     rdata <= {5'd0, cal_error, halted, lock, 3'd0, state};
+                STATUS:     rdata <= {4'd0, ack_timeout, cal_error, halted, lock, 3'd0, state};
                 BAND:       rdata <= {11'd0, band};
                 FINE:       rdata <= {9'd0, legs};
                 ACC:        rdata <= {5'd0, acc};
@@ -84,6 +89,7 @@ module amadco_regs (
                 CONTROL:    rdata <= {13'd0, start_locked, start_request, manual};
                 SET_BAND:   rdata <= {11'd0, preset_band};
                 SET_FINE:   rdata <= {9'd0, preset_legs};
+                SET_FRAC:   rdata <= {12'd0, preset_frac};
                 default:    rdata <= '0;
             endcase
 endmodule

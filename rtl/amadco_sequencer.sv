@@ -22,6 +22,7 @@ module amadco_sequencer (
     input  logic               start_locked,
     input  logic [4:0]         preset_band,
     input  logic [6:0]         preset_legs,
+    input  logic [3:0]         preset_frac,
     input  logic               window_done,
     input  logic signed [15:0] residue,
     input  logic [4:0]         search_trial,
@@ -53,6 +54,7 @@ module amadco_sequencer (
     output logic [3:0]         n_active,
     output logic [4:0]         state,
     output logic               cal_error,
+    output logic               ack_timeout,
     output logic               search_init,
     output logic               search_step,
     output logic               take_low,
@@ -87,7 +89,9 @@ module amadco_sequencer (
 );
     // Every exit that moves the ring, the divider or the codes of a running
     // loop goes through CLOSE, which waits for gate_ack to fall. band only
-    // changes in STOP, a cycle after dco_en fell.
+    // changes in STOP, a cycle after dco_en fell. A gate whose acknowledge
+    // has not fallen after CLOSE_CYCLES is given up on, as the reset
+    // handshake does, and ack_timeout stays set until the next reset.
     typedef enum logic [4:0] {
         RESET     = 5'd0,
         LDO       = 5'd1,
@@ -120,6 +124,7 @@ module amadco_sequencer (
     } reason_t;
 
     localparam logic [9:0] LDO_CYCLES     = 10'd25;
+    localparam logic [3:0] CLOSE_CYCLES   = 4'd8;
     localparam logic [9:0] ACQUIRE_CYCLES = 10'd750;
     localparam logic [10:0] MID_CODE      = 11'(60 * 16);
     localparam logic [10:0] TOP_CODE      = 11'(120 * 16);
@@ -140,6 +145,9 @@ module amadco_sequencer (
     logic [4:0]  band_next;
     logic        dco_en_next, prop_en_next, ldo_en_next, div_sync_next;
     logic        lock_next, gate_next, halted_next, cal_error_next;
+    logic        ack_timeout_next;
+    logic [3:0]  close_age;
+    logic        gate_closed;
     logic [3:0]  n_active_next;
     logic        start_next, wide_next, continuous_next, short_next;
     logic        steady;
@@ -156,6 +164,7 @@ module amadco_sequencer (
     assign excess      = cal_band > 5'd27 ? other_residue - low_residue : high_residue - other_residue;
     assign div_p = 3'(n_active - 4'd8);
     assign in_window = residue <= 16'sd1 && residue >= -16'sd1;
+    assign gate_closed = !gate_en && (!ack_sync || close_age >= CLOSE_CYCLES);
 
     // states in which requests are taken
     assign steady = current == CAL_BAND || current == SEARCH || current == CAL_LOW || current == CAL_HIGH || current == ACQUIRE
@@ -185,6 +194,7 @@ module amadco_sequencer (
         gate_next         = gate_en;
         halted_next       = halted;
         cal_error_next    = cal_error;
+        ack_timeout_next  = ack_timeout;
         n_active_next     = n_active;
         start_next        = 1'b0;
         wide_next         = window_wide;
@@ -282,7 +292,9 @@ module amadco_sequencer (
                         end
                         CAL_LOW: load_value = '0;
                         TRACK: begin
-                            load_value       = {preset_legs, 4'd0};
+                            // a preset start takes the fraction too, so that the dither
+                            // centres the ring between two leg counts; never above the top code
+                            load_value       = preset_legs >= 7'd120 ? TOP_CODE : {preset_legs, preset_frac};
                             div_sync_next    = 1'b0;
                             prop_en_next     = 1'b1;
                             continuous_next  = 1'b1;
@@ -453,7 +465,9 @@ module amadco_sequencer (
                 CLOSE: begin
                     lock_next = 1'b0;
                     gate_next = 1'b0;
-                    if (!ack_sync && !gate_en) begin
+                    if (gate_closed) begin
+                        if (ack_sync)
+                            ack_timeout_next = 1'b1;
                         case (reason)
                             FOR_HALT: begin
                                 dco_en_next   = 1'b0;
@@ -645,6 +659,8 @@ module amadco_sequencer (
             ldo_en            <= 1'b0;
             div_sync          <= 1'b1;
             cal_error         <= 1'b0;
+            ack_timeout       <= 1'b0;
+            close_age         <= '0;
             n_active          <= 4'd8;
             window_start      <= 1'b0;
             window_wide       <= 1'b0;
@@ -675,6 +691,8 @@ module amadco_sequencer (
             ldo_en            <= ldo_en_next;
             div_sync          <= div_sync_next;
             cal_error         <= cal_error_next;
+            ack_timeout       <= ack_timeout_next;
+            close_age         <= next != CLOSE ? '0 : close_age + {3'd0, close_age < CLOSE_CYCLES};
             n_active          <= n_active_next;
             window_start      <= start_next;
             window_wide       <= wide_next;

@@ -20,7 +20,7 @@ Xsense clk_ref fb fb_b outp outn vdd vss sense_amp
 Xretime outp outn clk_ref bb_now bb vdd vss retime
 
 * output path
-Xgate dco gate_en ack gated vdco vss outgate
+Xgate dco gate_en dco_en ack gated vdco vss outgate
 Xshift_out gated gated_high vdco vdd vss lvlshift
 Xbuffer gated_high out_clk vdd vss outbuf
 

@@ -58,9 +58,7 @@ Nn_sm1 m1 sync vss vss nmos_lvt l=20n nfin=2 $ as above
 Nn_so2 o2 sync vss vss nmos_lvt l=20n nfin=2 $ as above
 Nn_sm2 m2 sync vss vss nmos_lvt l=20n nfin=2 $ as above
 
-* retiming, one stage per polarity so both outputs see the same delay
-Np_o2b vdco o2 o2b vdco pmos_lvt l=20n nfin=1 $ settles long before the sampling edge
-Nn_o2b o2b o2 vss vss nmos_lvt l=20n nfin=1 $ as above
+* retiming: one TSPC flop on the rising DCO edge; both outputs come from its output rt
 Np_rtd vdco o2 rta vdco pmos_lvt l=20n nfin=2 $ two in series, two fins
 Np_rtk rta in rtx vdco pmos_lvt l=20n nfin=2 $ as above
 Nn_rtd rtx o2 vss vss nmos_lvt l=20n nfin=1 $ pulls rtx low within the low phase
@@ -68,34 +66,26 @@ Np_rty vdco in rty vdco pmos_lvt l=20n nfin=1 $ precharge has the whole low phas
 Nn_rtx rty rtx rtb vss nmos_lvt l=20n nfin=2 $ evaluation stack sets the output delay
 Nn_rtk rtb in vss vss nmos_lvt l=20n nfin=2 $ as above
 Np_rth vdco rt rty vdco pmos_lvt l=40n nfin=1 $ weak keeper for rty while the clock is high
-Np_rtq vdco rty rt vdco pmos_lvt l=20n nfin=2 $ drives one output inverter
+Np_rtq vdco rty rt vdco pmos_lvt l=20n nfin=2 $ drives the two output paths
 Nn_rtq rt in rtc vss nmos_lvt l=20n nfin=2 $ as above
 Nn_rtc rtc rty vss vss nmos_lvt l=20n nfin=2 $ as above
-Np_rfd vdco o2b rfa vdco pmos_lvt l=20n nfin=2 $ copy of the stage above
-Np_rfk rfa in rfx vdco pmos_lvt l=20n nfin=2 $ as above
-Nn_rfd rfx o2b vss vss nmos_lvt l=20n nfin=1 $ as above
-Np_rfy vdco in rfy vdco pmos_lvt l=20n nfin=1 $ as above
-Nn_rfx rfy rfx rfb vss nmos_lvt l=20n nfin=2 $ as above
-Nn_rfk rfb in vss vss nmos_lvt l=20n nfin=2 $ as above
-Np_rfh vdco rf rfy vdco pmos_lvt l=40n nfin=1 $ as above
-Np_rfq vdco rfy rf vdco pmos_lvt l=20n nfin=2 $ as above
-Nn_rfq rf in rfc vss nmos_lvt l=20n nfin=2 $ as above
-Nn_rfc rfc rfy vss vss nmos_lvt l=20n nfin=2 $ as above
-Np_fb vdco rt fb vdco pmos_lvt l=20n nfin=2 $ drives the detector input
-Nn_fb fb rt vss vss nmos_lvt l=20n nfin=2 $ as above
-Np_fbb vdco rf fb_b vdco pmos_lvt l=20n nfin=2 $ as above
-Nn_fbb fb_b rf vss vss nmos_lvt l=20n nfin=2 $ as above
-Cw_o2b o2b vss {cwire}
+* The detector compares fb with fb_b, so the two must cross where fb alone crosses mid-rail. Each
+* output is two stages from rt: an always-on transmission gate and an inverter for fb, two
+* inverters for fb_b. The gate's delay stands in for the first inverter's.
+Nn_tg rt vdco rtg vss nmos_lvt l=40n nfin=1 $ long gate: outputs within 0.6 ps of each other at tt, ss and ff
+Np_tg rt vss rtg vdco pmos_lvt l=40n nfin=1 $ as above
+Np_rtn vdco rt rtn vdco pmos_lvt l=20n nfin=1 $ first inverter of the fb_b path
+Nn_rtn rtn rt vss vss nmos_lvt l=20n nfin=1 $ as above
+Np_fb vdco rtg fb vdco pmos_lvt l=20n nfin=2 $ drives the detector input
+Nn_fb fb rtg vss vss nmos_lvt l=20n nfin=2 $ as above
+Np_fbb vdco rtn fb_b vdco pmos_lvt l=20n nfin=2 $ as above
+Nn_fbb fb_b rtn vss vss nmos_lvt l=20n nfin=2 $ as above
 Cw_rta rta vss {cwire}
 Cw_rtx rtx vss {cwire}
 Cw_rty rty vss {cwire}
 Cw_rtb rtb vss {cwire}
 Cw_rtc rtc vss {cwire}
 Cw_rt rt vss {cwire}
-Cw_rfa rfa vss {cwire}
-Cw_rfx rfx vss {cwire}
-Cw_rfy rfy vss {cwire}
-Cw_rfb rfb vss {cwire}
-Cw_rfc rfc vss {cwire}
-Cw_rf rf vss {cwire}
+Cw_rtg rtg vss {cwire}
+Cw_rtn rtn vss {cwire}
 .ends divider

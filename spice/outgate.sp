@@ -1,5 +1,5 @@
 * Glitch-free output clock gate with acknowledge, DCO domain
-.subckt outgate clk en ack out vdco vss
+.subckt outgate clk en dco_en ack out vdco vss
 * enable input
 Npe1 enb en vdco vdco pmos_lvt l=20n nfin=1      $ en arrives at 0.70 V and ends here on vdco
 Nne1 enb en vss vss nmos_lvt l=20n nfin=1        $ minimum, en moves once per halt
@@ -7,6 +7,19 @@ Npe2 env enb vdco vdco pmos_lvt l=20n nfin=1     $ minimum, drives one flop inpu
 Nne2 env enb vss vss nmos_lvt l=20n nfin=1       $ minimum, drives one flop input
 Cw_enb enb vss {cwire}
 Cw_env env vss {cwire}
+
+* clear while dco_en and en are both low
+* The flops hold whatever they powered up to while the ring is stopped, so an open gate
+* would hold ack high and pass the first DCO pulses. clr forces the closed state instead.
+Npr1 rx dco_en vdco vdco pmos_lvt l=20n nfin=1   $ NOR, moves once per start and stop
+Npr2 clr en rx vdco pmos_lvt l=20n nfin=1        $ NOR, moves once per start and stop
+Nnr1 clr dco_en vss vss nmos_lvt l=20n nfin=1    $ NOR, moves once per start and stop
+Nnr2 clr en vss vss nmos_lvt l=20n nfin=1        $ NOR, moves once per start and stop
+Npr3 clrb clr vdco vdco pmos_lvt l=20n nfin=1    $ minimum, drives two clear gates
+Nnr3 clrb clr vss vss nmos_lvt l=20n nfin=1      $ minimum, drives two clear gates
+Cw_rx rx vss {cwire}
+Cw_clr clr vss {cwire}
+Cw_clrb clrb vss {cwire}
 
 * local clock
 * The gate uses c2 and every flop runs on c3/c4, two stages later. A flop output can
@@ -44,6 +57,7 @@ Npa8 saf c4 sa vdco pmos_lvt l=20n nfin=1        $ keeper gate, open with clk lo
 Cw_ma ma vss {cwire}
 Cw_mab mab vss {cwire}
 Cw_maf maf vss {cwire}
+Npa9 sa clrb vdco vdco pmos_lvt l=20n nfin=2     $ clear, two fins over the one-fin keeper path
 Cw_sa sa vss {cwire}
 Cw_saf saf vss {cwire}
 Cw_qa qa vss {cwire}
@@ -68,6 +82,7 @@ Npb8 sbf c4 sb vdco pmos_lvt l=20n nfin=1        $ keeper gate, open with clk lo
 Cw_mb mb vss {cwire}
 Cw_mbb mbb vss {cwire}
 Cw_mbf mbf vss {cwire}
+Npb9 sb clrb vdco vdco pmos_lvt l=20n nfin=2     $ clear, two fins over the one-fin keeper path
 Cw_sb sb vss {cwire}
 Cw_sbf sbf vss {cwire}
 Cw_qb qb vss {cwire}
@@ -90,6 +105,7 @@ Npg7 sgf qg vdco vdco pmos_lvt l=20n nfin=1      $ slave keeper, minimum
 Nng7 sgf qg vss vss nmos_lvt l=20n nfin=1        $ slave keeper, minimum
 Nng8 sgf c4 sg vss nmos_lvt l=20n nfin=1         $ keeper gate, open with clk high
 Npg8 sgf c3 sg vdco pmos_lvt l=20n nfin=1        $ keeper gate, open with clk high
+Nng9 mg clr vss vss nmos_lvt l=20n nfin=2        $ clear, two fins over the one-fin keeper path
 Cw_mg mg vss {cwire}
 Cw_mgb mgb vss {cwire}
 Cw_mgf mgf vss {cwire}

@@ -25,7 +25,8 @@ def square(t, rises, width, high, edge=10e-12):
 
 
 def loop_signals(offsets, early):
-    """Reference edges every 4 ns after a fast start, feedback edges offset from them, and the decisions."""
+    """Reference edges every 4 ns after the ring starts at 9 ns, two stray edges before it, feedback edges offset
+    from them, and the decisions."""
     slow = 10e-9 + loop.T_REF * np.arange(len(offsets))
     t = np.arange(0, slow[-1] + 3e-9, STEP)
     rises = np.concatenate([[2e-9, 6e-9], slow])
@@ -33,8 +34,9 @@ def loop_signals(offsets, early):
     decision = np.zeros_like(t)
     for edge, value in zip(slow, early):
         decision[t >= edge + 0.3e-9] = VDD * value
+    held = square(t, [0.2e-9], 1.0, VDD)
     return {"time": t, "clk_ref": square(t, rises, 2e-9, VDD), "fb": square(t, feedback, 2e-9, 0.6),
-            "bb_now": decision}
+            "bb_now": decision, "l_dco_en": square(t, [9e-9], 1.0, VDD), "l_ldo_en": held, "l_div_sync": held}
 
 
 @pytest.mark.parametrize("offsets", [[12e-12, -7e-12, 3e-12, 0.5e-12], [-7e-12, 12e-12, 0.5e-12, 3e-12]])
@@ -51,6 +53,21 @@ def test_decisions_fail_without_feedback():
     data["fb"] = np.zeros_like(data["fb"])
     with pytest.raises(SimulationError):
         loop.decisions(data, VDD)
+
+
+def test_start_needs_the_ring_enabled():
+    data = loop_signals([1e-12, 2e-12, 3e-12], [0, 0, 0])
+    assert loop.started(data, VDD) == pytest.approx(9e-9, abs=STEP)
+    data["l_dco_en"] = np.zeros_like(data["l_dco_en"])
+    with pytest.raises(SimulationError):
+        loop.started(data, VDD)
+
+
+def test_start_needs_the_logic_holding_the_ldo_before_the_bench_lets_go():
+    data = loop_signals([1e-12, 2e-12, 3e-12], [0, 0, 0])
+    data["l_ldo_en"] = square(data["time"], [loop.POWER_ON + 0.1e-9], 1.0, VDD)
+    with pytest.raises(SimulationError):
+        loop.started(data, VDD)
 
 
 def test_fine_spread_keeps_the_leg_count_and_order():
@@ -112,3 +129,67 @@ def test_raw_reader_reads_binary(tmp_path):
     data = loop.read_raw(path)
     assert np.allclose(data["fb"], [0.1, 0.2, 0.3])
     assert np.allclose(data["time"], [0, 1e-12, 2e-12])
+
+
+# The transistor run's judgement, on phase trajectories of a bang-bang loop with a known lock point
+
+PROP = 0.25e-12                 # one proportional leg: 3 ps over the 12 periods of a reference cycle
+
+
+def trajectory(start, lock=-8e-12, kick=1.5e-12, drift=0.0, sign=1, cycles=10):
+    """fb minus reference over the cycles, the decision at each, the phase moved by kick toward the lock
+    point (sign -1 moves it away) plus a drift a cycle."""
+    errors, early = [start], []
+    for _ in range(cycles):
+        is_early = errors[-1] < lock
+        early.append(is_early)
+        errors.append(errors[-1] + sign * (kick if is_early else -kick) + drift)
+    return np.array(errors[:cycles]), np.array(early)
+
+
+def test_a_loop_that_pulls_in_and_turns_back_is_right():
+    errors, early = trajectory(-18e-12)
+    judged = loop.judge(errors, early, PROP)
+    assert judged["sign_right"]
+    assert judged["static_error"] == pytest.approx(-8e-12, abs=0.6e-12)
+    assert judged["response"] == pytest.approx(3e-12, abs=0.01e-12)
+
+
+def test_a_start_inside_the_limit_cycle_shows_no_correction():
+    errors, early = trajectory(-9e-12)
+    judged = loop.judge(errors, early, PROP)
+    assert not judged["started_clear"] and not judged["sign_right"]
+
+
+def test_a_correction_of_half_the_proportional_step_is_too_small():
+    errors, early = trajectory(-12e-12, kick=0.7e-12)
+    judged = loop.judge(errors, early, PROP)
+    assert not judged["sign_right"]
+    assert judged["response"] == pytest.approx(1.4e-12, abs=0.01e-12)
+
+
+def test_decisions_of_the_wrong_sign_fail():
+    errors, early = trajectory(-18e-12)
+    judged = loop.judge(errors, ~early, PROP)
+    assert not judged["sign_right"]
+
+
+def test_a_loop_that_flips_once_and_drifts_is_not_locked():
+    errors, early = trajectory(2e-12, drift=-2.5e-12)
+    assert np.count_nonzero(early[1:] != early[:-1]) == 1
+    judged = loop.judge(errors, early, PROP)
+    assert not judged["holds"] and not judged["sign_right"]
+
+
+def test_a_loop_still_turning_after_its_flip_holds():
+    # late after the flip, and the phase moves earlier as asked, but too slowly to flip back in ten cycles
+    errors = np.array([-14, -12, -10, -8, -6, -4, -4.5, -5, -5.5, -6]) * 1e-12
+    early = np.array([1, 1, 1, 1, 1, 0, 0, 0, 0, 0], dtype=bool)
+    judged = loop.judge(errors, early, PROP)
+    assert judged["holds"] and judged["turns"] == 1
+
+
+def test_no_change_of_decision_fails():
+    errors, early = trajectory(-60e-12)
+    with pytest.raises(SimulationError):
+        loop.judge(errors, early, PROP)

@@ -2,14 +2,14 @@
 `include "loop_preset.svh"
 
 module loop_cosim (
-    input  logic [12:0] din,
+    input  logic [14:0] din,
     output logic [31:0] fine_out,
     output logic [15:0] ctl_out
 );
     // bench inputs
-    logic clk_ref, reset, bb, pclk_in, strobe_in, gate_ack, dco, model_mode, in_lock;
+    logic clk_ref_in, reset, bb, pclk_in, strobe_in, gate_ack, dco, model_mode, in_lock, boot, boot_clk;
     logic [3:0] phase_in;
-    assign clk_ref = din[0];
+    assign clk_ref_in = din[0];
     assign reset = din[1];
     assign bb = din[2];
     assign pclk_in = din[3];
@@ -19,10 +19,18 @@ module loop_cosim (
     assign dco = din[10];
     assign model_mode = din[11];
     assign in_lock = din[12];
+    assign boot = din[13];
+    assign boot_clk = din[14];
+
+    // The logic runs through its reset and the preset writes on a fast bench clock, and takes the
+    // reference from the edge that starts the ring. The switch comes just after a rising boot edge,
+    // with the reference still low, so the logic sees no extra rising edge.
+    logic clk_ref, dco_en;
+    assign clk_ref = boot && !dco_en ? boot_clk : clk_ref_in;
 
     // preset writes through the register port, one a reference cycle, once the logic's own reset
     // sequence has let go of the registers
-    localparam int FIRST_WRITE = 16;
+    localparam int FIRST_WRITE = 8;
     logic [4:0] reg_addr;
     logic [15:0] reg_wdata, reg_rdata;
     logic reg_we;
@@ -53,17 +61,18 @@ module loop_cosim (
         johnson <= {johnson[2:0], ~johnson[3]};
 
     always_ff @(posedge dco) begin
-        first <= clk_ref;
+        first <= clk_ref_in;
         strobe_model <= first;
         if (first && !strobe_model) captured <= johnson;
     end
 
     // The count advances on falling DCO edges so that fb_next is steady when the bench's
     // retiming flop samples it on the next rising edge. The modulus follows div_p at once,
-    // as the 2/3 chain does.
+    // as the 2/3 chain does. The count restarts at RESTART_COUNT, so the first feedback edge
+    // after div_sync comes on the same ring edge as in the transistor divider.
     always_ff @(negedge dco or posedge div_sync)
         if (div_sync) begin
-            count <= 4'd0;
+            count <= RESTART_COUNT;
             fb_next <= 1'b0;
         end else if (count + 4'd1 >= 4'd8 + {1'b0, div_p}) begin
             count <= 4'd0;
@@ -82,7 +91,7 @@ module loop_cosim (
 
     logic [4:0] band;
     logic [31:0] fine;
-    logic dco_en, prop_en, ldo_en, gate_en, lock, halted;
+    logic prop_en, ldo_en, gate_en, lock, halted;
     amadco_logic logic_top (
         .clk_ref, .reset, .halt(1'b0), .n(PRESET_N), .bb, .pclk, .strobe, .phase, .gate_ack,
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata,

@@ -70,20 +70,23 @@ Runs: (C) a rehearsal of CI, `signoff run signoff/amadco.toml` in a clean clone 
 
 ## Status
 
-The first loop closes and locks in the settling run at tt and ss, with the transistor LDO, refbuf, detector and
-output path and the real RTL, and a behavioural DCO, prescaler, capture and divider fitted at the corner. The
-ten-cycle run of the whole loop on transistors (1438 devices) has not completed at any corner: in the rehearsal of CI
-dco_en never rose during the 133 preamble reference cycles at tt and ss, so the start from the presets never
-happened, and at ff the bench's first fit found no operating point. The logic's gate-closing state waits for the
-output gate's acknowledge with no bound, and that acknowledge has no reset and cannot move while the ring is stopped,
-which is the first suspect.
-So `lock_typical` and every row taken from the transistor run are still open, each with its reason in
-`signoff/pending`. The DCO range and fine step, the detector offset, the halt rows, the ripple row, the model's lock,
-relock and wake, and the logic's bench, reset test and flow are met at every corner where they apply. The ripple
-stretch row (1.5 ps) is missed at ss, at 2.67 ps.
+The loop locks on transistors at tt and ss. In the loop bench runs of 2026-12-21 (06:20 to 07:04, schematic) the
+settling run locked at tt, ss and ff, and the ten-cycle run of the whole loop on transistors (1439 devices), started
+7 ps early in the last gear, showed 12 DCO edges and a count of 12 in every cycle, pulled in and held its phase at tt
+and ss: static phase error -2.58 ps (tt) and -1.20 ps (ss), period jitter 0.87 and 0.55 ps, analog power 0.54 and
+0.43 mW. At ff the ten-cycle run pulled in from -7.0 to -2.1 ps without a change of decision, because the ring ran
+about 0.1 ps a period fast of the bench's fit, so `lock_corners` and the rows read from that run stay open at ff.
+`lock_typical` is met. Two faults found on the way were mended: the divider's complementary outputs were 11 to 14 ps
+apart, which put the static phase error at -15.6 ps at ss, and a preset rounded to whole legs left the ring up to
+half a leg off its target (design review L30 and L31).
 
-The rehearsal of CI took about 65 minutes of wall time on 8 cores, against an aim of 30 to 60, with other simulations on
-the machine. The loop and ripple benches are the long poles at about an hour of wall time each.
+The DCO range and fine step, the detector offset, the halt rows, the ripple row, the model's lock, relock and wake on
+a quiet rail, the counters and the logic's bench, reset test and flow are met at every corner where they apply in the
+runs named in the results table. The rail-sine rows for lock and relock are missed at ss, and the ripple stretch row
+(1.5 ps) is missed at ss. Every open row and unbuilt part is in `signoff/pending`.
+
+CI aims at under 60 minutes on 8 cores; its time is recorded below the results table. The loop bench takes 40 to 44
+minutes of wall time a corner with the three corners side by side (66 to 78 CPU minutes each), against an aim of 35.
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at the
 typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is
@@ -120,7 +123,7 @@ Registers are read one reference cycle after the address is set.
 
 | Address | Name | Read | Write |
 |---|---|---|---|
-| 0x00 | STATUS | state [4:0], lock [8], halted [9], cal_error [10] | |
+| 0x00 | STATUS | state [4:0], lock [8], halted [9], cal_error [10], ack_timeout [11] | |
 | 0x01 | BAND | coarse band | |
 | 0x02 | FINE | fine leg count, 0 to 120 | |
 | 0x03 | ACC | accumulator, 4 fractional bits | |
@@ -132,6 +135,7 @@ Registers are read one reference cycle after the address is set.
 | 0x10 | CONTROL | as written | manual [0], start from the presets in tracking [1], start locked [2] |
 | 0x11 | SET_BAND | preset band | band for manual mode and preset starts |
 | 0x12 | SET_FINE | preset legs | leg count for manual mode and preset starts, clipped at 120 |
+| 0x13 | SET_FRAC | preset fraction | sixteenths of a leg added to the leg count at a preset start |
 
 Writes take effect from the third reference cycle after reset is released. The preset starts are for benches:
 bit 1 starts tracking from the presets as if hand-off had just happened, and bits 1 and 2 together start in the last
@@ -158,7 +162,9 @@ first-order sigma-delta, and a gear shift brings P from up to 64 legs down to on
 after 32 cycles with the residue within one count, a bb sign change in every 16 cycles and the low-passed accumulator
 within 4 legs. The output gate opens only while lock is high, and it closes and opens only in the DCO's low phase.
 On every N change, loss of lock, halt and reset the gate closes first, and nothing moves until its acknowledge returns
-from the DCO domain.
+from the DCO domain. A stopped ring cannot move the acknowledge, so the gate's flops are cleared while dco_en and
+gate_en are both low, and every wait for the acknowledge gives up after eight reference cycles. A wait that gives up
+sets ack_timeout, which stays set until the next reset.
 
 ## Blocks
 
@@ -177,14 +183,14 @@ counts below are BSIM-CMG devices, parents expanded (`python3 benches/transistor
 | prescaler | 60 | Johnson ring of four TSPC flops, forced to 0000 while disabled |
 | capture | 106 | reference retimed by two DCO-clocked flops, prescaler state captured on the strobe |
 | div23 | 48 | 2/3 cell of static master-slave flops with clocked keepers |
-| divider (parent) | 195 | three 2/3 cells, modulus 8 + p, DCO-clocked retiming, complementary outputs |
+| divider (parent) | 187 | three 2/3 cells, modulus 8 + p, one DCO-clocked TSPC retiming flop, complementary outputs matched within 0.6 ps |
 | sense_amp | 20 | StrongARM latch with fb-side delay replica |
 | retime | 28 | SR latch for bb_now, flop on the falling reference edge for bb |
 | refbuf | 8 | four-inverter chain, 0.4 fF input |
-| outgate | 70 | DCO-clocked glitch-free gate with acknowledge |
+| outgate | 79 | DCO-clocked glitch-free gate with acknowledge, cleared while dco_en and gate_en are low |
 | lvlshift | 4 | 0.60 to 0.70 V shifter |
 | outbuf | 8 | tapered chain into 20 fF |
-| amadco_analog (whole loop) | 1438 | every block above, with eight level shifters |
+| amadco_analog (whole loop) | 1439 | every block above, with eight level shifters |
 
 ## Benches
 
@@ -201,17 +207,32 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | detector | refbuf, sense amp and retime over 100 fixed mismatch seeds, flip point by bisection to 0.1 ps | detector_offset | 2 min |
 | halt | DCO at the 3.5 GHz codes with outgate, lvlshift and outbuf: halt, band change, wake, reset while running | halt_stopped_low, halt_min_period | 5 min |
 | model | DCO and LDO fits on transistors, then the real-number model around the RTL: lock at every N, all 42 N changes, halt and wake, with and without the rail sine | lock_time, relock_time, wake_time, model_min_period | 4 min |
-| loop | light fits, the settling run and the ten-cycle transistor run side by side | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power | about 60 min wall: fits, then the settling run (10 to 15 CPU min) beside the transistor run (about 40 CPU min, 27 µs per transistor per ps) |
+| loop | light fits, the settling run and the ten-cycle transistor run side by side | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power | 40 to 44 min wall and 66 to 78 CPU min with the three corners side by side (2026-12-21): fits in 7.5 min, then the settling run (15 to 22 CPU min) beside the transistor run (32 to 35 CPU min for 39.2 ns, 34 to 36 µs per transistor per ps) |
 | logic | self-checking Verilator bench around the model, 11 scenarios | logic_failures, logic_cases | 13 s, once |
 | reset | Icarus power-up test with every flop unknown | reset_unknowns | seconds, once |
 | flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack | 20 to 27 min wall on 2 cores, once |
 
 The whole loop would take well over 30 minutes a corner to settle on transistors, so the loop bench makes the two
-runs the specification allows in its place. The settling run has a behavioural DCO, prescaler, capture and divider,
-fitted by the bench at the corner, with the transistor LDO, refbuf, detector and output path and the real RTL through
-`d_cosim` with Verilator. It starts from the preset codes with a +30 ps phase error and runs until lock has asserted
-and held. The transistor run has every analog block as transistors and the RTL through `d_cosim`, and runs ten
-reference cycles at N = 12 from lock with a phase error. `locked` is 1 only when both runs show lock.
+runs the specification allows in its place, side by side. Both start from codes that the bench finds from its own
+light fits at the corner: the band, leg count and sixteenths of a leg for 3.0 GHz, the period moved to the vdco that the LDO holds at the
+domain's measured load, the proportional step, the divider's first edge after its release and the refbuf delay.
+
+The settling run has a behavioural DCO, prescaler, capture and divider built from those fits, with the transistor
+LDO, refbuf, detector and output path and the real RTL through `d_cosim` with Verilator. It starts from the preset
+codes in tracking with a +30 ps phase error and runs until lock has asserted and held for 12 reference cycles. The
+transistor run has every analog block as transistors and the same RTL, starts in lock (last gear, gate open) with
+fb 7 ps before the detector's flip point as the bench fits it, and runs ten reference cycles at N = 12. It must
+show N DCO edges in every cycle and the same count from the capture path. Its start must lie over 4 ps from the lock
+point it then holds, every decision over 4 ps from that point must point the right way, the error must shrink over
+the first cycles, the phase must move with each decision by at least half the proportional leg's step, and once
+the decision has first flipped the phase must on average move the way each decision asks. `locked` is 1 only when
+both runs show lock. Static phase error, period jitter and analog power are read from the transistor run.
+
+In both runs the logic goes through its own reset and the register writes that start it from the presets on a fast
+bench clock, and takes the reference from the edge that starts the ring. The reference is then placed from the fits,
+not from the run's own feedback edges. Every logic output is low from time zero, as Verilator starts it, rather than at
+the bridge's undefined level. Both runs keep one step of at most 1 ps, since a finer step in the jitter window moved
+the ring's period by 0.3 ps, a frequency step the loop would have had to correct.
 
 ## Repository
 

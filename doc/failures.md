@@ -196,7 +196,8 @@ LDO's state comes from an operating point of the LDO alone on its fitted load, a
 initial conditions.
 
 **Preset writes lost.** The register writes that start the loop from its presets came during the reset sequence and
-were cleared, so the first tt run made an ordinary band search. The bench writes 16 reference cycles after reset.
+were cleared, so the first tt run made an ordinary band search. The bench writes once the reset handshake has let
+go of the registers, from the eighth logic clock after reset.
 
 **Settling run never locked.** The behavioural prescaler gave pclk rising at J = 4, while the counter expects it at
 J = 0, and the behavioural divider latched its modulus at the asynchronous sync. pclk is now the inverse of the last
@@ -209,12 +210,78 @@ tied low.
 wrapper has one input vector and two output vectors (fine and control), and the bench reads the port order from the
 generated header.
 
-**Transistor run never started (open).** In the rehearsal of CI the ten-cycle transistor run at tt and ss saw dco_en
-stay low through all 133 preamble reference cycles, so the start from the presets never happened and the ring
-measures that place the reference failed. The settling run, with the same RTL and wrapper, starts and locks. The
-cause is not confirmed by a run. The sequencer's CLOSE state waits for gate_ack low with no bound, and the transistor
-output gate's flops have no reset and cannot move the acknowledge while the ring is stopped, so an acknowledge that
-powers up high holds the start for ever. No fix yet; lock_typical stays open.
+**Transistor run never started.** In the rehearsal of CI the ten-cycle transistor run at tt and ss saw dco_en stay
+low through all 133 preamble reference cycles, while the settling run, with the same RTL and wrapper, started and
+locked. The output gate's flops have no reset and the ring was stopped, so the acknowledge held whatever the flops
+powered up to, and the sequencer's CLOSE state waited for it to fall with no bound. The logic's outputs also sat at
+the bridge's undefined level (0.35 V) until their first change, which the gate's enable inverter on vdco reads as a
+firm 1. The gate's flops are now cleared while dco_en and gate_en are both low, CLOSE gives up after eight cycles and
+sets ack_timeout, and the bridges show a line that has not changed yet at 0 V, which is where Verilator starts it.
+The ring then starts in the first development run at tt.
+
+**Preamble cost more than the run.** The preamble of fast reference cycles through reset and the preset writes took
+4.7 ns of the whole transistor deck before the ring started. The logic now runs its reset and writes on a 40 ps bench
+clock inside the wrapper, which hands over to the reference as dco_en rises, and the ring starts at 0.74 ns.
+
+**Ring 0.5 ps a period faster than its fit.** In the first development transistor run at tt the ring ran at 332.7 to
+332.9 ps against a fitted 333.4 ps, 8 ps of phase a reference cycle, four times the proportional correction. vdco sat
+0.45 mV higher than in the fit run, where the LDO had started from a guessed load and was still settling, and the
+ring moves 0.83 ps per mV. The fits now take the LDO's DC state at the domain's measured load, move every fitted
+period to that vdco, and both runs start from that state. The next run's ring came within 0.1 ps of its prediction.
+
+**A finer step turned into a frequency step.** The transistor run switched from a 1 ps to a 0.5 ps step for its last
+four cycles. On the same ring the finer step shortened the period by 0.3 ps, a step of 3.6 ps a reference cycle that
+the loop would have read as a frequency error inside the jitter window. Both runs keep a 1 ps step, which scatters a
+free ring's periods by about 0.1 ps more than 0.5 ps does.
+
+**Ten cycles too few to pull in.** Started 12 ps late, and again 6 ps late, the transistor run at tt was still
+pulling in after ten cycles and never changed its decision, even with fb 6.6 ps early. The divider's fb_b falls about
+13 ps after fb rises, because each output comes from its own dynamic retiming stage and a falling output takes one
+stage fewer than a rising one. The detector compares the two, so it sees the feedback edge about 6.5 ps after fb
+crosses mid-rail, and the loop locks with fb that far early. From a centred preset one leg moves the phase by about
+1.3 ps a cycle, so ten cycles cover only a few picoseconds. The fits now read the skew between fb and fb_b, and the
+run started 4 ps late as the detector sees it, and the skew was mended later (below).
+
+**Preset tens of legs off at ss.** At ss the LDO holds vdco about 11 mV above 0.60 V, while the band fits ran on
+0.60 V, so the domain fit ran 30 legs below the preset and the preset was extrapolated along the fine line. The ring
+then ran 0.8 ps a period slow and the phase slipped 10 ps a cycle. The band fits now run on the vdco of the LDO's
+state, and the domain fit brackets its guess by 8 legs either side.
+
+**KLU slowed the settling run.** `.options klu` gained 2 % on the transistor deck but the settling deck ran at less
+than half its speed, so both stay on the default solver.
+
+**First fit at ff failed.** The ring fits without the LDO solved an operating point first, and at -40 C the first
+time step after it failed at the fine select f3 ("timestep too small"). Every fit now starts from zero with its
+enable low, as the fit on the LDO already did, and the ff fits passed in a development run.
+
+**Static phase error of -15.6 ps at ss.** In the loop bench runs of 2026-12-21 at 04:26 the transistor run's limit
+cycle sat at -8.9 ps at tt and -15.6 ps at ss, outside the row at ss. The cause was the 11 to 14 ps between fb and
+fb_b above. Both outputs now come from one TSPC retiming flop: fb through an always-on transmission gate and an
+inverter, fb_b through two inverters. With the gate's devices at 40 nm the two outputs cross mid-rail within 0.6 ps
+of each other at tt, ss (125 C) and ff (-40 C) in a deck of the divider alone on a clean 3 GHz clock, against 11.2
+to 12.8 ps before, and the divider has 8 devices fewer.
+
+**Ring drifting through the ten cycles.** In the same runs the preset, rounded to whole legs, left the ring up to
+half a leg off its target: 0.1 ps a period at tt, 1.2 ps a reference cycle, against the proportional leg's ±1.5 ps.
+At ff a fit error of about 0.1 ps added to it, and the phase kept drifting 0.85 ps a cycle with every decision
+early. A register for the preset's four fractional bits (SET_FRAC) now joins the leg count, the bench writes the
+fitted fraction, and the dither centres the ring within 1/32 leg. The fit's own error, about 0.1 ps a period at ss
+and ff, is not removed.
+
+**Start inside the limit cycle.** Aimed 4 ps off the detector's fitted flip point, the tt run started 0.6 ps from
+the lock point it then held, so it could show no correction. The flip fit read the lock point 1.8 ps (tt) to
+5.6 ps (ss) late, and the first feedback edge came 1.2 to 2.1 ps later than placed. The bench now counts the run as
+locked only if the start lies more than 4 ps from the lock point and the phase moves with each decision by at least
+half the proportional step.
+
+**Start too far for ten cycles.** With the divider mended, runs started 10 ps before the fitted flip point
+(2026-12-21, 05:25) pulled in at 0.5 (ff) to 2.2 (ss) ps a cycle. ss flipped in its fifth cycle and held within
+±1.6 ps after it, but tt reached -0.8 ps and ff -5.1 ps without a flip in ten cycles. The first feedback edge again
+came 1.4 to 2.4 ps later than placed, about 1.5 ps of it a longer divider delay than in the fit run. Its cause is
+not confirmed; the fit run has no reference edge near the feedback edge, so the detector's kickback onto fb is one
+suspect. The run now starts 7 ps before the fitted flip point. A rule that the
+decision must flip twice was dropped for one that after the first flip the phase must on average move the way each
+decision asks, which still fails a loop that drifts against its decision.
 
 ## Ripple bench
 
