@@ -95,6 +95,17 @@ def main():
         for bench, corners in bench_figures(run).items():
             figures.setdefault(bench, {}).update(corners)
             sources.setdefault(bench, {}).update(dict.fromkeys(corners, label))
+    # A row whose bench failed at one corner gets no value from the sign-off at all; its cells then show
+    # what the bench printed at the corners where it finished, and the failed corner stays blank.
+    for row in spec:
+        if row["name"] in table:
+            continue
+        bench, figure = row["figure"].split(".", 1)
+        for corner in row.get("corners", CORNERS):
+            value = figures.get(bench, {}).get(corner, {}).get(figure)
+            if value is not None:
+                table.setdefault(row["name"], {})[corner] = value
+                labels.setdefault(row["name"], {})[corner] = sources[bench][corner]
     results = results_table(table, labels, spec) + "\n\n" + runs_text
 
     readme = (ROOT / "README.md").read_text()

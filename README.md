@@ -27,35 +27,39 @@ its figures; the runs are listed below the table.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | D |
-| range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.238 | dco | schematic | D |
-| band_overlap | ≥ 25 % | 54.23 | 47.19 | 54.53 | dco | schematic | D |
-| fine_step_min | ≥ 0.1 ps | 0.156 | 0.1773 | 0.127 | dco | schematic | D |
-| fine_step_max | ≤ 0.5 ps | 0.3173 | 0.3752 | 0.2627 | dco | schematic | D |
-| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | D |
-| ripple_jitter | ≤ 3 ps | 0.3433 | 2.665 | 0.3004 | ripple | schematic | R |
-| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.3433 | 2.665 | 0.3004 | ripple | schematic | R |
+| range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | C |
+| range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.239 | dco | schematic | C |
+| band_overlap | ≥ 25 % | 54.22 | 47.17 | 54.48 | dco | schematic | C |
+| fine_step_min | ≥ 0.1 ps | 0.1525 | 0.179 | 0.13 | dco | schematic | C |
+| fine_step_max | ≤ 0.5 ps | 0.3172 | 0.3741 | 0.2608 | dco | schematic | C |
+| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | C |
+| ripple_jitter | ≤ 3 ps | 0.347 | 2.163 | 0.1691 | ripple | schematic | C |
+| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.347 | 2.163 | 0.1691 | ripple | schematic | C |
 | detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | C |
-| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | H |
-| halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.4 | halt | schematic | H |
-| lock_typical | ≥ 1 | not measured |  |  | loop | schematic |  |
-| lock_corners | ≥ 1 | not measured |  |  | loop | schematic |  |
-| static_phase_error | ≥ -15 ps and ≤ 15 ps | not measured |  |  | loop | schematic |  |
-| period_jitter | ≤ 5 ps | not measured |  |  | loop | schematic |  |
-| analog_power | ≤ 12 mW | not measured |  |  | loop | schematic |  |
+| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | C |
+| halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.4 | halt | schematic | C |
+| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | C |
+| lock_corners | ≥ 1 | 1 | 1 |  | loop | schematic | C |
+| static_phase_error | ≥ -15 ps and ≤ 15 ps | -2.581 | -1.199 |  | loop | schematic | C |
+| period_jitter | ≤ 5 ps | 0.8656 | 0.5458 |  | loop | schematic | C |
+| analog_power | ≤ 12 mW | 0.5414 |  |  | loop | schematic | C |
 | model_phase_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
 | model_n_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
-| lock_time | ≤ 2 us | 1.58 | 1.58 | 1.578 | model | model on schematic fits | M |
-| relock_time | ≤ 1 us | 0.6553 | 0.7677 | 0.6188 | model | model on schematic fits | M |
-| wake_time | ≤ 100 ns, stretch | 79.23 | 79.69 | 79.76 | model | model on schematic fits | M |
-| model_min_period | ≥ 271 ps | 284.4 | 284.8 | 284.6 | model | model on schematic fits | M |
+| lock_time | ≤ 2 us | 1.58 | 1.58 | 1.578 | model | model on schematic fits | C |
+| relock_time | ≤ 1 us | 0.6553 | 0.7677 | 0.6188 | model | model on schematic fits | C |
+| wake_time | ≤ 100 ns, stretch | 79.23 | 79.69 | 79.76 | model | model on schematic fits | C |
+| model_min_period | ≥ 271 ps | 284.4 | 284.8 | 284.6 | model | model on schematic fits | C |
+| lock_ripple | ≤ 2 us | 1.611 | 2.17 | 1.516 | model | model on schematic fits | C |
+| relock_ripple | ≤ 1 us | 0.7086 | 4.742 | 0.6514 | model | model on schematic fits | C |
+| wake_ripple | ≤ 100 ns, stretch | 79.88 | 79.35 | 79.99 | model | model on schematic fits | C |
+| model_min_period_ripple | ≥ 271 ps | 284.6 | 284.3 | 284.7 | model | model on schematic fits | C |
 | integrated_jitter | ≤ 5 ps | not measured |  |  | jitter | estimate and model |  |
 | logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | C |
-| logic_cases | ≥ 7 | 11 |  |  | logic | RTL around the model | C |
+| logic_cases | ≥ 7 | 12 |  |  | logic | RTL around the model | C |
 | reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | C |
 | flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | C |
-| flow_setup_slack | ≥ 0 ns | 0.1287 |  |  | flow | RTL through the stock flow | C |
-| flow_hold_slack | ≥ 0 ns | 0.01981 |  |  | flow | RTL through the stock flow | C |
+| flow_setup_slack | ≥ 0 ns | 0.1284 |  |  | flow | RTL through the stock flow | C |
+| flow_hold_slack | ≥ 0 ns | 0.0193 |  |  | flow | RTL through the stock flow | C |
 | ldo_dropout | ≤ 20 mV | 5.145 | 12.9 | 2.828 | ldo | schematic | C |
 | ldo_psrr | ≥ 21 dB | 42.31 | 23.54 | 51.78 | ldo | schematic | C |
 | ldo_start | ≤ 100 ns | 12.34 | 48.27 | 6.472 | ldo | schematic | C |
@@ -65,7 +69,7 @@ its figures; the runs are listed below the table.
 | divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
 | capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
 
-Runs: (C) a rehearsal of CI, `signoff run signoff/amadco.toml` in a clean clone with an empty HOME, 17:47 to 18:52 on 2026-12-20; (D) `signoff sim signoff/amadco.toml dco` on the final dco bench, tt at 18:03, ff and ss at 18:14 to 18:35; (R) `signoff sim ... ripple` on the final ripple bench, ss in the afternoon and tt and ff at 18:10 to 19:02; (M) `signoff sim ... model --corner tt,ss,ff` at 18:27; (H) `signoff sim ... halt`, tt and ff at 18:55, ss at 19:04. Rows marked not measured are open in `signoff/pending`.
+Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 9e2b156 with an empty HOME and only the shared folder beside it, 07:12 to 08:33 on 2026-12-21, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`, every bench at every corner where its rows apply. A blank cell is a corner where the run gave no figure (the loop bench failed at ff), and rows marked not measured gave none at all; both are open in `signoff/pending`.
 <!-- results end -->
 
 ## Status
@@ -85,8 +89,11 @@ a quiet rail, the counters and the logic's bench, reset test and flow are met at
 runs named in the results table. The rail-sine rows for lock and relock are missed at ss, and the ripple stretch row
 (1.5 ps) is missed at ss. Every open row and unbuilt part is in `signoff/pending`.
 
-CI aims at under 60 minutes on 8 cores; its time is recorded below the results table. The loop bench takes 40 to 44
-minutes of wall time a corner with the three corners side by side (66 to 78 CPU minutes each), against an aim of 35.
+CI aims at under 60 minutes on 8 cores and misses it. The rehearsal of 2026-12-21 (run C above) took 80.5 minutes of
+wall time and 596 CPU minutes on 8 cores, with nothing else on the machine: `make test` and `make build` take about a
+minute, and the sign-off 79 minutes, most of it the loop bench (51 to 52 minutes of wall time a corner, 9 of them
+fits), the ripple bench and the stock flow (detailed routing alone about 30 minutes on its 2 cores). The loop bench
+took 40 to 44 minutes a corner, 66 to 78 CPU minutes, with its three corners alone on the machine, against an aim of 35.
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at the
 typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is
@@ -202,7 +209,7 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 |---|---|---|---|
 | dco | LDO and DCO: band ends at bands 0, 1, 30 and 31, every leg count of one stage and each further stage full, in two long transients with the codes stepped while the ring runs | range_low, range_high, band_overlap, fine_step_min, fine_step_max, fine_monotonic | 15 to 17 min |
 | ldo | LDO alone: dropout at the rail trough, PSRR and loop gain by AC, start-up by transient | ldo_dropout, ldo_psrr, ldo_start, ldo_phase_margin | 1 min |
-| ripple | LDO on the rippled rail powering the DCO at its 3.0 GHz codes, codes from kit cells on the same rail, a half ripple period with a fitted 10 MHz sine | ripple_jitter, ripple_jitter_stretch | see pending list |
+| ripple | LDO on the rippled rail powering the DCO at its 3.0 GHz codes, codes from kit cells on the same rail, a half ripple period with a fitted 10 MHz sine | ripple_jitter, ripple_jitter_stretch | 52 to 58 CPU min (development runs of 2026-12-21) |
 | counters | prescaler up to 10 GHz and from the illegal state 0100, divider moduli at 4 GHz, capture over 12 reference phases | prescaler_fmax, prescaler_recovers, divider_ratios, capture_phases | 7 min |
 | detector | refbuf, sense amp and retime over 100 fixed mismatch seeds, flip point by bisection to 0.1 ps | detector_offset | 2 min |
 | halt | DCO at the 3.5 GHz codes with outgate, lvlshift and outbuf: halt, band change, wake, reset while running | halt_stopped_low, halt_min_period | 5 min |
@@ -210,7 +217,7 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | loop | light fits, the settling run and the ten-cycle transistor run side by side | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power | 40 to 44 min wall and 66 to 78 CPU min with the three corners side by side (2026-12-21): fits in 7.5 min, then the settling run (15 to 22 CPU min) beside the transistor run (32 to 35 CPU min for 39.2 ns, 34 to 36 µs per transistor per ps) |
 | logic | self-checking Verilator bench around the model, 11 scenarios | logic_failures, logic_cases | 13 s, once |
 | reset | Icarus power-up test with every flop unknown | reset_unknowns | seconds, once |
-| flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack | 20 to 27 min wall on 2 cores, once |
+| flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack | 41 to 46 min wall and about 74 CPU min on 2 cores with the machine loaded (2026-12-21), about 30 min of it detailed routing; once |
 
 The whole loop would take well over 30 minutes a corner to settle on transistors, so the loop bench makes the two
 runs the specification allows in its place, side by side. Both start from codes that the bench finds from its own

@@ -10,35 +10,39 @@ its figures; the runs are listed below the table.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | D |
-| range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.238 | dco | schematic | D |
-| band_overlap | ≥ 25 % | 54.23 | 47.19 | 54.53 | dco | schematic | D |
-| fine_step_min | ≥ 0.1 ps | 0.156 | 0.1773 | 0.127 | dco | schematic | D |
-| fine_step_max | ≤ 0.5 ps | 0.3173 | 0.3752 | 0.2627 | dco | schematic | D |
-| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | D |
-| ripple_jitter | ≤ 3 ps | 0.3433 | 2.665 | 0.3004 | ripple | schematic | R |
-| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.3433 | 2.665 | 0.3004 | ripple | schematic | R |
+| range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | C |
+| range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.239 | dco | schematic | C |
+| band_overlap | ≥ 25 % | 54.22 | 47.17 | 54.48 | dco | schematic | C |
+| fine_step_min | ≥ 0.1 ps | 0.1525 | 0.179 | 0.13 | dco | schematic | C |
+| fine_step_max | ≤ 0.5 ps | 0.3172 | 0.3741 | 0.2608 | dco | schematic | C |
+| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | C |
+| ripple_jitter | ≤ 3 ps | 0.347 | 2.163 | 0.1691 | ripple | schematic | C |
+| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.347 | 2.163 | 0.1691 | ripple | schematic | C |
 | detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | C |
-| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | H |
-| halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.4 | halt | schematic | H |
-| lock_typical | ≥ 1 | not measured |  |  | loop | schematic |  |
-| lock_corners | ≥ 1 | not measured |  |  | loop | schematic |  |
-| static_phase_error | ≥ -15 ps and ≤ 15 ps | not measured |  |  | loop | schematic |  |
-| period_jitter | ≤ 5 ps | not measured |  |  | loop | schematic |  |
-| analog_power | ≤ 12 mW | not measured |  |  | loop | schematic |  |
+| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | C |
+| halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.4 | halt | schematic | C |
+| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | C |
+| lock_corners | ≥ 1 | 1 | 1 |  | loop | schematic | C |
+| static_phase_error | ≥ -15 ps and ≤ 15 ps | -2.581 | -1.199 |  | loop | schematic | C |
+| period_jitter | ≤ 5 ps | 0.8656 | 0.5458 |  | loop | schematic | C |
+| analog_power | ≤ 12 mW | 0.5414 |  |  | loop | schematic | C |
 | model_phase_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
 | model_n_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
-| lock_time | ≤ 2 us | 1.58 | 1.58 | 1.578 | model | model on schematic fits | M |
-| relock_time | ≤ 1 us | 0.6553 | 0.7677 | 0.6188 | model | model on schematic fits | M |
-| wake_time | ≤ 100 ns, stretch | 79.23 | 79.69 | 79.76 | model | model on schematic fits | M |
-| model_min_period | ≥ 271 ps | 284.4 | 284.8 | 284.6 | model | model on schematic fits | M |
+| lock_time | ≤ 2 us | 1.58 | 1.58 | 1.578 | model | model on schematic fits | C |
+| relock_time | ≤ 1 us | 0.6553 | 0.7677 | 0.6188 | model | model on schematic fits | C |
+| wake_time | ≤ 100 ns, stretch | 79.23 | 79.69 | 79.76 | model | model on schematic fits | C |
+| model_min_period | ≥ 271 ps | 284.4 | 284.8 | 284.6 | model | model on schematic fits | C |
+| lock_ripple | ≤ 2 us | 1.611 | 2.17 | 1.516 | model | model on schematic fits | C |
+| relock_ripple | ≤ 1 us | 0.7086 | 4.742 | 0.6514 | model | model on schematic fits | C |
+| wake_ripple | ≤ 100 ns, stretch | 79.88 | 79.35 | 79.99 | model | model on schematic fits | C |
+| model_min_period_ripple | ≥ 271 ps | 284.6 | 284.3 | 284.7 | model | model on schematic fits | C |
 | integrated_jitter | ≤ 5 ps | not measured |  |  | jitter | estimate and model |  |
 | logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | C |
-| logic_cases | ≥ 7 | 11 |  |  | logic | RTL around the model | C |
+| logic_cases | ≥ 7 | 12 |  |  | logic | RTL around the model | C |
 | reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | C |
 | flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | C |
-| flow_setup_slack | ≥ 0 ns | 0.1287 |  |  | flow | RTL through the stock flow | C |
-| flow_hold_slack | ≥ 0 ns | 0.01981 |  |  | flow | RTL through the stock flow | C |
+| flow_setup_slack | ≥ 0 ns | 0.1284 |  |  | flow | RTL through the stock flow | C |
+| flow_hold_slack | ≥ 0 ns | 0.0193 |  |  | flow | RTL through the stock flow | C |
 | ldo_dropout | ≤ 20 mV | 5.145 | 12.9 | 2.828 | ldo | schematic | C |
 | ldo_psrr | ≥ 21 dB | 42.31 | 23.54 | 51.78 | ldo | schematic | C |
 | ldo_start | ≤ 100 ns | 12.34 | 48.27 | 6.472 | ldo | schematic | C |
@@ -48,7 +52,7 @@ its figures; the runs are listed below the table.
 | divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
 | capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
 
-Runs: (C) a rehearsal of CI, `signoff run signoff/amadco.toml` in a clean clone with an empty HOME, 17:47 to 18:52 on 2026-12-20; (D) `signoff sim signoff/amadco.toml dco` on the final dco bench, tt at 18:03, ff and ss at 18:14 to 18:35; (R) `signoff sim ... ripple` on the final ripple bench, ss in the afternoon and tt and ff at 18:10 to 19:02; (M) `signoff sim ... model --corner tt,ss,ff` at 18:27; (H) `signoff sim ... halt`, tt and ff at 18:55, ss at 19:04. Rows marked not measured are open in `signoff/pending`.
+Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 9e2b156 with an empty HOME and only the shared folder beside it, 07:12 to 08:33 on 2026-12-21, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`, every bench at every corner where its rows apply. A blank cell is a corner where the run gave no figure (the loop bench failed at ff), and rows marked not measured gave none at all; both are open in `signoff/pending`.
 
 ## Every figure the benches print
 
@@ -68,15 +72,15 @@ Runs: (C) a rehearsal of CI, `signoff run signoff/amadco.toml` in a clean clone 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | D | D | D |
-| band_overlap_pct | 54.23 | 47.19 | 54.53 |
-| dT_dvdco_ps_per_mv | -0.8813 | -0.7499 | -0.8554 |
+| run | C | C | C |
+| band_overlap_pct | 54.22 | 47.17 | 54.48 |
+| dT_dvdco_ps_per_mv | -0.8811 | -0.7499 | -0.8556 |
 | fine_reversals | 0 | 0 | 0 |
-| fine_step_max_ps | 0.3173 | 0.3752 | 0.2627 |
-| fine_step_min_ps | 0.156 | 0.1773 | 0.127 |
-| fmax_ghz | 4.461 | 3.863 | 5.238 |
+| fine_step_max_ps | 0.3172 | 0.3741 | 0.2608 |
+| fine_step_min_ps | 0.1525 | 0.179 | 0.13 |
+| fmax_ghz | 4.461 | 3.863 | 5.239 |
 | fmin_ghz | 1.326 | 1.099 | 1.595 |
-| repeat_error_ps | 0.01291 | -0.0425 | 0.001093 |
+| repeat_error_ps | 0.0112 | -0.04162 | 0.006501 |
 
 ### detector
 
@@ -99,16 +103,16 @@ Runs: (C) a rehearsal of CI, `signoff run signoff/amadco.toml` in a clean clone 
 | Figure | tt |
 |---|---|
 | run | C |
-| hold_slack_ns | 0.01981 |
+| hold_slack_ns | 0.0193 |
 | route_violations | 0 |
-| setup_slack_ns | 0.1287 |
-| wall_minutes | 27.19 |
+| setup_slack_ns | 0.1284 |
+| wall_minutes | 45.64 |
 
 ### halt
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | H | H | H |
+| run | C | C | C |
 | min_period_ps | 283.6 | 285.1 | 287.4 |
 | stopped_low | 1 | 1 | 1 |
 | wake_period_ps | 283.6 | 285.1 | 287.6 |
@@ -130,7 +134,7 @@ Runs: (C) a rehearsal of CI, `signoff run signoff/amadco.toml` in a clean clone 
 | Figure | tt |
 |---|---|
 | run | C |
-| cases | 11 |
+| cases | 12 |
 | failures | 0 |
 
 ### loop
@@ -138,14 +142,35 @@ Runs: (C) a rehearsal of CI, `signoff run signoff/amadco.toml` in a clean clone 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | run | C | C | C |
+| analog_power_mw | 0.5414 | 0.435 |  |
+| cpu_us_per_transistor_ps | 44.42 | 44.16 |  |
+| fit_band | 6 | 3 |  |
+| fit_leg_step_ps | 0.2552 | 0.2771 |  |
+| fit_legs | 62 | 76 |  |
+| fit_minutes | 9.329 | 9.088 |  |
+| fit_prop_step_ps | 0.2488 | 0.2647 |  |
+| locked | 1 | 1 |  |
+| period_jitter_pp_ps | 0.8656 | 0.5458 |  |
+| settle_final_error_ps | -0.889 | -1.065 |  |
+| settle_initial_error_ps | 26.19 | 25.69 |  |
+| settle_lock_ns | 144 | 232 |  |
+| settle_locked | 1 | 1 |  |
+| static_phase_error_ps | -2.581 | -1.199 |  |
+| transistor_count_right | 1 | 1 |  |
+| transistor_initial_error_ps | -7.077 | -7.439 |  |
+| transistor_locked | 1 | 1 |  |
+| transistor_response_ps | 3.646 | 2.561 |  |
+| transistor_sign_right | 1 | 1 |  |
+| transistors | 1439 | 1439 |  |
+| wall_minutes | 51.6 | 51.1 |  |
 
 ### model
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | M | M | M |
+| run | C | C | C |
 | check_failures | 0 | 0 | 0 |
-| fit_cpu_s | 83.81 | 101.5 | 91.82 |
+| fit_cpu_s | 169.3 | 223 | 188.8 |
 | fit_kv_per_v | 2.65 | 2.273 | 2.642 |
 | fit_leg_ps | 0.1533 | 0.1666 | 0.1384 |
 | fit_psrr_db | 39.51 | 24.56 | 48.14 |
@@ -176,12 +201,12 @@ Runs: (C) a rehearsal of CI, `signoff run signoff/amadco.toml` in a clean clone 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | R | R | R |
-| band | 6 | 2 | 10 |
-| dco_current_ma | 1.369 | 1.754 | 1.268 |
-| fine_legs | 59 | 67 | 57 |
-| period_jitter_pp_ps | 0.3433 | 2.665 | 0.3004 |
-| period_ps | 332.5 | 330.9 | 333 |
-| period_spread_quiet_ps | 0.3422 | 0.3611 | 0.3696 |
-| ripple_amplitude_ps | 0.1105 | 1.004 | 0.07873 |
-| ripple_residual_ps | 0.4645 | 1.018 | 0.5125 |
+| run | C | C | C |
+| band | 6 | 3 | 10 |
+| dco_current_ma | 1.366 | 1.759 | 1.265 |
+| fine_legs | 59 | 56 | 57 |
+| period_jitter_pp_ps | 0.347 | 2.163 | 0.1691 |
+| period_ps | 332.3 | 330.5 | 332.9 |
+| period_spread_quiet_ps | 0.3531 | 0.3859 | 0.5147 |
+| ripple_amplitude_ps | 0.14 | 0.8704 | 0.102 |
+| ripple_residual_ps | 0.42 | 0.8077 | 0.4798 |
