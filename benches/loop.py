@@ -457,10 +457,10 @@ def transition(t, v, rising):
     """Median 10 to 90 % time of the edges of one direction."""
     swing = v.max()
     start = crossings(t, v, (0.1 if rising else 0.9) * swing, rising)
+    finish = crossings(t, v, (0.9 if rising else 0.1) * swing, rising)
     spans = []
     for begin in start:
-        end = crossings(t, v, (0.9 if rising else 0.1) * swing, rising)
-        end = end[(end > begin) & (end < begin + 50e-12)]
+        end = finish[(finish > begin) & (finish < begin + 50e-12)]
         if end.size:
             spans.append(end[0] - begin)
     if not spans:
@@ -688,8 +688,8 @@ def fits(c, folder, head):
         raise SimulationError("the reference buffer gave no edge in the fit run")
 
     # The detector compares fb with fb_b, so it sees the feedback edge where the two cross, not where fb
-    # alone crosses mid-rail. The divider's fb_b falls later than fb rises. The ring's own edges, 0 to 100 %,
-    # clock the divider in the search for the detector's flip.
+    # alone crosses mid-rail. The skew between them is recorded with the fit, to watch the divider's
+    # matched outputs. The ring's own edges, 0 to 100 %, clock the divider in the search for the detector's flip.
     ring_edges = [1.25 * transition(t, domain_data["out"], rising) for rising in (True, False)]
     complement = crossings(t, domain_data["fb_b"], 0.3, rising=False)
     complement = complement[complement > feedback[0] - T_TARGET / 2]
