@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bench counters: prescaler speed and recovery, divider ratios, capture of the prescaler state."""
+"""Bench counters: prescaler speed and recovery, divider ratios and restart, capture of the prescaler state."""
 
 import sys
 from pathlib import Path
@@ -162,13 +162,15 @@ def prescaler_recovery():
 # Divider
 
 def divider_errors():
+    """Wrong moduli, and the restart lag in DCO cycles at each modulus."""
     period = 1e-9 / DIVIDER_GHZ
     edge = min(EDGE, 0.2 * period)
     release = 0.33e-9
     errors = 0
+    restarts = []
     for p in range(8):
         modulus = 8 + p
-        cycles = 4 + 2 * modulus
+        cycles = 4 + 3 * modulus
         ups, downs = running_clock(period, 40e-12, 40e-12 + cycles * period)
         stop = ups[-1] + period
         bits = [(p >> k) & 1 for k in range(3)]
@@ -187,16 +189,22 @@ def divider_errors():
         rises = rises[rises > release + EDGE]
         falls = falls[falls > release + EDGE]
         # the first clock into the cells follows the falling DCO edge that sees sync low,
-        # and fb rises one DCO cycle after the first edge into the cells
+        # and fb first rises one whole modulus after the gate opens
         gate_edge = downs[downs + edge / 2 > release + EDGE + 5e-12][0]
         first_clock = ups[ups > gate_edge][0]
-        expected = first_clock + period + np.arange(3) * modulus * period
+        expected = first_clock + (modulus - 1) * period + np.arange(3) * modulus * period
         ok = len(rises) == 3 and len(falls) == 3
         ok = ok and bool(np.all(np.abs(rises - expected - (rises[0] - expected[0])) < 0.1 * period))
         ok = ok and 0 < rises[0] - expected[0] < 0.5 * period
         ok = ok and bool(np.all(np.abs(falls - rises) < 0.1 * period))
         errors += 0 if ok else 1
-    return errors
+
+        # restart lag: rising DCO edges from the falling edge that first sees sync low to the one
+        # that fb follows, less the modulus; it does not depend on where the release falls
+        if rises.size:
+            mids = ups + edge / 2
+            restarts.append(int(np.count_nonzero((mids > gate_edge) & (mids < rises[0]))) - modulus)
+    return errors, restarts
 
 
 # Capture over reference phases
@@ -257,7 +265,12 @@ def main():
         raise SimulationError(f"prescaler fails at {PRESCALER_POINTS_GHZ[0]} GHz, the lowest point searched")
     report(prescaler_fmax_ghz=passed[-1])
     report(prescaler_recovers=prescaler_recovery())
-    report(divider_ratio_errors=divider_errors())
+    errors, restarts = divider_errors()
+    report(divider_ratio_errors=errors)
+    if len(restarts) == 8:
+        report(divider_restart_lag_max=max(restarts), divider_restart_lag_min=min(restarts))
+    else:
+        print(f"counters: no feedback edge after the restart at {8 - len(restarts)} moduli", file=sys.stderr)
     errors, early, late = capture_sweep()
     report(capture_errors=errors, strobe_delay_min_cycles=early, strobe_delay_max_cycles=late)
 

@@ -207,12 +207,36 @@ def sequence(band, legs):
     return events, times
 
 
-def gate_state():
-    """The gate starts closed, as it is after any earlier halt or reset; its flops hold no reset."""
+def gate_state(closed=True):
+    """The gate's flops at power-up: closed, as after any earlier halt or reset, or open."""
     low = ["qa", "qb", "qg", "mg"]
     high = ["sa", "sb", "sg", "mgb"]
+    if not closed:
+        low, high = high, low
     return ".ic " + " ".join([f"v(xgate.{node})=0" for node in low] +
                              [f"v(xgate.{node})={corner()['vref']}" for node in high])
+
+
+def open_start(band, legs):
+    """The gate powers up open with dco_en and gate_en low; the ring then starts with gate_en still low.
+
+    The clear must close the gate and drop ack before the ring starts, and no DCO pulse may reach out_clk."""
+    rail = corner()["vdd"]
+    end = RING_START + 1.5e-9
+    events = [(0.0, pin_levels(band, legs, 0) | {"gate_en": 0}),
+              (RING_START, pin_levels(band, legs, 1) | {"gate_en": 0})]
+    probes = ["dco_out", "out_clk", "ack_vdd"]
+    lines = common_lines() + drive(events, end) + [gate_state(closed=False)]
+    time, waves = transient(lines, end, probes, "open_start")
+    if len(crossings(time, waves["dco_out"], corner()["vref"] / 2)) < 3:
+        raise SimulationError("the ring did not start in the open-gate run")
+    before = (time > RING_START - 0.1e-9) & (time < RING_START)
+    ack_low = bool(np.all(waves["ack_vdd"][before] < LOW_FRACTION * rail)) and \
+        low_and_still(time, waves["ack_vdd"], rail, RING_START, end)
+    # the zero start itself can blip out_clk, so pulses count from just before the ring starts
+    after = time >= RING_START - 0.1e-9
+    pulses = len(pulse_starts(time[after], waves["out_clk"][after], rail))
+    return int(ack_low), pulses
 
 
 def pulse_starts(time, wave, rail):
@@ -286,6 +310,9 @@ def main():
     print(f"# band {band}, legs {legs}, period after wake {settled.mean() * 1e12:.2f} ps, "
           f"{len(starts)} out_clk pulses", file=sys.stderr)
     report(stopped_low=int(stopped), min_period_ps=periods.min() * 1e12, wake_period_ps=settled.mean() * 1e12)
+
+    ack_low, pulses = open_start(band, legs)
+    report(open_start_ack_low=ack_low, open_start_pulses=pulses)
 
 
 if __name__ == "__main__":

@@ -48,6 +48,8 @@ RING_START = 0.2e-9            # enable edge of the fit runs
 CLOCK_START = 1e-9             # first reference edge of the fit runs
 LOAD_GUESS = 0.35e-3           # vdco domain at 3.0 GHz, for the LDO state that the fits start from
 DOMAIN_RUN = 3.0e-9            # fit runs of the whole vdco domain, read from DOMAIN_SETTLE on
+FIRST_RUN = 4.8e-9             # the first of them runs on to the divider's first edge, a modulus after its release
+FLIP_MODULUS = 8               # the shortest modulus brings the flip search's feedback edge soonest
 DOMAIN_SETTLE = 1.6e-9
 POWER_ON = 0.45e-9             # the bench holds the LDO enabled and the divider cleared until here
 
@@ -74,8 +76,8 @@ def legs_to_fine(legs):
 
 def build_logic(folder, band, legs, fraction, divider_first):
     """Verilator library of the wrapper around the RTL, with the preset writes compiled in."""
-    if not 2 <= divider_first <= N:
-        raise SimulationError(f"the divider's first edge comes on ring edge {divider_first}, outside 2 to {N}")
+    if not 2 <= divider_first <= N + 1:
+        raise SimulationError(f"the divider's first edge comes on ring edge {divider_first}, outside 2 to {N + 1}")
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*"):
         shutil.rmtree(stale) if stale.is_dir() else stale.unlink()
@@ -173,13 +175,12 @@ def boot(vdd):
     ])
 
 
-def control(vdd, t_stop, saves, settle, fit, divider_delay, target, raw):
+def control(vdd, t_stop, saves, settle, fit, lead, target, raw):
     """Wait for the ring to start, place the reference so that the first feedback edge comes target after it,
     then run on.
 
-    The feedback edge is placed from the fits: the divider's first edge comes on ring edge divider_first after
-    its release, divider_delay after that ring edge, and the ring runs at the fitted period. The settling run
-    stops once lock has held for LOCK_HOLD, the transistor run after TRANSISTOR_CYCLES decisions."""
+    The feedback edge is placed from the fits, lead after the ring's first edge. The settling run stops once
+    lock has held for LOCK_HOLD, the transistor run after TRANSISTOR_CYCLES decisions."""
     half = vdd / 2
     period = fit["period_start"]
     lines = [
@@ -194,7 +195,7 @@ def control(vdd, t_stop, saves, settle, fit, divider_delay, target, raw):
         "stop when v(dco_out) > 0.3",
         "resume",
         "meas tran ring_first when v(dco_out)=0.3 rise=1 td=$&enable_at",
-        f"let feedback_edge = ring_first + {fit['divider_first'] - 1} * {period:.6e} + {divider_delay:.6e}",
+        f"let feedback_edge = ring_first + {lead:.6e}",
         f"let slow_delay = feedback_edge - {target:.6e} - {fit['refbuf_delay']:.6e} - {RAMP / 2:.4g}",
         "if slow_delay < ring_first + 50p",
         f"  let feedback_edge = feedback_edge + {N * period:.6e}",
@@ -328,8 +329,9 @@ def settling_deck(c, fit, logic_lines, raw):
     ]
     saves = ["clk_ref", "fb", "bb_now", "bb", "dco_out", "out_clk", "vdco", "l_lock", "l_dco_en", "l_div_sync",
              "l_ldo_en", "legs", "period", "i(vdd)", "refsrc"]
-    body.append(control(vdd, SETTLE_LIMIT, saves, True, fit, max(fit["divider_delay"], FLOP_DELAY), SETTLE_ERROR,
-                        raw))
+    # the fitted oscillator runs at its period from the first edge, and the divider fires on the fitted ring edge
+    lead = (fit["divider_first"] - 1) * fit["period_start"] + max(fit["divider_delay"], FLOP_DELAY)
+    body.append(control(vdd, SETTLE_LIMIT, saves, True, fit, lead, SETTLE_ERROR, raw))
     return "\n".join(body)
 
 
@@ -358,7 +360,10 @@ def transistor_deck(c, fit, logic_lines, raw, t_stop):
     saves = ["clk_ref", "xana.fb", "xana.bb_now", "bb", "xana.dco", "out_clk", "xana.vdco", "l_lock", "l_dco_en",
              "l_div_sync", "l_ldo_en", "pclk_hi", "strobe_hi", "ph_hi0", "ph_hi1", "ph_hi2", "ph_hi3", "xana.q0",
              "xana.q1", "xana.q2", "xana.q3", "i(vdd)", "refsrc", "l_prop_en"]
-    deck = "\n".join(body) + "\n" + control(vdd, t_stop, saves, False, fit, fit["divider_delay"],
+    # The first feedback edge comes a modulus after the ring starts, through the ring's own start-up, so it is
+    # placed from the first fit run's, moved by the period difference of the preset's whole legs.
+    lead = fit["first_feedback"] + (fit["divider_first"] - 1) * fit["per_leg"] * (fit["legs"] - fit["first_legs"])
+    deck = "\n".join(body) + "\n" + control(vdd, t_stop, saves, False, fit, lead,
                                                fit["flip_error"] - TRANSISTOR_ERROR, raw)
     return deck.replace("v(fb)", "v(xana.fb)").replace("v(dco_out)", "v(xana.dco)")
 
@@ -482,7 +487,7 @@ def flip_deck(c, vdco, edges, delay, stop, raw):
         f"{T_TARGET / 2 - edges[0]:.6e} {T_TARGET:.6e})",
         f"Vsync s_sync 0 pwl(0 {vdd:.4g} {RING_START / 2:.4g} {vdd:.4g} {RING_START / 2 + BRIDGE_EDGE:.4g} 0)",
         "Rsync s_sync sync 500",
-        *[f"Vp{i} dp{i} 0 {vdd if ((N - 8) >> i) & 1 else 0:.4g}" for i in range(3)],
+        *[f"Vp{i} dp{i} 0 {vdd if ((FLIP_MODULUS - 8) >> i) & 1 else 0:.4g}" for i in range(3)],
         "Xdivider clock dp0 dp1 dp2 sync fb fb_b vdco 0 divider",
         f"Vslow refsrc 0 pwl({' '.join(f'{value:.6e}' for value in pulse)})",
         "Rsource refsrc refpad 50",
@@ -509,7 +514,8 @@ def flip_error(c, folder, head, vdco, edges):
     narrow the flip down to a fifth of the round before."""
     vdd = c["vdd"]
     early_edge = 2 * RING_START
-    run(head + flip_deck(c, vdco, edges, early_edge, 5 * RING_START + 2 * T_TARGET, "flip_time.raw"), "flip_time")
+    run(head + flip_deck(c, vdco, edges, early_edge, RING_START + (FLIP_MODULUS + 2) * T_TARGET, "flip_time.raw"),
+        "flip_time")
     data = read_raw(folder / "flip_time.raw")
     feedback = crossings(data["time"], data["fb"], 0.3)
     clock = crossings(data["time"], data["clk_ref"], vdd / 2)
@@ -630,8 +636,9 @@ def fits(c, folder, head):
     # a period read inside that time came out 0.15 to 0.2 ps long, so these runs are read from 1.6 ns on.
     domain = [(first, 0, vdco), (second, 0, vdco), (second, 1, vdco)]
     supply = [(guess, 0, vdco - 0.01), (guess, 0, vdco + 0.01)]
-    run_all([(head + ring_deck(c, band, [step], 0.6, f"domain{k}.raw", full=True, ldo=start, t_segment=DOMAIN_RUN),
-              f"fit_domain{k}") for k, step in enumerate(domain)]
+    run_all([(head + ring_deck(c, band, [step], 0.6, f"domain{k}.raw", full=True, ldo=start,
+                               t_segment=FIRST_RUN if k == 0 else DOMAIN_RUN), f"fit_domain{k}")
+             for k, step in enumerate(domain)]
             + [(head + ring_deck(c, band, supply, 0.6, "supply.raw"), "fit_supply")])
     domain_data = read_raw(folder / "domain0.raw")
     near = [segment_periods(read_raw(folder / f"domain{k}.raw"), [step], DOMAIN_RUN, settle=DOMAIN_SETTLE)[0]
@@ -700,6 +707,7 @@ def fits(c, folder, head):
         "per_leg": per_leg, "prop": prop, "per_volt": per_volt,
         "vdco": state["vdco"], "ldo": state, "load_static": static, "load_charge": charge,
         "divider_first": int(before[-1] + 1), "divider_delay": float(feedback[0] - ring[before[-1]]),
+        "first_feedback": float(feedback[0] - ring[0]), "first_legs": first,
         "refbuf_delay": float(clock[0] - CLOCK_START - RAMP / 2), "band_mid_ps": [float(x) for x in mid * 1e12],
         "output_skew": float(complement[0] - feedback[0]), "ring_edges": ring_edges,
         "flip_error": flip_error(c, folder, head, state["vdco"], ring_edges),

@@ -165,8 +165,8 @@ bench's transistor runs. Most are answered by later work, and the table says so 
      - high
      - The gate's flops are cleared while dco_en and gate_en are both low, and CLOSE gives up after eight cycles
        and sets ack_timeout.
-     - logic bench case ack_stuck_high; loop bench transistor run; a halt bench case with the gate powered up open
-       is not built yet
+     - logic bench cases ack_stuck_high and ack_stuck_low; halt bench rows halt_open_start_ack and
+       halt_open_start_pulses (the gate powered up open); loop bench transistor run
    * - L16
      - In the loop bench every logic output sat at the bridge's undefined level until its first change, which the
        gate's enable inverter on vdco reads as a 1.
@@ -178,15 +178,21 @@ bench's transistor runs. Most are answered by later work, and the table says so 
      - The first feedback edge after div_sync comes 8 + p DCO cycles after release in the model and the settling run,
        and 3 on transistors, and the loop bench placed each run's reference from its own first edge.
      - high
-     - The settling run's divider restarts on the ring edge measured on transistors, and both runs place the
-       reference from the fits. The model's divider still restarts after 8 + p cycles.
-     - loop bench; the counters bench row for the restart and the model's fix are not built yet
+     - The divider now restarts a whole modulus after the clock gate opens: its cells are held with o2 high, and two
+       more DCO-clocked stages sit ahead of the retiming flop, so the first feedback edge lands within about half
+       a DCO period of the reference edge that released it. The model's divider and the settling run's divider
+       restart the same way, and both loop runs place the reference from the fits.
+     - counters bench rows divider_restart_early and divider_restart_late; model bench; loop bench
    * - L18
      - Lock, relock and wake were held only on a quiet rail; with the 35 mV, 10 MHz rail sine at ss the model
        relocks in 4.74 µs after one N change.
      - high
-     - Rows with the rail sine were added and are printed at every corner. The loop does not meet them at ss yet.
-     - model bench rows lock_ripple, relock_ripple, wake_ripple, model_min_period_ripple
+     - Rows with the rail sine were added and are printed at every corner. The sine dithers the bang-bang decision
+       and lowers its gain, so the small gears were underdamped and ran runs of 30 to 70 equal decisions, which
+       restarted the gear hand-over and the lock count until the 3 µs time-out. I is now P/32 for P = 8 to 2, a
+       gear hands over after a run shorter than 24 cycles, and lock needs a sign change in every 32 cycles.
+     - model bench rows lock_ripple, relock_ripple, wake_ripple, model_min_period_ripple; logic bench cases
+       lock_ripple, ripple_relock_n8, ripple_relock_n14 and drifting_loop
    * - L19
      - The LDO is not buildable per tile: a 3 nF output capacitor, 16,000 pass fins and no limit on the enable
        current.
@@ -196,8 +202,9 @@ bench's transistor runs. Most are answered by later work, and the table says so 
    * - L20
      - The halt bench powers vdco from an ideal source, and halted is a timer that never looks at the ring.
      - medium
-     - None yet.
-     - not built yet
+     - halted now watches the ring, as L29 describes. The halt bench still powers vdco from an ideal source.
+     - logic bench cases halt_wake, ring_running_after_halt_low and ring_running_after_halt_high; the halt bench on
+       the LDO is not built yet
    * - L21
      - Band overlap is measured only at the ends of the band range, where it is largest.
      - medium
@@ -230,13 +237,15 @@ bench's transistor runs. Most are answered by later work, and the table says so 
      - A proportional step large enough to follow the ripple's phase slew would break the jitter rows, and the slow
        relock under ripple has another cause.
      - high
-     - The last gear stays at one leg. The cause of the slow relock is not found yet.
-     - not built yet
+     - The last gear stays at one leg and 1/16 leg of I. The slow relock came from the small gears under the sine,
+       as L18 describes.
+     - model bench rows with the rail sine; loop bench period_jitter
    * - L27
      - CI cannot meet 45 minutes: its floor is about 415 CPU minutes, and a ten-cycle transistor run alone needs
        about 36 CPU minutes.
      - high
-     - The ten-cycle run reads its last decision 1.6 ns after its reference edge and starts within 1.6 ns.
+     - The ten-cycle run reads its last decision 1.6 ns after its reference edge and its first decision comes one
+       divider modulus after the ring starts.
      - CI wall and CPU time in the README
    * - L28
      - Comparing the model's N step with the settling run compares the model with its own fitted blocks.
@@ -247,8 +256,12 @@ bench's transistor runs. Most are answered by later work, and the table says so 
      - halted qualified by a sample of the DCO output on the reference clock cannot tell a running ring from a
        stopped one.
      - medium
-     - None yet.
-     - not built yet
+     - The capture strobe toggles a flop once a reference cycle while the ring runs. halted asserts only once
+       that toggle has been still for two reference cycles and a synchronised sample of the DCO output reads low.
+       A ring that keeps running holds the logic in HALT_STOP with halted low, and releasing halt wakes it from
+       there.
+     - logic bench cases ring_running_after_halt_low and ring_running_after_halt_high (the ring held at exactly
+       N times the reference and sampled in its low and in its high half)
    * - L30
      - The divider's fb_b fell 11 to 14 ps after fb rose, one dynamic stage more, and the detector compares the
        two, so the loop held fb 9 to 16 ps early on transistors (-15.6 ps at ss, over the static phase error row).

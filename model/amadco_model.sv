@@ -27,14 +27,14 @@ module amadco_model (
 
   // analog outputs, and the same at the logic after the level shifters
   logic        clk_ref, dco_out, pclk, strobe, gate_ack, bb, bb_now, fb, fb_b, out_vdco;
-  logic        pclk_l, strobe_l, gate_ack_l;
+  logic        pclk_l, strobe_l, gate_ack_l, dco_l;
   logic [3:0]  q, phase, phase_l;
   logic        dco_running, gate_open;
   int          dco_edges;
   real         phase_error_ps;
 
   amadco_logic logic_top (
-    .clk_ref, .reset, .halt, .n, .bb, .pclk(pclk_l), .strobe(strobe_l), .phase(phase_l), .gate_ack(gate_ack_l),
+    .clk_ref, .reset, .halt, .n, .bb, .pclk(pclk_l), .strobe(strobe_l), .phase(phase_l), .dco(dco_l), .gate_ack(gate_ack_l),
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .band, .fine, .dco_en, .prop_en, .ldo_en, .div_sync, .gate_en,
     .div_p, .lock, .halted
   );
@@ -64,8 +64,8 @@ module amadco_model (
   outgate_model outgate (.clk(dco_out), .en(gate_en_a), .ack(gate_ack), .out(out_vdco), .open_now(gate_open));
 
   // back to the logic and out of the IP
-  delay_line #(.WIDTH(7), .DELAY("t_ls_ps")) shifters
-    (.in({pclk, strobe, gate_ack, phase}), .out({pclk_l, strobe_l, gate_ack_l, phase_l}));
+  delay_line #(.WIDTH(8), .DELAY("t_ls_ps")) shifters
+    (.in({pclk, strobe, gate_ack, dco_out, phase}), .out({pclk_l, strobe_l, gate_ack_l, dco_l, phase_l}));
   delay_line #(.WIDTH(1), .DELAY("t_out_ps")) outbuf (.in(out_vdco), .out(out_clk));
 
   // invariants

@@ -18,6 +18,11 @@ module dco_model (
   real t0, tc, g1, g2, gbf, kv, vnom, tprop, vmin, drift;
   logic ring;
 
+  // Test switches. keep_running holds a running ring going after dco_en falls, as a broken enable
+  // gate would, at held_period_ps while dco_en is low; shift_ps lengthens the next low phase once.
+  logic keep_running;
+  real held_period_ps, shift_ps;
+
   initial begin
     t0 = need("dco_t0_ps");
     tc = need("dco_tc_ps");
@@ -29,6 +34,9 @@ module dco_model (
     tprop = need("dco_tprop_ps");
     vmin = need("dco_vmin");
     drift = 0.0;
+    keep_running = 1'b0;
+    held_period_ps = 0.0;
+    shift_ps = 0.0;
   end
 
   function automatic int legs(logic [31:0] code);
@@ -41,12 +49,13 @@ module dco_model (
     real f = real'(legs(fine));
     real b = real'(band);
     real nominal = t0 + drift + b * tc + f * (g1 + gbf * b) + g2 * f * f;
+    if (!dco_en && held_period_ps > 0.0) return held_period_ps;
     if (prop_en && bb_now) nominal += tprop;
     return nominal * (1.0 - kv * (vdco - vnom));
   endfunction
 
   // The output is gated by the enable, so a falling dco_en ends a high phase at once.
-  assign out = ring & dco_en;
+  assign out = ring & (dco_en | keep_running);
 
   initial begin
     ring = 1'b0;
@@ -56,12 +65,13 @@ module dco_model (
       wait (dco_en && vdco > vmin);
       running = 1'b1;
       #(0.5 * period());
-      while (dco_en) begin
+      while (dco_en || keep_running) begin
         ring = 1'b1;
         edges++;
         #(0.5 * period());
         ring = 1'b0;
-        #(0.5 * period());
+        #(0.5 * period() + shift_ps);
+        shift_ps = 0.0;
       end
       running = 1'b0;
     end

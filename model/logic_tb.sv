@@ -5,7 +5,8 @@ module logic_tb;
 
   localparam real REF_HALF_PS = 2000.0;
   localparam logic [4:0] STATUS = 5'h00, N_ACTIVE = 5'h08, CONTROL = 5'h10, SET_BAND = 5'h11, SET_FINE = 5'h12;
-  localparam logic [4:0] ACQUIRE = 5'd8, LOCKED = 5'd10, CAL_ERROR = 5'd14;
+  localparam logic [4:0] STOP = 5'd2, ACQUIRE = 5'd8, LOCKED = 5'd10, CLOSE = 5'd11, HALT_STOP = 5'd12, CAL_ERROR = 5'd14;
+  localparam logic [4:0] JUMP = 5'd18;
 
   logic        ref_clk = 1'b0;
   logic        reset = 1'b1;
@@ -43,6 +44,15 @@ module logic_tb;
     lock_rise = $realtime;
   end
   always @(negedge lock) lock_falls++;
+
+  // shortest ring period while a scenario watches, and the last DCO rise the logic saw
+  logic watch_ring = 1'b0;
+  real  ring_min_period = 1e9, ring_rise = -1.0, dco_rise = -1.0;
+  always @(posedge dut.dco_out) begin
+    if (watch_ring && ring_rise >= 0.0 && $realtime - ring_rise < ring_min_period) ring_min_period = $realtime - ring_rise;
+    ring_rise = $realtime;
+  end
+  always @(posedge dut.dco_l) dco_rise = $realtime;
 
   // state from the status register, which the port reads unless a scenario moves the address
   logic [4:0] state;
@@ -134,6 +144,13 @@ module logic_tb;
     check(dut.div_p == 3'(value - 8), $sformatf("div_p %0d at N = %0d", dut.div_p, value));
   endtask
 
+  task automatic wait_halted(real limit, string what, output logic stopped);
+    real start = $realtime;
+    while (!halted && $realtime < start + limit) #(100.0);
+    stopped = halted;
+    check(stopped, $sformatf("halted not asserted within %0.0f ns: %s", limit * 1e-3, what));
+  endtask
+
   task automatic check_holds(real span);
     int falls = lock_falls;
     #(span);
@@ -210,6 +227,12 @@ module logic_tb;
     #(100000.0);
     n = 4'd9;
     #(200000.0);
+
+    // the new N waits for the wake, with the ring, codes and divider of N = 12
+    check(halted, "halted dropped when N changed during the halt");
+    read_reg(N_ACTIVE, active);
+    check(active[3:0] == 4'd12, $sformatf("active N %0d during the halt", active[3:0]));
+    check(dut.div_p == 3'd4, $sformatf("div_p %0d during the halt", dut.div_p));
     halt = 1'b0;
     start = $realtime;
     edges = out_edges;
@@ -357,6 +380,294 @@ module logic_tb;
     check_frequency(12);
   endtask
 
+  // N outside 8 to 14 is refused: lock holds at the last good N, the ring never speeds up, and STATUS
+  // bit 12 is set until the next reset.
+  task automatic refuse_n(int bad, int good);
+    logic [15:0] status, active;
+    int falls = lock_falls;
+    ring_min_period = 1e9;
+    watch_ring = 1'b1;
+    n = 4'(bad);
+    #(200000.0);
+    read_reg(STATUS, status);
+    check(status[12] && status[4:0] == LOCKED, $sformatf("status %h after N = %0d", status, bad));
+    read_reg(N_ACTIVE, active);
+    check(active[3:0] == 4'(good), $sformatf("active N %0d after N = %0d", active[3:0], bad));
+    check_frequency(good);
+    check(lock && lock_falls == falls, $sformatf("lock dropped after N = %0d", bad));
+    watch_ring = 1'b0;
+    check(ring_min_period >= 271.0, $sformatf("ring period %0.1f ps after N = %0d", ring_min_period, bad));
+  endtask
+
+  task automatic take_n(int value, output logic locked);
+    real start;
+    n = 4'(value);
+    start = $realtime;
+    wait_lock(start, 1.0e6, $sformatf("after a change to N = %0d", value), locked);
+    if (locked) check_frequency(value);
+  endtask
+
+  task automatic n_out_of_range();
+    logic locked;
+    logic [15:0] status, active;
+    real start;
+
+    // 7, a good N, then 15
+    lock_at(10, 2.0e6, locked);
+    if (!locked) return;
+    read_reg(STATUS, status);
+    check(!status[12], $sformatf("status %h before any bad N", status));
+    refuse_n(7, 10);
+    take_n(12, locked);
+    if (!locked) return;
+    read_reg(STATUS, status);
+    check(status[12], $sformatf("status %h lost the refusal", status));
+    refuse_n(15, 12);
+
+    // 15, a good N, then 7, after a reset that clears the flag
+    lock_at(12, 2.0e6, locked);
+    if (!locked) return;
+    read_reg(STATUS, status);
+    check(!status[12], $sformatf("status %h after a reset", status));
+    refuse_n(15, 12);
+    take_n(9, locked);
+    if (!locked) return;
+    refuse_n(7, 9);
+
+    // a bad N through reset leaves the reset value, N = 8
+    release_reset(15);
+    start = $realtime;
+    wait_lock(start, 2.0e6, "from reset at N = 15", locked);
+    if (!locked) return;
+    read_reg(STATUS, status);
+    check(status[12], $sformatf("status %h after a reset at N = 15", status));
+    read_reg(N_ACTIVE, active);
+    check(active[3:0] == 4'd8, $sformatf("active N %0d after a reset at N = 15", active[3:0]));
+    check_frequency(8);
+  endtask
+
+  // A reset in acquisition stops the ring, turns the LDO off, clears every register and output, and
+  // the next start is a whole start-up.
+  task automatic reset_during_acquisition();
+    logic locked;
+    logic [15:0] status;
+    real start;
+    int edges;
+    release_reset(11);
+    start = $realtime;
+    while (state != ACQUIRE && $realtime < start + 2.0e6) @(posedge dut.clk_ref);
+    check(state == ACQUIRE, "acquisition never began");
+    if (state != ACQUIRE) return;
+    #(40000.0 + real'($urandom() % 4000));
+    check(state == ACQUIRE && dut.dco_running, "acquisition ended before the reset");
+    reset = 1'b1;
+    edges = out_edges;
+    #(100000.0);
+    check(!dut.dco_running && !dut.dco_en && !dut.ldo_en && !dut.gate_en && !lock && !halted,
+          "ring, LDO, gate or status still on 100 ns into a reset");
+    check(reg_rdata == '0, $sformatf("register port reads %h in reset", reg_rdata));
+    check(out_edges == edges, "out_clk ran during the reset");
+    release_reset(11);
+    start = $realtime;
+    wait_lock(start, 2.0e6, "after a reset in acquisition", locked);
+    if (!locked) return;
+    check_frequency(11);
+    read_reg(STATUS, status);
+    check(status[4:0] == LOCKED && status[12:9] == '0, $sformatf("status %h after the restart", status));
+  endtask
+
+  // A halt with an N change, at the same time and 40 ns into the change. A halt taken first stops
+  // the ring at the old N's codes and the change waits for the wake. A halt that comes during the
+  // change is taken once the new N has reached acquisition. Either way the wake locks at the new N.
+  task automatic halt_during_n_change();
+    logic locked, stopped;
+    logic [15:0] active;
+    real start;
+    lock_at(10, 2.0e6, locked);
+    if (!locked) return;
+    #(200000.0 + real'($urandom() % 4000));
+
+    n = 4'd13;
+    halt = 1'b1;
+    wait_halted(200000.0, "halt with an N change", stopped);
+    if (!stopped) return;
+    read_reg(N_ACTIVE, active);
+    check(active[3:0] == 4'd10 && dut.div_p == 3'd2,
+          $sformatf("active N %0d, div_p %0d, halted with an N change", active[3:0], dut.div_p));
+    #(200000.0);
+    halt = 1'b0;
+    start = $realtime;
+    wait_lock(start, 1.0e6, "wake into N = 13", locked);
+    if (!locked) return;
+    read_reg(N_ACTIVE, active);
+    check(active[3:0] == 4'd13, $sformatf("active N %0d after the wake", active[3:0]));
+    check_frequency(13);
+
+    #(200000.0 + real'($urandom() % 4000));
+    n = 4'd9;
+    #(40000.0);
+    check(!lock && state inside {CLOSE, JUMP, STOP}, $sformatf("state %0d 40 ns into the N change", state));
+    $display("halt in state %0d of the N change", state);
+    halt = 1'b1;
+    wait_halted(400000.0, "halt during an N change", stopped);
+    if (!stopped) return;
+    read_reg(N_ACTIVE, active);
+    check(active[3:0] == 4'd9 && dut.div_p == 3'd1,
+          $sformatf("active N %0d, div_p %0d, halted during an N change", active[3:0], dut.div_p));
+    #(200000.0);
+    halt = 1'b0;
+    start = $realtime;
+    wait_lock(start, 1.5e6, "wake at N = 9", locked);
+    if (!locked) return;
+    check_frequency(9);
+  endtask
+
+  // The logic never sees the acknowledge rise. The open gate is flagged within the bound, and the
+  // next N change waits out CLOSE's bound rather than trust the low acknowledge.
+  task automatic ack_stuck_low();
+    logic locked;
+    logic [15:0] status;
+    real start, closed, moved;
+    int waited = 0;
+    force dut.logic_top.gate_ack = 1'b0;
+    lock_at(10, 2.0e6, locked);
+    if (!locked) begin
+      release dut.logic_top.gate_ack;
+      return;
+    end
+    check(!dut.logic_top.ack_timeout, "ack_timeout set before the gate opened");
+    while (!dut.logic_top.ack_timeout && waited < 32) begin
+      @(posedge dut.clk_ref);
+      waited++;
+    end
+    check(dut.logic_top.ack_timeout && waited <= 10, $sformatf("ack_timeout %0d cycles after the gate opened", waited));
+    read_reg(STATUS, status);
+    check(status[11] && status[8] && status[4:0] == LOCKED, $sformatf("status %h with the acknowledge stuck low", status));
+    check_frequency(10);
+
+    n = 4'd12;
+    start = $realtime;
+    while (dut.gate_en && $realtime < start + 100000.0) @(posedge dut.clk_ref);
+    closed = $realtime;
+    while (dut.div_p == 3'd2 && $realtime < start + 200000.0) @(posedge dut.clk_ref);
+    moved = $realtime;
+    check(!dut.gate_en && dut.div_p == 3'd4 && moved - closed > 8.0 * 2.0 * REF_HALF_PS - 1.0,
+          $sformatf("div_p moved %0.1f ns after the gate closed", (moved - closed) * 1e-3));
+    wait_lock(start, 1.0e6, "after N 10 to 12 with the acknowledge stuck low", locked);
+    release dut.logic_top.gate_ack;
+    if (!locked) return;
+    $display("relock with the acknowledge stuck low after %0.3f us", (lock_rise - start) * 1e-6);
+    check_frequency(12);
+  endtask
+
+  // The ring keeps running after dco_en falls, held at exactly N times the reference, so every
+  // reference edge samples it at one phase, in its low or its high half. The ring is moved to that
+  // phase as halt rises, and the strobe alone must keep halted low. From the low half the ring is
+  // then let go and halted must follow; from the high half halt is released with the ring still
+  // running and the loop must wake from there.
+  task automatic ring_running_after_halt(logic sample_high);
+    localparam real HELD_PS = 500.0;
+    logic locked, stopped;
+    logic [15:0] status;
+    real start, target, offset;
+    int off_phase = 0, wrong_sample = 0, halted_cycles = 0;
+    lock_at(8, 2.0e6, locked);
+    if (!locked) return;
+    #(200000.0);
+
+    @(posedge dut.clk_ref);
+    target = sample_high ? 0.25 * HELD_PS : 0.75 * HELD_PS;
+    offset = $realtime - dco_rise - target;
+    while (offset < 0.0) offset += HELD_PS;
+    dut.dco.shift_ps = offset;
+    dut.dco.held_period_ps = HELD_PS;
+    dut.dco.keep_running = 1'b1;
+    halt = 1'b1;
+    start = $realtime;
+    while (dut.dco_en && $realtime < start + 200000.0) @(posedge dut.clk_ref);
+    check(!dut.dco_en && dut.dco_running, "dco_en still high, or the ring stopped, after the halt");
+
+    // every sample the logic takes of the held ring, from the first one after dco_en fell
+    repeat (500) begin
+      @(posedge dut.clk_ref);
+      offset = $realtime - dco_rise;
+      if (offset < target - 60.0 || offset > target + 60.0) off_phase++;
+      if (dut.logic_top.halt_control.ring_high != sample_high) wrong_sample++;
+      if (halted) halted_cycles++;
+    end
+    $display("held ring sampled %0.1f ps after its rise", offset);
+    check(off_phase == 0, $sformatf("ring sampled away from %0.0f ps in %0d cycles", target, off_phase));
+    check(wrong_sample == 0, $sformatf("DCO sample not %0d in %0d cycles", sample_high, wrong_sample));
+    check(halted_cycles == 0, $sformatf("halted with the ring running in %0d cycles", halted_cycles));
+    read_reg(STATUS, status);
+    check(status[4:0] == HALT_STOP && !status[9] && !status[8], $sformatf("status %h with the ring running", status));
+
+    if (!sample_high) begin
+      dut.dco.keep_running = 1'b0;
+      wait_halted(200000.0, "once the ring stopped", stopped);
+      dut.dco.held_period_ps = 0.0;
+      if (!stopped) return;
+      halt = 1'b0;
+    end else begin
+      halt = 1'b0;
+      start = $realtime;
+      while (!dut.dco_en && $realtime < start + 200000.0) @(posedge dut.clk_ref);
+      check(dut.dco_en && !halted, "no wake from a ring that never stopped");
+      dut.dco.keep_running = 1'b0;
+      dut.dco.held_period_ps = 0.0;
+    end
+    start = $realtime;
+    wait_lock(start, 2.0e6, "wake at N = 8", locked);
+    if (!locked) return;
+    $display("wake after %0.1f ns", (lock_rise - start) * 1e-3);
+    check_frequency(8);
+  endtask
+
+  // Lock from reset and a relock each way between two N, for cases that put the rail ripple on.
+  task automatic relock_pair(int first, int second);
+    logic locked;
+    real start;
+    lock_at(first, 2.0e6, locked);
+    if (!locked) return;
+    check_frequency(first);
+    for (int turn = 0; turn < 2; turn++) begin
+      #(200000.0 + real'($urandom() % 4000));
+      n = 4'(turn == 0 ? second : first);
+      start = $realtime;
+      wait_lock(start, 1.0e6, $sformatf("after a change to N = %0d", n), locked);
+      if (!locked) return;
+      $display("relock to N = %0d after %0.3f us", n, (lock_rise - start) * 1e-6);
+      check_frequency(int'(n));
+    end
+  endtask
+
+  // The ring slows by 0.03 ps a reference cycle from an N change on, more than twice what the last
+  // gear's integral step of 1/16 leg (0.0125 ps) can follow. The loop may lock while the larger gears
+  // still follow, but the last gear must never be qualified while the ramp runs, and once the ramp
+  // stops the loop must lock again.
+  task automatic drifting_loop();
+    logic locked;
+    real start;
+    int rises;
+    lock_at(10, 2.0e6, locked);
+    if (!locked) return;
+    #(200000.0 + real'($urandom() % 4000));
+    n = 4'd12;
+    start = $realtime;
+    #(100000.0);
+    rises = lock_rises;
+    repeat (500) begin
+      @(posedge dut.clk_ref);
+      dut.dco.drift = dut.dco.drift + 0.03;
+    end
+    check(lock_rises == rises, $sformatf("lock rose %0d times while the ring drifted", lock_rises - rises));
+    $display("ring drifted %0.1f ps with %0d lock rises", dut.dco.drift, lock_rises - rises);
+    start = $realtime;
+    wait_lock(start, 3.5e6, "after the drift stopped", locked);
+    if (!locked) return;
+    check_frequency(12);
+  endtask
+
   initial begin
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "+scenario is missing");
     void'($urandom(need_int("seed") + 11));
@@ -373,6 +684,15 @@ module logic_tb;
       "reset_running":       reset_running();
       "lock_ripple":         lock_from_reset(12);
       "ack_stuck_high":      ack_stuck_high();
+      "n_out_of_range":      n_out_of_range();
+      "reset_during_acquisition": reset_during_acquisition();
+      "halt_during_n_change": halt_during_n_change();
+      "ack_stuck_low":       ack_stuck_low();
+      "ring_running_after_halt_low":  ring_running_after_halt(1'b0);
+      "ring_running_after_halt_high": ring_running_after_halt(1'b1);
+      "ripple_relock_n8":    relock_pair(8, 9);
+      "ripple_relock_n14":   relock_pair(14, 13);
+      "drifting_loop":       drifting_loop();
       default: $fatal(1, "unknown scenario %s", scenario);
     endcase
     $display("failures %0d", failures + dut.checks.failures);

@@ -16,15 +16,17 @@ module amadco_lock_detect (
     output logic [5:0]         count
 );
     // Lock needs 32 cycles (16 at wake) in which every window read within one
-    // count, bb changed sign at least once in every 16 cycles and the mean of
-    // acc stayed within 4 legs. Sixteen, not eight, because rail ripple alone
-    // can hold bb on one sign for about twelve cycles while the phase is fine.
+    // count, bb changed sign at least once in every 32 cycles and the mean of
+    // acc stayed within 4 legs. A run of 32 is longer than one period of the
+    // 10 MHz rail ripple, which alone holds bb on one sign for 12 to 22
+    // cycles, so only a phase outside the ripple's swing, that is one that
+    // slews, makes it.
     // A window more than 8 counts out is no marginal miss (the reference
     // stopped or the loop slipped far), so it drops lock at once.
     logic        bb_last;
     logic        changed;
     logic [1:0]  settle;
-    logic [4:0]  run;
+    logic [5:0]  run;
     logic [1:0]  misses;
     logic        outside;
     logic        gross;
@@ -38,7 +40,7 @@ module amadco_lock_detect (
     assign gross    = residue > 16'sd8 || residue < -16'sd8;
     assign distance = level > level_start ? level - level_start : level_start - level;
     assign drift    = distance > 15'(64 * 16);
-    assign stuck    = run >= 5'd16;
+    assign stuck    = run >= 6'd32;
 
     // Rail ripple moves acc by several legs at 10 MHz while the frequency
     // holds, so drift is judged on acc through a 16-cycle low-pass (level is
@@ -70,7 +72,7 @@ module amadco_lock_detect (
                 run     <= '0;
                 changed <= 1'b1;
             end else if (!stuck) begin
-                run <= run + 5'd1;
+                run <= run + 6'd1;
             end
 
             if (window_done)
@@ -85,7 +87,7 @@ module amadco_lock_detect (
             end
         end
 
-    // a count of 16 at wake cannot see a 16-cycle run, so it also needs a change
+    // a count of 16 at wake cannot see a 32-cycle run, so it also needs a change
     assign qualified = count >= (short_count ? 6'd16 : 6'd32) && changed && !stuck;
     assign lost      = misses == 2'd2;
 endmodule

@@ -5,8 +5,8 @@
 // count up, which slows the DCO, and band b is slower for higher b. The loop
 // finds a band by binary search, measures the fine gain and the band period,
 // pulls the frequency in by counting DCO cycles and then tracks phase on bb.
-// Everything runs on clk_ref except the cycle counter on pclk and the two
-// count samples taken on strobe.
+// Everything runs on clk_ref except the cycle counter on pclk, and the two
+// count samples and the halt detector's toggle on strobe.
 module amadco_logic (
     input  logic        clk_ref,
     input  logic        reset,
@@ -16,6 +16,7 @@ module amadco_logic (
     input  logic        pclk,
     input  logic        strobe,
     input  logic [3:0]  phase,
+    input  logic        dco,
     input  logic        gate_ack,
     input  logic [4:0]  reg_addr,
     input  logic [15:0] reg_wdata,
@@ -39,6 +40,7 @@ module amadco_logic (
     logic [3:0]         n_sync;
     logic [3:0]         n_last;
     logic [3:0]         n_request;
+    logic               n_refused;
     logic [14:0]        stamp;
     logic               window_done;
     logic signed [15:0] residue;
@@ -118,15 +120,21 @@ module amadco_logic (
         .clk_ref, .reset, .ack_sync, .ring_stop, .core_reset, .hold
     );
 
-    // N is taken once two samples agree, and held to 8 to 14
+    // N is taken once two samples agree. An N outside 8 to 14 is refused and
+    // flagged until the next reset, and the last good N (8 after reset) stays.
     amadco_sync #(.WIDTH(4)) n_input (.clk(clk_ref), .in(n), .out(n_sync));
 
     always_ff @(posedge clk_ref) begin
         n_last <= n_sync;
-        if (core_reset)
+        if (core_reset) begin
             n_request <= 4'd8;
-        else if (n_sync == n_last)
-            n_request <= n_sync < 4'd8 ? 4'd8 : n_sync > 4'd14 ? 4'd14 : n_sync;
+            n_refused <= 1'b0;
+        end else if (n_sync == n_last) begin
+            if (n_sync >= 4'd8 && n_sync <= 4'd14)
+                n_request <= n_sync;
+            else
+                n_refused <= 1'b1;
+        end
     end
 
     // counting
@@ -244,8 +252,11 @@ module amadco_logic (
 
     amadco_halt_wake halt_control (
         .clk_ref,
+        .reset,
         .clear(core_reset),
         .halt,
+        .strobe,
+        .dco,
         .stopping,
         .keep_n,
         .n_active,
@@ -266,6 +277,7 @@ module amadco_logic (
         .halted,
         .cal_error,
         .ack_timeout,
+        .n_refused,
         .band,
         .legs,
         .acc,

@@ -4,7 +4,8 @@
 // acquisition window adds residue << shift. In tracking every cycle adds or
 // takes I, and the code is acc plus or minus (P-1)/2 legs, dithered by a
 // first-order sigma-delta, so the mean code does not move as P steps from 64,
-// 32 or 16 legs down to 1 with I = P/16, eight cycles a stage.
+// 32 or 16 legs down to 1, eight cycles a stage. I is P/16 in the large
+// gears, P/32 from P = 8 to 2 and 1/16 leg in the last gear.
 module amadco_loop_filter (
     input  logic               clk_ref,
     input  logic               clear,
@@ -30,7 +31,7 @@ module amadco_loop_filter (
 
     logic [5:0]         gear_age;
     logic               pulled_in;
-    logic [2:0]         waiting;
+    logic [4:0]         waiting;
     logic               woken;
     logic               bb_last;
     logic               turned;
@@ -39,6 +40,7 @@ module amadco_loop_filter (
     logic [2:0]         stage;
     logic [3:0]         dither;
     logic [6:0]         propo;
+    logic [6:0]         integral;
     logic [5:0]         first_gear;
 
     function automatic logic [10:0] saturate(input logic signed [20:0] value);
@@ -49,16 +51,22 @@ module amadco_loop_filter (
         return 11'(value);
     endfunction
 
-    // P in legs and I in 1/16 legs are the same number. The first stage comes
-    // from the gain table, so that P exceeds the two counts of frequency error
-    // a hand-off can leave (16 legs at 0.2 ps a leg, nearly 40 at 0.1 ps and
-    // N = 8). A wake has no frequency error but restarts up to half a DCO
-    // period off in phase, which P alone pulls in while the integral path
-    // waits. It pulls in at the first stage, the largest P, and drops to the
+    // The first stage comes from the gain table, so that P exceeds the two
+    // counts of frequency error a hand-off can leave (16 legs at 0.2 ps a
+    // leg, nearly 40 at 0.1 ps and N = 8). A wake has no frequency error but
+    // restarts up to half a DCO period off in phase, which P alone pulls in
+    // while the integral path waits. It pulls in at the first stage, the largest P, and drops to the
     // gain table's stage at the first bb sign change, so the phase is in
-    // before the lock detector's 16-cycle count runs out.
+    // before the lock detector's count runs out.
     assign stage      = gear_age[5:3];
     assign propo      = 7'd64 >> stage;
+
+    // I in 1/16 legs, equal to P in legs in the large gears, which pull in
+    // the frequency error of a hand-off or preset. Under rail ripple bb
+    // dithers around the phase and its gain falls, and with it the damping
+    // of the small gears, so I is half of that for P = 8 down to 2. The last
+    // gear keeps 1/16 leg.
+    assign integral   = stage == 3'd6 || propo >= 7'd16 ? propo : propo >> 1;
     assign first_gear = shift >= 4'd9 ? 6'd0 : shift == 4'd8 ? 6'd8 : 6'd16;
 
     // Both outcomes of bb are worked out from registers and bb only picks one
@@ -83,7 +91,7 @@ module amadco_loop_filter (
             else if (window_update)
                 total = 21'(acc) + (21'(residue) <<< shift);
             else if (track && pulled_in)
-                total = decision != 0 ? 21'(acc) + 21'(propo) : 21'(acc) - 21'(propo);
+                total = decision != 0 ? 21'(acc) + 21'(integral) : 21'(acc) - 21'(integral);
             next_acc[decision] = saturate(total);
 
             code = 21'(next_acc[decision]);
@@ -132,22 +140,26 @@ module amadco_loop_filter (
                 turned    <= 1'b0;
             end else if (track && !pulled_in) begin
                 // The integral path and the gears wait for the first bb sign
-                // change, at most eight cycles after a hand-off (whose
-                // frequency error P may not hold) and without limit after a
-                // wake. The first two decisions see no real divider edge yet.
-                pulled_in <= (bb != bb_last && waiting >= 3'd2) || (waiting == 3'd7 && !woken);
-                if (woken && bb != bb_last && waiting >= 3'd2)
+                // change, at most 12 cycles after a hand-off and without
+                // limit after a wake. The divider restarts within half a DCO
+                // period of the reference, which the first gear pulls in
+                // within about ten cycles at N = 8, and integrating before
+                // that winds acc up by legs that the small gears are slow to
+                // unwind. The first two decisions see no real divider edge.
+                pulled_in <= (bb != bb_last && waiting >= 5'd2) || (waiting == 5'd11 && !woken);
+                if (woken && bb != bb_last && waiting >= 5'd2)
                     gear_age <= first_gear;
-                if (waiting != 3'd7)
-                    waiting <= waiting + 3'd1;
+                if (waiting != 5'd11)
+                    waiting <= waiting + 5'd1;
             end else if (track && gear_age != 6'd48) begin
                 // A stage hands over after a bb sign change in its eight
-                // cycles that ends a run of at most 16 cycles, and starts
+                // cycles that ends a run shorter than 24 cycles, and starts
                 // again otherwise. A gear taken while the phase still slews
                 // leaves a small P facing a large error and the loop slips
                 // cycles, and a slewing phase only turns after a long run.
                 // Rail ripple alone holds bb on one sign for about twelve
-                // cycles, so a rule asking for two changes stalls under it.
+                // cycles, and for up to 22 when the loop sits off centre in
+                // the ripple, so we allow runs up to one ripple period.
                 if (gear_age[2:0] == 3'd7) begin
                     turned <= 1'b0;
                     if (turned || short_turn)
@@ -162,7 +174,7 @@ module amadco_loop_filter (
             end
         end
 
-    assign short_turn = bb != bb_last && streak < 5'd16;
+    assign short_turn = bb != bb_last && streak < 5'd24;
 
     assign at_top    = acc == 11'(TOP);
     assign at_bottom = acc == '0;

@@ -13,6 +13,7 @@ module amadco_regs (
     input  logic               halted,
     input  logic               cal_error,
     input  logic               ack_timeout,
+    input  logic               n_refused,
     input  logic [4:0]         band,
     input  logic [6:0]         legs,
     input  logic [10:0]        acc,
@@ -77,7 +78,7 @@ module amadco_regs (
             rdata <= '0;
         else
             case (addr)
-                STATUS:     rdata <= {4'd0, ack_timeout, cal_error, halted, lock, 3'd0, state};
+                STATUS:     rdata <= {3'd0, n_refused, ack_timeout, cal_error, halted, lock, 3'd0, state};
                 BAND:       rdata <= {11'd0, band};
                 FINE:       rdata <= {9'd0, legs};
                 ACC:        rdata <= {5'd0, acc};

@@ -91,7 +91,10 @@ module amadco_sequencer (
     // loop goes through CLOSE, which waits for gate_ack to fall. band only
     // changes in STOP, a cycle after dco_en fell. A gate whose acknowledge
     // has not fallen after CLOSE_CYCLES is given up on, as the reset
-    // handshake does, and ack_timeout stays set until the next reset.
+    // handshake does, and ack_timeout stays set until the next reset. An
+    // opened gate whose acknowledge has not risen after CLOSE_CYCLES sets
+    // ack_timeout as well, and the next CLOSE then waits its whole bound,
+    // since a low acknowledge says nothing about a gate that never answered.
     typedef enum logic [4:0] {
         RESET     = 5'd0,
         LDO       = 5'd1,
@@ -147,6 +150,8 @@ module amadco_sequencer (
     logic        lock_next, gate_next, halted_next, cal_error_next;
     logic        ack_timeout_next;
     logic [3:0]  close_age;
+    logic [3:0]  open_age;
+    logic        ack_missing;
     logic        gate_closed;
     logic [3:0]  n_active_next;
     logic        start_next, wide_next, continuous_next, short_next;
@@ -164,7 +169,7 @@ module amadco_sequencer (
     assign excess      = cal_band > 5'd27 ? other_residue - low_residue : high_residue - other_residue;
     assign div_p = 3'(n_active - 4'd8);
     assign in_window = residue <= 16'sd1 && residue >= -16'sd1;
-    assign gate_closed = !gate_en && (!ack_sync || close_age >= CLOSE_CYCLES);
+    assign gate_closed = !gate_en && ((!ack_sync && !ack_missing) || close_age >= CLOSE_CYCLES);
 
     // states in which requests are taken
     assign steady = current == CAL_BAND || current == SEARCH || current == CAL_LOW || current == CAL_HIGH || current == ACQUIRE
@@ -466,7 +471,7 @@ module amadco_sequencer (
                     lock_next = 1'b0;
                     gate_next = 1'b0;
                     if (gate_closed) begin
-                        if (ack_sync)
+                        if (ack_sync || ack_missing)
                             ack_timeout_next = 1'b1;
                         case (reason)
                             FOR_HALT: begin
@@ -526,12 +531,12 @@ module amadco_sequencer (
                     end
                 end
 
-                HALT_STOP: if (stopped) begin
+                // A ring that never stops keeps us in HALT_STOP with halted
+                // low, and a release of halt wakes from there as from HALTED.
+                HALT_STOP, HALTED: if (current == HALT_STOP && stopped) begin
                     halted_next = 1'b1;
                     next        = HALTED;
-                end
-
-                HALTED: if (!halt_request) begin
+                end else if (!halt_request) begin
                     halted_next = 1'b0;
                     if (cal_error) begin
                         dco_en_next = 1'b1;
@@ -595,6 +600,10 @@ module amadco_sequencer (
             gate_next = 1'b0;
         end
 
+        // an open gate that never acknowledged
+        if (gate_en && ack_missing && open_age >= CLOSE_CYCLES)
+            ack_timeout_next = 1'b1;
+
         // nothing is commanded while a reset waits for the gate
         if (hold) begin
             forget         = 1'b0;
@@ -618,7 +627,8 @@ module amadco_sequencer (
     end
 
     // the wake edge itself must reach the loop filter
-    assign filter_freeze = hold || current == CLOSE || current == HALT_STOP || (current == HALTED && next == HALTED);
+    assign filter_freeze = hold || current == CLOSE
+                        || ((current == HALT_STOP || current == HALTED) && (next == HALT_STOP || next == HALTED));
     assign stopping      = current == HALT_STOP;
 
     // status and gate: cleared at once by the reset pin
@@ -661,6 +671,8 @@ module amadco_sequencer (
             cal_error         <= 1'b0;
             ack_timeout       <= 1'b0;
             close_age         <= '0;
+            open_age          <= '0;
+            ack_missing       <= 1'b0;
             n_active          <= 4'd8;
             window_start      <= 1'b0;
             window_wide       <= 1'b0;
@@ -693,6 +705,11 @@ module amadco_sequencer (
             cal_error         <= cal_error_next;
             ack_timeout       <= ack_timeout_next;
             close_age         <= next != CLOSE ? '0 : close_age + {3'd0, close_age < CLOSE_CYCLES};
+            open_age          <= gate_en && ack_missing ? open_age + {3'd0, open_age < CLOSE_CYCLES} : '0;
+            if (gate_next && !gate_en)
+                ack_missing   <= 1'b1;
+            else if (ack_sync || (current == CLOSE && gate_closed))
+                ack_missing   <= 1'b0;
             n_active          <= n_active_next;
             window_start      <= start_next;
             window_wide       <= wide_next;

@@ -93,7 +93,7 @@ module loop_cosim (
     logic [31:0] fine;
     logic prop_en, ldo_en, gate_en, lock, halted;
     amadco_logic logic_top (
-        .clk_ref, .reset, .halt(1'b0), .n(PRESET_N), .bb, .pclk, .strobe, .phase, .gate_ack,
+        .clk_ref, .reset, .halt(1'b0), .n(PRESET_N), .bb, .pclk, .strobe, .phase, .dco, .gate_ack,
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .band, .fine, .dco_en, .prop_en, .ldo_en, .div_sync, .gate_en, .div_p, .lock, .halted
     );

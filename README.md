@@ -130,7 +130,7 @@ Registers are read one reference cycle after the address is set.
 
 | Address | Name | Read | Write |
 |---|---|---|---|
-| 0x00 | STATUS | state [4:0], lock [8], halted [9], cal_error [10], ack_timeout [11] | |
+| 0x00 | STATUS | state [4:0], lock [8], halted [9], cal_error [10], ack_timeout [11], n_refused [12] | |
 | 0x01 | BAND | coarse band | |
 | 0x02 | FINE | fine leg count, 0 to 120 | |
 | 0x03 | ACC | accumulator, 4 fractional bits | |
@@ -144,9 +144,10 @@ Registers are read one reference cycle after the address is set.
 | 0x12 | SET_FINE | preset legs | leg count for manual mode and preset starts, clipped at 120 |
 | 0x13 | SET_FRAC | preset fraction | sixteenths of a leg added to the leg count at a preset start |
 
-Writes take effect from the third reference cycle after reset is released. The preset starts are for benches:
-bit 1 starts tracking from the presets as if hand-off had just happened, and bits 1 and 2 together start in the last
-gear with lock asserted.
+n_refused is set when the n pin reads outside 8 to 14. The loop then keeps the last good N (8 after a reset), and the
+bit stays set until the next reset, as ack_timeout does. Writes take effect from the third reference cycle after
+reset is released. The preset starts are for benches: bit 1 starts tracking from the presets as if hand-off had just
+happened, and bits 1 and 2 together start in the last gear with lock asserted.
 
 ## How it works
 
@@ -163,15 +164,17 @@ After reset the logic enables the LDO, searches the 32 bands at fine code 60, ca
 fine 0 and 120, and acquires frequency by adding each window's residue, shifted by the gain table, to the
 accumulator. The count is in DCO cycles, 8·C + J, from a Gray counter on pclk and the Johnson prescaler state J
 captured on the reference edge retimed into the DCO domain. Once the residue is within one count, the divider is
-restarted in phase (div_sync) and the bang-bang detector takes over. The proportional leg acts in the same reference
+restarted on a reference edge (div_sync). Its first feedback edge comes a whole modulus later, within about half a
+DCO period of the next reference edge, and the bang-bang detector takes over. The proportional leg acts in the same reference
 cycle straight from the detector's latch, the integral path adds I·bb with 4 fractional bits dithered into fine by a
-first-order sigma-delta, and a gear shift brings P from up to 64 legs down to one leg with I = P/16. Lock asserts
-after 32 cycles with the residue within one count, a bb sign change in every 16 cycles and the low-passed accumulator
-within 4 legs. The output gate opens only while lock is high, and it closes and opens only in the DCO's low phase.
-On every N change, loss of lock, halt and reset the gate closes first, and nothing moves until its acknowledge returns
-from the DCO domain. A stopped ring cannot move the acknowledge, so the gate's flops are cleared while dco_en and
-gate_en are both low, and every wait for the acknowledge gives up after eight reference cycles. A wait that gives up
-sets ack_timeout, which stays set until the next reset.
+first-order sigma-delta, and a gear shift brings P from up to 64 legs down to one leg. I is P/16 in the large gears,
+P/32 from P = 8 to 2, where the rail sine would otherwise leave the loop underdamped, and 1/16 leg in the last gear. Lock asserts after 32 cycles with the residue within one count, a bb sign change
+in every 32 cycles and the low-passed accumulator within 4 legs. The output gate opens only while lock is high, and
+it closes and opens only in the DCO's low phase. On every N change, loss of lock, halt and reset the gate closes
+first, and nothing moves until its acknowledge returns from the DCO domain. A stopped ring cannot move the
+acknowledge, so the gate's flops are cleared while dco_en and gate_en are both low, and every wait for the
+acknowledge gives up after eight reference cycles. A wait that gives up sets ack_timeout, which stays set until the
+next reset.
 
 ## Blocks
 
@@ -190,14 +193,14 @@ counts below are BSIM-CMG devices, parents expanded (`python3 benches/transistor
 | prescaler | 60 | Johnson ring of four TSPC flops, forced to 0000 while disabled |
 | capture | 106 | reference retimed by two DCO-clocked flops, prescaler state captured on the strobe |
 | div23 | 48 | 2/3 cell of static master-slave flops with clocked keepers |
-| divider (parent) | 187 | three 2/3 cells, modulus 8 + p, one DCO-clocked TSPC retiming flop, complementary outputs matched within 0.6 ps |
+| divider (parent) | 212 | three 2/3 cells, modulus 8 + p, restart state that puts the first feedback edge one modulus after the release, three DCO-clocked TSPC stages, complementary outputs matched within 0.6 ps |
 | sense_amp | 20 | StrongARM latch with fb-side delay replica |
 | retime | 28 | SR latch for bb_now, flop on the falling reference edge for bb |
 | refbuf | 8 | four-inverter chain, 0.4 fF input |
 | outgate | 79 | DCO-clocked glitch-free gate with acknowledge, cleared while dco_en and gate_en are low |
 | lvlshift | 4 | 0.60 to 0.70 V shifter |
 | outbuf | 8 | tapered chain into 20 fF |
-| amadco_analog (whole loop) | 1439 | every block above, with eight level shifters |
+| amadco_analog (whole loop) | 1464 | every block above, with eight level shifters |
 
 ## Benches
 
@@ -210,19 +213,21 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | dco | LDO and DCO: band ends at bands 0, 1, 30 and 31, every leg count of one stage and each further stage full, in two long transients with the codes stepped while the ring runs | range_low, range_high, band_overlap, fine_step_min, fine_step_max, fine_monotonic | 15 to 17 min |
 | ldo | LDO alone: dropout at the rail trough, PSRR and loop gain by AC, start-up by transient | ldo_dropout, ldo_psrr, ldo_start, ldo_phase_margin | 1 min |
 | ripple | LDO on the rippled rail powering the DCO at its 3.0 GHz codes, codes from kit cells on the same rail, a half ripple period with a fitted 10 MHz sine | ripple_jitter, ripple_jitter_stretch | 52 to 58 CPU min (development runs of 2026-12-21) |
-| counters | prescaler up to 10 GHz and from the illegal state 0100, divider moduli at 4 GHz, capture over 12 reference phases | prescaler_fmax, prescaler_recovers, divider_ratios, capture_phases | 7 min |
+| counters | prescaler up to 10 GHz and from the illegal state 0100, divider moduli and restart at 4 GHz, capture over 12 reference phases | prescaler_fmax, prescaler_recovers, divider_ratios, divider_restart_early, divider_restart_late, capture_phases | 7 min |
 | detector | refbuf, sense amp and retime over 100 fixed mismatch seeds, flip point by bisection to 0.1 ps | detector_offset | 2 min |
-| halt | DCO at the 3.5 GHz codes with outgate, lvlshift and outbuf: halt, band change, wake, reset while running | halt_stopped_low, halt_min_period | 5 min |
+| halt | DCO at the 3.5 GHz codes with outgate, lvlshift and outbuf: halt, band change, wake, reset while running, and a start with the gate powered up open | halt_stopped_low, halt_min_period, halt_open_start_ack, halt_open_start_pulses | 5 min |
 | model | DCO and LDO fits on transistors, then the real-number model around the RTL: lock at every N, all 42 N changes, halt and wake, with and without the rail sine | lock_time, relock_time, wake_time, model_min_period | 4 min |
 | loop | light fits, the settling run and the ten-cycle transistor run side by side | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power | 40 to 44 min wall and 66 to 78 CPU min with the three corners side by side (2026-12-21): fits in 7.5 min, then the settling run (15 to 22 CPU min) beside the transistor run (32 to 35 CPU min for 39.2 ns, 34 to 36 µs per transistor per ps) |
-| logic | self-checking Verilator bench around the model, 11 scenarios | logic_failures, logic_cases | 13 s, once |
+| logic | self-checking Verilator bench around the model, 21 scenarios | logic_failures, logic_cases | 13 s, once |
 | reset | Icarus power-up test with every flop unknown | reset_unknowns | seconds, once |
 | flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack | 41 to 46 min wall and about 74 CPU min on 2 cores with the machine loaded (2026-12-21), about 30 min of it detailed routing; once |
 
 The whole loop would take well over 30 minutes a corner to settle on transistors, so the loop bench makes the two
 runs the specification allows in its place, side by side. Both start from codes that the bench finds from its own
-light fits at the corner: the band, leg count and sixteenths of a leg for 3.0 GHz, the period moved to the vdco that the LDO holds at the
-domain's measured load, the proportional step, the divider's first edge after its release and the refbuf delay.
+light fits at the corner: the band, leg count and sixteenths of a leg for 3.0 GHz, the period moved to the vdco
+that the LDO holds at the domain's measured load, the proportional step, the time from the ring's first edge to the
+divider's first feedback edge a modulus later, and the refbuf delay. The search for the detector's flip point runs
+the divider at modulus 8, which brings its first feedback edge soonest.
 
 The settling run has a behavioural DCO, prescaler, capture and divider built from those fits, with the transistor
 LDO, refbuf, detector and output path and the real RTL through `d_cosim` with Verilator. It starts from the preset
@@ -237,7 +242,8 @@ both runs show lock. Static phase error, period jitter and analog power are read
 
 In both runs the logic goes through its own reset and the register writes that start it from the presets on a fast
 bench clock, and takes the reference from the edge that starts the ring. The reference is then placed from the fits,
-not from the run's own feedback edges. Every logic output is low from time zero, as Verilator starts it, rather than at
+not from the run's own feedback edges: in the settling run from the fitted ring edge that the behavioural divider
+fires on, in the transistor run from the first fit run's own start, moved by the period difference of the preset. Every logic output is low from time zero, as Verilator starts it, rather than at
 the bridge's undefined level. Both runs keep one step of at most 1 ps, since a finer step in the jitter window moved
 the ring's period by 0.3 ps, a frequency step the loop would have had to correct.
 

@@ -84,6 +84,16 @@ through en, started from the illegal state 0100, passes at every corner.
 and the static latches can settle either way, so Newton, gmin and source stepping fail. Benches set initial
 conditions on the state nodes and a 10 GΩ shunt on every node (60 pA at 0.6 V).
 
+**First feedback edge two DCO cycles after its release.** Sync cleared every cell, so o2 rose on the first clock
+into the cells and fb followed one cycle later, a fixed 2 to 3 DCO cycles after the reference edge that released it.
+The model's divider had the first edge a whole modulus later, which hid this (design review L17). With the model set
+to the transistors' latency, relock took 1.12 µs at tt and wake 227 ns, because every hand-off and wake started
+the phase two DCO periods late. Sync now holds o2 high and the other outputs low, and two more DCO-clocked stages sit
+ahead of the retiming flop, which puts the first feedback edge on the Nth rising edge after the clock gate opens,
+within about half a DCO period of the next reference edge. In decks of the divider alone at 4 GHz it lands 0.13 to
+0.15 cycles after that edge at tt, ss (125 C) and ff (-40 C), at every modulus, and the model now restarts the same
+way. The retiming stages are held too, so no stale edge leaves them after a restart.
+
 ## Output path and halt
 
 **No operating point for the halt deck at ff.** Every node came out NaN at -40 C. The halt bench starts from zero
@@ -137,6 +147,15 @@ after that.
 **Lock never asserted under rail ripple.** With the specified 35 mV, 10 MHz rail sine, acc swings about 6 legs and
 the lock detector restarted whenever acc left its 4-leg window. Drift is now judged on acc through a 16-cycle
 low-pass, still against 4 legs, so a drifting loop still fails.
+
+**Relock time-outs under the rail sine.** With the 35 mV, 10 MHz sine at ss, some N changes relocked only after the
+3 µs time-out (4.74 µs). The sine moves the phase by about ±37 ps, far more than the last gear's proportional step,
+so bb dithers and its gain falls, and with it the damping of the small gears. They settled into a slow limit cycle
+of 150 to 600 ns with runs of 30 to 70 equal decisions, and every run over 16 restarted both the gear hand-over and
+the lock count. I is now half of P for P = 8 to 2, a gear hands over after a run shorter than 24 cycles, lock
+needs a sign change in every 32 cycles (over one ripple period), and the integral path waits up to 12 cycles after a
+hand-off. In scratch model runs over eight sine phases and four quiet seeds at each corner the worst figures were
+lock 1.80 µs and relock 0.97 µs at ss, and 79.9 ns wake everywhere. The relock margin at ss is thin.
 
 **Lock held through a stopped reference.** After a 1 µs stop the first window read 2743 counts, but loss of lock
 needed two windows, so out_clk ran while the loop rang with ±1 ns of phase. A window more than 8 counts out now drops
