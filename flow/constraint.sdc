@@ -22,10 +22,10 @@ set_input_delay -clock clk_ref -clock_fall -min 50 [get_ports bb]
 set_input_delay -clock clk_ref -max 2800 [get_ports {phase[*]}]
 set_input_delay -clock clk_ref -min 150 [get_ports {phase[*]}]
 
-# halt, n and gate_ack enter through two-flop synchronizers. reset is
-# asynchronous, and its release is synchronized inside, except in the pclk and
-# strobe domains, whose clocks are stopped whenever reset is released.
-set_false_path -from [get_ports {halt n[*] gate_ack reset}]
+# halt, n, gate_ack and the dco sample enter through two-flop synchronizers.
+# reset is asynchronous, and its release is synchronized inside, except in the
+# pclk and strobe domains, whose clocks are stopped whenever reset is released.
+set_false_path -from [get_ports {halt n[*] gate_ack dco reset}]
 
 # The Gray count is sampled on strobe and only the copy that cannot be moving
 # is used, so the crossing needs a bounded skew, not a common clock.
