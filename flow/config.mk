@@ -20,3 +20,12 @@ export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.55
+
+# Every cell keeps a free site on each side, because pin access between
+# abutting cells took minutes in both routing steps.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# The clock trunks get no non-default rule, because the default one doubled
+# the detailed routing time.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none

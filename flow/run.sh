@@ -6,4 +6,4 @@ export AMADCO_ROOT
 exec make -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$AMADCO_ROOT/flow/config.mk" \
     WORK_HOME="$AMADCO_ROOT/build/flow" \
-    NUM_CORES=2 "${@:-finish}"
+    NUM_CORES=4 "${@:-finish}"
