@@ -29,37 +29,37 @@ its figures; the runs are listed below the table.
 |---|---|---|---|---|---|---|---|
 | range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | C |
 | range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.239 | dco | schematic | C |
-| band_overlap | ≥ 25 % | 54.22 | 47.17 | 54.48 | dco | schematic | C |
-| fine_step_min | ≥ 0.1 ps | 0.1525 | 0.179 | 0.13 | dco | schematic | C |
-| fine_step_max | ≤ 0.5 ps | 0.3172 | 0.3741 | 0.2608 | dco | schematic | C |
+| band_overlap | ≥ 25 % | 54.23 | 47.2 | 54.52 | dco | schematic | C |
+| fine_step_min | ≥ 0.1 ps | 0.1537 | 0.1789 | 0.1297 | dco | schematic | C |
+| fine_step_max | ≤ 0.5 ps | 0.3181 | 0.3754 | 0.2649 | dco | schematic | C |
 | fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | C |
-| ripple_jitter | ≤ 3 ps | 0.347 | 2.163 | 0.1691 | ripple | schematic | C |
-| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.347 | 2.163 | 0.1691 | ripple | schematic | C |
+| ripple_jitter | ≤ 3 ps | 0.3047 | 2.162 | 0.1805 | ripple | schematic | C |
+| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.3047 | 2.162 | 0.1805 | ripple | schematic | C |
 | detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | C |
 | halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | C |
 | halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.4 | halt | schematic | C |
 | lock_typical | ≥ 1 | 1 |  |  | loop | schematic | C |
-| lock_corners | ≥ 1 | 1 | 1 |  | loop | schematic | C |
-| static_phase_error | ≥ -15 ps and ≤ 15 ps | -2.581 | -1.199 |  | loop | schematic | C |
-| period_jitter | ≤ 5 ps | 0.8656 | 0.5458 |  | loop | schematic | C |
-| analog_power | ≤ 12 mW | 0.5414 |  |  | loop | schematic | C |
+| lock_corners | ≥ 1 | 1 | 0 |  | loop | schematic | C |
+| static_phase_error | ≥ -15 ps and ≤ 15 ps | -2.028 | -2.639 |  | loop | schematic | C |
+| period_jitter | ≤ 5 ps | 0.622 | 0.694 |  | loop | schematic | C |
+| analog_power | ≤ 12 mW | 0.5429 |  |  | loop | schematic | C |
 | model_phase_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
 | model_n_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
-| lock_time | ≤ 2 us | 1.58 | 1.58 | 1.578 | model | model on schematic fits | C |
-| relock_time | ≤ 1 us | 0.6553 | 0.7677 | 0.6188 | model | model on schematic fits | C |
-| wake_time | ≤ 100 ns, stretch | 79.23 | 79.69 | 79.76 | model | model on schematic fits | C |
-| model_min_period | ≥ 271 ps | 284.4 | 284.8 | 284.6 | model | model on schematic fits | C |
-| lock_ripple | ≤ 2 us | 1.611 | 2.17 | 1.516 | model | model on schematic fits | C |
-| relock_ripple | ≤ 1 us | 0.7086 | 4.742 | 0.6514 | model | model on schematic fits | C |
-| wake_ripple | ≤ 100 ns, stretch | 79.88 | 79.35 | 79.99 | model | model on schematic fits | C |
-| model_min_period_ripple | ≥ 271 ps | 284.6 | 284.3 | 284.7 | model | model on schematic fits | C |
+| lock_time | ≤ 2 us | 1.559 | 1.624 | 1.52 | model | model on schematic fits | C |
+| relock_time | ≤ 1 us | 0.6158 | 0.784 | 0.6193 | model | model on schematic fits | C |
+| wake_time | ≤ 100 ns, stretch | 79.9 | 79.9 | 79.94 | model | model on schematic fits | C |
+| model_min_period | ≥ 271 ps | 284.5 | 283.8 | 284.7 | model | model on schematic fits | C |
+| lock_ripple | ≤ 2 us | 1.532 | 1.705 | 1.52 | model | model on schematic fits | C |
+| relock_ripple | ≤ 1 us | 0.6575 | 0.9742 | 0.6237 | model | model on schematic fits | C |
+| wake_ripple | ≤ 100 ns, stretch | 79.54 | 79.85 | 79.59 | model | model on schematic fits | C |
+| model_min_period_ripple | ≥ 271 ps | 284.6 | 283.4 | 284.8 | model | model on schematic fits | C |
 | integrated_jitter | ≤ 5 ps | not measured |  |  | jitter | estimate and model |  |
 | logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | C |
-| logic_cases | ≥ 7 | 12 |  |  | logic | RTL around the model | C |
+| logic_cases | ≥ 7 | 21 |  |  | logic | RTL around the model | C |
 | reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | C |
 | flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | C |
-| flow_setup_slack | ≥ 0 ns | 0.1284 |  |  | flow | RTL through the stock flow | C |
-| flow_hold_slack | ≥ 0 ns | 0.0193 |  |  | flow | RTL through the stock flow | C |
+| flow_setup_slack | ≥ 0 ns | 0.1302 |  |  | flow | RTL through the stock flow | C |
+| flow_hold_slack | ≥ 0 ns | 0.01925 |  |  | flow | RTL through the stock flow | C |
 | ldo_dropout | ≤ 20 mV | 5.145 | 12.9 | 2.828 | ldo | schematic | C |
 | ldo_psrr | ≥ 21 dB | 42.31 | 23.54 | 51.78 | ldo | schematic | C |
 | ldo_start | ≤ 100 ns | 12.34 | 48.27 | 6.472 | ldo | schematic | C |
@@ -67,33 +67,53 @@ its figures; the runs are listed below the table.
 | prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | C |
 | prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | C |
 | divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
+| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | C |
+| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | C |
+| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | C |
+| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | C |
 | capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
 
-Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 9e2b156 with an empty HOME and only the shared folder beside it, 07:12 to 08:33 on 2026-12-21, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`, every bench at every corner where its rows apply. A blank cell is a corner where the run gave no figure (the loop bench failed at ff), and rows marked not measured gave none at all; both are open in `signoff/pending`.
+Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 6f340d1 with an empty HOME and only the shared folder beside it, 13:04 to 14:29 on 2026-12-21, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`, every bench at every corner where its rows apply. One development run of the ripple bench shared the machine from 13:34. A blank cell is a corner where the run gave no figure, and rows marked not measured gave none at all; both are open in `signoff/pending`.
 <!-- results end -->
 
 ## Status
 
-The loop locks on transistors at tt and ss. In the loop bench runs of 2026-12-21 (06:20 to 07:04, schematic) the
-settling run locked at tt, ss and ff, and the ten-cycle run of the whole loop on transistors (1439 devices), started
-7 ps early in the last gear, showed 12 DCO edges and a count of 12 in every cycle, pulled in and held its phase at tt
-and ss: static phase error -2.58 ps (tt) and -1.20 ps (ss), period jitter 0.87 and 0.55 ps, analog power 0.54 and
-0.43 mW. At ff the ten-cycle run pulled in from -7.0 to -2.1 ps without a change of decision, because the ring ran
-about 0.1 ps a period fast of the bench's fit, so `lock_corners` and the rows read from that run stay open at ff.
-`lock_typical` is met. Two faults found on the way were mended: the divider's complementary outputs were 11 to 14 ps
-apart, which put the static phase error at -15.6 ps at ss, and a preset rounded to whole legs left the ring up to
-half a leg off its target (design review L30 and L31).
+The loop locks on transistors at tt. In the loop bench run of 2026-12-21 (11:04 to 12:09, schematic, on a machine
+shared with other work) the settling run locked in 144 ns, and the ten-cycle run of the whole loop on transistors
+(1464 devices) started 8.5 ps early in the last gear, showed 12 DCO edges and a count of 12 in every cycle, turned
+twice and held: static phase error -2.03 ps, period jitter 0.62 ps, analog power 0.54 mW. Run C gave the same
+figures at tt.
 
-The DCO range and fine step, the detector offset, the halt rows, the ripple row, the model's lock, relock and wake on
-a quiet rail, the counters and the logic's bench, reset test and flow are met at every corner where they apply in the
-runs named in the results table. The rail-sine rows for lock and relock are missed at ss, and the ripple stretch row
-(1.5 ps) is missed at ss. Every open row and unbuilt part is in `signoff/pending`.
+This session mended three faults of the revised plan and the first landing:
 
-CI aims at under 60 minutes on 8 cores and misses it. The rehearsal of 2026-12-21 (run C above) took 80.5 minutes of
-wall time and 596 CPU minutes on 8 cores, with nothing else on the machine: `make test` and `make build` take about a
-minute, and the sign-off 79 minutes, most of it the loop bench (51 to 52 minutes of wall time a corner, 9 of them
-fits), the ripple bench and the stock flow (detailed routing alone about 30 minutes on its 2 cores). The loop bench
-took 40 to 44 minutes a corner, 66 to 78 CPU minutes, with its three corners alone on the machine, against an aim of 35.
+- The divider's first feedback edge after a restart came two DCO cycles after the reference edge that released it,
+  while the model had it a whole modulus later (design review L17). With the model corrected, relock took 1.12 µs at
+  tt and wake 227 ns. The divider's cells are now held with o2 high and two more DCO-clocked stages sit ahead of the
+  retiming flop, so the first feedback edge lands within about half a DCO period of the next reference edge. The
+  counters bench holds the restart (rows divider_restart_early and divider_restart_late), the model restarts the same
+  way, and the loop bench places its transistor run from the first fit run's own start, which brought the start
+  within 0.4 ps of its aim (it was 1.4 to 2.4 ps late).
+- Under the rail sine the small gears were underdamped and relock at ss timed out (4.74 µs, L18 and L26). I is now
+  half of P for P = 8 to 2, a gear hands over after a run shorter than 24 cycles and lock needs a sign change in
+  every 32 cycles. The model bench (runs of 2026-12-21, 11:26 to 11:43) met every lock, relock, wake and period row
+  with and without the sine at tt, ss and ff; relock with the sine at ss is 0.974 µs, close to its 1 µs.
+- halted now watches the capture strobe and the DCO output (L29), a bad N is refused with STATUS bit 12, and the halt
+  bench starts once with the output gate powered up open (L15).
+
+The stock flow now takes 18 to 20 minutes on four cores instead of 46 on two: every cell keeps a free site on each
+side, which cut pin access between abutting cells, and the clock trunks get no non-default rule, which had doubled
+detailed routing.
+
+CI aims at under 60 minutes on 8 cores and misses it. The rehearsal of 2026-12-21 (run C above) took 84.6 minutes
+of wall time and 549 CPU minutes on 8 cores, with one development run of the ripple bench beside it for its second
+half. The loop bench started 30 minutes in, behind the dco, detector and halt benches, and took 55 to 60 minutes a
+corner, 14 of them fits. The ripple bench's CPU cut, about a fifth at tt, is kept on branch ripple-cpu-cut until it
+has run at every corner.
+
+In run C the loop bench met lock_corners at tt only. At ss the ten-cycle run held with five changes of decision
+(static phase error -2.64 ps, period jitter 0.69 ps), but it started 2.5 ps from its lock point, because the start
+offset was extrapolated over 18 legs from the first fit run and placed the reference 4.8 ps late. At ff the run
+pulled in from -9.0 to -3.0 ps without a change of decision.
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at the
 typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is
@@ -213,14 +233,14 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | dco | LDO and DCO: band ends at bands 0, 1, 30 and 31, every leg count of one stage and each further stage full, in two long transients with the codes stepped while the ring runs | range_low, range_high, band_overlap, fine_step_min, fine_step_max, fine_monotonic | 15 to 17 min |
 | ldo | LDO alone: dropout at the rail trough, PSRR and loop gain by AC, start-up by transient | ldo_dropout, ldo_psrr, ldo_start, ldo_phase_margin | 1 min |
 | ripple | LDO on the rippled rail powering the DCO at its 3.0 GHz codes, codes from kit cells on the same rail, a half ripple period with a fitted 10 MHz sine | ripple_jitter, ripple_jitter_stretch | 52 to 58 CPU min (development runs of 2026-12-21) |
-| counters | prescaler up to 10 GHz and from the illegal state 0100, divider moduli and restart at 4 GHz, capture over 12 reference phases | prescaler_fmax, prescaler_recovers, divider_ratios, divider_restart_early, divider_restart_late, capture_phases | 7 min |
+| counters | prescaler up to 10 GHz and from the illegal state 0100, divider moduli and restart at 4 GHz, capture over 12 reference phases | prescaler_fmax, prescaler_recovers, divider_ratios, divider_restart_early, divider_restart_late, capture_phases | 16 CPU min at tt on a loaded machine (2026-12-21, 11:26) |
 | detector | refbuf, sense amp and retime over 100 fixed mismatch seeds, flip point by bisection to 0.1 ps | detector_offset | 2 min |
-| halt | DCO at the 3.5 GHz codes with outgate, lvlshift and outbuf: halt, band change, wake, reset while running, and a start with the gate powered up open | halt_stopped_low, halt_min_period, halt_open_start_ack, halt_open_start_pulses | 5 min |
+| halt | DCO at the 3.5 GHz codes with outgate, lvlshift and outbuf: halt, band change, wake, reset while running, and a start with the gate powered up open | halt_stopped_low, halt_min_period, halt_open_start_ack, halt_open_start_pulses | 12 CPU min at tt on a loaded machine (2026-12-21, 11:04) |
 | model | DCO and LDO fits on transistors, then the real-number model around the RTL: lock at every N, all 42 N changes, halt and wake, with and without the rail sine | lock_time, relock_time, wake_time, model_min_period | 4 min |
-| loop | light fits, the settling run and the ten-cycle transistor run side by side | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power | 40 to 44 min wall and 66 to 78 CPU min with the three corners side by side (2026-12-21): fits in 7.5 min, then the settling run (15 to 22 CPU min) beside the transistor run (32 to 35 CPU min for 39.2 ns, 34 to 36 µs per transistor per ps) |
+| loop | light fits, the settling run and the ten-cycle transistor run side by side | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power | 65 min wall and 88 CPU min at tt on a machine loaded by other work (2026-12-21, 11:04 to 12:09): fits 16 min, then the settling run beside the transistor run (48 CPU min for 42.5 ns of 1464 devices, 47 µs per transistor per ps under that load, 34 to 36 alone) |
 | logic | self-checking Verilator bench around the model, 21 scenarios | logic_failures, logic_cases | 13 s, once |
 | reset | Icarus power-up test with every flop unknown | reset_unknowns | seconds, once |
-| flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack | 41 to 46 min wall and about 74 CPU min on 2 cores with the machine loaded (2026-12-21), about 30 min of it detailed routing; once |
+| flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack | 18 to 20 min wall and about 37 CPU min on 4 cores with the machine loaded (2026-12-21), 8 min of it detailed routing; once |
 
 The whole loop would take well over 30 minutes a corner to settle on transistors, so the loop bench makes the two
 runs the specification allows in its place, side by side. Both start from codes that the bench finds from its own

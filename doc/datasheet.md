@@ -12,37 +12,37 @@ its figures; the runs are listed below the table.
 |---|---|---|---|---|---|---|---|
 | range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | C |
 | range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.239 | dco | schematic | C |
-| band_overlap | ≥ 25 % | 54.22 | 47.17 | 54.48 | dco | schematic | C |
-| fine_step_min | ≥ 0.1 ps | 0.1525 | 0.179 | 0.13 | dco | schematic | C |
-| fine_step_max | ≤ 0.5 ps | 0.3172 | 0.3741 | 0.2608 | dco | schematic | C |
+| band_overlap | ≥ 25 % | 54.23 | 47.2 | 54.52 | dco | schematic | C |
+| fine_step_min | ≥ 0.1 ps | 0.1537 | 0.1789 | 0.1297 | dco | schematic | C |
+| fine_step_max | ≤ 0.5 ps | 0.3181 | 0.3754 | 0.2649 | dco | schematic | C |
 | fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | C |
-| ripple_jitter | ≤ 3 ps | 0.347 | 2.163 | 0.1691 | ripple | schematic | C |
-| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.347 | 2.163 | 0.1691 | ripple | schematic | C |
+| ripple_jitter | ≤ 3 ps | 0.3047 | 2.162 | 0.1805 | ripple | schematic | C |
+| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.3047 | 2.162 | 0.1805 | ripple | schematic | C |
 | detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | C |
 | halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | C |
 | halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.4 | halt | schematic | C |
 | lock_typical | ≥ 1 | 1 |  |  | loop | schematic | C |
-| lock_corners | ≥ 1 | 1 | 1 |  | loop | schematic | C |
-| static_phase_error | ≥ -15 ps and ≤ 15 ps | -2.581 | -1.199 |  | loop | schematic | C |
-| period_jitter | ≤ 5 ps | 0.8656 | 0.5458 |  | loop | schematic | C |
-| analog_power | ≤ 12 mW | 0.5414 |  |  | loop | schematic | C |
+| lock_corners | ≥ 1 | 1 | 0 |  | loop | schematic | C |
+| static_phase_error | ≥ -15 ps and ≤ 15 ps | -2.028 | -2.639 |  | loop | schematic | C |
+| period_jitter | ≤ 5 ps | 0.622 | 0.694 |  | loop | schematic | C |
+| analog_power | ≤ 12 mW | 0.5429 |  |  | loop | schematic | C |
 | model_phase_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
 | model_n_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
-| lock_time | ≤ 2 us | 1.58 | 1.58 | 1.578 | model | model on schematic fits | C |
-| relock_time | ≤ 1 us | 0.6553 | 0.7677 | 0.6188 | model | model on schematic fits | C |
-| wake_time | ≤ 100 ns, stretch | 79.23 | 79.69 | 79.76 | model | model on schematic fits | C |
-| model_min_period | ≥ 271 ps | 284.4 | 284.8 | 284.6 | model | model on schematic fits | C |
-| lock_ripple | ≤ 2 us | 1.611 | 2.17 | 1.516 | model | model on schematic fits | C |
-| relock_ripple | ≤ 1 us | 0.7086 | 4.742 | 0.6514 | model | model on schematic fits | C |
-| wake_ripple | ≤ 100 ns, stretch | 79.88 | 79.35 | 79.99 | model | model on schematic fits | C |
-| model_min_period_ripple | ≥ 271 ps | 284.6 | 284.3 | 284.7 | model | model on schematic fits | C |
+| lock_time | ≤ 2 us | 1.559 | 1.624 | 1.52 | model | model on schematic fits | C |
+| relock_time | ≤ 1 us | 0.6158 | 0.784 | 0.6193 | model | model on schematic fits | C |
+| wake_time | ≤ 100 ns, stretch | 79.9 | 79.9 | 79.94 | model | model on schematic fits | C |
+| model_min_period | ≥ 271 ps | 284.5 | 283.8 | 284.7 | model | model on schematic fits | C |
+| lock_ripple | ≤ 2 us | 1.532 | 1.705 | 1.52 | model | model on schematic fits | C |
+| relock_ripple | ≤ 1 us | 0.6575 | 0.9742 | 0.6237 | model | model on schematic fits | C |
+| wake_ripple | ≤ 100 ns, stretch | 79.54 | 79.85 | 79.59 | model | model on schematic fits | C |
+| model_min_period_ripple | ≥ 271 ps | 284.6 | 283.4 | 284.8 | model | model on schematic fits | C |
 | integrated_jitter | ≤ 5 ps | not measured |  |  | jitter | estimate and model |  |
 | logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | C |
-| logic_cases | ≥ 7 | 12 |  |  | logic | RTL around the model | C |
+| logic_cases | ≥ 7 | 21 |  |  | logic | RTL around the model | C |
 | reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | C |
 | flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | C |
-| flow_setup_slack | ≥ 0 ns | 0.1284 |  |  | flow | RTL through the stock flow | C |
-| flow_hold_slack | ≥ 0 ns | 0.0193 |  |  | flow | RTL through the stock flow | C |
+| flow_setup_slack | ≥ 0 ns | 0.1302 |  |  | flow | RTL through the stock flow | C |
+| flow_hold_slack | ≥ 0 ns | 0.01925 |  |  | flow | RTL through the stock flow | C |
 | ldo_dropout | ≤ 20 mV | 5.145 | 12.9 | 2.828 | ldo | schematic | C |
 | ldo_psrr | ≥ 21 dB | 42.31 | 23.54 | 51.78 | ldo | schematic | C |
 | ldo_start | ≤ 100 ns | 12.34 | 48.27 | 6.472 | ldo | schematic | C |
@@ -50,9 +50,13 @@ its figures; the runs are listed below the table.
 | prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | C |
 | prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | C |
 | divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
+| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | C |
+| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | C |
+| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | C |
+| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | C |
 | capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
 
-Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 9e2b156 with an empty HOME and only the shared folder beside it, 07:12 to 08:33 on 2026-12-21, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`, every bench at every corner where its rows apply. A blank cell is a corner where the run gave no figure (the loop bench failed at ff), and rows marked not measured gave none at all; both are open in `signoff/pending`.
+Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 6f340d1 with an empty HOME and only the shared folder beside it, 13:04 to 14:29 on 2026-12-21, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`, every bench at every corner where its rows apply. One development run of the ripple bench shared the machine from 13:34. A blank cell is a corner where the run gave no figure, and rows marked not measured gave none at all; both are open in `signoff/pending`.
 
 ## Every figure the benches print
 
@@ -63,6 +67,8 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 9e2b156 w
 | run | C | C | C |
 | capture_errors | 0 | 0 | 0 |
 | divider_ratio_errors | 0 | 0 | 0 |
+| divider_restart_lag_max | 0 | 0 | 0 |
+| divider_restart_lag_min | 0 | 0 | 0 |
 | prescaler_fmax_ghz | 10 | 10 | 10 |
 | prescaler_recovers | 1 | 1 | 1 |
 | strobe_delay_max_cycles | 1.399 | 1.426 | 1.379 |
@@ -73,14 +79,14 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 9e2b156 w
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | run | C | C | C |
-| band_overlap_pct | 54.22 | 47.17 | 54.48 |
-| dT_dvdco_ps_per_mv | -0.8811 | -0.7499 | -0.8556 |
+| band_overlap_pct | 54.23 | 47.2 | 54.52 |
+| dT_dvdco_ps_per_mv | -0.8812 | -0.7499 | -0.8555 |
 | fine_reversals | 0 | 0 | 0 |
-| fine_step_max_ps | 0.3172 | 0.3741 | 0.2608 |
-| fine_step_min_ps | 0.1525 | 0.179 | 0.13 |
+| fine_step_max_ps | 0.3181 | 0.3754 | 0.2649 |
+| fine_step_min_ps | 0.1537 | 0.1789 | 0.1297 |
 | fmax_ghz | 4.461 | 3.863 | 5.239 |
 | fmin_ghz | 1.326 | 1.099 | 1.595 |
-| repeat_error_ps | 0.0112 | -0.04162 | 0.006501 |
+| repeat_error_ps | 0.0113 | -0.0422 | 0.006642 |
 
 ### detector
 
@@ -103,10 +109,10 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 9e2b156 w
 | Figure | tt |
 |---|---|
 | run | C |
-| hold_slack_ns | 0.0193 |
+| hold_slack_ns | 0.01925 |
 | route_violations | 0 |
-| setup_slack_ns | 0.1284 |
-| wall_minutes | 45.64 |
+| setup_slack_ns | 0.1302 |
+| wall_minutes | 20.43 |
 
 ### halt
 
@@ -114,6 +120,8 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 9e2b156 w
 |---|---|---|---|
 | run | C | C | C |
 | min_period_ps | 283.6 | 285.1 | 287.4 |
+| open_start_ack_low | 1 | 1 | 1 |
+| open_start_pulses | 0 | 0 | 0 |
 | stopped_low | 1 | 1 | 1 |
 | wake_period_ps | 283.6 | 285.1 | 287.6 |
 
@@ -134,7 +142,7 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 9e2b156 w
 | Figure | tt |
 |---|---|
 | run | C |
-| cases | 12 |
+| cases | 21 |
 | failures | 0 |
 
 ### loop
@@ -142,27 +150,27 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 9e2b156 w
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | run | C | C | C |
-| analog_power_mw | 0.5414 | 0.435 |  |
-| cpu_us_per_transistor_ps | 44.42 | 44.16 |  |
+| analog_power_mw | 0.5429 | 0.4368 |  |
+| cpu_us_per_transistor_ps | 36.57 | 34.85 |  |
 | fit_band | 6 | 3 |  |
-| fit_leg_step_ps | 0.2552 | 0.2771 |  |
+| fit_leg_step_ps | 0.2553 | 0.2774 |  |
 | fit_legs | 62 | 76 |  |
-| fit_minutes | 9.329 | 9.088 |  |
-| fit_prop_step_ps | 0.2488 | 0.2647 |  |
-| locked | 1 | 1 |  |
-| period_jitter_pp_ps | 0.8656 | 0.5458 |  |
-| settle_final_error_ps | -0.889 | -1.065 |  |
-| settle_initial_error_ps | 26.19 | 25.69 |  |
-| settle_lock_ns | 144 | 232 |  |
+| fit_minutes | 13.29 | 12.73 |  |
+| fit_prop_step_ps | 0.2513 | 0.2647 |  |
+| locked | 1 | 0 |  |
+| period_jitter_pp_ps | 0.622 | 0.694 |  |
+| settle_final_error_ps | -0.4783 | -1.365 |  |
+| settle_initial_error_ps | 29.77 | 29.15 |  |
+| settle_lock_ns | 144 | 224 |  |
 | settle_locked | 1 | 1 |  |
-| static_phase_error_ps | -2.581 | -1.199 |  |
+| static_phase_error_ps | -2.028 | -2.639 |  |
 | transistor_count_right | 1 | 1 |  |
-| transistor_initial_error_ps | -7.077 | -7.439 |  |
-| transistor_locked | 1 | 1 |  |
-| transistor_response_ps | 3.646 | 2.561 |  |
-| transistor_sign_right | 1 | 1 |  |
-| transistors | 1439 | 1439 |  |
-| wall_minutes | 51.6 | 51.1 |  |
+| transistor_initial_error_ps | -8.484 | -5.001 |  |
+| transistor_locked | 1 | 0 |  |
+| transistor_response_ps | 2.74 | 2.333 |  |
+| transistor_sign_right | 1 | 0 |  |
+| transistors | 1464 | 1464 |  |
+| wall_minutes | 51.66 | 49.31 |  |
 
 ### model
 
@@ -170,7 +178,7 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 9e2b156 w
 |---|---|---|---|
 | run | C | C | C |
 | check_failures | 0 | 0 | 0 |
-| fit_cpu_s | 169.3 | 223 | 188.8 |
+| fit_cpu_s | 150.7 | 162.9 | 130.7 |
 | fit_kv_per_v | 2.65 | 2.273 | 2.642 |
 | fit_leg_ps | 0.1533 | 0.1666 | 0.1384 |
 | fit_psrr_db | 39.51 | 24.56 | 48.14 |
@@ -179,16 +187,16 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 9e2b156 w
 | fit_vdco_v | 0.5977 | 0.603 | 0.597 |
 | hold_lock_losses_ripple | 0 | 0 | 0 |
 | hold_period_pp_ps | 0.408 | 0.422 | 0.352 |
-| hold_period_pp_ripple_ps | 0.984 | 2.244 | 0.472 |
-| lock_time_ripple_us | 1.611 | 2.17 | 1.516 |
-| lock_time_us | 1.58 | 1.58 | 1.578 |
-| min_period_ps | 284.4 | 284.8 | 284.6 |
-| min_period_ripple_ps | 284.6 | 284.3 | 284.7 |
-| phase_error_mean_ps | 0.54 | 0.627 | 0.573 |
-| relock_time_ripple_us | 0.7086 | 4.742 | 0.6514 |
-| relock_time_us | 0.6553 | 0.7677 | 0.6188 |
-| wake_time_ns | 79.23 | 79.69 | 79.76 |
-| wake_time_ripple_ns | 79.88 | 79.35 | 79.99 |
+| hold_period_pp_ripple_ps | 0.99 | 2.243 | 0.47 |
+| lock_time_ripple_us | 1.532 | 1.705 | 1.52 |
+| lock_time_us | 1.559 | 1.624 | 1.52 |
+| min_period_ps | 284.5 | 283.8 | 284.7 |
+| min_period_ripple_ps | 284.6 | 283.4 | 284.8 |
+| phase_error_mean_ps | 0.631 | 0.66 | 0.587 |
+| relock_time_ripple_us | 0.6575 | 0.9742 | 0.6237 |
+| relock_time_us | 0.6158 | 0.784 | 0.6193 |
+| wake_time_ns | 79.9 | 79.9 | 79.94 |
+| wake_time_ripple_ns | 79.54 | 79.85 | 79.59 |
 
 ### reset
 
@@ -203,10 +211,10 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 9e2b156 w
 |---|---|---|---|
 | run | C | C | C |
 | band | 6 | 3 | 10 |
-| dco_current_ma | 1.366 | 1.759 | 1.265 |
+| dco_current_ma | 1.37 | 1.761 | 1.269 |
 | fine_legs | 59 | 56 | 57 |
-| period_jitter_pp_ps | 0.347 | 2.163 | 0.1691 |
+| period_jitter_pp_ps | 0.3047 | 2.162 | 0.1805 |
 | period_ps | 332.3 | 330.5 | 332.9 |
-| period_spread_quiet_ps | 0.3531 | 0.3859 | 0.5147 |
-| ripple_amplitude_ps | 0.14 | 0.8704 | 0.102 |
-| ripple_residual_ps | 0.42 | 0.8077 | 0.4798 |
+| period_spread_quiet_ps | 0.4677 | 0.4838 | 0.6348 |
+| ripple_amplitude_ps | 0.1391 | 0.8682 | 0.09612 |
+| ripple_residual_ps | 0.4941 | 0.9093 | 0.6231 |

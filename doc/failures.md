@@ -302,6 +302,13 @@ suspect. The run now starts 7 ps before the fitted flip point. A rule that the
 decision must flip twice was dropped for one that after the first flip the phase must on average move the way each
 decision asks, which still fails a loop that drifts against its decision.
 
+**Start placed 4.8 ps late at ss.** With the divider's first edge a modulus after the ring starts, the transistor
+run is placed from the first fit run's own start and moved by the period difference of the preset's legs over twelve
+periods. In the CI rehearsal of 2026-12-21 (13:04) this put the start within 0.4 to 0.6 ps of its aim at tt and ff,
+but at ss the preset lay 18 legs from the fit run, beyond its second code, and the start came 4.8 ps late, 2.5 ps
+from the lock point, which the bench does not count as a clear start. Not fixed yet: a second long fit run at the
+other code would let the bench interpolate instead.
+
 ## Ripple bench
 
 **Drift counted as jitter.** At ss the LDO was still settling during the quiet run, so its raw period spread (1.07 ps)
