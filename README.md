@@ -107,8 +107,9 @@ detailed routing.
 CI aims at under 60 minutes on 8 cores and misses it. The rehearsal of 2026-12-21 (run C above) took 84.6 minutes
 of wall time and 549 CPU minutes on 8 cores, with one development run of the ripple bench beside it for its second
 half. The loop bench started 30 minutes in, behind the dco, detector and halt benches, and took 55 to 60 minutes a
-corner, 14 of them fits. The ripple bench's CPU cut, about a fifth at tt, is kept on branch ripple-cpu-cut until it
-has run at every corner.
+corner, 14 of them fits. The ripple bench's rework on branch ripple-cpu-cut cuts its work by about a tenth and starts the LDO where it holds
+vdco (0.35 ps at tt and 0.93 ps at ss against 2.16, development runs of 2026-12-21). It stays off main until it has
+run at every corner.
 
 In run C the loop bench met lock_corners at tt only. At ss the ten-cycle run held with five changes of decision
 (static phase error -2.64 ps, period jitter 0.69 ps), but it started 2.5 ps from its lock point, because the start
