@@ -55,9 +55,9 @@ module amadco_loop_filter (
     // counts of frequency error a hand-off can leave (16 legs at 0.2 ps a
     // leg, nearly 40 at 0.1 ps and N = 8). A wake has no frequency error but
     // restarts up to half a DCO period off in phase, which P alone pulls in
-    // while the integral path waits. It pulls in at the first stage, the largest P, and drops to the
-    // gain table's stage at the first bb sign change, so the phase is in
-    // before the lock detector's count runs out.
+    // while the integral path waits. It pulls in at the first stage, the
+    // largest P, and drops to the gain table's stage at the first bb sign
+    // change, so the phase is in before the lock detector's count runs out.
     assign stage      = gear_age[5:3];
     assign propo      = 7'd64 >> stage;
 
