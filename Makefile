@@ -5,7 +5,7 @@ BENCH   ?= loop
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all loop sim test build lint-rtl model-build signoff wires plots clean
+.PHONY: all loop sim test build lint-rtl model-build signoff cpu-table wires plots clean
 
 all: loop
 
@@ -31,7 +31,7 @@ lint-rtl:
 
 model-build:
 	mkdir -p $(BUILD)/model
-	for top in model_tb logic_tb; do \
+	for top in model_tb logic_tb phase_step_tb; do \
 	    verilator --binary --timing --timescale 1ps/1fs -Wno-fatal -Wno-lint -Wno-style --build-jobs 2 \
 	        --top-module $$top -Mdir $(BUILD)/model/obj_$$top -f rtl/files.f -f model/files.f model/$$top.sv \
 	        >$(BUILD)/model/$$top.log 2>&1 || { tail -20 $(BUILD)/model/$$top.log; exit 1; }; \
@@ -40,6 +40,10 @@ model-build:
 # Whole sign-off, every corner
 signoff:
 	signoff run $(CONFIG)
+
+# CPU of every ngspice run of the last sign-off, in transistor-picoseconds
+cpu-table:
+	$(PYTHON) doc/cpu_table.py $(BUILD)/signoff/amadco --runs
 
 clean:
 	rm -rf $(BUILD)

@@ -1,6 +1,7 @@
 """Halt, band change, wake and reset while running, on the DCO and the output path at 3.5 GHz."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -268,6 +269,9 @@ def main():
     fast, band_step, leg_step = characterize()
     band, legs = operating_point(fast, band_step, leg_step)
 
+    # the open-gate start runs beside the sequence
+    pool = ThreadPoolExecutor(max_workers=1)
+    open_job = pool.submit(open_start, band, legs)
     events, times = sequence(band, legs)
     probes = ["dco_out", "out_clk", "ack_vdd", "gate_en", "dco_en"]
     lines = common_lines() + drive(events, times["end"]) + [gate_state()]
@@ -311,7 +315,8 @@ def main():
           f"{len(starts)} out_clk pulses", file=sys.stderr)
     report(stopped_low=int(stopped), min_period_ps=periods.min() * 1e12, wake_period_ps=settled.mean() * 1e12)
 
-    ack_low, pulses = open_start(band, legs)
+    ack_low, pulses = open_job.result()
+    pool.shutdown()
     report(open_start_ack_low=ack_low, open_start_pulses=pulses)
 
 

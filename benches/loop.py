@@ -24,7 +24,11 @@ T_TARGET = T_REF / N
 SETTLE_ERROR = 30e-12          # fb late at the first decision of the settling run
 TRANSISTOR_ERROR = 7e-12       # fb before the detector's fitted flip point at the first decision of the transistor run
 CLEAR = 4e-12                  # an error this far from the lock point is outside the limit cycle
-FLIP_ERRORS = (-28e-12, -16e-12, -4e-12, 8e-12)    # first trials of the flip search, fb minus reference
+FLIP_ERRORS = (-10e-12, -5e-12, 0.0, 5e-12)    # first trials of the flip search, fb minus reference
+FLIP_RESOLUTION = 1.2e-12     # bracket width at which the flip search stops
+FLIP_ROUNDS = 5
+FLIP_READ = 0.2e-9            # the decision is read this long after the reference edge
+FLIP_BUFFER = 22e-12          # reference buffer delay, only to place the trials near their aim
 SETTLE_LIMIT = 0.4e-6          # the settling run gives up here, over twice its lock time at every corner
 LOCK_HOLD = 12 * T_REF         # lock must stay up this long
 TRANSISTOR_CYCLES = 10
@@ -48,7 +52,7 @@ RING_START = 0.2e-9            # enable edge of the fit runs
 CLOCK_START = 1e-9             # first reference edge of the fit runs
 LOAD_GUESS = 0.35e-3           # vdco domain at 3.0 GHz, for the LDO state that the fits start from
 DOMAIN_RUN = 3.0e-9            # fit runs of the whole vdco domain, read from DOMAIN_SETTLE on
-FIRST_RUN = 4.8e-9             # the first of them runs on to the divider's first edge, a modulus after its release
+FIRST_RUN = 4.8e-9             # runs on to the divider's first edge, a modulus after its release
 FLIP_MODULUS = 8               # the shortest modulus brings the flip search's feedback edge soonest
 DOMAIN_SETTLE = 1.6e-9
 POWER_ON = 0.45e-9             # the bench holds the LDO enabled and the divider cleared until here
@@ -304,6 +308,7 @@ def settling_deck(c, fit, logic_lines, raw):
         "By 0 py I = 1p * v(run) * (6.283185307 * v(px) / v(period) + 0.2 / v(period) * v(py) * (1 - v(px)^2 - v(py)^2))",
         ".ic v(px)=0 v(py)=-1",
         initial(fit["ldo"]),
+        f".ic v(bb_now)=0 v(xretime.bbn)={vdd:.4g}",
         "Bhigh high 0 V = 0.5 + 0.5 * tanh(8 * v(py))",
         "Bdco dco_drive 0 V = v(vdco) * v(high)",
         "Rdco dco_drive dco_out 100",
@@ -355,14 +360,17 @@ def transistor_deck(c, fit, logic_lines, raw, t_stop):
         "Cclock_load clk_ref 0 2f",
         "Rtie_dco dco_out 0 1k",
         initial(fit["ldo"], prefix="xana."),
+        "* The decision latch powers up either way and sets the proportional leg until the first decision, which",
+        "* moved the first feedback edge by 3 ps at ss. It starts with bb_now low, as the preset run ran.",
+        f".ic v(xana.bb_now)=0 v(xana.xretime.bbn)={vdd:.4g}",
         reference(vdd),
     ]
     saves = ["clk_ref", "xana.fb", "xana.bb_now", "bb", "xana.dco", "out_clk", "xana.vdco", "l_lock", "l_dco_en",
              "l_div_sync", "l_ldo_en", "pclk_hi", "strobe_hi", "ph_hi0", "ph_hi1", "ph_hi2", "ph_hi3", "xana.q0",
              "xana.q1", "xana.q2", "xana.q3", "i(vdd)", "refsrc", "l_prop_en"]
     # The first feedback edge comes a modulus after the ring starts, through the ring's own start-up, so it is
-    # placed from the first fit run's, moved by the period difference of the preset's whole legs.
-    lead = fit["first_feedback"] + (fit["divider_first"] - 1) * fit["per_leg"] * (fit["legs"] - fit["first_legs"])
+    # placed from the two long fit runs, interpolated to the preset's whole legs.
+    lead = fit["first_feedback"]
     deck = "\n".join(body) + "\n" + control(vdd, t_stop, saves, False, fit, lead,
                                                fit["flip_error"] - TRANSISTOR_ERROR, raw)
     return deck.replace("v(fb)", "v(xana.fb)").replace("v(dco_out)", "v(xana.dco)")
@@ -507,41 +515,51 @@ def flip_deck(c, vdco, edges, delay, stop, raw):
     ])
 
 
-def flip_error(c, folder, head, vdco, edges):
+def flip_error(c, folder, head, vdco, edges, first_edge):
     """Feedback edge minus reference edge at which the detector's decision flips, on the divider's own outputs.
 
-    A first run times the first feedback edge and the reference buffer, then rounds of four runs, side by side,
-    narrow the flip down to a fifth of the round before."""
+    Each trial reads its own feedback and reference edges, and the next round is placed from the feedback edge
+    and buffer delay that the last one read. A round of four runs side by side brackets the flip, and the next
+    narrows it to a fifth. A bracket that misses the flip is widened on the side it points to."""
     vdd = c["vdd"]
-    early_edge = 2 * RING_START
-    run(head + flip_deck(c, vdco, edges, early_edge, RING_START + (FLIP_MODULUS + 2) * T_TARGET, "flip_time.raw"),
-        "flip_time")
-    data = read_raw(folder / "flip_time.raw")
-    feedback = crossings(data["time"], data["fb"], 0.3)
-    clock = crossings(data["time"], data["clk_ref"], vdd / 2)
-    feedback, clock = feedback[feedback > early_edge], clock[clock > early_edge]
-    if feedback.size == 0 or clock.size == 0:
-        raise SimulationError("flip search: no feedback or reference edge in the timing run")
-    edge = feedback[0]
-    buffer_delay = clock[0] - early_edge - RAMP / 2
-
+    edge, buffer = RING_START + first_edge, FLIP_BUFFER
     known, errors = [], list(FLIP_ERRORS)
-    for turn in range(3):
-        run_all([(head + flip_deck(c, vdco, edges, edge - error - buffer_delay - RAMP / 2, edge + 0.5e-9,
-                                   f"flip{turn}_{k}.raw"), f"flip{turn}_{k}") for k, error in enumerate(errors)])
-        for k, error in enumerate(errors):
+    for turn in range(FLIP_ROUNDS):
+        stop = edge - min(errors) + FLIP_READ + 0.05e-9
+        delays = [edge - error - buffer - RAMP / 2 for error in errors]
+        run_all([(head + flip_deck(c, vdco, edges, delay, stop, f"flip{turn}_{k}.raw"), f"flip{turn}_{k}")
+                 for k, delay in enumerate(delays)])
+        feedbacks, buffers = [], []
+        for k, delay in enumerate(delays):
             data = read_raw(folder / f"flip{turn}_{k}.raw")
-            known.append((error, bool(sample(data["time"], data["bb_now"], edge + 0.45e-9) > vdd / 2)))
+            feedback = crossings(data["time"], data["fb"], 0.3)
+            clock = crossings(data["time"], data["clk_ref"], vdd / 2)
+            feedback, clock = feedback[feedback > 2 * RING_START], clock[clock > 2 * RING_START]
+            if feedback.size == 0 or clock.size == 0:
+                raise SimulationError(f"flip search: no feedback or reference edge in run flip{turn}_{k}")
+            feedbacks.append(feedback[0])
+            buffers.append(clock[0] - delay - RAMP / 2)
+            early = bool(sample(data["time"], data["bb_now"], clock[0] + FLIP_READ) > vdd / 2)
+            known.append((float(feedback[0] - clock[0]), early))
+        edge, buffer = float(np.median(feedbacks)), float(np.median(buffers))
         known.sort()
-        early = [decision for _, decision in known]
-        turns = sum(first != second for first, second in zip(early, early[1:]))
-        if not early[0] or early[-1] or turns != 1:
-            raise SimulationError(f"flip search: decisions {early} at {[round(e * 1e12, 2) for e, _ in known]} ps "
-                                  "do not change once from early to late")
-        last = early.index(False) - 1
+        decisions = [decision for _, decision in known]
+        turns = sum(first != second for first, second in zip(decisions, decisions[1:]))
+        if turns > 1:
+            raise SimulationError(f"flip search: decisions {decisions} at {[round(e * 1e12, 2) for e, _ in known]} ps "
+                                  "change more than once")
+        if turns == 0:
+            side = known[-1][0] if decisions[0] else known[0][0]
+            step = 12e-12 if decisions[0] else -12e-12
+            errors = [side + step * (k + 1) for k in range(4)]
+            continue
+        last = decisions.index(False) - 1
         low, high = known[last][0], known[last + 1][0]
+        if high - low <= FLIP_RESOLUTION:
+            return 0.5 * (low + high)
         errors = list(np.linspace(low, high, 6)[1:-1])
-    return 0.5 * (low + high)
+    raise SimulationError(f"flip search: no flip within {FLIP_RESOLUTION * 1e12:.1f} ps after {FLIP_ROUNDS} rounds: "
+                          f"{[(round(e * 1e12, 2), d) for e, d in known]}")
 
 
 def segment_periods(data, steps, t_segment, settle=0.9e-9):
@@ -680,15 +698,10 @@ def fits(c, folder, head):
         charge, static = 0.5 * (i1 * t1 + i2 * t2), 0.0
 
     # the divider's first edge after the common release, counted in ring edges, and the reference buffer
+    divider_first, divider_delay, _ = first_edges(domain_data)
     t = domain_data["time"]
     feedback = crossings(t, domain_data["fb"], 0.3)
-    ring = crossings(t, domain_data["out"], 0.3)
-    feedback, ring = feedback[feedback > RING_START], ring[ring > RING_START]
-    if feedback.size == 0:
-        raise SimulationError("the divider gave no feedback edge in the fit run")
-    before = np.nonzero(ring < feedback[0])[0]
-    if before.size == 0:
-        raise SimulationError("feedback edge before the first ring edge in the fit run")
+    feedback = feedback[feedback > RING_START]
     clock = crossings(t, domain_data["clk_ref"], c["vdd"] / 2)
     clock = clock[clock > CLOCK_START]
     if clock.size == 0:
@@ -702,16 +715,62 @@ def fits(c, folder, head):
     complement = complement[complement > feedback[0] - T_TARGET / 2]
     if complement.size == 0:
         raise SimulationError("fb_b never fell after the first feedback edge in the fit run")
+    flip_edge = (FLIP_MODULUS + divider_first - N - 1) * T_TARGET + divider_delay
+
+    # The preset itself, on the LDO from the state that the loop decks start from, beside the flip search.
+    # The fine line bends at the stage boundaries by up to half a proportional step over the 16 legs between
+    # the fit runs, so the preset is moved by what this run reads at its whole legs, and the run gives the
+    # time from the ring's first edge to the divider's first edge there.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        flip_job = pool.submit(flip_error, c, folder, head, state["vdco"], ring_edges, flip_edge)
+        preset_job = pool.submit(run, head + ring_deck(c, band, [(legs, 0, state["vdco"])], 0.6, "preset.raw",
+                                                       full=True, ldo=state, t_segment=FIRST_RUN), "fit_preset")
+        flip, _ = flip_job.result(), preset_job.result()
+    preset_data = read_raw(folder / "preset.raw")
+    at_legs = segment_periods(preset_data, [(legs, 0, state["vdco"])], FIRST_RUN, settle=DOMAIN_SETTLE)[0]
+    preset_first, _, first_feedback = first_edges(preset_data)
+    if preset_first != divider_first:
+        raise SimulationError(f"the divider's first edge comes on ring edges {divider_first} and {preset_first} "
+                              f"at {first} and {legs} legs")
+    # Started from uic, the ring's nodes charge from vdco, which then sits a fraction of a millivolt low and
+    # takes tens of nanoseconds to come back. The first feedback edge is read as it comes, since the transistor
+    # run starts the same way, but the period is moved to the vdco that the LDO holds.
+    fitted = period_start
+    held = at_legs["period"] * (1 - per_volt * (state["vdco"] - at_legs["vdco"]))
+    exact = legs + (T_TARGET - prop / 2 - held) / per_leg
+    sixteenths = int(round(exact * 16))
+    moved, fraction = divmod(sixteenths, 16)
+    if not 0 <= moved <= 119 or abs(moved - legs) > 2:
+        raise SimulationError(f"the preset run at {legs} legs puts the preset at {exact:.2f} legs")
+    period = held + per_leg * (sixteenths / 16 - legs)
+    period_start = held + per_leg * (moved - legs)
+    first_feedback += (divider_first - 1) * per_leg * (moved - legs)
     return {
-        "band": band, "legs": legs, "fraction": fraction, "period": period, "period_start": period_start,
+        "band": band, "legs": moved, "fraction": fraction, "period": period, "period_start": period_start,
         "per_leg": per_leg, "prop": prop, "per_volt": per_volt,
         "vdco": state["vdco"], "ldo": state, "load_static": static, "load_charge": charge,
-        "divider_first": int(before[-1] + 1), "divider_delay": float(feedback[0] - ring[before[-1]]),
-        "first_feedback": float(feedback[0] - ring[0]), "first_legs": first,
+        "divider_first": divider_first, "divider_delay": divider_delay,
+        "first_feedback": first_feedback, "preset_run": {"legs": legs, "period": at_legs["period"],
+                                                         "held": held, "fitted": fitted,
+                                                         "vdco": at_legs["vdco"]},
         "refbuf_delay": float(clock[0] - CLOCK_START - RAMP / 2), "band_mid_ps": [float(x) for x in mid * 1e12],
-        "output_skew": float(complement[0] - feedback[0]), "ring_edges": ring_edges,
-        "flip_error": flip_error(c, folder, head, state["vdco"], ring_edges),
+        "output_skew": float(complement[0] - feedback[0]), "ring_edges": ring_edges, "flip_error": flip,
     }
+
+
+def first_edges(data):
+    """Ring edge that the divider's first feedback edge follows, its delay after that edge, and the time
+    from the ring's first edge."""
+    t = data["time"]
+    feedback = crossings(t, data["fb"], 0.3)
+    ring = crossings(t, data["out"], 0.3)
+    feedback, ring = feedback[feedback > RING_START], ring[ring > RING_START]
+    if feedback.size == 0:
+        raise SimulationError("the divider gave no feedback edge in the fit run")
+    before = np.nonzero(ring < feedback[0])[0]
+    if before.size == 0:
+        raise SimulationError("feedback edge before the first ring edge in the fit run")
+    return int(before[-1] + 1), float(feedback[0] - ring[before[-1]]), float(feedback[0] - ring[0])
 
 
 # analysis
@@ -816,8 +875,9 @@ def judge(errors, early, prop):
     # the limit cycle: from the first change of decision to the end
     change = np.nonzero(early[1:] != early[:-1])[0]
     if change.size == 0 or errors.size - (change[0] + 1) < 3:
-        raise SimulationError(f"the decision did not settle into a limit cycle in {errors.size} cycles: "
-                              f"errors {np.round(errors * 1e12, 1)} ps")
+        return {"sign_right": False, "limit_cycle": False, "started_clear": False, "agree": False, "shrink": False,
+                "response": np.nan, "holds": False, "turns": int(change.size), "static_error": np.nan,
+                "window": None}
     static = errors[change[0] + 1:].mean()
 
     # Decisions are judged against the lock point rather than zero, because the detector's own offset
@@ -840,7 +900,8 @@ def judge(errors, early, prop):
     holds = bool((not decided.any() or after[decided].mean() > 0)
                  and (decided.all() or after[~decided].mean() < 0))
     sign_right = started_clear and agree and shrink and responds and holds
-    return {"sign_right": sign_right, "started_clear": started_clear, "agree": agree, "shrink": shrink,
+    return {"sign_right": sign_right, "limit_cycle": True, "started_clear": started_clear, "agree": agree,
+            "shrink": shrink,
             "response": response, "holds": holds, "turns": int(change.size), "static_error": static,
             "window": int(change[0] + 1)}
 
@@ -851,17 +912,90 @@ def analyse_transistor(data, vdd, period, prop):
     counted = bool(per_cycle.size >= TRANSISTOR_CYCLES - 1 and np.all(per_cycle == N)
                    and steps.size >= TRANSISTOR_CYCLES - 2 and np.all(steps == N))
 
+    # Without a limit cycle there is no lock point, so no static error or jitter; power is read over the
+    # same last cycles either way.
     judged = judge(errors, early, prop)
-    window = slice(judged["window"], None)
     t = data["time"]
-    start = max(edges[window][0], edges[-1] - (JITTER_CYCLES - 0.5) * T_REF)
-    out_edges = periodjitter.edges(t, data["out_clk"], vdd / 2)
-    jitter = periodjitter.period_jitter_pp(out_edges, start=start, stop=edges[-1])
+    start = edges[-1] - (JITTER_CYCLES - 0.5) * T_REF
+    jitter = np.nan
+    if judged["limit_cycle"]:
+        start = max(edges[judged["window"]], start)
+        out_edges = periodjitter.edges(t, data["out_clk"], vdd / 2)
+        jitter = periodjitter.period_jitter_pp(out_edges, start=start, stop=edges[-1])
     span = (t >= start) & (t <= edges[-1])
     power = -vdd * np.trapezoid(data["i(vdd)"][span], t[span]) / (t[span][-1] - t[span][0])
     return {**judged, "locked": int(counted and judged["sign_right"]), "counted": counted,
             "initial_error": errors[0], "jitter": jitter, "power": power, "errors": errors, "early": early,
             "per_cycle": per_cycle, "steps": steps, "window_start": start}
+
+
+# the model on the same phase step
+
+def build_phase_step(folder):
+    """Verilator binary of the model's phase step bench."""
+    command = ["verilator", "--binary", "--timing", "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-lint",
+               "-Wno-style", "--top-module", "phase_step_tb", "-Mdir", str(folder / "obj_phase_step"),
+               "--build-jobs", "1", "-f", str(ROOT / "rtl" / "files.f"), "-f", str(ROOT / "model" / "files.f"),
+               str(ROOT / "model" / "phase_step_tb.sv")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    (folder / "build_phase_step.log").write_text(done.stdout + done.stderr)
+    binary = folder / "obj_phase_step" / "Vphase_step_tb"
+    if done.returncode != 0 or not binary.exists():
+        raise SimulationError(f"Verilator build of the phase step bench failed; see {folder / 'build_phase_step.log'}")
+    return binary
+
+
+def model_parameters(c, fit):
+    """The model's blocks at this corner's fits: a straight fine line through the preset, the proportional
+    step, the divider's delay, the reference buffer and the detector's flip point."""
+    return {
+        "n": N, "cycles": TRANSISTOR_CYCLES, "track_band": fit["band"], "track_legs": fit["legs"],
+        "track_fraction": fit["fraction"],
+        "dco_t0_ps": (fit["period_start"] - fit["per_leg"] * fit["legs"]) * 1e12, "dco_tc_ps": 0.0,
+        "dco_g1_ps": fit["per_leg"] * 1e12, "dco_g2_ps": 0.0, "dco_gbf_ps": 0.0, "dco_kv": fit["per_volt"],
+        "dco_vnom": fit["vdco"], "dco_tprop_ps": fit["prop"] * 1e12, "dco_vmin": 0.3,
+        "ldo_vout": fit["vdco"], "ldo_tau_ps": 10.0, "ldo_psrr_gain": 0.0, "ldo_psrr_phase_deg": 0.0,
+        "ldo_dropout": 0.02, "vdd": c["vdd"], "rail_pp": 0.0, "rail_hz": 10e6, "rail_phase_deg": 0.0,
+        "rail_step_ps": 10.0, "t_cq_ps": fit["divider_delay"] * 1e12, "t_ls_ps": 20.0, "t_ctl_ps": 10.0,
+        "t_ref_ps": fit["refbuf_delay"] * 1e12, "t_out_ps": 30.0, "det_offset_ps": fit["flip_error"] * 1e12,
+        "det_aperture_ps": 1.0, "det_latency_ps": 60.0, "seed": 1,
+    }
+
+
+def run_model(binary, parameters, first_ref, name, folder):
+    """One run of the phase step bench; returns its figure lines."""
+    arguments = [f"+{key}={value:.9g}" if isinstance(value, float) else f"+{key}={value}"
+                 for key, value in {**parameters, "first_ref_ps": first_ref}.items()]
+    done = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or "done" not in log.splitlines():
+        raise SimulationError(f"{name}: the model did not run to its end; see {folder / name}.log")
+    return [line.split()[1:] for line in log.splitlines() if line.startswith("figure ")]
+
+
+def phase_step(binary, c, fit, errors, folder):
+    """The model from the same codes and the same first error relative to the flip point, over the same
+    cycles. Returns the model's errors (fb minus reference) and the largest difference from the transistor
+    run's as a percentage of the first error."""
+    parameters = model_parameters(c, fit)
+    timing = dict((kind, float(value)) for kind, value in run_model(binary, parameters, 0.0, "model_timing", folder))
+    start = (errors[0] - fit["flip_error"]) * 1e12
+    # the model's detector reads clk_ref + offset - fb, positive for an early fb
+    first_ref = timing["first_fb"] - start - parameters["det_offset_ps"] - parameters["t_ref_ps"]
+    found = run_model(binary, parameters, first_ref, "model_step", folder)
+    model = []
+    for kind, _, value, _ in (line for line in found if line[0] == "error"):
+        error = float(value)
+        if error > 0.5 * T_REF * 1e12:
+            error -= T_REF * 1e12
+        model.append(fit["flip_error"] - error * 1e-12)
+    model = np.array(model)
+    count = min(model.size, errors.size)
+    if count < TRANSISTOR_CYCLES - 1:
+        raise SimulationError(f"the model gave {model.size} decisions and the transistor run {errors.size}")
+    difference = np.abs(model[:count] - errors[:count]).max()
+    return model, float(difference / abs(errors[0] - fit["flip_error"]) * 100)
 
 
 def count_transistors(netlist, top):
@@ -889,6 +1023,8 @@ def main():
     if missing:
         raise SimulationError(f"signoff netlisted no {', '.join(missing)}")
 
+    builder = ThreadPoolExecutor(max_workers=1)
+    model_build = builder.submit(build_phase_step, folder)
     fit = fits(c, folder, head)
     (folder / "fit.json").write_text(json.dumps(fit, indent=1))
     fitted = time.time()
@@ -905,16 +1041,21 @@ def main():
 
     settle = analyse_settling(read_raw(folder / "settle.raw"), vdd)
     whole = analyse_transistor(inside(read_raw(folder / "whole.raw")), vdd, fit["period"], fit["prop"])
+    model, step_error = phase_step(model_build.result(), c, fit, whole["errors"], folder)
+    builder.shutdown()
 
     cpu, points = usage(whole_log)
     parents = "".join((ROOT / "spice" / f"{name}.sp").read_text().lower() for name in PARENTS)
     devices = count_transistors(netlist + parents, ["amadco_analog"])
     simulated = (read_raw(folder / "whole.raw")["time"][-1]) * 1e12
+    held = {}
+    if whole["limit_cycle"]:
+        held = {"static_phase_error_ps": whole["static_error"] * 1e12, "period_jitter_pp_ps": whole["jitter"] * 1e12}
     report(
         locked=int(settle["locked"] and whole["locked"]),
-        static_phase_error_ps=whole["static_error"] * 1e12,
-        period_jitter_pp_ps=whole["jitter"] * 1e12,
+        **held,
         analog_power_mw=whole["power"] * 1e3,
+        phase_step_error_pct=step_error,
         settle_locked=settle["locked"],
         settle_initial_error_ps=settle["initial_error"] * 1e12,
         settle_lock_ns=settle["lock_at"] * 1e9,
@@ -934,6 +1075,7 @@ def main():
         wall_minutes=(time.time() - began) / 60,
     )
     print(f"# errors ps {np.round(whole['errors'] * 1e12, 2).tolist()}", file=sys.stderr)
+    print(f"# model errors ps {np.round(model * 1e12, 2).tolist()}", file=sys.stderr)
     print(f"# early {whole['early'].astype(int).tolist()} ring edges {whole['per_cycle'].tolist()} "
           f"count steps {whole['steps'].tolist()}", file=sys.stderr)
     print(f"# started clear {whole['started_clear']}, clear decisions agree {whole['agree']}, error shrinks "

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -58,18 +59,36 @@ def run(deck, name, folder=None, timeout_s=3600):
     folder = Path(folder or workdir())
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
+    # ngspice starts two OpenMP threads unless told otherwise, which took 1.8 times the CPU of one thread for
+    # the same run on a loaded machine.
+    if not re.search(r"^\.control\s*$", deck, re.M | re.I):
+        raise SimulationError(f"{name}: the deck has no .control section to set one thread in")
+    if not re.search(r"^\s*set\s+num_threads\s*=\s*1\s*$", deck, re.M):
+        deck = re.sub(r"^(\.control\s*)$", r"\1\nset num_threads=1", deck, count=1, flags=re.M | re.I)
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice did not finish in {timeout_s} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+
+    # The child is reaped here rather than by subprocess, to read its own CPU time for the run ledger.
+    began = time.time()
+    with open(folder / f"{name}.log", "w+", errors="replace") as sink:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=sink, stderr=subprocess.STDOUT)
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.time() - began > timeout_s:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise SimulationError(f"{name}: ngspice did not finish in {timeout_s} s")
+            time.sleep(0.2)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        sink.seek(0)
+        log = sink.read()
+    with open(folder / "runs.csv", "a") as ledger:
+        ledger.write(f"{name},{began:.1f},{time.time():.1f},{usage.ru_utime + usage.ru_stime:.1f}\n")
     found = _ERROR.findall(log)
-    if done.returncode != 0 or found:
+    if process.returncode != 0 or found:
         bad = [line for line in log.splitlines() if _ERROR.search(line)][:3]
-        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): {bad}; see {folder / name}.log")
+        raise SimulationError(f"{name}: ngspice failed (exit {process.returncode}): {bad}; see {folder / name}.log")
     return log
 
 

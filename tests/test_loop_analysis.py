@@ -189,7 +189,67 @@ def test_a_loop_still_turning_after_its_flip_holds():
     assert judged["holds"] and judged["turns"] == 1
 
 
-def test_no_change_of_decision_fails():
+def test_no_change_of_decision_is_no_lock():
     errors, early = trajectory(-60e-12)
+    judged = loop.judge(errors, early, PROP)
+    assert not judged["limit_cycle"] and not judged["sign_right"]
+    assert np.isnan(judged["static_error"])
+
+
+# The model against the transistor run on the same phase step, with the model's runs stood in for
+
+FIT = {"band": 6, "legs": 62, "fraction": 9, "period_start": 333.07e-12, "per_leg": 0.255e-12, "prop": 0.251e-12,
+       "per_volt": 2.5, "vdco": 0.6, "divider_delay": 22e-12, "refbuf_delay": 21e-12, "flip_error": -2e-12}
+
+
+def stand_in(model_errors_ps, placed):
+    """run_model that times fb at 5000 ps, then gives the model's detector errors (clk_ref + offset - fb)."""
+    def run_model(binary, parameters, first_ref, name, folder):
+        if first_ref == 0.0:
+            return [["ring_start", "900"], ["first_fb", "5000"]]
+        placed.append(first_ref)
+        return [["error", str(k), f"{value:.4f}", "1"] for k, value in enumerate(model_errors_ps)]
+    return run_model
+
+
+def test_a_model_on_the_transistor_trajectory_gives_no_difference(monkeypatch):
+    errors = np.array([-9, -6, -7, -4, -3, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
+    placed = []
+    monkeypatch.setattr(loop, "run_model", stand_in(-(errors - FIT["flip_error"]) * 1e12, placed))
+    model, difference = loop.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
+    assert difference == pytest.approx(0, abs=1e-6)
+    assert np.allclose(model, errors)
+    # first reference edge: fb at 5000 ps, 7 ps early of the flip, through the 21 ps buffer and the -2 ps offset
+    assert placed[0] == pytest.approx(5000 + 7 + 2 - 21)
+
+
+def test_a_model_one_picosecond_off_in_one_cycle_reads_as_a_share_of_the_first_error(monkeypatch):
+    errors = np.array([-9, -6, -7, -4, -3, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
+    model_errors = -(errors - FIT["flip_error"]) * 1e12
+    model_errors[4] -= 1.0
+    monkeypatch.setattr(loop, "run_model", stand_in(model_errors, []))
+    _, difference = loop.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
+    assert difference == pytest.approx(100 / 7, rel=1e-6)
+
+
+def test_a_model_with_the_sign_swapped_is_far_off(monkeypatch):
+    errors = np.array([-9, -6, -7, -4, -3, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
+    monkeypatch.setattr(loop, "run_model", stand_in((errors - FIT["flip_error"]) * 1e12, []))
+    _, difference = loop.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
+    assert difference == pytest.approx(200, rel=1e-6)
+
+
+def test_a_late_model_feedback_edge_reads_as_late_not_a_period_early(monkeypatch):
+    errors = np.array([-9, -6, -7, -4, -3, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
+    model_errors = -(errors - FIT["flip_error"]) * 1e12
+    model_errors[5] = 4000 - 1.0   # fb 1 ps after clk_ref + offset: the detector still holds the last fb edge
+    monkeypatch.setattr(loop, "run_model", stand_in(model_errors, []))
+    model, _ = loop.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
+    assert model[5] == pytest.approx(FIT["flip_error"] + 1e-12)
+
+
+def test_a_model_that_stops_early_fails(monkeypatch):
+    errors = np.array([-9, -6, -7, -4, -3, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
+    monkeypatch.setattr(loop, "run_model", stand_in([7.0, 4.0], []))
     with pytest.raises(SimulationError):
-        loop.judge(errors, early, PROP)
+        loop.phase_step(None, {"vdd": 0.7}, FIT, errors, None)

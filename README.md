@@ -246,9 +246,13 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 The whole loop would take well over 30 minutes a corner to settle on transistors, so the loop bench makes the two
 runs the specification allows in its place, side by side. Both start from codes that the bench finds from its own
 light fits at the corner: the band, leg count and sixteenths of a leg for 3.0 GHz, the period moved to the vdco
-that the LDO holds at the domain's measured load, the proportional step, the time from the ring's first edge to the
-divider's first feedback edge a modulus later, and the refbuf delay. The search for the detector's flip point runs
-the divider at modulus 8, which brings its first feedback edge soonest.
+that the LDO holds at the domain's measured load, the proportional step, and the refbuf delay. A run of the whole
+vdco domain at the preset's whole legs, started from the LDO state that the loop decks start from, then reads the
+period there and the time from the ring's first edge to the divider's first feedback edge, and the preset is moved
+by what it reads: the fine line bends at the stage boundaries by up to half a proportional step over the 16 legs
+between the fit runs. Beside it, the search for the detector's flip point runs the divider at modulus 8, which
+brings its first feedback edge soonest. Each round of four trials reads its own feedback and reference edges and
+places the next from them, and the search stops at a bracket of 1.2 ps, two rounds at every corner so far.
 
 The settling run has a behavioural DCO, prescaler, capture and divider built from those fits, with the transistor
 LDO, refbuf, detector and output path and the real RTL through `d_cosim` with Verilator. It starts from the preset
@@ -257,16 +261,25 @@ transistor run has every analog block as transistors and the same RTL, starts in
 fb 7 ps before the detector's flip point as the bench fits it, and runs ten reference cycles at N = 12. It must
 show N DCO edges in every cycle and the same count from the capture path. Its start must lie over 4 ps from the lock
 point it then holds, every decision over 4 ps from that point must point the right way, the error must shrink over
-the first cycles, the phase must move with each decision by at least half the proportional leg's step, and once
-the decision has first flipped the phase must on average move the way each decision asks. `locked` is 1 only when
-both runs show lock. Static phase error, period jitter and analog power are read from the transistor run.
+the first cycles, the phase must move with each decision by at least half the proportional leg's step, and once the
+decision has first flipped the phase must on average move the way each decision asks. `locked` is 1 only when
+both runs show lock. Static phase error, period jitter and analog power are read from the transistor run. A run
+whose decision never changes has no lock point, so it gives `locked` = 0 and no static phase error or jitter.
+
+The model then runs the same ten cycles (model_phase_step): the real-number model around the same RTL, with its DCO
+a straight fine line through the preset run's period, the fitted leg and proportional steps, and the divider delay,
+reference buffer and flip point of the fits, started in lock from the same codes with the same first error from the
+flip point. The figure is the largest difference between the two error trajectories over the ten cycles, as a
+percentage of that first error. Both sides are this bench's own runs: the model on this corner's fits against the
+transistor run.
 
 In both runs the logic goes through its own reset and the register writes that start it from the presets on a fast
 bench clock, and takes the reference from the edge that starts the ring. The reference is then placed from the fits,
 not from the run's own feedback edges: in the settling run from the fitted ring edge that the behavioural divider
-fires on, in the transistor run from the first fit run's own start, moved by the period difference of the preset. Every logic output is low from time zero, as Verilator starts it, rather than at
-the bridge's undefined level. Both runs keep one step of at most 1 ps, since a finer step in the jitter window moved
-the ring's period by 0.3 ps, a frequency step the loop would have had to correct.
+fires on, in the transistor run from the preset run's own start. Every logic output is low from time zero, as
+Verilator starts it, rather than at the bridge's undefined level. Both runs keep one step of at most 1 ps, since a
+finer step in the jitter window moved the ring's period by 0.3 ps, a frequency step the loop would have had to
+correct.
 
 ## Repository
 

@@ -309,6 +309,22 @@ but at ss the preset lay 18 legs from the fit run, beyond its second code, and t
 from the lock point, which the bench does not count as a clear start. Not fixed yet: a second long fit run at the
 other code would let the bench interpolate instead.
 
+**Decision latch powered up high at ss.** In the loop bench runs of 2026-12-21 from 17:33 the ss transistor run
+again started about 4 ps later than placed. The retime block's SR latch powered up with bb_now high at ss and low at
+tt, so the proportional leg was on for the twelve periods before the first decision at ss only, about 3 ps of phase.
+The preset run and both loop decks now start with bb_now low.
+
+**Preset read on a sagging vdco.** The same runs moved the preset by a run of the whole domain at its own legs. At tt
+that preset left the ring too fast to pull in at all: the run read 333.15 ps while vdco was still 0.17 mV below the
+LDO's state, because the ring's nodes charge from vdco at the start from uic and the LDO takes tens of nanoseconds to
+win it back. In the ten-cycle run the same legs ran at 333.01 ps once vdco had come back. The period read in the
+preset run is now moved to the LDO's vdco, which gives 333.01 ps, while the first feedback edge is still read as it
+comes, since the ten-cycle run starts the same way.
+
+**Flip search placed off its own edges.** The first version of the faster flip search placed every later round from
+a fixed buffer delay of 22 ps, 4 ps short at ss, so its refined trials all landed on one side and it ran out of
+rounds. Each round now reads the feedback edge and the buffer delay from the last one.
+
 ## Ripple bench
 
 **Drift counted as jitter.** At ss the LDO was still settling during the quiet run, so its raw period spread (1.07 ps)
@@ -317,3 +333,12 @@ quiet spread is taken (0.36 ps), which makes the reported figure larger.
 
 **Bench cut by its time-out.** A corner takes about 48 minutes of wall time on a loaded machine, so the bench's limit
 is 60 minutes.
+
+## CI time
+
+**Two threads for every ngspice run.** The loop, dco, counters and detector benches never set `num_threads`, so
+ngspice ran its device evaluation on two OpenMP threads. On a loaded machine a 10 ns piece of the settling run took
+36.2 s of CPU on two threads and 20.6 s on one, with the wall time 42.6 and 37.6 s. ngspice's own "Total analysis
+time", which the loop bench had reported as CPU, is wall time. Every run now goes through one function that puts
+`set num_threads=1` at the top of the deck's control section and refuses a deck without one, and each run's own CPU
+time is read from the child process into a ledger beside the decks.
