@@ -1,13 +1,18 @@
 #!/usr/bin/env python3
-"""Bench counters: prescaler speed and recovery, divider ratios and restart, capture of the prescaler state."""
+"""Bench counters: prescaler, divider and capture on transistors, and an N step through them against the model."""
 
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model as system_model  # noqa: E402
 from spicerun import SimulationError, corner, crossings, header, read_wrdata, report, run, workdir  # noqa: E402
+from transistors import count, read_subcircuits  # noqa: E402
 
 VDCO = 0.60                       # vref at every corner, standing in for the LDO
 HALF = VDCO / 2
@@ -17,6 +22,16 @@ DIVIDER_GHZ = 4.0
 CAPTURE_DCO_GHZ = 3.5
 CAPTURE_PHASES = 12
 LEGAL = ["0000", "1000", "1100", "1110", "1111", "0111", "0011", "0001"]
+
+# N step at 3.0 GHz on a 250 MHz reference, and the reference edges at which the logic moves div_p and
+# div_sync. JUMP lasts 30 reference cycles in the model and is cut to 3 here, and div_sync is held for one
+# cycle instead of the 40 or so of STOP, SET_BAND and acquisition, because the held divider does nothing.
+NSTEP_REF_PS = 4000.0
+NSTEP_DCO_PS = NSTEP_REF_PS / 12
+NSTEP_FIRST_REF_PS = 500.0
+NSTEP_P_BEFORE, NSTEP_P_AFTER = 4, 5
+NSTEP_RELEASE, NSTEP_JUMP, NSTEP_STOP, NSTEP_HANDOFF = 0, 3, 6, 7
+NSTEP_FB_AFTER = 4
 
 
 class Undecided(SimulationError):
@@ -47,7 +62,7 @@ def deck(title, body, stop, probes, name):
     lines = [f"* {title}", header(["divider"]),
              "Vdco vdco 0 {vref}", "Vdd vdd 0 {vdd}", *body,
              ".option method=trap rshunt=1e10", f".tran 1p {stop:.6e} 0 1p",
-             ".control", "run", f"wrdata {name}.txt " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
+             ".control", "set num_threads=1", "run", f"wrdata {name}.txt " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -255,6 +270,179 @@ def capture_sweep():
     return errors, min(delays), max(delays)
 
 
+# N step, transistors against the model
+
+def steps_pwl(start, changes, level, edge):
+    """Logic line from a start value through (mid-time, value) changes, each ramp centred on its time."""
+    points = [(0.0, start * level)]
+    value = start
+    for when, new in changes:
+        points += [(when - edge / 2, value * level), (when + edge / 2, new * level)]
+        value = new
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def n_step_schedule():
+    """Edge times of the clock, the reference and the logic lines, shared by both runs (ramp mids, s)."""
+    period, ref_period = NSTEP_DCO_PS * 1e-12, NSTEP_REF_PS * 1e-12
+    control = system_model.DELAYS["t_ctl_ps"] * 1e-12
+
+    def ref_mid(edge):
+        return NSTEP_FIRST_REF_PS * 1e-12 + EDGE / 2 + edge * ref_period
+
+    # The logic lines switch t_ctl after a reference edge, as in the model. The DCO rises a quarter
+    # cycle after that, so neither edge that samples them, nor the one that samples the reference, is
+    # near a change: inside those apertures either DCO cycle is right for both sides.
+    rising = ref_mid(0) + control + period / 4
+    rising -= np.floor((rising - 2 * EDGE) / period) * period
+
+    # four fb edges after the restart at N = 13, and two DCO cycles to spare
+    stop = ref_mid(NSTEP_HANDOFF) + control + (NSTEP_FB_AFTER * (8 + NSTEP_P_AFTER) + 2) * period
+    dco_up = np.arange(rising, stop, period)
+    refs = [ref_mid(k) for k in range(int((stop - ref_mid(0)) / ref_period) + 1) if ref_mid(k) + 3 * period < stop]
+    return {
+        "stop": stop,
+        "dco_up": dco_up,
+        "dco_down": dco_up + period / 2,
+        "ref_up": np.array(refs),
+        "ref_down": np.array(refs) + ref_period / 2,
+        "sync": [(ref_mid(NSTEP_RELEASE) + control, 0), (ref_mid(NSTEP_STOP) + control, 1),
+                 (ref_mid(NSTEP_HANDOFF) + control, 0)],
+        "p": [(ref_mid(NSTEP_JUMP) + control, NSTEP_P_AFTER)],
+        "reads": np.array(refs) + 3 * period,
+    }
+
+
+def cycle_indices(times, rising):
+    """Index of the last rising DCO edge before each time."""
+    index = np.searchsorted(rising, np.asarray(times, dtype=float), side="left") - 1
+    if np.any(index < 0):
+        raise SimulationError("n step: an edge before the first DCO edge")
+    return [int(k) for k in index]
+
+
+def mismatches(ours, theirs):
+    """Fewest entries to change, add or remove to turn one list into the other (edit distance).
+
+    Entries are DCO cycle indices or captured states such as "0110", with x for an undecided bit.
+    """
+    for name, values in (("transistor", ours), ("model", theirs)):
+        if not isinstance(values, (list, tuple)) or not values:
+            raise SimulationError(f"n step: the {name} list is empty")
+        indices = all(isinstance(v, int) and not isinstance(v, bool) and v >= 0 for v in values)
+        states = all(isinstance(v, str) and re.fullmatch("[01x]{4}", v) for v in values)
+        if not (indices or states):
+            raise SimulationError(f"n step: the {name} list holds something other than cycles or states: {values}")
+    if type(ours[0]) is not type(theirs[0]):
+        raise SimulationError("n step: cycles compared with states")
+    previous = list(range(len(theirs) + 1))
+    for row, mine in enumerate(ours, 1):
+        current = [row]
+        for column, other in enumerate(theirs, 1):
+            current.append(min(previous[column] + 1, current[-1] + 1, previous[column - 1] + (mine != other)))
+        previous = current
+    return previous[-1]
+
+
+def model_events(figures):
+    """fb and strobe rise times (s) and phase readings of the model run; any other line fails."""
+    found = {"fb": [], "strobe": [], "phase": []}
+    for fields in figures:
+        kind = fields[0] if fields else ""
+        shape = {"fb": 2, "strobe": 2, "phase": 3}.get(kind)
+        try:
+            when = float(fields[1]) * 1e-12 if shape == len(fields) else float("nan")
+        except ValueError:
+            when = float("nan")
+        if not np.isfinite(when) or (kind == "phase" and not re.fullmatch("[01]{4}", fields[2])):
+            raise SimulationError(f"n step: unreadable model line 'figure {' '.join(fields)}'")
+        found[kind].append((when, fields[2]) if kind == "phase" else when)
+    return found
+
+
+def n_step_transistors(plan):
+    vdd = corner()["vdd"]
+    bits = {k: [(when, (value >> k) & 1) for when, value in plan["p"]] for k in range(3)}
+    body = [f"Vin src 0 pwl({clock_pwl(plan['dco_up'] - EDGE / 2, plan['dco_down'] - EDGE / 2, VDCO, EDGE)})",
+            "Rin src in 100",
+            # dco_en stays high. The clean clock runs on through STOP, where the ring would stop, and a
+            # prescaler cleared under a running clock is not a case the chip has.
+            "Ven en 0 {vdd}",
+            "Xpre in en q0 q1 q2 q3 pclk vdco 0 prescaler",
+            f"Vref refsrc 0 pwl({clock_pwl(plan['ref_up'] - EDGE / 2, plan['ref_down'] - EDGE / 2, vdd, EDGE)})",
+            "Rref refsrc clk_ref 200",
+            "Xcap clk_ref in q0 q1 q2 q3 strobe p0 p1 p2 p3 vdco 0 capture",
+            *[f"Vp{k} psrc{k} 0 pwl({steps_pwl((NSTEP_P_BEFORE >> k) & 1, bits[k], vdd, EDGE)})" for k in range(3)],
+            *[f"Rp{k} psrc{k} div_p{k} 1k" for k in range(3)],
+            f"Vsync syncsrc 0 pwl({steps_pwl(1, plan['sync'], vdd, EDGE)})",
+            "Rsync syncsrc div_sync 1k",
+            "Xdiv in div_p0 div_p1 div_p2 div_sync fb fb_b vdco 0 divider",
+            "Xsense clk_ref fb fb_b outp outn vdd 0 sense_amp",
+            initial("xpre", "xcap", "xdiv"),
+            *loads(["pclk", "strobe", "p0", "p1", "p2", "p3"])]
+    probes = ["in", "clk_ref", "div_sync", "fb", "strobe", "p0", "p1", "p2", "p3"]
+
+    table = read_subcircuits()
+    devices = sum(count(name, table) for name in ("prescaler", "capture", "divider", "sense_amp"))
+    devices += 6 * count("lvlshift", table)
+    started = sum(os.times()[2:4])
+    t, w = simulate("N step, prescaler, capture and divider", body, plan["stop"], probes, "n_step")
+    cpu = sum(os.times()[2:4]) - started
+    print(f"# n step: {devices} transistors over {plan['stop'] * 1e9:.2f} ns, "
+          f"{devices * plan['stop'] * 1e12 / 1e6:.1f} M transistor-ps, {cpu:.0f} s CPU", file=sys.stderr)
+
+    phases = []
+    for when in plan["reads"]:
+        bits_read = ""
+        for name in ("p0", "p1", "p2", "p3"):
+            try:
+                bits_read += level_at(t, w[name], when, name)
+            except Undecided:
+                bits_read += "x"
+        phases.append(bits_read)
+    return {"fb": crossings(t, w["fb"], HALF), "strobe": crossings(t, w["strobe"], HALF), "phase": phases}
+
+
+def n_step_model(plan):
+    folder = workdir().resolve() / "n_step_model"
+    folder.mkdir(parents=True, exist_ok=True)
+    events = [(0.0, "dco", 0), (0.0, "clk_ref", 0), (0.0, "en", 1), (0.0, "sync", 1), (0.0, "p", NSTEP_P_BEFORE)]
+    events += [(when, "dco", 1) for when in plan["dco_up"]] + [(when, "dco", 0) for when in plan["dco_down"]]
+    events += [(when, "clk_ref", 1) for when in plan["ref_up"]] + [(when, "clk_ref", 0) for when in plan["ref_down"]]
+    events += [(when, "sync", value) for when, value in plan["sync"]]
+    events += [(when, "p", value) for when, value in plan["p"]]
+    events += [(when, "read", 0) for when in plan["reads"]] + [(plan["stop"], "stop", 0)]
+    events.sort(key=lambda event: event[0])
+    stimulus = folder / "stimulus.txt"
+    stimulus.write_text("".join(f"{when * 1e12:.3f} {name} {value}\n" for when, name, value in events))
+
+    binary = system_model.build("n_step_tb", folder)
+    parameters = {"t_cq_ps": float(system_model.DELAYS["t_cq_ps"]), "stimulus": str(stimulus)}
+    found = model_events(system_model.simulate(binary, parameters, "n_step", folder))
+    reads = [when for when, _ in found["phase"]]
+    if len(reads) != len(plan["reads"]) or not np.allclose(reads, plan["reads"], atol=1e-15):
+        raise SimulationError(f"n step: the model read the phase {len(reads)} times, not {len(plan['reads'])}")
+    return {"fb": found["fb"], "strobe": found["strobe"], "phase": [state for _, state in found["phase"]]}
+
+
+def n_step():
+    plan = n_step_schedule()
+    ours = n_step_transistors(plan)
+    theirs = n_step_model(plan)
+    total = 0
+    for kind in ("fb", "strobe", "phase"):
+        if kind == "phase":
+            mine, other = ours[kind], theirs[kind]
+        else:
+            mine, other = cycle_indices(ours[kind], plan["dco_up"]), cycle_indices(theirs[kind], plan["dco_up"])
+        wrong = mismatches(mine, other)
+        total += wrong
+        print(f"# n step {kind}, transistors: {' '.join(map(str, mine))}", file=sys.stderr)
+        print(f"# n step {kind}, model:       {' '.join(map(str, other))}", file=sys.stderr)
+        print(f"# n step {kind}: {wrong} mismatches", file=sys.stderr)
+    return total
+
+
 def main():
     passed = []
     for ghz in PRESCALER_POINTS_GHZ:
@@ -273,11 +461,12 @@ def main():
         print(f"counters: no feedback edge after the restart at {8 - len(restarts)} moduli", file=sys.stderr)
     errors, early, late = capture_sweep()
     report(capture_errors=errors, strobe_delay_min_cycles=early, strobe_delay_max_cycles=late)
+    report(n_step_mismatches=n_step())
 
 
 if __name__ == "__main__":
     try:
         main()
-    except SimulationError as failure:
+    except (SimulationError, system_model.ModelError, OSError, subprocess.SubprocessError) as failure:
         print(f"counters: {failure}", file=sys.stderr)
         sys.exit(1)
