@@ -443,7 +443,15 @@ def n_step():
     return total
 
 
-def main():
+def main(parts):
+    # With the N step the bench ran past its 30 minutes at tt on a loaded machine, so the step runs on
+    # its own as "counters.py n_step".
+    if parts == ["n_step"]:
+        report(n_step_mismatches=n_step())
+        return
+    if parts:
+        raise SimulationError(f"unknown part {' '.join(parts)}; the one part is n_step")
+
     passed = []
     for ghz in PRESCALER_POINTS_GHZ:
         if not prescaler_counts(ghz):
@@ -461,12 +469,11 @@ def main():
         print(f"counters: no feedback edge after the restart at {8 - len(restarts)} moduli", file=sys.stderr)
     errors, early, late = capture_sweep()
     report(capture_errors=errors, strobe_delay_min_cycles=early, strobe_delay_max_cycles=late)
-    report(n_step_mismatches=n_step())
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (SimulationError, system_model.ModelError, OSError, subprocess.SubprocessError) as failure:
         print(f"counters: {failure}", file=sys.stderr)
         sys.exit(1)
