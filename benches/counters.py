@@ -62,7 +62,8 @@ def deck(title, body, stop, probes, name):
     lines = [f"* {title}", header(["divider"]),
              "Vdco vdco 0 {vref}", "Vdd vdd 0 {vdd}", *body,
              ".option method=trap rshunt=1e10", f".tran 1p {stop:.6e} 0 1p",
-             ".control", "set num_threads=1", "run", f"wrdata {name}.txt " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
+             ".control", "set num_threads=1", "run",
+             f"wrdata {name}.txt " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
