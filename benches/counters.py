@@ -24,14 +24,14 @@ CAPTURE_PHASES = 12
 LEGAL = ["0000", "1000", "1100", "1110", "1111", "0111", "0011", "0001"]
 
 # N step at 3.0 GHz on a 250 MHz reference, and the reference edges at which the logic moves div_p and
-# div_sync. JUMP lasts 30 reference cycles in the model and is cut to 3 here, and div_sync is held for one
+# div_sync. JUMP lasts 30 reference cycles in the model and is cut to 2 here, and div_sync is held for one
 # cycle instead of the 40 or so of STOP, SET_BAND and acquisition, because the held divider does nothing.
 NSTEP_REF_PS = 4000.0
 NSTEP_DCO_PS = NSTEP_REF_PS / 12
 NSTEP_FIRST_REF_PS = 500.0
 NSTEP_P_BEFORE, NSTEP_P_AFTER = 4, 5
-NSTEP_RELEASE, NSTEP_JUMP, NSTEP_STOP, NSTEP_HANDOFF = 0, 3, 6, 7
-NSTEP_FB_AFTER = 4
+NSTEP_RELEASE, NSTEP_JUMP, NSTEP_STOP, NSTEP_HANDOFF = 0, 2, 4, 5
+NSTEP_FB_AFTER = 3
 
 
 class Undecided(SimulationError):

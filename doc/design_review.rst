@@ -250,8 +250,11 @@ bench's transistor runs. Most are answered by later work, and the table says so 
    * - L28
      - Comparing the model's N step with the settling run compares the model with its own fitted blocks.
      - medium
-     - None yet.
-     - not built yet
+     - The counters bench's N step drives the transistor prescaler, capture and divider and the model's through
+       div_p 4 to 5 with div_sync on the sequencer's reference edges, and compares every fb edge, strobe and
+       captured state. It found the model's strobe a DCO cycle late, now mended. The settling run's own N step
+       against the model is not built yet.
+     - row counters_n_step (project row); model_n_step is not built yet
    * - L29
      - halted qualified by a sample of the DCO output on the reference clock cannot tell a running ring from a
        stopped one.

@@ -1,4 +1,4 @@
-// Reference retimed by two DCO flops, prescaler state captured on the retimed edge
+// Reference sampled on a rising DCO edge and again on the next falling edge, prescaler state captured there
 `timescale 1ps/1fs
 module capture_model (
   input  logic       clk_ref,
@@ -18,9 +18,11 @@ module capture_model (
     phase = 4'b0000;
   end
 
-  always @(posedge dco) begin
+  always @(posedge dco) first <= #(clk_to_q) clk_ref;
+
+  // The prescaler moves on rising edges, so q is steady at the falling edge.
+  always @(negedge dco) begin
     if (first && !strobe) phase <= #(clk_to_q) q;
     strobe <= #(clk_to_q) first;
-    first <= #(clk_to_q) clk_ref;
   end
 endmodule

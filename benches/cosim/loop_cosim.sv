@@ -60,8 +60,11 @@ module loop_cosim (
     always_ff @(posedge dco)
         johnson <= {johnson[2:0], ~johnson[3]};
 
-    always_ff @(posedge dco) begin
+    // sampled on a rising edge and again on the falling edge, as the capture block does
+    always_ff @(posedge dco)
         first <= clk_ref_in;
+
+    always_ff @(negedge dco) begin
         strobe_model <= first;
         if (first && !strobe_model) captured <= johnson;
     end

@@ -191,6 +191,13 @@ the latches were solved at their balance point. The bench starts from the state 
 **Every modelled period read 1 ps.** A `real period = ...` declared inside an always block is static in
 SystemVerilog, so it was set once. It is now declared, then assigned.
 
+**Model's capture strobe a DCO cycle late.** The counters bench's N step, run on transistors and on the model's
+prescaler, capture and divider from the same edges, agreed on every fb edge and captured state but found every
+strobe of the model one DCO cycle after the circuit's (development runs of 2026-12-21, 17:59 to 18:48). The model
+retimed the reference on two rising DCO edges, while the circuit samples on a rising edge and again on the falling
+edge. The model and the settling run's behavioural capture now do the same, and the N step shows no mismatch at tt
+(run of 19:00); the model bench's figures at tt and ss did not move.
+
 **First feedback edge early after a divider restart.** The divider model kept the modulus it had latched when sync
 rose, so at N = 14 the first feedback edge came six DCO cycles early. The modulus is read at the first edge after
 release.
