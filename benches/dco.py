@@ -17,7 +17,9 @@ START = 20e-12
 STEP = "1p"
 # At ff a 1 ps step lets each ring edge land on the time grid with a phase that slides from cycle to
 # cycle, which moves single periods by up to 0.3 ps. The fine sweep and the supply slope therefore run
-# at 0.5 ps, which holds a period to a few fs.
+# at 0.5 ps, where one measured cycle a code is enough. The band ends stay at 1 ps with two measured
+# cycles. Keep their run's schedule and solver settings as they are, because anything that shifts its
+# time grid moves each band end by up to 0.1 ps.
 FINE_STEP = "0.5p"
 
 # Period shape relative to band 0, fine 0, from the typical corner with some room for the
@@ -92,8 +94,9 @@ def pwl(points, scale="vdd"):
 class Schedule:
     """Codes, enable and stand-in load of one transient, with the windows to measure."""
 
-    def __init__(self, period_00):
+    def __init__(self, period_00, cycles=2):
         self.period_00 = period_00
+        self.cycles = cycles
         self.time = START
         self.steps = [(0.0, 0, 0, 0, 0.0)]
         self.windows = []
@@ -102,12 +105,13 @@ class Schedule:
         return self.period_00 * (1 + BAND_SHARE * band + FINE_SHARE * legs / 120) * MARGIN
 
     def hold(self, band, legs, load_ma=0.0, extra=0.0, label=None):
-        """Run at one code for a settle cycle and two measured cycles (more if the ring is faster)."""
+        """Run at one code for a settle cycle and the measured cycles (more if the ring is faster)."""
         if not self.steps or self.steps[-1][1:4] != (band, legs, 1):
             self.steps.append((self.time, band, legs, 1, load_ma))
         start = self.time
-        self.time += 3 * self.bound(band, legs) + CODE_DELAY + extra
-        self.windows.append({"label": label or (band, legs), "start": start + extra, "end": self.time})
+        self.time += (self.cycles + 1) * self.bound(band, legs) + CODE_DELAY + extra
+        self.windows.append({"label": label or (band, legs), "start": start + extra, "end": self.time,
+                             "edges": self.cycles + 1})
 
     def stop(self, band, load_ma):
         """Stop the ring, change the band once every tap has come to rest, and wait to restart."""
@@ -164,9 +168,13 @@ def ring_deck(name, schedule, state=None, supply=None, step=STEP):
     lines.append(".ic " + " ".join(ic))
     start = " uic" if supply is not None else ""
     # itl4 lets a step through the many simultaneous code edges converge before the step is cut.
-    lines.append(".options method=trap itl4=100" + ("" if start else " rshunt=1e12"))
+    # KLU and the short .save cut CPU time and leave every time point where it was (edges move by
+    # about 1 fs). Looser vntol and abstol would move them, which the 1 ps runs can't take.
+    lines.append(".options method=trap itl4=100 klu" + ("" if start else " rshunt=1e12"))
+    source = "vdd" if supply is None else "vdco"
+    lines.append(f".save v(out) v(vdco) {source}#branch")
     lines.append(f".control\ntran {step} {schedule.time:.6g} 0 {step}{start}\n"
-                 f"wrdata {name}.dat v(out) v(vdco) {'i(Vdd)' if supply is None else 'i(Vdco)'}\nquit\n.endc")
+                 f"wrdata {name}.dat v(out) v(vdco) i({source})\nquit\n.endc")
     sr.run("\n".join(lines), name)
     t, (out, vdco, current) = sr.read_wrdata(sr.workdir() / f"{name}.dat", 3)
     return t, out, vdco, -current
@@ -178,9 +186,9 @@ def measure(schedule, t, out, vdco):
     results = []
     for window in schedule.windows:
         inside = rises[(rises > window["start"] + CODE_DELAY) & (rises < window["end"])]
-        if len(inside) < 3:
+        if len(inside) < window["edges"]:
             raise sr.SimulationError(f"window {window['label']} from {window['start'] * 1e12:.0f} ps holds "
-                                     f"{len(inside)} edges, too few for a settle cycle and a measured one")
+                                     f"{len(inside)} edges, fewer than the {window['edges']} it was sized for")
         mask = (t >= inside[0]) & (t <= inside[-1])
         results.append({"label": window["label"], "period": (inside[-1] - inside[0]) / (len(inside) - 1),
                         "cycles": len(inside) - 1, "vdco": float(np.mean(vdco[mask]))})
@@ -189,7 +197,7 @@ def measure(schedule, t, out, vdco):
 
 def main():
     corner = sr.corner()["name"]
-    workers = ThreadPoolExecutor(max_workers=3)
+    workers = ThreadPoolExecutor(max_workers=4)
 
     nominal = ldo_state("ldo_nominal", 1.0)
     period_00, ring_ma = probe_ring(nominal["vdco"])
@@ -197,7 +205,7 @@ def main():
     def sweep(name, codes, repeat=False):
         """Band 0 through the given leg counts in one transient, then optionally the first code again."""
         state = ldo_state(f"ldo_{name}", ring_ma)
-        schedule = Schedule(period_00)
+        schedule = Schedule(period_00, cycles=1)
         schedule.steps = [(0.0, 0, codes[0], 0, ring_ma)]
         schedule.hold(0, codes[0], extra=schedule.bound(0, codes[0]))
         for legs in codes[1:]:
@@ -225,7 +233,7 @@ def main():
         """Period against vdco on a bench supply stepped 10 mV either side, near the 3.0 GHz codes."""
         band = int(round((1 / 3.0e9 / period_00 - 1 - 0.133 * 0.5) / 0.0619))
         band = min(31, max(0, band))
-        schedule = Schedule(period_00)
+        schedule = Schedule(period_00, cycles=1)
         level = nominal["vdco"]
         levels = [level, level + 0.01, level - 0.01]
         supply = [(0.0, level)]
