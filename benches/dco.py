@@ -18,8 +18,8 @@ STEP = "1p"
 # At ff a 1 ps step lets each ring edge land on the time grid with a phase that slides from cycle to
 # cycle, which moves single periods by up to 0.3 ps. The fine sweep and the supply slope therefore run
 # at 0.5 ps, where one measured cycle a code is enough. The band ends stay at 1 ps with two measured
-# cycles. Keep their run's schedule and solver settings as they are, because anything that shifts its
-# time grid moves each band end by up to 0.1 ps.
+# cycles. Their run keeps its schedule and solver settings, because a shifted time grid can move a band
+# end by about 0.1 ps there.
 FINE_STEP = "0.5p"
 
 # Period shape relative to band 0, fine 0, from the typical corner with some room for the
