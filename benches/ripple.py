@@ -27,16 +27,22 @@ LOW_DRIVER = "BUFx4_ASAP7_75t_R"
 DRIVERS = (START_DRIVER, HIGH_DRIVER, LOW_DRIVER)
 CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
 
-# Runs, in seconds of simulated time.  The DCO starts on a dco_en edge at START, and the search runs measure
-# the mean period over the last SEARCH_MEASURE of each run. The ripple run holds the rail at the sine's crest
-# until QUIET_STOP, measures the numerical floor from QUIET_SETTLE on, then lets the sine run for the window.
+# Runs, in seconds of simulated time.  The DCO starts on a dco_en edge at START. The search runs at mid fine
+# code measure the mean period over the last SEARCH_MEASURE of a SEARCH_STOP run. The two band runs that only
+# choose the band stop at COARSE_STOP, and the run at the fine code's end stops at SLOPE_STOP; those two kinds
+# read the mean period of the edges from SETTLED on, and the fine slope compares the end run with the same
+# window of the run at mid fine code. The ripple run holds the rail at the sine's crest until QUIET_STOP,
+# measures the numerical floor from QUIET_SETTLE on, then lets the sine run for the window.
 START = 100e-12
 SEARCH_STOP = 2.2e-9
 SEARCH_MEASURE = 1.5e-9
-QUIET_SETTLE = 2.0e-9
-QUIET_STOP = 8.0e-9
+COARSE_STOP = 1.4e-9
+SLOPE_STOP = 1.6e-9
+SETTLED = 0.5e-9
+QUIET_SETTLE = 0.5e-9
+QUIET_STOP = 6.5e-9
 RIPPLE_WINDOW = 0.5 / RIPPLE_HZ
-# The ripple run takes about an hour of CPU, longer than the default time-out of a run.
+# The ripple run takes 50 to 55 minutes of CPU on a loaded machine, longer than the default time-out of a run.
 RIPPLE_TIMEOUT_S = 6000
 # A 1 ps step is over 300 steps a cycle at 3.0 GHz.
 STEP = 1e-12
@@ -94,7 +100,7 @@ def ldo_nets():
 def ldo_state(params, load, folder, rail):
     """DC state of the LDO alone at a steady rail and load, to start the oscillator runs from."""
     nets = ldo_nets()
-    probes = ["v(vdco)", "v(vref)", "i(Vrail)"] + [f"v(xldo.{net})" for net in nets]
+    probes = ["v(vdco)", "v(vref)"] + [f"v(xldo.{net})" for net in nets]
     lines = ["* ripple bench, LDO state", header(),
              f"Vrail vdd 0 dc {rail:.6g}",
              "Vref vref_source 0 dc {vref}", "Rref vref_source vref {10k*rscale}",
@@ -112,7 +118,7 @@ def ldo_state(params, load, folder, rail):
         values[probe] = float(found.group(1))
     state = {"vdco": values["v(vdco)"], "vref": values["v(vref)"]}
     state.update({f"xldo.{net}": values[f"v(xldo.{net})"] for net in nets})
-    return state, -values["i(Vrail)"] - load
+    return state
 
 
 def fine_bits(legs):
@@ -127,26 +133,33 @@ def fine_bits(legs):
 
 
 def deck(band, legs, params, name, stop, step, ripple_start, ldo_state, cells):
-    """LDO on the rail powering the DCO and its loads, every control input from a buffer on the same rail."""
+    """LDO on the rail powering the DCO and its loads, every control input from a buffer on the same rail.
+
+    The search runs (no cells) read the current the DCO and its loads draw from vdco through a 0 V source
+    between the LDO's output and vdco, since the LDO's rail current also carries the charging of its output
+    capacitor; the ripple run has no such source."""
     vdd = params["vdd"]
     lines = [f"* ripple bench, {name}", header(["dco", "divider"]), driver_cells() if cells else ""]
     # Before its delay the sine source holds the value at its starting phase, so a 90 degree phase keeps the
     # rail at the crest until ripple_start, and the sine then leaves it with zero slope. The LDO has a source
-    # of its own on the same waveform, so its current can be read apart from the drivers.
+    # of its own on the same waveform.
     wave = "" if ripple_start is None else f"sin({vdd} {RIPPLE_PP / 2} {RIPPLE_HZ:g} {ripple_start:g} 0 90)"
+    output = "vdco" if cells else "vdco_ldo"
     lines += [f"Vrail vdd 0 dc {vdd} {wave}",
               f"Vrail_ldo vdd_ldo 0 dc {vdd} {wave}",
               "Vref vref_source 0 dc {vref}",
               "Rref vref_source vref {10k*rscale}",
-              "Xldo vdd_ldo 0 vref code_high vdco ldo"]
+              f"Xldo vdd_ldo 0 vref code_high {output} ldo"]
+    if not cells:
+        lines.append("Vload vdco_ldo vdco dc 0")
 
     levels = {"prop_en": 0, "bb_now": 0}
     levels.update({f"b{k}": (band >> k) & 1 for k in range(5)})
     levels.update({f"f{k}": bit for k, bit in enumerate(fine_bits(legs))})
     line = {net: "code_high" if level else "code_low" for net, level in levels.items()}
 
-    # The search runs have a steady rail and take the levels through a resistance. The quiet and ripple runs
-    # use the cells.
+    # The search runs have a steady rail and take the levels through a resistance. The ripple run uses the
+    # cells.
     if cells:
         lines += [f"Xdrive_high 0 vdd vdd code_high {HIGH_DRIVER}", f"Xdrive_low 0 vdd 0 code_low {LOW_DRIVER}"]
     else:
@@ -163,11 +176,18 @@ def deck(band, legs, params, name, stop, step, ripple_start, ldo_state, cells):
 
     # The full deck has no operating point that ngspice finds reliably, so every run starts from the LDO's own
     # DC state and lets the rest settle from zero before the enable edge.
-    lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ldo_state.items()))
-    # KLU runs this deck 7 % faster and moves no edge by more than 1e-4 ps.
-    lines += [".options klu", ".control", "set num_threads=1",
+    state = dict(ldo_state)
+    if not cells:
+        state["vdco_ldo"] = state["vdco"]
+    lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in state.items()))
+    # KLU runs this deck 7 % faster and moves no edge by more than 1e-4 ps. The looser vntol and abstol take
+    # 5 % fewer Newton iterations; over the whole ripple run at tt they moved single periods by at most 0.022 ps
+    # (0.009 ps rms) and the figure by -0.03 ps. Keeping only the vectors that are read spares the ripple run
+    # 1.6 GB of waveforms in memory and moves nothing.
+    probes = "v(out) v(vdco)" + ("" if cells else " i(Vload)")
+    lines += [".options klu vntol=1e-5 abstol=1e-10", f".save {probes}", ".control", "set num_threads=1",
               f"tran {step:g} {stop:g} 0 {step:g} uic",
-              f"wrdata {name}.txt v(out) v(vdco) i(Vrail_ldo)",
+              f"wrdata {name}.txt {probes}",
               "quit", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -179,57 +199,90 @@ def loads():
             "Xoutgate out code_high dco_en ack gated vdco 0 outgate"]
 
 
-def oscillator_run(band, legs, params, folder, name, stop, step, ripple_start, state, settle, cells=True,
+def oscillator_run(band, legs, params, folder, name, stop, step, ripple_start, state, cells=True,
                    timeout=3600):
-    """Rising edges of out after settle, and the mean current the LDO draws from the rail over that time."""
+    """Rising edges of out, and for a search run (no cells) the time and the current into vdco."""
     run(deck(band, legs, params, name, stop, step, ripple_start, state, cells), name, folder, timeout)
-    t, (v, _, current) = read_wrdata(folder / f"{name}.txt", 3)
-    found = edges(t, v, params["vref"] / 2)
-    found = found[found >= settle]
-    if found.size < 4:
-        raise SimulationError(f"{name}: {found.size} edges after {settle * 1e9:g} ns")
-    late = t >= settle
-    drawn = -np.trapezoid(current[late], t[late]) / (t[late][-1] - t[late][0])
-    return found, drawn
+    t, columns = read_wrdata(folder / f"{name}.txt", 2 if cells else 3)
+    found = edges(t, columns[0], params["vref"] / 2)
+    return found, (None if cells else (t, columns[2]))
 
 
-def measure(band, legs, params, folder, state):
+def mean_period(found, start, name, least=2):
+    """Mean period of the edges from start on."""
+    found = found[found >= start]
+    if found.size < least:
+        raise SimulationError(f"{name}: {found.size} edges after {start * 1e9:g} ns")
+    return float(np.diff(found).mean())
+
+
+def measure(band, legs, params, folder, state, stop=SEARCH_STOP):
+    """Edges of a search run, and the mean current into vdco over its last SEARCH_MEASURE."""
     name = f"search_b{band}_f{legs}"
-    found, drawn = oscillator_run(band, legs, params, folder, name, SEARCH_STOP, STEP, None, state,
-                                  SEARCH_STOP - SEARCH_MEASURE, cells=False)
-    return float(np.diff(found).mean()), drawn
+    found, (t, current) = oscillator_run(band, legs, params, folder, name, stop, STEP, None, state, cells=False)
+    late = t >= stop - SEARCH_MEASURE
+    load = np.trapezoid(current[late], t[late]) / (t[late][-1] - t[late][0])
+    return found, float(load)
+
+
+def full(found, name):
+    """Mean period over the last SEARCH_MEASURE of a SEARCH_STOP run."""
+    return mean_period(found, SEARCH_STOP - SEARCH_MEASURE, name, 4)
 
 
 def search_codes(params, folder, state):
     """Band by the slope between two bands at mid fine code, then the fine leg count by interpolation.
 
-    Also returns the rail current of the LDO in the last run at mid fine code of the chosen band."""
+    Also returns the current that the DCO and its loads draw from vdco in the last run at mid fine code of the
+    chosen band. The two band runs only choose the band, so they are short; a band at either of them is run
+    again in full."""
     low, high = 0, 8
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(measure, band, 60, params, folder, state) for band in (low, high)]
-        (period_low, drawn), (period_high, _) = [job.result() for job in runs]
-    per_band = (period_high - period_low) / (high - low)
+        runs = [pool.submit(measure, band, 60, params, folder, state, COARSE_STOP) for band in (low, high)]
+        coarse = [mean_period(job.result()[0], SETTLED, f"band {band}") for job, band in zip(runs, (low, high))]
+    per_band = (coarse[1] - coarse[0]) / (high - low)
     if per_band <= 0:
         raise SimulationError("the DCO period does not grow with the band")
-    band = int(np.clip(round(low + (TARGET_PERIOD - period_low) / per_band), 0, 31))
-    if band in (low, high):
-        period_mid = period_low if band == low else period_high
-    else:
-        period_mid, drawn = measure(band, 60, params, folder, state)
+    band = int(np.clip(round(low + (TARGET_PERIOD - coarse[0]) / per_band), 0, 31))
+    mid, load = measure(band, 60, params, folder, state)
+    period_mid = full(mid, f"band {band}")
 
     for _ in range(2):
         if abs(period_mid - TARGET_PERIOD) <= 0.5 * per_band:
             break
         band = int(np.clip(band + round((TARGET_PERIOD - period_mid) / per_band), 0, 31))
-        period_mid, drawn = measure(band, 60, params, folder, state)
+        mid, load = measure(band, 60, params, folder, state)
+        period_mid = full(mid, f"band {band}")
 
+    # The fine slope compares the end of the fine code with the run at mid fine code over the same early
+    # window, so the LDO's settling after the start moves both alike.
     end = LEGS if period_mid < TARGET_PERIOD else 0
-    period_end, _ = measure(band, end, params, folder, state)
-    per_leg = (period_end - period_mid) / (end - 60)
+    found, _ = measure(band, end, params, folder, state, SLOPE_STOP)
+    window = mid[mid <= SLOPE_STOP]
+    per_leg = (mean_period(found, SETTLED, f"fine {end}") - mean_period(window, SETTLED, "fine 60")) / (end - 60)
     if per_leg <= 0:
         raise SimulationError("the DCO period does not grow with the fine code")
     legs = int(np.clip(round(60 + (TARGET_PERIOD - period_mid) / per_leg), 0, LEGS))
-    return band, legs, drawn
+    return band, legs, load
+
+
+def starting_state(band, legs, params, folder, state):
+    """LDO state for the ripple run, lifted by what vdco loses while the DCO and its loads come up from zero.
+
+    Started from uic, the nodes of the DCO and its loads charge from vdco, which leaves vdco a fraction of a
+    millivolt below the LDO's state before the ring starts; the LDO then takes tens of ns to win it back. A
+    run of the same deck up to just before the enable edge reads that drop, and the ripple run starts vdco
+    and the output capacitor that much higher, so it starts where the LDO holds it while the ring runs."""
+    name = "ripple_start"
+    run(deck(band, legs, params, name, START - 5e-12, STEP, QUIET_STOP, state, True), name, folder)
+    _, (_, vdco) = read_wrdata(folder / f"{name}.txt", 2)
+    drop = state["vdco"] - float(vdco[-1])
+    if abs(drop) > 0.005:
+        raise SimulationError(f"{name}: vdco moved by {-drop * 1e3:.3f} mV before the enable edge")
+    lifted = dict(state)
+    for node in ("vdco", "xldo.cout_mid"):
+        lifted[node] += drop
+    return lifted, drop
 
 
 def fit_ripple(times, spans):
@@ -244,17 +297,21 @@ def fit_ripple(times, spans):
 def main():
     params = corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    state, quiescent = ldo_state(params, LOAD_GUESS, folder, params["vdd"])
-    band, legs, drawn = search_codes(params, folder, state)
+    # The search runs start the LDO at LOAD_GUESS, well above what the DCO draws, and read their periods while
+    # it settles, about 1 ps above the settled ring's at tt; the codes are chosen on those periods.
+    state = ldo_state(params, LOAD_GUESS, folder, params["vdd"])
+    band, legs, load = search_codes(params, folder, state)
 
-    # LDO state at the crest, at the current the oscillator drew at its band
-    state, _ = ldo_state(params, drawn - quiescent, folder, params["vdd"] + RIPPLE_PP / 2)
+    # LDO state at the crest, at the current the DCO and its loads drew at their band, lifted by the start's
+    # drop
+    state = ldo_state(params, load, folder, params["vdd"] + RIPPLE_PP / 2)
+    state, drop = starting_state(band, legs, params, folder, state)
     found, _ = oscillator_run(band, legs, params, folder, "ripple", QUIET_STOP + RIPPLE_WINDOW, STEP,
-                              QUIET_STOP, state, QUIET_SETTLE, timeout=RIPPLE_TIMEOUT_S)
+                              QUIET_STOP, state, timeout=RIPPLE_TIMEOUT_S)
 
-    # The LDO is still settling by a millivolt or so before the sine starts, so its slow drift comes out with
-    # a straight-line fit and only the spread around it counts as the numerical floor.
-    quiet_edges = found[found <= QUIET_STOP]
+    # Any slow drift left before the sine starts comes out with a straight-line fit, and only the spread around
+    # it counts as the numerical floor.
+    quiet_edges = found[(found >= QUIET_SETTLE) & (found <= QUIET_STOP)]
     if quiet_edges.size < 0.8 * (QUIET_STOP - QUIET_SETTLE) / TARGET_PERIOD:
         raise SimulationError(f"ripple run: only {quiet_edges.size} edges before the sine")
     quiet_spans = np.diff(quiet_edges)
@@ -271,7 +328,8 @@ def main():
     print(f"band = {band}")
     print(f"fine_legs = {legs}")
     print(f"period_ps = {quiet_spans.mean() * 1e12:.6g}")
-    print(f"dco_current_ma = {(drawn - quiescent) * 1e3:.6g}")
+    print(f"dco_current_ma = {load * 1e3:.6g}")
+    print(f"start_drop_mv = {drop * 1e3:.6g}")
     print(f"ripple_amplitude_ps = {amplitude * 1e12:.6g}")
     print(f"ripple_residual_ps = {residual * 1e12:.6g}")
     print(f"period_spread_quiet_ps = {quiet * 1e12:.6g}")
