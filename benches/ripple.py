@@ -42,7 +42,7 @@ SETTLED = 0.5e-9
 QUIET_SETTLE = 0.5e-9
 QUIET_STOP = 6.5e-9
 RIPPLE_WINDOW = 0.5 / RIPPLE_HZ
-# The ripple run takes 50 to 55 minutes of CPU on a loaded machine, longer than the default time-out of a run.
+# The ripple run takes 30 to 50 minutes of CPU, more on a loaded machine, longer than the default time-out of a run.
 RIPPLE_TIMEOUT_S = 6000
 # A 1 ps step is over 300 steps a cycle at 3.0 GHz.
 STEP = 1e-12
