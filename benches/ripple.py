@@ -3,7 +3,6 @@
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,27 +26,33 @@ LOW_DRIVER = "BUFx4_ASAP7_75t_R"
 DRIVERS = (START_DRIVER, HIGH_DRIVER, LOW_DRIVER)
 CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
 
-# Runs, in seconds of simulated time.  The DCO starts on a dco_en edge at START. The search runs at mid fine
-# code measure the mean period over the last SEARCH_MEASURE of a SEARCH_STOP run. The two band runs that only
-# choose the band stop at COARSE_STOP, and the run at the fine code's end stops at SLOPE_STOP; those two kinds
-# read the mean period of the edges from SETTLED on, and the fine slope compares the end run with the same
-# window of the run at mid fine code. The ripple run holds the rail at the sine's crest until QUIET_STOP,
-# measures the numerical floor from QUIET_SETTLE on, then lets the sine run for the window.
+# Runs, in seconds of simulated time. The DCO starts on a dco_en edge at START, and its periods are regular
+# from its first full cycle, so every run reads the edges from SETTLED on. The two band runs stop at
+# COARSE_STOP and the trial run of the fine code at SLOPE_STOP. The run at mid fine code lasts PATTERN
+# periods and a half after SETTLED. The ripple run holds the rail at the sine's crest until QUIET_STOP,
+# measures its period and numerical floor over the first PATTERN periods after SETTLED, then lets the sine
+# run for the window.
 START = 100e-12
-SEARCH_STOP = 2.2e-9
-SEARCH_MEASURE = 1.5e-9
+SETTLED = 0.3e-9
 COARSE_STOP = 1.4e-9
 SLOPE_STOP = 1.6e-9
-SETTLED = 0.5e-9
-QUIET_SETTLE = 0.5e-9
-QUIET_STOP = 6.5e-9
+QUIET_STOP = 3.4e-9
 RIPPLE_WINDOW = 0.5 / RIPPLE_HZ
+# The prescaler divides by 8, so the load on out repeats every 8 periods, and single periods differ by about
+# 0.35 ps in that pattern. A mean over 8 periods takes every phase once.
+PATTERN = 8
+# Fine legs that move the period as far as one band, to size the first fine step: about 60 at tt and 72 at ss
+# near 3.0 GHz.
+LEGS_PER_BAND = 66
 # The ripple run takes 30 to 50 minutes of CPU, more on a loaded machine, longer than the default time-out of a run.
 RIPPLE_TIMEOUT_S = 6000
 # A 1 ps step is over 300 steps a cycle at 3.0 GHz.
 STEP = 1e-12
 DRIVE_RESISTANCE = 1e3
-LOAD_GUESS = 3e-3
+# Only the band runs start from the LDO state at this load. They measure the real one.
+LOAD_GUESS = 0.3e-3
+# Every run starts from uic, so the nodes of the DCO and its loads charge from vdco before the enable edge.
+PRECHARGE = START - 5e-12
 
 
 def driver_cells():
@@ -135,18 +140,23 @@ def fine_bits(legs):
 def deck(band, legs, params, name, stop, step, ripple_start, ldo_state, cells):
     """LDO on the rail powering the DCO and its loads, every control input from a buffer on the same rail.
 
-    The search runs (no cells) read the current the DCO and its loads draw from vdco through a 0 V source
-    between the LDO's output and vdco, since the LDO's rail current also carries the charging of its output
-    capacitor; the ripple run has no such source."""
+    The search runs (no cells) hold the rail at the sine's crest, where the ripple run's quiet stretch is, and
+    read the current the DCO and its loads draw from vdco through a 0 V source between the LDO's output and
+    vdco, since the LDO's rail current also carries the charging of its output capacitor. The ripple run has
+    no such source."""
     vdd = params["vdd"]
+    crest = vdd + RIPPLE_PP / 2
     lines = [f"* ripple bench, {name}", header(["dco", "divider"]), driver_cells() if cells else ""]
     # Before its delay the sine source holds the value at its starting phase, so a 90 degree phase keeps the
     # rail at the crest until ripple_start, and the sine then leaves it with zero slope. The LDO has a source
     # of its own on the same waveform.
-    wave = "" if ripple_start is None else f"sin({vdd} {RIPPLE_PP / 2} {RIPPLE_HZ:g} {ripple_start:g} 0 90)"
+    if ripple_start is None:
+        wave = f"dc {crest:.6g}"
+    else:
+        wave = f"dc {vdd} sin({vdd} {RIPPLE_PP / 2} {RIPPLE_HZ:g} {ripple_start:g} 0 90)"
     output = "vdco" if cells else "vdco_ldo"
-    lines += [f"Vrail vdd 0 dc {vdd} {wave}",
-              f"Vrail_ldo vdd_ldo 0 dc {vdd} {wave}",
+    lines += [f"Vrail vdd 0 {wave}",
+              f"Vrail_ldo vdd_ldo 0 {wave}",
               "Vref vref_source 0 dc {vref}",
               "Rref vref_source vref {10k*rscale}",
               f"Xldo vdd_ldo 0 vref code_high {output} ldo"]
@@ -166,7 +176,8 @@ def deck(band, legs, params, name, stop, step, ripple_start, ldo_state, cells):
         lines += [f"Rdrive_high vdd code_high {DRIVE_RESISTANCE:g}", f"Rdrive_low 0 code_low {DRIVE_RESISTANCE:g}"]
 
     # dco_en from a real-edged source through a resistance
-    lines += [f"Vstart start_source 0 dc 0 pulse(0 {vdd} {START} 20p 20p 1 2)",
+    high = vdd if cells else crest
+    lines += [f"Vstart start_source 0 dc 0 pulse(0 {high:.6g} {START} 20p 20p 1 2)",
               f"Rstart start_source start_in {DRIVE_RESISTANCE:g}"]
     lines.append(f"Xdrive_dco_en 0 vdd start_in dco_en {START_DRIVER}" if cells else "Rstart_short start_in dco_en 1")
 
@@ -201,88 +212,117 @@ def loads():
 
 def oscillator_run(band, legs, params, folder, name, stop, step, ripple_start, state, cells=True,
                    timeout=3600):
-    """Rising edges of out, and for a search run (no cells) the time and the current into vdco."""
+    """Rising edges of out, the time points, vdco and, for a search run (no cells), the current into vdco."""
     run(deck(band, legs, params, name, stop, step, ripple_start, state, cells), name, folder, timeout)
     t, columns = read_wrdata(folder / f"{name}.txt", 2 if cells else 3)
-    found = edges(t, columns[0], params["vref"] / 2)
-    return found, (None if cells else (t, columns[2]))
+    return edges(t, columns[0], params["vref"] / 2), t, columns[1:]
 
 
-def mean_period(found, start, name, least=2):
-    """Mean period of the edges from start on."""
+def mean_period(found, start, name, count=None):
+    """Mean period of the edges from start on, or of the first count periods from start."""
     found = found[found >= start]
+    least = 2 if count is None else max(count + 1, 2)
     if found.size < least:
-        raise SimulationError(f"{name}: {found.size} edges after {start * 1e9:g} ns")
+        raise SimulationError(f"{name}: {found.size} edges after {start * 1e9:g} ns, need {least}")
+    if count is not None:
+        found = found[:least]
     return float(np.diff(found).mean())
 
 
-def measure(band, legs, params, folder, state, stop=SEARCH_STOP):
-    """Edges of a search run, and the mean current into vdco over its last SEARCH_MEASURE."""
+def lift(state, drop):
+    """LDO state with vdco and the output capacitor raised by drop."""
+    lifted = dict(state)
+    for node in ("vdco", "xldo.cout_mid"):
+        lifted[node] += drop
+    return lifted
+
+
+def measure(band, legs, params, folder, state, stop, count=None):
+    """Mean period, mean current into vdco over the same whole periods, and the drop of vdco before the start.
+
+    The drop is what vdco loses while the nodes of the DCO and its loads charge from zero before the enable
+    edge."""
     name = f"search_b{band}_f{legs}"
-    found, (t, current) = oscillator_run(band, legs, params, folder, name, stop, STEP, None, state, cells=False)
-    late = t >= stop - SEARCH_MEASURE
-    load = np.trapezoid(current[late], t[late]) / (t[late][-1] - t[late][0])
-    return found, float(load)
+    found, t, (vdco, current) = oscillator_run(band, legs, params, folder, name, stop, STEP, None, state,
+                                               cells=False)
+    period = mean_period(found, SETTLED, name, count)
+    window = found[found >= SETTLED]
+    if count is not None:
+        window = window[:count + 1]
+    inside = (t >= window[0]) & (t <= window[-1])
+    load = np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    drop = state["vdco"] - float(np.interp(PRECHARGE, t, vdco))
+    if abs(drop) > 0.005:
+        raise SimulationError(f"{name}: vdco moved by {-drop * 1e3:.3f} mV before the enable edge")
+    return period, float(load), drop, found
 
 
-def full(found, name):
-    """Mean period over the last SEARCH_MEASURE of a SEARCH_STOP run."""
-    return mean_period(found, SEARCH_STOP - SEARCH_MEASURE, name, 4)
+def search_codes(params, folder, rail):
+    """Band by the slope between two bands at mid fine code, then the fine leg count by a secant.
 
-
-def search_codes(params, folder, state):
-    """Band by the slope between two bands at mid fine code, then the fine leg count by interpolation.
-
-    Also returns the current that the DCO and its loads draw from vdco in the last run at mid fine code of the
-    chosen band. The two band runs only choose the band, so they are short; a band at either of them is run
-    again in full."""
+    The two band runs start the LDO at LOAD_GUESS, and only choose the band and measure the load. Every run
+    after them starts the LDO at the load that the band runs give for the target period, lifted by their
+    drop before the enable edge, so the periods that choose the codes are read on a settled LDO. Also returns
+    the load that the DCO and its loads draw at the chosen codes."""
     low, high = 0, 8
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(measure, band, 60, params, folder, state, COARSE_STOP) for band in (low, high)]
-        coarse = [mean_period(job.result()[0], SETTLED, f"band {band}") for job, band in zip(runs, (low, high))]
-    per_band = (coarse[1] - coarse[0]) / (high - low)
+    state = ldo_state(params, LOAD_GUESS, folder, rail)
+    period_low, load_low, drop_low, _ = measure(low, 60, params, folder, state, COARSE_STOP)
+    period_high, load_high, drop_high, _ = measure(high, 60, params, folder, state, COARSE_STOP)
+    per_band = (period_high - period_low) / (high - low)
     if per_band <= 0:
         raise SimulationError("the DCO period does not grow with the band")
-    band = int(np.clip(round(low + (TARGET_PERIOD - coarse[0]) / per_band), 0, 31))
-    mid, load = measure(band, 60, params, folder, state)
-    period_mid = full(mid, f"band {band}")
+    band = int(np.clip(round(low + (TARGET_PERIOD - period_low) / per_band), 0, 31))
 
+    # The load follows the frequency closely, so it is taken on the line through the two band runs.
+    slope = (load_high - load_low) / (1 / period_high - 1 / period_low)
+    load = load_low + slope * (1 / TARGET_PERIOD - 1 / period_low)
+    drop = drop_low + (band - low) * (drop_high - drop_low) / (high - low)
+    state = lift(ldo_state(params, load, folder, rail), drop)
+
+    def mid_run(band):
+        expected = max(period_low + (band - low) * per_band, TARGET_PERIOD)
+        return measure(band, 60, params, folder, state, SETTLED + (PATTERN + 1.5) * expected, PATTERN)
+
+    period_mid, load_mid, _, mid = mid_run(band)
     for _ in range(2):
         if abs(period_mid - TARGET_PERIOD) <= 0.5 * per_band:
             break
         band = int(np.clip(band + round((TARGET_PERIOD - period_mid) / per_band), 0, 31))
-        mid, load = measure(band, 60, params, folder, state)
-        period_mid = full(mid, f"band {band}")
+        period_mid, load_mid, _, mid = mid_run(band)
 
-    # The fine slope compares the end of the fine code with the run at mid fine code over the same early
-    # window, so the LDO's settling after the start moves both alike.
-    end = LEGS if period_mid < TARGET_PERIOD else 0
-    found, _ = measure(band, end, params, folder, state, SLOPE_STOP)
-    window = mid[mid <= SLOPE_STOP]
-    per_leg = (mean_period(found, SETTLED, f"fine {end}") - mean_period(window, SETTLED, "fine 60")) / (end - 60)
+    # A step of a few legs is taken on the guessed slope alone. A longer one is run, and the final count
+    # comes from the secant between the two runs, because the period grows faster with the legs toward the
+    # top of the fine code (at tt about 0.21 ps a leg from code 0 to 60 and 0.32 from 60 to 120).
+    guess = per_band / LEGS_PER_BAND
+    step = round((TARGET_PERIOD - period_mid) / guess)
+    if abs(step) <= 2:
+        return band, 60 + step, load_mid
+    trial = int(np.clip(60 + step, 0, LEGS))
+    _, load_trial, _, found = measure(band, trial, params, folder, state, SLOPE_STOP)
+
+    # Both runs start alike, so over the same count of early periods the prescaler's pattern moves both alike.
+    count = min(found[found >= SETTLED].size, mid[(mid >= SETTLED) & (mid <= SLOPE_STOP)].size) - 1
+    per_leg = (mean_period(found, SETTLED, f"fine {trial}", count)
+               - mean_period(mid, SETTLED, "fine 60", count)) / (trial - 60)
     if per_leg <= 0:
         raise SimulationError("the DCO period does not grow with the fine code")
     legs = int(np.clip(round(60 + (TARGET_PERIOD - period_mid) / per_leg), 0, LEGS))
-    return band, legs, load
+    return band, legs, load_mid + (legs - 60) * (load_trial - load_mid) / (trial - 60)
 
 
 def starting_state(band, legs, params, folder, state):
     """LDO state for the ripple run, lifted by what vdco loses while the DCO and its loads come up from zero.
 
-    Started from uic, the nodes of the DCO and its loads charge from vdco, which leaves vdco a fraction of a
-    millivolt below the LDO's state before the ring starts; the LDO then takes tens of ns to win it back. A
-    run of the same deck up to just before the enable edge reads that drop, and the ripple run starts vdco
-    and the output capacitor that much higher, so it starts where the LDO holds it while the ring runs."""
+    The LDO takes tens of ns to win that drop back. A run of the same deck up to just before the enable edge
+    reads it, and the ripple run starts vdco and the output capacitor that much higher, so it starts where
+    the LDO holds it while the ring runs."""
     name = "ripple_start"
-    run(deck(band, legs, params, name, START - 5e-12, STEP, QUIET_STOP, state, True), name, folder)
+    run(deck(band, legs, params, name, PRECHARGE, STEP, QUIET_STOP, state, True), name, folder)
     _, (_, vdco) = read_wrdata(folder / f"{name}.txt", 2)
     drop = state["vdco"] - float(vdco[-1])
     if abs(drop) > 0.005:
         raise SimulationError(f"{name}: vdco moved by {-drop * 1e3:.3f} mV before the enable edge")
-    lifted = dict(state)
-    for node in ("vdco", "xldo.cout_mid"):
-        lifted[node] += drop
-    return lifted, drop
+    return lift(state, drop), drop
 
 
 def fit_ripple(times, spans):
@@ -297,26 +337,23 @@ def fit_ripple(times, spans):
 def main():
     params = corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    # The search runs start the LDO at LOAD_GUESS, well above what the DCO draws, and read their periods while
-    # it settles, about 1 ps above the settled ring's at tt; the codes are chosen on those periods.
-    state = ldo_state(params, LOAD_GUESS, folder, params["vdd"])
-    band, legs, load = search_codes(params, folder, state)
+    crest = params["vdd"] + RIPPLE_PP / 2
+    band, legs, load = search_codes(params, folder, crest)
 
-    # LDO state at the crest, at the current the DCO and its loads drew at their band, lifted by the start's
-    # drop
-    state = ldo_state(params, load, folder, params["vdd"] + RIPPLE_PP / 2)
+    # LDO state at the crest and at the chosen codes' load, lifted by the start's drop
+    state = ldo_state(params, load, folder, crest)
     state, drop = starting_state(band, legs, params, folder, state)
-    found, _ = oscillator_run(band, legs, params, folder, "ripple", QUIET_STOP + RIPPLE_WINDOW, STEP,
+    found, _, _ = oscillator_run(band, legs, params, folder, "ripple", QUIET_STOP + RIPPLE_WINDOW, STEP,
                               QUIET_STOP, state, timeout=RIPPLE_TIMEOUT_S)
 
-    # Any slow drift left before the sine starts comes out with a straight-line fit, and only the spread around
-    # it counts as the numerical floor.
-    quiet_edges = found[(found >= QUIET_SETTLE) & (found <= QUIET_STOP)]
-    if quiet_edges.size < 0.8 * (QUIET_STOP - QUIET_SETTLE) / TARGET_PERIOD:
-        raise SimulationError(f"ripple run: only {quiet_edges.size} edges before the sine")
+    # The numerical floor is the spread of one whole pattern of periods before the sine. A straight-line fit
+    # for drift over a single pattern would take part of the pattern for drift and widen the floor, so none is
+    # made. The LDO starts settled and vdco moves by about 0.1 mV over the quiet stretch.
+    quiet_edges = found[(found >= SETTLED) & (found <= QUIET_STOP)][:PATTERN + 1]
+    if quiet_edges.size < PATTERN + 1:
+        raise SimulationError(f"ripple run: only {quiet_edges.size} edges before the sine, need {PATTERN + 1}")
     quiet_spans = np.diff(quiet_edges)
-    middles = (quiet_edges[1:] + quiet_edges[:-1]) / 2
-    quiet = float(np.ptp(quiet_spans - np.polyval(np.polyfit(middles, quiet_spans, 1), middles)))
+    quiet = float(np.ptp(quiet_spans))
 
     # ripple window
     found = found[found >= QUIET_STOP]
