@@ -41,7 +41,7 @@ RIPPLE_WINDOW = 0.5 / RIPPLE_HZ
 # The prescaler divides by 8, so the load on out repeats every 8 periods, and single periods differ by about
 # 0.35 ps in that pattern. A mean over 8 periods takes every phase once.
 PATTERN = 8
-# Fine legs that move the period as far as one band, to size the first fine step: about 60 at tt and 72 at ss
+# Fine legs that move the period as far as one band, to size the first fine step: about 62 at tt and 71 at ss
 # near 3.0 GHz.
 LEGS_PER_BAND = 66
 # The ripple run takes 30 to 50 minutes of CPU, more on a loaded machine, longer than the default time-out of a run.
@@ -168,8 +168,8 @@ def deck(band, legs, params, name, stop, step, ripple_start, ldo_state, cells):
     levels.update({f"f{k}": bit for k, bit in enumerate(fine_bits(legs))})
     line = {net: "code_high" if level else "code_low" for net, level in levels.items()}
 
-    # The search runs have a steady rail and take the levels through a resistance. The ripple run uses the
-    # cells.
+    # The search runs have a steady rail at the crest and take the levels through a resistance. The ripple run
+    # uses the cells.
     if cells:
         lines += [f"Xdrive_high 0 vdd vdd code_high {HIGH_DRIVER}", f"Xdrive_low 0 vdd 0 code_low {LOW_DRIVER}"]
     else:
@@ -292,7 +292,7 @@ def search_codes(params, folder, rail):
 
     # A step of a few legs is taken on the guessed slope alone. A longer one is run, and the final count
     # comes from the secant between the two runs, because the period grows faster with the legs toward the
-    # top of the fine code (at tt about 0.21 ps a leg from code 0 to 60 and 0.32 from 60 to 120).
+    # top of the fine code (at tt 0.26 ps a leg just above mid code, but 0.32 on average from 60 to 120).
     guess = per_band / LEGS_PER_BAND
     step = round((TARGET_PERIOD - period_mid) / guess)
     if abs(step) <= 2:
@@ -348,7 +348,7 @@ def main():
 
     # The numerical floor is the spread of one whole pattern of periods before the sine. A straight-line fit
     # for drift over a single pattern would take part of the pattern for drift and widen the floor, so none is
-    # made. The LDO starts settled and vdco moves by about 0.1 mV over the quiet stretch.
+    # made. The LDO starts settled, and the mean of vdco over a cycle moves by under 0.1 mV in the quiet stretch.
     quiet_edges = found[(found >= SETTLED) & (found <= QUIET_STOP)][:PATTERN + 1]
     if quiet_edges.size < PATTERN + 1:
         raise SimulationError(f"ripple run: only {quiet_edges.size} edges before the sine, need {PATTERN + 1}")
