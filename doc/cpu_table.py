@@ -57,7 +57,7 @@ def last_time(deck):
     """Simulated time at the end of the waveform file that a deck writes, or None for a deck without one."""
     text = deck.read_text(errors="replace")
     found = re.search(r"^\s*(write|wrdata)\s+(\S+)", text, re.M)
-    if not found:
+    if not found or not re.search(r"^\s*\.?tran\s", text, re.M | re.I):
         return None
     path = deck.parent / found[2]
     if not path.exists():
@@ -96,25 +96,28 @@ def main():
         raise SystemExit(f"no runs.csv under {build}")
     print("| Bench | Corner | Runs | CPU min | Chain min | Transistor-ps | µs per transistor-ps |")
     print("|---|---|---|---|---|---|---|")
-    detail, grand = [], 0.0
+    # a bench's runs, nested folders included, under spec/BENCH/CORNER or faults/NAME/...
+    groups = {}
     for ledger in ledgers:
-        runs = []
-        for line in ledger.read_text().splitlines():
-            name, began, ended, cpu = line.split(",")
-            runs.append((name, float(began), float(ended), float(cpu)))
-        work, timed_cpu = 0.0, 0.0
-        for name, began, ended, cpu in runs:
-            deck = ledger.parent / f"{name}.sp"
-            count = devices(deck)
-            end = last_time(deck)
-            product = count * end * 1e12 if end else 0.0
-            work += product
-            timed_cpu += cpu if end else 0.0
-            detail.append((ledger.parent.relative_to(build), name, count, end, cpu, product))
+        parts = ledger.parent.relative_to(build).parts
+        groups.setdefault(parts[1:3], []).append(ledger)
+    detail, grand = [], 0.0
+    for (bench, corner), found in sorted(groups.items()):
+        runs, work, timed_cpu = [], 0.0, 0.0
+        for ledger in found:
+            for line in ledger.read_text().splitlines():
+                name, began, ended, cpu = line.split(",")
+                run = (name, float(began), float(ended), float(cpu))
+                runs.append(run)
+                deck = ledger.parent / f"{name}.sp"
+                count = devices(deck)
+                end = last_time(deck)
+                product = count * end * 1e12 if end else 0.0
+                work += product
+                timed_cpu += run[3] if end else 0.0
+                detail.append((ledger.parent.relative_to(build), name, count, end, run[3], product))
         cpu = sum(run[3] for run in runs)
         grand += cpu
-        label = ledger.parent.relative_to(build).parts
-        bench, corner = label[-2], label[-1]
         rate = f"{timed_cpu / work * 1e6:.1f}" if work else ""
         print(f"| {bench} | {corner} | {len(runs)} | {cpu / 60:.1f} | {chain(runs) / 60:.1f} | "
               f"{work / 1e6:.1f} M | {rate} |")

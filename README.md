@@ -27,94 +27,121 @@ its figures; the runs are listed below the table.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | C |
-| range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.239 | dco | schematic | C |
-| band_overlap | ≥ 25 % | 54.23 | 47.2 | 54.52 | dco | schematic | C |
-| fine_step_min | ≥ 0.1 ps | 0.1537 | 0.1789 | 0.1297 | dco | schematic | C |
-| fine_step_max | ≤ 0.5 ps | 0.3181 | 0.3754 | 0.2649 | dco | schematic | C |
-| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | C |
-| ripple_jitter | ≤ 3 ps | 0.3047 | 2.162 | 0.1805 | ripple | schematic | C |
-| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.3047 | 2.162 | 0.1805 | ripple | schematic | C |
-| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | C |
-| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | C |
-| halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.4 | halt | schematic | C |
-| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | C |
-| lock_corners | ≥ 1 | 1 | 0 |  | loop | schematic | C |
-| static_phase_error | ≥ -15 ps and ≤ 15 ps | -2.028 | -2.639 |  | loop | schematic | C |
-| period_jitter | ≤ 5 ps | 0.622 | 0.694 |  | loop | schematic | C |
-| analog_power | ≤ 12 mW | 0.5429 |  |  | loop | schematic | C |
-| model_phase_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
+| range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | D |
+| range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.239 | dco | schematic | D |
+| band_overlap | ≥ 25 % | 54.23 | 47.2 | 54.52 | dco | schematic | D |
+| fine_step_min | ≥ 0.1 ps | 0.1576 | 0.1805 | 0.1343 | dco | schematic | D |
+| fine_step_max | ≤ 0.5 ps | 0.3179 | 0.3755 | 0.2682 | dco | schematic | D |
+| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | D |
+| ripple_jitter | ≤ 3 ps | 0.3786 | 0.8963 | 0.1511 | ripple | schematic | D |
+| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.3786 | 0.8963 | 0.1511 | ripple | schematic | D |
+| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | D |
+| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | D |
+| halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.4 | halt | schematic | D |
+| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | D |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | D |
+| static_phase_error | ≥ -15 ps and ≤ 15 ps | -1.943 | -2.628 | -0.8403 | loop | schematic | D |
+| period_jitter | ≤ 5 ps | 0.4579 | 0.6546 | 0.8242 | loop | schematic | D |
+| analog_power | ≤ 12 mW | 0.543 |  |  | loop | schematic | D |
+| model_phase_step | ≤ 20 % | 27.64 | 34.3 | 82.93 | loop | model against schematic | D |
 | model_n_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
-| lock_time | ≤ 2 us | 1.559 | 1.624 | 1.52 | model | model on schematic fits | C |
-| relock_time | ≤ 1 us | 0.6158 | 0.784 | 0.6193 | model | model on schematic fits | C |
-| wake_time | ≤ 100 ns, stretch | 79.9 | 79.9 | 79.94 | model | model on schematic fits | C |
-| model_min_period | ≥ 271 ps | 284.5 | 283.8 | 284.7 | model | model on schematic fits | C |
-| lock_ripple | ≤ 2 us | 1.532 | 1.705 | 1.52 | model | model on schematic fits | C |
-| relock_ripple | ≤ 1 us | 0.6575 | 0.9742 | 0.6237 | model | model on schematic fits | C |
-| wake_ripple | ≤ 100 ns, stretch | 79.54 | 79.85 | 79.59 | model | model on schematic fits | C |
-| model_min_period_ripple | ≥ 271 ps | 284.6 | 283.4 | 284.8 | model | model on schematic fits | C |
+| lock_time | ≤ 2 us | 1.559 | 1.624 | 1.52 | model | model on schematic fits | D |
+| relock_time | ≤ 1 us | 0.6158 | 0.784 | 0.6193 | model | model on schematic fits | D |
+| wake_time | ≤ 100 ns, stretch | 79.9 | 79.9 | 79.94 | model | model on schematic fits | D |
+| model_min_period | ≥ 271 ps | 284.5 | 283.8 | 284.7 | model | model on schematic fits | D |
+| lock_ripple | ≤ 2 us | 1.532 | 1.705 | 1.52 | model | model on schematic fits | D |
+| relock_ripple | ≤ 1 us | 0.6575 | 0.9742 | 0.6237 | model | model on schematic fits | D |
+| wake_ripple | ≤ 100 ns, stretch | 79.54 | 79.85 | 79.59 | model | model on schematic fits | D |
+| model_min_period_ripple | ≥ 271 ps | 284.6 | 283.4 | 284.8 | model | model on schematic fits | D |
 | integrated_jitter | ≤ 5 ps | not measured |  |  | jitter | estimate and model |  |
-| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | C |
-| logic_cases | ≥ 7 | 21 |  |  | logic | RTL around the model | C |
-| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | C |
-| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | C |
-| flow_setup_slack | ≥ 0 ns | 0.1302 |  |  | flow | RTL through the stock flow | C |
-| flow_hold_slack | ≥ 0 ns | 0.01925 |  |  | flow | RTL through the stock flow | C |
-| ldo_dropout | ≤ 20 mV | 5.145 | 12.9 | 2.828 | ldo | schematic | C |
-| ldo_psrr | ≥ 21 dB | 42.31 | 23.54 | 51.78 | ldo | schematic | C |
-| ldo_start | ≤ 100 ns | 12.34 | 48.27 | 6.472 | ldo | schematic | C |
-| ldo_phase_margin | ≥ 45 deg | 78.98 | 97.22 | 57.56 | ldo | schematic | C |
-| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | C |
-| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | C |
-| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
-| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | C |
-| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | C |
-| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | C |
-| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | C |
-| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
+| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | D |
+| logic_cases | ≥ 7 | 21 |  |  | logic | RTL around the model | D |
+| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | D |
+| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | D |
+| flow_setup_slack | ≥ 0 ns | 0.1302 |  |  | flow | RTL through the stock flow | D |
+| flow_hold_slack | ≥ 0 ns | 0.01925 |  |  | flow | RTL through the stock flow | D |
+| ldo_dropout | ≤ 20 mV | 5.145 | 12.9 | 2.828 | ldo | schematic | D |
+| ldo_psrr | ≥ 21 dB | 42.31 | 23.54 | 51.78 | ldo | schematic | D |
+| ldo_start | ≤ 100 ns | 12.34 | 48.27 | 6.472 | ldo | schematic | D |
+| ldo_phase_margin | ≥ 45 deg | 78.98 | 97.22 | 57.56 | ldo | schematic | D |
+| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | D |
+| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | D |
+| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | D |
+| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | D |
+| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | D |
+| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | D |
+| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | D |
+| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | D |
+| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | D |
 
-Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 6f340d1 with an empty HOME and only the shared folder beside it, 13:04 to 14:29 on 2026-12-21, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`, every bench at every corner where its rows apply. One development run of the ripple bench shared the machine from 13:34. A blank cell is a corner where the run gave no figure, and rows marked not measured gave none at all; both are open in `signoff/pending`.
+(D) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 0b5690a with an empty HOME and only the shared folder beside it, 19:09 to 20:38 on 2026-12-21, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`, every bench at every corner where its rows apply. Its verdict was SIGNOFF FAIL only because three rows of the pending list (lock_corners, static_phase_error, period_jitter) were met at every corner and had to be removed, which the next commit did; every other failing item was on the list. A blank cell is a corner where the run gave no figure, and rows marked not measured gave none at all; both are open in `signoff/pending`.
 <!-- results end -->
 
 ## Status
 
-The loop locks on transistors at tt. In the loop bench run of 2026-12-21 (11:04 to 12:09, schematic, on a machine
-shared with other work) the settling run locked in 144 ns, and the ten-cycle run of the whole loop on transistors
-(1464 devices) started 8.5 ps early in the last gear, showed 12 DCO edges and a count of 12 in every cycle, turned
-twice and held: static phase error -2.03 ps, period jitter 0.62 ps, analog power 0.54 mW. Run C gave the same
-figures at tt.
+The loop locks on transistors at tt, ss and ff. In run D the ten-cycle run of the whole loop (1464 devices) started
+7.7, 8.8 and 7.6 ps early of the detector's flip point, pulled in with every clear decision pointing the right way,
+flipped within four cycles and held: static phase error -1.94, -2.63 and -0.84 ps, period jitter 0.46, 0.65 and
+0.82 ps, analog power 0.54 mW at tt. The settling runs locked in 144 to 228 ns.
 
-This session mended three faults of the revised plan and the first landing:
+This session mended four faults:
 
-- The divider's first feedback edge after a restart came two DCO cycles after the reference edge that released it,
-  while the model had it a whole modulus later (design review L17). With the model corrected, relock took 1.12 µs at
-  tt and wake 227 ns. The divider's cells are now held with o2 high and two more DCO-clocked stages sit ahead of the
-  retiming flop, so the first feedback edge lands within about half a DCO period of the next reference edge. The
-  counters bench holds the restart (rows divider_restart_early and divider_restart_late), the model restarts the same
-  way, and the loop bench places its transistor run from the first fit run's own start, which brought the start
-  within 0.4 ps of its aim (it was 1.4 to 2.4 ps late).
-- Under the rail sine the small gears were underdamped and relock at ss timed out (4.74 µs, L18 and L26). I is now
-  half of P for P = 8 to 2, a gear hands over after a run shorter than 24 cycles and lock needs a sign change in
-  every 32 cycles. The model bench (runs of 2026-12-21, 11:26 to 11:43) met every lock, relock, wake and period row
-  with and without the sine at tt, ss and ff; relock with the sine at ss is 0.974 µs, close to its 1 µs.
-- halted now watches the capture strobe and the DCO output (L29), a bad N is refused with STATUS bit 12, and the halt
-  bench starts once with the output gate powered up open (L15).
+- The ten-cycle run's preset was fitted 16 legs away and read on a vdco that was still sagging from the start, so
+  at ff the ring ran 0.1 ps a period fast and the run never flipped. A run of the whole domain at the preset's own
+  legs now gives the period there, moved to the LDO's held vdco, and the time to the divider's first edge. The
+  decision latch powered up high at ss, which put the proportional leg on before the first decision and started the
+  ss run 4 ps late. It now starts with bb_now low.
+- Every ngspice run of the loop, dco, counters and detector benches ran two OpenMP threads. Each run now gets one
+  thread, and its own CPU time is kept in a ledger beside the decks.
+- The model's capture strobe rose a DCO cycle after the circuit's. The counters bench's new N step
+  (counters_n_step) runs prescaler, capture and divider on transistors and on the model from the same edges through
+  div_p 4 to 5 with div_sync, and found it (design review L28). It now agrees on every edge at every corner.
+- The ripple bench searched its codes on an LDO still settling from a 3 mA start, 2 % fast at ss, and read that
+  settling as jitter. It now searches at the load drawn, with the rail at the crest: 0.90 ps at ss against 2.16.
 
-The stock flow now takes 18 to 20 minutes on four cores instead of 46 on two: every cell keeps a free site on each
-side, which cut pin access between abutting cells, and the clock trunks get no non-default rule, which had doubled
-detailed routing.
+The model's phase step (model_phase_step) is now measured against the ten-cycle run and misses its 20 % at every
+corner (27.6, 34.3 and 82.9 %). The model follows the pull-in, but in the limit cycle one decision taken the other
+way moves the trajectories apart by a proportional step a cycle. The N step against the settling run
+(model_n_step) and the jitter estimate are not built.
 
-CI aims at under 60 minutes on 8 cores and misses it. The rehearsal of 2026-12-21 (run C above) took 84.6 minutes
-of wall time and 549 CPU minutes on 8 cores, with one development run of the ripple bench beside it for its second
-half. The loop bench started 30 minutes in, behind the dco, detector and halt benches, and took 55 to 60 minutes a
-corner, 14 of them fits. The ripple bench's rework on branch ripple-cpu-cut cuts its work by about a tenth and starts the LDO where it holds
-vdco (0.35 ps at tt and 0.93 ps at ss against 2.16, development runs of 2026-12-21). It stays off main until it has
-run at every corner.
+CI aims at under 60 minutes on 8 cores and misses it. Run D took 89.7 minutes of wall time and 606 CPU minutes
+(/usr/bin/time over `.ci/run`), 561 of them in ngspice. The loop bench started 17 to 22 minutes in, and its
+ten-cycle transistor runs took 2018 to 2261 s of CPU (under the 40-minute cap) but 43 to 46 minutes of wall time
+on the loaded machine, so the loop bench ended last at 89 minutes. The table below comes from `make cpu-table`
+on run D. The chain is the CPU of the longest run in each group of runs that overlapped, summed: the bench's wall
+time with a core for each run.
 
-In run C the loop bench met lock_corners at tt only. At ss the ten-cycle run held with five changes of decision
-(static phase error -2.64 ps, period jitter 0.69 ps), but it started 2.5 ps from its lock point, because the start
-offset was extrapolated over 18 legs from the first fit run and placed the reference 4.8 ps late. At ff the run
-pulled in from -9.0 to -3.0 ps without a change of decision.
+| Bench | Corner | Runs | CPU min | Chain min | Transistor-ps | µs per transistor-ps |
+|---|---|---|---|---|---|---|
+| counters | ff | 16 | 11.4 | 11.4 | 28.1 M | 24.3 |
+| counters | ss | 16 | 11.5 | 11.5 | 28.1 M | 24.6 |
+| counters | tt | 16 | 13.2 | 13.2 | 28.1 M | 28.3 |
+| counters_n_step | ff | 1 | 6.3 | 6.3 | 14.4 M | 26.2 |
+| counters_n_step | ss | 1 | 6.4 | 6.4 | 14.4 M | 26.6 |
+| counters_n_step | tt | 1 | 6.2 | 6.2 | 14.4 M | 25.9 |
+| dco | ff | 9 | 23.3 | 7.9 | 25.6 M | 54.6 |
+| dco | ss | 9 | 26.8 | 9.2 | 33.4 M | 48.2 |
+| dco | tt | 9 | 24.6 | 8.6 | 29.3 M | 50.4 |
+| detector | ff | 16 | 2.7 | 2.7 | 1.0 M | 158.2 |
+| detector | ss | 16 | 2.7 | 2.7 | 1.1 M | 156.5 |
+| detector | tt | 16 | 2.5 | 2.5 | 1.0 M | 146.0 |
+| halt | ff | 3 | 11.0 | 9.5 | 14.7 M | 44.7 |
+| halt | ss | 3 | 9.4 | 8.1 | 14.7 M | 38.3 |
+| halt | tt | 3 | 10.0 | 8.5 | 14.7 M | 40.7 |
+| ldo | ff | 4 | 1.1 | 1.1 | 3.3 M | 19.1 |
+| ldo | ss | 4 | 0.9 | 0.9 | 3.3 M | 16.6 |
+| ldo | tt | 4 | 0.8 | 0.8 | 3.3 M | 15.0 |
+| loop | ff | 19 | 79.9 | 49.5 | 136.8 M | 35.0 |
+| loop | ss | 19 | 85.6 | 44.4 | 170.1 M | 30.2 |
+| loop | tt | 19 | 76.2 | 46.4 | 136.8 M | 33.4 |
+| model | ff | 6 | 3.4 | 3.4 | 7.9 M | 26.2 |
+| model | ss | 6 | 3.9 | 3.9 | 9.3 M | 25.0 |
+| model | tt | 6 | 3.5 | 3.5 | 8.5 M | 25.2 |
+| ripple | ff | 8 | 47.5 | 47.5 | 77.1 M | 37.0 |
+| ripple | ss | 9 | 44.1 | 44.1 | 79.2 M | 33.4 |
+| ripple | tt | 9 | 45.7 | 45.7 | 79.2 M | 34.6 |
+
+ngspice CPU of every run: 561 min
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at the
 typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is
@@ -239,7 +266,7 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | detector | refbuf, sense amp and retime over 100 fixed mismatch seeds, flip point by bisection to 0.1 ps | detector_offset | 2 min |
 | halt | DCO at the 3.5 GHz codes with outgate, lvlshift and outbuf: halt, band change, wake, reset while running, and a start with the gate powered up open | halt_stopped_low, halt_min_period, halt_open_start_ack, halt_open_start_pulses | 12 CPU min at tt on a loaded machine (2026-12-21, 11:04) |
 | model | DCO and LDO fits on transistors, then the real-number model around the RTL: lock at every N, all 42 N changes, halt and wake, with and without the rail sine | lock_time, relock_time, wake_time, model_min_period | 4 min |
-| loop | light fits, the settling run and the ten-cycle transistor run side by side | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power | 65 min wall and 88 CPU min at tt on a machine loaded by other work (2026-12-21, 11:04 to 12:09): fits 16 min, then the settling run beside the transistor run (48 CPU min for 42.5 ns of 1464 devices, 47 µs per transistor per ps under that load, 34 to 36 alone) |
+| loop | light fits, a run of the whole domain at the preset beside the flip search, then the settling run beside the ten-cycle transistor run, and the model on the same ten cycles | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power, model_phase_step | 76 to 86 CPU min a corner in run D: the settling run 14 to 26, the ten-cycle run 34 to 38 (1464 devices over 42.5 ns, 30 to 35 µs a transistor-ps on the loaded machine) |
 | logic | self-checking Verilator bench around the model, 21 scenarios | logic_failures, logic_cases | 13 s, once |
 | reset | Icarus power-up test with every flop unknown | reset_unknowns | seconds, once |
 | flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack | 18 to 20 min wall and about 37 CPU min on 4 cores with the machine loaded (2026-12-21), 8 min of it detailed routing; once |

@@ -10,53 +10,54 @@ its figures; the runs are listed below the table.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | C |
-| range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.239 | dco | schematic | C |
-| band_overlap | ≥ 25 % | 54.23 | 47.2 | 54.52 | dco | schematic | C |
-| fine_step_min | ≥ 0.1 ps | 0.1537 | 0.1789 | 0.1297 | dco | schematic | C |
-| fine_step_max | ≤ 0.5 ps | 0.3181 | 0.3754 | 0.2649 | dco | schematic | C |
-| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | C |
-| ripple_jitter | ≤ 3 ps | 0.3047 | 2.162 | 0.1805 | ripple | schematic | C |
-| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.3047 | 2.162 | 0.1805 | ripple | schematic | C |
-| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | C |
-| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | C |
-| halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.4 | halt | schematic | C |
-| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | C |
-| lock_corners | ≥ 1 | 1 | 0 |  | loop | schematic | C |
-| static_phase_error | ≥ -15 ps and ≤ 15 ps | -2.028 | -2.639 |  | loop | schematic | C |
-| period_jitter | ≤ 5 ps | 0.622 | 0.694 |  | loop | schematic | C |
-| analog_power | ≤ 12 mW | 0.5429 |  |  | loop | schematic | C |
-| model_phase_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
+| range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | D |
+| range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.239 | dco | schematic | D |
+| band_overlap | ≥ 25 % | 54.23 | 47.2 | 54.52 | dco | schematic | D |
+| fine_step_min | ≥ 0.1 ps | 0.1576 | 0.1805 | 0.1343 | dco | schematic | D |
+| fine_step_max | ≤ 0.5 ps | 0.3179 | 0.3755 | 0.2682 | dco | schematic | D |
+| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | D |
+| ripple_jitter | ≤ 3 ps | 0.3786 | 0.8963 | 0.1511 | ripple | schematic | D |
+| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.3786 | 0.8963 | 0.1511 | ripple | schematic | D |
+| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | D |
+| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | D |
+| halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.4 | halt | schematic | D |
+| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | D |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | D |
+| static_phase_error | ≥ -15 ps and ≤ 15 ps | -1.943 | -2.628 | -0.8403 | loop | schematic | D |
+| period_jitter | ≤ 5 ps | 0.4579 | 0.6546 | 0.8242 | loop | schematic | D |
+| analog_power | ≤ 12 mW | 0.543 |  |  | loop | schematic | D |
+| model_phase_step | ≤ 20 % | 27.64 | 34.3 | 82.93 | loop | model against schematic | D |
 | model_n_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
-| lock_time | ≤ 2 us | 1.559 | 1.624 | 1.52 | model | model on schematic fits | C |
-| relock_time | ≤ 1 us | 0.6158 | 0.784 | 0.6193 | model | model on schematic fits | C |
-| wake_time | ≤ 100 ns, stretch | 79.9 | 79.9 | 79.94 | model | model on schematic fits | C |
-| model_min_period | ≥ 271 ps | 284.5 | 283.8 | 284.7 | model | model on schematic fits | C |
-| lock_ripple | ≤ 2 us | 1.532 | 1.705 | 1.52 | model | model on schematic fits | C |
-| relock_ripple | ≤ 1 us | 0.6575 | 0.9742 | 0.6237 | model | model on schematic fits | C |
-| wake_ripple | ≤ 100 ns, stretch | 79.54 | 79.85 | 79.59 | model | model on schematic fits | C |
-| model_min_period_ripple | ≥ 271 ps | 284.6 | 283.4 | 284.8 | model | model on schematic fits | C |
+| lock_time | ≤ 2 us | 1.559 | 1.624 | 1.52 | model | model on schematic fits | D |
+| relock_time | ≤ 1 us | 0.6158 | 0.784 | 0.6193 | model | model on schematic fits | D |
+| wake_time | ≤ 100 ns, stretch | 79.9 | 79.9 | 79.94 | model | model on schematic fits | D |
+| model_min_period | ≥ 271 ps | 284.5 | 283.8 | 284.7 | model | model on schematic fits | D |
+| lock_ripple | ≤ 2 us | 1.532 | 1.705 | 1.52 | model | model on schematic fits | D |
+| relock_ripple | ≤ 1 us | 0.6575 | 0.9742 | 0.6237 | model | model on schematic fits | D |
+| wake_ripple | ≤ 100 ns, stretch | 79.54 | 79.85 | 79.59 | model | model on schematic fits | D |
+| model_min_period_ripple | ≥ 271 ps | 284.6 | 283.4 | 284.8 | model | model on schematic fits | D |
 | integrated_jitter | ≤ 5 ps | not measured |  |  | jitter | estimate and model |  |
-| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | C |
-| logic_cases | ≥ 7 | 21 |  |  | logic | RTL around the model | C |
-| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | C |
-| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | C |
-| flow_setup_slack | ≥ 0 ns | 0.1302 |  |  | flow | RTL through the stock flow | C |
-| flow_hold_slack | ≥ 0 ns | 0.01925 |  |  | flow | RTL through the stock flow | C |
-| ldo_dropout | ≤ 20 mV | 5.145 | 12.9 | 2.828 | ldo | schematic | C |
-| ldo_psrr | ≥ 21 dB | 42.31 | 23.54 | 51.78 | ldo | schematic | C |
-| ldo_start | ≤ 100 ns | 12.34 | 48.27 | 6.472 | ldo | schematic | C |
-| ldo_phase_margin | ≥ 45 deg | 78.98 | 97.22 | 57.56 | ldo | schematic | C |
-| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | C |
-| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | C |
-| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
-| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | C |
-| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | C |
-| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | C |
-| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | C |
-| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | C |
+| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | D |
+| logic_cases | ≥ 7 | 21 |  |  | logic | RTL around the model | D |
+| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | D |
+| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | D |
+| flow_setup_slack | ≥ 0 ns | 0.1302 |  |  | flow | RTL through the stock flow | D |
+| flow_hold_slack | ≥ 0 ns | 0.01925 |  |  | flow | RTL through the stock flow | D |
+| ldo_dropout | ≤ 20 mV | 5.145 | 12.9 | 2.828 | ldo | schematic | D |
+| ldo_psrr | ≥ 21 dB | 42.31 | 23.54 | 51.78 | ldo | schematic | D |
+| ldo_start | ≤ 100 ns | 12.34 | 48.27 | 6.472 | ldo | schematic | D |
+| ldo_phase_margin | ≥ 45 deg | 78.98 | 97.22 | 57.56 | ldo | schematic | D |
+| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | D |
+| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | D |
+| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | D |
+| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | D |
+| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | D |
+| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | D |
+| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | D |
+| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | D |
+| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | D |
 
-Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 6f340d1 with an empty HOME and only the shared folder beside it, 13:04 to 14:29 on 2026-12-21, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`, every bench at every corner where its rows apply. One development run of the ripple bench shared the machine from 13:34. A blank cell is a corner where the run gave no figure, and rows marked not measured gave none at all; both are open in `signoff/pending`.
+(D) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 0b5690a with an empty HOME and only the shared folder beside it, 19:09 to 20:38 on 2026-12-21, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`, every bench at every corner where its rows apply. Its verdict was SIGNOFF FAIL only because three rows of the pending list (lock_corners, static_phase_error, period_jitter) were met at every corner and had to be removed, which the next commit did; every other failing item was on the list. A blank cell is a corner where the run gave no figure, and rows marked not measured gave none at all; both are open in `signoff/pending`.
 
 ## Every figure the benches print
 
@@ -64,7 +65,7 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 6f340d1 w
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | C | C | C |
+| run | D | D | D |
 | capture_errors | 0 | 0 | 0 |
 | divider_ratio_errors | 0 | 0 | 0 |
 | divider_restart_lag_max | 0 | 0 | 0 |
@@ -74,25 +75,32 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 6f340d1 w
 | strobe_delay_max_cycles | 1.399 | 1.426 | 1.379 |
 | strobe_delay_min_cycles | 0.7313 | 0.7591 | 0.7117 |
 
+### counters_n_step
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| run | D | D | D |
+| n_step_mismatches | 0 | 0 | 0 |
+
 ### dco
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | C | C | C |
+| run | D | D | D |
 | band_overlap_pct | 54.23 | 47.2 | 54.52 |
-| dT_dvdco_ps_per_mv | -0.8812 | -0.7499 | -0.8555 |
+| dT_dvdco_ps_per_mv | -0.881 | -0.7507 | -0.8562 |
 | fine_reversals | 0 | 0 | 0 |
-| fine_step_max_ps | 0.3181 | 0.3754 | 0.2649 |
-| fine_step_min_ps | 0.1537 | 0.1789 | 0.1297 |
+| fine_step_max_ps | 0.3179 | 0.3755 | 0.2682 |
+| fine_step_min_ps | 0.1576 | 0.1805 | 0.1343 |
 | fmax_ghz | 4.461 | 3.863 | 5.239 |
 | fmin_ghz | 1.326 | 1.099 | 1.595 |
-| repeat_error_ps | 0.0113 | -0.0422 | 0.006642 |
+| repeat_error_ps | -0.001389 | 0.01342 | 0.01148 |
 
 ### detector
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | C | C | C |
+| run | D | D | D |
 | aperture_offset_ps | 0.1426 | 0.2156 | 0.1175 |
 | latency_bb_now_ps | 56.98 | 75.12 | 44.34 |
 | latency_bb_ps | 2057 | 2075 | 2045 |
@@ -108,17 +116,17 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 6f340d1 w
 
 | Figure | tt |
 |---|---|
-| run | C |
+| run | D |
 | hold_slack_ns | 0.01925 |
 | route_violations | 0 |
 | setup_slack_ns | 0.1302 |
-| wall_minutes | 20.43 |
+| wall_minutes | 23.59 |
 
 ### halt
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | C | C | C |
+| run | D | D | D |
 | min_period_ps | 283.6 | 285.1 | 287.4 |
 | open_start_ack_low | 1 | 1 | 1 |
 | open_start_pulses | 0 | 0 | 0 |
@@ -129,7 +137,7 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 6f340d1 w
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | C | C | C |
+| run | D | D | D |
 | amp_gain_10mhz | 29.5 | 2.51 | 56.16 |
 | dropout_mv | 5.145 | 12.9 | 2.828 |
 | phase_margin_deg | 78.98 | 97.22 | 57.56 |
@@ -141,7 +149,7 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 6f340d1 w
 
 | Figure | tt |
 |---|---|
-| run | C |
+| run | D |
 | cases | 21 |
 | failures | 0 |
 
@@ -149,36 +157,37 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 6f340d1 w
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | C | C | C |
-| analog_power_mw | 0.5429 | 0.4368 |  |
-| cpu_us_per_transistor_ps | 36.57 | 34.85 |  |
-| fit_band | 6 | 3 |  |
-| fit_leg_step_ps | 0.2553 | 0.2774 |  |
-| fit_legs | 62 | 76 |  |
-| fit_minutes | 13.29 | 12.73 |  |
-| fit_prop_step_ps | 0.2513 | 0.2647 |  |
-| locked | 1 | 0 |  |
-| period_jitter_pp_ps | 0.622 | 0.694 |  |
-| settle_final_error_ps | -0.4783 | -1.365 |  |
-| settle_initial_error_ps | 29.77 | 29.15 |  |
-| settle_lock_ns | 144 | 224 |  |
-| settle_locked | 1 | 1 |  |
-| static_phase_error_ps | -2.028 | -2.639 |  |
-| transistor_count_right | 1 | 1 |  |
-| transistor_initial_error_ps | -8.484 | -5.001 |  |
-| transistor_locked | 1 | 0 |  |
-| transistor_response_ps | 2.74 | 2.333 |  |
-| transistor_sign_right | 1 | 0 |  |
-| transistors | 1464 | 1464 |  |
-| wall_minutes | 51.66 | 49.31 |  |
+| run | D | D | D |
+| analog_power_mw | 0.543 | 0.4369 | 0.721 |
+| cpu_us_per_transistor_ps | 42.75 | 41.43 | 44.5 |
+| fit_band | 6 | 3 | 10 |
+| fit_leg_step_ps | 0.2553 | 0.2774 | 0.208 |
+| fit_legs | 62 | 75 | 58 |
+| fit_minutes | 20.46 | 19.6 | 19.77 |
+| fit_prop_step_ps | 0.2513 | 0.2647 | 0.2214 |
+| locked | 1 | 1 | 1 |
+| period_jitter_pp_ps | 0.4579 | 0.6546 | 0.8242 |
+| phase_step_error_pct | 27.64 | 34.3 | 82.93 |
+| settle_final_error_ps | -1.611 | -1.117 | -1.161 |
+| settle_initial_error_ps | 26.76 | 25.96 | 26.89 |
+| settle_lock_ns | 144 | 224 | 144 |
+| settle_locked | 1 | 1 | 1 |
+| static_phase_error_ps | -1.943 | -2.628 | -0.8403 |
+| transistor_count_right | 1 | 1 | 1 |
+| transistor_initial_error_ps | -7.681 | -8.845 | -7.624 |
+| transistor_locked | 1 | 1 | 1 |
+| transistor_response_ps | 3.064 | 3.552 | 2.992 |
+| transistor_sign_right | 1 | 1 | 1 |
+| transistors | 1464 | 1464 | 1464 |
+| wall_minutes | 65.21 | 62.99 | 66.38 |
 
 ### model
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | C | C | C |
+| run | D | D | D |
 | check_failures | 0 | 0 | 0 |
-| fit_cpu_s | 150.7 | 162.9 | 130.7 |
+| fit_cpu_s | 213.3 | 232.5 | 206.6 |
 | fit_kv_per_v | 2.65 | 2.273 | 2.642 |
 | fit_leg_ps | 0.1533 | 0.1666 | 0.1384 |
 | fit_psrr_db | 39.51 | 24.56 | 48.14 |
@@ -202,19 +211,20 @@ Runs: (C) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 6f340d1 w
 
 | Figure | tt |
 |---|---|
-| run | C |
+| run | D |
 | unknown_outputs | 0 |
 
 ### ripple
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | C | C | C |
+| run | D | D | D |
 | band | 6 | 3 | 10 |
-| dco_current_ma | 1.37 | 1.761 | 1.269 |
-| fine_legs | 59 | 56 | 57 |
-| period_jitter_pp_ps | 0.3047 | 2.162 | 0.1805 |
-| period_ps | 332.3 | 330.5 | 332.9 |
-| period_spread_quiet_ps | 0.4677 | 0.4838 | 0.6348 |
-| ripple_amplitude_ps | 0.1391 | 0.8682 | 0.09612 |
-| ripple_residual_ps | 0.4941 | 0.9093 | 0.6231 |
+| dco_current_ma | 0.3181 | 0.3394 | 0.3413 |
+| fine_legs | 64 | 80 | 59 |
+| period_jitter_pp_ps | 0.3786 | 0.8963 | 0.1511 |
+| period_ps | 333.3 | 333.2 | 333.3 |
+| period_spread_quiet_ps | 0.3923 | 0.4613 | 0.6196 |
+| ripple_amplitude_ps | 0.1516 | 0.4062 | 0.06648 |
+| ripple_residual_ps | 0.4676 | 0.5451 | 0.6377 |
+| start_drop_mv | 0.2845 | 0.2914 | 0.3081 |
