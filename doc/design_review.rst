@@ -220,8 +220,10 @@ bench's transistor runs. Most are answered by later work, and the table says so 
      - CI took 65 to 88 minutes on 8 cores against an aim of 30 and a cut at 120.
      - medium
      - The transistor run starts at once from the fits instead of after a preamble, the fits run side by side, and
-       the CPU of each bench is kept in the README.
-     - CI wall and CPU time in the README
+       the CPU of each bench is kept in the README. Every ngspice run now has one thread (the loop, dco, counters
+       and detector benches ran two), and each run's CPU goes into a ledger that `make cpu-table` turns into the
+       README's table. CI still took 89.7 minutes in run D, ended by the ten-cycle transistor runs.
+     - CI wall and CPU time in the README; not met
    * - L24
      - The 2/3 divider cells are static flops, while the specification names TSPC cells.
      - medium
@@ -245,8 +247,9 @@ bench's transistor runs. Most are answered by later work, and the table says so 
        about 36 CPU minutes.
      - high
      - The ten-cycle run reads its last decision 1.6 ns after its reference edge and its first decision comes one
-       divider modulus after the ring starts.
-     - CI wall and CPU time in the README
+       divider modulus after the ring starts. On one thread it took 2018 to 2261 s of CPU in run D, under the
+       40-minute cap.
+     - CI wall and CPU time and the transistor-picosecond table in the README
    * - L28
      - Comparing the model's N step with the settling run compares the model with its own fitted blocks.
      - medium
