@@ -82,7 +82,7 @@ its figures; the runs are listed below the table.
 The loop locks on transistors at tt, ss and ff. In run D the ten-cycle run of the whole loop (1464 devices) started
 7.7, 8.8 and 7.6 ps early of the detector's flip point, pulled in with every clear decision pointing the right way,
 flipped within four cycles and held: static phase error -1.94, -2.63 and -0.84 ps, period jitter 0.46, 0.65 and
-0.82 ps, analog power 0.54 mW at tt. The settling runs locked in 144 to 228 ns.
+0.82 ps, analog power 0.54 mW at tt. The settling runs locked in 144 to 224 ns.
 
 This session mended four faults:
 
