@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicerun import ROOT, SimulationError, corner, crossings, header, report, run, workdir  # noqa: E402
+import model as system_model  # noqa: E402
 import periodjitter  # noqa: E402
 import transistors  # noqa: E402
 
@@ -369,7 +370,7 @@ def transistor_deck(c, fit, logic_lines, raw, t_stop):
              "l_div_sync", "l_ldo_en", "pclk_hi", "strobe_hi", "ph_hi0", "ph_hi1", "ph_hi2", "ph_hi3", "xana.q0",
              "xana.q1", "xana.q2", "xana.q3", "i(vdd)", "refsrc", "l_prop_en"]
     # The first feedback edge comes a modulus after the ring starts, through the ring's own start-up, so it is
-    # placed from the two long fit runs, interpolated to the preset's whole legs.
+    # placed from the preset run, which starts the same way at the preset's whole legs.
     lead = fit["first_feedback"]
     deck = "\n".join(body) + "\n" + control(vdd, t_stop, saves, False, fit, lead,
                                                fit["flip_error"] - TRANSISTOR_ERROR, raw)
@@ -931,20 +932,6 @@ def analyse_transistor(data, vdd, period, prop):
 
 # the model on the same phase step
 
-def build_phase_step(folder):
-    """Verilator binary of the model's phase step bench."""
-    command = ["verilator", "--binary", "--timing", "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-lint",
-               "-Wno-style", "--top-module", "phase_step_tb", "-Mdir", str(folder / "obj_phase_step"),
-               "--build-jobs", "1", "-f", str(ROOT / "rtl" / "files.f"), "-f", str(ROOT / "model" / "files.f"),
-               str(ROOT / "model" / "phase_step_tb.sv")]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    (folder / "build_phase_step.log").write_text(done.stdout + done.stderr)
-    binary = folder / "obj_phase_step" / "Vphase_step_tb"
-    if done.returncode != 0 or not binary.exists():
-        raise SimulationError(f"Verilator build of the phase step bench failed; see {folder / 'build_phase_step.log'}")
-    return binary
-
-
 def model_parameters(c, fit):
     """The model's blocks at this corner's fits: a straight fine line through the preset, the proportional
     step, the divider's delay, the reference buffer and the detector's flip point."""
@@ -964,14 +951,7 @@ def model_parameters(c, fit):
 
 def run_model(binary, parameters, first_ref, name, folder):
     """One run of the phase step bench; returns its figure lines."""
-    arguments = [f"+{key}={value:.9g}" if isinstance(value, float) else f"+{key}={value}"
-                 for key, value in {**parameters, "first_ref_ps": first_ref}.items()]
-    done = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or "done" not in log.splitlines():
-        raise SimulationError(f"{name}: the model did not run to its end; see {folder / name}.log")
-    return [line.split()[1:] for line in log.splitlines() if line.startswith("figure ")]
+    return system_model.simulate(binary, {**parameters, "first_ref_ps": first_ref}, name, folder)
 
 
 def phase_step(binary, c, fit, errors, folder):
@@ -1024,7 +1004,7 @@ def main():
         raise SimulationError(f"signoff netlisted no {', '.join(missing)}")
 
     builder = ThreadPoolExecutor(max_workers=1)
-    model_build = builder.submit(build_phase_step, folder)
+    model_build = builder.submit(system_model.build, "phase_step_tb", folder)
     fit = fits(c, folder, head)
     (folder / "fit.json").write_text(json.dumps(fit, indent=1))
     fitted = time.time()
@@ -1089,6 +1069,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, periodjitter.JitterError, OSError, ValueError, KeyError) as failure:
+    except (SimulationError, system_model.ModelError, periodjitter.JitterError, OSError, ValueError,
+            KeyError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -14,14 +14,7 @@ def parse(text):
     """
     found = {}
     name, devices, children = None, 0, []
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
+    for line in joined(text):
         words = line.lower().split()
         if not words or line.startswith("*"):
             continue
@@ -36,6 +29,18 @@ def parse(text):
         elif name and head.startswith("x"):
             children.append([word for word in words[1:] if "=" not in word][-1])
     return found
+
+
+def joined(text):
+    """Lines of a netlist with continuations joined and $ comments cut."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
 
 
 def read_subcircuits(folder=ROOT / "spice"):

@@ -19,17 +19,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import transistors  # noqa: E402
 
 
-def joined(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def devices(deck):
     """BSIM-CMG devices of a deck: its own N lines and its X instances expanded."""
     text = deck.read_text(errors="replace")
@@ -37,7 +26,7 @@ def devices(deck):
         text += "\n" + Path(path).read_text(errors="replace")
     table = transistors.parse(text)
     count, depth = 0, 0
-    for line in joined(text):
+    for line in transistors.joined(text):
         words = line.lower().split()
         if not words or line.startswith("*"):
             continue
