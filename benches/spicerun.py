@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -92,6 +93,34 @@ def run(deck, name, folder=None, timeout_s=3600):
     return log
 
 
+def run_all(jobs):
+    """ngspice runs side by side; any failure raises."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(run, deck, name) for deck, name in jobs]
+        return [future.result() for future in futures]
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file, by name."""
+    blob = Path(path).read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path}: not a binary raw file")
+    head = blob[:marker].decode(errors="replace")
+    count = int(re.search(r"No\. Variables:\s*(\d+)", head)[1])
+    points = int(re.search(r"No\. Points:\s*(\d+)", head)[1])
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", head.split("Variables:")[-1], re.M)[:count]
+    data = np.frombuffer(blob[marker + 8:], dtype=np.float64)
+    if data.size < count * points or points < 2:
+        raise SimulationError(f"{path}: {data.size} values for {count} x {points}")
+    table = data[:count * points].reshape(points, count)
+    vectors = {}
+    for k, name in enumerate(names):
+        name = name.lower()
+        vectors[name[2:-1] if name.startswith("v(") else name] = table[:, k]
+    return vectors
+
+
 def read_wrdata(path, columns):
     """Columns written by wrdata: pairs of (x, y); returns x and each y."""
     data = np.loadtxt(path, ndmin=2)
@@ -106,6 +135,11 @@ def crossings(t, v, level, rising=True):
     index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
     t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(t, v, when):
+    """v at the given times, interpolated."""
+    return np.interp(when, t, v)
 
 
 def report(**figures):

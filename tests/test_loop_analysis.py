@@ -7,7 +7,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import loop  # noqa: E402
+import loop_decks  # noqa: E402
+import loop_model  # noqa: E402
+import loop_runs  # noqa: E402
+import spicerun  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
 
 VDD = 0.7
@@ -27,7 +30,7 @@ def square(t, rises, width, high, edge=10e-12):
 def loop_signals(offsets, early):
     """Reference edges every 4 ns after the ring starts at 9 ns, two stray edges before it, feedback edges offset
     from them, and the decisions."""
-    slow = 10e-9 + loop.T_REF * np.arange(len(offsets))
+    slow = 10e-9 + loop_decks.T_REF * np.arange(len(offsets))
     t = np.arange(0, slow[-1] + 3e-9, STEP)
     rises = np.concatenate([[2e-9, 6e-9], slow])
     feedback = slow + np.array(offsets)
@@ -42,7 +45,7 @@ def loop_signals(offsets, early):
 @pytest.mark.parametrize("offsets", [[12e-12, -7e-12, 3e-12, 0.5e-12], [-7e-12, 12e-12, 0.5e-12, 3e-12]])
 def test_decisions_give_the_feedback_offset_with_its_sign(offsets):
     early = [1, 0, 1, 0]
-    edges, errors, decided = loop.decisions(loop_signals(offsets, early), VDD)
+    edges, errors, decided = loop_runs.decisions(loop_signals(offsets, early), VDD)
     assert edges.size == len(offsets)
     assert np.allclose(errors, offsets, atol=0.05e-12)
     assert decided.astype(int).tolist() == early
@@ -52,28 +55,28 @@ def test_decisions_fail_without_feedback():
     data = loop_signals([1e-12, 2e-12, 3e-12, 4e-12], [0, 0, 0, 0])
     data["fb"] = np.zeros_like(data["fb"])
     with pytest.raises(SimulationError):
-        loop.decisions(data, VDD)
+        loop_runs.decisions(data, VDD)
 
 
 def test_start_needs_the_ring_enabled():
     data = loop_signals([1e-12, 2e-12, 3e-12], [0, 0, 0])
-    assert loop.started(data, VDD) == pytest.approx(9e-9, abs=STEP)
+    assert loop_runs.started(data, VDD) == pytest.approx(9e-9, abs=STEP)
     data["l_dco_en"] = np.zeros_like(data["l_dco_en"])
     with pytest.raises(SimulationError):
-        loop.started(data, VDD)
+        loop_runs.started(data, VDD)
 
 
 def test_start_needs_the_logic_holding_the_ldo_before_the_bench_lets_go():
     data = loop_signals([1e-12, 2e-12, 3e-12], [0, 0, 0])
-    data["l_ldo_en"] = square(data["time"], [loop.POWER_ON + 0.1e-9], 1.0, VDD)
+    data["l_ldo_en"] = square(data["time"], [loop_decks.POWER_ON + 0.1e-9], 1.0, VDD)
     with pytest.raises(SimulationError):
-        loop.started(data, VDD)
+        loop_runs.started(data, VDD)
 
 
 def test_fine_spread_keeps_the_leg_count_and_order():
     previous = [0] * 8
     for legs in range(121):
-        stages = loop.legs_to_fine(legs)
+        stages = loop_decks.legs_to_fine(legs)
         assert sum(stages) == legs
         assert all(now >= before for now, before in zip(stages, previous))
         assert max(stages) <= 15
@@ -93,31 +96,31 @@ X2 m b vss leaf
 Nn3 a b vss vss nmos_lvt l=20n nfin=2
 .ends pair
 """
-    assert loop.count_transistors(netlist, ["pair"]) == 5
-    assert loop.count_transistors(netlist, ["leaf", "pair", "leaf"]) == 9
+    assert loop_runs.count_transistors(netlist, ["pair"]) == 5
+    assert loop_runs.count_transistors(netlist, ["leaf", "pair", "leaf"]) == 9
 
 
 def test_port_order_reads_the_generated_headers(tmp_path):
-    (tmp_path / "inputs.h").write_text(f"VL_DATA(16,din,{len(loop.INPUTS) - 1},0)\n")
+    (tmp_path / "inputs.h").write_text(f"VL_DATA(16,din,{len(loop_decks.INPUTS) - 1},0)\n")
     (tmp_path / "outputs.h").write_text("VL_DATA(16,ctl_out,15,0)\nVL_DATA(,fine_out,31,0)\n")
-    order = loop.port_order(tmp_path)
-    assert order[0] == loop.CONTROL_BITS[-1]
-    assert order[15] == loop.CONTROL_BITS[0]
+    order = loop_decks.port_order(tmp_path)
+    assert order[0] == loop_decks.CONTROL_BITS[-1]
+    assert order[15] == loop_decks.CONTROL_BITS[0]
     assert order[16] == "f31" and order[-1] == "f0"
 
 
 def test_port_order_rejects_a_changed_wrapper(tmp_path):
-    (tmp_path / "inputs.h").write_text(f"VL_DATA(16,din,{len(loop.INPUTS) - 1},0)\n")
+    (tmp_path / "inputs.h").write_text(f"VL_DATA(16,din,{len(loop_decks.INPUTS) - 1},0)\n")
     (tmp_path / "outputs.h").write_text("VL_DATA(16,ctl_out,14,0)\nVL_DATA(,fine_out,31,0)\n")
     with pytest.raises(SimulationError):
-        loop.port_order(tmp_path)
+        loop_decks.port_order(tmp_path)
 
 
 def test_raw_reader_rejects_text(tmp_path):
     path = tmp_path / "run.raw"
     path.write_text("Title: x\nNo. Variables: 2\nNo. Points: 3\nValues:\n0 0 1\n")
     with pytest.raises(SimulationError):
-        loop.read_raw(path)
+        spicerun.read_raw(path)
 
 
 def test_raw_reader_reads_binary(tmp_path):
@@ -126,7 +129,7 @@ def test_raw_reader_reads_binary(tmp_path):
             "Variables:\n\t0\ttime\ttime\n\t1\tv(fb)\tvoltage\nBinary:\n")
     values = np.array([[0, 0.1], [1e-12, 0.2], [2e-12, 0.3]], dtype=np.float64)
     path.write_bytes(head.encode() + values.tobytes())
-    data = loop.read_raw(path)
+    data = spicerun.read_raw(path)
     assert np.allclose(data["fb"], [0.1, 0.2, 0.3])
     assert np.allclose(data["time"], [0, 1e-12, 2e-12])
 
@@ -149,7 +152,7 @@ def trajectory(start, lock=-8e-12, kick=1.5e-12, drift=0.0, sign=1, cycles=10):
 
 def test_a_loop_that_pulls_in_and_turns_back_is_right():
     errors, early = trajectory(-18e-12)
-    judged = loop.judge(errors, early, PROP)
+    judged = loop_runs.judge(errors, early, PROP)
     assert judged["sign_right"]
     assert judged["static_error"] == pytest.approx(-8e-12, abs=0.6e-12)
     assert judged["response"] == pytest.approx(3e-12, abs=0.01e-12)
@@ -157,27 +160,27 @@ def test_a_loop_that_pulls_in_and_turns_back_is_right():
 
 def test_a_start_inside_the_limit_cycle_shows_no_correction():
     errors, early = trajectory(-9e-12)
-    judged = loop.judge(errors, early, PROP)
+    judged = loop_runs.judge(errors, early, PROP)
     assert not judged["started_clear"] and not judged["sign_right"]
 
 
 def test_a_correction_of_half_the_proportional_step_is_too_small():
     errors, early = trajectory(-12e-12, kick=0.7e-12)
-    judged = loop.judge(errors, early, PROP)
+    judged = loop_runs.judge(errors, early, PROP)
     assert not judged["sign_right"]
     assert judged["response"] == pytest.approx(1.4e-12, abs=0.01e-12)
 
 
 def test_decisions_of_the_wrong_sign_fail():
     errors, early = trajectory(-18e-12)
-    judged = loop.judge(errors, ~early, PROP)
+    judged = loop_runs.judge(errors, ~early, PROP)
     assert not judged["sign_right"]
 
 
 def test_a_loop_that_flips_once_and_drifts_is_not_locked():
     errors, early = trajectory(2e-12, drift=-2.5e-12)
     assert np.count_nonzero(early[1:] != early[:-1]) == 1
-    judged = loop.judge(errors, early, PROP)
+    judged = loop_runs.judge(errors, early, PROP)
     assert not judged["holds"] and not judged["sign_right"]
 
 
@@ -185,13 +188,13 @@ def test_a_loop_still_turning_after_its_flip_holds():
     # late after the flip, and the phase moves earlier as asked, but too slowly to flip back in ten cycles
     errors = np.array([-14, -12, -10, -8, -6, -4, -4.5, -5, -5.5, -6]) * 1e-12
     early = np.array([1, 1, 1, 1, 1, 0, 0, 0, 0, 0], dtype=bool)
-    judged = loop.judge(errors, early, PROP)
+    judged = loop_runs.judge(errors, early, PROP)
     assert judged["holds"] and judged["turns"] == 1
 
 
 def test_no_change_of_decision_is_no_lock():
     errors, early = trajectory(-60e-12)
-    judged = loop.judge(errors, early, PROP)
+    judged = loop_runs.judge(errors, early, PROP)
     assert not judged["limit_cycle"] and not judged["sign_right"]
     assert np.isnan(judged["static_error"])
 
@@ -215,8 +218,8 @@ def stand_in(model_errors_ps, placed):
 def test_a_model_on_the_transistor_trajectory_gives_no_difference(monkeypatch):
     errors = np.array([-9, -6, -7, -4, -3, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
     placed = []
-    monkeypatch.setattr(loop, "run_model", stand_in(-(errors - FIT["flip_error"]) * 1e12, placed))
-    model, difference = loop.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
+    monkeypatch.setattr(loop_model, "run_model", stand_in(-(errors - FIT["flip_error"]) * 1e12, placed))
+    model, difference = loop_model.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
     assert difference == pytest.approx(0, abs=1e-6)
     assert np.allclose(model, errors)
     # first reference edge: fb at 5000 ps, 7 ps early of the flip, through the 21 ps buffer and the -2 ps offset
@@ -227,15 +230,15 @@ def test_a_model_one_picosecond_off_in_one_cycle_reads_as_a_share_of_the_first_e
     errors = np.array([-9, -6, -7, -4, -3, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
     model_errors = -(errors - FIT["flip_error"]) * 1e12
     model_errors[4] -= 1.0
-    monkeypatch.setattr(loop, "run_model", stand_in(model_errors, []))
-    _, difference = loop.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
+    monkeypatch.setattr(loop_model, "run_model", stand_in(model_errors, []))
+    _, difference = loop_model.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
     assert difference == pytest.approx(100 / 7, rel=1e-6)
 
 
 def test_a_model_with_the_sign_swapped_is_far_off(monkeypatch):
     errors = np.array([-9, -6, -7, -4, -3, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
-    monkeypatch.setattr(loop, "run_model", stand_in((errors - FIT["flip_error"]) * 1e12, []))
-    _, difference = loop.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
+    monkeypatch.setattr(loop_model, "run_model", stand_in((errors - FIT["flip_error"]) * 1e12, []))
+    _, difference = loop_model.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
     assert difference == pytest.approx(200, rel=1e-6)
 
 
@@ -243,13 +246,13 @@ def test_a_late_model_feedback_edge_reads_as_late_not_a_period_early(monkeypatch
     errors = np.array([-9, -6, -7, -4, -3, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
     model_errors = -(errors - FIT["flip_error"]) * 1e12
     model_errors[5] = 4000 - 1.0   # fb 1 ps after clk_ref + offset: the detector still holds the last fb edge
-    monkeypatch.setattr(loop, "run_model", stand_in(model_errors, []))
-    model, _ = loop.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
+    monkeypatch.setattr(loop_model, "run_model", stand_in(model_errors, []))
+    model, _ = loop_model.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
     assert model[5] == pytest.approx(FIT["flip_error"] + 1e-12)
 
 
 def test_a_model_that_stops_early_fails(monkeypatch):
     errors = np.array([-9, -6, -7, -4, -3, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
-    monkeypatch.setattr(loop, "run_model", stand_in([7.0, 4.0], []))
+    monkeypatch.setattr(loop_model, "run_model", stand_in([7.0, 4.0], []))
     with pytest.raises(SimulationError):
-        loop.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
+        loop_model.phase_step(None, {"vdd": 0.7}, FIT, errors, None)

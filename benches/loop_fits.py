@@ -1,0 +1,395 @@
+"""Light fits of the loop bench on transistors: the band and fine slope at 3.0 GHz, the preset, the divider's
+first edge, the reference buffer and the detector's flip point."""
+
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from loop_decks import (BRIDGE_EDGE, CODE_R, N, OPTIONS, RAMP, T_REF, T_TARGET, initial, legs_to_fine)
+from spicerun import SimulationError, crossings, read_raw, run, run_all, sample
+
+FLIP_ERRORS = (-10e-12, -5e-12, 0.0, 5e-12)    # first trials of the flip search, fb minus reference
+FLIP_RESOLUTION = 1.2e-12     # bracket width at which the flip search stops
+FLIP_ROUNDS = 5
+FLIP_READ = 0.2e-9            # the decision is read this long after the reference edge
+FLIP_BUFFER = 22e-12          # reference buffer delay, only to place the trials near their aim
+RING_START = 0.2e-9            # enable edge of the fit runs
+CLOCK_START = 1e-9             # first reference edge of the fit runs
+LOAD_GUESS = 0.35e-3           # vdco domain at 3.0 GHz, for the LDO state that the fits start from
+DOMAIN_RUN = 3.0e-9            # fit runs of the whole vdco domain, read from DOMAIN_SETTLE on
+FIRST_RUN = 4.8e-9             # runs on to the divider's first edge, a modulus after its release
+FLIP_MODULUS = 8               # the shortest modulus brings the flip search's feedback edge soonest
+DOMAIN_SETTLE = 1.6e-9
+
+
+def ring_deck(c, band, steps, vdco, raw, full=False, t_segment=2.4e-9, ldo=None):
+    """The ring at one band; each step is (fine legs, bb_now, vdco) held for one segment.
+
+    full adds the LDO and every block on vdco, with dco_en and div_sync released together as the logic does."""
+    vdd = c["vdd"]
+    lines = [f"Vdd vdd 0 {vdd:.4g}"]
+    if full:
+        lines += [
+            f"Vrefsrc vref_src 0 {c['vref']:.4g}",
+            "Rvref vref_src vref 10k",
+            f"Vldo_en s_ldo_en 0 {vdd:.4g}",
+            "Rldo_en s_ldo_en ldo_en 500",
+            "Xldo vdd 0 vref ldo_en ldo_out ldo",
+            "Vload ldo_out vdco 0",
+            initial(ldo, outputs=("ldo_out", "vdco")),
+        ]
+    else:
+        levels = [v for _, _, v in steps]
+        points = " ".join(f"{k * t_segment + 0.3e-9:.5e} {levels[max(k - 1, 0)]:.4g} {k * t_segment + 0.35e-9:.5e} {v:.4g}"
+                          for k, v in enumerate(levels))
+        lines += [f"Vdco vdco 0 pwl({points})"]
+
+    def code_source(name, values):
+        points, previous = [], vdd if values[0] else 0
+        for k, value in enumerate(values):
+            level = vdd if value else 0
+            points += [f"{k * t_segment + 0.02e-9:.5e} {previous:.4g}",
+                       f"{k * t_segment + 0.02e-9 + BRIDGE_EDGE:.5e} {level:.4g}"]
+            previous = level
+        return f"V{name} s_{name} 0 pwl({' '.join(points)})\nR{name} s_{name} {name} {CODE_R:.4g}"
+
+    stages = [legs_to_fine(legs) for legs, _, _ in steps]
+    for i in range(32):
+        lines.append(code_source(f"f{i}", [(stage[i // 4] >> (i % 4)) & 1 for stage in stages]))
+    for i in range(5):
+        lines.append(code_source(f"b{i}", [(band >> i) & 1] * len(steps)))
+    lines.append(code_source("bbn", [bb for _, bb, _ in steps]))
+    start = RING_START
+    lines += [
+        f"Ven s_en 0 pwl(0 0 {start:.4g} 0 {start + BRIDGE_EDGE:.4g} {vdd:.4g})",
+        "Ren s_en dco_en 500",
+        f"Vprop s_prop 0 {vdd:.4g}",
+        "Rprop s_prop prop_en 500",
+        f"Xdco dco_en b0 b1 b2 b3 b4 {' '.join(f'f{i}' for i in range(32))} bbn prop_en out vdco 0 dco",
+    ]
+    if full:
+        lines += [
+            f"Vsync s_sync 0 pwl(0 {vdd:.4g} {start:.4g} {vdd:.4g} {start + BRIDGE_EDGE:.4g} 0)",
+            "Rsync s_sync sync 500",
+            *[f"Vp{i} dp{i} 0 {vdd if ((N - 8) >> i) & 1 else 0:.4g}" for i in range(3)],
+            f"Vclock s_clock 0 pulse(0 {vdd:.4g} {CLOCK_START:.4g} {RAMP:.3g} {RAMP:.3g} {T_REF / 2 - RAMP:.4g} {T_REF:.4g})",
+            "Rclock s_clock refpad 50",
+            "Cpad refpad 0 0.5f",
+            "Xrefbuf refpad clk_ref vdd 0 refbuf",
+            "Cclock_load clk_ref 0 2f",
+            "Xretime_load outp outn clk_ref bb_load bb_late vdd 0 retime",
+            "Xprescaler out dco_en q0 q1 q2 q3 pclk vdco 0 prescaler",
+            "Xcapture clk_ref out q0 q1 q2 q3 strobe p0 p1 p2 p3 vdco 0 capture",
+            "Xdivider out dp0 dp1 dp2 sync fb fb_b vdco 0 divider",
+            f"Vgate s_gate 0 {vdd:.4g}",
+            "Rgate s_gate gate_en 500",
+            "Xgate out gate_en dco_en ack gated vdco 0 outgate",
+            "Xshift_out gated gated_hi vdco vdd 0 lvlshift",
+            "Cshift gated_hi 0 1f",
+            "Xshift_pclk pclk pclk_hi vdco vdd 0 lvlshift",
+            "Xshift_strobe strobe strobe_hi vdco vdd 0 lvlshift",
+            *[f"Xshift_phase{k} p{k} ph_hi{k} vdco vdd 0 lvlshift" for k in range(4)],
+            "Xshift_ack ack ack_hi vdco vdd 0 lvlshift",
+            "Xsense_load clk_ref fb fb_b outp outn vdd 0 sense_amp",
+        ]
+    else:
+        lines += ["Nout_p out_load out vdco vdco pmos_lvt l=20n nfin=2", "Nout_n out_load out 0 0 nmos_lvt l=20n nfin=2"]
+    saves = ["out", "vdco"] + (["fb", "fb_b", "clk_ref", "i(vload)"] if full else ["i(vdco)"])
+    t_stop = len(steps) * t_segment
+    lines += [OPTIONS, ".control", "set filetype=binary", f"save {' '.join(saves)}",
+              f"tran 0.5p {t_stop:.5e} 0 1p uic", f"write {raw} {' '.join(saves)}", ".endc"]
+    return "\n".join(lines)
+
+
+def transition(t, v, rising):
+    """Median 10 to 90 % time of the edges of one direction."""
+    swing = v.max()
+    start = crossings(t, v, (0.1 if rising else 0.9) * swing, rising)
+    finish = crossings(t, v, (0.9 if rising else 0.1) * swing, rising)
+    spans = []
+    for begin in start:
+        end = finish[(finish > begin) & (finish < begin + 50e-12)]
+        if end.size:
+            spans.append(end[0] - begin)
+    if not spans:
+        raise SimulationError("no full ring edge in the fit run")
+    return float(np.median(spans))
+
+
+def flip_deck(c, vdco, edges, delay, stop, raw):
+    """The divider on a clean clock at the target period with the ring's edges, with the reference buffer,
+    detector and capture. A first reference pulse exercises the detector, and the next reference edge comes at
+    delay."""
+    vdd = c["vdd"]
+    pulse = [0, 0, RING_START / 4, 0, RING_START / 4 + RAMP, vdd, 3 * RING_START / 4, vdd, 3 * RING_START / 4 + RAMP, 0,
+             delay, 0, delay + RAMP, vdd, delay + T_REF / 2, vdd]
+    return "\n".join([
+        f"Vdd vdd 0 {vdd:.4g}",
+        f"Vdco vdco 0 {vdco:.6g}",
+        f"Vclock clock 0 pulse(0 {vdco:.6g} {RING_START:.4g} {edges[0]:.4g} {edges[1]:.4g} "
+        f"{T_TARGET / 2 - edges[0]:.6e} {T_TARGET:.6e})",
+        f"Vsync s_sync 0 pwl(0 {vdd:.4g} {RING_START / 2:.4g} {vdd:.4g} {RING_START / 2 + BRIDGE_EDGE:.4g} 0)",
+        "Rsync s_sync sync 500",
+        *[f"Vp{i} dp{i} 0 {vdd if ((FLIP_MODULUS - 8) >> i) & 1 else 0:.4g}" for i in range(3)],
+        "Xdivider clock dp0 dp1 dp2 sync fb fb_b vdco 0 divider",
+        f"Vslow refsrc 0 pwl({' '.join(f'{value:.6e}' for value in pulse)})",
+        "Rsource refsrc refpad 50",
+        "Cpad refpad 0 0.5f",
+        "Xrefbuf refpad clk_ref vdd 0 refbuf",
+        "Xsense clk_ref fb fb_b outp outn vdd 0 sense_amp",
+        "Xretime outp outn clk_ref bb_now bb vdd 0 retime",
+        "Xcapture clk_ref clock 0 0 0 0 strobe p0 p1 p2 p3 vdco 0 capture",
+        "Cclock_load clk_ref 0 2f",
+        OPTIONS,
+        ".control",
+        "set filetype=binary",
+        "save fb clk_ref bb_now",
+        f"tran 0.5p {stop:.6e} 0 1p uic",
+        f"write {raw} fb clk_ref bb_now",
+        ".endc",
+    ])
+
+
+def flip_error(c, folder, head, vdco, edges, first_edge):
+    """Feedback edge minus reference edge at which the detector's decision flips, on the divider's own outputs.
+
+    Each trial reads its own feedback and reference edges, and the next round is placed from the feedback edge
+    and buffer delay that the last one read. A round of four runs side by side brackets the flip, and the next
+    narrows it to a fifth. A bracket that misses the flip is widened on the side it points to."""
+    vdd = c["vdd"]
+    edge, buffer = RING_START + first_edge, FLIP_BUFFER
+    known, errors = [], list(FLIP_ERRORS)
+    for turn in range(FLIP_ROUNDS):
+        stop = edge - min(errors) + FLIP_READ + 0.05e-9
+        delays = [edge - error - buffer - RAMP / 2 for error in errors]
+        run_all([(head + flip_deck(c, vdco, edges, delay, stop, f"flip{turn}_{k}.raw"), f"flip{turn}_{k}")
+                 for k, delay in enumerate(delays)])
+        feedbacks, buffers = [], []
+        for k, delay in enumerate(delays):
+            data = read_raw(folder / f"flip{turn}_{k}.raw")
+            feedback = crossings(data["time"], data["fb"], 0.3)
+            clock = crossings(data["time"], data["clk_ref"], vdd / 2)
+            feedback, clock = feedback[feedback > 2 * RING_START], clock[clock > 2 * RING_START]
+            if feedback.size == 0 or clock.size == 0:
+                raise SimulationError(f"flip search: no feedback or reference edge in run flip{turn}_{k}")
+            feedbacks.append(feedback[0])
+            buffers.append(clock[0] - delay - RAMP / 2)
+            early = bool(sample(data["time"], data["bb_now"], clock[0] + FLIP_READ) > vdd / 2)
+            known.append((float(feedback[0] - clock[0]), early))
+        edge, buffer = float(np.median(feedbacks)), float(np.median(buffers))
+        known.sort()
+        decisions = [decision for _, decision in known]
+        turns = sum(first != second for first, second in zip(decisions, decisions[1:]))
+        if turns > 1:
+            raise SimulationError(f"flip search: decisions {decisions} at {[round(e * 1e12, 2) for e, _ in known]} ps "
+                                  "change more than once")
+        if turns == 0:
+            side = known[-1][0] if decisions[0] else known[0][0]
+            step = 12e-12 if decisions[0] else -12e-12
+            errors = [side + step * (k + 1) for k in range(4)]
+            continue
+        last = decisions.index(False) - 1
+        low, high = known[last][0], known[last + 1][0]
+        if high - low <= FLIP_RESOLUTION:
+            return 0.5 * (low + high)
+        errors = list(np.linspace(low, high, 6)[1:-1])
+    raise SimulationError(f"flip search: no flip within {FLIP_RESOLUTION * 1e12:.1f} ps after {FLIP_ROUNDS} rounds: "
+                          f"{[(round(e * 1e12, 2), d) for e, d in known]}")
+
+
+def segment_periods(data, steps, t_segment, settle=0.9e-9):
+    """Mean ring period, vdco and supply current in the steady part of each segment."""
+    t = data["time"]
+    rising = crossings(t, data["out"], 0.3)
+    current = data.get("i(vload)", data.get("i(vdco)"))
+    found = []
+    for k in range(len(steps)):
+        start, stop = k * t_segment + settle, (k + 1) * t_segment
+        edges = rising[(rising > start) & (rising < stop)]
+        if edges.size < 3:
+            raise SimulationError(f"ring segment {k}: {edges.size} edges, the ring did not run")
+        span = (t >= edges[0]) & (t <= edges[-1])
+        mean = lambda v: float(np.trapezoid(v[span], t[span]) / (t[span][-1] - t[span][0]))
+        found.append({"period": float((edges[-1] - edges[0]) / (edges.size - 1)), "vdco": mean(data["vdco"]),
+                      "current": abs(mean(current)), "edges": edges})
+    return found
+
+
+def ldo_state(c, head, load):
+    """DC state of the LDO alone on a steady load. The loop decks have no operating point that ngspice finds
+    reliably (the counters' dynamic nodes with the ring stopped), so they start from this state with uic."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    found = re.search(r"^\.subckt\s+ldo\s+(.*?)$(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if not found:
+        raise SimulationError("no .subckt ldo in the netlist")
+    nets = set()
+    for line in found[2].splitlines():
+        words = line.split()
+        if words and words[0][0] in "NnRrCc":
+            nets.update(words[1:5] if words[0][0] in "Nn" else words[1:3])
+    nets = sorted(nets - set(found[1].split()) - {"0"})
+    probes = ["v(vdco)"] + [f"v(xldo.{net})" for net in nets]
+    deck = "\n".join([head, f"Vdd vdd 0 {c['vdd']:.4g}", f"Vrefsrc vref_src 0 {c['vref']:.4g}",
+                      "Rvref vref_src vref 10k", f"Ven en 0 {c['vdd']:.4g}", "Xldo vdd 0 vref en vdco ldo",
+                      f"Iload vdco 0 {load:.6g}", ".control", "op", f"print {' '.join(probes)}", ".endc"])
+    log = run(deck, "ldo_state")
+    state = {}
+    for probe in probes:
+        value = re.search(rf"^{re.escape(probe)}\s*=\s*(\S+)", log, re.M)
+        if not value:
+            raise SimulationError(f"LDO state: {probe} not printed")
+        state[probe[2:-1]] = float(value[1])
+    if abs(state["vdco"] - c["vref"]) > 0.05:
+        raise SimulationError(f"LDO state: vdco {state['vdco']:.3f} V at {load * 1e3:.2f} mA")
+    return state
+
+
+def fits(c, folder, head):
+    """Light fits of the ring at this corner: the band for 3.0 GHz, then T(f, vdco), the proportional step, the
+    load current, the divider's first edge after its release and the reference buffer's delay."""
+    # Band nearest 3.0 GHz at mid code, from two bands, on the vdco that the LDO holds at about the domain's
+    # load. At ss that is 11 mV above 0.60 V, some 9 ps of period, and a preset found at 0.60 V lands tens of
+    # legs away, where the fine line is no longer straight.
+    segment = 2.4e-9
+    start = ldo_state(c, head, LOAD_GUESS)
+    vdco = start["vdco"]
+    probe = [(60, 0, vdco)]
+    bands = (2, 12)
+    run_all([(head + ring_deck(c, band, probe, 0.6, f"band{band}.raw", t_segment=3.2e-9), f"fit_band{band}")
+             for band in bands])
+    probes = [segment_periods(read_raw(folder / f"band{band}.raw"), probe, 3.2e-9)[0] for band in bands]
+    mid = np.array([found["period"] for found in probes])
+    per_band = (mid[1] - mid[0]) / (bands[1] - bands[0])
+    if per_band <= 0:
+        raise SimulationError(f"band {bands[1]} is not slower than band {bands[0]}: {mid * 1e12} ps")
+    band = int(round(bands[0] + (T_TARGET - mid[0]) / per_band))
+    if not 0 <= band <= 31:
+        raise SimulationError(f"no band reaches {T_TARGET * 1e12:.1f} ps: {mid * 1e12} ps at bands {bands}")
+    guess = int(np.clip(60 + (T_TARGET - (mid[0] + per_band * (band - bands[0]))) / (per_band / 60), 8, 112))
+    first, second = guess - 8, guess + 8
+
+    # Around the preset: the whole vdco domain on the LDO, one run a code so that they run side by side, and
+    # the ring alone on two supplies. The ring on the LDO takes about 1.3 ns to settle after its start, and
+    # a period read inside that time came out 0.15 to 0.2 ps long, so these runs are read from 1.6 ns on.
+    domain = [(first, 0, vdco), (second, 0, vdco), (second, 1, vdco)]
+    supply = [(guess, 0, vdco - 0.01), (guess, 0, vdco + 0.01)]
+    run_all([(head + ring_deck(c, band, [step], 0.6, f"domain{k}.raw", full=True, ldo=start,
+                               t_segment=FIRST_RUN if k == 0 else DOMAIN_RUN), f"fit_domain{k}")
+             for k, step in enumerate(domain)]
+            + [(head + ring_deck(c, band, supply, 0.6, "supply.raw"), "fit_supply")])
+    domain_data = read_raw(folder / "domain0.raw")
+    near = [segment_periods(read_raw(folder / f"domain{k}.raw"), [step], DOMAIN_RUN, settle=DOMAIN_SETTLE)[0]
+            for k, step in enumerate(domain)]
+    rails = segment_periods(read_raw(folder / "supply.raw"), supply, segment)
+    per_volt = -(rails[1]["period"] - rails[0]["period"]) / ((rails[1]["vdco"] - rails[0]["vdco"])
+                                                             * 0.5 * (rails[0]["period"] + rails[1]["period"]))
+
+    # The loop decks start the LDO from its DC state at the domain's own load, and vdco settles there,
+    # while the fit's segments ran a little off it. A millivolt is nearly a picosecond of period, far more
+    # than the proportional step, so every fitted period is moved to that vdco.
+    load = near[0]["current"]
+    state = ldo_state(c, head, load)
+    at_run = [found["period"] * (1 - per_volt * (state["vdco"] - found["vdco"])) for found in near]
+    per_leg = (at_run[1] - at_run[0]) / (second - first)
+    if per_leg <= 0:
+        raise SimulationError(f"fine slope {per_leg * 1e12:.3f} ps per leg at band {band} is not positive")
+    prop = at_run[2] - at_run[1]
+
+    # In lock bb keeps the proportional leg on about half the time, so the preset puts the target
+    # period half a proportional step above the ring's period without it. In the last gear that step, one
+    # leg, is all that moves the phase within a cycle, so a preset rounded to whole legs could leave the
+    # ring up to half of it off the target, and the loop would drift toward one side. The preset therefore
+    # takes the accumulator's four fractional bits too, and the dither centres the ring within 1/32 leg.
+    exact = first + (T_TARGET - prop / 2 - at_run[0]) / per_leg
+    sixteenths = int(round(exact * 16))
+    legs, fraction = divmod(sixteenths, 16)
+    if not 0 <= legs <= 119:
+        raise SimulationError(f"preset legs {exact:.2f} out of range at band {band}")
+    period = at_run[0] + per_leg * (sixteenths / 16 - first)
+    # until the first reference edge the ring runs at the whole leg count, as the dither starts there
+    period_start = at_run[0] + per_leg * (legs - first)
+
+    # load current of the vdco domain against the period
+    i1, i2, t1, t2 = near[0]["current"], near[1]["current"], near[0]["period"], near[1]["period"]
+    charge = (i1 - i2) / (1 / t1 - 1 / t2)
+    static = i1 - charge / t1
+    if charge <= 0 or static < 0:
+        charge, static = 0.5 * (i1 * t1 + i2 * t2), 0.0
+
+    # the divider's first edge after the common release, counted in ring edges, and the reference buffer
+    divider_first, divider_delay, _ = first_edges(domain_data)
+    t = domain_data["time"]
+    feedback = crossings(t, domain_data["fb"], 0.3)
+    feedback = feedback[feedback > RING_START]
+    clock = crossings(t, domain_data["clk_ref"], c["vdd"] / 2)
+    clock = clock[clock > CLOCK_START]
+    if clock.size == 0:
+        raise SimulationError("the reference buffer gave no edge in the fit run")
+
+    # The detector compares fb with fb_b, so it sees the feedback edge where the two cross, not where fb
+    # alone crosses mid-rail. The skew between them is recorded with the fit, to watch the divider's
+    # matched outputs. The ring's own edges, 0 to 100 %, clock the divider in the search for the detector's flip.
+    ring_edges = [1.25 * transition(t, domain_data["out"], rising) for rising in (True, False)]
+    complement = crossings(t, domain_data["fb_b"], 0.3, rising=False)
+    complement = complement[complement > feedback[0] - T_TARGET / 2]
+    if complement.size == 0:
+        raise SimulationError("fb_b never fell after the first feedback edge in the fit run")
+    flip_edge = (FLIP_MODULUS + divider_first - N - 1) * T_TARGET + divider_delay
+
+    # The preset itself, on the LDO from the state that the loop decks start from, beside the flip search.
+    # The fine line bends at the stage boundaries by up to half a proportional step over the 16 legs between
+    # the fit runs, so the preset is moved by what this run reads at its whole legs, and the run gives the
+    # time from the ring's first edge to the divider's first edge there.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        flip_job = pool.submit(flip_error, c, folder, head, state["vdco"], ring_edges, flip_edge)
+        preset_job = pool.submit(run, head + ring_deck(c, band, [(legs, 0, state["vdco"])], 0.6, "preset.raw",
+                                                       full=True, ldo=state, t_segment=FIRST_RUN), "fit_preset")
+        flip, _ = flip_job.result(), preset_job.result()
+    preset_data = read_raw(folder / "preset.raw")
+    at_legs = segment_periods(preset_data, [(legs, 0, state["vdco"])], FIRST_RUN, settle=DOMAIN_SETTLE)[0]
+    preset_first, _, first_feedback = first_edges(preset_data)
+    if preset_first != divider_first:
+        raise SimulationError(f"the divider's first edge comes on ring edges {divider_first} and {preset_first} "
+                              f"at {first} and {legs} legs")
+    # Started from uic, the ring's nodes charge from vdco, which then sits a fraction of a millivolt low and
+    # takes tens of nanoseconds to come back. The first feedback edge is read as it comes, since the transistor
+    # run starts the same way, but the period is moved to the vdco that the LDO holds.
+    fitted = period_start
+    held = at_legs["period"] * (1 - per_volt * (state["vdco"] - at_legs["vdco"]))
+    exact = legs + (T_TARGET - prop / 2 - held) / per_leg
+    sixteenths = int(round(exact * 16))
+    moved, fraction = divmod(sixteenths, 16)
+    if not 0 <= moved <= 119 or abs(moved - legs) > 2:
+        raise SimulationError(f"the preset run at {legs} legs puts the preset at {exact:.2f} legs")
+    period = held + per_leg * (sixteenths / 16 - legs)
+    period_start = held + per_leg * (moved - legs)
+    first_feedback += (divider_first - 1) * per_leg * (moved - legs)
+    return {
+        "band": band, "legs": moved, "fraction": fraction, "period": period, "period_start": period_start,
+        "per_leg": per_leg, "prop": prop, "per_volt": per_volt,
+        "vdco": state["vdco"], "ldo": state, "load_static": static, "load_charge": charge,
+        "divider_first": divider_first, "divider_delay": divider_delay,
+        "first_feedback": first_feedback, "preset_run": {"legs": legs, "period": at_legs["period"],
+                                                         "held": held, "fitted": fitted,
+                                                         "vdco": at_legs["vdco"]},
+        "refbuf_delay": float(clock[0] - CLOCK_START - RAMP / 2), "band_mid_ps": [float(x) for x in mid * 1e12],
+        "output_skew": float(complement[0] - feedback[0]), "ring_edges": ring_edges, "flip_error": flip,
+    }
+
+
+def first_edges(data):
+    """Ring edge that the divider's first feedback edge follows, its delay after that edge, and the time
+    from the ring's first edge."""
+    t = data["time"]
+    feedback = crossings(t, data["fb"], 0.3)
+    ring = crossings(t, data["out"], 0.3)
+    feedback, ring = feedback[feedback > RING_START], ring[ring > RING_START]
+    if feedback.size == 0:
+        raise SimulationError("the divider gave no feedback edge in the fit run")
+    before = np.nonzero(ring < feedback[0])[0]
+    if before.size == 0:
+        raise SimulationError("feedback edge before the first ring edge in the fit run")
+    return int(before[-1] + 1), float(feedback[0] - ring[before[-1]]), float(feedback[0] - ring[0])
