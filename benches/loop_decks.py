@@ -13,9 +13,15 @@ N = 12
 T_REF = 4e-9
 T_TARGET = T_REF / N
 SETTLE_ERROR = 30e-12          # fb late at the first decision of the settling run
-TRANSISTOR_ERROR = 7e-12       # fb before the detector's fitted flip point at the first decision of the transistor run
+TRANSISTOR_ERROR = 16e-12      # fb before the detector's fitted flip point at the first decision of the transistor run,
+                               # so that five or more cycles pull in before the first flip
 SETTLE_LIMIT = 0.4e-6          # the settling run gives up here, over twice its lock time at every corner
 LOCK_HOLD = 12 * T_REF         # lock must stay up this long
+N_STEP_TAIL = 8 * T_REF        # the N-step run goes on this long after the loop is back in tracking
+N_STEP_TO = 13                 # the N step: N changes from N to N_STEP_TO on reference edge N_STEP_CYCLE
+N_STEP_CYCLE = 1
+N_STEP_CYCLES = 250            # the model's N step runs this many reference cycles
+N_STEP_LIMIT = 1.5e-6          # the settling run's N step gives up here
 TRANSISTOR_CYCLES = 10
 DECISION_TAIL = 1.6e-9         # a decision is read this long after its reference edge
 # Every run keeps one step of at most 1 ps. A step of 0.5 ps moves the ring's period by 0.3 ps, which is a
@@ -33,12 +39,15 @@ BRIDGE_EDGE = 15e-12           # rise and fall of logic outputs, like the cells'
 CODE_R = 2e3                   # output resistance of a logic driver
 FLOP_DELAY = 3e-12             # clock to output of the behavioural divider flop alone
 POWER_ON = 0.45e-9             # the bench holds the LDO enabled and the divider cleared until here
+SNAPSHOT = 0.3e-9              # the transistor deck's nodes are read this long after a zero start, ring stopped
 
 LEAVES = ["ldo", "dco_fine", "dco_prop", "dco_coarse", "dco_mux", "prescaler", "capture", "div23",
           "sense_amp", "retime", "refbuf", "outgate", "lvlshift", "outbuf"]
 PARENTS = ["dco", "divider", "amadco_analog"]
 
 REG_CONTROL, REG_SET_BAND, REG_SET_FINE, REG_SET_FRAC = 0x10, 0x11, 0x12, 0x13
+REG_RESTORE_BIT = 0b1000
+REG_CALIBRATION = {"diff": 0x14, "n": 0x15, "period": 0x16, "span_low": 0x17, "span_high": 0x18}
 
 # logic vectors as the wrapper declares them
 INPUTS = ["clk_ref", "reset", "bb", "pclk", "strobe", "phase0", "phase1", "phase2", "phase3", "gate_ack", "dco",
@@ -55,18 +64,24 @@ def legs_to_fine(legs):
 
 # logic build
 
-def build_logic(folder, band, legs, fraction, divider_first):
-    """Verilator library of the wrapper around the RTL, with the preset writes compiled in."""
+def build_logic(folder, band, legs, fraction, divider_first, restore=(), n_new=N, step_cycle=0):
+    """Verilator library of the wrapper around the RTL, with the preset writes compiled in.
+
+    restore holds (address, value) writes of a calibration that the start restores; N moves to n_new on
+    reference edge step_cycle after the ring starts, and 0 keeps it."""
     if not 2 <= divider_first <= N + 1:
         raise SimulationError(f"the divider's first edge comes on ring edge {divider_first}, outside 2 to {N + 1}")
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*"):
         shutil.rmtree(stale) if stale.is_dir() else stale.unlink()
-    writes = [(REG_SET_BAND, band), (REG_SET_FINE, legs), (REG_SET_FRAC, fraction), (REG_CONTROL, 0b10)]
+    control = 0b10 | (REG_RESTORE_BIT if restore else 0)
+    writes = [(REG_SET_BAND, band), (REG_SET_FINE, legs), (REG_SET_FRAC, fraction), *restore, (REG_CONTROL, control)]
     entries = ", ".join(f"{{5'd{address}, 16'd{value}}}" for address, value in writes)
     (folder / "loop_preset.svh").write_text(
         f"localparam int PRESET_WRITES = {len(writes)};\n"
         f"localparam logic [3:0] PRESET_N = 4'd{N};\n"
+        f"localparam logic [3:0] N_NEW = 4'd{n_new};\n"
+        f"localparam int STEP_CYCLE = {step_cycle};\n"
         f"localparam logic [3:0] RESTART_COUNT = 4'd{N + 1 - divider_first};\n"
         f"localparam logic [20:0] PRESET [PRESET_WRITES] = '{{{entries}}};\n")
     sources = [str(ROOT / "benches" / "cosim" / "loop_cosim.sv")]
@@ -112,19 +127,17 @@ def logic_block(library, outputs, vdd, model_mode, in_lock=False):
     # changes, so a line still unknown to the bridge is one that the logic has held low since time zero.
     lines = [
         f".model to_logic adc_bridge in_low={low:.4g} in_high={high:.4g} rise_delay=1e-12 fall_delay=1e-12",
-        f".model to_logic_dco adc_bridge in_low=0.24 in_high=0.36 rise_delay=1e-12 fall_delay=1e-12",
         f".model from_logic dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0 input_load=1e-15 "
         f"t_rise={BRIDGE_EDGE:.3g} t_fall={BRIDGE_EDGE:.3g}",
         f".model logic_core d_cosim simulation=\"{library}\" delay={LOGIC_DELAY:.3g} queue_size=512",
         f"Vmode mode 0 {vdd if model_mode else 0}",
         f"Vin_lock in_lock 0 {vdd if in_lock else 0}",
     ]
-    sources = {"gate_ack": "ack_hi", "dco": "dco_out", "model_mode": "mode", "pclk": "pclk_hi",
+    sources = {"gate_ack": "ack_hi", "dco": "dco_hi", "model_mode": "mode", "pclk": "pclk_hi",
                "strobe": "strobe_hi"}
     for name in INPUTS:
         source = sources.get(name, name.replace("phase", "ph_hi"))
-        model = "to_logic_dco" if name == "dco" else "to_logic"
-        lines.append(f"Aa_{name} [{source}] [d_{name}] {model}")
+        lines.append(f"Aa_{name} [{source}] [d_{name}] to_logic")
     lines.append(f"Alogic [{ins}] [{outs}] logic_core")
     for name in outputs:
         lines.append(f"Ad_{name} [d_{name}] [l_{name}] from_logic")
@@ -156,12 +169,14 @@ def boot(vdd):
     ])
 
 
-def control(vdd, t_stop, saves, settle, fit, lead, target, raw):
+def control(vdd, t_stop, saves, mode, fit, lead, target, raw):
     """Wait for the ring to start, place the reference so that the first feedback edge comes target after it,
     then run on.
 
-    The feedback edge is placed from the fits, lead after the ring's first edge. The settling run stops once
-    lock has held for LOCK_HOLD, the transistor run after TRANSISTOR_CYCLES decisions."""
+    The feedback edge is placed from the fits, lead after the ring's first edge. The settling run ("settle")
+    stops once lock has held for LOCK_HOLD; the N-step run ("n_step") once the loop has left tracking after
+    the step and come back into the bang-bang window for N_STEP_TAIL; the transistor run ("transistor") after
+    TRANSISTOR_CYCLES decisions. Every stop tests for a time past its mark, which a step cannot jump over."""
     half = vdd / 2
     period = fit["period_start"]
     lines = [
@@ -186,24 +201,26 @@ def control(vdd, t_stop, saves, settle, fit, lead, target, raw):
         "echo placed $&enable_at $&ring_first $&feedback_edge $&slow_delay",
         "delete all",
     ]
-    if settle:
-        lines += [
-            f"stop when v(l_lock) > {half:.4g}",
-            "resume",
-            "let now = time[length(time) - 1]",
-            f"if now < {t_stop * 0.999:.4e}",
-            f"  let hold_end = now + {LOCK_HOLD:.4g}",
-            "  delete all",
-            "  stop when time = $&hold_end",
-            "  resume",
-            "end",
-        ]
+
+    def run_for(span):
+        return ["let now = time[length(time) - 1]", f"let mark = now + {span:.4g}", "delete all",
+                "stop when time > $&mark", "resume"]
+
+    if mode == "settle":
+        lines += [f"stop when v(l_lock) > {half:.4g}", "resume",
+                  "let now = time[length(time) - 1]", f"if now < {t_stop * 0.999:.4e}",
+                  *[f"  {line}" for line in run_for(LOCK_HOLD)], "end"]
+    elif mode == "n_step":
+        lines += [f"let mark = feedback_edge + {(N_STEP_CYCLE + 1) * T_REF:.4g}", "stop when time > $&mark", "resume",
+                  "delete all", f"stop when v(l_prop_en) < {half:.4g}", "resume", "delete all",
+                  f"stop when v(l_prop_en) > {half:.4g}", "resume",
+                  "let now = time[length(time) - 1]", f"if now < {t_stop * 0.999:.4e}",
+                  *[f"  {line}" for line in run_for(N_STEP_TAIL)], "end"]
+    elif mode == "transistor":
+        lines += [f"let mark = feedback_edge + {(TRANSISTOR_CYCLES - 1) * T_REF + DECISION_TAIL:.4g}",
+                  "stop when time > $&mark", "resume"]
     else:
-        lines += [
-            f"let run_end = feedback_edge + {(TRANSISTOR_CYCLES - 1) * T_REF + DECISION_TAIL:.4g}",
-            "stop when time = $&run_end",
-            "resume",
-        ]
+        raise ValueError(f"unknown run {mode}")
     lines += [f"write {raw} {' '.join(saves)}", "rusage all", ".endc"]
     return "\n".join(lines)
 
@@ -240,23 +257,32 @@ def common(c, logic_lines):
         "Xbuffer gated_hi out_clk vdd 0 outbuf",
         "Cspine out_clk 0 20f",
         "Xshift_ack ack ack_hi vdco vdd 0 lvlshift",
+        "Xshift_dco dco_out dco_hi vdco vdd 0 lvlshift",
     ])
 
 
-def settling_deck(c, fit, logic_lines, raw):
-    """Transistor LDO, reference buffer, detector and output path around the fitted oscillator and dividers."""
+def settling_deck(c, fit, logic_lines, raw, mode="settle", slope="per_leg", t_stop=SETTLE_LIMIT, target=SETTLE_ERROR):
+    """Transistor LDO, reference buffer, detector and output path around the fitted oscillator and dividers.
+
+    slope names the fit's fine slope: the step at the preset's dithered leg, or the 16-leg slope for a run
+    that moves far from the preset."""
     vdd = c["vdd"]
     legs = " + ".join(f"{1 << (i % 4)} * v(l_f{i})" for i in range(32))
+    band = " + ".join(f"{1 << i} * v(l_b{i})" for i in range(5))
     turn = 2 * np.pi * max(fit["divider_delay"] - FLOP_DELAY, 0) / fit["period"]
     centre = fit["legs"] + fit["fraction"] / 16
-    period = (f"({fit['period']:.6e} + {fit['per_leg']:.6e} * (v(legs) - {centre:.4f})"
-              f" + {fit['prop']:.6e} * min(max(v(l_prop_en) * v(bb_now), 0), {vdd * vdd:.4g}) / {vdd * vdd:.4g})"
-              f" * (1 - {fit['per_volt']:.6e} * (v(vdco) - {fit['vdco']:.6e}))")
+    base = (f"({fit['period']:.6e} + {fit[slope]:.6e} * (v(legs) - {centre:.4f})"
+            f" + {fit['per_band']:.6e} * (v(band) - {fit['band']}))"
+            f" * (1 - {fit['per_volt']:.6e} * (v(vdco) - {fit['vdco']:.6e}))")
+    proportional = (f"{fit['prop']:.6e} * min(max(v(l_prop_en) * v(bb_now), 0), {vdd * vdd:.4g}) / {vdd * vdd:.4g}"
+                    f" * (1 - {fit['per_volt']:.6e} * (v(vdco) - {fit['vdco']:.6e}))")
     body = [
         common(c, logic_lines),
         "* fitted oscillator: a rotating phasor whose rate follows T(b, f, vdco)",
         f"Blegs legs 0 V = ({legs}) / {vdd:.4g}",
-        f"Bperiod period 0 V = {period}",
+        f"Bband band 0 V = ({band}) / {vdd:.4g}",
+        f"Bbase base 0 V = {base}",
+        f"Bperiod period 0 V = v(base) + {proportional}",
         f"Brun run 0 V = min(max(v(l_dco_en) / {vdd:.4g}, 0), 1)",
         "Cx px 0 1p",
         "Cy py 0 1p",
@@ -289,15 +315,18 @@ def settling_deck(c, fit, logic_lines, raw):
         *[f"Rtie_phase{k} ph_hi{k} 0 1k" for k in range(4)],
     ]
     saves = ["clk_ref", "fb", "bb_now", "bb", "dco_out", "out_clk", "vdco", "l_lock", "l_dco_en", "l_div_sync",
-             "l_ldo_en", "legs", "period", "i(vdd)", "refsrc"]
+             "l_ldo_en", "l_prop_en", "legs", "band", "base", "period", "i(vdd)", "refsrc"]
     # the fitted oscillator runs at its period from the first edge, and the divider fires on the fitted ring edge
     lead = (fit["divider_first"] - 1) * fit["period_start"] + max(fit["divider_delay"], FLOP_DELAY)
-    body.append(control(vdd, SETTLE_LIMIT, saves, True, fit, lead, SETTLE_ERROR, raw))
+    body.append(control(vdd, t_stop, saves, mode, fit, lead, target, raw))
     return "\n".join(body)
 
 
-def transistor_deck(c, fit, logic_lines, raw, t_stop):
-    """Every analog block on transistors (the analog top), the logic through its bridges."""
+def transistor_deck(c, fit, logic_lines, raw, t_stop, stopped=None):
+    """Every analog block on transistors (the analog top), the logic through its bridges.
+
+    stopped holds node voltages of the stopped domain (the analog top's nets below the LDO), which a run
+    without it charges from vdco at its start; None gives the snapshot run that reads them."""
     vdd = c["vdd"]
     fine = " ".join(f"f{i}" for i in range(32))
     body = [
@@ -311,23 +340,32 @@ def transistor_deck(c, fit, logic_lines, raw, t_stop):
         "Bdiv_sync div_sync_drive 0 V = max(v(l_div_sync), v(power_on))",
         "Rcontrol_div_sync div_sync_drive div_sync 500",
         f"Xana refpad vref ldo_en dco_en prop_en div_sync gate_en b0 b1 b2 b3 b4 {fine} dp0 dp1 dp2",
-        "+ clk_ref bb pclk_hi strobe_hi ph_hi0 ph_hi1 ph_hi2 ph_hi3 ack_hi out_clk vdd 0 amadco_analog",
+        "+ clk_ref bb pclk_hi strobe_hi ph_hi0 ph_hi1 ph_hi2 ph_hi3 ack_hi dco_hi out_clk vdd 0 amadco_analog",
         "Cspine out_clk 0 20f",
         "Cclock_load clk_ref 0 2f",
-        "Rtie_dco dco_out 0 1k",
         initial(fit["ldo"], prefix="xana."),
         "* The decision latch powers up either way and sets the proportional leg until the first decision, which",
         "* moved the first feedback edge by 3 ps at ss. It starts with bb_now low, as the preset run ran.",
         f".ic v(xana.bb_now)=0 v(xana.xretime.bbn)={vdd:.4g}",
         reference(vdd),
     ]
+    if stopped is None:
+        body += [OPTIONS, ".control", "set filetype=binary", f"tran 0.5p {SNAPSHOT:.4g} 0 1p uic",
+                 f"write {raw} all", ".endc"]
+        return "\n".join(body)
+    # A zero start charges about 1.5 pC into the domain's nodes at once, which pulled vdco 0.2 mV down and
+    # took the LDO tens of nanoseconds to restore, a drift through the whole run. The nodes start where a
+    # short snapshot run of the same deck left them, with the ring still stopped.
+    names = sorted(stopped)
+    for first in range(0, len(names), 8):
+        body.append(".ic " + " ".join(f"v({name})={stopped[name]:.6f}" for name in names[first:first + 8]))
     saves = ["clk_ref", "xana.fb", "xana.bb_now", "bb", "xana.dco", "out_clk", "xana.vdco", "l_lock", "l_dco_en",
              "l_div_sync", "l_ldo_en", "pclk_hi", "strobe_hi", "ph_hi0", "ph_hi1", "ph_hi2", "ph_hi3", "xana.q0",
              "xana.q1", "xana.q2", "xana.q3", "i(vdd)", "refsrc", "l_prop_en"]
     # The first feedback edge comes a modulus after the ring starts, through the ring's own start-up, so it is
     # placed from the preset run, which starts the same way at the preset's whole legs.
     lead = fit["first_feedback"]
-    deck = "\n".join(body) + "\n" + control(vdd, t_stop, saves, False, fit, lead,
+    deck = "\n".join(body) + "\n" + control(vdd, t_stop, saves, "transistor", fit, lead,
                                                fit["flip_error"] - TRANSISTOR_ERROR, raw)
     return deck.replace("v(fb)", "v(xana.fb)").replace("v(dco_out)", "v(xana.dco)")
 

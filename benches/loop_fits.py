@@ -19,6 +19,8 @@ FLIP_BUFFER = 22e-12          # reference buffer delay, only to place the trials
 RING_START = 0.2e-9            # enable edge of the fit runs
 CLOCK_START = 1e-9             # first reference edge of the fit runs
 LOAD_GUESS = 0.35e-3           # vdco domain at 3.0 GHz, for the LDO state that the fits start from
+BAND_RUN = 2.0e-9              # band pick runs on a bench supply, read from BAND_SETTLE on
+BAND_SETTLE = 0.6e-9
 DOMAIN_RUN = 3.0e-9            # fit runs of the whole vdco domain, read from DOMAIN_SETTLE on
 FIRST_RUN = 4.8e-9             # runs on to the divider's first edge, a modulus after its release
 FLIP_MODULUS = 8               # the shortest modulus brings the flip search's feedback edge soonest
@@ -86,8 +88,12 @@ def ring_deck(c, band, steps, vdco, raw, full=False, t_segment=2.4e-9, ldo=None)
             "Xdivider out dp0 dp1 dp2 sync fb fb_b vdco 0 divider",
             f"Vgate s_gate 0 {vdd:.4g}",
             "Rgate s_gate gate_en 500",
-            "Xgate out gate_en dco_en ack gated vdco 0 outgate",
+            "* The output gate's supply is metered: the settling run holds the gate as transistors and",
+            "* takes the rest of the domain's current from this fit.",
+            "Vgate_supply vdco vdco_gate 0",
+            "Xgate out gate_en dco_en ack gated vdco_gate 0 outgate",
             "Xshift_out gated gated_hi vdco vdd 0 lvlshift",
+            "Xshift_dco out dco_hi vdco vdd 0 lvlshift",
             "Cshift gated_hi 0 1f",
             "Xshift_pclk pclk pclk_hi vdco vdd 0 lvlshift",
             "Xshift_strobe strobe strobe_hi vdco vdd 0 lvlshift",
@@ -97,7 +103,7 @@ def ring_deck(c, band, steps, vdco, raw, full=False, t_segment=2.4e-9, ldo=None)
         ]
     else:
         lines += ["Nout_p out_load out vdco vdco pmos_lvt l=20n nfin=2", "Nout_n out_load out 0 0 nmos_lvt l=20n nfin=2"]
-    saves = ["out", "vdco"] + (["fb", "fb_b", "clk_ref", "i(vload)"] if full else ["i(vdco)"])
+    saves = ["out", "vdco"] + (["fb", "fb_b", "clk_ref", "i(vload)", "i(vgate_supply)"] if full else ["i(vdco)"])
     t_stop = len(steps) * t_segment
     lines += [OPTIONS, ".control", "set filetype=binary", f"save {' '.join(saves)}",
               f"tran 0.5p {t_stop:.5e} 0 1p uic", f"write {raw} {' '.join(saves)}", ".endc"]
@@ -121,8 +127,8 @@ def transition(t, v, rising):
 
 def flip_deck(c, vdco, edges, delay, stop, raw):
     """The divider on a clean clock at the target period with the ring's edges, with the reference buffer,
-    detector and capture. A first reference pulse exercises the detector, and the next reference edge comes at
-    delay."""
+    detector and the capture's load on the reference. A first reference pulse exercises the detector, and the
+    next reference edge comes at delay."""
     vdd = c["vdd"]
     pulse = [0, 0, RING_START / 4, 0, RING_START / 4 + RAMP, vdd, 3 * RING_START / 4, vdd, 3 * RING_START / 4 + RAMP, 0,
              delay, 0, delay + RAMP, vdd, delay + T_REF / 2, vdd]
@@ -141,7 +147,8 @@ def flip_deck(c, vdco, edges, delay, stop, raw):
         "Xrefbuf refpad clk_ref vdd 0 refbuf",
         "Xsense clk_ref fb fb_b outp outn vdd 0 sense_amp",
         "Xretime outp outn clk_ref bb_now bb vdd 0 retime",
-        "Xcapture clk_ref clock 0 0 0 0 strobe p0 p1 p2 p3 vdco 0 capture",
+        "* clk_ref loads: the capture block's first sampling stage (three fins) and the logic's clock input",
+        "Ccapture_load clk_ref 0 0.2f",
         "Cclock_load clk_ref 0 2f",
         OPTIONS,
         ".control",
@@ -201,10 +208,12 @@ def flip_error(c, folder, head, vdco, edges, first_edge):
 
 
 def segment_periods(data, steps, t_segment, settle=0.9e-9):
-    """Mean ring period, vdco and supply current in the steady part of each segment."""
+    """Mean ring period, vdco and supply current in the steady part of each segment, the current with and
+    without the output gate's share."""
     t = data["time"]
     rising = crossings(t, data["out"], 0.3)
     current = data.get("i(vload)", data.get("i(vdco)"))
+    gate = data.get("i(vgate_supply)", np.zeros_like(t))
     found = []
     for k in range(len(steps)):
         start, stop = k * t_segment + settle, (k + 1) * t_segment
@@ -214,7 +223,7 @@ def segment_periods(data, steps, t_segment, settle=0.9e-9):
         span = (t >= edges[0]) & (t <= edges[-1])
         mean = lambda v: float(np.trapezoid(v[span], t[span]) / (t[span][-1] - t[span][0]))
         found.append({"period": float((edges[-1] - edges[0]) / (edges.size - 1)), "vdco": mean(data["vdco"]),
-                      "current": abs(mean(current)), "edges": edges})
+                      "current": abs(mean(current)), "without_gate": abs(mean(current - gate)), "edges": edges})
     return found
 
 
@@ -258,9 +267,10 @@ def fits(c, folder, head):
     vdco = start["vdco"]
     probe = [(60, 0, vdco)]
     bands = (2, 12)
-    run_all([(head + ring_deck(c, band, probe, 0.6, f"band{band}.raw", t_segment=3.2e-9), f"fit_band{band}")
+    run_all([(head + ring_deck(c, band, probe, 0.6, f"band{band}.raw", t_segment=BAND_RUN), f"fit_band{band}")
              for band in bands])
-    probes = [segment_periods(read_raw(folder / f"band{band}.raw"), probe, 3.2e-9)[0] for band in bands]
+    probes = [segment_periods(read_raw(folder / f"band{band}.raw"), probe, BAND_RUN, settle=BAND_SETTLE)[0]
+              for band in bands]
     mid = np.array([found["period"] for found in probes])
     per_band = (mid[1] - mid[0]) / (bands[1] - bands[0])
     if per_band <= 0:
@@ -274,7 +284,7 @@ def fits(c, folder, head):
     # Around the preset: the whole vdco domain on the LDO, one run a code so that they run side by side, and
     # the ring alone on two supplies. The ring on the LDO takes about 1.3 ns to settle after its start, and
     # a period read inside that time came out 0.15 to 0.2 ps long, so these runs are read from 1.6 ns on.
-    domain = [(first, 0, vdco), (second, 0, vdco), (second, 1, vdco)]
+    domain = [(first, 0, vdco), (second, 0, vdco)]
     supply = [(guess, 0, vdco - 0.01), (guess, 0, vdco + 0.01)]
     run_all([(head + ring_deck(c, band, [step], 0.6, f"domain{k}.raw", full=True, ldo=start,
                                t_segment=FIRST_RUN if k == 0 else DOMAIN_RUN), f"fit_domain{k}")
@@ -290,30 +300,15 @@ def fits(c, folder, head):
     # The loop decks start the LDO from its DC state at the domain's own load, and vdco settles there,
     # while the fit's segments ran a little off it. A millivolt is nearly a picosecond of period, far more
     # than the proportional step, so every fitted period is moved to that vdco.
-    load = near[0]["current"]
-    state = ldo_state(c, head, load)
-    at_run = [found["period"] * (1 - per_volt * (state["vdco"] - found["vdco"])) for found in near]
-    per_leg = (at_run[1] - at_run[0]) / (second - first)
-    if per_leg <= 0:
-        raise SimulationError(f"fine slope {per_leg * 1e12:.3f} ps per leg at band {band} is not positive")
-    prop = at_run[2] - at_run[1]
+    state = ldo_state(c, head, near[0]["current"])
+    held = lambda found: found["period"] * (1 - per_volt * (state["vdco"] - found["vdco"]))
+    at_run = [held(found) for found in near]
+    per_leg_wide = (at_run[1] - at_run[0]) / (second - first)
+    if per_leg_wide <= 0:
+        raise SimulationError(f"fine slope {per_leg_wide * 1e12:.3f} ps per leg at band {band} is not positive")
 
-    # In lock bb keeps the proportional leg on about half the time, so the preset puts the target
-    # period half a proportional step above the ring's period without it. In the last gear that step, one
-    # leg, is all that moves the phase within a cycle, so a preset rounded to whole legs could leave the
-    # ring up to half of it off the target, and the loop would drift toward one side. The preset therefore
-    # takes the accumulator's four fractional bits too, and the dither centres the ring within 1/32 leg.
-    exact = first + (T_TARGET - prop / 2 - at_run[0]) / per_leg
-    sixteenths = int(round(exact * 16))
-    legs, fraction = divmod(sixteenths, 16)
-    if not 0 <= legs <= 119:
-        raise SimulationError(f"preset legs {exact:.2f} out of range at band {band}")
-    period = at_run[0] + per_leg * (sixteenths / 16 - first)
-    # until the first reference edge the ring runs at the whole leg count, as the dither starts there
-    period_start = at_run[0] + per_leg * (legs - first)
-
-    # load current of the vdco domain against the period
-    i1, i2, t1, t2 = near[0]["current"], near[1]["current"], near[0]["period"], near[1]["period"]
+    # load of the vdco domain against the period, the output gate left out
+    i1, i2, t1, t2 = near[0]["without_gate"], near[1]["without_gate"], near[0]["period"], near[1]["period"]
     charge = (i1 - i2) / (1 / t1 - 1 / t2)
     static = i1 - charge / t1
     if charge <= 0 or static < 0:
@@ -339,45 +334,106 @@ def fits(c, folder, head):
         raise SimulationError("fb_b never fell after the first feedback edge in the fit run")
     flip_edge = (FLIP_MODULUS + divider_first - N - 1) * T_TARGET + divider_delay
 
-    # The preset itself, on the LDO from the state that the loop decks start from, beside the flip search.
-    # The fine line bends at the stage boundaries by up to half a proportional step over the 16 legs between
-    # the fit runs, so the preset is moved by what this run reads at its whole legs, and the run gives the
-    # time from the ring's first edge to the divider's first edge there.
+    # The preset's legs, on the 16-leg slope and a proportional step of about one leg
+    legs = int(np.floor(first + (T_TARGET - per_leg_wide / 2 - at_run[0]) / per_leg_wide))
+    if not 1 <= legs <= 118:
+        raise SimulationError(f"preset legs {legs} out of range at band {band}")
+
+    # The preset itself, beside the flip search: the domain at the preset's legs from the LDO state that the
+    # loop decks start from, which also times the divider's first edge there, one leg more, and the
+    # proportional leg on. The fine line bends at the stage boundaries, and at ff one leg's step lies
+    # anywhere from 0.13 to 0.27 ps, so the step that the dither toggles is read at the dithered leg itself.
+    points = {(legs, 0): FIRST_RUN, (legs + 1, 0): DOMAIN_RUN, (legs, 1): DOMAIN_RUN}
+
+    def preset_runs(wanted):
+        jobs = [(head + ring_deck(c, band, [(code, bb, state["vdco"])], 0.6, f"preset_{code}_{bb}.raw", full=True,
+                                  ldo=state, t_segment=span), f"fit_preset_{code}_{bb}")
+                for (code, bb), span in wanted.items()]
+        return run_all(jobs)
+
     with ThreadPoolExecutor(max_workers=2) as pool:
         flip_job = pool.submit(flip_error, c, folder, head, state["vdco"], ring_edges, flip_edge)
-        preset_job = pool.submit(run, head + ring_deck(c, band, [(legs, 0, state["vdco"])], 0.6, "preset.raw",
-                                                       full=True, ldo=state, t_segment=FIRST_RUN), "fit_preset")
+        preset_job = pool.submit(preset_runs, points)
         flip, _ = flip_job.result(), preset_job.result()
-    preset_data = read_raw(folder / "preset.raw")
-    at_legs = segment_periods(preset_data, [(legs, 0, state["vdco"])], FIRST_RUN, settle=DOMAIN_SETTLE)[0]
+    periods = {}
+
+    def read_preset(code, bb):
+        found = segment_periods(read_raw(folder / f"preset_{code}_{bb}.raw"), [(code, bb, state["vdco"])],
+                                DOMAIN_RUN, settle=DOMAIN_SETTLE)[0]
+        periods[(code, bb)] = held(found)
+        return found
+
+    at_legs = read_preset(legs, 0)
+    read_preset(legs + 1, 0)
+    read_preset(legs, 1)
+    prop = periods[(legs, 1)] - periods[(legs, 0)]
+    preset_data = read_raw(folder / f"preset_{legs}_0.raw")
     preset_first, _, first_feedback = first_edges(preset_data)
     if preset_first != divider_first:
         raise SimulationError(f"the divider's first edge comes on ring edges {divider_first} and {preset_first} "
                               f"at {first} and {legs} legs")
-    # Started from uic, the ring's nodes charge from vdco, which then sits a fraction of a millivolt low and
-    # takes tens of nanoseconds to come back. The first feedback edge is read as it comes, since the transistor
-    # run starts the same way, but the period is moved to the vdco that the LDO holds.
-    fitted = period_start
-    held = at_legs["period"] * (1 - per_volt * (state["vdco"] - at_legs["vdco"]))
-    exact = legs + (T_TARGET - prop / 2 - held) / per_leg
-    sixteenths = int(round(exact * 16))
-    moved, fraction = divmod(sixteenths, 16)
-    if not 0 <= moved <= 119 or abs(moved - legs) > 2:
-        raise SimulationError(f"the preset run at {legs} legs puts the preset at {exact:.2f} legs")
-    period = held + per_leg * (sixteenths / 16 - legs)
-    period_start = held + per_leg * (moved - legs)
-    first_feedback += (divider_first - 1) * per_leg * (moved - legs)
+    # This run starts from zero, so its nodes charge from vdco, which sags about 0.2 mV and is still coming
+    # back when the first feedback edge comes. The transistor run starts with its nodes charged, so each
+    # period up to that edge is moved to the vdco that the LDO holds.
+    first_feedback -= start_sag(preset_data, state["vdco"], per_volt)
+
+    # In lock bb keeps the proportional leg on about half the time, so the preset puts the target
+    # period half a proportional step above the ring's period without it. In the last gear that step, one
+    # leg, is all that moves the phase within a cycle, so a preset rounded to whole legs could leave the
+    # ring up to half of it off the target, and the loop would drift toward one side. The preset therefore
+    # takes the accumulator's four fractional bits too, and the dither centres the ring within 1/32 leg.
+    # Where the fraction falls outside the leg read, the next leg is run and the preset read again.
+    base = legs
+    for _ in range(2):
+        step = periods[(base + 1, 0)] - periods[(base, 0)]
+        if step <= 0:
+            raise SimulationError(f"leg {base + 1} at band {band} does not slow the ring: {step * 1e12:.3f} ps")
+        exact = base + (T_TARGET - prop / 2 - periods[(base, 0)]) / step
+        moved = int(np.floor(exact))
+        if moved == base:
+            break
+        if abs(moved - legs) > 2 or not 0 <= moved <= 119:
+            raise SimulationError(f"the preset runs at {legs} legs put the preset at {exact:.2f} legs")
+        base = moved
+        extra = {(code, 0): DOMAIN_RUN for code in (base, base + 1) if (code, 0) not in periods}
+        preset_runs(extra)
+        for code, bb in extra:
+            read_preset(code, bb)
+    else:
+        raise SimulationError(f"the preset moved twice from {legs} legs, to {exact:.2f}")
+    fraction = min(int(round((exact - base) * 16)), 15)
+    per_leg = step
+    period = periods[(base, 0)] + per_leg * fraction / 16
+    # Until the first reference edge the ring runs at the whole leg count, as the dither starts there. The
+    # first feedback edge was read at the preset run's legs and is moved by the periods between.
+    period_start = periods[(base, 0)]
+    first_feedback += (divider_first - 1) * (periods[(base, 0)] - periods[(legs, 0)])
     return {
-        "band": band, "legs": moved, "fraction": fraction, "period": period, "period_start": period_start,
-        "per_leg": per_leg, "prop": prop, "per_volt": per_volt,
-        "vdco": state["vdco"], "ldo": state, "load_static": static, "load_charge": charge,
-        "divider_first": divider_first, "divider_delay": divider_delay,
-        "first_feedback": first_feedback, "preset_run": {"legs": legs, "period": at_legs["period"],
-                                                         "held": held, "fitted": fitted,
-                                                         "vdco": at_legs["vdco"]},
+        "band": band, "legs": base, "fraction": fraction, "period": period, "period_start": period_start,
+        "per_leg": per_leg, "per_leg_wide": per_leg_wide, "per_band": per_band, "prop": prop,
+        "per_volt": per_volt, "vdco": state["vdco"], "ldo": state, "load_static": static, "load_charge": charge,
+        "domain_current": at_legs["current"], "divider_first": divider_first, "divider_delay": divider_delay,
+        "first_feedback": first_feedback,
+        "preset_run": {"legs": legs, "period": at_legs["period"], "vdco": at_legs["vdco"],
+                       "held": {f"{code}_{bb}": value for (code, bb), value in periods.items()}},
         "refbuf_delay": float(clock[0] - CLOCK_START - RAMP / 2), "band_mid_ps": [float(x) for x in mid * 1e12],
         "output_skew": float(complement[0] - feedback[0]), "ring_edges": ring_edges, "flip_error": flip,
     }
+
+
+def start_sag(data, held, per_volt):
+    """Time that the ring lost up to the divider's first edge by running below the held vdco."""
+    t = data["time"]
+    feedback = crossings(t, data["fb"], 0.3)
+    ring = crossings(t, data["out"], 0.3)
+    feedback, ring = feedback[feedback > RING_START], ring[ring > RING_START]
+    ring = ring[ring <= feedback[0]]
+    lost = 0.0
+    for begin, end in zip(ring[:-1], ring[1:]):
+        span = (t >= begin) & (t <= end)
+        vdco = np.trapezoid(data["vdco"][span], t[span]) / (t[span][-1] - t[span][0])
+        lost += (end - begin) * per_volt * (held - vdco)
+    return lost
 
 
 def first_edges(data):

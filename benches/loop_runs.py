@@ -10,7 +10,7 @@ from loop_decks import BRIDGE_EDGE, DECISION_TAIL, LOCK_HOLD, N, POWER_ON, T_REF
 from spicerun import SimulationError, crossings, sample
 
 CLEAR = 4e-12                  # an error this far from the lock point is outside the limit cycle
-JITTER_CYCLES = 4              # the last cycles of the transistor run, where the period jitter is read
+JITTER_CYCLES = 4              # the shortest window for period jitter: the longest limit cycle seen, at ff
 
 JOHNSON = {(0, 0, 0, 0): 0, (1, 0, 0, 0): 1, (1, 1, 0, 0): 2, (1, 1, 1, 0): 3,
            (1, 1, 1, 1): 4, (0, 1, 1, 1): 5, (0, 0, 1, 1): 6, (0, 0, 0, 1): 7}
@@ -139,27 +139,58 @@ def judge(errors, early, prop):
             "window": int(change[0] + 1)}
 
 
-def analyse_transistor(data, vdd, period, prop):
+def vdco_drift(data, edges, period, per_volt):
+    """vdco's change from the first to the last reference cycle of the run, each averaged over its cycle, and
+    the phase that the change moves a reference cycle through the ring's supply sensitivity (ps)."""
+    t, vdco = data["time"], data["vdco"]
+    if edges.size < 3:
+        raise SimulationError("fewer than three reference cycles to read vdco's drift over")
+
+    def mean(begin, end):
+        span = (t >= begin) & (t <= end)
+        if np.count_nonzero(span) < 10:
+            raise SimulationError(f"vdco has too few points between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+        return np.trapezoid(vdco[span], t[span]) / (t[span][-1] - t[span][0])
+
+    change = mean(edges[-2], edges[-1]) - mean(edges[0], edges[1])
+    return change, N * period * per_volt * abs(change)
+
+
+def analyse_transistor(data, vdd, period, prop, per_volt):
     edges, errors, early = decisions(data, vdd)
     per_cycle, steps = count_check(data, edges, vdd, period)
     counted = bool(per_cycle.size >= TRANSISTOR_CYCLES - 1 and np.all(per_cycle == N)
                    and steps.size >= TRANSISTOR_CYCLES - 2 and np.all(steps == N))
+    change, drift = vdco_drift(data, edges, period, per_volt)
 
-    # Without a limit cycle there is no lock point, so no static error or jitter; power is read over the
-    # same last cycles either way.
+    # Static error, jitter and power are read from the first flip on, over at least one whole limit cycle
+    # (four reference cycles at ff). Without a limit cycle there is no lock point, so no static error or
+    # jitter, and power is read over the last JITTER_CYCLES.
     judged = judge(errors, early, prop)
     t = data["time"]
-    start = edges[-1] - (JITTER_CYCLES - 0.5) * T_REF
+    start = edges[-1] - JITTER_CYCLES * T_REF
     jitter = np.nan
-    if judged["limit_cycle"]:
-        start = max(edges[judged["window"]], start)
+    if judged["limit_cycle"] and edges.size - 1 - judged["window"] >= JITTER_CYCLES:
+        start = edges[judged["window"]]
         out_edges = periodjitter.edges(t, data["out_clk"], vdd / 2)
         jitter = periodjitter.period_jitter_pp(out_edges, start=start, stop=edges[-1])
     span = (t >= start) & (t <= edges[-1])
     power = -vdd * np.trapezoid(data["i(vdd)"][span], t[span]) / (t[span][-1] - t[span][0])
     return {**judged, "locked": int(counted and judged["sign_right"]), "counted": counted,
             "initial_error": errors[0], "jitter": jitter, "power": power, "errors": errors, "early": early,
-            "per_cycle": per_cycle, "steps": steps, "window_start": start}
+            "per_cycle": per_cycle, "steps": steps, "window_start": start, "vdco_change": change,
+            "drift": drift}
+
+
+def stopped_nodes(data, kept=("xana.xldo.", "xana.vdco", "xana.bb_now", "xana.xretime.bbn")):
+    """The analog top's node voltages at the end of the snapshot run, less the LDO's and those the deck sets."""
+    found = {}
+    for name, values in data.items():
+        if name.startswith("xana.") and "#" not in name and not name.startswith(kept):
+            found[name] = float(values[-1])
+    if len(found) < 100:
+        raise SimulationError(f"the snapshot run gave {len(found)} nodes of the analog top")
+    return found
 
 
 def inside(data):
@@ -183,3 +214,18 @@ def usage(log):
     if not found or not points:
         raise SimulationError("ngspice printed no run statistics")
     return float(found[1]), int(points[1])
+
+
+def n_step_cycles(data, vdd, settle_started):
+    """(cycle, period in ps, band, legs, prop_en) of the settling run's N step, read 100 ps after each reference
+    edge from the ring's start on, as the model prints them; the period leaves out the proportional leg."""
+    t = data["time"]
+    edges = crossings(t, data["clk_ref"], vdd / 2)
+    edges = edges[edges > settle_started]
+    if edges.size < 3:
+        raise SimulationError(f"{edges.size} reference edges in the N-step run")
+    at = edges + 100e-12
+    at = at[at < t[-1]]
+    return [(k, float(sample(t, data["base"], when)) * 1e12, int(round(sample(t, data["band"], when))),
+             int(round(sample(t, data["legs"], when))), int(sample(t, data["l_prop_en"], when) > vdd / 2))
+            for k, when in enumerate(at)]

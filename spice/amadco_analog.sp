@@ -1,7 +1,7 @@
 * AMADCO analog top: every analog block joined as on the tile
 .subckt amadco_analog ref_clk vref ldo_en dco_en prop_en div_sync gate_en b0 b1 b2 b3 b4
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
-+ p0 p1 p2 clk_ref bb pclk strobe phase0 phase1 phase2 phase3 gate_ack out_clk vdd vss
++ p0 p1 p2 clk_ref bb pclk strobe phase0 phase1 phase2 phase3 gate_ack dco_sample out_clk vdd vss
 
 * supply and reference
 Xldo vdd vss vref ldo_en vdco ldo
@@ -26,6 +26,7 @@ Xbuffer gated_high out_clk vdd vss outbuf
 
 * crossings to the logic
 Xshift_ack ack gate_ack vdco vdd vss lvlshift
+Xshift_dco dco dco_sample vdco vdd vss lvlshift
 Xshift_pclk pclk_low pclk vdco vdd vss lvlshift
 Xshift_strobe strobe_low strobe vdco vdd vss lvlshift
 Xshift_phase0 held0 phase0 vdco vdd vss lvlshift

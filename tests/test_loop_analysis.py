@@ -205,54 +205,121 @@ FIT = {"band": 6, "legs": 62, "fraction": 9, "period_start": 333.07e-12, "per_le
        "per_volt": 2.5, "vdco": 0.6, "divider_delay": 22e-12, "refbuf_delay": 21e-12, "flip_error": -2e-12}
 
 
-def stand_in(model_errors_ps, placed):
-    """run_model that times fb at 5000 ps, then gives the model's detector errors (clk_ref + offset - fb)."""
+def stand_in(model_errors_ps, early, placed):
+    """run_model that times fb at 5000 ps, then gives the model's detector errors (clk_ref + offset - fb) and
+    decisions."""
     def run_model(binary, parameters, first_ref, name, folder):
         if first_ref == 0.0:
             return [["ring_start", "900"], ["first_fb", "5000"]]
         placed.append(first_ref)
-        return [["error", str(k), f"{value:.4f}", "1"] for k, value in enumerate(model_errors_ps)]
+        return [["error", str(k), f"{value:.4f}", str(int(decision))]
+                for k, value, decision in zip(range(len(model_errors_ps)), model_errors_ps, early)]
     return run_model
 
 
 def test_a_model_on_the_transistor_trajectory_gives_no_difference(monkeypatch):
-    errors = np.array([-9, -6, -7, -4, -3, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
+    errors = np.array([-16, -13, -10, -7, -4, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
+    early = errors < -2e-12
     placed = []
-    monkeypatch.setattr(loop_model, "run_model", stand_in(-(errors - FIT["flip_error"]) * 1e12, placed))
-    model, difference = loop_model.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
-    assert difference == pytest.approx(0, abs=1e-6)
+    monkeypatch.setattr(loop_model, "run_model", stand_in(-(errors - FIT["flip_error"]) * 1e12, early, placed))
+    model, found = loop_model.phase_step(None, {"vdd": 0.7}, FIT, errors, early, None)
+    assert found["slope_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["flip_cycles"] == 0 and found["mean_gap_steps"] == pytest.approx(0, abs=1e-9)
+    assert found["slope_ps"] == pytest.approx(3.0)
     assert np.allclose(model, errors)
-    # first reference edge: fb at 5000 ps, 7 ps early of the flip, through the 21 ps buffer and the -2 ps offset
-    assert placed[0] == pytest.approx(5000 + 7 + 2 - 21)
+    # first reference edge: fb at 5000 ps, 14 ps early of the flip at -2 ps, through the 21 ps buffer and the offset
+    assert placed[0] == pytest.approx(5000 + 14 + 2 - 21)
 
 
-def test_a_model_one_picosecond_off_in_one_cycle_reads_as_a_share_of_the_first_error(monkeypatch):
-    errors = np.array([-9, -6, -7, -4, -3, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
-    model_errors = -(errors - FIT["flip_error"]) * 1e12
-    model_errors[4] -= 1.0
-    monkeypatch.setattr(loop_model, "run_model", stand_in(model_errors, []))
-    _, difference = loop_model.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
-    assert difference == pytest.approx(100 / 7, rel=1e-6)
+def pull_in(slope, flip, cycles=10, start=-16.0, hold=-1.5):
+    """Errors (s) that pull in at slope ps a cycle up to the first flip at cycle flip, then alternate about
+    hold."""
+    errors = np.array([start + slope * k if k <= flip else hold + (0.5 if (k - flip) % 2 else -0.5)
+                       for k in range(cycles)]) * 1e-12
+    early = np.array([k < flip or (k - flip) % 2 == 1 for k in range(cycles)])
+    return errors, early
 
 
-def test_a_model_with_the_sign_swapped_is_far_off(monkeypatch):
-    errors = np.array([-9, -6, -7, -4, -3, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
-    monkeypatch.setattr(loop_model, "run_model", stand_in((errors - FIT["flip_error"]) * 1e12, []))
-    _, difference = loop_model.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
-    assert difference == pytest.approx(200, rel=1e-6)
+def test_half_the_pull_in_slope_reads_fifty_percent():
+    ours, our_early = pull_in(3.0, 5)
+    model, model_early = pull_in(1.5, 5)
+    found = loop_model.compare_steps(ours, our_early, model, model_early, 3.0e-12)
+    assert found["slope_error_pct"] == pytest.approx(50, rel=1e-6)
+
+
+def test_a_pull_in_the_wrong_way_reads_two_hundred_percent():
+    ours, our_early = pull_in(3.0, 5)
+    model, model_early = pull_in(-3.0, 5)
+    found = loop_model.compare_steps(ours, our_early, model, model_early, 3.0e-12)
+    assert found["slope_error_pct"] == pytest.approx(200, rel=1e-6)
+
+
+def test_a_later_flip_counts_its_cycles_in_either_order():
+    ours, our_early = pull_in(3.0, 5)
+    model, model_early = pull_in(3.0, 7)
+    assert loop_model.compare_steps(ours, our_early, model, model_early, 3.0e-12)["flip_cycles"] == 2
+    assert loop_model.compare_steps(model, model_early, ours, our_early, 3.0e-12)["flip_cycles"] == 2
+
+
+def test_a_mean_phase_one_step_off_after_the_flip_reads_as_steps():
+    ours, our_early = pull_in(3.0, 5)
+    model, model_early = pull_in(3.0, 5, hold=1.5)
+    found = loop_model.compare_steps(ours, our_early, model, model_early, 3.0e-12)
+    # the error at the flip itself lies on the common pull-in line, so four of the five cycles differ by 3 ps
+    assert found["mean_gap_steps"] == pytest.approx(0.8, rel=1e-6)
+    assert found["slope_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_a_run_that_never_flips_gives_no_flip_or_mean_figure():
+    ours, our_early = pull_in(3.0, 5)
+    model = np.array([-16 + 1.0 * k for k in range(10)]) * 1e-12
+    found = loop_model.compare_steps(ours, our_early, model, np.ones(10, dtype=bool), 3.0e-12)
+    assert found["flip_cycles"] is None and found["mean_gap_steps"] is None
+
+
+def test_a_flip_in_the_first_cycles_leaves_no_slope():
+    ours, our_early = pull_in(3.0, 1)
+    with pytest.raises(SimulationError):
+        loop_model.compare_steps(ours, our_early, ours, our_early, 3.0e-12)
 
 
 def test_a_late_model_feedback_edge_reads_as_late_not_a_period_early(monkeypatch):
-    errors = np.array([-9, -6, -7, -4, -3, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
+    errors, early = pull_in(3.0, 5)
     model_errors = -(errors - FIT["flip_error"]) * 1e12
     model_errors[5] = 4000 - 1.0   # fb 1 ps after clk_ref + offset: the detector still holds the last fb edge
-    monkeypatch.setattr(loop_model, "run_model", stand_in(model_errors, []))
-    model, _ = loop_model.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
+    monkeypatch.setattr(loop_model, "run_model", stand_in(model_errors, early, []))
+    model, _ = loop_model.phase_step(None, {"vdd": 0.7}, FIT, errors, early, None)
     assert model[5] == pytest.approx(FIT["flip_error"] + 1e-12)
 
 
 def test_a_model_that_stops_early_fails(monkeypatch):
-    errors = np.array([-9, -6, -7, -4, -3, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
-    monkeypatch.setattr(loop_model, "run_model", stand_in([7.0, 4.0], []))
+    errors, early = pull_in(3.0, 5)
+    monkeypatch.setattr(loop_model, "run_model", stand_in([7.0, 4.0], early, []))
     with pytest.raises(SimulationError):
-        loop_model.phase_step(None, {"vdd": 0.7}, FIT, errors, None)
+        loop_model.phase_step(None, {"vdd": 0.7}, FIT, errors, early, None)
+
+
+# vdco's drift over the transistor run
+
+def test_a_vdco_ramp_reads_its_change_and_the_phase_it_moves():
+    t = np.arange(0, 44e-9, 1e-12)
+    data = {"time": t, "vdco": 0.6 + 1e-4 * t / 40e-9}
+    edges = 2e-9 + loop_decks.T_REF * np.arange(11)
+    change, drift = loop_runs.vdco_drift(data, edges, 333e-12, 2.5)
+    # cycle means at 4 ns and 40 ns: 0.09 mV apart
+    assert change == pytest.approx(0.9e-4, rel=1e-3)
+    assert drift == pytest.approx(loop_decks.N * 333e-12 * 2.5 * 0.9e-4, rel=1e-3)
+
+
+def test_a_falling_vdco_drifts_as_far_as_a_rising_one():
+    t = np.arange(0, 44e-9, 1e-12)
+    edges = 2e-9 + loop_decks.T_REF * np.arange(11)
+    rising = loop_runs.vdco_drift({"time": t, "vdco": 0.6 + 1e-4 * t / 40e-9}, edges, 333e-12, 2.5)
+    falling = loop_runs.vdco_drift({"time": t, "vdco": 0.6 - 1e-4 * t / 40e-9}, edges, 333e-12, 2.5)
+    assert falling[0] == pytest.approx(-rising[0]) and falling[1] == pytest.approx(rising[1])
+
+
+def test_a_run_of_two_reference_edges_has_no_drift_figure():
+    t = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(SimulationError):
+        loop_runs.vdco_drift({"time": t, "vdco": 0.6 + 0 * t}, np.array([1e-9, 5e-9]), 333e-12, 2.5)

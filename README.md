@@ -248,7 +248,7 @@ counts below are BSIM-CMG devices, parents expanded (`python3 benches/transistor
 | outgate | 79 | DCO-clocked glitch-free gate with acknowledge, cleared while dco_en and gate_en are low |
 | lvlshift | 4 | 0.60 to 0.70 V shifter |
 | outbuf | 8 | tapered chain into 20 fF |
-| amadco_analog (whole loop) | 1464 | every block above, with eight level shifters |
+| amadco_analog (whole loop) | 1468 | every block above, with nine level shifters (the ninth brings the DCO output to the logic) |
 
 ## Benches
 
