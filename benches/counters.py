@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,7 @@ import model as system_model  # noqa: E402
 from spicerun import SimulationError, corner, crossings, header, read_wrdata, report, run, workdir  # noqa: E402
 from transistors import count, read_subcircuits  # noqa: E402
 
+SPICE = Path(__file__).resolve().parent.parent / "spice"
 VDCO = 0.60                       # vref at every corner, standing in for the LDO
 HALF = VDCO / 2
 EDGE = 20e-12
@@ -21,6 +23,8 @@ PRESCALER_POINTS_GHZ = [2, 4, 6, 8, 9, 10]
 DIVIDER_GHZ = 4.0
 CAPTURE_DCO_GHZ = 3.5
 CAPTURE_PHASES = 12
+CAPTURE_REF_PERIODS = 4
+WORKERS = 3
 LEGAL = ["0000", "1000", "1100", "1110", "1111", "0111", "0011", "0001"]
 
 # N step at 3.0 GHz on a 250 MHz reference, and the reference edges at which the logic moves div_p and
@@ -59,9 +63,13 @@ def running_clock(period, start, stop):
 def deck(title, body, stop, probes, name):
     # rshunt puts 10 Gohm from every node to ground (60 pA at 0.6 V). Without it the
     # operating point fails at ff, where stack nodes between two off devices float.
+    # KLU with the looser vntol and abstol moved no edge of these runs by more than 0.005 ps, against
+    # rows that read whole DCO cycles.
     lines = [f"* {title}", header(["divider"]),
              "Vdco vdco 0 {vref}", "Vdd vdd 0 {vdd}", *body,
-             ".option method=trap rshunt=1e10", f".tran 1p {stop:.6e} 0 1p",
+             ".option method=trap rshunt=1e10 klu vntol=1e-5 abstol=1e-10",
+             ".save " + " ".join(f"v({p})" for p in probes),
+             f".tran 1p {stop:.6e} 0 1p",
              ".control", "set num_threads=1", "run",
              f"wrdata {name}.txt " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -90,8 +98,39 @@ def state_at(t, waves, names, when):
 
 
 def loads(nets):
-    """Each named net drives a level shifter into the tile domain, as in the IP."""
-    return [f"Xshift_{n} {n} shifted_{n} vdco vdd 0 lvlshift" for n in nets]
+    """Each named net drives a level shifter into the tile domain, as in the IP, here as its input gates."""
+    return [line for n in nets for line in gate_load("lvlshift", {"in": n}, supply="vdd")]
+
+
+def gate_load(block, nets, supply="vdco"):
+    """Dummy gates with the fins that a block's pins present, one device a net and flavour.
+
+    nets maps the block's pin names to the bench nets they load. Source, drain and body sit on the
+    block's supply or ground, as the dco bench loads its ring output.
+    """
+    path = SPICE / f"{block}.sp"
+    if not path.exists():
+        raise SimulationError(f"{path} is missing, so its pins have no load")
+    fins = {}
+    for line in path.read_text().splitlines():
+        code = line.split("$")[0]
+        words = code.split()
+        if len(words) < 6 or not words[0].upper().startswith("N") or words[2] not in nets:
+            continue
+        found = re.search(r"\bnfin=(\d+)", code)
+        length = re.search(r"\bl=(\S+)", code)
+        if not found or not length:
+            raise SimulationError(f"{block}: no fin count or length in '{line.strip()}'")
+        key = (words[2], words[5], length[1])
+        fins[key] = fins.get(key, 0) + int(found[1])
+    missing = set(nets) - {pin for pin, _, _ in fins}
+    if missing:
+        raise SimulationError(f"{block}: no gate on pin {', '.join(sorted(missing))}")
+    lines = []
+    for k, ((pin, model, length), count) in enumerate(sorted(fins.items())):
+        rail = supply if model.lower().startswith("pmos") else "0"
+        lines.append(f"Nload_{block}_{nets[pin]}_{k} {rail} {nets[pin]} {rail} {rail} {model} l={length} nfin={count}")
+    return lines
 
 
 def initial(prescaler=None, capture=None, divider=None, state="0000"):
@@ -116,13 +155,15 @@ def initial(prescaler=None, capture=None, divider=None, state="0000"):
 # Prescaler
 
 def prescaler_body(source, enable="{vdd}", state="0000"):
+    # The capture's clock and state inputs load the prescaler as dummy gates. With its reference
+    # held low the capture itself only loaded those nets, at 106 devices.
+    pins = {"dco": "in", "q0": "q0", "q1": "q1", "q2": "q2", "q3": "q3"}
     return [f"Vin src 0 pwl({source})", "Rin src in 100",
             f"Ven en 0 {enable}",
             "Xdut in en q0 q1 q2 q3 pclk vdco 0 prescaler",
-            "Vref ref 0 0",
-            "Xnext ref in q0 q1 q2 q3 strobe p0 p1 p2 p3 vdco 0 capture",
-            initial("xdut", "xnext", state=state),
-            *loads(["pclk", "strobe", "p0", "p1", "p2", "p3"])]
+            *gate_load("capture", pins),
+            initial("xdut", state=state),
+            *loads(["pclk"])]
 
 
 def prescaler_counts(ghz):
@@ -177,50 +218,59 @@ def prescaler_recovery():
 
 # Divider
 
-def divider_errors():
-    """Wrong moduli, and the restart lag in DCO cycles at each modulus."""
+def divider_modulus(p):
+    """Whether modulus 8 + p divides right, and its restart lag in DCO cycles (None without an fb edge)."""
     period = 1e-9 / DIVIDER_GHZ
     edge = min(EDGE, 0.2 * period)
     release = 0.33e-9
-    errors = 0
-    restarts = []
-    for p in range(8):
-        modulus = 8 + p
-        cycles = 4 + 3 * modulus
-        ups, downs = running_clock(period, 40e-12, 40e-12 + cycles * period)
-        stop = ups[-1] + period
-        bits = [(p >> k) & 1 for k in range(3)]
-        body = [f"Vin src 0 pwl({clock_pwl(ups, downs, VDCO, edge)})", "Rin src in 100",
-                *[f"Vp{k} pin{k} 0 {bits[k] * VDCO}" for k in range(3)],
-                *[f"Rp{k} pin{k} p{k} 1k" for k in range(3)],
-                f"Vsync syncsrc 0 pwl(0 {VDCO} {release:.6e} {VDCO} {release + EDGE:.6e} 0)",
-                "Rsync syncsrc sync 1k",
-                "Xdut in p0 p1 p2 sync fb fb_b vdco 0 divider",
-                "Vclk clk 0 0",
-                "Xnext clk fb fb_b outp outn vdd 0 sense_amp",
-                initial(divider="xdut")]
-        t, w = simulate(f"divider, modulus {modulus}", body, stop, ["in", "fb", "fb_b"], f"divider_p{p}")
-        rises = crossings(t, w["fb"], HALF)
-        falls = crossings(t, w["fb_b"], HALF, rising=False)
-        rises = rises[rises > release + EDGE]
-        falls = falls[falls > release + EDGE]
-        # the first clock into the cells follows the falling DCO edge that sees sync low,
-        # and fb first rises one whole modulus after the gate opens
-        gate_edge = downs[downs + edge / 2 > release + EDGE + 5e-12][0]
-        first_clock = ups[ups > gate_edge][0]
-        expected = first_clock + (modulus - 1) * period + np.arange(3) * modulus * period
-        ok = len(rises) == 3 and len(falls) == 3
-        ok = ok and bool(np.all(np.abs(rises - expected - (rises[0] - expected[0])) < 0.1 * period))
-        ok = ok and 0 < rises[0] - expected[0] < 0.5 * period
-        ok = ok and bool(np.all(np.abs(falls - rises) < 0.1 * period))
-        errors += 0 if ok else 1
+    modulus = 8 + p
 
-        # restart lag: rising DCO edges from the falling edge that first sees sync low to the one
-        # that fb follows, less the modulus; it does not depend on where the release falls
-        if rises.size:
-            mids = ups + edge / 2
-            restarts.append(int(np.count_nonzero((mids > gate_edge) & (mids < rises[0]))) - modulus)
-    return errors, restarts
+    # three fb edges after the restart, the last about 0.9 cycle before the stop
+    cycles = 2 + 3 * modulus
+    ups, downs = running_clock(period, 40e-12, 40e-12 + cycles * period)
+    stop = ups[-1] + period
+    bits = [(p >> k) & 1 for k in range(3)]
+    body = [f"Vin src 0 pwl({clock_pwl(ups, downs, VDCO, edge)})", "Rin src in 100",
+            *[f"Vp{k} pin{k} 0 {bits[k] * VDCO}" for k in range(3)],
+            *[f"Rp{k} pin{k} p{k} 1k" for k in range(3)],
+            f"Vsync syncsrc 0 pwl(0 {VDCO} {release:.6e} {VDCO} {release + EDGE:.6e} 0)",
+            "Rsync syncsrc sync 1k",
+            "Xdut in p0 p1 p2 sync fb fb_b vdco 0 divider",
+            *gate_load("sense_amp", {"inp": "fb", "inn": "fb_b"}, supply="vdd"),
+            initial(divider="xdut")]
+    t, w = simulate(f"divider, modulus {modulus}", body, stop, ["in", "fb", "fb_b"], f"divider_p{p}")
+    rises = crossings(t, w["fb"], HALF)
+    falls = crossings(t, w["fb_b"], HALF, rising=False)
+    rises = rises[rises > release + EDGE]
+    falls = falls[falls > release + EDGE]
+
+    # the first clock into the cells follows the falling DCO edge that sees sync low,
+    # and fb first rises one whole modulus after the gate opens
+    gate_edge = downs[downs + edge / 2 > release + EDGE + 5e-12][0]
+    first_clock = ups[ups > gate_edge][0]
+    expected = first_clock + (modulus - 1) * period + np.arange(3) * modulus * period
+    ok = len(rises) == 3 and len(falls) == 3
+    ok = ok and bool(np.all(np.abs(rises - expected - (rises[0] - expected[0])) < 0.1 * period))
+    ok = ok and 0 < rises[0] - expected[0] < 0.5 * period
+    ok = ok and bool(np.all(np.abs(falls - rises) < 0.1 * period))
+
+    # restart lag: rising DCO edges from the falling edge that first sees sync low to the one
+    # that fb follows, less the modulus; it does not depend on where the release falls
+    lag = None
+    if rises.size:
+        mids = ups + edge / 2
+        lag = int(np.count_nonzero((mids > gate_edge) & (mids < rises[0]))) - modulus
+    return ok, lag
+
+
+def highest_passing(points, passed):
+    """Highest point below which every point passed, or None when the lowest failed."""
+    best = None
+    for point in sorted(points):
+        if not passed[point]:
+            break
+        best = point
+    return best
 
 
 # Capture over reference phases
@@ -228,7 +278,10 @@ def divider_errors():
 def capture_sweep():
     period = 1e-9 / CAPTURE_DCO_GHZ
     edge = EDGE
-    ref_period = 1.5e-9 + period / CAPTURE_PHASES
+
+    # Each reference edge lands 1/12 of a DCO period later than the last. A whole number of DCO periods
+    # must come before that step, or the phases repeat. A 1.5 ns step is 5.25 periods and gave only three.
+    ref_period = (CAPTURE_REF_PERIODS + 1 / CAPTURE_PHASES) * period
     ref_ups = 0.6e-9 + np.arange(CAPTURE_PHASES) * ref_period
     stop = ref_ups[-1] + ref_period
     ups, downs = running_clock(period, 50e-12, stop)
@@ -378,14 +431,14 @@ def n_step_transistors(plan):
             f"Vsync syncsrc 0 pwl({steps_pwl(1, plan['sync'], vdd, EDGE)})",
             "Rsync syncsrc div_sync 1k",
             "Xdiv in div_p0 div_p1 div_p2 div_sync fb fb_b vdco 0 divider",
-            "Xsense clk_ref fb fb_b outp outn vdd 0 sense_amp",
+            *gate_load("sense_amp", {"clk": "clk_ref", "inp": "fb", "inn": "fb_b"}, supply="vdd"),
             initial("xpre", "xcap", "xdiv"),
             *loads(["pclk", "strobe", "p0", "p1", "p2", "p3"])]
     probes = ["in", "clk_ref", "div_sync", "fb", "strobe", "p0", "p1", "p2", "p3"]
 
     table = read_subcircuits()
-    devices = sum(count(name, table) for name in ("prescaler", "capture", "divider", "sense_amp"))
-    devices += 6 * count("lvlshift", table)
+    devices = sum(count(name, table) for name in ("prescaler", "capture", "divider"))
+    devices += sum(1 for line in body if line.startswith("Nload_"))
     started = sum(os.times()[2:4])
     t, w = simulate("N step, prescaler, capture and divider", body, plan["stop"], probes, "n_step")
     cpu = sum(os.times()[2:4]) - started
@@ -453,22 +506,31 @@ def main(parts):
     if parts:
         raise SimulationError(f"unknown part {' '.join(parts)}; the one part is n_step")
 
-    passed = []
-    for ghz in PRESCALER_POINTS_GHZ:
-        if not prescaler_counts(ghz):
-            break
-        passed.append(ghz)
-    if not passed:
+    # Runs side by side, the longest first. A failed run cancels those not yet started.
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        capture_job = pool.submit(capture_sweep)
+        dividers = [pool.submit(divider_modulus, p) for p in reversed(range(8))]
+        recovery_job = pool.submit(prescaler_recovery)
+        points = {ghz: pool.submit(prescaler_counts, ghz) for ghz in PRESCALER_POINTS_GHZ}
+        errors, early, late = capture_job.result()
+        moduli = [job.result() for job in dividers]
+        recovers = recovery_job.result()
+        passed = {ghz: job.result() for ghz, job in points.items()}
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+    fmax = highest_passing(PRESCALER_POINTS_GHZ, passed)
+    if fmax is None:
         raise SimulationError(f"prescaler fails at {PRESCALER_POINTS_GHZ[0]} GHz, the lowest point searched")
-    report(prescaler_fmax_ghz=passed[-1])
-    report(prescaler_recovers=prescaler_recovery())
-    errors, restarts = divider_errors()
-    report(divider_ratio_errors=errors)
+    report(prescaler_fmax_ghz=fmax)
+    report(prescaler_recovers=recovers)
+    report(divider_ratio_errors=sum(0 if ok else 1 for ok, _ in moduli))
+    restarts = [lag for _, lag in moduli if lag is not None]
     if len(restarts) == 8:
         report(divider_restart_lag_max=max(restarts), divider_restart_lag_min=min(restarts))
     else:
         print(f"counters: no feedback edge after the restart at {8 - len(restarts)} moduli", file=sys.stderr)
-    errors, early, late = capture_sweep()
     report(capture_errors=errors, strobe_delay_min_cycles=early, strobe_delay_max_cycles=late)
 
 

@@ -261,8 +261,8 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | dco | LDO and DCO: a short probe on a bench supply sizes the windows, then four transients side by side: the ends of bands 1, 30 and 31 at a 1 ps step with two measured cycles a code, band 0 through every leg count of one stage and each further stage full in two 0.5 ps transients with one measured cycle a code, and the period against vdco | range_low, range_high, band_overlap, fine_step_min, fine_step_max, fine_monotonic | 27 to 29 CPU min a corner on two ngspice threads on a loaded machine (development runs of 2026-12-21, 17:50 to 18:51), before the runs were held to one thread; about 10 min of wall time alone, set by the band-end run |
 | ldo | LDO alone: dropout at the rail trough, PSRR and loop gain by AC, start-up by transient | ldo_dropout, ldo_psrr, ldo_start, ldo_phase_margin | 1 min |
 | ripple | LDO on the rippled rail powering the DCO at its 3.0 GHz codes, with codes from kit cells on the same rail. The codes are searched with the rail at the sine's crest and the LDO started at the load that the DCO and its loads draw, then one prescaler pattern (8 periods) of quiet run and a half ripple period with a fitted 10 MHz sine | ripple_jitter, ripple_jitter_stretch | 47 to 49 CPU min a corner on a loaded machine (development runs of 2026-12-21 from 18:20 at tt and ss: 0.379 and 0.896 ps) |
-| counters | prescaler up to 10 GHz and from the illegal state 0100, divider moduli and restart at 4 GHz, capture over 12 reference phases | prescaler_fmax, prescaler_recovers, divider_ratios, divider_restart_early, divider_restart_late, capture_phases | 16 CPU min at tt on a loaded machine (2026-12-21, 11:26) |
-| counters_n_step | prescaler, capture and divider at 3.0 GHz through div_p 4 to 5 with div_sync on the sequencer's reference edges (JUMP cut to 2 cycles, sync held 1), against the model's prescaler, capture and divider on the same edges, every fb edge, strobe and captured state | counters_n_step | 7.8 CPU min at tt, 422 transistors over 34.2 ns (14.4 M transistor-ps), run of 2026-12-21, 19:00 |
+| counters | prescaler at 2 to 10 GHz and from the illegal state 0100, divider moduli and restart at 4 GHz with three fb edges each, capture over 12 reference phases 1/12 of a DCO period apart. The 16 runs go three side by side. Where the capture, the detector or a level shifter only loads a net, its input gates stand in for it | prescaler_fmax, prescaler_recovers, divider_ratios, divider_restart_early, divider_restart_late, capture_phases | 4.1 CPU min at tt (20.9 M transistor-ps) and 1.4 min of wall time, against 5.9 CPU min (28.1 M) and 6.3 min run one after another before these cuts, development runs of 2026-12-22 on one machine; 11.4 to 13.2 CPU min a corner in run D |
+| counters_n_step | prescaler, capture and divider at 3.0 GHz through div_p 4 to 5 with div_sync on the sequencer's reference edges (JUMP cut to 2 cycles, sync held 1), against the model's prescaler, capture and divider on the same edges, every fb edge, strobe and captured state. The detector and level shifters, which only load their nets, are there as their input gates | counters_n_step | 2.8 CPU min at tt, 396 transistors over 34.2 ns (13.5 M transistor-ps), against 3.3 CPU min with 422 (14.4 M), development runs of 2026-12-22; 6.2 to 6.4 CPU min a corner in run D |
 | detector | refbuf, sense amp and retime over 100 fixed mismatch seeds, flip point by bisection to 0.1 ps | detector_offset | 2 min |
 | halt | DCO at the 3.5 GHz codes with outgate, lvlshift and outbuf: halt, band change, wake, reset while running, and a start with the gate powered up open | halt_stopped_low, halt_min_period, halt_open_start_ack, halt_open_start_pulses | 12 CPU min at tt on a loaded machine (2026-12-21, 11:04) |
 | model | DCO and LDO fits on transistors, then the real-number model around the RTL: lock at every N, all 42 N changes, halt and wake, with and without the rail sine | lock_time, relock_time, wake_time, model_min_period | 4 min |

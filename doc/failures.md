@@ -80,6 +80,13 @@ phase. The slave now takes the right node.
 was slow enough to lose a hold race with the next data node. A keeper of two devices in series fixed it. Recovery
 through en, started from the illegal state 0100, passes at every corner.
 
+**Capture sweep covered three phases.** The reference period was 1.5 ns plus 1/12 of a DCO period, which is 5 1/3
+DCO periods at 3.5 GHz, so the 12 reference edges fell on only three phases of the DCO cycle (0.26, 0.59 and 0.93 of
+a period). The reference period is now four whole DCO periods plus 1/12, so each edge lands 1/12 of a period later
+than the last and the sweep covers the cycle. At tt all 12 phases capture right, with the strobe 0.65 to 1.56 DCO
+cycles after the reference edge against 0.73 to 1.40 over the three phases before (counters bench, development runs
+of 2026-12-22, schematic).
+
 **Operating point of the counters fails at ff.** With the DCO stopped, TSPC outputs and some internal nodes float
 and the static latches can settle either way, so Newton, gmin and source stepping fail. Benches set initial
 conditions on the state nodes and a 10 GΩ shunt on every node (60 pA at 0.6 V).
