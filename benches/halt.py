@@ -21,7 +21,9 @@ LEGS = 120
 EDGE = 20e-12
 PIN_OHMS = 1e3
 
-# Sequence steps
+# Sequence steps. The step from wake to reset holds the gate's opening, its closing and four steady
+# out_clk periods between them at tt, which is all the shortest period reads there.
+WAKE_STEP = 1.4e-9
 ACK_WAIT = 1.4e-9
 STOPPED_STEP = 0.8e-9
 RING_STOP = 0.6e-9
@@ -111,8 +113,11 @@ def transient(lines, stop, probes, name):
     ngspice finds no operating point for the DCO at the cold corner, so every run starts from zero
     (uic) and the ring settles while it is stopped.
     """
+    # KLU with the looser vntol and abstol moved no edge by more than 0.06 ps, against 12 ps of margin on
+    # the shortest out_clk period.
     deck = [f"* halt bench, {name}", header(PARENTS)] + lines + [
-        ".option method=trap",
+        ".option method=trap klu vntol=1e-5 abstol=1e-10",
+        ".save " + " ".join(f"v({p})" for p in probes),
         ".control",
         "set num_threads=1",
         f"tran 1p {stop:.6e} 0 1p uic",
@@ -189,7 +194,7 @@ def sequence(band, legs):
     stop = halt + ACK_WAIT
     move = stop + STOPPED_STEP
     wake = move + STOPPED_STEP
-    reset = wake + 1.8e-9
+    reset = wake + WAKE_STEP
     reset_stop = reset + ACK_WAIT
     end = reset_stop + 0.3e-9
     slower = band + SLOWER_BANDS

@@ -264,7 +264,7 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | counters | prescaler at 2 to 10 GHz and from the illegal state 0100, divider moduli and restart at 4 GHz with three fb edges each, capture over 12 reference phases 1/12 of a DCO period apart. The 16 runs go three side by side. Where the capture, the detector or a level shifter only loads a net, its input gates stand in for it | prescaler_fmax, prescaler_recovers, divider_ratios, divider_restart_early, divider_restart_late, capture_phases | 4.1 CPU min at tt (20.9 M transistor-ps) and 1.4 min of wall time, against 5.9 CPU min (28.1 M) and 6.3 min run one after another before these cuts, development runs of 2026-12-22 on one machine; 11.4 to 13.2 CPU min a corner in run D |
 | counters_n_step | prescaler, capture and divider at 3.0 GHz through div_p 4 to 5 with div_sync on the sequencer's reference edges (JUMP cut to 2 cycles, sync held 1), against the model's prescaler, capture and divider on the same edges, every fb edge, strobe and captured state. The detector and level shifters, which only load their nets, are there as their input gates | counters_n_step | 2.8 CPU min at tt, 396 transistors over 34.2 ns (13.5 M transistor-ps), against 3.3 CPU min with 422 (14.4 M), development runs of 2026-12-22; 6.2 to 6.4 CPU min a corner in run D |
 | detector | refbuf, sense amp and retime over 100 fixed mismatch seeds, flip point by bisection to 0.1 ps | detector_offset | 2 min |
-| halt | DCO at the 3.5 GHz codes with outgate, lvlshift and outbuf: halt, band change, wake, reset while running, and a start with the gate powered up open | halt_stopped_low, halt_min_period, halt_open_start_ack, halt_open_start_pulses | 12 CPU min at tt on a loaded machine (2026-12-21, 11:04) |
+| halt | DCO at the 3.5 GHz codes with outgate, lvlshift and outbuf: halt, band change, wake, reset while running 1.4 ns after the wake, and a start with the gate powered up open | halt_stopped_low, halt_min_period, halt_open_start_ack, halt_open_start_pulses | 3.7 CPU min at tt (14.3 M transistor-ps) against 4.1 (14.7 M) before these cuts, development runs of 2026-12-22 at 02:01 and 02:37 on one machine, schematic; 9.4 to 11.0 CPU min a corner in run D |
 | model | DCO and LDO fits on transistors, then the real-number model around the RTL: lock at every N, all 42 N changes, halt and wake, with and without the rail sine | lock_time, relock_time, wake_time, model_min_period | 4 min |
 | loop | light fits, a run of the whole domain at the preset beside the flip search, then the settling run beside the ten-cycle transistor run, and the model on the same ten cycles | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power, model_phase_step | 76 to 86 CPU min a corner in run D: the settling run 14 to 26, the ten-cycle run 34 to 38 (1464 devices over 42.5 ns, 30 to 35 µs a transistor-ps on the loaded machine) |
 | logic | self-checking Verilator bench around the model, 21 scenarios | logic_failures, logic_cases | 13 s, once |
