@@ -5,7 +5,7 @@ BENCH   ?= loop
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all loop sim test build lint-rtl model-build signoff cpu-table wires plots clean
+.PHONY: all loop sim dco-slope test build lint-rtl model-build signoff cpu-table wires plots clean
 
 all: loop
 
@@ -16,6 +16,12 @@ loop:
 # Any bench at one corner: make sim BENCH=dco CORNER=ss
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# DCO period against vdco at one corner, which no row reads and CI does not run. signoff sim exits 1
+# because the dco rows go unmeasured in this part, so the result file that the part writes decides.
+dco-slope:
+	-DCO_BENCH_PART=slope signoff sim $(CONFIG) dco --corner $(CORNER) --out $(BUILD)/dco_slope/$(CORNER)
+	cat $(BUILD)/dco_slope/$(CORNER)/spec/dco/$(CORNER)/dco_slope.json
 
 # Every test of the project's own code
 test:

@@ -2,6 +2,7 @@
 """DCO range, band overlap and fine step, with the LDO powering vdco."""
 
 import json
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -197,7 +198,7 @@ def measure(schedule, t, out, vdco):
 
 def main():
     corner = sr.corner()["name"]
-    workers = ThreadPoolExecutor(max_workers=4)
+    workers = ThreadPoolExecutor(max_workers=3)
 
     nominal = ldo_state("ldo_nominal", 1.0)
     period_00, ring_ma = probe_ring(nominal["vdco"])
@@ -229,36 +230,44 @@ def main():
         t, out, vdco, _ = ring_deck("bands", schedule, state=state)
         return measure(schedule, t, out, vdco)
 
-    def supply_slope():
-        """Period against vdco on a bench supply stepped 10 mV either side, near the 3.0 GHz codes."""
-        band = int(round((1 / 3.0e9 / period_00 - 1 - 0.133 * 0.5) / 0.0619))
-        band = min(31, max(0, band))
-        schedule = Schedule(period_00, cycles=1)
-        level = nominal["vdco"]
-        levels = [level, level + 0.01, level - 0.01]
-        supply = [(0.0, level)]
-        schedule.steps = [(0.0, band, 60, 0, 0.0)]
-        for k, value in enumerate(levels):
-            if k:
-                supply += [(schedule.time, levels[k - 1]), (schedule.time + 20e-12, value)]
-            schedule.hold(band, 60, extra=schedule.bound(band, 60) if k == 0 else 20e-12, label=value)
-        t, out, vdco, _ = ring_deck("slope", schedule, supply=supply, step=FINE_STEP)
-        found = measure(schedule, t, out, vdco)
-        slope = (found[1]["period"] - found[2]["period"]) / (levels[1] - levels[2]) * 1e12 / 1e3
-        return {"band": band, "legs": 60, "period_ps": found[0]["period"] * 1e12, "ps_per_mv": slope}
-
     # The band 0 sweep is split in two transients that run side by side. Leg count 11 is measured in
     # both, so every fine step still compares two codes of one run.
     low_job = workers.submit(sweep, "sweep_low", list(range(12)))
     high_job = workers.submit(sweep, "sweep_high", list(range(11, 16)) + [15 * k for k in range(2, 9)], True)
     bands_job = workers.submit(bands)
-    slope_job = workers.submit(supply_slope)
     low, high = low_job.result(), high_job.result()
-    ends, slope = bands_job.result(), slope_job.result()
+    ends = bands_job.result()
     workers.shutdown()
     band0 = {"low": low, "high": high}
 
-    report_figures(corner, band0, ends, slope, period_00, ring_ma)
+    report_figures(corner, band0, ends, period_00, ring_ma)
+
+
+def supply_slope(period_00, level):
+    """Period against vdco on a bench supply stepped 10 mV either side, near the 3.0 GHz codes."""
+    band = int(round((1 / 3.0e9 / period_00 - 1 - 0.133 * 0.5) / 0.0619))
+    band = min(31, max(0, band))
+    schedule = Schedule(period_00, cycles=1)
+    levels = [level, level + 0.01, level - 0.01]
+    supply = [(0.0, level)]
+    schedule.steps = [(0.0, band, 60, 0, 0.0)]
+    for k, value in enumerate(levels):
+        if k:
+            supply += [(schedule.time, levels[k - 1]), (schedule.time + 20e-12, value)]
+        schedule.hold(band, 60, extra=schedule.bound(band, 60) if k == 0 else 20e-12, label=value)
+    t, out, vdco, _ = ring_deck("slope", schedule, supply=supply, step=FINE_STEP)
+    found = measure(schedule, t, out, vdco)
+    slope = (found[1]["period"] - found[2]["period"]) / (levels[1] - levels[2]) * 1e12 / 1e3
+    return {"band": band, "legs": 60, "period_ps": found[0]["period"] * 1e12, "ps_per_mv": slope}
+
+
+def slope_main():
+    """The supply slope alone, which no row reads, so sign-off leaves it to make dco-slope."""
+    nominal = ldo_state("ldo_nominal", 1.0)
+    period_00, _ = probe_ring(nominal["vdco"])
+    slope = supply_slope(period_00, nominal["vdco"])
+    (sr.workdir() / "dco_slope.json").write_text(json.dumps({"corner": sr.corner()["name"], **slope}, indent=1))
+    sr.report(dT_dvdco_ps_per_mv=slope["ps_per_mv"])
 
 
 def probe_ring(level):
@@ -281,7 +290,7 @@ def probe_ring(level):
     return (rises[-1] - rises[-3]) / 2, average * 1e3
 
 
-def report_figures(corner, band0, ends, slope, period_00, ring_ma):
+def report_figures(corner, band0, ends, period_00, ring_ma):
     first = [w["period"] for w in band0["low"]]
     second = [w["period"] for w in band0["high"]]
     steps_ps = np.concatenate((np.diff(first), np.diff(second[:5]), np.diff(second[4:12]) / 15)) * 1e12
@@ -298,7 +307,7 @@ def report_figures(corner, band0, ends, slope, period_00, ring_ma):
             raise sr.SimulationError(f"band {low} has no fine range ({span * 1e12:.3f} ps)")
         overlaps.append((table[low][1] - table[high][0]) / span * 100)
 
-    fit = fit_summary(corner, table, periods, steps_ps, slope)
+    fit = fit_summary(corner, table, periods, steps_ps)
     fit.update({"probe_period_ps": period_00 * 1e12, "probe_ring_ma": ring_ma, "repeat_ps": repeat_ps,
                 "legs11_runs_ps": (second[0] - first[11]) * 1e12,
                 "sweep": {run: [{**w, "period": w["period"] * 1e12} for w in found] for run, found in band0.items()},
@@ -307,11 +316,10 @@ def report_figures(corner, band0, ends, slope, period_00, ring_ma):
 
     sr.report(fmin_ghz=1e-9 / table[31][1], fmax_ghz=1e-9 / table[0][0], band_overlap_pct=min(overlaps),
               fine_step_min_ps=float(steps_ps.min()), fine_step_max_ps=float(steps_ps.max()),
-              fine_reversals=int(np.sum(steps_ps <= 0)), repeat_error_ps=repeat_ps,
-              dT_dvdco_ps_per_mv=slope["ps_per_mv"])
+              fine_reversals=int(np.sum(steps_ps <= 0)), repeat_error_ps=repeat_ps)
 
 
-def fit_summary(corner, table, periods, steps_ps, slope):
+def fit_summary(corner, table, periods, steps_ps):
     """Straight-line band model and fine curve from the measured points, and codes for three targets."""
     bands = np.array(sorted(table))
     low = np.array([table[b][0] for b in bands])
@@ -350,15 +358,20 @@ def fit_summary(corner, table, periods, steps_ps, slope):
         "leg_step_std_ps": float(np.std(steps_ps)),
         "leg_steps_ps": steps_ps.tolist(),
         "band_periods_ps": {str(b): [table[b][0] * 1e12, table[b][1] * 1e12] for b in bands},
-        "dT_dvdco_ps_per_mv": slope["ps_per_mv"],
-        "dT_dvdco_at": slope,
         "codes_band_legs": codes,
     }
 
 
 if __name__ == "__main__":
+    # signoff runs the bench with no argument, so the make target names the part in DCO_BENCH_PART
+    parts = sys.argv[1:] or os.environ.get("DCO_BENCH_PART", "").split()
     try:
-        main()
+        if parts == ["slope"]:
+            slope_main()
+        elif parts:
+            raise sr.SimulationError(f"unknown part {' '.join(parts)}; the one part is slope")
+        else:
+            main()
     except (sr.SimulationError, OSError, ValueError, KeyError, IndexError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

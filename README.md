@@ -154,6 +154,7 @@ not built, stands in `signoff/pending`, which CI prints.
 |---|---|
 | `make` | the loop bench at the typical corner (`make loop CORNER=ss` for another) |
 | `make sim BENCH=dco CORNER=ff` | any bench at one corner |
+| `make dco-slope CORNER=ss` | the DCO period against vdco at one corner (dT_dvdco_ps_per_mv), which no row reads and CI does not run |
 | `make test` | every unit test of the project's own code (pytest) |
 | `make build` | RTL lint and synthesis parse, model compile |
 | `make signoff` | the whole sign-off, every bench at every corner |
@@ -258,7 +259,7 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 
 | Bench | What it runs | Rows | CPU a corner (development runs on a loaded machine) |
 |---|---|---|---|
-| dco | LDO and DCO: a short probe on a bench supply sizes the windows, then four transients side by side: the ends of bands 1, 30 and 31 at a 1 ps step with two measured cycles a code, band 0 through every leg count of one stage and each further stage full in two 0.5 ps transients with one measured cycle a code, and the period against vdco | range_low, range_high, band_overlap, fine_step_min, fine_step_max, fine_monotonic | 27 to 29 CPU min a corner on two ngspice threads on a loaded machine (development runs of 2026-12-21, 17:50 to 18:51), before the runs were held to one thread; about 10 min of wall time alone, set by the band-end run |
+| dco | LDO and DCO: a short probe on a bench supply sizes the windows, then three transients side by side: the ends of bands 1, 30 and 31 at a 1 ps step with two measured cycles a code, and band 0 through every leg count of one stage and each further stage full in two 0.5 ps transients with one measured cycle a code. The period against vdco, which no row reads, runs only by `make dco-slope` | range_low, range_high, band_overlap, fine_step_min, fine_step_max, fine_monotonic | 11.1 CPU min at tt with the slope run, 1.3 min (11.5 %) of it in that run (development run of 2026-12-22, 02:09, schematic). The run without it (02:31) took 12.1 on a busier machine, where the unchanged decks took 22 % longer. About 5 min of wall time, set by the band-end run. 23.3 to 26.8 CPU min a corner in run D, with the slope run |
 | ldo | LDO alone: dropout at the rail trough, PSRR and loop gain by AC, start-up by transient | ldo_dropout, ldo_psrr, ldo_start, ldo_phase_margin | 1 min |
 | ripple | LDO on the rippled rail powering the DCO at its 3.0 GHz codes, with codes from kit cells on the same rail. The codes are searched with the rail at the sine's crest and the LDO started at the load that the DCO and its loads draw, then one prescaler pattern (8 periods) of quiet run and a half ripple period with a fitted 10 MHz sine | ripple_jitter, ripple_jitter_stretch | 47 to 49 CPU min a corner on a loaded machine (development runs of 2026-12-21 from 18:20 at tt and ss: 0.379 and 0.896 ps) |
 | counters | prescaler at 2 to 10 GHz and from the illegal state 0100, divider moduli and restart at 4 GHz with three fb edges each, capture over 12 reference phases 1/12 of a DCO period apart. The 16 runs go three side by side. Where the capture, the detector or a level shifter only loads a net, its input gates stand in for it | prescaler_fmax, prescaler_recovers, divider_ratios, divider_restart_early, divider_restart_late, capture_phases | 4.1 CPU min at tt (20.9 M transistor-ps) and 1.4 min of wall time, against 5.9 CPU min (28.1 M) and 6.3 min run one after another before these cuts, development runs of 2026-12-22 on one machine; 11.4 to 13.2 CPU min a corner in run D |
