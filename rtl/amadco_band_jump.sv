@@ -19,10 +19,16 @@ module amadco_band_jump (
     input  logic [3:0]         n_new,
     input  logic [4:0]         band_old,
     input  logic [6:0]         legs_old,
+    input  logic               restore,
+    input  logic               restore_ok,
+    input  logic [19:0]        restore_span,
+    input  logic [7:0]         restore_period,
     output logic               known,
     output logic               busy,
     output logic [4:0]         band_new,
-    output logic [6:0]         legs_new
+    output logic [6:0]         legs_new,
+    output logic [19:0]        span,
+    output logic [7:0]         period
 );
     // Periods are counted in fine legs. In a 32-cycle window a period of T legs
     // gives 32 * L / T counts, where L is the reference period in legs, so the
@@ -64,8 +70,6 @@ module amadco_band_jump (
     logic [11:0]        quotient;
     logic               fits;
     logic [25:0]        reduced;
-    logic [19:0]        span;
-    logic [7:0]         period;
     logic               below;
     logic [6:0]         magnitude;
     logic [16:0]        spread;
@@ -272,6 +276,16 @@ module amadco_band_jump (
                     period <= 8'd40;
                 else
                     period <= span_legs >= 13'd680 ? 8'd200 : 8'((13'd122 + span_legs) >> 2);
+            end
+
+            // A restore comes only while we are idle. The period is held to
+            // the range a measurement gives.
+            if (restore) begin
+                known <= restore_ok;
+                if (restore_ok) begin
+                    span   <= restore_span;
+                    period <= restore_period < 8'd40 ? 8'd40 : restore_period > 8'd200 ? 8'd200 : restore_period;
+                end
             end
         end
 

@@ -6,12 +6,17 @@ module amadco_gain_cal (
     input  logic               take_high,
     input  logic               accept,
     input  logic               forget,
+    input  logic               restore,
+    input  logic signed [15:0] restore_difference,
+    input  logic [3:0]         restore_n,
     input  logic signed [15:0] residue,
     input  logic [3:0]         n,
     output logic               measured_ok,
+    output logic               restore_ok,
     output logic               valid,
     output logic [3:0]         shift,
     output logic [11:0]        difference,
+    output logic [3:0]         n_cal,
     output logic [6:0]         seed_legs,
     output logic               seed_ready
 );
@@ -28,7 +33,6 @@ module amadco_gain_cal (
 
     logic signed [15:0] low;
     logic signed [16:0] raw;
-    logic [3:0]         n_cal;
     logic [4:0]         step;
     logic [7:0]         multiplier;
     logic [19:0]        addend;
@@ -60,13 +64,25 @@ module amadco_gain_cal (
                 difference <= raw[11:0];
             end else if (forget) begin
                 valid <= 1'b0;
+            end else if (restore) begin
+                // a refused restore loads nothing and leaves no calibration
+                valid <= restore_ok;
+                if (restore_ok) begin
+                    difference <= restore_difference[11:0];
+                    n_cal      <= restore_n;
+                end
             end
         end
 
     // A dead fine line still reads a difference of one count now and then, so
     // the table starts at three, which is 40 legs a count and below any DCO
-    // the fine step allows.
-    assign measured_ok = !raw[16] && raw >= 17'd3 && raw <= 17'(LIMIT);
+    // the fine step allows. A restored difference must pass the same test.
+    function automatic logic in_table(input logic signed [16:0] value);
+        return !value[16] && value >= 17'd3 && value <= 17'(LIMIT);
+    endfunction
+
+    assign measured_ok = in_table(raw);
+    assign restore_ok  = in_table(17'(restore_difference));
 
     // Acquisition starts from the straight line through the two calibration
     // counts, 120 * low / difference, found by a 7-step restoring division.

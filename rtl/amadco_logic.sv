@@ -112,6 +112,16 @@ module amadco_logic (
     logic               stopping;
     logic               keep_n;
     logic               start_taken;
+    logic               restore_request;
+    logic               restore;
+    logic               restore_ok;
+    logic signed [15:0] restore_difference;
+    logic [3:0]         restore_n;
+    logic [7:0]         restore_period;
+    logic [19:0]        restore_span;
+    logic [3:0]         n_cal;
+    logic [7:0]         period;
+    logic [19:0]        span;
 
     // reset ordering and input synchronizers
     amadco_sync ack_input (.clk(clk_ref), .in(gate_ack), .out(ack_sync));
@@ -180,12 +190,17 @@ module amadco_logic (
         .take_high,
         .accept,
         .forget,
+        .restore,
+        .restore_difference,
+        .restore_n,
         .residue,
         .n(n_active),
         .measured_ok,
+        .restore_ok,
         .valid(cal_valid),
         .shift,
         .difference,
+        .n_cal,
         .seed_legs,
         .seed_ready
     );
@@ -205,10 +220,16 @@ module amadco_logic (
         .n_new(n_request),
         .band_old(band),
         .legs_old(acc[10:4]),
+        .restore,
+        .restore_ok,
+        .restore_span,
+        .restore_period,
         .known(jump_known),
         .busy(jump_busy),
         .band_new(jump_band),
-        .legs_new(jump_legs)
+        .legs_new(jump_legs),
+        .span,
+        .period
     );
 
     amadco_loop_filter filter (
@@ -286,14 +307,25 @@ module amadco_logic (
         .lock_count,
         .difference,
         .n_active,
+        .cal_valid,
+        .jump_known,
+        .n_cal,
+        .period,
+        .span,
         .start_taken,
+        .restore_taken(restore),
         .rdata(reg_rdata),
         .manual,
         .start_request,
         .start_locked,
+        .restore_request,
         .preset_band,
         .preset_legs,
-        .preset_frac
+        .preset_frac,
+        .restore_difference,
+        .restore_n,
+        .restore_period,
+        .restore_span
     );
 
     amadco_sequencer sequencer (
@@ -310,6 +342,7 @@ module amadco_logic (
         .manual,
         .start_request,
         .start_locked,
+        .restore_request,
         .preset_band,
         .preset_legs,
         .preset_frac,
@@ -328,6 +361,7 @@ module amadco_logic (
         .step_slower,
         .step_faster,
         .measured_ok,
+        .restore_ok,
         .cal_valid,
         .qualified,
         .lost,
@@ -375,6 +409,7 @@ module amadco_logic (
         .short_count,
         .stopping,
         .keep_n,
-        .start_taken
+        .start_taken,
+        .restore
     );
 endmodule

@@ -5,7 +5,8 @@
 // counting windows pull the frequency in until one reads within a count. The
 // divider then restarts and the loop tracks on bb until the lock conditions
 // hold. An N change jumps band and fine from the locked codes, and a halt
-// stops the ring low with its codes kept.
+// stops the ring low with its codes kept. A calibration restored through the
+// registers stands in for the measured one, so that a preset start can jump.
 module amadco_sequencer (
     input  logic               clk_ref,
     input  logic               reset,
@@ -20,6 +21,7 @@ module amadco_sequencer (
     input  logic               manual,
     input  logic               start_request,
     input  logic               start_locked,
+    input  logic               restore_request,
     input  logic [4:0]         preset_band,
     input  logic [6:0]         preset_legs,
     input  logic [3:0]         preset_frac,
@@ -38,6 +40,7 @@ module amadco_sequencer (
     input  logic               step_slower,
     input  logic               step_faster,
     input  logic               measured_ok,
+    input  logic               restore_ok,
     input  logic               cal_valid,
     input  logic               qualified,
     input  logic               lost,
@@ -85,7 +88,8 @@ module amadco_sequencer (
     output logic               short_count,
     output logic               stopping,
     output logic               keep_n,
-    output logic               start_taken
+    output logic               start_taken,
+    output logic               restore
 );
     // Every exit that moves the ring, the divider or the codes of a running
     // loop goes through CLOSE, which waits for gate_ack to fall. band only
@@ -123,7 +127,8 @@ module amadco_sequencer (
         FOR_PRESET  = 3'd2,
         FOR_MANUAL  = 3'd3,
         FOR_LOSS    = 3'd4,
-        FOR_TIMEOUT = 3'd5
+        FOR_TIMEOUT = 3'd5,
+        FOR_REFUSED = 3'd6
     } reason_t;
 
     localparam logic [9:0] LDO_CYCLES     = 10'd25;
@@ -156,6 +161,8 @@ module amadco_sequencer (
     logic [3:0]  n_active_next;
     logic        start_next, wide_next, continuous_next, short_next;
     logic        steady;
+    logic        halt_now;
+    logic        change_now;
     logic        in_window;
 
     assign state      = current;
@@ -174,6 +181,8 @@ module amadco_sequencer (
     // states in which requests are taken
     assign steady = current == CAL_BAND || current == SEARCH || current == CAL_LOW || current == CAL_HIGH || current == ACQUIRE
                  || current == TRACK || current == LOCKED || current == CAL_ERROR || current == MANUAL;
+    assign halt_now   = steady && halt_request;
+    assign change_now = steady && current != CAL_ERROR && n_request != n_active;
 
     always_comb begin
         next              = current;
@@ -227,13 +236,25 @@ module amadco_sequencer (
         keep_n         = 1'b0;
         start_taken    = 1'b0;
 
+        // A calibration restore is taken between measurements, once no halt
+        // or N change waits. An accepted one goes along with whatever this
+        // state does next. A refused one ends in CAL_ERROR like a failed
+        // calibration, and takes a preset start written with it along, so
+        // that lock never asserts.
+        restore = (steady || current == LDO) && restore_request && !jump_busy && !halt_now && !change_now;
+
         // requests, in priority order
-        if (steady && halt_request) begin
+        if (halt_now) begin
             next        = CLOSE;
             reason_next = FOR_HALT;
-        end else if (steady && current != CAL_ERROR && n_request != n_active) begin
+        end else if (change_now) begin
             next        = CLOSE;
             reason_next = FOR_N;
+        end else if (restore && !restore_ok) begin
+            cal_error_next = 1'b1;
+            start_taken    = 1'b1;
+            next           = CLOSE;
+            reason_next    = FOR_REFUSED;
         end else if ((steady || current == LDO) && start_request) begin
             next        = CLOSE;
             reason_next = FOR_PRESET;
@@ -507,6 +528,12 @@ module amadco_sequencer (
                                 resume_next = MANUAL;
                                 next        = STOP;
                             end
+                            FOR_REFUSED: begin
+                                // the ring keeps its codes, as after a failed calibration
+                                div_sync_next = 1'b1;
+                                prop_en_next  = 1'b0;
+                                next          = CAL_ERROR;
+                            end
                             FOR_N: if (cal_valid && valid_codes && jump_known) begin
                                 n_active_next = n_request;
                                 jump          = 1'b1;
@@ -623,6 +650,7 @@ module amadco_sequencer (
             detect_restart = 1'b0;
             keep_n         = 1'b0;
             start_taken    = 1'b0;
+            restore        = 1'b0;
         end
     end
 
