@@ -5,8 +5,10 @@ module logic_tb;
 
   localparam real REF_HALF_PS = 2000.0;
   localparam logic [4:0] STATUS = 5'h00, N_ACTIVE = 5'h08, CONTROL = 5'h10, SET_BAND = 5'h11, SET_FINE = 5'h12;
+  localparam logic [4:0] BAND = 5'h01, ACC = 5'h03, SHIFT = 5'h05, SET_FRAC = 5'h13;
+  localparam logic [4:0] CAL_DIFF = 5'h14, CAL_N = 5'h15, CAL_PERIOD = 5'h16, SPAN_LOW = 5'h17, SPAN_HIGH = 5'h18;
   localparam logic [4:0] STOP = 5'd2, ACQUIRE = 5'd8, LOCKED = 5'd10, CLOSE = 5'd11, HALT_STOP = 5'd12, CAL_ERROR = 5'd14;
-  localparam logic [4:0] JUMP = 5'd18;
+  localparam logic [4:0] SEARCH = 5'd4, CAL_LOW = 5'd5, JUMP = 5'd18;
 
   logic        ref_clk = 1'b0;
   logic        reset = 1'b1;
@@ -668,6 +670,104 @@ module logic_tb;
     check_frequency(12);
   endtask
 
+  // states the sequencer passed through since a scenario last cleared the record
+  logic [31:0] visited = '0;
+  always @(posedge dut.clk_ref) visited[dut.logic_top.state] <= 1'b1;
+
+  // the calibration registers in the order a product saves and restores them
+  logic [4:0] calibration[5] = '{CAL_DIFF, CAL_N, CAL_PERIOD, SPAN_LOW, SPAN_HIGH};
+
+  // Presets in one write each from the third cycle after the reset, with the restore bit in CONTROL.
+  task automatic preset_start(logic [15:0] band, logic [15:0] fine, logic [15:0] frac, logic [15:0] saved[5],
+                              logic [15:0] control);
+    cycles(3);
+    write_reg(SET_BAND, band);
+    write_reg(SET_FINE, fine);
+    write_reg(SET_FRAC, frac);
+    foreach (calibration[i]) write_reg(calibration[i], saved[i]);
+    write_reg(CONTROL, control);
+  endtask
+
+  // A calibration read back after one acquisition and restored after a reset, with a start in lock from
+  // the codes that acquisition found. The N change must then take the band jump, not a new search.
+  task automatic restore_n_change();
+    logic locked;
+    logic [15:0] saved[5], band, acc, shift, restored_shift, status;
+    real start;
+    lock_at(10, 2.0e6, locked);
+    if (!locked) return;
+    foreach (calibration[i]) read_reg(calibration[i], saved[i]);
+    read_reg(BAND, band);
+    read_reg(ACC, acc);
+    read_reg(SHIFT, shift);
+    $display("calibration read back: difference %0d, n_cal %0d, period %0d, span %0d", saved[0], saved[1], saved[2],
+             {saved[4][3:0], saved[3]});
+    check(saved[0] >= 3 && saved[0] <= 1920 && saved[1] == 10 && saved[2] >= 40 && saved[2] <= 200
+          && {saved[4], saved[3]} != 0, "calibration read back outside its ranges");
+
+    release_reset(10);
+    start = $realtime;
+    preset_start(band, 16'(acc[10:4]), 16'(acc[3:0]), saved, 16'h000e);
+    while (!lock && $realtime < start + 1.0e6) @(posedge dut.clk_ref);
+    check(lock, "no lock from the preset start");
+    #(1.0e6);
+    read_reg(STATUS, status);
+    check(status[4:0] == LOCKED && status[14:13] == 2'b11 && !status[10],
+          $sformatf("status %h after the restore and the preset start", status));
+    read_reg(SHIFT, restored_shift);
+    check(restored_shift == shift, $sformatf("gain shift %0d after the restore, %0d measured", restored_shift, shift));
+    if (!lock) return;
+
+    visited = '0;
+    n = 4'd13;
+    start = $realtime;
+    wait_lock(start, 1.0e6, "after N 10 to 13 from a restored calibration", locked);
+    check(visited[JUMP], "the N change did not take the band jump");
+    check(!visited[SEARCH] && !visited[CAL_LOW], "the N change searched or calibrated again");
+    if (!locked) return;
+    $display("relock from the restored calibration after %0.3f us", (lock_rise - start) * 1e-6);
+    check_frequency(13);
+  endtask
+
+  // Differences the gain table refuses: zero with a preset start in lock, then over the table and reversed
+  // on a running loop. Each ends in CAL_ERROR with cal_error set, and lock never rises again, not even
+  // for an N change.
+  task automatic refused_restore(logic [15:0] difference, logic from_lock);
+    logic locked;
+    logic [15:0] saved[5] = '{difference, 16'd10, 16'd100, 16'd2000, 16'd3};
+    logic [15:0] status, control;
+    int rises;
+    if (from_lock) begin
+      lock_at(10, 2.0e6, locked);
+      if (!locked) return;
+      rises = lock_rises;
+      foreach (calibration[i]) write_reg(calibration[i], saved[i]);
+      write_reg(CONTROL, 16'h0008);
+      #(200000.0);
+      check(!lock, $sformatf("lock still high 200 ns after a restored difference of %0d", $signed(difference)));
+    end else begin
+      release_reset(10);
+      rises = lock_rises;
+      preset_start(16'd7, 16'd60, 16'd0, saved, 16'h000e);
+    end
+    #(2.0e6);
+    n = 4'd12;
+    #(1.0e6);
+    check(lock_rises == rises, $sformatf("lock rose after a restored difference of %0d", $signed(difference)));
+    read_reg(STATUS, status);
+    check(status[4:0] == CAL_ERROR && status[10] && status[14:13] == 2'b00 && !status[8],
+          $sformatf("status %h after a restored difference of %0d", status, $signed(difference)));
+    read_reg(CONTROL, control);
+    check(!control[3] && !control[1], $sformatf("control %h still holds a request", control));
+    n = 4'd10;
+  endtask
+
+  task automatic restore_zero_slope();
+    refused_restore(16'd0, 1'b0);
+    refused_restore(16'd1921, 1'b1);
+    refused_restore(-16'sd40, 1'b1);
+  endtask
+
   initial begin
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "+scenario is missing");
     void'($urandom(need_int("seed") + 11));
@@ -693,6 +793,8 @@ module logic_tb;
       "ripple_relock_n8":    relock_pair(8, 9);
       "ripple_relock_n14":   relock_pair(14, 13);
       "drifting_loop":       drifting_loop();
+      "restore_n_change":    restore_n_change();
+      "restore_zero_slope":  restore_zero_slope();
       default: $fatal(1, "unknown scenario %s", scenario);
     endcase
     $display("failures %0d", failures + dut.checks.failures);
