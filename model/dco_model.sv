@@ -45,13 +45,22 @@ module dco_model (
     return total;
   endfunction
 
-  function automatic real period();
+  function automatic real nominal();
     real f = real'(legs(fine));
     real b = real'(band);
-    real nominal = t0 + drift + b * tc + f * (g1 + gbf * b) + g2 * f * f;
+    return t0 + drift + b * tc + f * (g1 + gbf * b) + g2 * f * f;
+  endfunction
+
+  function automatic real period();
+    real value = nominal();
     if (!dco_en && held_period_ps > 0.0) return held_period_ps;
-    if (prop_en && bb_now) nominal += tprop;
-    return nominal * (1.0 - kv * (vdco - vnom));
+    if (prop_en && bb_now) value += tprop;
+    return value * (1.0 - kv * (vdco - vnom));
+  endfunction
+
+  // the period at the present codes and vdco with the proportional leg off, for testbenches
+  function automatic real period_now();
+    return nominal() * (1.0 - kv * (vdco - vnom));
   endfunction
 
   // The output is gated by the enable, so a falling dco_en ends a high phase at once.
