@@ -91,6 +91,8 @@ def build_logic(folder, band, legs, fraction, divider_first):
     (folder / "loop_preset.svh").write_text(
         f"localparam int PRESET_WRITES = {len(writes)};\n"
         f"localparam logic [3:0] PRESET_N = 4'd{N};\n"
+        f"localparam logic [3:0] N_NEW = 4'd{N};\n"
+        "localparam int STEP_CYCLE = 0;\n"
         f"localparam logic [3:0] RESTART_COUNT = 4'd{N + 1 - divider_first};\n"
         f"localparam logic [20:0] PRESET [PRESET_WRITES] = '{{{entries}}};\n")
     sources = [str(ROOT / "benches" / "cosim" / "loop_cosim.sv")]

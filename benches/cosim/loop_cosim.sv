@@ -46,7 +46,8 @@ module loop_cosim (
         if (step >= 8'(FIRST_WRITE) && step < 8'(FIRST_WRITE + PRESET_WRITES)) begin
             reg_we = 1'b1;
             {reg_addr, reg_wdata} = PRESET[32'(step) - FIRST_WRITE];
-            // The ten-cycle transistor run starts in lock: last gear, lock and gate on.
+            // The ten-cycle transistor run starts in lock: last gear, lock and gate on. Every
+            // CONTROL write in the list gets it, wherever it stands.
             if (reg_addr == 5'h10) reg_wdata[2] = in_lock;
         end
     end
@@ -92,11 +93,28 @@ module loop_cosim (
     assign strobe = model_mode ? strobe_model : strobe_in;
     assign phase = model_mode ? captured : phase_in;
 
+    // N steps from PRESET_N to N_NEW on reference edge STEP_CYCLE, counted from 0 at the first
+    // clk_ref_in edge after dco_en first rose, and a STEP_CYCLE of 0 keeps PRESET_N. n moves on
+    // the falling edge before, so the logic samples N_NEW first on that edge and never sees n
+    // move under its own clock edge. The model's N step moves n the same way.
+    logic [15:0] ref_edges;
+    logic stepped;
+    logic [3:0] n;
+    always_ff @(posedge clk_ref_in or posedge reset)
+        if (reset) ref_edges <= '0;
+        else if ((dco_en || ref_edges != '0) && ref_edges != '1) ref_edges <= ref_edges + 16'd1;
+
+    always_ff @(negedge clk_ref_in or posedge reset)
+        if (reset) stepped <= 1'b0;
+        else if (STEP_CYCLE != 0 && 32'(ref_edges) >= STEP_CYCLE) stepped <= 1'b1;
+
+    assign n = stepped ? N_NEW : PRESET_N;
+
     logic [4:0] band;
     logic [31:0] fine;
     logic prop_en, ldo_en, gate_en, lock, halted;
     amadco_logic logic_top (
-        .clk_ref, .reset, .halt(1'b0), .n(PRESET_N), .bb, .pclk, .strobe, .phase, .dco, .gate_ack,
+        .clk_ref, .reset, .halt(1'b0), .n, .bb, .pclk, .strobe, .phase, .dco, .gate_ack,
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .band, .fine, .dco_en, .prop_en, .ldo_en, .div_sync, .gate_en, .div_p, .lock, .halted
     );
