@@ -6,7 +6,8 @@ module logic_tb;
   localparam real REF_HALF_PS = 2000.0;
   localparam logic [4:0] STATUS = 5'h00, N_ACTIVE = 5'h08, CONTROL = 5'h10, SET_BAND = 5'h11, SET_FINE = 5'h12;
   localparam logic [4:0] BAND = 5'h01, ACC = 5'h03, SHIFT = 5'h05, SET_FRAC = 5'h13;
-  localparam logic [4:0] CAL_DIFF = 5'h14, CAL_N = 5'h15, CAL_PERIOD = 5'h16, SPAN_LOW = 5'h17, SPAN_HIGH = 5'h18;
+  localparam logic [4:0] CAL_DIFF = 5'h14, CAL_N = 5'h15, CAL_PERIOD = 5'h16;
+  localparam logic [4:0] CAL_SPAN_LOW = 5'h17, CAL_SPAN_HIGH = 5'h18;
   localparam logic [4:0] STOP = 5'd2, ACQUIRE = 5'd8, LOCKED = 5'd10, CLOSE = 5'd11, HALT_STOP = 5'd12, CAL_ERROR = 5'd14;
   localparam logic [4:0] SEARCH = 5'd4, CAL_LOW = 5'd5, JUMP = 5'd18;
 
@@ -675,7 +676,7 @@ module logic_tb;
   always @(posedge dut.clk_ref) visited[dut.logic_top.state] <= 1'b1;
 
   // the calibration registers in the order a product saves and restores them
-  logic [4:0] calibration[5] = '{CAL_DIFF, CAL_N, CAL_PERIOD, SPAN_LOW, SPAN_HIGH};
+  logic [4:0] calibration[5] = '{CAL_DIFF, CAL_N, CAL_PERIOD, CAL_SPAN_LOW, CAL_SPAN_HIGH};
 
   // Presets in one write each from the third cycle after the reset, with the restore bit in CONTROL.
   task automatic preset_start(logic [15:0] band, logic [15:0] fine, logic [15:0] frac, logic [15:0] saved[5],
