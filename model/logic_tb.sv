@@ -691,6 +691,7 @@ module logic_tb;
 
   // A calibration read back after one acquisition and restored after a reset, with a start in lock from
   // the codes that acquisition found. The N change must then take the band jump, not a new search.
+  // Restored after another reset with no preset start, it spares the start its calibration windows.
   task automatic restore_n_change();
     logic locked;
     logic [15:0] saved[5], band, acc, shift, restored_shift, status;
@@ -727,6 +728,19 @@ module logic_tb;
     check(!visited[SEARCH] && !visited[CAL_LOW], "the N change searched or calibrated again");
     if (!locked) return;
     $display("relock from the restored calibration after %0.3f us", (lock_rise - start) * 1e-6);
+    check_frequency(13);
+
+    // restored alone during the LDO wait, the search goes straight on to acquisition
+    release_reset(13);
+    start = $realtime;
+    visited = '0;
+    cycles(3);
+    foreach (calibration[i]) write_reg(calibration[i], saved[i]);
+    write_reg(CONTROL, 16'h0008);
+    wait_lock(start, 2.0e6, "from reset at N = 13 with the calibration restored", locked);
+    check(visited[SEARCH] && !visited[CAL_LOW], "a start with the calibration restored calibrated again");
+    if (!locked) return;
+    $display("lock with the calibration restored after %0.3f us", (lock_rise - start) * 1e-6);
     check_frequency(13);
   endtask
 

@@ -85,7 +85,8 @@ module phase_step_tb;
         #(BOOT_HALF_PS) ref_clk = 1'b1;
         #(BOOT_HALF_PS) ref_clk = 1'b0;
         if (dut.dco_en) booting = 1'b0;
-        else if ($realtime > BOOT_LIMIT_PS) $fatal(1, "the logic started no ring in %0.0f ps of boot clock", BOOT_LIMIT_PS);
+        else if ($realtime > BOOT_LIMIT_PS)
+          $fatal(1, "the logic started no ring in %0.0f ps of boot clock", BOOT_LIMIT_PS);
       end
       if (first_ref > 0.0) begin
         #(first_ref - $realtime);
