@@ -28,8 +28,10 @@ module loop_cosim (
     logic clk_ref, dco_en;
     assign clk_ref = boot && !dco_en ? boot_clk : clk_ref_in;
 
-    // preset writes through the register port, one a reference cycle, once the logic's own reset
-    // sequence has let go of the registers
+    // Preset writes through the register port, one a reference cycle, once the logic's own reset
+    // sequence has let go of the registers. The last write must leave the logic time to start the
+    // ring before the bench's boot clock ends: with nine writes dco_en rises two boot cycles before
+    // the 24 that the loop bench gives, so a longer list needs a longer boot.
     localparam int FIRST_WRITE = 8;
     logic [4:0] reg_addr;
     logic [15:0] reg_wdata, reg_rdata;
