@@ -178,7 +178,7 @@ Registers are read one reference cycle after the address is set.
 
 | Address | Name | Read | Write |
 |---|---|---|---|
-| 0x00 | STATUS | state [4:0], lock [8], halted [9], cal_error [10], ack_timeout [11], n_refused [12] | |
+| 0x00 | STATUS | state [4:0], lock [8], halted [9], cal_error [10], ack_timeout [11], n_refused [12], calibration valid [13], band jump known [14] | |
 | 0x01 | BAND | coarse band | |
 | 0x02 | FINE | fine leg count, 0 to 120 | |
 | 0x03 | ACC | accumulator, 4 fractional bits | |
@@ -187,15 +187,31 @@ Registers are read one reference cycle after the address is set.
 | 0x06 | LOCK_COUNT | lock qualification count | |
 | 0x07 | CAL | calibration difference [11:0], cal_error [15] | |
 | 0x08 | N_ACTIVE | N the codes were found for | |
-| 0x10 | CONTROL | as written | manual [0], start from the presets in tracking [1], start locked [2] |
+| 0x10 | CONTROL | as written, with bits 1 and 3 set while their request waits | manual [0], start from the presets in tracking [1], start locked [2], restore the calibration [3] |
 | 0x11 | SET_BAND | preset band | band for manual mode and preset starts |
 | 0x12 | SET_FINE | preset legs | leg count for manual mode and preset starts, clipped at 120 |
 | 0x13 | SET_FRAC | preset fraction | sixteenths of a leg added to the leg count at a preset start |
+| 0x14 | CAL_DIFF | calibration difference in use [11:0] | difference to restore, signed |
+| 0x15 | CAL_N | N the calibration was measured at [3:0] | N to restore |
+| 0x16 | CAL_PERIOD | band period in legs [7:0] | band period to restore, held to 40 to 200 |
+| 0x17 | CAL_SPAN_LOW | span [15:0], the product of the two calibration counts | span [15:0] to restore |
+| 0x18 | CAL_SPAN_HIGH | span [19:16] | span [19:16] to restore |
 
 n_refused is set when the n pin reads outside 8 to 14. The loop then keeps the last good N (8 after a reset), and the
 bit stays set until the next reset, as ack_timeout does. Writes take effect from the third reference cycle after
 reset is released. The preset starts are for benches: bit 1 starts tracking from the presets as if hand-off had just
 happened, and bits 1 and 2 together start in the last gear with lock asserted.
+
+The calibration registers (0x14 to 0x18) read the calibration in use and are written with the one that CONTROL bit 3
+restores. A product saves them once it has locked, and after a power-down writes the same values back to the same
+addresses and sets bit 3. The restore is taken once no halt or N change is waiting and the band jump is idle. It
+makes the calibration valid and the band jump known, as if an acquisition had measured them, so the start that
+follows goes from the band search straight to acquisition, and an N change after a preset start takes the band jump
+instead of a new search. Benches write the presets, the calibration and then CONTROL = 0x000E to start in lock with
+the calibration restored. A restored difference must pass the same test as a measured one (3 to 1920 counts, not
+reversed). A refused restore loads nothing, clears the calibration, sets cal_error and drops a preset start written
+with it. The loop then closes the gate and stays in CAL_ERROR with its codes kept, where lock never asserts and N
+changes are not taken.
 
 ## How it works
 
@@ -267,7 +283,7 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | halt | DCO at the 3.5 GHz codes with outgate, lvlshift and outbuf: halt, band change, wake, reset while running, and a start with the gate powered up open | halt_stopped_low, halt_min_period, halt_open_start_ack, halt_open_start_pulses | 12 CPU min at tt on a loaded machine (2026-12-21, 11:04) |
 | model | DCO and LDO fits on transistors, then the real-number model around the RTL: lock at every N, all 42 N changes, halt and wake, with and without the rail sine | lock_time, relock_time, wake_time, model_min_period | 4 min |
 | loop | light fits, a run of the whole domain at the preset beside the flip search, then the settling run beside the ten-cycle transistor run, and the model on the same ten cycles | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power, model_phase_step | 76 to 86 CPU min a corner in run D: the settling run 14 to 26, the ten-cycle run 34 to 38 (1464 devices over 42.5 ns, 30 to 35 µs a transistor-ps on the loaded machine) |
-| logic | self-checking Verilator bench around the model, 21 scenarios | logic_failures, logic_cases | 13 s, once |
+| logic | self-checking Verilator bench around the model, 23 scenarios | logic_failures, logic_cases | 13 s, once |
 | reset | Icarus power-up test with every flop unknown | reset_unknowns | seconds, once |
 | flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack | 18 to 20 min wall and about 37 CPU min on 4 cores with the machine loaded (2026-12-21), 8 min of it detailed routing; once |
 
@@ -300,6 +316,16 @@ reference buffer and flip point of the fits, started in lock from the same codes
 flip point. The figure is the largest difference between the two error trajectories over the ten cycles, as a
 percentage of that first error. Both sides are this bench's own runs: the model on this corner's fits against the
 transistor run.
+
+The phase step bench has two more modes for the N step against the settling run, which no bench runs yet.
+`+mode=acquire` locks from reset at `n` on a steady reference and prints each calibration register as read through
+the port (`figure cal NAME VALUE`, NAME one of diff, n, period, span_low and span_high) and the time lock rose
+(`figure lock_at_ps`, with the reset released at 100 ns). `+mode=n_step` starts in lock from the presets with that
+calibration restored from `cal_NAME` plusargs, moves N from `n` to `n_new` on reference edge `step_cycle`, and
+prints for each of `cycles` reference cycles `figure cycle k PERIOD_PS BAND LEGS PROP_EN STATE`: the model DCO's
+period at its codes and vdco with the proportional leg off, the band and legs at the DCO, prop_en and the sequencer
+state. The settling run's logic takes the same step from `N_NEW` and `STEP_CYCLE` in its header, and in both the
+logic samples the new N first on that reference edge, counted from 0 at the first one after the ring starts.
 
 In both runs the logic goes through its own reset and the register writes that start it from the presets on a fast
 bench clock, and takes the reference from the edge that starts the ring. The reference is then placed from the fits,

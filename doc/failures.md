@@ -172,6 +172,12 @@ even while the window is frozen.
 **Register writes lost at reset.** Writes made during the reset handshake were cleared. Writes take effect from the
 third reference cycle after reset is released.
 
+**N change after a preset start searched again.** A preset start leaves the gain calibration invalid, so an N
+change after it went back to the band search and calibration instead of the band jump and gain table, and an N
+step run from a preset would have timed two cold starts instead of the relock that relock_time is about. The
+calibration registers now read back what an acquisition measured, and CONTROL bit 3 restores it. In the logic
+bench case restore_n_change the relock from N = 10 to 13 after a preset start in lock went through JUMP in 0.46 µs.
+
 ## Detector
 
 **StrongARM latch stuck half-way.** When fb changed while the clock was high, the outputs stopped near 0.31 V and
@@ -197,6 +203,10 @@ strobe of the model one DCO cycle after the circuit's (development runs of 2026-
 retimed the reference on two rising DCO edges, while the circuit samples on a rising edge and again on the falling
 edge. The model and the settling run's behavioural capture now do the same, and the N step shows no mismatch at tt
 (run of 19:00); the model bench's figures at tt and ss did not move.
+
+**Phase step bench ran on without a ring.** In the N step mode a restored difference that the table refused left
+the logic in CAL_ERROR without starting the ring, so the fast boot clock never stopped and the run went on until
+the model bench's 30-minute time-out. The boot clock now gives up with an error after 40 ns.
 
 **First feedback edge early after a divider restart.** The divider model kept the modulus it had latched when sync
 rose, so at N = 14 the first feedback edge came six DCO cycles early. The modulus is read at the first edge after
