@@ -125,6 +125,7 @@ def main():
     print(f"# errors ps {np.round(whole['errors'] * 1e12, 2).tolist()}", file=sys.stderr)
     print(f"# model errors ps {np.round(model * 1e12, 2).tolist()}, first flips at {step['flip']} and "
           f"{step['model_flip']}", file=sys.stderr)
+    print(f"# legs {whole['legs'].tolist()}, model {step['model_legs']}", file=sys.stderr)
     print(f"# early {whole['early'].astype(int).tolist()} ring edges {whole['per_cycle'].tolist()} "
           f"count steps {whole['steps'].tolist()}", file=sys.stderr)
     print(f"# started clear {whole['started_clear']}, clear decisions agree {whole['agree']}, error shrinks "

@@ -22,7 +22,7 @@ N_STEP_TO = 13                 # the N step: N changes from N to N_STEP_TO on re
 N_STEP_CYCLE = 1
 N_STEP_CYCLES = 250            # the model's N step runs this many reference cycles
 N_STEP_LIMIT = 1.5e-6          # the settling run's N step gives up here
-TRANSISTOR_CYCLES = 10
+TRANSISTOR_CYCLES = 11          # five or more to pull in, then at least one whole limit cycle
 DECISION_TAIL = 1.6e-9         # a decision is read this long after its reference edge
 # Every run keeps one step of at most 1 ps. A step of 0.5 ps moves the ring's period by 0.3 ps, which is a
 # frequency step of 3.6 ps a reference cycle for the loop, twice its proportional correction. At 1 ps the
@@ -31,7 +31,7 @@ DECISION_TAIL = 1.6e-9         # a decision is read this long after its referenc
 # gained 2 % on the transistor deck and halved the speed of the settling deck, so the default solver stays.
 OPTIONS = ".options vntol=1e-5 abstol=1e-10 reltol=2e-3"
 BOOT_PERIOD = 40e-12           # logic clock through reset and the preset writes
-BOOT_CYCLES = 24
+BOOT_CYCLES = 32             # the N-step run writes nine registers before the ring starts, at 0.9 ns
 RESET_END = 0.1e-9
 RAMP = 20e-12                  # reference edge, 0 to 100 %
 LOGIC_DELAY = 30e-12           # clock to output of the logic
@@ -169,7 +169,7 @@ def boot(vdd):
     ])
 
 
-def control(vdd, t_stop, saves, mode, fit, lead, target, raw):
+def control(vdd, t_stop, saves, mode, fit, lead, target, raw, start="uic"):
     """Wait for the ring to start, place the reference so that the first feedback edge comes target after it,
     then run on.
 
@@ -185,7 +185,7 @@ def control(vdd, t_stop, saves, mode, fit, lead, target, raw):
         "set filetype=binary",
         f"save {' '.join(saves)}",
         f"stop when v(l_dco_en) > {half:.4g}",
-        f"tran 0.5p {t_stop:.4e} 0 1p uic",
+        f"tran 0.5p {t_stop:.4e} 0 1p {start}",
         f"meas tran enable_at when v(l_dco_en)={half:.4g} rise=1",
         "delete all",
         "stop when v(dco_out) > 0.3",
@@ -348,32 +348,44 @@ def transistor_deck(c, fit, logic_lines, raw, t_stop, stopped=None):
         "* moved the first feedback edge by 3 ps at ss. It starts with bb_now low, as the preset run ran.",
         f".ic v(xana.bb_now)=0 v(xana.xretime.bbn)={vdd:.4g}",
         reference(vdd),
+        "Blegs legs 0 V = ({}) / {:.4g}".format(" + ".join(f"{1 << (i % 4)} * v(l_f{i})" for i in range(32)), vdd),
     ]
     if stopped is None:
         body += [OPTIONS, ".control", "set filetype=binary", f"tran 0.5p {SNAPSHOT:.4g} 0 1p uic",
                  f"write {raw} all", ".endc"]
         return "\n".join(body)
-    # A zero start charges about 1.5 pC into the domain's nodes at once, which pulled vdco 0.2 mV down and
-    # took the LDO tens of nanoseconds to restore, a drift through the whole run. The nodes start where a
-    # short snapshot run of the same deck left them, with the ring still stopped.
+    # A start from initial conditions alone (uic) steps every device's terminals from zero at once. The
+    # pass device's gate then started at 1.2 V through its own capacitance and took half a nanosecond to
+    # come back, which sagged vdco 0.2 mV, and the LDO took tens of nanoseconds to restore it, a drift
+    # through the whole run. The run therefore starts from an operating point with every node held where a
+    # short snapshot run of the same deck left it, ring stopped, and the LDO where it holds the running load.
+    # Without those values ngspice finds no operating point for this deck.
     names = sorted(stopped)
     for first in range(0, len(names), 8):
         body.append(".ic " + " ".join(f"v({name})={stopped[name]:.6f}" for name in names[first:first + 8]))
     saves = ["clk_ref", "xana.fb", "xana.bb_now", "bb", "xana.dco", "out_clk", "xana.vdco", "l_lock", "l_dco_en",
              "l_div_sync", "l_ldo_en", "pclk_hi", "strobe_hi", "ph_hi0", "ph_hi1", "ph_hi2", "ph_hi3", "xana.q0",
-             "xana.q1", "xana.q2", "xana.q3", "i(vdd)", "refsrc", "l_prop_en"]
+             "xana.q1", "xana.q2", "xana.q3", "i(vdd)", "refsrc", "l_prop_en", "legs"]
     # The first feedback edge comes a modulus after the ring starts, through the ring's own start-up, so it is
     # placed from the preset run, which starts the same way at the preset's whole legs.
     lead = fit["first_feedback"]
     deck = "\n".join(body) + "\n" + control(vdd, t_stop, saves, "transistor", fit, lead,
-                                               fit["flip_error"] - TRANSISTOR_ERROR, raw)
+                                               fit["flip_error"] - TRANSISTOR_ERROR, raw, start="")
     return deck.replace("v(fb)", "v(xana.fb)").replace("v(dco_out)", "v(xana.dco)")
 
 
 def initial(state, prefix="", outputs=("vdco",)):
-    """The LDO's state as initial conditions, for an LDO instance under prefix."""
+    """The LDO's state as initial conditions, for an LDO instance under prefix.
+
+    vref and the enable are the bench's own nets. From zero they would hold the amplifier and the pass
+    device off for the first picoseconds, and the pass gate's recovery through its 0.8 kohm load sagged
+    vdco by a fraction of a millivolt at every start."""
     values = []
     for net, value in state.items():
-        values += [f"v({prefix}{name})={value:.6f}" for name in outputs] if net == "vdco" else \
-                  [f"v({prefix}{net})={value:.6f}"]
+        if net == "vdco":
+            values += [f"v({prefix}{name})={value:.6f}" for name in outputs]
+        elif net in ("vref", "ldo_en"):
+            values.append(f"v({net})={value:.6f}")
+        else:
+            values.append(f"v({prefix}{net})={value:.6f}")
     return ".ic " + " ".join(values)

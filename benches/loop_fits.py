@@ -240,7 +240,7 @@ def ldo_state(c, head, load):
         if words and words[0][0] in "NnRrCc":
             nets.update(words[1:5] if words[0][0] in "Nn" else words[1:3])
     nets = sorted(nets - set(found[1].split()) - {"0"})
-    probes = ["v(vdco)"] + [f"v(xldo.{net})" for net in nets]
+    probes = ["v(vdco)", "v(vref)"] + [f"v(xldo.{net})" for net in nets]
     deck = "\n".join([head, f"Vdd vdd 0 {c['vdd']:.4g}", f"Vrefsrc vref_src 0 {c['vref']:.4g}",
                       "Rvref vref_src vref 10k", f"Ven en 0 {c['vdd']:.4g}", "Xldo vdd 0 vref en vdco ldo",
                       f"Iload vdco 0 {load:.6g}", ".control", "op", f"print {' '.join(probes)}", ".endc"])
@@ -253,6 +253,7 @@ def ldo_state(c, head, load):
         state[probe[2:-1]] = float(value[1])
     if abs(state["vdco"] - c["vref"]) > 0.05:
         raise SimulationError(f"LDO state: vdco {state['vdco']:.3f} V at {load * 1e3:.2f} mA")
+    state["ldo_en"] = c["vdd"]
     return state
 
 

@@ -84,7 +84,8 @@ def phase_step(binary, c, fit, errors, early, folder):
         model.append(fit["flip_error"] - error * 1e-12)
         model_early.append(decision == "1")
     model = np.array(model)
-    return model, compare_steps(errors, early, model, model_early, N * fit["prop"])
+    legs = [int(fields[2]) for fields in found if fields[0] == "legs"]
+    return model, {**compare_steps(errors, early, model, model_early, N * fit["prop"]), "model_legs": legs}
 
 
 # the N step: the settling run against the model from the same codes and the same restored calibration

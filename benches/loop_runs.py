@@ -179,7 +179,7 @@ def analyse_transistor(data, vdd, period, prop, per_volt):
     return {**judged, "locked": int(counted and judged["sign_right"]), "counted": counted,
             "initial_error": errors[0], "jitter": jitter, "power": power, "errors": errors, "early": early,
             "per_cycle": per_cycle, "steps": steps, "window_start": start, "vdco_change": change,
-            "drift": drift}
+            "drift": drift, "legs": np.round(sample(t, data["legs"], edges + 100e-12)).astype(int)}
 
 
 def stopped_nodes(data, kept=("xana.xldo.", "xana.vdco", "xana.bb_now", "xana.xretime.bbn")):

@@ -124,6 +124,7 @@ module phase_step_tb;
         @(posedge dut.clk_ref);
         #(100.0);
         $display("figure error %0d %0.4f %0d", k, dut.phase_error_ps, dut.bb_now);
+        $display("figure legs %0d %0d", k, legs(dut.fine_a));
       end
     end
   endtask
@@ -151,7 +152,6 @@ module phase_step_tb;
     n = 4'(need_int("n"));
     cycles = need_int("cycles");
     first_ref = need("first_ref_ps");
-    if (first_ref <= 0.0) $fatal(1, "n_step needs a placed first reference, first_ref_ps > 0");
     #(8 * BOOT_HALF_PS) reset = 1'b0;
 
     // Nine writes at two cycles each would end just as the LDO wait does, so they go one a cycle.
@@ -176,6 +176,15 @@ module phase_step_tb;
     if (dut.logic_top.state != LOCKED || !dut.logic_top.jump_known)
       $fatal(1, "the ring started in state %0d, not locked from the presets with a restored calibration",
              dut.logic_top.state);
+
+    // with no reference placed, the run times the first fb edge as the phase step mode does
+    if (first_ref <= 0.0) begin
+      #(10000.0);
+      if (first_fb < 0.0) $fatal(1, "no fb edge within 10 ns of the ring's start");
+      $display("figure ring_start %0.3f", ring_start);
+      $display("figure first_fb %0.3f", first_fb);
+      return;
+    end
 
     // A reference buffer delay can still hold a boot edge, which is skipped.
     k = 0;
