@@ -103,8 +103,9 @@ def relock_parameters(c, fit):
 
 
 def windows(cycles, step_cycle):
-    """The codes held from the N step until the loop is back in tracking, each with its mean period (ps), and
-    the cycle of that return. cycles holds (cycle, period in ps, band, legs, prop_en) in cycle order."""
+    """The codes held from the loop's leaving tracking after the N step until it is back, each with its mean
+    period (ps), and the cycle of that return. cycles holds (cycle, period in ps, band, legs, prop_en) in cycle
+    order. Until the gate has closed the loop still tracks and dithers on the old code."""
     after = [row for row in cycles if row[0] > step_cycle]
     left = next((k for k, row in enumerate(after) if not row[4]), None)
     if left is None:
@@ -113,7 +114,7 @@ def windows(cycles, step_cycle):
     if back is None:
         raise SimulationError(f"the loop was not back in tracking {len(after)} cycles after the N step")
     held = []
-    for row in after[:back]:
+    for row in after[left:back]:
         if held and held[-1][0] == (row[2], row[3]):
             held[-1][1].append(row[1])
         else:

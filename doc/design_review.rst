@@ -281,3 +281,70 @@ bench's transistor runs. Most are answered by later work, and the table says so 
      - medium
      - A preset start takes four fractional bits as well (SET_FRAC).
      - loop bench transistor run
+
+A review of the second landing, by reading the loop bench, the run ledgers and the waveforms of a clean-clone CI
+run, added the cases below. Their numbers follow that review, so S30 and S31 are not the L30 and L31 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S30
+     - The ten-cycle transistor run started on a vdco still moving. At ss it rose 0.08 mV over the ten cycles, a
+       late drift of 0.4 to 1 ps a reference cycle that helps an early start come in.
+     - high
+     - A start with `uic` kicked the pass gate to 1.2 V and sagged vdco 0.2 mV. The run now starts from an
+       operating point with every node held where a 0.3 ns snapshot run left it and the LDO at its running load,
+       and prints vdco's change and the phase it moves a reference cycle.
+     - loop bench, project row loop_start_drift (a tenth of N proportional steps)
+   * - S31
+     - model_phase_step divided by the start's 7 ps distance from the flip point, so one decision taken the other
+       way in the limit cycle (38 to 45 %) missed it whatever the model.
+     - medium
+     - The transistor run starts 16 ps from the flip point and runs eleven cycles. The row compares the pull-in
+       slopes before the first flip. The cycle of that flip and the mean phase after it have rows of their own.
+     - model_phase_step; project rows model_phase_step_flip and model_phase_step_mean
+   * - S32
+     - The preset's fraction and the model's fine slope used a 16-leg mean step, while the dither toggles one leg
+       whose own step at ff lies anywhere from 0.134 to 0.268 ps.
+     - medium
+     - The fits run the whole domain at the preset's legs and one leg more, and use that step for the fraction
+       and for the model.
+     - loop bench fits; model_phase_step at ff
+   * - S33
+     - In the whole-loop run the logic's DCO input was tied to ground, and the settling run's fitted vdco load held
+       the output gate that the deck also holds as transistors.
+     - medium
+     - A ninth level shifter in the analog top brings the DCO to the logic in both runs. The fits meter the gate's
+       supply and leave it out of the fitted load.
+     - loop bench (both runs); halt bench
+   * - S34
+     - The README said the loop locks on transistors at every corner without saying that the ten-cycle run starts
+       with lock forced, that the settling run starts from a preset with a 30 ps error, or over how many cycles the
+       figures are read.
+     - medium
+     - The README says what each run does beside its figures, and the period jitter is read from the first flip
+       on, at least one whole limit cycle.
+     - README status and results
+   * - S35
+     - CI took 70 to 92 minutes against the cut at 120, and the benches still to come add 130 to 250 CPU minutes.
+       At ss the settling run stepped over its stop and ran 123 ns past its lock.
+     - high
+     - Stops test for a time past their mark. The band fits are shorter, the flip search holds the capture's load
+       instead of the block, the counters run three decks side by side with lighter loads and measured
+       tolerances, the halt bench has measured tolerances and a shorter tail, and the dco bench's supply slope
+       moved to `make dco-slope`.
+     - CPU table and CI time in the README
+   * - S36
+     - An N change after a preset start fell back to a fresh band search, because a preset start leaves the
+       calibration invalid, so an N step from a preset compared two cold acquisitions.
+     - medium
+     - A calibration restore: CAL_DIFF, CAL_N, CAL_PERIOD, CAL_SPAN_LOW and CAL_SPAN_HIGH (0x14 to 0x18) read the
+       calibration in use and take one that CONTROL bit 3 restores. Both sides of the N step start from the
+       calibration that the model's acquisition measures at the corner.
+     - logic bench cases restore_n_change and restore_zero_slope; loop bench model_n_step

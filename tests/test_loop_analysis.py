@@ -323,3 +323,59 @@ def test_a_run_of_two_reference_edges_has_no_drift_figure():
     t = np.arange(0, 10e-9, 1e-12)
     with pytest.raises(SimulationError):
         loop_runs.vdco_drift({"time": t, "vdco": 0.6 + 0 * t}, np.array([1e-9, 5e-9]), 333e-12, 2.5)
+
+
+# The N step against the model, code by code
+
+def relock(codes, step=1, tracking_before=6, tail=3):
+    """Cycle rows (cycle, period ps, band, legs, prop_en): tracking on a dithered old code, then each
+    (band, legs, period, cycles) of codes held with prop_en low, then tracking again."""
+    rows, k = [], 0
+    for _ in range(step + tracking_before):
+        rows.append((k, 333.0 + 0.25 * (k % 2), 6, 62 + k % 2, 1))
+        k += 1
+    for band, legs, period, cycles in codes:
+        for _ in range(cycles):
+            rows.append((k, period, band, legs, 0))
+            k += 1
+    for _ in range(tail):
+        rows.append((k, 307.7, 4, 89, 1))
+        k += 1
+    return rows
+
+
+TARGET, CHANGE = 4000 / 13, 4000 / 12 - 4000 / 13
+
+
+def test_the_same_relock_gives_no_difference():
+    ours = relock([(4, 60, 300.0, 1), (4, 89, 307.5, 36)])
+    found = loop_model.compare_relock(ours, ours, 1, TARGET, CHANGE)
+    assert found["error_pct"] == pytest.approx(0, abs=1e-9)
+    assert found["codes"] == 2 and found["back_cycles"] == 6 + 37
+
+
+def test_a_code_a_picosecond_off_reads_as_a_share_of_the_step():
+    ours = relock([(4, 60, 300.0, 1), (4, 89, 307.5, 36)])
+    model = relock([(4, 60, 300.0, 1), (4, 85, 306.5, 36)])
+    assert loop_model.compare_relock(ours, model, 1, TARGET, CHANGE)["error_pct"] == pytest.approx(100 / CHANGE)
+    assert loop_model.compare_relock(model, ours, 1, TARGET, CHANGE)["error_pct"] == pytest.approx(100 / CHANGE)
+
+
+def test_an_extra_window_is_held_against_the_last_code():
+    ours = relock([(4, 60, 300.0, 1), (4, 89, 307.5, 36)])
+    model = relock([(4, 60, 300.0, 1), (4, 80, 305.5, 36), (4, 89, 307.5, 36)])
+    found = loop_model.compare_relock(ours, model, 1, TARGET, CHANGE)
+    assert found["error_pct"] == pytest.approx(2.0 / CHANGE * 100)
+    assert found["model_back_cycles"] - found["back_cycles"] == 36
+
+
+def test_a_loop_that_never_returns_to_tracking_fails():
+    rows = relock([(4, 89, 307.5, 36)], tail=0)
+    with pytest.raises(SimulationError):
+        loop_model.compare_relock(rows, rows, 1, TARGET, CHANGE)
+
+
+def test_a_loop_that_never_leaves_tracking_fails():
+    rows = [(k, 333.0, 6, 62, 1) for k in range(40)]
+    with pytest.raises(SimulationError):
+        loop_model.compare_relock(rows, rows, 1, TARGET, CHANGE)

@@ -289,50 +289,77 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack | 18 to 20 min wall and about 37 CPU min on 4 cores with the machine loaded (2026-12-21), 8 min of it detailed routing; once |
 
 The whole loop would take well over 30 minutes a corner to settle on transistors, so the loop bench makes the two
-runs the specification allows in its place, side by side. Both start from codes that the bench finds from its own
-light fits at the corner: the band, leg count and sixteenths of a leg for 3.0 GHz, the period moved to the vdco
-that the LDO holds at the domain's measured load, the proportional step, and the refbuf delay. A run of the whole
-vdco domain at the preset's whole legs, started from the LDO state that the loop decks start from, then reads the
-period there and the time from the ring's first edge to the divider's first feedback edge, and the preset is moved
-by what it reads: the fine line bends at the stage boundaries by up to half a proportional step over the 16 legs
-between the fit runs. Beside it, the search for the detector's flip point runs the divider at modulus 8, which
-brings its first feedback edge soonest. Each round of four trials reads its own feedback and reference edges and
-places the next from them, and the search stops at a bracket of 1.2 ps, two rounds at every corner so far.
+runs the specification allows in its place, and a third for the N step. The code is split by what it does:
+`loop_fits.py` holds the light fits, `loop_decks.py` writes the decks and builds the logic, `loop_runs.py` reads the
+runs, `loop_model.py` runs the model and compares, and `loop.py` runs them in order.
+
+The fits find, at the corner, the band nearest 3.0 GHz at mid code (two runs of the ring alone, 2 ns each), the fine
+slope over 16 legs and the domain's current (two runs of the whole vdco domain on the LDO), and the ring's supply
+sensitivity. Beside the search for the detector's flip point, three runs of the whole domain at the preset then read
+the period at the preset's whole legs, at one leg more and with the proportional leg on. The preset's fraction and
+the model's fine slope use the step at that dithered leg, because at ff one leg's step lies anywhere from 0.13 to
+0.27 ps around the 16-leg mean. The run at the preset's legs also times the divider's first feedback edge after the
+ring starts, moved to the vdco that the LDO holds. The flip search runs the divider at modulus 8, which brings its
+first edge soonest, with the reference buffer and detector and the capture's load on the reference. Each round of
+four trials places the next from the edges it read, and the search stops at a bracket of 1.2 ps.
 
 The settling run has a behavioural DCO, prescaler, capture and divider built from those fits, with the transistor
-LDO, refbuf, detector and output path and the real RTL through `d_cosim` with Verilator. It starts from the preset
-codes in tracking with a +30 ps phase error and runs until lock has asserted and held for 12 reference cycles. The
-transistor run has every analog block as transistors and the same RTL, starts in lock (last gear, gate open) with
-fb 7 ps before the detector's flip point as the bench fits it, and runs ten reference cycles at N = 12. It must
-show N DCO edges in every cycle and the same count from the capture path. Its start must lie over 4 ps from the lock
-point it then holds, every decision over 4 ps from that point must point the right way, the error must shrink over
-the first cycles, the phase must move with each decision by at least half the proportional leg's step, and once the
-decision has first flipped the phase must on average move the way each decision asks. `locked` is 1 only when
-both runs show lock. Static phase error, period jitter and analog power are read from the transistor run. A run
-whose decision never changes has no lock point, so it gives `locked` = 0 and no static phase error or jitter.
+LDO, refbuf, detector, output gate, output path and the level shifter that brings the DCO to the logic, and the
+real RTL through `d_cosim` with Verilator. The fitted vdco load leaves out the output gate, which the deck holds as
+transistors. The settling run starts from the preset codes in tracking with fb 30 ps late and runs until lock has
+asserted and held for 12 reference cycles. It is not a start from reset, which the model covers.
 
-The model then runs the same ten cycles (model_phase_step): the real-number model around the same RTL, with its DCO
-a straight fine line through the preset run's period, the fitted leg and proportional steps, and the divider delay,
-reference buffer and flip point of the fits, started in lock from the same codes with the same first error from the
-flip point. The figure is the largest difference between the two error trajectories over the ten cycles, as a
-percentage of that first error. Both sides are this bench's own runs: the model on this corner's fits against the
-transistor run.
+The N-step run is the same deck, started in lock at N = 12 from the same preset with a restored calibration, and N
+moves to 13 on the second reference edge. It runs until the loop has left tracking and come back into the
+bang-bang window, and 8 reference cycles more. The calibration is the one that the model's own acquisition measures
+at this corner with the settling run's oscillator, written through the calibration registers as a product restores
+it after power-down, so the N change goes through the band jump and the gain table. Its oscillator is
+T(b, f, vdco) through the preset's period with the fitted band step and the 16-leg fine slope, since the step moves
+the code far from the preset. The model runs the same step from the same codes and calibration, and
+`n_step_error_pct` (model_n_step) is the largest difference, code by code, of the period error that each code held
+between the step and the return to tracking gives, as a percentage of the step's own change of period (25.6 ps).
+The time each side takes back to tracking is printed beside it. Note what the two sides are: the settling run has
+transistor LDO, detector and output path around the fitted oscillator and dividers, so this compares the model
+with the loop's counting and sequencing on those blocks. The counters bench's `counters_n_step` holds the
+prescaler, capture and divider themselves to the model on transistors, edge by edge, through the same step.
 
-The phase step bench has two more modes for the N step against the settling run, which no bench runs yet.
+The transistor run has every analog block as transistors (1468 devices) and the same RTL. It starts with lock forced
+(last gear, lock and gate on) from the preset, with fb 16 ps before the detector's flip point as the bench fits it,
+so that five or more cycles pull in before the decision first flips, and runs eleven reference cycles at N = 12. Its
+nodes start from an operating point held where a 0.3 ns snapshot run of the same deck left them, with the LDO where
+it holds the running load, so that vdco does not sag at the start and drift through the run. It must show N DCO
+edges in every cycle and the same count from the capture path. Its start must lie over 4 ps from the lock point it
+then holds, every decision over 4 ps from that point must point the right way, the error must shrink over the first
+cycles, the phase must move with each decision by at least half the proportional leg's step, and once the decision
+has first flipped the phase must on average move the way each decision asks. `locked` is 1 only when both the
+settling run and the transistor run show lock. Static phase error, period jitter and analog power are read from the
+transistor run from its first flip to its end, at least four reference cycles, which is one whole limit cycle at ff.
+A run whose decision never changes has no lock point, so it gives `locked` = 0 and no static phase error or jitter.
+The run also prints vdco's change from its first to its last reference cycle and the phase that change moves a
+reference cycle through the ring's supply sensitivity. The project row loop_start_drift holds that phase to a tenth
+of N proportional steps.
+
+The model then runs the same phase step: the real-number model around the same RTL, with its DCO a straight fine
+line through the preset run's period at the step of the dithered leg, the fitted proportional step, and the divider
+delay, reference buffer and flip point of the fits, started in lock from the same codes with the same first error
+from the flip point. Three figures compare the response as a designer reads it. `phase_step_error_pct`
+(model_phase_step) is the difference of the pull-in slopes, in ps a reference cycle up to the first flip, as a
+percentage of the transistor run's. The project rows model_phase_step_flip and model_phase_step_mean hold the cycle
+of the first flip within one and the mean phase from the flip on within one proportional step of N legs.
+
+The phase step bench (`model/phase_step_tb.sv`) has three modes. Without `+mode` it runs the phase step above.
 `+mode=acquire` locks from reset at `n` on a steady reference and prints each calibration register as read through
-the port (`figure cal NAME VALUE`, NAME one of diff, n, period, span_low and span_high) and the time lock rose
-(`figure lock_at_ps`, with the reset released at 100 ns). `+mode=n_step` starts in lock from the presets with that
-calibration restored from `cal_NAME` plusargs, moves N from `n` to `n_new` on reference edge `step_cycle`, and
-prints for each of `cycles` reference cycles `figure cycle k PERIOD_PS BAND LEGS PROP_EN STATE`: the model DCO's
-period at its codes and vdco with the proportional leg off, the band and legs at the DCO, prop_en and the sequencer
-state. The settling run's logic takes the same step from `N_NEW` and `STEP_CYCLE` in its header, and in both the
-logic samples the new N first on that reference edge, counted from 0 at the first one after the ring starts.
+the port (`figure cal NAME VALUE`, NAME one of diff, n, period, span_low and span_high). `+mode=n_step` starts in lock
+from the presets with that calibration restored from `cal_NAME` plusargs, moves N from `n` to `n_new` on reference
+edge `step_cycle`, and prints for each reference cycle the model DCO's period at its codes with the proportional
+leg off, the band and legs at the DCO, prop_en and the sequencer state. In both benches the logic samples the new N
+first on that reference edge, counted from 0 at the first one after the ring starts.
 
-In both runs the logic goes through its own reset and the register writes that start it from the presets on a fast
+In every run the logic goes through its own reset and the register writes that start it from the presets on a fast
 bench clock, and takes the reference from the edge that starts the ring. The reference is then placed from the fits,
-not from the run's own feedback edges: in the settling run from the fitted ring edge that the behavioural divider
+not from the run's own feedback edges: in the settling runs from the fitted ring edge that the behavioural divider
 fires on, in the transistor run from the preset run's own start. Every logic output is low from time zero, as
-Verilator starts it, rather than at the bridge's undefined level. Both runs keep one step of at most 1 ps, since a
+Verilator starts it, rather than at the bridge's undefined level. Every run keeps one step of at most 1 ps, since a
 finer step in the jitter window moved the ring's period by 0.3 ps, a frequency step the loop would have had to
 correct.
 

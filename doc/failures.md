@@ -349,6 +349,26 @@ comes, since the ten-cycle run starts the same way.
 a fixed buffer delay of 22 ps, 4 ps short at ss, so its refined trials all landed on one side and it ran out of
 rounds. Each round now reads the feedback edge and the buffer delay from the last one.
 
+**A start from initial conditions kicked the pass gate.** Started with `uic`, the ten-cycle run's vdco fell from
+599.23 to 599.07 mV within 0.1 ns at tt and came back over the whole run (0.05 to 0.06 mV from the first reference
+cycle to the last, 19 % of the drift row's budget, in the loop bench runs of 2026-12-22 from 01:58). Every device's
+terminals stepped from zero at once, which put the 16,000-fin pass gate at 1.2 V through its own capacitance, and it
+recovered through the 0.8 kohm gate load in half a nanosecond. The vref and enable nets started at zero too. The run
+now starts from an operating point, with every node held where a 0.3 ns snapshot run of the same deck left it and the
+LDO where it holds the running load. Without those values ngspice found no operating point for the whole deck.
+
+**The settling run stepped over its stop.** At ss the settling run ran 123 ns past its lock. The stop `when time =
+mark` let a time step jump the mark, so the run went on to its time-out. Every stop now tests for a time past its
+mark.
+
+**The logic's DCO input tied to ground.** The whole-loop run fed the logic's DCO sample from a grounded net, so the
+halted qualification never saw the real ring. The analog top now brings the DCO output to the logic through a ninth
+level shifter, and both loop runs drive the logic's input from it.
+
+**Output gate counted twice in the settling run.** The settling run's fitted vdco load came from domain runs that held
+the output gate, while the same deck holds the gate as transistors. The fits now meter the gate's supply, and the
+fitted load leaves it out.
+
 ## Ripple bench
 
 **Drift counted as jitter.** At ss the LDO was still settling during the quiet run, so its raw period spread (1.07 ps)
