@@ -240,15 +240,15 @@ counts below are BSIM-CMG devices, parents expanded (`python3 benches/transistor
 | dco (parent) | 900 | enable NAND, 8 fine stages, proportional leg, 32 coarse pairs, mux, vdco control inverters |
 | prescaler | 60 | Johnson ring of four TSPC flops, forced to 0000 while disabled |
 | capture | 106 | reference retimed by two DCO-clocked flops, prescaler state captured on the strobe |
-| div23 | 48 | 2/3 cell of static master-slave flops with clocked keepers |
-| divider (parent) | 212 | three 2/3 cells, modulus 8 + p, restart state that puts the first feedback edge one modulus after the release, three DCO-clocked TSPC stages, complementary outputs matched within 0.6 ps |
+| div23 | 54 | 2/3 cell of two TSPC flops, the logic merged into their first stages, with a weak keeper on every node that can float in a long clock phase |
+| divider (parent) | 230 | three 2/3 cells, modulus 8 + p, restart state that puts the first feedback edge one modulus after the release, three DCO-clocked TSPC stages, complementary outputs matched within 0.6 ps |
 | sense_amp | 20 | StrongARM latch with fb-side delay replica |
 | retime | 28 | SR latch for bb_now, flop on the falling reference edge for bb |
 | refbuf | 8 | four-inverter chain, 0.4 fF input |
 | outgate | 79 | DCO-clocked glitch-free gate with acknowledge, cleared while dco_en and gate_en are low |
 | lvlshift | 4 | 0.60 to 0.70 V shifter |
 | outbuf | 8 | tapered chain into 20 fF |
-| amadco_analog (whole loop) | 1464 | every block above, with eight level shifters |
+| amadco_analog (whole loop) | 1482 | every block above, with eight level shifters |
 
 ## Benches
 

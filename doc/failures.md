@@ -66,12 +66,15 @@ stepping failed even with .nodeset. The benches start the ring from initial cond
 
 **TSPC divider cells lost their state.** At 4 GHz and tt, N = 8 came out as 9, 10 or 5. In the second and third
 2/3 cells a clock phase lasts 250 ps or more, and a floating input node rose to 0.22 V through leakage and coupling,
-which drained the precharged node and flipped the output. The 2/3 cells are static master-slave flops with clocked
-keepers. TSPC is kept where the DCO itself is the clock (prescaler, capture, retiming), with a keeper on the
-precharged node.
+which drained the precharged node and flipped the output. The 2/3 cells are now TSPC flops with a weak keeper on
+every node that can float in a phase: the first-stage node and the precharged node while the clock is high, and out
+and mo while it is low. In decks of the divider alone (schematic, development runs of 2026-12-22 from 02:05) they
+divide every modulus 8 to 15 at 4 GHz at tt, ss (125 C) and ff (-40 C), and with a 700 ps clock at tt and ss. At the
+end of each floating phase every such node sat within 50 mV of its rail.
 
 **Keeper too strong in the TSPC 2/3 cell.** One keeper device beat the one-fin pull-down pair, so the extra cycle was
-lost (p = 7 divided by 8). The static cell removed this.
+lost (p = 7 divided by 8). Every keeper of the cell is now two one-fin devices in series against a stack of
+two-fin devices.
 
 **Capture output inverted.** The slave latch was fed from the wrong master node, so p was the inverse of q at every
 phase. The slave now takes the right node.
