@@ -257,15 +257,15 @@ counts below are BSIM-CMG devices, parents expanded (`python3 benches/transistor
 | dco (parent) | 900 | enable NAND, 8 fine stages, proportional leg, 32 coarse pairs, mux, vdco control inverters |
 | prescaler | 60 | Johnson ring of four TSPC flops, forced to 0000 while disabled |
 | capture | 106 | reference retimed by two DCO-clocked flops, prescaler state captured on the strobe |
-| div23 | 48 | 2/3 cell of static master-slave flops with clocked keepers |
-| divider (parent) | 212 | three 2/3 cells, modulus 8 + p, restart state that puts the first feedback edge one modulus after the release, three DCO-clocked TSPC stages, complementary outputs matched within 0.6 ps |
+| div23 | 54 | 2/3 cell of two TSPC flops, the logic merged into their first stages, with a weak keeper on every node that can float in a long clock phase |
+| divider (parent) | 230 | three 2/3 cells, modulus 8 + p, restart state that puts the first feedback edge one modulus after the release, three DCO-clocked TSPC stages, complementary outputs matched within 0.6 ps |
 | sense_amp | 20 | StrongARM latch with fb-side delay replica |
 | retime | 28 | SR latch for bb_now, flop on the falling reference edge for bb |
 | refbuf | 8 | four-inverter chain, 0.4 fF input |
 | outgate | 79 | DCO-clocked glitch-free gate with acknowledge, cleared while dco_en and gate_en are low |
 | lvlshift | 4 | 0.60 to 0.70 V shifter |
 | outbuf | 8 | tapered chain into 20 fF |
-| amadco_analog (whole loop) | 1468 | every block above, with nine level shifters (the ninth brings the DCO output to the logic) |
+| amadco_analog (whole loop) | 1486 | every block above, with nine level shifters (the ninth brings the DCO output to the logic) |
 
 ## Benches
 
@@ -323,7 +323,7 @@ transistor LDO, detector and output path around the fitted oscillator and divide
 with the loop's counting and sequencing on those blocks. The counters bench's `counters_n_step` holds the
 prescaler, capture and divider themselves to the model on transistors, edge by edge, through the same step.
 
-The transistor run has every analog block as transistors (1468 devices) and the same RTL. It starts with lock forced
+The transistor run has every analog block as transistors (1486 devices) and the same RTL. It starts with lock forced
 (last gear, lock and gate on) from the preset, with fb 16 ps before the detector's flip point as the bench fits it,
 so that five or more cycles pull in before the decision first flips, and runs eleven reference cycles at N = 12. Its
 nodes start from an operating point held where a 0.3 ns snapshot run of the same deck left them, with the LDO where
