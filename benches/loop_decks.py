@@ -13,8 +13,10 @@ N = 12
 T_REF = 4e-9
 T_TARGET = T_REF / N
 SETTLE_ERROR = 30e-12          # fb late at the first decision of the settling run
-TRANSISTOR_ERROR = 16e-12      # fb before the detector's fitted flip point at the first decision of the transistor run,
-                               # so that five or more cycles pull in before the first flip
+# fb before the detector's fitted flip point at the first decision of the transistor run. The preset centres the
+# ring between its two proportional states, so the loop pulls in at about N P / 2 and the integral path, 1.5 to
+# 2.3 ps a cycle, and this start gives five or more cycles of pull-in and four or more after the first flip.
+TRANSISTOR_ERROR = 12e-12
 SETTLE_LIMIT = 0.4e-6          # the settling run gives up here, over twice its lock time at every corner
 LOCK_HOLD = 12 * T_REF         # lock must stay up this long
 N_STEP_TAIL = 8 * T_REF        # the N-step run goes on this long after the loop is back in tracking
@@ -360,9 +362,8 @@ def transistor_deck(c, fit, logic_lines, raw, t_stop, stopped=None):
     # through the whole run. The run therefore starts from an operating point with every node held where a
     # short snapshot run of the same deck left it, ring stopped, and the LDO where it holds the running load.
     # Without those values ngspice finds no operating point for this deck.
-    names = sorted(stopped)
-    for first in range(0, len(names), 8):
-        body.append(".ic " + " ".join(f"v({name})={stopped[name]:.6f}" for name in names[first:first + 8]))
+    body += held_nodes(stopped)
+    body.append(boot_load("xana.vdco", "dco_en", fit["domain_current"], vdd))
     saves = ["clk_ref", "xana.fb", "xana.bb_now", "bb", "xana.dco", "out_clk", "xana.vdco", "l_lock", "l_dco_en",
              "l_div_sync", "l_ldo_en", "pclk_hi", "strobe_hi", "ph_hi0", "ph_hi1", "ph_hi2", "ph_hi3", "xana.q0",
              "xana.q1", "xana.q2", "xana.q3", "i(vdd)", "refsrc", "l_prop_en", "legs"]
@@ -372,6 +373,33 @@ def transistor_deck(c, fit, logic_lines, raw, t_stop, stopped=None):
     deck = "\n".join(body) + "\n" + control(vdd, t_stop, saves, "transistor", fit, lead,
                                                fit["flip_error"] - TRANSISTOR_ERROR, raw, start="")
     return deck.replace("v(fb)", "v(xana.fb)").replace("v(dco_out)", "v(xana.dco)")
+
+
+def held_nodes(stopped):
+    """Initial conditions that hold every node of a snapshot through the operating point."""
+    names = sorted(stopped)
+    return [".ic " + " ".join(f"v({name})={stopped[name]:.6f}" for name in names[first:first + 8])
+            for first in range(0, len(names), 8)]
+
+
+def held_values(data, exclude, prefix=""):
+    """Node voltages at the end of a snapshot run, less the LDO's and the nets a deck sets itself."""
+    found = {}
+    for name, values in data.items():
+        inner = name[len(prefix):]
+        if name.startswith(prefix) and name != "time" and "#" not in name and not name.startswith("i(") \
+                and not inner.startswith(exclude):
+            found[name] = float(values[-1])
+    if len(found) < 100:
+        raise SimulationError(f"the snapshot run gave {len(found)} nodes")
+    return found
+
+
+def boot_load(vdco, enable, current, vdd):
+    """The running domain's current drawn from vdco until the ring's enable rises. The LDO starts where it holds
+    that load, and the ring stays stopped through the logic's boot, which without it let vdco rise 60 uV at ss
+    and stay there through the whole run."""
+    return (f"Bboot_load {vdco} 0 I = {current:.6e} * min(max(1 - v({enable}) / {vdd:.4g}, 0), 1)")
 
 
 def initial(state, prefix="", outputs=("vdco",)):

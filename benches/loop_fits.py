@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from loop_decks import (BRIDGE_EDGE, CODE_R, N, OPTIONS, RAMP, T_REF, T_TARGET, initial, legs_to_fine)
+from loop_decks import (BRIDGE_EDGE, CODE_R, N, OPTIONS, RAMP, T_REF, T_TARGET, boot_load, held_nodes, held_values,
+                        initial, legs_to_fine)
 from spicerun import SimulationError, crossings, read_raw, run, run_all, sample
 
 FLIP_ERRORS = (-10e-12, -5e-12, 0.0, 5e-12)    # first trials of the flip search, fb minus reference
@@ -25,12 +26,16 @@ DOMAIN_RUN = 3.0e-9            # fit runs of the whole vdco domain, read from DO
 FIRST_RUN = 4.8e-9             # runs on to the divider's first edge, a modulus after its release
 FLIP_MODULUS = 8               # the shortest modulus brings the flip search's feedback edge soonest
 DOMAIN_SETTLE = 1.6e-9
+SNAPSHOT_FIT = 0.15e-9         # the fit runs' nodes are read this long after a zero start, before the ring starts
 
 
-def ring_deck(c, band, steps, vdco, raw, full=False, t_segment=2.4e-9, ldo=None):
+def ring_deck(c, band, steps, vdco, raw, full=False, t_segment=2.4e-9, ldo=None, stopped=None, load=None,
+              write_all=False):
     """The ring at one band; each step is (fine legs, bb_now, vdco) held for one segment.
 
-    full adds the LDO and every block on vdco, with dco_en and div_sync released together as the logic does."""
+    full adds the LDO and every block on vdco, with dco_en and div_sync released together as the logic does.
+    With stopped (node voltages of the stopped domain) and load (the running domain's current) it starts as the
+    transistor run does, from an operating point with the LDO where it holds the running load."""
     vdd = c["vdd"]
     lines = [f"Vdd vdd 0 {vdd:.4g}"]
     if full:
@@ -105,9 +110,28 @@ def ring_deck(c, band, steps, vdco, raw, full=False, t_segment=2.4e-9, ldo=None)
         lines += ["Nout_p out_load out vdco vdco pmos_lvt l=20n nfin=2", "Nout_n out_load out 0 0 nmos_lvt l=20n nfin=2"]
     saves = ["out", "vdco"] + (["fb", "fb_b", "clk_ref", "i(vload)", "i(vgate_supply)"] if full else ["i(vdco)"])
     t_stop = len(steps) * t_segment
-    lines += [OPTIONS, ".control", "set filetype=binary", f"save {' '.join(saves)}",
-              f"tran 0.5p {t_stop:.5e} 0 1p uic", f"write {raw} {' '.join(saves)}", ".endc"]
+    start = "uic"
+    if full and stopped is not None:
+        lines += [*held_nodes(stopped), boot_load("vdco", "dco_en", load, vdd)]
+        start = ""
+    if write_all:
+        lines += [OPTIONS, ".control", "set filetype=binary", f"tran 0.5p {t_stop:.5e} 0 1p {start}",
+                  f"write {raw} all", ".endc"]
+    else:
+        lines += [OPTIONS, ".control", "set filetype=binary", f"save {' '.join(saves)}",
+                  f"tran 0.5p {t_stop:.5e} 0 1p {start}", f"write {raw} {' '.join(saves)}", ".endc"]
     return "\n".join(lines)
+
+
+def settled_run(c, head, folder, band, step, raw, name, state, load, span):
+    """A run of the whole domain from a settled start: a snapshot of the stopped domain from zero, then the run
+    from an operating point held there, with the LDO at its running state."""
+    run(head + ring_deck(c, band, [step], 0.6, f"{name}_stopped.raw", full=True, ldo=state, t_segment=SNAPSHOT_FIT,
+                         write_all=True), f"{name}_stopped")
+    stopped = held_values(read_raw(folder / f"{name}_stopped.raw"),
+                          exclude=("xldo.", "vdco", "ldo_out", "vref", "ldo_en", "vdd", "s_", "dp"))
+    return run(head + ring_deck(c, band, [step], 0.6, raw, full=True, ldo=state, t_segment=span, stopped=stopped,
+                                load=load), name)
 
 
 def transition(t, v, rising):
@@ -347,10 +371,11 @@ def fits(c, folder, head):
     points = {(legs, 0): FIRST_RUN, (legs + 1, 0): DOMAIN_RUN, (legs, 1): DOMAIN_RUN}
 
     def preset_runs(wanted):
-        jobs = [(head + ring_deck(c, band, [(code, bb, state["vdco"])], 0.6, f"preset_{code}_{bb}.raw", full=True,
-                                  ldo=state, t_segment=span), f"fit_preset_{code}_{bb}")
-                for (code, bb), span in wanted.items()]
-        return run_all(jobs)
+        with ThreadPoolExecutor(max_workers=len(wanted)) as runs:
+            jobs = [runs.submit(settled_run, c, head, folder, band, (code, bb, state["vdco"]),
+                                f"preset_{code}_{bb}.raw", f"fit_preset_{code}_{bb}", state, near[0]["current"], span)
+                    for (code, bb), span in wanted.items()]
+            return [job.result() for job in jobs]
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         flip_job = pool.submit(flip_error, c, folder, head, state["vdco"], ring_edges, flip_edge)
@@ -373,9 +398,8 @@ def fits(c, folder, head):
     if preset_first != divider_first:
         raise SimulationError(f"the divider's first edge comes on ring edges {divider_first} and {preset_first} "
                               f"at {first} and {legs} legs")
-    # This run starts from zero, so its nodes charge from vdco, which sags about 0.2 mV and is still coming
-    # back when the first feedback edge comes. The transistor run starts with its nodes charged, so each
-    # period up to that edge is moved to the vdco that the LDO holds.
+    # The run starts settled as the transistor run does, and each period up to that edge is moved to the
+    # vdco that the LDO holds, which leaves what is left of the ring's own start.
     first_feedback -= start_sag(preset_data, state["vdco"], per_volt)
 
     # In lock bb keeps the proportional leg on about half the time, so the preset puts the target
@@ -413,7 +437,7 @@ def fits(c, folder, head):
         "band": band, "legs": base, "fraction": fraction, "period": period, "period_start": period_start,
         "per_leg": per_leg, "per_leg_wide": per_leg_wide, "per_band": per_band, "prop": prop,
         "per_volt": per_volt, "vdco": state["vdco"], "ldo": state, "load_static": static, "load_charge": charge,
-        "domain_current": at_legs["current"], "divider_first": divider_first, "divider_delay": divider_delay,
+        "domain_current": near[0]["current"], "divider_first": divider_first, "divider_delay": divider_delay,
         "first_feedback": first_feedback,
         "preset_run": {"legs": legs, "period": at_legs["period"], "vdco": at_legs["vdco"],
                        "held": {f"{code}_{bb}": value for (code, bb), value in periods.items()}},

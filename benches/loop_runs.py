@@ -6,7 +6,7 @@ import numpy as np
 
 import periodjitter
 import transistors
-from loop_decks import BRIDGE_EDGE, DECISION_TAIL, LOCK_HOLD, N, POWER_ON, T_REF, TRANSISTOR_CYCLES
+from loop_decks import BRIDGE_EDGE, DECISION_TAIL, LOCK_HOLD, N, POWER_ON, T_REF, TRANSISTOR_CYCLES, held_values
 from spicerun import SimulationError, crossings, sample
 
 CLEAR = 4e-12                  # an error this far from the lock point is outside the limit cycle
@@ -182,15 +182,9 @@ def analyse_transistor(data, vdd, period, prop, per_volt):
             "drift": drift, "legs": np.round(sample(t, data["legs"], edges + 100e-12)).astype(int)}
 
 
-def stopped_nodes(data, kept=("xana.xldo.", "xana.vdco", "xana.bb_now", "xana.xretime.bbn")):
+def stopped_nodes(data):
     """The analog top's node voltages at the end of the snapshot run, less the LDO's and those the deck sets."""
-    found = {}
-    for name, values in data.items():
-        if name.startswith("xana.") and "#" not in name and not name.startswith(kept):
-            found[name] = float(values[-1])
-    if len(found) < 100:
-        raise SimulationError(f"the snapshot run gave {len(found)} nodes of the analog top")
-    return found
+    return held_values(data, ("xldo.", "vdco", "bb_now", "xretime.bbn"), prefix="xana.")
 
 
 def inside(data):
