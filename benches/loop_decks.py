@@ -14,8 +14,9 @@ T_REF = 4e-9
 T_TARGET = T_REF / N
 SETTLE_ERROR = 30e-12          # fb late at the first decision of the settling run
 # fb before the detector's fitted flip point at the first decision of the transistor run. The preset centres the
-# ring between its two proportional states, so the loop pulls in at about N P / 2 and the integral path, 1.5 to
-# 2.3 ps a cycle, and this start gives five or more cycles of pull-in and four or more after the first flip.
+# ring between its two proportional states, so the loop pulls in at about N P / 2 plus the integral path, 1.4 to
+# 1.9 ps a cycle, and 12 ps gives six to eight cycles of pull-in. Thirteen cycles leave four or more after the
+# first flip for the jitter.
 TRANSISTOR_ERROR = 12e-12
 SETTLE_LIMIT = 0.4e-6          # the settling run gives up here, over twice its lock time at every corner
 LOCK_HOLD = 12 * T_REF         # lock must stay up this long
@@ -24,7 +25,7 @@ N_STEP_TO = 13                 # the N step: N changes from N to N_STEP_TO on re
 N_STEP_CYCLE = 1
 N_STEP_CYCLES = 250            # the model's N step runs this many reference cycles
 N_STEP_LIMIT = 1.5e-6          # the settling run's N step gives up here
-TRANSISTOR_CYCLES = 11          # five or more to pull in, then at least one whole limit cycle
+TRANSISTOR_CYCLES = 13
 DECISION_TAIL = 1.6e-9         # a decision is read this long after its reference edge
 # Every run keeps one step of at most 1 ps. A step of 0.5 ps moves the ring's period by 0.3 ps, which is a
 # frequency step of 3.6 ps a reference cycle for the loop, twice its proportional correction. At 1 ps the

@@ -306,7 +306,8 @@ run, added the cases below. Their numbers follow that review, so S30 and S31 are
      - model_phase_step divided by the start's 7 ps distance from the flip point, so one decision taken the other
        way in the limit cycle (38 to 45 %) missed it whatever the model.
      - medium
-     - The transistor run starts 16 ps from the flip point and runs eleven cycles. The row compares the pull-in
+     - The transistor run starts 12 ps from the flip point, which at the measured pull-in of 1.4 to 1.9 ps a
+       cycle gives six to eight cycles before the first flip, and runs thirteen cycles. The row compares the pull-in
        slopes before the first flip. The cycle of that flip and the mean phase after it have rows of their own.
      - model_phase_step; project rows model_phase_step_flip and model_phase_step_mean
    * - S32

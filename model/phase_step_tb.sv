@@ -88,6 +88,12 @@ module phase_step_tb;
         else if ($realtime > BOOT_LIMIT_PS)
           $fatal(1, "the logic started no ring in %0.0f ps of boot clock", BOOT_LIMIT_PS);
       end
+      // The boot clock reached the detector here, which the loop bench's boot clock does not, and its
+      // decisions left bb set, so the first update of the integral path and the dither went the other way.
+      // Once the last of them has latched, the decision latch and the retimed decision start low, as there.
+      #(100.0);
+      dut.detector.bb_now = 1'b0;
+      dut.detector.bb = 1'b0;
       if (first_ref > 0.0) begin
         #(first_ref - $realtime);
         forever begin

@@ -218,7 +218,7 @@ def stand_in(model_errors_ps, early, placed):
 
 
 def test_a_model_on_the_transistor_trajectory_gives_no_difference(monkeypatch):
-    errors = np.array([-16, -13, -10, -7, -4, -1, -2.5, -1.5, -2.5, -1.5]) * 1e-12
+    errors = np.array([-16, -13, -10, -7, -4, -1, -2.5, -1.5, -2.5, -1.5, -2.5, -1.5, -2.5]) * 1e-12
     early = errors < -2e-12
     placed = []
     monkeypatch.setattr(loop_model, "run_model", stand_in(-(errors - FIT["flip_error"]) * 1e12, early, placed))
@@ -231,7 +231,7 @@ def test_a_model_on_the_transistor_trajectory_gives_no_difference(monkeypatch):
     assert placed[0] == pytest.approx(5000 + 14 + 2 - 21)
 
 
-def pull_in(slope, flip, cycles=10, start=-16.0, hold=-1.5):
+def pull_in(slope, flip, cycles=13, start=-16.0, hold=-1.5):
     """Errors (s) that pull in at slope ps a cycle up to the first flip at cycle flip, then alternate about
     hold."""
     errors = np.array([start + slope * k if k <= flip else hold + (0.5 if (k - flip) % 2 else -0.5)
@@ -265,15 +265,15 @@ def test_a_mean_phase_one_step_off_after_the_flip_reads_as_steps():
     ours, our_early = pull_in(3.0, 5)
     model, model_early = pull_in(3.0, 5, hold=1.5)
     found = loop_model.compare_steps(ours, our_early, model, model_early, 3.0e-12)
-    # the error at the flip itself lies on the common pull-in line, so four of the five cycles differ by 3 ps
-    assert found["mean_gap_steps"] == pytest.approx(0.8, rel=1e-6)
+    # the error at the flip itself lies on the common pull-in line, so seven of the eight cycles differ by 3 ps
+    assert found["mean_gap_steps"] == pytest.approx(7 / 8, rel=1e-6)
     assert found["slope_error_pct"] == pytest.approx(0, abs=1e-6)
 
 
 def test_a_run_that_never_flips_gives_no_flip_or_mean_figure():
     ours, our_early = pull_in(3.0, 5)
-    model = np.array([-16 + 1.0 * k for k in range(10)]) * 1e-12
-    found = loop_model.compare_steps(ours, our_early, model, np.ones(10, dtype=bool), 3.0e-12)
+    model = np.array([-16 + 1.0 * k for k in range(13)]) * 1e-12
+    found = loop_model.compare_steps(ours, our_early, model, np.ones(13, dtype=bool), 3.0e-12)
     assert found["flip_cycles"] is None and found["mean_gap_steps"] is None
 
 

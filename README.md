@@ -324,8 +324,10 @@ with the loop's counting and sequencing on those blocks. The counters bench's `c
 prescaler, capture and divider themselves to the model on transistors, edge by edge, through the same step.
 
 The transistor run has every analog block as transistors (1486 devices) and the same RTL. It starts with lock forced
-(last gear, lock and gate on) from the preset, with fb 16 ps before the detector's flip point as the bench fits it,
-so that five or more cycles pull in before the decision first flips, and runs eleven reference cycles at N = 12. Its
+(last gear, lock and gate on) from the preset, with fb 12 ps before the detector's flip point as the bench fits it,
+and runs thirteen reference cycles at N = 12. The preset centres the ring between its two proportional states, so
+the loop pulls in at about N·P/2 plus the integral path, 1.4 to 1.9 ps a cycle, and 12 ps gives six to eight cycles
+of pull-in before the decision first flips, with four or more after it. Its
 nodes start from an operating point held where a 0.3 ns snapshot run of the same deck left them, with the LDO where
 it holds the running load, so that vdco does not sag at the start and drift through the run. It must show N DCO
 edges in every cycle and the same count from the capture path. Its start must lie over 4 ps from the lock point it
