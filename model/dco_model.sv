@@ -39,12 +39,6 @@ module dco_model (
     shift_ps = 0.0;
   end
 
-  function automatic int legs(logic [31:0] code);
-    int total = 0;
-    for (int i = 0; i < 8; i++) total += int'(code[4*i +: 4]);
-    return total;
-  endfunction
-
   function automatic real nominal();
     real f = real'(legs(fine));
     real b = real'(band);

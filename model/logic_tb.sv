@@ -68,12 +68,6 @@ module logic_tb;
     end
   endfunction
 
-  function automatic int legs(logic [31:0] code);
-    int total = 0;
-    for (int i = 0; i < 8; i++) total += int'(code[4*i +: 4]);
-    return total;
-  endfunction
-
   task automatic cycles(int count);
     repeat (count) @(posedge dut.clk_ref);
   endtask

@@ -15,4 +15,11 @@ package model_pkg;
     return value;
   endfunction
 
+  // three-input legs of a fine code, eight stages of four bits
+  function automatic int legs(logic [31:0] code);
+    int total = 0;
+    for (int i = 0; i < 8; i++) total += int'(code[4*i +: 4]);
+    return total;
+  endfunction
+
 endpackage

@@ -59,12 +59,6 @@ module phase_step_tb;
     value = reg_rdata;
   endtask
 
-  function automatic int legs(logic [31:0] code);
-    int total = 0;
-    for (int i = 0; i < 8; i++) total += int'(code[4*i +: 4]);
-    return total;
-  endfunction
-
   // Reset and the preset writes run on a fast clock, which stops once the logic starts the ring, as in
   // the transistor run. A first_ref_ps of zero gives no reference after that, to time the first fb edge.
   // In n_step the new N is set on the reference edge step_cycle, so the logic samples it on that edge.
