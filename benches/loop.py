@@ -72,14 +72,14 @@ def main():
     step_data = read_raw(folder / "n_step.raw")
     relocked = compare_relock(n_step_cycles(step_data, vdd, started(step_data, vdd)), model_relock, N_STEP_CYCLE,
                               T_REF / N_STEP_TO * 1e12, (T_REF / N - T_REF / N_STEP_TO) * 1e12)
-    whole = analyse_transistor(inside(read_raw(folder / "whole.raw")), vdd, fit["period"], fit["prop"],
-                               fit["per_volt"])
+    whole_data = inside(read_raw(folder / "whole.raw"))
+    whole = analyse_transistor(whole_data, vdd, fit["period"], fit["prop"], fit["per_volt"])
     model, step = phase_step(binary, c, fit, whole["errors"], whole["early"], folder)
 
     cpu, points = usage(whole_log)
     parents = "".join((ROOT / "spice" / f"{name}.sp").read_text().lower() for name in PARENTS)
     devices = count_transistors(netlist + parents, ["amadco_analog"])
-    simulated = (read_raw(folder / "whole.raw")["time"][-1]) * 1e12
+    simulated = whole_data["time"][-1] * 1e12
     # A run without a flip has no lock point and no limit cycle, so those figures are left out and their rows fail.
     held = {}
     if whole["limit_cycle"]:
