@@ -114,12 +114,9 @@ def ring_deck(c, band, steps, vdco, raw, full=False, t_segment=2.4e-9, ldo=None,
     if full and stopped is not None:
         lines += [*held_nodes(stopped), boot_load("vdco", "dco_en", load, vdd)]
         start = ""
-    if write_all:
-        lines += [OPTIONS, ".control", "set filetype=binary", f"tran 0.5p {t_stop:.5e} 0 1p {start}",
-                  f"write {raw} all", ".endc"]
-    else:
-        lines += [OPTIONS, ".control", "set filetype=binary", f"save {' '.join(saves)}",
-                  f"tran 0.5p {t_stop:.5e} 0 1p {start}", f"write {raw} {' '.join(saves)}", ".endc"]
+    saved = [] if write_all else [f"save {' '.join(saves)}"]
+    lines += [OPTIONS, ".control", "set filetype=binary", *saved, f"tran 0.5p {t_stop:.5e} 0 1p {start}",
+              f"write {raw} {'all' if write_all else ' '.join(saves)}", ".endc"]
     return "\n".join(lines)
 
 

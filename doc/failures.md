@@ -352,6 +352,19 @@ comes, since the ten-cycle run starts the same way.
 a fixed buffer delay of 22 ps, 4 ps short at ss, so its refined trials all landed on one side and it ran out of
 rounds. Each round now reads the feedback edge and the buffer delay from the last one.
 
+**The model's phase step missed its row.** Three attempts, all at tt, ss and ff. In run D the figure was the
+largest gap between the two error trajectories as a share of the first error, 27.6, 34.3 and 82.9 %, which one
+decision taken the other way in the limit cycle exceeds whatever the model. Read as pull-in slopes from 16 ps (loop
+bench runs of 2026-12-22 from 02:47) it was 20.8, 23.1 and 40.4 %, with the first flips two cycles apart. At ss
+vdco sat 60 uV above its fitted value through the transistor run, because the LDO started at its running state
+while the ring stayed stopped through the logic's boot, and at ff the dithered leg's step, read in a fit run that
+started from zero, came out 0.34 ps against 0.23 ps in the loop. With the fit runs and the transistor run started
+settled (runs from 03:28) the slopes were 54, 53 and 24 % apart and the model's legs dithered in another order.
+The phase step bench's boot clock also clocked the model's detector, whose decisions left bb set at the first
+reference edge, so the integral path and the dither started a step the other way. With bb cleared at the end of
+the boot, the model rerun on those runs' fits and errors gave 5.5, 13.5 and 11.0 %, the first flip within one
+cycle and the mean phase within 0.08 of a proportional step.
+
 **A start from initial conditions kicked the pass gate.** Started with `uic`, the ten-cycle run's vdco fell from
 599.23 to 599.07 mV within 0.1 ns at tt and came back over the whole run (0.05 to 0.06 mV from the first reference
 cycle to the last, 19 % of the drift row's budget, in the loop bench runs of 2026-12-22 from 01:58). Every device's
