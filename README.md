@@ -27,121 +27,149 @@ its figures; the runs are listed below the table.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | D |
-| range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.239 | dco | schematic | D |
-| band_overlap | ≥ 25 % | 54.23 | 47.2 | 54.52 | dco | schematic | D |
-| fine_step_min | ≥ 0.1 ps | 0.1576 | 0.1805 | 0.1343 | dco | schematic | D |
-| fine_step_max | ≤ 0.5 ps | 0.3179 | 0.3755 | 0.2682 | dco | schematic | D |
-| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | D |
-| ripple_jitter | ≤ 3 ps | 0.3786 | 0.8963 | 0.1511 | ripple | schematic | D |
-| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.3786 | 0.8963 | 0.1511 | ripple | schematic | D |
-| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | D |
-| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | D |
-| halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.4 | halt | schematic | D |
-| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | D |
-| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | D |
-| static_phase_error | ≥ -15 ps and ≤ 15 ps | -1.943 | -2.628 | -0.8403 | loop | schematic | D |
-| period_jitter | ≤ 5 ps | 0.4579 | 0.6546 | 0.8242 | loop | schematic | D |
-| analog_power | ≤ 12 mW | 0.543 |  |  | loop | schematic | D |
-| model_phase_step | ≤ 20 % | 27.64 | 34.3 | 82.93 | loop | model against schematic | D |
-| model_n_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
-| lock_time | ≤ 2 us | 1.559 | 1.624 | 1.52 | model | model on schematic fits | D |
-| relock_time | ≤ 1 us | 0.6158 | 0.784 | 0.6193 | model | model on schematic fits | D |
-| wake_time | ≤ 100 ns, stretch | 79.9 | 79.9 | 79.94 | model | model on schematic fits | D |
-| model_min_period | ≥ 271 ps | 284.5 | 283.8 | 284.7 | model | model on schematic fits | D |
-| lock_ripple | ≤ 2 us | 1.532 | 1.705 | 1.52 | model | model on schematic fits | D |
-| relock_ripple | ≤ 1 us | 0.6575 | 0.9742 | 0.6237 | model | model on schematic fits | D |
-| wake_ripple | ≤ 100 ns, stretch | 79.54 | 79.85 | 79.59 | model | model on schematic fits | D |
-| model_min_period_ripple | ≥ 271 ps | 284.6 | 283.4 | 284.8 | model | model on schematic fits | D |
+| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | E |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | E |
+| static_phase_error | ≥ -15 ps and ≤ 15 ps | -0.7992 | -2.341 | -0.9351 | loop | schematic | E |
+| period_jitter | ≤ 5 ps | 0.3156 | 0.6893 | 0.4854 | loop | schematic | E |
+| analog_power | ≤ 12 mW | 0.5444 |  |  | loop | schematic | E |
+| model_phase_step | ≤ 20 % | 5.536 | 13.49 | 11 | loop | model against schematic | E |
+| model_n_step | ≤ 20 % | 0.9216 | 1.31 | 0.5966 | loop | model against schematic | E |
+| ripple_jitter | ≤ 3 ps | 0.4263 | 0.881 | 0.1901 | ripple | schematic | E |
+| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.4263 | 0.881 | 0.1901 | ripple | schematic | E |
+| range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | E |
+| range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.239 | dco | schematic | E |
+| band_overlap | ≥ 25 % | 54.23 | 47.2 | 54.52 | dco | schematic | E |
+| fine_step_min | ≥ 0.1 ps | 0.1576 | 0.1805 | 0.1343 | dco | schematic | E |
+| fine_step_max | ≤ 0.5 ps | 0.3179 | 0.3755 | 0.2682 | dco | schematic | E |
+| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | E |
+| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | E |
+| halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.5 | halt | schematic | E |
+| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | E |
+| lock_time | ≤ 2 us | 1.559 | 1.624 | 1.52 | model | model on schematic fits | E |
+| relock_time | ≤ 1 us | 0.6158 | 0.784 | 0.6193 | model | model on schematic fits | E |
+| wake_time | ≤ 100 ns, stretch | 79.9 | 79.9 | 79.94 | model | model on schematic fits | E |
+| model_min_period | ≥ 271 ps | 284.5 | 283.8 | 284.7 | model | model on schematic fits | E |
+| lock_ripple | ≤ 2 us | 1.532 | 1.705 | 1.52 | model | model on schematic fits | E |
+| relock_ripple | ≤ 1 us | 0.6575 | 0.9742 | 0.6237 | model | model on schematic fits | E |
+| wake_ripple | ≤ 100 ns, stretch | 79.54 | 79.85 | 79.59 | model | model on schematic fits | E |
+| model_min_period_ripple | ≥ 271 ps | 284.6 | 283.4 | 284.8 | model | model on schematic fits | E |
 | integrated_jitter | ≤ 5 ps | not measured |  |  | jitter | estimate and model |  |
-| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | D |
-| logic_cases | ≥ 7 | 21 |  |  | logic | RTL around the model | D |
-| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | D |
-| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | D |
-| flow_setup_slack | ≥ 0 ns | 0.1302 |  |  | flow | RTL through the stock flow | D |
-| flow_hold_slack | ≥ 0 ns | 0.01925 |  |  | flow | RTL through the stock flow | D |
-| ldo_dropout | ≤ 20 mV | 5.145 | 12.9 | 2.828 | ldo | schematic | D |
-| ldo_psrr | ≥ 21 dB | 42.31 | 23.54 | 51.78 | ldo | schematic | D |
-| ldo_start | ≤ 100 ns | 12.34 | 48.27 | 6.472 | ldo | schematic | D |
-| ldo_phase_margin | ≥ 45 deg | 78.98 | 97.22 | 57.56 | ldo | schematic | D |
-| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | D |
-| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | D |
-| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | D |
-| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | D |
-| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | D |
-| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | D |
-| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | D |
-| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | D |
-| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | D |
+| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | E |
+| logic_cases | ≥ 7 | 23 |  |  | logic | RTL around the model | E |
+| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | E |
+| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | E |
+| flow_setup_slack | ≥ 0 ns | 0.1288 |  |  | flow | RTL through the stock flow | E |
+| flow_hold_slack | ≥ 0 ns | 0.01994 |  |  | flow | RTL through the stock flow | E |
+| loop_start_drift | ≤ 10 % | 0.304 | 4.717 | 0.06562 | loop | schematic | E |
+| model_phase_step_flip | ≤ 1 cycles | 1 | 0 | 1 | loop | model against schematic | E |
+| model_phase_step_mean | ≤ 1 | 0.09236 | 0.2407 | 0.1677 | loop | model against schematic | E |
+| ldo_dropout | ≤ 20 mV | 5.145 | 12.9 | 2.828 | ldo | schematic | E |
+| ldo_psrr | ≥ 21 dB | 42.31 | 23.54 | 51.78 | ldo | schematic | E |
+| ldo_start | ≤ 100 ns | 12.34 | 48.27 | 6.472 | ldo | schematic | E |
+| ldo_phase_margin | ≥ 45 deg | 78.98 | 97.22 | 57.56 | ldo | schematic | E |
+| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | E |
+| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | E |
+| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | E |
+| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | E |
+| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | E |
+| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | E |
+| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | E |
+| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | E |
+| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | E |
 
-(D) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 0b5690a with an empty HOME and only the shared folder beside it, 19:09 to 20:38 on 2026-12-21, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`, every bench at every corner where its rows apply. Its verdict was SIGNOFF FAIL only because three rows of the pending list (lock_corners, static_phase_error, period_jitter) were met at every corner and had to be removed, which the next commit did; every other failing item was on the list. A blank cell is a corner where the run gave no figure, and rows marked not measured gave none at all; both are open in `signoff/pending`.
+(E) a rehearsal of CI, `bash .ci/run` in a clean clone of commit b440d33 with an empty HOME, FARM_NGSPICE=0 and only the shared folder beside it, 04:08 to 04:57 on 2026-12-22, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`, every bench at every corner where its rows apply. Its verdict was SIGNOFF OPEN. 45 of 46 spec items passed, and the one that failed, integrated_jitter, is on the pending list. The planted fault was caught. Three later commits change no figure (one leg-count function shared by the model files, the loop bench reading its waveforms once, and one control section for the fit runs). A blank cell is a corner where the row does not apply, and rows marked not measured gave no figure at all.
 <!-- results end -->
 
 ## Status
 
-The loop locks on transistors at tt, ss and ff. In run D the ten-cycle run of the whole loop (1464 devices) started
-7.7, 8.8 and 7.6 ps early of the detector's flip point, pulled in with every clear decision pointing the right way,
-flipped within four cycles and held: static phase error -1.94, -2.63 and -0.84 ps, period jitter 0.46, 0.65 and
-0.82 ps, analog power 0.54 mW at tt. The settling runs locked in 144 to 224 ns.
+The loop holds lock on transistors at tt, ss and ff, and the model now agrees with the transistors on both the phase
+step and the N step at every corner. What each run did, in run E:
 
-This session mended four faults:
+- The ten-cycle transistor run (now thirteen reference cycles, 1486 devices) starts with lock forced, in the last
+  gear with the gate open, from the preset codes, with fb 10.3 to 10.6 ps before the detector's fitted flip point
+  (aimed at 12 ps). It pulled in for 7, 6 and 8 cycles at tt, ss and ff with every clear decision pointing the right
+  way, flipped, and held. Static phase error, period jitter and power are read from the first flip to the end, 5, 6
+  and 4 reference cycles: static phase error -0.80, -2.34 and -0.94 ps, period jitter 0.32, 0.69 and 0.49 ps, and
+  0.54 mW at tt. vdco moved 0.9, 17 and 0.2 uV from the first cycle to the last, 0.3, 4.7 and 0.07 % of N
+  proportional steps a cycle (loop_start_drift).
+- The settling run starts from the preset codes in tracking with fb about 26 ps late, and locked in 140, 224 and
+  140 ns. It is not a start from reset, which the model covers (lock_time).
+- The N-step run starts in lock at N = 12 from the same preset with the calibration that the model's own
+  acquisition measured, and N moves to 13 on the second reference edge. It went through the band jump and one
+  acquisition window and was back in the bang-bang window after 76 reference cycles (0.304 us) at every corner, as
+  was the model. The codes held on the way agreed within 0.6 to 1.3 % of the step's change of period.
+- The model's phase step, from the same codes and the same first error, pulled in 5.5, 13.5 and 11.0 % faster than
+  the transistors, flipped within one cycle of them and then held a mean phase within 0.24 of a proportional step.
 
-- The ten-cycle run's preset was fitted 16 legs away and read on a vdco that was still sagging from the start, so
-  at ff the ring ran 0.1 ps a period fast and the run never flipped. A run of the whole domain at the preset's own
-  legs now gives the period there, moved to the LDO's held vdco, and the time to the divider's first edge. The
-  decision latch powered up high at ss, which put the proportional leg on before the first decision and started the
-  ss run 4 ps late. It now starts with bb_now low.
-- Every ngspice run of the loop, dco, counters and detector benches ran two OpenMP threads. Each run now gets one
-  thread, and its own CPU time is kept in a ledger beside the decks.
-- The model's capture strobe rose a DCO cycle after the circuit's. The counters bench's new N step
-  (counters_n_step) runs prescaler, capture and divider on transistors and on the model from the same edges through
-  div_p 4 to 5 with div_sync, and found it (design review L28). It now agrees on every edge at every corner.
-- The ripple bench searched its codes on an LDO still settling from a 3 mA start, 2 % fast at ss, and read that
-  settling as jitter. It now searches at the load drawn, with the rail at the crest: 0.90 ps at ss against 2.16.
+This session mended or built:
 
-The model's phase step (model_phase_step) is now measured against the ten-cycle run and misses its 20 % at every
-corner (27.6, 34.3 and 82.9 %). The model follows the pull-in, but in the limit cycle one decision taken the other
-way moves the trajectories apart by a proportional step a cycle. The N step against the settling run
-(model_n_step) and the jitter estimate are not built.
+- The transistor run used to start from `uic`, which kicked the pass gate to 1.2 V and sagged vdco 0.2 mV, and at
+  ss left vdco 60 uV high through the run after the logic's boot. The fit runs and the transistor run now start from
+  an operating point with every node held where a short snapshot run left it, with the LDO where it holds the running
+  load and that load drawn until the ring starts.
+- The preset's fraction and the model's fine slope use the step at the dithered leg, read at the preset's legs.
+- The phase step bench's boot clock also clocked the model's detector, so the model's integral path and dither
+  started a step the other way from the transistor run's. The model's decisions are cleared at the end of the boot.
+- A calibration restore in the logic (registers 0x14 to 0x18 and CONTROL bit 3), so that a start from presets can
+  relock through the band jump and gain table, with two new logic bench cases.
+- The N step against the model (model_n_step), beside the transistor run.
+- The logic's DCO input now comes from the ring through a ninth level shifter in both loop runs, and the fitted vdco
+  load leaves out the output gate that the settling deck holds as transistors.
+- The 2/3 divider cells are TSPC with a weak keeper on every node that can float (54 devices a cell), and every
+  counters row holds at every corner.
+- CPU: shorter band fits, the flip search with the capture's load instead of the block, counters runs side by side
+  with lighter loads, measured tolerances on the counters and halt decks, and the dco bench's supply slope moved to
+  `make dco-slope`.
 
-CI aims at under 60 minutes on 8 cores and misses it. Run D took 89.7 minutes of wall time and 606 CPU minutes
-(/usr/bin/time over `.ci/run`), 561 of them in ngspice. The loop bench started 17 to 22 minutes in, and its
-ten-cycle transistor runs took 2018 to 2261 s of CPU (under the 40-minute cap) but 43 to 46 minutes of wall time
-on the loaded machine, so the loop bench ended last at 89 minutes. The table below comes from `make cpu-table`
-on run D. The chain is the CPU of the longest run in each group of runs that overlapped, summed: the bench's wall
-time with a core for each run.
+Run E took 49.1 minutes of wall time and 341 CPU minutes (/usr/bin/time over `.ci/run`), 316 of them in ngspice, so
+CI met its 60-minute aim here. The run set FARM_NGSPICE=0, but its ngspice ran at 11 to 24 us a transistor-ps
+against 24 to 37 in run D on CI's build, about half, so it did not get CI's slower build here. Scaled by that ratio,
+CI's build would take about 600 ngspice CPU minutes, and the loop bench, 47 minutes of wall time here, about 90
+minutes, which is the chain that sets CI's time. The table below comes from `make cpu-table` on run E. The chain is
+the CPU of the longest run in each group of runs that overlapped, summed: the bench's wall time with a core for each
+run.
 
 | Bench | Corner | Runs | CPU min | Chain min | Transistor-ps | µs per transistor-ps |
 |---|---|---|---|---|---|---|
-| counters | ff | 16 | 11.4 | 11.4 | 28.1 M | 24.3 |
-| counters | ss | 16 | 11.5 | 11.5 | 28.1 M | 24.6 |
-| counters | tt | 16 | 13.2 | 13.2 | 28.1 M | 28.3 |
-| counters_n_step | ff | 1 | 6.3 | 6.3 | 14.4 M | 26.2 |
-| counters_n_step | ss | 1 | 6.4 | 6.4 | 14.4 M | 26.6 |
-| counters_n_step | tt | 1 | 6.2 | 6.2 | 14.4 M | 25.9 |
-| dco | ff | 9 | 23.3 | 7.9 | 25.6 M | 54.6 |
-| dco | ss | 9 | 26.8 | 9.2 | 33.4 M | 48.2 |
-| dco | tt | 9 | 24.6 | 8.6 | 29.3 M | 50.4 |
-| detector | ff | 16 | 2.7 | 2.7 | 1.0 M | 158.2 |
-| detector | ss | 16 | 2.7 | 2.7 | 1.1 M | 156.5 |
-| detector | tt | 16 | 2.5 | 2.5 | 1.0 M | 146.0 |
-| halt | ff | 3 | 11.0 | 9.5 | 14.7 M | 44.7 |
-| halt | ss | 3 | 9.4 | 8.1 | 14.7 M | 38.3 |
-| halt | tt | 3 | 10.0 | 8.5 | 14.7 M | 40.7 |
-| ldo | ff | 4 | 1.1 | 1.1 | 3.3 M | 19.1 |
-| ldo | ss | 4 | 0.9 | 0.9 | 3.3 M | 16.6 |
-| ldo | tt | 4 | 0.8 | 0.8 | 3.3 M | 15.0 |
-| loop | ff | 19 | 79.9 | 49.5 | 136.8 M | 35.0 |
-| loop | ss | 19 | 85.6 | 44.4 | 170.1 M | 30.2 |
-| loop | tt | 19 | 76.2 | 46.4 | 136.8 M | 33.4 |
-| model | ff | 6 | 3.4 | 3.4 | 7.9 M | 26.2 |
-| model | ss | 6 | 3.9 | 3.9 | 9.3 M | 25.0 |
-| model | tt | 6 | 3.5 | 3.5 | 8.5 M | 25.2 |
-| ripple | ff | 8 | 47.5 | 47.5 | 77.1 M | 37.0 |
-| ripple | ss | 9 | 44.1 | 44.1 | 79.2 M | 33.4 |
-| ripple | tt | 9 | 45.7 | 45.7 | 79.2 M | 34.6 |
+| counters | ff | 16 | 4.3 | 0.6 | 22.3 M | 11.5 |
+| counters | ss | 16 | 5.0 | 0.6 | 22.3 M | 13.5 |
+| counters | tt | 16 | 4.4 | 0.5 | 22.3 M | 11.9 |
+| counters_n_step | ff | 1 | 2.7 | 2.7 | 14.2 M | 11.3 |
+| counters_n_step | ss | 1 | 2.8 | 2.8 | 14.2 M | 12.0 |
+| counters_n_step | tt | 1 | 2.6 | 2.6 | 14.2 M | 11.1 |
+| dco | ff | 8 | 9.1 | 3.5 | 23.1 M | 23.6 |
+| dco | ss | 8 | 11.4 | 4.3 | 31.0 M | 22.1 |
+| dco | tt | 8 | 10.2 | 4.0 | 26.7 M | 22.9 |
+| detector | ff | 16 | 1.3 | 1.3 | 1.0 M | 74.6 |
+| detector | ss | 16 | 1.4 | 1.4 | 1.1 M | 81.4 |
+| detector | tt | 16 | 1.3 | 1.3 | 1.0 M | 75.1 |
+| halt | ff | 3 | 4.5 | 3.9 | 14.3 M | 18.8 |
+| halt | ss | 3 | 3.8 | 3.2 | 14.3 M | 15.8 |
+| halt | tt | 3 | 3.4 | 2.9 | 14.3 M | 14.1 |
+| ldo | ff | 4 | 0.5 | 0.5 | 3.3 M | 8.5 |
+| ldo | ss | 4 | 0.5 | 0.5 | 3.3 M | 8.9 |
+| ldo | tt | 4 | 0.5 | 0.5 | 3.3 M | 8.5 |
+| loop | ff | 33 | 58.2 | 31.9 | 222.4 M | 15.7 |
+| loop | ss | 27 | 57.8 | 30.3 | 234.0 M | 14.8 |
+| loop | tt | 25 | 54.8 | 30.0 | 215.2 M | 15.3 |
+| model | ff | 6 | 1.6 | 1.6 | 7.9 M | 11.9 |
+| model | ss | 6 | 1.8 | 1.8 | 9.3 M | 11.9 |
+| model | tt | 6 | 1.5 | 1.5 | 8.5 M | 11.0 |
+| ripple | ff | 8 | 24.7 | 24.7 | 78.2 M | 18.9 |
+| ripple | ss | 9 | 22.4 | 22.4 | 80.3 M | 16.8 |
+| ripple | tt | 9 | 23.8 | 23.8 | 80.3 M | 17.8 |
 
-ngspice CPU of every run: 561 min
+ngspice CPU of every run: 316 min
+
+Benches still to come, from their transistor-picoseconds at run E's rate (about 20 us a transistor-ps here, and
+twice that on CI's build):
+
+| Bench | What it will run | Transistor-ps a corner | CPU min a corner, here |
+|---|---|---|---|
+| jitter | charge kicks into the DCO on its LDO at the 3.0 GHz codes, about 30 periods (930 devices over 10 ns), and `.noise` at the cycle's bias points | 9.3 M | 3 |
+| dco, overlap at every mux boundary | both ends of the bands on each side of the four inner mux boundaries, 2.4 ns each (913 devices) | 8.8 M | 3 |
+| halt on the LDO | the LDO in the halt deck and a shortest halt and wake, about 3 ns more | 3 M | 1 |
+| three more faults | each reruns a short bench (detector, model, flow) at every corner | | 10 in all |
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at the
 typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is
@@ -283,7 +311,7 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | detector | refbuf, sense amp and retime over 100 fixed mismatch seeds, flip point by bisection to 0.1 ps | detector_offset | 2 min |
 | halt | DCO at the 3.5 GHz codes with outgate, lvlshift and outbuf: halt, band change, wake, reset while running 1.4 ns after the wake, and a start with the gate powered up open | halt_stopped_low, halt_min_period, halt_open_start_ack, halt_open_start_pulses | 3.7 CPU min at tt (14.3 M transistor-ps) against 4.1 (14.7 M) before these cuts, development runs of 2026-12-22 at 02:01 and 02:37 on one machine, schematic; 9.4 to 11.0 CPU min a corner in run D |
 | model | DCO and LDO fits on transistors, then the real-number model around the RTL: lock at every N, all 42 N changes, halt and wake, with and without the rail sine | lock_time, relock_time, wake_time, model_min_period | 4 min |
-| loop | light fits, a run of the whole domain at the preset beside the flip search, then the settling run beside the ten-cycle transistor run, and the model on the same ten cycles | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power, model_phase_step | 76 to 86 CPU min a corner in run D: the settling run 14 to 26, the ten-cycle run 34 to 38 (1464 devices over 42.5 ns, 30 to 35 µs a transistor-ps on the loaded machine) |
+| loop | light fits, three settled runs of the whole domain at the preset beside the flip search, then the settling run, the N-step run and the thirteen-cycle transistor run side by side, and the model on the same phase step and N step | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power, model_phase_step, model_n_step, loop_start_drift, model_phase_step_flip, model_phase_step_mean | 55 to 58 CPU min a corner in run E (fits 10 to 11 min of wall time, the transistor run 25 min of CPU over 54.5 ns of 1486 devices, the N-step run 13 min, the settling run 7 to 10 min), about twice that on CI's build |
 | logic | self-checking Verilator bench around the model, 23 scenarios | logic_failures, logic_cases | 13 s, once |
 | reset | Icarus power-up test with every flop unknown | reset_unknowns | seconds, once |
 | flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack | 18 to 20 min wall and about 37 CPU min on 4 cores with the machine loaded (2026-12-21), 8 min of it detailed routing; once |

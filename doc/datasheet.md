@@ -10,54 +10,57 @@ its figures; the runs are listed below the table.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | D |
-| range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.239 | dco | schematic | D |
-| band_overlap | ≥ 25 % | 54.23 | 47.2 | 54.52 | dco | schematic | D |
-| fine_step_min | ≥ 0.1 ps | 0.1576 | 0.1805 | 0.1343 | dco | schematic | D |
-| fine_step_max | ≤ 0.5 ps | 0.3179 | 0.3755 | 0.2682 | dco | schematic | D |
-| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | D |
-| ripple_jitter | ≤ 3 ps | 0.3786 | 0.8963 | 0.1511 | ripple | schematic | D |
-| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.3786 | 0.8963 | 0.1511 | ripple | schematic | D |
-| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | D |
-| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | D |
-| halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.4 | halt | schematic | D |
-| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | D |
-| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | D |
-| static_phase_error | ≥ -15 ps and ≤ 15 ps | -1.943 | -2.628 | -0.8403 | loop | schematic | D |
-| period_jitter | ≤ 5 ps | 0.4579 | 0.6546 | 0.8242 | loop | schematic | D |
-| analog_power | ≤ 12 mW | 0.543 |  |  | loop | schematic | D |
-| model_phase_step | ≤ 20 % | 27.64 | 34.3 | 82.93 | loop | model against schematic | D |
-| model_n_step | ≤ 20 % | not measured |  |  | loop | model against schematic |  |
-| lock_time | ≤ 2 us | 1.559 | 1.624 | 1.52 | model | model on schematic fits | D |
-| relock_time | ≤ 1 us | 0.6158 | 0.784 | 0.6193 | model | model on schematic fits | D |
-| wake_time | ≤ 100 ns, stretch | 79.9 | 79.9 | 79.94 | model | model on schematic fits | D |
-| model_min_period | ≥ 271 ps | 284.5 | 283.8 | 284.7 | model | model on schematic fits | D |
-| lock_ripple | ≤ 2 us | 1.532 | 1.705 | 1.52 | model | model on schematic fits | D |
-| relock_ripple | ≤ 1 us | 0.6575 | 0.9742 | 0.6237 | model | model on schematic fits | D |
-| wake_ripple | ≤ 100 ns, stretch | 79.54 | 79.85 | 79.59 | model | model on schematic fits | D |
-| model_min_period_ripple | ≥ 271 ps | 284.6 | 283.4 | 284.8 | model | model on schematic fits | D |
+| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | E |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | E |
+| static_phase_error | ≥ -15 ps and ≤ 15 ps | -0.7992 | -2.341 | -0.9351 | loop | schematic | E |
+| period_jitter | ≤ 5 ps | 0.3156 | 0.6893 | 0.4854 | loop | schematic | E |
+| analog_power | ≤ 12 mW | 0.5444 |  |  | loop | schematic | E |
+| model_phase_step | ≤ 20 % | 5.536 | 13.49 | 11 | loop | model against schematic | E |
+| model_n_step | ≤ 20 % | 0.9216 | 1.31 | 0.5966 | loop | model against schematic | E |
+| ripple_jitter | ≤ 3 ps | 0.4263 | 0.881 | 0.1901 | ripple | schematic | E |
+| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.4263 | 0.881 | 0.1901 | ripple | schematic | E |
+| range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | E |
+| range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.239 | dco | schematic | E |
+| band_overlap | ≥ 25 % | 54.23 | 47.2 | 54.52 | dco | schematic | E |
+| fine_step_min | ≥ 0.1 ps | 0.1576 | 0.1805 | 0.1343 | dco | schematic | E |
+| fine_step_max | ≤ 0.5 ps | 0.3179 | 0.3755 | 0.2682 | dco | schematic | E |
+| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | E |
+| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | E |
+| halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.5 | halt | schematic | E |
+| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | E |
+| lock_time | ≤ 2 us | 1.559 | 1.624 | 1.52 | model | model on schematic fits | E |
+| relock_time | ≤ 1 us | 0.6158 | 0.784 | 0.6193 | model | model on schematic fits | E |
+| wake_time | ≤ 100 ns, stretch | 79.9 | 79.9 | 79.94 | model | model on schematic fits | E |
+| model_min_period | ≥ 271 ps | 284.5 | 283.8 | 284.7 | model | model on schematic fits | E |
+| lock_ripple | ≤ 2 us | 1.532 | 1.705 | 1.52 | model | model on schematic fits | E |
+| relock_ripple | ≤ 1 us | 0.6575 | 0.9742 | 0.6237 | model | model on schematic fits | E |
+| wake_ripple | ≤ 100 ns, stretch | 79.54 | 79.85 | 79.59 | model | model on schematic fits | E |
+| model_min_period_ripple | ≥ 271 ps | 284.6 | 283.4 | 284.8 | model | model on schematic fits | E |
 | integrated_jitter | ≤ 5 ps | not measured |  |  | jitter | estimate and model |  |
-| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | D |
-| logic_cases | ≥ 7 | 21 |  |  | logic | RTL around the model | D |
-| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | D |
-| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | D |
-| flow_setup_slack | ≥ 0 ns | 0.1302 |  |  | flow | RTL through the stock flow | D |
-| flow_hold_slack | ≥ 0 ns | 0.01925 |  |  | flow | RTL through the stock flow | D |
-| ldo_dropout | ≤ 20 mV | 5.145 | 12.9 | 2.828 | ldo | schematic | D |
-| ldo_psrr | ≥ 21 dB | 42.31 | 23.54 | 51.78 | ldo | schematic | D |
-| ldo_start | ≤ 100 ns | 12.34 | 48.27 | 6.472 | ldo | schematic | D |
-| ldo_phase_margin | ≥ 45 deg | 78.98 | 97.22 | 57.56 | ldo | schematic | D |
-| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | D |
-| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | D |
-| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | D |
-| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | D |
-| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | D |
-| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | D |
-| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | D |
-| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | D |
-| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | D |
+| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | E |
+| logic_cases | ≥ 7 | 23 |  |  | logic | RTL around the model | E |
+| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | E |
+| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | E |
+| flow_setup_slack | ≥ 0 ns | 0.1288 |  |  | flow | RTL through the stock flow | E |
+| flow_hold_slack | ≥ 0 ns | 0.01994 |  |  | flow | RTL through the stock flow | E |
+| loop_start_drift | ≤ 10 % | 0.304 | 4.717 | 0.06562 | loop | schematic | E |
+| model_phase_step_flip | ≤ 1 cycles | 1 | 0 | 1 | loop | model against schematic | E |
+| model_phase_step_mean | ≤ 1 | 0.09236 | 0.2407 | 0.1677 | loop | model against schematic | E |
+| ldo_dropout | ≤ 20 mV | 5.145 | 12.9 | 2.828 | ldo | schematic | E |
+| ldo_psrr | ≥ 21 dB | 42.31 | 23.54 | 51.78 | ldo | schematic | E |
+| ldo_start | ≤ 100 ns | 12.34 | 48.27 | 6.472 | ldo | schematic | E |
+| ldo_phase_margin | ≥ 45 deg | 78.98 | 97.22 | 57.56 | ldo | schematic | E |
+| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | E |
+| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | E |
+| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | E |
+| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | E |
+| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | E |
+| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | E |
+| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | E |
+| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | E |
+| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | E |
 
-(D) a rehearsal of CI, `bash .ci/run` in a clean clone of commit 0b5690a with an empty HOME and only the shared folder beside it, 19:09 to 20:38 on 2026-12-21, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`, every bench at every corner where its rows apply. Its verdict was SIGNOFF FAIL only because three rows of the pending list (lock_corners, static_phase_error, period_jitter) were met at every corner and had to be removed, which the next commit did; every other failing item was on the list. A blank cell is a corner where the run gave no figure, and rows marked not measured gave none at all; both are open in `signoff/pending`.
+(E) a rehearsal of CI, `bash .ci/run` in a clean clone of commit b440d33 with an empty HOME, FARM_NGSPICE=0 and only the shared folder beside it, 04:08 to 04:57 on 2026-12-22, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`, every bench at every corner where its rows apply. Its verdict was SIGNOFF OPEN. 45 of 46 spec items passed, and the one that failed, integrated_jitter, is on the pending list. The planted fault was caught. Three later commits change no figure (one leg-count function shared by the model files, the loop bench reading its waveforms once, and one control section for the fit runs). A blank cell is a corner where the row does not apply, and rows marked not measured gave no figure at all.
 
 ## Every figure the benches print
 
@@ -65,30 +68,29 @@ its figures; the runs are listed below the table.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | D | D | D |
+| run | E | E | E |
 | capture_errors | 0 | 0 | 0 |
 | divider_ratio_errors | 0 | 0 | 0 |
 | divider_restart_lag_max | 0 | 0 | 0 |
 | divider_restart_lag_min | 0 | 0 | 0 |
 | prescaler_fmax_ghz | 10 | 10 | 10 |
 | prescaler_recovers | 1 | 1 | 1 |
-| strobe_delay_max_cycles | 1.399 | 1.426 | 1.379 |
-| strobe_delay_min_cycles | 0.7313 | 0.7591 | 0.7117 |
+| strobe_delay_max_cycles | 1.565 | 1.593 | 1.545 |
+| strobe_delay_min_cycles | 0.6489 | 0.6767 | 0.6292 |
 
 ### counters_n_step
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | D | D | D |
+| run | E | E | E |
 | n_step_mismatches | 0 | 0 | 0 |
 
 ### dco
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | D | D | D |
+| run | E | E | E |
 | band_overlap_pct | 54.23 | 47.2 | 54.52 |
-| dT_dvdco_ps_per_mv | -0.881 | -0.7507 | -0.8562 |
 | fine_reversals | 0 | 0 | 0 |
 | fine_step_max_ps | 0.3179 | 0.3755 | 0.2682 |
 | fine_step_min_ps | 0.1576 | 0.1805 | 0.1343 |
@@ -100,7 +102,7 @@ its figures; the runs are listed below the table.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | D | D | D |
+| run | E | E | E |
 | aperture_offset_ps | 0.1426 | 0.2156 | 0.1175 |
 | latency_bb_now_ps | 56.98 | 75.12 | 44.34 |
 | latency_bb_ps | 2057 | 2075 | 2045 |
@@ -116,28 +118,28 @@ its figures; the runs are listed below the table.
 
 | Figure | tt |
 |---|---|
-| run | D |
-| hold_slack_ns | 0.01925 |
+| run | E |
+| hold_slack_ns | 0.01994 |
 | route_violations | 0 |
-| setup_slack_ns | 0.1302 |
-| wall_minutes | 23.59 |
+| setup_slack_ns | 0.1288 |
+| wall_minutes | 11.25 |
 
 ### halt
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | D | D | D |
-| min_period_ps | 283.6 | 285.1 | 287.4 |
+| run | E | E | E |
+| min_period_ps | 283.6 | 285.1 | 287.5 |
 | open_start_ack_low | 1 | 1 | 1 |
 | open_start_pulses | 0 | 0 | 0 |
 | stopped_low | 1 | 1 | 1 |
-| wake_period_ps | 283.6 | 285.1 | 287.6 |
+| wake_period_ps | 283.6 | 285.1 | 287.5 |
 
 ### ldo
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | D | D | D |
+| run | E | E | E |
 | amp_gain_10mhz | 29.5 | 2.51 | 56.16 |
 | dropout_mv | 5.145 | 12.9 | 2.828 |
 | phase_margin_deg | 78.98 | 97.22 | 57.56 |
@@ -149,45 +151,57 @@ its figures; the runs are listed below the table.
 
 | Figure | tt |
 |---|---|
-| run | D |
-| cases | 21 |
+| run | E |
+| cases | 23 |
 | failures | 0 |
 
 ### loop
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | D | D | D |
-| analog_power_mw | 0.543 | 0.4369 | 0.721 |
-| cpu_us_per_transistor_ps | 42.75 | 41.43 | 44.5 |
+| run | E | E | E |
+| analog_power_mw | 0.5444 | 0.4341 | 0.7232 |
+| cpu_us_per_transistor_ps | 26.22 | 25.51 | 27 |
 | fit_band | 6 | 3 | 10 |
-| fit_leg_step_ps | 0.2553 | 0.2774 | 0.208 |
+| fit_leg_step_ps | 0.3067 | 0.3068 | 0.3018 |
 | fit_legs | 62 | 75 | 58 |
-| fit_minutes | 20.46 | 19.6 | 19.77 |
-| fit_prop_step_ps | 0.2513 | 0.2647 | 0.2214 |
+| fit_minutes | 9.864 | 11.38 | 10.27 |
+| fit_prop_step_ps | 0.2377 | 0.2598 | 0.2544 |
 | locked | 1 | 1 | 1 |
-| period_jitter_pp_ps | 0.4579 | 0.6546 | 0.8242 |
-| phase_step_error_pct | 27.64 | 34.3 | 82.93 |
-| settle_final_error_ps | -1.611 | -1.117 | -1.161 |
-| settle_initial_error_ps | 26.76 | 25.96 | 26.89 |
-| settle_lock_ns | 144 | 224 | 144 |
+| n_step_back_us | 0.304 | 0.304 | 0.304 |
+| n_step_codes | 3 | 3 | 3 |
+| n_step_error_pct | 0.9216 | 1.31 | 0.5966 |
+| n_step_model_back_us | 0.304 | 0.304 | 0.304 |
+| n_step_model_codes | 3 | 3 | 3 |
+| period_jitter_pp_ps | 0.3156 | 0.6893 | 0.4854 |
+| phase_step_error_pct | 5.536 | 13.49 | 11 |
+| phase_step_flip_cycles | 1 | 0 | 1 |
+| phase_step_mean_gap_steps | 0.09236 | 0.2407 | 0.1677 |
+| phase_step_model_slope_ps | 1.712 | 2.085 | 1.561 |
+| phase_step_slope_ps | 1.622 | 1.837 | 1.406 |
+| settle_final_error_ps | -0.2419 | -1.712 | 0.5142 |
+| settle_initial_error_ps | 26.47 | 25.88 | 26.51 |
+| settle_lock_ns | 140 | 224 | 140 |
 | settle_locked | 1 | 1 | 1 |
-| static_phase_error_ps | -1.943 | -2.628 | -0.8403 |
+| start_drift_pct | 0.304 | 4.717 | 0.06562 |
+| start_drift_ps | 0.008671 | 0.1471 | 0.002003 |
+| start_vdco_change_mv | -0.0008697 | 0.017 | -0.0002057 |
+| static_phase_error_ps | -0.7992 | -2.341 | -0.9351 |
 | transistor_count_right | 1 | 1 | 1 |
-| transistor_initial_error_ps | -7.681 | -8.845 | -7.624 |
+| transistor_initial_error_ps | -11.77 | -13.73 | -11.96 |
 | transistor_locked | 1 | 1 | 1 |
-| transistor_response_ps | 3.064 | 3.552 | 2.992 |
+| transistor_response_ps | 2.225 | 2.674 | 1.722 |
 | transistor_sign_right | 1 | 1 | 1 |
-| transistors | 1464 | 1464 | 1464 |
-| wall_minutes | 65.21 | 62.99 | 66.38 |
+| transistors | 1486 | 1486 | 1486 |
+| wall_minutes | 45.92 | 46.65 | 47.48 |
 
 ### model
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | D | D | D |
+| run | E | E | E |
 | check_failures | 0 | 0 | 0 |
-| fit_cpu_s | 213.3 | 232.5 | 206.6 |
+| fit_cpu_s | 93.06 | 110.9 | 93.63 |
 | fit_kv_per_v | 2.65 | 2.273 | 2.642 |
 | fit_leg_ps | 0.1533 | 0.1666 | 0.1384 |
 | fit_psrr_db | 39.51 | 24.56 | 48.14 |
@@ -211,20 +225,20 @@ its figures; the runs are listed below the table.
 
 | Figure | tt |
 |---|---|
-| run | D |
+| run | E |
 | unknown_outputs | 0 |
 
 ### ripple
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | D | D | D |
+| run | E | E | E |
 | band | 6 | 3 | 10 |
-| dco_current_ma | 0.3181 | 0.3394 | 0.3413 |
+| dco_current_ma | 0.3215 | 0.3427 | 0.341 |
 | fine_legs | 64 | 80 | 59 |
-| period_jitter_pp_ps | 0.3786 | 0.8963 | 0.1511 |
+| period_jitter_pp_ps | 0.4263 | 0.881 | 0.1901 |
 | period_ps | 333.3 | 333.2 | 333.3 |
-| period_spread_quiet_ps | 0.3923 | 0.4613 | 0.6196 |
-| ripple_amplitude_ps | 0.1516 | 0.4062 | 0.06648 |
-| ripple_residual_ps | 0.4676 | 0.5451 | 0.6377 |
-| start_drop_mv | 0.2845 | 0.2914 | 0.3081 |
+| period_spread_quiet_ps | 0.2305 | 0.4692 | 0.4801 |
+| ripple_amplitude_ps | 0.1526 | 0.4021 | 0.06552 |
+| ripple_residual_ps | 0.3516 | 0.546 | 0.5392 |
+| start_drop_mv | 0.289 | 0.2935 | 0.3129 |

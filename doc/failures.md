@@ -362,8 +362,8 @@ started from zero, came out 0.34 ps against 0.23 ps in the loop. With the fit ru
 settled (runs from 03:28) the slopes were 54, 53 and 24 % apart and the model's legs dithered in another order.
 The phase step bench's boot clock also clocked the model's detector, whose decisions left bb set at the first
 reference edge, so the integral path and the dither started a step the other way. With bb cleared at the end of
-the boot, the model rerun on those runs' fits and errors gave 5.5, 13.5 and 11.0 %, the first flip within one
-cycle and the mean phase within 0.08 of a proportional step.
+the boot the dither runs in the same order, and in run E the slopes agree within 5.5, 13.5 and 11.0 %, with the
+first flip within one cycle and the mean phase within 0.24 of a proportional step.
 
 **A start from initial conditions kicked the pass gate.** Started with `uic`, the ten-cycle run's vdco fell from
 599.23 to 599.07 mV within 0.1 ns at tt and came back over the whole run (0.05 to 0.06 mV from the first reference
