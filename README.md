@@ -122,8 +122,10 @@ This session mended or built:
   `make dco-slope`.
 
 Run E took 49.1 minutes of wall time and 341 CPU minutes (/usr/bin/time over `.ci/run`), 316 of them in ngspice, so
-CI met its 60-minute aim here. The run set FARM_NGSPICE=0, but its ngspice ran at 11 to 24 us a transistor-ps
-against 24 to 37 in run D on CI's build, about half, so it did not get CI's slower build here. Scaled by that ratio,
+CI met its 60-minute aim here. A second rehearsal of the same kind on commit 1f06ca1, which adds only the three
+figure-neutral commits and the documents, ran from 05:09 to 06:08 (59.1 minutes, 416 CPU minutes) with the same
+verdict and the same loop bench figures at every corner. The run set FARM_NGSPICE=0, but its ngspice ran at 11 to 24 us a transistor-ps
+against 24 to 37 in run D (the clean-clone rehearsal of 2026-12-21, on CI's build), about half, so it did not get CI's slower build here. Scaled by that ratio,
 CI's build would take about 600 ngspice CPU minutes, and the loop bench, 47 minutes of wall time here, about 90
 minutes, which is the chain that sets CI's time. The table below comes from `make cpu-table` on run E. The chain is
 the CPU of the longest run in each group of runs that overlapped, summed: the bench's wall time with a core for each
