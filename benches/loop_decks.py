@@ -270,7 +270,6 @@ def settling_deck(c, fit, logic_lines, raw, mode="settle", slope="per_leg", t_st
     slope names the fit's fine slope: the step at the preset's dithered leg, or the 16-leg slope for a run
     that moves far from the preset."""
     vdd = c["vdd"]
-    legs = " + ".join(f"{1 << (i % 4)} * v(l_f{i})" for i in range(32))
     band = " + ".join(f"{1 << i} * v(l_b{i})" for i in range(5))
     turn = 2 * np.pi * max(fit["divider_delay"] - FLOP_DELAY, 0) / fit["period"]
     centre = fit["legs"] + fit["fraction"] / 16
@@ -282,7 +281,7 @@ def settling_deck(c, fit, logic_lines, raw, mode="settle", slope="per_leg", t_st
     body = [
         common(c, logic_lines),
         "* fitted oscillator: a rotating phasor whose rate follows T(b, f, vdco)",
-        f"Blegs legs 0 V = ({legs}) / {vdd:.4g}",
+        leg_count(vdd),
         f"Bband band 0 V = ({band}) / {vdd:.4g}",
         f"Bbase base 0 V = {base}",
         f"Bperiod period 0 V = v(base) + {proportional}",
@@ -351,7 +350,7 @@ def transistor_deck(c, fit, logic_lines, raw, t_stop, stopped=None):
         "* moved the first feedback edge by 3 ps at ss. It starts with bb_now low, as the preset run ran.",
         f".ic v(xana.bb_now)=0 v(xana.xretime.bbn)={vdd:.4g}",
         reference(vdd),
-        "Blegs legs 0 V = ({}) / {:.4g}".format(" + ".join(f"{1 << (i % 4)} * v(l_f{i})" for i in range(32)), vdd),
+        leg_count(vdd),
     ]
     if stopped is None:
         body += [OPTIONS, ".control", "set filetype=binary", f"tran 0.5p {SNAPSHOT:.4g} 0 1p uic",
@@ -374,6 +373,12 @@ def transistor_deck(c, fit, logic_lines, raw, t_stop, stopped=None):
     deck = "\n".join(body) + "\n" + control(vdd, t_stop, saves, "transistor", fit, lead,
                                                fit["flip_error"] - TRANSISTOR_ERROR, raw, start="")
     return deck.replace("v(fb)", "v(xana.fb)").replace("v(dco_out)", "v(xana.dco)")
+
+
+def leg_count(vdd):
+    """A node legs that reads the leg count the logic drives, from its 32 fine outputs."""
+    weights = " + ".join(f"{1 << (i % 4)} * v(l_f{i})" for i in range(32))
+    return f"Blegs legs 0 V = ({weights}) / {vdd:.4g}"
 
 
 def held_nodes(stopped):

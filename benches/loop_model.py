@@ -67,15 +67,20 @@ def compare_steps(ours, our_early, model, model_early, step):
     return found
 
 
+def placed(binary, parameters, start_ps, name, folder):
+    """A run with its first reference edge placed so that the first fb edge meets it start_ps from the
+    detector's flip point, from a run without a reference that times that edge."""
+    timing = {fields[0]: float(fields[1]) for fields in run_model(binary, parameters, 0.0, f"{name}_timing", folder)
+              if fields[0] in ("ring_start", "first_fb")}
+    # the model's detector reads clk_ref + offset - fb, positive for an early fb
+    first_ref = timing["first_fb"] - start_ps - parameters["det_offset_ps"] - parameters["t_ref_ps"]
+    return run_model(binary, parameters, first_ref, name, folder)
+
+
 def phase_step(binary, c, fit, errors, early, folder):
     """The model from the same codes and the same first error relative to the flip point, over the same
     cycles. Returns the model's errors (fb minus reference) and the comparison."""
-    parameters = model_parameters(c, fit)
-    timing = dict((kind, float(value)) for kind, value in run_model(binary, parameters, 0.0, "model_timing", folder))
-    start = (errors[0] - fit["flip_error"]) * 1e12
-    # the model's detector reads clk_ref + offset - fb, positive for an early fb
-    first_ref = timing["first_fb"] - start - parameters["det_offset_ps"] - parameters["t_ref_ps"]
-    found = run_model(binary, parameters, first_ref, "model_step", folder)
+    found = placed(binary, model_parameters(c, fit), (errors[0] - fit["flip_error"]) * 1e12, "model_step", folder)
     model, model_early = [], []
     for _, _, value, decision in (line for line in found if line[0] == "error"):
         error = float(value)
@@ -160,7 +165,4 @@ def n_step(binary, parameters, calibration, folder):
     """The model's N step from the preset in lock with the calibration restored, its first reference edge placed
     so that fb meets it at the detector's flip point, as the settling run's is."""
     restored = {**parameters, "mode": "n_step", **{f"cal_{name}": value for name, value in calibration.items()}}
-    timing = dict((kind, float(value)) for kind, value in run_model(binary, restored, 0.0, "model_n_timing", folder)
-                  if kind in ("ring_start", "first_fb"))
-    first_ref = timing["first_fb"] - parameters["det_offset_ps"] - parameters["t_ref_ps"]
-    return model_cycles(run_model(binary, restored, first_ref, "model_n_step", folder))
+    return model_cycles(placed(binary, restored, 0.0, "model_n_step", folder))
