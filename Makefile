@@ -5,7 +5,7 @@ BENCH   ?= loop
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all loop sim dco-slope test build lint-rtl model-build signoff cpu-table wires plots clean
+.PHONY: all loop sim dco-slope test build lint-rtl model-build signoff cpu-table wires crossings plots clean
 
 all: loop
 
@@ -50,6 +50,18 @@ signoff:
 # CPU of every ngspice run of the last sign-off, in transistor-picoseconds
 cpu-table:
 	$(PYTHON) doc/cpu_table.py $(BUILD)/signoff/amadco --runs
+
+# Every bench again with cwire doubled, against a normal run: make wires NORMAL=build/signoff/amadco BENCHES=ldo
+NORMAL  ?= $(BUILD)/signoff/amadco
+BENCHES ?=
+JOBS    ?= 8
+
+wires:
+	$(PYTHON) doc/wires.py --normal $(NORMAL) --jobs $(JOBS) $(if $(BENCHES),--benches $(BENCHES))
+
+# Each block's shortest bench at slow-cold, fast-hot at low supply and swapped passives
+crossings:
+	$(PYTHON) doc/crossings.py --jobs $(JOBS) $(if $(BENCHES),--benches $(BENCHES))
 
 clean:
 	rm -rf $(BUILD)
