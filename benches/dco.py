@@ -29,6 +29,19 @@ BAND_SHARE = 0.075
 FINE_SHARE = 0.16
 MARGIN = 1.04
 
+# Band overlap at boundary b/b+1 is T(b, 120) - T(b + 1, 0) as a share of T(b, 120) - T(b, 0), the
+# fine span of the lower band.
+# The tap mux joins taps b and b + 1 at level 1 plus the number of trailing ones in b. The two low
+# select bits decide which taps carry a level-1 and a level-2 gate, so the coarse step, and with it
+# the overlap, is set mostly by the join level. Every band at both fine ends would cost about 60 ns
+# of ring time a corner, against 14 ns for the band-end run, so we measure both ends of the range
+# and the first boundary of each inner level, the cheapest ones. Later boundaries of a level read up
+# to 1 % lower at tt, because the step grows slowly with the band.
+# The added bands start from a stopped ring with the LDO at their own load, and one cycle is measured
+# a code to keep the cost down.
+MUX_LEVELS = 5
+BOUNDARIES = [0] + [2 ** level - 1 for level in range(1, MUX_LEVELS)] + [30]
+
 
 def clock_pin_load():
     """Gate fins on the clock pins of the blocks that out drives, as dummy gates on out."""
@@ -235,12 +248,37 @@ def main():
     low_job = workers.submit(sweep, "sweep_low", list(range(12)))
     high_job = workers.submit(sweep, "sweep_high", list(range(11, 16)) + [15 * k for k in range(2, 9)], True)
     bands_job = workers.submit(bands)
+    inner_jobs = [workers.submit(band_start, band, codes, period_00, ring_ma) for band, codes in boundary_codes(BOUNDARIES).items()]
     low, high = low_job.result(), high_job.result()
     ends = bands_job.result()
+    inner = [w for job in inner_jobs for w in job.result()]
     workers.shutdown()
     band0 = {"low": low, "high": high}
 
-    report_figures(corner, band0, ends, period_00, ring_ma)
+    report_figures(corner, band0, ends, inner, period_00, ring_ma)
+
+
+def band_start(band, codes, period_00, ring_ma, cycles=1, settle=False, name=None):
+    """One band from a stopped ring through the given leg counts, in one transient."""
+    load = ring_ma / (1 + 0.0619 * band)
+    name = name or f"band{band}"
+    state = ldo_state(f"ldo_{name}", load)
+    schedule = Schedule(period_00, cycles=cycles)
+    schedule.steps = [(0.0, band, 0, 0, load)]
+    schedule.hold(band, codes[0], extra=schedule.bound(band, codes[0]) if settle else 0.0)
+    for legs in codes[1:]:
+        schedule.hold(band, legs)
+    t, out, vdco, _ = ring_deck(name, schedule, state=state)
+    return measure(schedule, t, out, vdco)
+
+
+def boundary_codes(boundaries, measured=(0, 1, 30, 31)):
+    """Leg counts each band needs for the given boundaries, less the bands measured elsewhere."""
+    codes = {}
+    for band in boundaries:
+        codes.setdefault(band, set()).update((0, 120))
+        codes.setdefault(band + 1, set()).add(0)
+    return {band: sorted(legs) for band, legs in sorted(codes.items()) if band not in measured}
 
 
 def supply_slope(period_00, level):
@@ -290,33 +328,69 @@ def probe_ring(level):
     return (rises[-1] - rises[-3]) / 2, average * 1e3
 
 
-def report_figures(corner, band0, ends, period_00, ring_ma):
+def band_table(band0, ends):
+    """Period at fine 0 and 120 of every band measured, None for an end not measured."""
+    table = {0: [band0["low"][0]["period"], band0["high"][11]["period"]]}
+    for window in ends:
+        band, legs = window["label"]
+        if legs not in (0, 120) or band == 0:
+            raise sr.SimulationError(f"band window {band}, {legs} is not a band end")
+        row = table.setdefault(band, [None, None])
+        if row[legs // 120] is not None:
+            raise sr.SimulationError(f"band {band} at fine {legs} was measured twice")
+        row[legs // 120] = window["period"]
+    return table
+
+
+def join_level(band):
+    """Mux level at which the taps of bands band and band + 1 join."""
+    level = 1
+    while band & 1:
+        band >>= 1
+        level += 1
+    return level
+
+
+def band_overlaps(table, boundaries):
+    """Overlap in percent at each boundary b/b+1: T(b, 120) - T(b + 1, 0) over b's fine span."""
+    overlaps = {}
+    for low in boundaries:
+        if None in table.get(low, [None]) or table.get(low + 1, [None])[0] is None:
+            raise sr.SimulationError(f"boundary {low}/{low + 1} lacks a measured band end")
+        span = table[low][1] - table[low][0]
+        if not span > 0:
+            raise sr.SimulationError(f"band {low} has no fine range ({span * 1e12:.3f} ps)")
+        overlaps[low] = (table[low][1] - table[low + 1][0]) / span * 100
+    return overlaps
+
+
+def report_figures(corner, band0, ends, inner, period_00, ring_ma):
     first = [w["period"] for w in band0["low"]]
     second = [w["period"] for w in band0["high"]]
     steps_ps = np.concatenate((np.diff(first), np.diff(second[:5]), np.diff(second[4:12]) / 15)) * 1e12
     repeat_ps = (second[12] - first[0]) * 1e12
     periods = first + second[1:]
 
-    table = {0: (first[0], second[11])}
-    for k, band in enumerate((1, 30, 31)):
-        table[band] = (ends[2 * k]["period"], ends[2 * k + 1]["period"])
-    overlaps = []
-    for low, high in ((0, 1), (30, 31)):
-        span = table[low][1] - table[low][0]
-        if span <= 0:
-            raise sr.SimulationError(f"band {low} has no fine range ({span * 1e12:.3f} ps)")
-        overlaps.append((table[low][1] - table[high][0]) / span * 100)
+    table = band_table(band0, ends + inner)
+    overlaps = band_overlaps(table, BOUNDARIES)
+    worst = min(overlaps, key=overlaps.get)
 
-    fit = fit_summary(corner, table, periods, steps_ps)
+    ranged = {band: row for band, row in table.items() if band in (0, 1, 30, 31)}
+    fit = fit_summary(corner, ranged, periods, steps_ps)
     fit.update({"probe_period_ps": period_00 * 1e12, "probe_ring_ma": ring_ma, "repeat_ps": repeat_ps,
                 "legs11_runs_ps": (second[0] - first[11]) * 1e12,
+                "band_overlap_pct": {f"{b}/{b + 1}": {"level": join_level(b), "pct": overlaps[b]} for b in overlaps},
+                "band_overlap_min": {"bands": [worst, worst + 1], "pct": overlaps[worst]},
                 "sweep": {run: [{**w, "period": w["period"] * 1e12} for w in found] for run, found in band0.items()},
-                "bands": [{**w, "label": list(w["label"]), "period": w["period"] * 1e12} for w in ends]})
+                "bands": [{**w, "label": list(w["label"]), "period": w["period"] * 1e12} for w in ends + inner]})
     (sr.workdir() / "dco_fit.json").write_text(json.dumps(fit, indent=1, default=str))
 
-    sr.report(fmin_ghz=1e-9 / table[31][1], fmax_ghz=1e-9 / table[0][0], band_overlap_pct=min(overlaps),
-              fine_step_min_ps=float(steps_ps.min()), fine_step_max_ps=float(steps_ps.max()),
-              fine_reversals=int(np.sum(steps_ps <= 0)), repeat_error_ps=repeat_ps)
+    print(f"least band overlap at bands {worst}/{worst + 1}: "
+          + ", ".join(f"{b}/{b + 1} {pct:.1f} %" for b, pct in overlaps.items()), file=sys.stderr)
+    sr.report(fmin_ghz=1e-9 / table[31][1], fmax_ghz=1e-9 / table[0][0], band_overlap_pct=overlaps[worst],
+              band_overlap_min_band=worst, fine_step_min_ps=float(steps_ps.min()),
+              fine_step_max_ps=float(steps_ps.max()), fine_reversals=int(np.sum(steps_ps <= 0)),
+              repeat_error_ps=repeat_ps)
 
 
 def fit_summary(corner, table, periods, steps_ps):
