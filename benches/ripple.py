@@ -4,11 +4,12 @@ import os
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from periodjitter import JitterError, edges  # noqa: E402
+from periodjitter import JitterError, edges, periods  # noqa: E402
 from spicerun import SimulationError, corner, header, read_wrdata, run  # noqa: E402
 
 TARGET_PERIOD = 1 / 3.0e9
@@ -30,8 +31,7 @@ CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist
 # from its first full cycle, so every run reads the edges from SETTLED on. The two band runs stop at
 # COARSE_STOP and the trial run of the fine code at SLOPE_STOP. The run at mid fine code lasts PATTERN
 # periods and a half after SETTLED. The ripple run holds the rail at the sine's crest until QUIET_STOP,
-# measures its period and numerical floor over the first PATTERN periods after SETTLED, then lets the sine
-# run for the window.
+# measures its period over the first PATTERN periods after SETTLED, then lets the sine run for the window.
 START = 100e-12
 SETTLED = 0.3e-9
 COARSE_STOP = 1.4e-9
@@ -39,8 +39,11 @@ SLOPE_STOP = 1.6e-9
 QUIET_STOP = 3.4e-9
 RIPPLE_WINDOW = 0.5 / RIPPLE_HZ
 # The prescaler divides by 8, so the load on out repeats every 8 periods, and single periods differ by about
-# 0.35 ps in that pattern. A mean over 8 periods takes every phase once.
+# 0.35 ps in that pattern. A mean over 8 periods takes every phase once, and the ripple fit carries the
+# pattern as its own term.
 PATTERN = 8
+# The fit needs most of the half ripple period to place the sine's phase.
+MINIMUM_SPAN = 0.4 / RIPPLE_HZ
 # Fine legs that move the period as far as one band, to size the first fine step: about 62 at tt and 71 at ss
 # near 3.0 GHz.
 LEGS_PER_BAND = 66
@@ -229,11 +232,77 @@ def mean_period(found, start, name, count=None):
     return float(np.diff(found).mean())
 
 
+def vdco_nodes():
+    """LDO nodes that sit on vdco at DC: reached from its vdco port through resistors alone, and carrying
+    nothing else but capacitors and gates."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    found = re.search(r"^\.subckt\s+ldo\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise SimulationError("no .subckt ldo in the netlist")
+    ports = found.group(1).split()
+    if len(ports) != 5:
+        raise SimulationError(f"the ldo has ports {ports}, expected vdd vss vref en vdco")
+    output = ports[4]
+
+    lines = []
+    for line in found.group(2).splitlines():
+        line = line.split(" $")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and line[0] not in "*$.":
+            lines.append(line)
+
+    # A node is free if no terminal on it carries DC current other than a resistor's.
+    resistors = []
+    direct = set()
+    for line in lines:
+        fields = [field for field in line.split() if "=" not in field]
+        kind = fields[0][0].upper()
+        if kind == "R":
+            resistors.append((fields[1], fields[2]))
+        elif kind == "C":
+            continue
+        elif kind in "NM":
+            direct.update([fields[1], fields[3], fields[4]])
+        elif kind == "X":
+            direct.update(fields[1:-1])
+        else:
+            direct.update(fields[1:3])
+    nodes = {node for pair in resistors for node in pair}
+    free = nodes - direct - set(ports) - {"0"}
+
+    # Each group of free nodes joined by resistors is on vdco if its only way out is the vdco port.
+    kept = set()
+    left = set(free)
+    while left:
+        group, reach, todo = set(), set(), [left.pop()]
+        while todo:
+            node = todo.pop()
+            group.add(node)
+            for a, b in resistors:
+                for near, far in ((a, b), (b, a)):
+                    if near == node:
+                        if far in free and far not in group:
+                            left.discard(far)
+                            todo.append(far)
+                        elif far not in free:
+                            reach.add(far)
+        if reach == {output}:
+            kept |= group
+    return sorted(kept)
+
+
 def lift(state, drop):
-    """LDO state with vdco and the output capacitor raised by drop."""
+    """LDO state with vdco and every node that sits on it at DC (the output capacitor's) raised by drop."""
     lifted = dict(state)
-    for node in ("vdco", "xldo.cout_mid"):
-        lifted[node] += drop
+    lifted["vdco"] += drop
+    for node in vdco_nodes():
+        key = f"xldo.{node}"
+        if key not in state:
+            raise SimulationError(f"the LDO state has no {key}")
+        if abs(state[key] - state["vdco"]) > 1e-3:
+            raise SimulationError(f"{key} sits {(state[key] - state['vdco']) * 1e3:.3f} mV from vdco at DC")
+        lifted[key] += drop
     return lifted
 
 
@@ -325,13 +394,67 @@ def starting_state(band, legs, params, folder, state):
     return lift(state, drop), drop
 
 
-def fit_ripple(times, spans):
-    """Least-squares sine at the ripple frequency with free phase and offset; amplitude and residual spread."""
-    omega = 2 * np.pi * RIPPLE_HZ
-    basis = np.column_stack([np.ones_like(times), np.sin(omega * times), np.cos(omega * times)])
-    coefficients, *_ = np.linalg.lstsq(basis, spans, rcond=None)
-    residual = spans - basis @ coefficients
-    return float(np.hypot(coefficients[1], coefficients[2])), float(np.ptp(residual))
+class RippleError(ValueError):
+    pass
+
+
+class RippleFit(NamedTuple):
+    amplitude: float
+    phase_deg: float
+    pattern: float
+    residual: float
+
+
+def fit_ripple(times, values, sine_start):
+    """Split a series taken once a period into an offset, the prescaler's pattern, a sine at the ripple
+    frequency and what is left.
+
+    The rail is at its crest at sine_start and follows a cosine from there. The phase is how far the series'
+    sine lags that cosine. No drift term is fitted: over half a ripple period a straight line takes most of
+    the sine itself (development runs of 2026-12-22 at ss, against a quiet run from the same state)."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.ndim != 1:
+        raise RippleError(f"{times.shape} times for {values.shape} values")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise RippleError("the series holds NaN or infinite values")
+    if times.size and times[0] < sine_start:
+        raise RippleError(f"a sample at {times[0] * 1e9:g} ns, before the sine starts at {sine_start * 1e9:g} ns")
+    span = times[-1] - times[0] if times.size else 0.0
+    if span < MINIMUM_SPAN or times.size < 4 * PATTERN:
+        raise RippleError(f"{times.size} samples over {span * 1e9:.3g} ns, need {4 * PATTERN} over "
+                          f"{MINIMUM_SPAN * 1e9:.3g} ns")
+
+    # One column for each place in the pattern but the first, which the offset carries.
+    phase = 2 * np.pi * RIPPLE_HZ * (times - sine_start)
+    place = np.arange(times.size) % PATTERN
+    pattern = [(place == k).astype(float) for k in range(1, PATTERN)]
+    basis = np.column_stack([np.ones_like(times), np.cos(phase), np.sin(phase)] + pattern)
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ coefficients
+
+    steps = np.concatenate([[0.0], coefficients[3:]])
+    return RippleFit(amplitude=float(np.hypot(coefficients[1], coefficients[2])),
+                     phase_deg=float(np.degrees(np.arctan2(coefficients[2], coefficients[1]))),
+                     pattern=float(np.ptp(steps)),
+                     residual=float(np.ptp(residual)))
+
+
+def ripple_jitter(edge_times, sine_start):
+    """Period jitter that the rail sine adds, from the rising edges after it starts, with the fit behind it.
+
+    The figure is the peak-to-peak of the period's 10 MHz component over a whole ripple period, plus the
+    peak-to-peak of what the fit leaves. The prescaler's pattern is fitted alongside the sine and left out."""
+    spans = periods(edge_times)
+    found = np.asarray(edge_times, dtype=float)
+    fit = fit_ripple((found[1:] + found[:-1]) / 2, spans, sine_start)
+    return 2 * fit.amplitude + fit.residual, fit
+
+
+def cycle_means(t, v, found):
+    """Mean of v over each period between successive edges."""
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
+    return np.diff(np.interp(found, t, integral)) / np.diff(found)
 
 
 def main():
@@ -343,39 +466,37 @@ def main():
     # LDO state at the crest and at the chosen codes' load, lifted by the start's drop
     state = ldo_state(params, load, folder, crest)
     state, drop = starting_state(band, legs, params, folder, state)
-    found, _, _ = oscillator_run(band, legs, params, folder, "ripple", QUIET_STOP + RIPPLE_WINDOW, STEP,
-                              QUIET_STOP, state, timeout=RIPPLE_TIMEOUT_S)
+    found, t, (vdco,) = oscillator_run(band, legs, params, folder, "ripple", QUIET_STOP + RIPPLE_WINDOW, STEP,
+                                       QUIET_STOP, state, timeout=RIPPLE_TIMEOUT_S)
 
-    # The numerical floor is the spread of one whole pattern of periods before the sine. A straight-line fit
-    # for drift over a single pattern would take part of the pattern for drift and widen the floor, so none is
-    # made. The LDO starts settled, and the mean of vdco over a cycle moves by under 0.1 mV in the quiet stretch.
+    # period at the crest, over one whole pattern before the sine
     quiet_edges = found[(found >= SETTLED) & (found <= QUIET_STOP)][:PATTERN + 1]
     if quiet_edges.size < PATTERN + 1:
         raise SimulationError(f"ripple run: only {quiet_edges.size} edges before the sine, need {PATTERN + 1}")
-    quiet_spans = np.diff(quiet_edges)
-    quiet = float(np.ptp(quiet_spans))
 
     # ripple window
-    found = found[found >= QUIET_STOP]
-    if found.size < 0.8 * RIPPLE_WINDOW / TARGET_PERIOD:
-        raise SimulationError(f"ripple run: only {found.size} edges in the window")
-    spans = np.diff(found)
-    amplitude, residual = fit_ripple((found[1:] + found[:-1]) / 2, spans)
+    window = found[found >= QUIET_STOP]
+    if window.size < 0.8 * RIPPLE_WINDOW / TARGET_PERIOD:
+        raise SimulationError(f"ripple run: only {window.size} edges in the window")
+    jitter, fit = ripple_jitter(window, QUIET_STOP)
+    supply = fit_ripple((window[1:] + window[:-1]) / 2, cycle_means(t, vdco, window), QUIET_STOP)
 
     print(f"band = {band}")
     print(f"fine_legs = {legs}")
-    print(f"period_ps = {quiet_spans.mean() * 1e12:.6g}")
+    print(f"period_ps = {np.diff(quiet_edges).mean() * 1e12:.6g}")
     print(f"dco_current_ma = {load * 1e3:.6g}")
     print(f"start_drop_mv = {drop * 1e3:.6g}")
-    print(f"ripple_amplitude_ps = {amplitude * 1e12:.6g}")
-    print(f"ripple_residual_ps = {residual * 1e12:.6g}")
-    print(f"period_spread_quiet_ps = {quiet * 1e12:.6g}")
-    print(f"period_jitter_pp_ps = {(2 * amplitude + residual - quiet) * 1e12:.6g}")
+    print(f"ripple_amplitude_ps = {fit.amplitude * 1e12:.6g}")
+    print(f"ripple_phase_deg = {fit.phase_deg:.6g}")
+    print(f"ripple_residual_ps = {fit.residual * 1e12:.6g}")
+    print(f"pattern_pp_ps = {fit.pattern * 1e12:.6g}")
+    print(f"vdco_ripple_pp_mv = {2 * supply.amplitude * 1e3:.6g}")
+    print(f"period_jitter_pp_ps = {jitter * 1e12:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, JitterError, OSError, ValueError) as failure:
+    except (SimulationError, JitterError, RippleError, OSError, ValueError) as failure:
         print(f"ripple bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,174 @@
+"""Ripple bench measurement: the sine and pattern fit and the LDO nodes that ride on vdco."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ripple  # noqa: E402
+from periodjitter import JitterError  # noqa: E402
+from ripple import RippleError, cycle_means, fit_ripple, lift, ripple_jitter, vdco_nodes  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "ripple"
+PS = 1e-12
+NS = 1e-9
+START = 3.4 * NS
+PERIOD = 1 / 3.0e9
+OMEGA = 2 * np.pi * ripple.RIPPLE_HZ
+PATTERN = np.array([0.10, -0.15, 0.20, -0.05, 0.00, 0.12, -0.10, -0.12]) * PS
+
+
+def clock(amplitude=0.4 * PS, lag=2.5, pattern=PATTERN, window=50 * NS, extra=None):
+    """Rising edges whose periods follow a sine that lags the rail's cosine by lag, and a pattern.
+
+    Each period is set by the sine at its own midpoint."""
+    found = [START + 0.1 * PS]
+    count = 0
+    while found[-1] < START + window:
+        middle = found[-1] + PERIOD / 2 - START
+        span = (PERIOD + amplitude * np.cos(OMEGA * middle - lag)
+                + pattern[count % pattern.size])
+        if extra is not None:
+            span += extra(count)
+        found.append(found[-1] + span)
+        count += 1
+    return np.array(found)
+
+
+# Known answers
+
+def test_sine_alone_gives_its_peak_to_peak():
+    jitter, fit = ripple_jitter(clock(pattern=np.zeros(8)), START)
+    assert jitter == pytest.approx(0.8 * PS, abs=0.002 * PS)
+    assert fit.amplitude == pytest.approx(0.4 * PS, rel=1e-3)
+    assert fit.residual < 0.002 * PS
+
+
+def test_pattern_is_fitted_out():
+    jitter, fit = ripple_jitter(clock(), START)
+    assert fit.pattern == pytest.approx(0.35 * PS, abs=0.002 * PS)
+    assert jitter == pytest.approx(0.8 * PS, abs=0.002 * PS)
+
+
+def test_twice_the_sine_gives_twice_the_figure():
+    single, _ = ripple_jitter(clock(), START)
+    double, _ = ripple_jitter(clock(amplitude=0.8 * PS), START)
+    assert double == pytest.approx(2 * single, rel=0.01)
+    assert double == pytest.approx(1.6 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("lag", [0.0, 1.0, 2.5, -2.0])
+def test_phase_is_the_lag_behind_the_rail(lag):
+    _, fit = ripple_jitter(clock(lag=lag), START)
+    assert fit.phase_deg == pytest.approx(np.degrees(lag), abs=1.0)
+
+
+def test_swapped_sign_turns_the_phase_half_a_turn():
+    _, fit = ripple_jitter(clock(lag=0.5), START)
+    _, flipped = ripple_jitter(clock(amplitude=-0.4 * PS, lag=0.5), START)
+    assert flipped.amplitude == pytest.approx(fit.amplitude, rel=1e-3)
+    assert (flipped.phase_deg - fit.phase_deg) % 360 == pytest.approx(180, abs=1.0)
+
+
+def test_what_the_fit_leaves_is_added():
+    def spike(count):
+        return 0.1 * PS if count == 70 else 0.0
+    clean, _ = ripple_jitter(clock(), START)
+    jitter, fit = ripple_jitter(clock(extra=spike), START)
+    assert fit.residual == pytest.approx(0.1 * PS, abs=0.005 * PS)
+    assert jitter == pytest.approx(clean + 0.1 * PS, abs=0.01 * PS)
+
+
+def test_supply_series_in_millivolts():
+    times = START + np.arange(0.2, 50, 0.333) * NS
+    volts = 0.6 + 0.5e-3 * np.cos(OMEGA * (times - START) - 0.3)
+    fit = fit_ripple(times, volts, START)
+    assert fit.amplitude == pytest.approx(0.5e-3, rel=1e-3)
+    assert fit.phase_deg == pytest.approx(np.degrees(0.3), abs=0.1)
+
+
+def test_cycle_means_of_a_ramp_and_of_a_full_sine():
+    t = np.linspace(0, 10 * NS, 10001)
+    found = np.array([1.0, 4.0, 7.0]) * NS
+    assert cycle_means(t, 0.6 + 1e6 * t, found) == pytest.approx(0.6 + 1e6 * np.array([2.5, 5.5]) * NS, rel=1e-9)
+    wave = 0.6 + 0.01 * np.sin(2 * np.pi * (t - found[0]) / (3 * NS))
+    assert cycle_means(t, wave, found) == pytest.approx([0.6, 0.6], abs=1e-7)
+
+
+# Inputs that must fail
+
+def test_too_short_a_window_fails():
+    with pytest.raises(RippleError, match="need"):
+        ripple_jitter(clock(window=30 * NS), START)
+
+
+@pytest.mark.parametrize("found", [[], [START + PS, START + 2 * PS], "garbled"])
+def test_missing_or_garbled_edges_fail(found):
+    with pytest.raises((RippleError, JitterError)):
+        ripple_jitter(found, START)
+
+
+def test_edges_out_of_order_or_not_finite_fail():
+    found = clock()
+    swapped = found.copy()
+    swapped[[40, 41]] = swapped[[41, 40]]
+    with pytest.raises(JitterError):
+        ripple_jitter(swapped, START)
+    found[60] = np.nan
+    with pytest.raises(JitterError):
+        ripple_jitter(found, START)
+
+
+def test_edges_before_the_sine_fail():
+    with pytest.raises(RippleError, match="before the sine"):
+        ripple_jitter(clock() - 1 * NS, START)
+
+
+def test_mismatched_series_fails():
+    with pytest.raises(RippleError):
+        fit_ripple(np.arange(100) * NS + START, np.zeros(99), START)
+
+
+# LDO nodes that ride on vdco
+
+def test_output_capacitor_of_the_ldo_is_found(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "spice" / "ldo.sp"))
+    assert vdco_nodes() == ["cout_mid"]
+
+
+def test_renamed_capacitors_behind_resistors_are_found(monkeypatch):
+    # hold_a and hold_b sit behind two resistors and mos_gate is a MOS capacitor's gate. bleed carries a
+    # switch and filtered hangs on vref, so neither moves with vdco.
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "ldo_renamed.sp"))
+    assert vdco_nodes() == ["hold_a", "hold_b", "mos_gate"]
+
+
+def test_lift_raises_vdco_and_its_capacitor_only(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "spice" / "ldo.sp"))
+    state = {"vdco": 0.6129, "vref": 0.6, "xldo.cout_mid": 0.6129, "xldo.bleed_en": 0.14}
+    lifted = lift(state, 0.3e-3)
+    assert lifted["vdco"] == pytest.approx(0.6132)
+    assert lifted["xldo.cout_mid"] == pytest.approx(0.6132)
+    assert lifted["xldo.bleed_en"] == state["xldo.bleed_en"]
+    assert lifted["vref"] == state["vref"]
+
+
+def test_lift_refuses_a_capacitor_node_off_vdco(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "spice" / "ldo.sp"))
+    with pytest.raises(SimulationError, match="from vdco"):
+        lift({"vdco": 0.6129, "xldo.cout_mid": 0.6079}, 0.3e-3)
+    with pytest.raises(SimulationError, match="no xldo.cout_mid"):
+        lift({"vdco": 0.6129}, 0.3e-3)
+
+
+def test_netlist_without_an_ldo_fails(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt nokit_ldo a b\nR1 a b 1k\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(SimulationError, match="no .subckt ldo"):
+        vdco_nodes()
