@@ -37,7 +37,7 @@ lint-rtl:
 
 model-build:
 	mkdir -p $(BUILD)/model
-	for top in model_tb logic_tb phase_step_tb n_step_tb; do \
+	for top in model_tb logic_tb phase_step_tb n_step_tb jitter_tb; do \
 	    verilator --binary --timing --timescale 1ps/1fs -Wno-fatal -Wno-lint -Wno-style --build-jobs 2 \
 	        --top-module $$top -Mdir $(BUILD)/model/obj_$$top -f rtl/files.f -f model/files.f model/$$top.sv \
 	        >$(BUILD)/model/$$top.log 2>&1 || { tail -20 $(BUILD)/model/$$top.log; exit 1; }; \

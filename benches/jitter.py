@@ -1,0 +1,573 @@
+"""Jitter bench: random-jitter estimate at 3.0 GHz from charge kicks, .noise at the ring's bias points, the LDO
+and the reference path, with the bang-bang limit cycle from the model."""
+
+import json
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import jitter_budget as budget  # noqa: E402
+import model as system_model  # noqa: E402
+from dco import clock_pin_load  # noqa: E402
+from loop_decks import N, RAMP, T_REF  # noqa: E402
+from ripple import ldo_state  # noqa: E402
+from spicerun import SimulationError, corner, crossings, header, read_raw, report, run, workdir  # noqa: E402
+
+F0 = N / T_REF
+TARGET = 1 / F0
+BAND_LOW, BAND_HIGH = 1e6, 0.5 / T_REF
+
+# ring runs
+ENABLE = 50e-12
+LOAD_RUN = 1.2e-9             # reads the ring's current at the first guess of the LDO's load
+STATE_RUN = 1.8e-9            # the bias points and the kick plan come from this run
+SETTLE = 0.4e-9
+LOAD_GUESS = 0.3e-3
+FIRST_KICK = 1.2e-9
+CODE_R = "1k"
+
+# Kicks: a triangle of 2 ps, placed at these multiples of the node's own 10-90 % transition time from its
+# crossing, on both edges. The charge of each group is 1 to 5 % of its node's swing charge, so a kick moves an
+# edge by a few tenths of a ps. Kicks of a fifth of that left shifts of 20 to 100 fs under a fit residual of
+# 40 fs, and their signs scattered.
+OFFSETS = (-1.0, -0.4, 0.0, 0.4, 1.0)
+KICK_RISE = 1e-12
+SETTLE_AFTER = 40e-12         # about four stage delays, after which a kicked edge has its lasting shift
+GAP = 60e-12                  # crossings needed between one kick's start and the next kick
+LINEAR_GROUPS = ("fine", "coarse_tap")
+LINEAR_LIMITS = (1.8, 2.2)
+
+# model runs
+SETTLE_CYCLES = 512
+MEASURED_CYCLES = 4096
+SEEDS = {"dco": 11, "ldo": 12, "reference": 13}
+NOISE_FREQUENCIES = (1e5, 1e6, 1e7, 1e8, 1e9)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def groups_for(band):
+    """Node groups of the ring at this band, each with the node that stands for it, its count and kick charge.
+
+    The ring is the enable gate, band coarse pairs (tap and output each), the tap of pair band into the mux,
+    the mux path (five pass-gate levels, two inverters and its output buffer) and eight fine stages. The enable
+    gate is a fine stage's twin and counts with them, and the mux's two inverters count with the coarse taps."""
+    middle = max(1, band // 2)
+    groups = [
+        {"name": "fine", "node": "xdco.n4", "count": 9, "charge": 300e-18},
+        {"name": "mux_out", "node": "xdco.n0", "count": 1, "charge": 300e-18},
+        {"name": "coarse_tap", "node": f"xdco.t{min(middle, band)}", "count": band + 3, "charge": 75e-18},
+        {"name": "mux_pass", "node": f"xdco.xmux.v{band // 4}", "count": 5, "charge": 50e-18},
+    ]
+    if band >= 1:
+        groups.append({"name": "coarse_out", "node": f"xdco.x{middle}", "count": band, "charge": 50e-18})
+    return groups
+
+
+HELD = re.compile(r"^(xdco\.(x\d+|t\d+|n\d+|o1|o2)|xdco\.xmux\.([uvwxyz]\d+|ob)|out)$")
+
+
+# codes
+
+def choose_codes(fit):
+    """Band and fine leg count (with sixteenths) of 3.0 GHz on the fitted T(b, f), fine nearest mid range."""
+    best = None
+    for band in range(32):
+        a, b, c = fit["dco_g2_ps"], fit["dco_g1_ps"], fit["dco_t0_ps"] + band * fit["dco_tc_ps"] - TARGET * 1e12
+        roots = np.roots([a, b, c]) if abs(a) > 1e-12 else np.array([-c / b])
+        for legs in roots[np.isreal(roots)].real:
+            if 0 <= legs <= 119 and (best is None or abs(legs - 60) < abs(best[1] - 60)):
+                best = (band, legs)
+    if best is None:
+        raise BenchError("no band reaches 3.0 GHz on the fitted DCO")
+    band, exact = best
+    legs = int(np.floor(exact))
+    return band, legs, min(int(round((exact - legs) * 16)), 15)
+
+
+def largest_leg_step(fit):
+    """Largest period step of one leg over the fine range, in ps, which the proportional leg is taken to be."""
+    steps = [fit["dco_g1_ps"] + fit["dco_g2_ps"] * (2 * f + 1) for f in (0, 119)]
+    return max(steps)
+
+
+# ring on the LDO
+
+def ring_deck(c, band, legs, state, stop, name, kicks=(), saves=None):
+    vdd = c["vdd"]
+    lines = [f"* jitter bench, {name}", header(["dco"]),
+             f"Vrail vdd 0 dc {vdd}",
+             "Vref vref_source 0 dc {vref}", "Rref vref_source vref {10k*rscale}",
+             f"Ven ldo_en_source 0 dc {vdd}", f"Rldo_en ldo_en_source ldo_en {CODE_R}",
+             "Xldo vdd 0 vref ldo_en vdco_ldo ldo",
+             "Vload vdco_ldo vdco dc 0"]
+    controls = [f"b{k}" for k in range(5)] + [f"f{k}" for k in range(32)]
+    levels = [(band >> k) & 1 for k in range(5)] + system_model.fine_bits(legs)
+    for pin, level in zip(controls, levels):
+        lines += [f"V{pin} {pin}_source 0 dc {vdd * level}", f"R{pin} {pin}_source {pin} {CODE_R}"]
+    lines += ["Vbb bb_source 0 dc 0", f"Rbb bb_source bb_now {CODE_R}",
+              "Vprop prop_source 0 dc 0", f"Rprop prop_source prop_en {CODE_R}",
+              f"Vstart start_source 0 pulse(0 {vdd} {ENABLE:.4g} 15p 15p 1 2)", f"Rstart start_source dco_en {CODE_R}",
+              "Xdco dco_en " + " ".join(controls) + " bb_now prop_en out vdco 0 dco",
+              clock_pin_load()]
+
+    # kicks, one current source a node
+    by_node = {}
+    for kick in kicks:
+        by_node.setdefault(kick["node"], []).append(kick)
+    for k, (node, chosen) in enumerate(by_node.items()):
+        points = ["0 0"]
+        for kick in sorted(chosen, key=lambda item: item["time"]):
+            peak = kick["charge"] / KICK_RISE
+            t = kick["time"]
+            points += [f"{t:.6e} 0", f"{t + KICK_RISE:.6e} {peak:.6e}", f"{t + 2 * KICK_RISE:.6e} 0"]
+        lines.append(f"Ikick{k} 0 {node} pwl({' '.join(points)})")
+
+    # The stopped ring is held at its own levels while the operating point is found, and the LDO at the
+    # state where it carries the running ring's load.
+    start = system_model.stopped_state(band, legs, vdd, state["vdco"])
+    start.update(state)
+    start["vdco_ldo"] = state["vdco"]
+    lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()))
+    saved = "all" if saves is None else " ".join(saves)
+    lines += [".options method=trap rshunt=1e12 klu vntol=1e-5 abstol=1e-10", ".control", "set num_threads=1",
+              "set filetype=binary"]
+    if saves is not None:
+        lines.append(f"save {saved}")
+    lines += [f"tran 1p {stop:.6e} 0 1p", f"write {name}.raw {saved}", "quit", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def ring_run(c, band, legs, state, stop, name, folder, kicks=(), saves=None):
+    run(ring_deck(c, band, legs, state, stop, name, kicks, saves), name, folder)
+    data = read_raw(folder / f"{name}.raw")
+    rising = crossings(data["time"], data["out"], float(np.mean(data["vdco"])) / 2)
+    rising = rising[rising > SETTLE]
+    if rising.size < 3:
+        raise BenchError(f"{name}: {rising.size} rising edges of out after {SETTLE * 1e9:g} ns")
+    return data, rising
+
+
+def window_mean(data, signal, first, last):
+    t = data["time"]
+    inside = (t >= first) & (t <= last)
+    return float(np.trapezoid(data[signal][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def transition_time(t, v, low, high, rising):
+    """Median 10-90 % time of one direction's edges."""
+    swing = high - low
+    begin = crossings(t, v, low + (0.1 if rising else 0.9) * swing, rising)
+    end = crossings(t, v, low + (0.9 if rising else 0.1) * swing, rising)
+    spans = [end[end > b][0] - b for b in begin if np.any(end > b)]
+    spans = [s for s in spans if s < 60e-12]
+    if not spans:
+        raise BenchError("a kicked node shows no full edge")
+    return float(np.median(spans))
+
+
+# kicks
+
+def plan_kicks(data, groups, period, level):
+    """Kick times from the state run's crossings, extended at its last period beyond its end.
+
+    Each kick has a start after which every crossing carries its lasting shift: SETTLE_AFTER past the
+    kicked node's first crossing that the kick can still move. The next kick waits GAP past that start."""
+    t = data["time"]
+    plan = []
+    for group in groups:
+        v = data[group["node"]]
+        group["level"] = level
+        for side, rising in (("rise", True), ("fall", False)):
+            found = crossings(t, v, level, rising)
+            if found.size < 2:
+                raise BenchError(f"{group['node']} does not switch in the state run")
+            width = transition_time(t, v, float(v.min()), float(v.max()), rising)
+            group[f"width_{side}"] = width
+            group[f"last_{side}"] = float(found[-1])
+            for offset in OFFSETS:
+                plan.append({"group": group["name"], "node": group["node"], "side": side,
+                             "offset": offset * width, "charge": group["charge"]})
+    for group in groups:
+        if group["name"] in LINEAR_GROUPS:
+            plan.append({"group": group["name"], "node": group["node"], "side": "rise", "offset": 0.0,
+                         "charge": 2 * group["charge"], "double": True})
+
+    # interleave groups so that neighbouring kicks sit on different nodes
+    order = sorted(range(len(plan)), key=lambda k: (k % len(OFFSETS), k))
+    by_name = {group["name"]: group for group in groups}
+    cursor, kicks = FIRST_KICK, []
+    for k in order:
+        kick = dict(plan[k])
+        group = by_name[kick["group"]]
+        last = group[f"last_{kick['side']}"]
+        steps = np.ceil((cursor - kick["offset"] - last) / period)
+        kick["time"] = last + steps * period + kick["offset"] - KICK_RISE
+        other = "fall" if kick["side"] == "rise" else "rise"
+        edges = [group[f"last_{s}"] + np.arange(-2, 200) * period for s in (kick["side"], other)]
+        edges = np.sort(np.concatenate(edges))
+        reach = kick["time"] - 1.5 * max(group["width_rise"], group["width_fall"])
+        kick["start"] = float(max(edges[edges >= reach][0], kick["time"] + 2 * KICK_RISE) + SETTLE_AFTER)
+        kicks.append(kick)
+        cursor = kick["start"] + GAP
+    return kicks, cursor + period
+
+
+def read_shifts(data, kicks, groups, level):
+    """Lasting shift of each kick from the crossings of every ring node that the run saved."""
+    t = data["time"]
+    series = {}
+    for name, v in data.items():
+        if name in ("time", "vdco") or name.startswith("i("):
+            continue
+        for rising in (True, False):
+            found = crossings(t, v, level, rising)
+            found = found[found > SETTLE]
+            if found.size >= 3:
+                series[(name, rising)] = found
+    starts = [kick["start"] for kick in kicks]
+    spans = [(kick["time"], kick["start"]) for kick in kicks]
+    shifts, residual = budget.lasting_shifts(series, starts, spans, FIRST_KICK)
+
+    # each kick's time from its node's crossing on the kicked side, as it happened
+    for kick, shift in zip(kicks, shifts):
+        found = crossings(t, data[kick["node"]], level, kick["side"] == "rise")
+        centre = kick["time"] + KICK_RISE
+        kick["actual"] = float(centre - found[np.argmin(np.abs(found - centre))])
+        kick["shift"] = float(shift)
+        kick["isf"] = float(shift / kick["charge"])
+    return residual
+
+
+# device noise at the bias points
+
+def noise_deck(c, band, legs, data, held, bias, groups):
+    """The DCO at each bias point, every ring node held by a source at its value in the state run. The noise
+    current of the kicked node flows in its source, which a CCVS turns into the .noise output. The default
+    solver is used, because KLU breaks .noise."""
+    vdd = c["vdd"]
+    t = data["time"]
+    values = [{node: float(np.interp(moment, t, data[node])) for node in held + ["vdco"]} for moment, _ in bias]
+    lines = ["* jitter bench, ring noise at the cycle's bias points", header(["dco"]),
+             f"Vdco vdco 0 dc {values[0]['vdco']:.6g}"]
+    controls = [f"b{k}" for k in range(5)] + [f"f{k}" for k in range(32)]
+    levels = [(band >> k) & 1 for k in range(5)] + system_model.fine_bits(legs)
+    for pin, level in zip(controls, levels):
+        lines += [f"V{pin} {pin}_source 0 dc {vdd * level}", f"R{pin} {pin}_source {pin} {CODE_R}"]
+    lines += ["Vbb bb_source 0 dc 0", f"Rbb bb_source bb_now {CODE_R}",
+              "Vprop prop_source 0 dc 0", f"Rprop prop_source prop_en {CODE_R}",
+              f"Vstart start_source 0 dc {vdd}", f"Rstart start_source dco_en {CODE_R}",
+              "Xdco dco_en " + " ".join(controls) + " bb_now prop_en out vdco 0 dco",
+              clock_pin_load()]
+    kicked = {group["node"] for group in groups}
+    source = {node: f"vhold{k}" for k, node in enumerate(held)}
+    for node in held:
+        extra = " ac 1" if node in kicked else ""
+        lines.append(f"{source[node]} {node} 0 dc {values[0][node]:.6g}{extra}")
+    for k, node in enumerate(sorted(kicked)):
+        lines.append(f"Hsense{k} sense{k} 0 {source[node]} 1")
+    sense = {node: f"sense{k}" for k, node in enumerate(sorted(kicked))}
+
+    lines += [".options rshunt=1e12", ".control", "set num_threads=1"]
+    for k, ((_, node), value) in enumerate(zip(bias, values)):
+        lines += [f"alter {source[name]} dc = {level:.6g}" for name, level in value.items() if name in source]
+        lines.append(f"alter vdco dc = {value['vdco']:.6g}")
+        lines += [f"noise v({sense[node]}) {source[node]} dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g}",
+                  f"setplot noise{2 * k + 1}", f"wrdata bias{k}.txt onoise_spectrum"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def fit_noise(path):
+    """White level and flicker coefficient (S = A + K/f, A^2/Hz) of one bias point's current noise."""
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[0] != len(NOISE_FREQUENCIES):
+        raise BenchError(f"{path}: {table.shape[0]} noise points, expected {len(NOISE_FREQUENCIES)}")
+    frequency, density = table[:, 0], table[:, 1] ** 2
+    if np.any(density <= 0):
+        raise BenchError(f"{path}: no device noise, so the models are silent in .noise")
+    rows = np.column_stack([np.ones_like(frequency), 1 / frequency]) / density[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(rows, np.ones_like(frequency), rcond=None)
+    if white < 0 or flicker < 0:
+        raise BenchError(f"{path}: the noise does not fit a white and a 1/f part ({white:.3g}, {flicker:.3g})")
+    return float(white), float(flicker)
+
+
+# LDO and reference path
+
+def ldo_noise(c, load, folder):
+    """Output noise density of the LDO at the ring's load, V^2/Hz, from 100 kHz to 1 GHz."""
+    vdd = c["vdd"]
+    deck = "\n".join([
+        "* jitter bench, LDO output noise", header(),
+        f"Vrail vdd 0 dc {vdd}",
+        "Vref vref_source 0 dc {vref} ac 1", "Rref vref_source vref {10k*rscale}",
+        f"Ven en_source 0 dc {vdd}", f"Ren en_source en {CODE_R}",
+        "Xldo vdd 0 vref en vdco ldo",
+        f"Iload vdco 0 dc {load:.6g}",
+        ".control", "set num_threads=1",
+        "noise v(vdco) vref dec 10 1e5 1e9",
+        "setplot noise1", "wrdata ldo_noise.txt onoise_spectrum",
+        "quit", ".endc", ".end"])
+    run(deck, "ldo_noise", folder)
+    table = np.loadtxt(folder / "ldo_noise.txt", ndmin=2)
+    if table.shape[0] < 20 or np.any(table[:, 1] <= 0):
+        raise BenchError("LDO noise: no usable spectrum")
+    return table[:, 0], table[:, 1] ** 2
+
+
+def sweep_trip(deck_lines, folder, name, probe, source, low, high, level):
+    """Input of source at which probe crosses level: a coarse DC sweep, then a fine one around the crossing."""
+    for turn, step in enumerate(((high - low) / 500, (high - low) / 50000)):
+        deck = "\n".join(deck_lines + [".control", "set num_threads=1", f"dc {source} {low:.7g} {high:.7g} {step:.4g}",
+                                       f"wrdata {name}{turn}.txt v({probe})", "quit", ".endc", ".end"])
+        run(deck, f"{name}{turn}", folder)
+        table = np.loadtxt(folder / f"{name}{turn}.txt", ndmin=2)
+        found = np.concatenate([crossings(table[:, 0], table[:, 1], level, True),
+                                crossings(table[:, 0], table[:, 1], level, False)])
+        if found.size != 1:
+            raise BenchError(f"{name}: {found.size} switching points")
+        low, high = found[0] - 2 * step, found[0] + 2 * step
+    return float(found[0])
+
+
+def referred_noise(deck_lines, folder, name, output, source, bandwidth):
+    """Input-referred rms voltage: the white floor of the input-referred density over bandwidth.
+
+    The floor is the least density from 10 MHz to 1 GHz, above the flicker corner and below the roll-off of
+    the held stage's gain, which inflates the input-referred density."""
+    deck = "\n".join(deck_lines + [
+        ".control", "set num_threads=1",
+        f"noise {output} {source} dec 10 1e6 1e10", "setplot noise1", f"wrdata {name}.txt inoise_spectrum",
+        "quit", ".endc", ".end"])
+    run(deck, name, folder)
+    table = np.loadtxt(folder / f"{name}.txt", ndmin=2)
+    chosen = (table[:, 0] >= 1e7) & (table[:, 0] <= 1e9)
+    if chosen.sum() < 10 or np.any(table[chosen, 1] <= 0):
+        raise BenchError(f"{name}: no usable input-referred noise")
+    return float(np.sqrt(np.min(table[chosen, 1] ** 2) * bandwidth))
+
+
+def reference_jitter(c, folder, fb_slew):
+    """Timing noise a reference edge adds at the detector: the reference buffer's input-referred noise at its
+    switching point over the 50 ohm-driven edge's slew, and the sense amplifier's over the feedback's."""
+    vdd = c["vdd"]
+    buffer = ["* jitter bench, reference buffer at its switching point", header(),
+              f"Vdd vdd 0 dc {vdd}", "Vin source 0 dc 0 ac 1", "Rsource source refpad 50", "Cpad refpad 0 0.5f",
+              "Xrefbuf refpad clk_ref vdd 0 refbuf", "Cclock_load clk_ref 0 2f",
+              "Vfb fb 0 dc 0", f"Vfb_b fb_b 0 dc {vdd}", "Xsense clk_ref fb fb_b outp outn vdd 0 sense_amp"]
+    trip = sweep_trip(buffer, folder, "refbuf_trip", "clk_ref", "vin", 0.0, vdd, vdd / 2)
+    buffer[3] = f"Vin source 0 dc {trip:.6g} ac 1"
+    # The input crosses the switching region in about one edge time, which sets the noise bandwidth.
+    refbuf = referred_noise(buffer, folder, "refbuf_noise", "v(clk_ref)", "vin", 1 / (2 * RAMP)) / (vdd / RAMP)
+
+    # The latch is held evaluating with both inputs at the input buffers' switching point, where it balances.
+    amplifier = ["* jitter bench, sense amplifier balanced", header(),
+                 f"Vdd vdd 0 dc {vdd}", f"Vclk clk 0 dc {vdd}", "Vinp inp 0 dc 0 ac 1", "Einn inn 0 inp 0 1",
+                 "Xsense clk inp inn outp outn vdd 0 sense_amp", "Xretime outp outn clk bb_now bb vdd 0 retime"]
+    trip = sweep_trip(amplifier, folder, "sense_trip", "xsense.ip2", "vinp", 0.0, vdd, vdd / 2)
+    amplifier[4] = f"Vinp inp 0 dc {trip:.6g} ac 1"
+    amplifier[5] = f"Vinn inn 0 dc {trip:.6g}"
+    amplifier.append(f".nodeset v(outp)={vdd / 2:.4g} v(outn)={vdd / 2:.4g}")
+    # fb and fb_b move apart, so the differential slope is twice one input's.
+    sense = referred_noise(amplifier, folder, "sense_noise", "v(outp,outn)", "vinp",
+                           fb_slew / (2 * vdd)) / (2 * fb_slew)
+    return refbuf, sense
+
+
+# model
+
+def model_run(binary, parameters, name, folder, dco_offsets, reference_offsets):
+    """One jitter_tb run with the given period and reference-edge offsets (ps); the fb edge times (ps)."""
+    np.savetxt(folder / f"{name}_dco.txt", dco_offsets, fmt="%.6f")
+    np.savetxt(folder / f"{name}_ref.txt", reference_offsets, fmt="%.6f")
+    figures = system_model.simulate(binary, {**parameters, "dco_noise_file": f"{name}_dco.txt",
+                                             "ref_noise_file": f"{name}_ref.txt"}, name, folder)
+    edges = np.array([float(fields[1]) for kind, *fields in figures if kind == "fb"])
+    if edges.size != MEASURED_CYCLES:
+        raise BenchError(f"{name}: {edges.size} fb edges, expected {MEASURED_CYCLES}")
+    return (edges - edges[0] - np.arange(edges.size) * T_REF * 1e12) * 1e-12
+
+
+def main():
+    folder = workdir().resolve()
+    c = corner()
+    started = system_model.cpu_seconds()
+    pool = ThreadPoolExecutor(max_workers=2)
+
+    # codes and the model's fits at this corner
+    ldo_fit = system_model.fit_ldo(folder / "ldo")
+    dco_fit, _ = system_model.fit_dco(folder / "dco", ldo_fit["ldo_vout"])
+    band, legs, fraction = choose_codes(dco_fit)
+    build = pool.submit(system_model.build, "jitter_tb", folder)
+
+    # state run at the ring's own load
+    state = ldo_state(c, LOAD_GUESS, folder, c["vdd"])
+    data, rising = ring_run(c, band, legs, state, LOAD_RUN, "load_run", folder, saves=["out", "vdco", "i(vload)"])
+    load = abs(window_mean(data, "i(vload)", rising[0], rising[-1]))
+    state = ldo_state(c, load, folder, c["vdd"])
+    data, rising = ring_run(c, band, legs, state, STATE_RUN, "state_run", folder)
+    period = float(np.mean(np.diff(rising[-5:])))
+    load = abs(window_mean(data, "i(vload)", rising[0], rising[-1]))
+    vdco = window_mean(data, "vdco", rising[0], rising[-1])
+    power = load * vdco
+    level = vdco / 2
+    held = sorted(name for name in data if HELD.match(name))
+    if len(held) < 40:
+        raise BenchError(f"only {len(held)} ring nodes found in the state run")
+    out_slope = float(np.max(np.abs(np.gradient(data["out"], data["time"]))))
+
+    # kicks
+    groups = groups_for(band)
+    for group in groups:
+        if group["node"] not in data:
+            raise BenchError(f"{group['node']} is not a node of the ring")
+    kicks, stop = plan_kicks(data, groups, period, level)
+    saves = sorted(set(held) | {"vdco"})
+    kicked = pool.submit(ring_run, c, band, legs, state, stop, "kick_run", folder, kicks, saves + ["i(vload)"])
+
+    # LDO and reference path beside the kick run
+    supply_f, supply_psd = ldo_noise(c, load, folder)
+    refbuf_sigma, sense_sigma = reference_jitter(c, folder, out_slope)
+    reference_sigma = float(np.hypot(refbuf_sigma, sense_sigma))
+
+    kick_data, _ = kicked.result()
+    residual = read_shifts(kick_data, kicks, groups, level)
+    single = {k["group"]: k for k in kicks if k["side"] == "rise" and k["offset"] == 0.0 and not k.get("double")}
+    double = {k["group"]: k for k in kicks if k.get("double")}
+    ratios = [double[name]["shift"] / single[name]["shift"] for name in LINEAR_GROUPS]
+    if not all(LINEAR_LIMITS[0] <= ratio <= LINEAR_LIMITS[1] for ratio in ratios):
+        raise BenchError(f"kicks are not linear: twice the charge gives {ratios} times the shift")
+
+    # device noise at the kicks' own bias points, placed in the state run's last periods
+    t_state = data["time"]
+    bias = []
+    for kick in kicks:
+        if kick.get("double"):
+            continue
+        found = crossings(t_state, data[kick["node"]], level, kick["side"] == "rise")
+        moment = found[-1] + kick["actual"]
+        if moment > t_state[-1]:
+            moment -= period
+        bias.append((moment, kick["node"]))
+    run(noise_deck(c, band, legs, data, held, bias, groups), "ring_noise", folder)
+    single_kicks = [kick for kick in kicks if not kick.get("double")]
+    for k, kick in enumerate(single_kicks):
+        kick["thermal"], kick["flicker"] = fit_noise(folder / f"bias{k}.txt")
+
+    sets = []
+    for group in groups:
+        chosen = [kick for kick in single_kicks if kick["group"] == group["name"]]
+        sets.append({"name": group["name"], "count": group["count"],
+                     "time": [kick["actual"] for kick in chosen], "isf": [kick["isf"] for kick in chosen],
+                     "thermal": [kick["thermal"] for kick in chosen], "flicker": [kick["flicker"] for kick in chosen],
+                     "edge": [kick["side"] for kick in chosen]})
+    white, flicker = budget.ring_coefficients(period, sets)
+    f0 = 1 / period
+    by_group = {group["name"]: budget.ring_coefficients(period, [group]) for group in sets}
+
+    # open-loop phase noise by source
+    offsets = np.logspace(5, np.log10(BAND_HIGH), 60)
+    thermal_pn, flicker_pn = budget.ring_phase_noise(offsets, F0, white, flicker)
+    supply_level = np.exp(np.interp(np.log(offsets), np.log(supply_f), np.log(supply_psd)))
+    ldo_pn = budget.supply_phase_noise(offsets, supply_level, F0, dco_fit["dco_kv"])
+    reference_pn = budget.sampled_phase_noise(offsets, reference_sigma, 1 / T_REF, F0)
+    floor = budget.thermal_floor(power, F0, 1e6, c["temp"])
+
+    # the model in lock at 3.0 GHz, the proportional leg at the corner's largest leg step
+    binary = build.result()
+    pool.shutdown()
+    parameters = {**dco_fit, **ldo_fit, **system_model.DELAYS, **system_model.DETECTOR, "vdd": c["vdd"],
+                  "rail_pp": 0.0, "rail_hz": 10e6, "rail_phase_deg": 0.0, "rail_step_ps": 100.0,
+                  "lock_timeout_ps": system_model.LOCK_TIMEOUT_PS, "hold_ps": system_model.HOLD_PS,
+                  "seed": 1, "n": N, "track_band": band, "track_legs": legs, "track_fraction": fraction,
+                  "dco_tprop_ps": largest_leg_step(dco_fit), "settle_cycles": SETTLE_CYCLES,
+                  "cycles": MEASURED_CYCLES}
+    dco_count = (SETTLE_CYCLES + MEASURED_CYCLES + 64) * N
+    reference_count = SETTLE_CYCLES + MEASURED_CYCLES + 64
+    quiet_dco, quiet_reference = np.zeros(dco_count), np.zeros(reference_count)
+
+    dco_noise = (budget.noise_sequence(lambda f: np.full(f.shape, 2 * white * TARGET ** 2), F0, dco_count,
+                                       SEEDS["dco"])
+                 + budget.noise_sequence(lambda f: TARGET ** 2 * flicker / f, F0, dco_count, SEEDS["dco"] + 100))
+    supply_of = lambda f: np.exp(np.interp(np.log(f), np.log(supply_f), np.log(supply_psd)))
+    ldo_noise_sequence = budget.noise_sequence(lambda f: (dco_fit["dco_kv"] * TARGET) ** 2 * supply_of(f), F0,
+                                               dco_count, SEEDS["ldo"])
+    reference_noise = np.random.default_rng(SEEDS["reference"]).standard_normal(reference_count) * reference_sigma
+    cases = {"limit_cycle": (quiet_dco, quiet_reference), "dco": (dco_noise, quiet_reference),
+             "ldo": (ldo_noise_sequence, quiet_reference), "reference": (quiet_dco, reference_noise),
+             "all": (dco_noise + ldo_noise_sequence, reference_noise)}
+    rms, spectra = {}, {}
+    for name, (dco_offsets, reference_offsets) in cases.items():
+        samples = model_run(binary, parameters, f"model_{name}", folder, dco_offsets * 1e12,
+                            reference_offsets * 1e12)
+        frequency, spectrum = budget.timing_spectrum(samples, 1 / T_REF)
+        rms[name] = budget.band_rms(frequency, spectrum, BAND_LOW, BAND_HIGH)
+        spectra[name] = (frequency, spectrum)
+    added = {name: float(np.sqrt(max(rms[name] ** 2 - rms["limit_cycle"] ** 2, 0.0)))
+             for name in ("dco", "ldo", "reference")}
+    total_budget = budget.rss({"limit_cycle": rms["limit_cycle"], **added})
+    open_loop = {
+        "dco": budget.integrated_jitter(offsets, thermal_pn + flicker_pn, F0, BAND_LOW, BAND_HIGH),
+        "ldo": budget.integrated_jitter(offsets, ldo_pn, F0, BAND_LOW, BAND_HIGH),
+        "reference": budget.integrated_jitter(offsets, reference_pn, F0, BAND_LOW, BAND_HIGH)}
+
+    # phase noise by source, for the plot and the record
+    def smoothed(frequency, spectrum):
+        edges = np.logspace(np.log10(BAND_LOW), np.log10(BAND_HIGH), 41)
+        centre, level = [], []
+        for low, high in zip(edges[:-1], edges[1:]):
+            chosen = (frequency >= low) & (frequency < high)
+            if chosen.any():
+                centre.append(float(np.sqrt(low * high)))
+                level.append(float(budget.to_dbc(budget.phase_noise_of_timing(spectrum[chosen].mean(), F0))))
+        return {"offset_hz": centre, "dbc_hz": level}
+
+    record = {
+        "kind": "estimate: impulse sensitivity from charge kicks and .noise at the ring's bias points (schematic), "
+                "the limit cycle and loop shaping from the model",
+        "corner": c["name"], "band": band, "legs": legs, "fraction": fraction, "period_ps": period * 1e12,
+        "ring_power_mw": power * 1e3, "thermal_floor_1mhz_dbc": float(budget.to_dbc(floor)),
+        "open_loop": {"offset_hz": offsets.tolist(),
+                      "dco_thermal_dbc_hz": budget.to_dbc(thermal_pn).tolist(),
+                      "dco_flicker_dbc_hz": budget.to_dbc(flicker_pn).tolist(),
+                      "ldo_dbc_hz": budget.to_dbc(ldo_pn).tolist(),
+                      "reference_dbc_hz": budget.to_dbc(reference_pn).tolist()},
+        "closed_loop": {name: smoothed(*spectra[name]) for name in spectra},
+        "rms_ps": {name: value * 1e12 for name, value in rms.items()},
+        "groups": {name: {"white_s2_per_s": value[0], "flicker_d2": value[1]} for name, value in by_group.items()},
+        "kicks": [{key: kick[key] for key in ("group", "node", "side", "offset", "charge", "time", "actual",
+                                               "shift")} for kick in kicks],
+    }
+    (folder / "phase_noise.json").write_text(json.dumps(record, indent=1))
+
+    at_1mhz = lambda values: float(budget.to_dbc(np.interp(1e6, offsets, values)))
+    cpu = system_model.cpu_seconds() - started
+    print("jitter: every figure is an estimate (schematic sensitivities and .noise, with the model's loop)")
+    report(integrated_rms_ps=rms["all"] * 1e12, limit_cycle_rms_ps=rms["limit_cycle"] * 1e12,
+           dco_rms_ps=added["dco"] * 1e12, ldo_rms_ps=added["ldo"] * 1e12, reference_rms_ps=added["reference"] * 1e12,
+           budget_rss_ps=total_budget * 1e12, dco_open_loop_rms_ps=open_loop["dco"] * 1e12,
+           ldo_open_loop_rms_ps=open_loop["ldo"] * 1e12, dco_thermal_1mhz_dbc=at_1mhz(thermal_pn),
+           dco_flicker_1mhz_dbc=at_1mhz(flicker_pn), ldo_1mhz_dbc=at_1mhz(ldo_pn),
+           thermal_floor_1mhz_dbc=float(budget.to_dbc(floor)), ring_power_mw=power * 1e3,
+           reference_edge_jitter_ps=reference_sigma * 1e12, refbuf_edge_jitter_ps=refbuf_sigma * 1e12,
+           sense_edge_jitter_ps=sense_sigma * 1e12, accumulated_jitter_ps=np.sqrt(white * T_REF) * 1e12,
+           proportional_step_ps=largest_leg_step(dco_fit) * N, isf_linearity=min(ratios),
+           isf_fit_residual_ps=residual * 1e12, period_ps=period * 1e12, band=band, legs=legs,
+           kicks=len(kicks), cpu_min=cpu / 60)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, budget.BudgetError, system_model.ModelError, SimulationError, OSError, ValueError) as failure:
+        print(f"jitter bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
