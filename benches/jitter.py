@@ -4,7 +4,6 @@ and the reference path, with the bang-bang limit cycle from the model."""
 import json
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -35,9 +34,11 @@ CODE_R = "1k"
 # crossing, on both edges. The charge of each group is 1 to 5 % of its node's swing charge, so a kick moves an
 # edge by a few tenths of a ps. Kicks of a fifth of that left shifts of 20 to 100 fs under a fit residual of
 # 40 fs, and their signs scattered.
-OFFSETS = (-1.0, -0.4, 0.0, 0.4, 1.0)
+OFFSETS = (-0.7, 0.0, 0.7)
 KICK_RISE = 1e-12
-SETTLE_AFTER = 40e-12         # about four stage delays, after which a kicked edge has its lasting shift
+# A kick moves one edge of the pair, and the pulse width it leaves takes more than a period to relax, so
+# crossings count only from 1.5 periods after the kicked edge. With 40 ps the fit residual was 180 fs.
+SETTLE_PERIODS = 1.5
 GAP = 60e-12                  # crossings needed between one kick's start and the next kick
 LINEAR_GROUPS = ("fine", "coarse_tap")
 LINEAR_LIMITS = (1.8, 2.2)
@@ -178,7 +179,7 @@ def transition_time(t, v, low, high, rising):
 def plan_kicks(data, groups, period, level):
     """Kick times from the state run's crossings, extended at its last period beyond its end.
 
-    Each kick has a start after which every crossing carries its lasting shift: SETTLE_AFTER past the
+    Each kick has a start after which every crossing carries its lasting shift: SETTLE_PERIODS past the
     kicked node's first crossing that the kick can still move. The next kick waits GAP past that start."""
     t = data["time"]
     plan = []
@@ -214,7 +215,7 @@ def plan_kicks(data, groups, period, level):
         edges = [group[f"last_{s}"] + np.arange(-2, 200) * period for s in (kick["side"], other)]
         edges = np.sort(np.concatenate(edges))
         reach = kick["time"] - 1.5 * max(group["width_rise"], group["width_fall"])
-        kick["start"] = float(max(edges[edges >= reach][0], kick["time"] + 2 * KICK_RISE) + SETTLE_AFTER)
+        kick["start"] = float(max(edges[edges >= reach][0], kick["time"] + 2 * KICK_RISE) + SETTLE_PERIODS * period)
         kicks.append(kick)
         cursor = kick["start"] + GAP
     return kicks, cursor + period
@@ -244,6 +245,18 @@ def read_shifts(data, kicks, groups, level):
         kick["shift"] = float(shift)
         kick["isf"] = float(shift / kick["charge"])
     return residual
+
+
+def linearity(double, singles):
+    """Shift of a kick of twice the charge over the single kicks' ISF at the same moment of the edge.
+
+    Earlier kicks move the edges, so the double and its single twin land up to 2 ps apart on a steep ISF,
+    and the single ISF is interpolated to the double's own moment."""
+    singles = sorted(singles, key=lambda k: k["actual"])
+    sensitivity = np.interp(double["actual"], [k["actual"] for k in singles], [k["isf"] for k in singles])
+    if sensitivity == 0:
+        raise BenchError("the single kicks show no shift, so linearity can't be judged")
+    return float(double["shift"] / (sensitivity * singles[0]["charge"]))
 
 
 # device noise at the bias points
@@ -400,13 +413,11 @@ def main():
     folder = workdir().resolve()
     c = corner()
     started = system_model.cpu_seconds()
-    pool = ThreadPoolExecutor(max_workers=2)
 
     # codes and the model's fits at this corner
     ldo_fit = system_model.fit_ldo(folder / "ldo")
     dco_fit, _ = system_model.fit_dco(folder / "dco", ldo_fit["ldo_vout"])
     band, legs, fraction = choose_codes(dco_fit)
-    build = pool.submit(system_model.build, "jitter_tb", folder)
 
     # state run at the ring's own load
     state = ldo_state(c, LOAD_GUESS, folder, c["vdd"])
@@ -431,18 +442,19 @@ def main():
             raise BenchError(f"{group['node']} is not a node of the ring")
     kicks, stop = plan_kicks(data, groups, period, level)
     saves = sorted(set(held) | {"vdco"})
-    kicked = pool.submit(ring_run, c, band, legs, state, stop, "kick_run", folder, kicks, saves + ["i(vload)"])
 
-    # LDO and reference path beside the kick run
+    # LDO and reference path
     supply_f, supply_psd = ldo_noise(c, load, folder)
     refbuf_sigma, sense_sigma = reference_jitter(c, folder, out_slope)
     reference_sigma = float(np.hypot(refbuf_sigma, sense_sigma))
 
-    kick_data, _ = kicked.result()
+    # One simulator process a corner at a time, so that the three corners can share the machine.
+    kick_data, _ = ring_run(c, band, legs, state, stop, "kick_run", folder, kicks, saves + ["i(vload)"])
     residual = read_shifts(kick_data, kicks, groups, level)
     single = {k["group"]: k for k in kicks if k["side"] == "rise" and k["offset"] == 0.0 and not k.get("double")}
     double = {k["group"]: k for k in kicks if k.get("double")}
-    ratios = [double[name]["shift"] / single[name]["shift"] for name in LINEAR_GROUPS]
+    ratios = [linearity(double[name], [k for k in kicks if k["group"] == name and k["side"] == "rise"
+                                       and not k.get("double")]) for name in LINEAR_GROUPS]
     if not all(LINEAR_LIMITS[0] <= ratio <= LINEAR_LIMITS[1] for ratio in ratios):
         raise BenchError(f"kicks are not linear: twice the charge gives {ratios} times the shift")
 
@@ -482,8 +494,7 @@ def main():
     floor = budget.thermal_floor(power, F0, 1e6, c["temp"])
 
     # the model in lock at 3.0 GHz, the proportional leg at the corner's largest leg step
-    binary = build.result()
-    pool.shutdown()
+    binary = system_model.build("jitter_tb", folder)
     parameters = {**dco_fit, **ldo_fit, **system_model.DELAYS, **system_model.DETECTOR, "vdd": c["vdd"],
                   "rail_pp": 0.0, "rail_hz": 10e6, "rail_phase_deg": 0.0, "rail_step_ps": 100.0,
                   "lock_timeout_ps": system_model.LOCK_TIMEOUT_PS, "hold_ps": system_model.HOLD_PS,
