@@ -25,6 +25,18 @@ every corner.
 **Too few edges in the ripple code search.** Bands 8 and 24 are slow at ss (472 and 839 ps), so the search window saw
 three edges. The search measures bands 0 and 8 over a 2.2 ns window.
 
+**Redesign with the gate swung to ground, first attempt.** A second stage loaded by a current source swings the pass
+gate to ground, so 1,900 fins and 900 pF met dropout (8.2 mV), PSRR (21.4 dB), start (72 ns) and margin (88 degrees)
+at ss in the ldo bench. On it the loop bench did not lock at ss, the ripple bench read 12.9 ps at ss, and the model's
+relock with the rail sine took 1.30 us at ss, because the model's transient fit reads only 18.3 dB of rejection at
+10 MHz against 24.6 dB for the 3 nF regulator. Its soft start, an RC on the drive switch, let 23.7 mA through at ss and
+64.8 mA at ff, because once the drive passes the load current the pass gate falls to ground at once. The regulator
+stays as it was, and the redesign is kept apart until its rejection at ss and its enable current are mended.
+
+**Old regulator at the crossings.** At ss, -40 C the regulator does not regulate (vdco 0.263 V), at ff, 125 C,
+0.665 V its light-load loop gain never crosses unity, and at ss with passives at 0.8 its dropout is 25.7 mV. The
+resistor-loaded second stage cannot pull the 16,000-fin gate far enough, which the redesign above addresses.
+
 ## DCO
 
 **Leg step five to ten times too small.** The first fine legs moved the period by 0.03 to 0.05 ps. Velocity
@@ -61,6 +73,11 @@ which we suspect put two breakpoints nearly together. Times are written with twe
 
 **Operating point of the whole DCO fails.** At ff and at band 1 the DC solution gave NaN, and gmin and source
 stepping failed even with .nodeset. The benches start the ring from initial conditions.
+
+**Overlap read where it is largest.** Overlap was read at bands 0/1 and 30/31 only, 54 % at tt, while the inner
+boundaries of the mux tree read 40 %. The coarse step depends on the level at which two taps join in the tree, so the
+bench now reads both ends and the first boundary of every level. A scan at tt found later boundaries of a level up to
+a point lower than the first one.
 
 ## Prescaler, capture and divider
 
@@ -393,6 +410,26 @@ quiet spread is taken (0.36 ps), which makes the reported figure larger.
 
 **Bench cut by its time-out.** A corner takes about 48 minutes of wall time on a loaded machine, so the bench's limit
 is 60 minutes.
+
+**A drift term takes the ripple.** A straight line fitted with the 10 MHz sine over half a ripple period cut the ss
+figure from 0.88 to 0.48 ps and called 0.71 ps drift. The same deck without the sine drifted only 0.03 ps, because
+vdco lags the rail by about 77 degrees and over half a period that part of the response is nearly a line. The bench
+fits no drift term, fits the prescaler's eight-period pattern as its own term, and adds the fit's whole residual, so
+the figure is an upper bound (0.94 ps at ss).
+
+## Jitter estimate
+
+**Noise input named by its node.** The LDO's `.noise` aborted because the analysis named the node vref_source
+instead of the source. It names the source now.
+
+**Kicks lost in the fit.** Charge kicks of 60 aC moved the phase by 20 to 100 fs, no more than the fit's residual.
+The kicks are five times larger, and a double kick checks that they stay linear (1.83 at tt).
+
+**Pulse width not relaxed.** A kick changes one edge's pulse width for more than a period, which gave a residual of
+180 fs. Crossings are counted from 1.5 periods after the kicked edge, and the residual fell to 8 fs.
+
+**No full edge at ff.** At ff the bench stops with "a kicked node shows no full edge". The cause is not found yet,
+so ff has no estimate.
 
 ## CI time
 
