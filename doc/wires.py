@@ -16,6 +16,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from make_datasheet import limit_text
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/amadco.toml"
 ROW_LINE = re.compile(r"^row (\w+), (.*)$")
@@ -198,16 +200,6 @@ def margin(row, value):
     if not sides:
         raise TableError(f"row {row['name']} has no limit")
     return min(sides)
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    parts = []
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}{unit}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}{unit}")
-    return " and ".join(parts) + (", stretch" if row.get("stretch") else "")
 
 
 def number(value):
