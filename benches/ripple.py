@@ -88,15 +88,21 @@ def driver_cells():
     return "\n".join(kept) + "\n"
 
 
-def ldo_nets():
-    """Internal nets of the netlisted ldo, for its initial state."""
+def ldo_subckt():
+    """Ports and body lines of the netlisted ldo."""
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     found = re.search(r"^\.subckt\s+ldo\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not found:
         raise SimulationError("no .subckt ldo in the netlist")
-    ports = set(found.group(1).split())
+    return found.group(1).split(), found.group(2).splitlines()
+
+
+def ldo_nets():
+    """Internal nets of the netlisted ldo, for its initial state."""
+    ports, body = ldo_subckt()
+    ports = set(ports)
     nets = set()
-    for line in found.group(2).splitlines():
+    for line in body:
         fields = line.split()
         if not fields or fields[0][0] in "*$+.":
             continue
@@ -235,17 +241,13 @@ def mean_period(found, start, name, count=None):
 def vdco_nodes():
     """LDO nodes that sit on vdco at DC: reached from its vdco port through resistors alone, and carrying
     nothing else but capacitors and gates."""
-    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    found = re.search(r"^\.subckt\s+ldo\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not found:
-        raise SimulationError("no .subckt ldo in the netlist")
-    ports = found.group(1).split()
+    ports, body = ldo_subckt()
     if len(ports) != 5:
         raise SimulationError(f"the ldo has ports {ports}, expected vdd vss vref en vdco")
     output = ports[4]
 
     lines = []
-    for line in found.group(2).splitlines():
+    for line in body:
         line = line.split(" $")[0].strip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
