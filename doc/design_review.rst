@@ -41,7 +41,7 @@ on the pending list.
      - high
      - P acts in the same cycle through the proportional leg driven by the detector's latch, and the integral
        fraction is dithered by a first-order sigma-delta.
-     - loop bench (period_jitter); the jitter bench for integrated_jitter is not built yet
+     - loop bench (period_jitter), jitter bench (integrated_jitter, an estimate)
    * - R5
      - A lock criterion of 32 alternating decisions is never met by a real limit cycle.
      - high
@@ -208,14 +208,23 @@ bench's transistor runs. Most are answered by later work, and the table says so 
    * - L21
      - Band overlap is measured only at the ends of the band range, where it is largest.
      - medium
-     - None yet.
-     - not built yet
+     - The dco bench reads the overlap at both ends and at the first boundary of every mux level (bands 1/2, 3/4,
+       7/8 and 15/16) and reports the least, with the band where it falls. In the development runs of 2026-12-22
+       (schematic) the least was 39.9 % at tt (3/4), 29.4 % at ss (15/16) and 40.8 % at ff (3/4). A scan of every
+       boundary at tt found later boundaries of a level up to one point lower, and ss was not scanned.
+     - dco bench (band_overlap, band_overlap_min_band), tests/test_dco_bench.py; the later boundaries are on the
+       pending list (band_overlap_interior)
    * - L22
      - The ripple figure fits half a ripple period with no drift term, and a millivolt of LDO drift is about
        0.67 ps of period.
      - medium
-     - None yet.
-     - not built yet
+     - A drift line fitted over the window took 0.71 ps of the sine's own response at ss, because vdco lags the
+       rail by about 77 degrees and half a period of a lagging sine looks like a slope. The same deck with no sine
+       drifted 0.03 ps. The figure is now twice the fitted 10 MHz amplitude plus the prescaler pattern term and the
+       fit's whole peak-to-peak residual, an upper bound that holds any drift: 0.377 ps at tt, 0.936 ps at ss and
+       0.456 ps at ff (schematic, development runs of 2026-12-22).
+     - ripple bench (ripple_jitter), tests/test_ripple_measure.py; the drift itself is not cancelled and is on the
+       pending list (ripple_drift)
    * - L23
      - CI took 65 to 88 minutes on 8 cores against an aim of 30 and a cut at 120.
      - medium
@@ -227,8 +236,10 @@ bench's transistor runs. Most are answered by later work, and the table says so 
    * - L24
      - The 2/3 divider cells are static flops, while the specification names TSPC cells.
      - medium
-     - None yet.
-     - not built yet
+     - The 2/3 cells are TSPC flops with a weak keeper on every node that can float in a long clock phase. Decks of
+       the divider alone divided every modulus 8 to 15 at 4 GHz at tt, ss (125 C) and ff (-40 C), and with a 700 ps
+       clock at tt and ss (schematic, development runs of 2026-12-22).
+     - counters bench (divider_ratios) at every corner
    * - L25
      - An LDO with a few hundred pF cannot meet PSRR and phase margin; about 2 nF is the floor for a 4 mA pass
        device, less for the load the DCO really draws.

@@ -152,6 +152,39 @@ def test_reuse_without_runs_fails(tmp_path):
         wires.run_record(tmp_path, [], 1, "python3 doc/wires.py --reuse", True)
 
 
+def quiet_runs(monkeypatch):
+    monkeypatch.setattr(wires, "run_jobs", lambda jobs, out, workers: None)
+    monkeypatch.setattr(wires, "commit_text", lambda: "commit abc1234")
+
+
+def test_a_second_run_keeps_the_first_for_its_other_benches(tmp_path, monkeypatch):
+    quiet_runs(monkeypatch)
+    first = [{"bench": bench, "label": "tt"} for bench in ("counters", "detector")]
+    wires.run_record(tmp_path, first, 1, "first", False)
+    record = wires.run_record(tmp_path, [{"bench": "detector", "label": "ss"}, {"bench": "ldo", "label": "tt"}],
+                              1, "second", False)
+    assert [(entry["command"], entry["benches"]) for entry in record["runs"]] == [
+        ("first", ["counters"]), ("second", ["detector", "ldo"])]
+    reused = wires.run_record(tmp_path, [], 1, "again", True)
+    assert reused["runs"] == record["runs"] and "tabulated" in reused
+
+
+def test_provenance_names_every_run():
+    record = {"runs": [{"command": "a", "commit": "commit 1", "benches": ["ldo"], "started": "s1", "finished": "f1"},
+                       {"command": "b", "commit": "commit 2", "benches": ["dco", "halt"], "started": "s2",
+                        "finished": "f2"}]}
+    text = wires.provenance(record, "doc/wires.py")
+    assert "- `a` from commit 1, s1 to f1 UTC (benches ldo)" in text
+    assert "- `b` from commit 2, s2 to f2 UTC (benches dco, halt)" in text
+
+
+@pytest.mark.parametrize("content", ["", "{}", '{"runs": []}', '{"runs": [{"command": "a"}]}'])
+def test_unreadable_run_record_fails(tmp_path, content):
+    (tmp_path / "run.json").write_text(content)
+    with pytest.raises(wires.TableError):
+        wires.run_record(tmp_path, [], 1, "again", True)
+
+
 def test_partial_run_names_its_benches():
     note = wires.bench_note(CONFIG, ["ldo"])
     assert note.startswith("This is a partial run. It holds the benches ldo alone")
