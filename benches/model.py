@@ -261,10 +261,12 @@ def simulate(binary, parameters, name, folder):
 def summarise(runs):
     """Worst figures over several model runs."""
     lock, relock, wake, hold_pp, losses, failures, minimum, error_mean = [], [], [], [], 0, 0, [], []
-    changes = set()
+    changes, missed = set(), []
     for figures in runs:
         for kind, *fields in figures:
-            if kind == "lock":
+            if kind == "nolock":
+                missed.append(" ".join(fields))
+            elif kind == "lock":
                 lock.append(float(fields[1]))
             elif kind == "relock":
                 relock.append(float(fields[2]))
@@ -283,6 +285,10 @@ def summarise(runs):
                 error_mean.append(float(fields[0]))
     if len(changes) != 42 or not lock or not wake or not hold_pp or not minimum:
         raise ModelError(f"model runs are incomplete: {len(changes)} N changes, {len(lock)} locks, {len(wake)} wakes")
+
+    # A missed lock is already timed at the time-out in its lock, relock or wake figure.
+    if missed:
+        print(f"model: {len(missed)} waits never locked: " + "; ".join(missed), file=sys.stderr)
     return {"lock_time_us": max(lock) * 1e-6, "relock_time_us": max(relock) * 1e-6, "wake_time_ns": max(wake) * 1e-3,
             "min_period_ps": min(minimum), "hold_period_pp_ps": max(hold_pp), "hold_lock_losses": losses,
             "phase_error_mean_ps": max(error_mean, key=abs), "check_failures": failures}

@@ -45,11 +45,16 @@ module model_tb;
   endtask
 
   // Wait for lock to rise after the given time; returns its delay from that time.
+  // A lock that never comes is named and timed at the time-out, and the tour goes on, so that
+  // the lock, relock or wake row fails on its figure instead of the whole bench stopping.
   task automatic wait_lock(real since, string what, output real delay);
     real deadline = since + lock_timeout;
     while (!(lock && lock_rise >= since) && $realtime < deadline) #(100.0);
-    if (!(lock && lock_rise >= since)) abort({"no lock: ", what});
-    delay = lock_rise - since;
+    if (lock && lock_rise >= since) delay = lock_rise - since;
+    else begin
+      $display("figure nolock %s", what);
+      delay = lock_timeout;
+    end
   endtask
 
   task automatic lock_from_reset(int value);

@@ -94,6 +94,22 @@ def test_summary_takes_the_worst_in_either_order(order):
     assert worst["check_failures"] == 1
 
 
+def test_summary_times_a_missed_lock_at_the_time_out(capsys):
+    timeout = model.LOCK_TIMEOUT_PS
+    figures = run_figures(1.2e6, 0.6e6, 90e3, 280.0)
+    at = next(i for i, line in enumerate(figures) if line[0] == "relock" and line[1:3] == ["9", "10"])
+    figures[at:at + 1] = [["nolock", "N", "9", "to", "10"], ["relock", "9", "10", str(timeout)]]
+    worst = model.summarise([run_figures(1.5e6, 0.8e6, 70e3, 290.0), figures])
+    assert worst["relock_time_us"] == pytest.approx(timeout * 1e-6)
+    assert worst["lock_time_us"] == pytest.approx(1.5)
+    assert "N 9 to 10" in capsys.readouterr().err
+
+
+def test_summary_is_quiet_when_every_wait_locks(capsys):
+    model.summarise([run_figures(1.2e6, 0.6e6, 90e3, 280.0)])
+    assert capsys.readouterr().err == ""
+
+
 def test_summary_fails_when_a_change_is_missing():
     figures = [line for line in run_figures(1e6, 5e5, 5e4, 300.0) if line[0] != "relock" or line[1:3] != ["14", "8"]]
     with pytest.raises(model.ModelError):
