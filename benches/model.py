@@ -288,7 +288,9 @@ def summarise(runs):
 
     # A missed lock is already timed at the time-out in its lock, relock or wake figure.
     if missed:
-        print(f"model: {len(missed)} waits never locked: " + "; ".join(missed), file=sys.stderr)
+        cases = list(dict.fromkeys(missed))
+        print(f"model: {len(missed)} waits in {len(runs)} runs never locked, {len(cases)} cases: " + "; ".join(cases),
+              file=sys.stderr)
     return {"lock_time_us": max(lock) * 1e-6, "relock_time_us": max(relock) * 1e-6, "wake_time_ns": max(wake) * 1e-3,
             "min_period_ps": min(minimum), "hold_period_pp_ps": max(hold_pp), "hold_lock_losses": losses,
             "phase_error_mean_ps": max(error_mean, key=abs), "check_failures": failures}
