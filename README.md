@@ -188,6 +188,8 @@ not built, stands in `signoff/pending`, which CI prints.
 | `make test` | every unit test of the project's own code (pytest) |
 | `make build` | RTL lint and synthesis parse, model compile |
 | `make signoff` | the whole sign-off, every bench at every corner |
+| `make wires` | every bench at every corner with cwire doubled, tabulated beside the normal run in `NORMAL` (default `build/signoff/amadco`) into `doc/wires.md`; `BENCHES=ldo,dco` and `JOBS=4` narrow it. Outside CI |
+| `make crossings` | each block's shortest bench at ss -40 C, ff 125 C 0.665 V and with the passives swapped, into `doc/crossings.md`. Outside CI |
 | `bash .ci/run` | what CI runs: installs, `make test`, `make build`, the whole sign-off |
 
 ## Ports
