@@ -1,7 +1,8 @@
-"""Halt, band change, wake and reset while running, on the DCO and the output path at 3.5 GHz."""
+"""Halt, band change, shortest halt and wake, and a second halt, on the LDO, the DCO and the output path at 3.5 GHz."""
 
+import os
+import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,22 +22,31 @@ LEGS = 120
 EDGE = 20e-12
 PIN_OHMS = 1e3
 
-# Sequence steps. The step from wake to reset holds the gate's opening, its closing and four steady
-# out_clk periods between them at tt, which is all the shortest period reads there.
-WAKE_STEP = 1.4e-9
+# Sequence steps. The logic acts on reference edges (4 ns). A halt released before halted asserts wakes
+# from HALT_STOP on the next edge, so dco_en can be low for one reference period. A start in lock opens
+# the gate with dco_en, and a halt taken on the next edge closes it one reference period later
+# (amadco_sequencer.sv, CLOSE, HALT_STOP and SET_BAND). The logic then waits at least three edges for
+# ack to fall while the ring runs on behind the closed gate, which we shorten to ACK_WAIT.
+REFERENCE_PERIOD = 4e-9
+RUN_STEP = 1.6e-9
 ACK_WAIT = 1.4e-9
-STOPPED_STEP = 0.8e-9
+SHORTEST_HALT = REFERENCE_PERIOD
+SHORTEST_WAKE = REFERENCE_PERIOD
 RING_STOP = 0.6e-9
+TAIL = 0.3e-9
 
 # Loads. The prescaler, capture and divider clock inputs hold 61 fins of gate, about 3.5 fF.
 SPINE_LOAD = 20e-15
 CLOCK_INPUTS = 4e-15
 ACK_LOAD = 1e-15
 
-# Every run starts from zero and settles with the ring stopped before the first enable edge
+# Every run starts from zero with the ring stopped and the LDO at its own DC state, and the rest of the
+# domain settles before the first enable edge.
 RING_START = 0.6e-9
+# vdco may move this much while the stopped domain charges from zero
+SETTLE_DRIFT = 5e-3
 
-# Characterization run
+# Characterization run, which also holds the gate powered up open
 SETTLE_PERIODS = 1
 MEASURED_PERIODS = 1
 PROBE_BAND = 2
@@ -47,6 +57,10 @@ LEGS_WINDOW = 1.1e-9
 LOW_FRACTION = 0.1
 STILL_FRACTION = 0.05
 PULSE_FRACTION = 0.2
+
+# Element letters and how many of their fields after the name are nets
+NET_COUNTS = {"M": 4, "N": 4, "R": 2, "C": 2, "L": 2, "V": 2, "I": 2, "D": 2, "Q": 3, "E": 4, "G": 4,
+              "F": 2, "H": 2, "B": 2, "S": 4, "W": 2}
 
 
 def fine_codes(legs):
@@ -86,16 +100,104 @@ def drive(events, stop):
     return lines
 
 
+def subckt_nets(text, name, depth=0):
+    """Ports and internal nets of one subcircuit in a netlist, with the nets inside its own subcircuits.
+
+    A subcircuit that the netlist does not define adds no inner nets. Its nodes start from zero, and the
+    check on vdco before the first enable edge catches a kick."""
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise SimulationError(f"no .subckt {name} in the netlist")
+    if depth > 8:
+        raise SimulationError(f"subcircuit {name} nests too deep")
+    ports = [port for port in found.group(1).split() if "=" not in port]
+    lines = []
+    for line in found.group(2).splitlines():
+        line = line.split("$")[0].split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and line[0] not in "*.":
+            lines.append(line)
+
+    nets, inner = set(), set()
+    for line in lines:
+        fields = [field for field in re.sub(r"[()]", " ", line).split() if "=" not in field]
+        kind = fields[0][0].upper()
+        if kind == "X":
+            nets.update(fields[1:-1])
+            try:
+                _, below = subckt_nets(text, fields[-1], depth + 1)
+            except SimulationError as missing:
+                if "no .subckt" not in str(missing):
+                    raise
+                below = []
+            inner.update(f"{fields[0].lower()}.{net}" for net in below)
+        elif kind in NET_COUNTS:
+            nets.update(fields[1:1 + NET_COUNTS[kind]])
+        else:
+            raise SimulationError(f"{name}: cannot read the nets of {line!r}")
+    return ports, sorted((nets - set(ports) - {"0", "gnd"}) | inner)
+
+
+def ldo_nets():
+    """Internal nets of the netlisted ldo, whatever its design calls them."""
+    try:
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    except KeyError:
+        raise SimulationError("SIGNOFF_NETLIST is not set; run the bench through signoff") from None
+    ports, nets = subckt_nets(text, "ldo")
+    if len(ports) != 5:
+        raise SimulationError(f"the ldo has ports {ports}, expected vdd vss vref en vdco")
+    return nets
+
+
+def ldo_lines():
+    """The LDO on the rail, with vref through its resistance and en high."""
+    return [
+        "Vref vref_src 0 {vref}",
+        "Rref vref_src vref {10k*rscale}",
+        "Vldo_en ldo_en_src 0 {vdd}",
+        f"Rldo_en ldo_en_src ldo_en {PIN_OHMS}",
+        "Xldo vdd 0 vref ldo_en vdco ldo",
+    ]
+
+
+def read_printed(log, probes):
+    """Values that an ngspice print wrote, one 'name = value' a line."""
+    values = {}
+    for probe in probes:
+        found = re.search(rf"^{re.escape(probe.lower())}\s*=\s*(\S+)", log, re.M)
+        if not found:
+            raise SimulationError(f"{probe} not printed")
+        values[probe] = float(found.group(1))
+    return values
+
+
+def ldo_state():
+    """DC state of the LDO alone with the domain stopped, to start every run from.
+
+    ngspice finds no operating point for the whole deck, and a zero start kicks the pass gate, so the
+    runs start from this state with uic. The stopped domain draws only its leakage, which we leave out.
+    """
+    nets = ldo_nets()
+    probes = ["v(vdco)", "v(vref)", "v(ldo_en)"] + [f"v(xldo.{net})" for net in nets]
+    deck = ["* halt bench, LDO state", header(), "Vdd vdd 0 {vdd}"] + ldo_lines() + [
+        ".control", "set num_threads=1", "op", "print " + " ".join(probes), "quit", ".endc", ".end"]
+    values = read_printed(run("\n".join(deck), "ldo_state"), probes)
+    state = {probe[2:-1]: value for probe, value in values.items()}
+    if abs(state["vdco"] - corner()["vref"]) > 0.05:
+        raise SimulationError(f"LDO state: vdco {state['vdco']:.4f} V with the domain stopped")
+    return state
+
+
 def dco_instance():
     fine = " ".join(f"f{k}" for k in range(32))
     return f"Xdco dco_en b0 b1 b2 b3 b4 {fine} bb_now prop_en dco_out vdco 0 dco"
 
 
-def common_lines():
-    """Supplies, the DCO and the output path into the spine load."""
-    return [
-        "Vdd vdd 0 {vdd}",
-        "Vdco vdco 0 {vref}",
+def common_lines(state):
+    """Supplies, the LDO, the DCO and the output path into the spine load, the LDO at its DC state."""
+    return ["Vdd vdd 0 {vdd}"] + ldo_lines() + [
         dco_instance(),
         f"Cclock_inputs dco_out 0 {CLOCK_INPUTS}",
         "Xgate dco_out gate_en dco_en ack gate_out vdco 0 outgate",
@@ -104,15 +206,12 @@ def common_lines():
         f"Cspine out_clk 0 {SPINE_LOAD}",
         "Xshift_ack ack ack_vdd vdco vdd 0 lvlshift",
         f"Cack ack_vdd 0 {ACK_LOAD}",
+        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in state.items()),
     ]
 
 
 def transient(lines, stop, probes, name):
-    """One transient at a 1 ps maximum step; returns time and the probed waveforms.
-
-    ngspice finds no operating point for the DCO at the cold corner, so every run starts from zero
-    (uic) and the ring settles while it is stopped.
-    """
+    """One transient at a 1 ps maximum step from the given state; returns time and the probed waveforms."""
     # KLU with the looser vntol and abstol moved no edge by more than 0.06 ps, against 12 ps of margin on
     # the shortest out_clk period.
     deck = [f"* halt bench, {name}", header(PARENTS)] + lines + [
@@ -140,34 +239,71 @@ def ring_periods(time, wave, level, start, stop):
     return np.diff(rises)[SETTLE_PERIODS:SETTLE_PERIODS + MEASURED_PERIODS]
 
 
-def characterize():
-    """Period at two bands with no legs, and the reach of all 120 legs, in one run.
+def gate_state(closed=True):
+    """The gate's flops at power-up: closed, as after any earlier halt or reset, or open."""
+    low = ["qa", "qb", "qg", "mg"]
+    high = ["sa", "sb", "sg", "mgb"]
+    if not closed:
+        low, high = high, low
+    return ".ic " + " ".join([f"v(xgate.{node})=0" for node in low] +
+                             [f"v(xgate.{node})={corner()['vref']}" for node in high])
 
-    The ring runs at PROBE_BAND with no legs, the legs switch in while it runs, then the ring stops,
-    moves to band 0 and runs again. The fine codes may move while the ring runs, the band may not.
+
+def settled_start(time, waves, rail, vdco):
+    """The ring and out_clk rest low before the first enable edge, and vdco has held its DC state."""
+    settling = (RING_START - 0.1e-9, RING_START)
+    if not (low_and_still(time, waves["dco_out"], vdco, *settling)
+            and low_and_still(time, waves["out_clk"], rail, *settling)):
+        raise SimulationError("DCO output or out_clk had not settled low before the first enable edge")
+    before = time <= RING_START
+    drift = np.abs(waves["vdco"][before] - vdco).max()
+    if drift > SETTLE_DRIFT:
+        raise SimulationError(f"vdco moved {drift * 1e3:.2f} mV from the LDO state before the first enable edge")
+
+
+def characterize(state):
+    """Period at two bands with no legs and the reach of all 120 legs in one run, with the gate powered up open.
+
+    The ring starts at band 0, the fastest, stops, moves to PROBE_BAND and runs again, and the legs switch
+    in while it runs. The fine codes may move while the ring runs, the band may not. gate_en stays low
+    throughout, so the clear must close the gate and drop ack before the ring starts, and no DCO pulse may
+    reach out_clk. Returns the fastest period, the steps a band and a leg, ack held low, and the pulses.
     """
-    legs_at = RING_START + PROBE_WINDOW
-    stop_at = legs_at + LEGS_WINDOW
+    rail = corner()["vdd"]
+    vdco = state["vdco"]
+    stop_at = RING_START + PROBE_WINDOW
     restart = stop_at + 0.3e-9
+    legs_at = restart + PROBE_WINDOW
+    end = legs_at + LEGS_WINDOW
     events = [
-        (0.0, pin_levels(PROBE_BAND, 0, 0) | {"gate_en": 0}),
-        (RING_START, pin_levels(PROBE_BAND, 0, 1) | {"gate_en": 0}),
+        (0.0, pin_levels(0, 0, 0) | {"gate_en": 0}),
+        (RING_START, pin_levels(0, 0, 1) | {"gate_en": 0}),
+        (stop_at, pin_levels(0, 0, 0) | {"gate_en": 0}),
+        (stop_at + 0.15e-9, pin_levels(PROBE_BAND, 0, 0) | {"gate_en": 0}),
+        (restart, pin_levels(PROBE_BAND, 0, 1) | {"gate_en": 0}),
         (legs_at, pin_levels(PROBE_BAND, LEGS, 1) | {"gate_en": 0}),
-        (stop_at, pin_levels(PROBE_BAND, LEGS, 0) | {"gate_en": 0}),
-        (stop_at + 0.15e-9, pin_levels(0, 0, 0) | {"gate_en": 0}),
-        (restart, pin_levels(0, 0, 1) | {"gate_en": 0}),
     ]
-    end = restart + PROBE_WINDOW
-    time, waves = transient(common_lines() + drive(events, end), end, ["dco_out"], "characterize")
-    level = corner()["vref"] / 2
-    slow = ring_periods(time, waves["dco_out"], level, RING_START, legs_at).mean()
-    slow_full = ring_periods(time, waves["dco_out"], level, legs_at, stop_at).mean()
-    fast = ring_periods(time, waves["dco_out"], level, restart, end).mean()
+    probes = ["dco_out", "out_clk", "ack_vdd", "vdco"]
+    lines = common_lines(state) + drive(events, end) + [gate_state(closed=False)]
+    time, waves = transient(lines, end, probes, "characterize")
+    settled_start(time, waves, rail, vdco)
+
+    level = vdco / 2
+    fast = ring_periods(time, waves["dco_out"], level, RING_START, stop_at).mean()
+    slow = ring_periods(time, waves["dco_out"], level, restart, legs_at).mean()
+    slow_full = ring_periods(time, waves["dco_out"], level, legs_at, end).mean()
     band_step = (slow - fast) / PROBE_BAND
     leg_step = (slow_full - slow) / LEGS
     if band_step <= 0 or leg_step <= 0:
         raise SimulationError(f"DCO periods do not grow with band or legs: {fast:.4e} {slow:.4e} {slow_full:.4e} s")
-    return fast, band_step, leg_step
+
+    before = (time > RING_START - 0.1e-9) & (time < RING_START)
+    ack_low = bool(np.all(waves["ack_vdd"][before] < LOW_FRACTION * rail)) and \
+        low_and_still(time, waves["ack_vdd"], rail, RING_START, end)
+    # the zero start itself can blip out_clk, so pulses count from just before the ring starts
+    after = time >= RING_START - 0.1e-9
+    pulses = len(pulse_starts(time[after], waves["out_clk"][after], rail))
+    return fast, band_step, leg_step, int(ack_low), pulses
 
 
 def operating_point(fast, band_step, leg_step):
@@ -182,21 +318,21 @@ def operating_point(fast, band_step, leg_step):
 
 
 def sequence(band, legs):
-    """Running at a slower band, halt, band change while stopped, wake at 3.5 GHz, reset while running.
+    """Running at a slower band, halt, the shortest halt with a band change, wake at 3.5 GHz with the gate
+    open, and a second halt after the shortest wake.
 
-    The logic acts on reference edges and waits three of them for ack. We shorten each wait to
-    ACK_WAIT and each halted step to STOPPED_STEP to keep the run short, because the ring only runs
-    on behind a closed gate, or stands still, in the time left out. The order is kept: nothing moves
-    until ack has fallen, which the bench checks.
+    The band moves halfway through the stop. A real halt keeps the band and a band change keeps dco_en low
+    for two reference periods, so this stop is shorter than either. Nothing moves until ack has fallen,
+    which the bench checks.
     """
     start = RING_START
-    halt = start + 1.6e-9
+    halt = start + RUN_STEP
     stop = halt + ACK_WAIT
-    move = stop + STOPPED_STEP
-    wake = move + STOPPED_STEP
-    reset = wake + WAKE_STEP
-    reset_stop = reset + ACK_WAIT
-    end = reset_stop + 0.3e-9
+    move = stop + SHORTEST_HALT / 2
+    wake = stop + SHORTEST_HALT
+    second_halt = wake + SHORTEST_WAKE
+    second_stop = second_halt + ACK_WAIT
+    end = second_stop + RING_STOP + TAIL
     slower = band + SLOWER_BANDS
     events = [
         (0.0, pin_levels(slower, legs, 0) | {"gate_en": 0}),
@@ -205,44 +341,12 @@ def sequence(band, legs):
         (stop, pin_levels(slower, legs, 0) | {"gate_en": 0}),
         (move, pin_levels(band, legs, 0) | {"gate_en": 0}),
         (wake, pin_levels(band, legs, 1) | {"gate_en": 1}),
-        (reset, pin_levels(band, legs, 1) | {"gate_en": 0}),
-        (reset_stop, pin_levels(band, legs, 0) | {"gate_en": 0}),
+        (second_halt, pin_levels(band, legs, 1) | {"gate_en": 0}),
+        (second_stop, pin_levels(band, legs, 0) | {"gate_en": 0}),
     ]
-    times = {"start": start, "halt": halt, "stop": stop, "move": move, "wake": wake, "reset": reset,
-             "reset_stop": reset_stop, "end": end}
+    times = {"start": start, "halt": halt, "stop": stop, "move": move, "wake": wake, "second_halt": second_halt,
+             "second_stop": second_stop, "end": end}
     return events, times
-
-
-def gate_state(closed=True):
-    """The gate's flops at power-up: closed, as after any earlier halt or reset, or open."""
-    low = ["qa", "qb", "qg", "mg"]
-    high = ["sa", "sb", "sg", "mgb"]
-    if not closed:
-        low, high = high, low
-    return ".ic " + " ".join([f"v(xgate.{node})=0" for node in low] +
-                             [f"v(xgate.{node})={corner()['vref']}" for node in high])
-
-
-def open_start(band, legs):
-    """The gate powers up open with dco_en and gate_en low; the ring then starts with gate_en still low.
-
-    The clear must close the gate and drop ack before the ring starts, and no DCO pulse may reach out_clk."""
-    rail = corner()["vdd"]
-    end = RING_START + 1.5e-9
-    events = [(0.0, pin_levels(band, legs, 0) | {"gate_en": 0}),
-              (RING_START, pin_levels(band, legs, 1) | {"gate_en": 0})]
-    probes = ["dco_out", "out_clk", "ack_vdd"]
-    lines = common_lines() + drive(events, end) + [gate_state(closed=False)]
-    time, waves = transient(lines, end, probes, "open_start")
-    if len(crossings(time, waves["dco_out"], corner()["vref"] / 2)) < 3:
-        raise SimulationError("the ring did not start in the open-gate run")
-    before = (time > RING_START - 0.1e-9) & (time < RING_START)
-    ack_low = bool(np.all(waves["ack_vdd"][before] < LOW_FRACTION * rail)) and \
-        low_and_still(time, waves["ack_vdd"], rail, RING_START, end)
-    # the zero start itself can blip out_clk, so pulses count from just before the ring starts
-    after = time >= RING_START - 0.1e-9
-    pulses = len(pulse_starts(time[after], waves["out_clk"][after], rail))
-    return int(ack_low), pulses
 
 
 def pulse_starts(time, wave, rail):
@@ -263,48 +367,59 @@ def pulse_starts(time, wave, rail):
 def low_and_still(time, wave, rail, start, stop):
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 10:
-        raise SimulationError(f"no samples in the halted window {start:.3e} to {stop:.3e} s")
+        raise SimulationError(f"no samples in the window {start:.3e} to {stop:.3e} s")
     segment = wave[inside]
     return segment.max() < LOW_FRACTION * rail and np.ptp(segment) < STILL_FRACTION * rail
 
 
+def supply_steps(time, vdco, times):
+    """vdco's rise over the stop and its dip after the wake, both in volts.
+
+    The rise runs from dco_en falling to the wake, the dip from its level at the wake to its lowest
+    point before the second dco_en falls."""
+    def window(start, stop):
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 10:
+            raise SimulationError(f"no vdco samples between {start:.3e} and {stop:.3e} s")
+        return vdco[inside]
+
+    at_stop = np.interp(times["stop"], time, vdco)
+    at_wake = np.interp(times["wake"], time, vdco)
+    rise = window(times["stop"], times["wake"]).max() - at_stop
+    dip = at_wake - window(times["wake"], times["second_stop"]).min()
+    return rise, dip
+
+
 def main():
     rail = corner()["vdd"]
-    vdco = corner()["vref"]
-    fast, band_step, leg_step = characterize()
+    state = ldo_state()
+    vdco = state["vdco"]
+    fast, band_step, leg_step, ack_low, pulses = characterize(state)
     band, legs = operating_point(fast, band_step, leg_step)
 
-    # the open-gate start runs beside the sequence
-    pool = ThreadPoolExecutor(max_workers=1)
-    open_job = pool.submit(open_start, band, legs)
     events, times = sequence(band, legs)
-    probes = ["dco_out", "out_clk", "ack_vdd", "gate_en", "dco_en"]
-    lines = common_lines() + drive(events, times["end"]) + [gate_state()]
+    probes = ["dco_out", "out_clk", "ack_vdd", "gate_en", "dco_en", "vdco"]
+    lines = common_lines(state) + drive(events, times["end"]) + [gate_state()]
     time, waves = transient(lines, times["end"], probes, "sequence")
-
-    # the ring and out_clk have settled low before the first enable edge
-    settling = (RING_START - 0.1e-9, RING_START)
-    if not (low_and_still(time, waves["dco_out"], vdco, *settling)
-            and low_and_still(time, waves["out_clk"], rail, *settling)):
-        raise SimulationError("DCO output or out_clk had not settled low before the first enable edge")
+    settled_start(time, waves, rail, vdco)
 
     # the logic moves nothing until ack has followed the gate
     ack_falls = crossings(time, waves["ack_vdd"], rail / 2, rising=False)
     ack_rises = crossings(time, waves["ack_vdd"], rail / 2)
-    for close, stop in (("halt", "stop"), ("reset", "reset_stop")):
+    for close, stop in (("halt", "stop"), ("second_halt", "second_stop")):
         if not np.any((ack_falls > times[close]) & (ack_falls < times[stop])):
             raise SimulationError(f"ack did not fall between {close} and dco_en falling")
-    for open_at, close in (("start", "halt"), ("wake", "reset")):
+    for open_at, close in (("start", "halt"), ("wake", "second_halt")):
         if not np.any((ack_rises > times[open_at]) & (ack_rises < times[close])):
             raise SimulationError(f"ack did not rise after {open_at}")
 
-    # the ring runs at the 3.5 GHz point after the wake
-    settled = ring_periods(time, waves["dco_out"], vdco / 2, times["wake"], times["reset"])
+    # the ring runs near the 3.5 GHz point after the wake
+    settled = ring_periods(time, waves["dco_out"], vdco / 2, times["wake"], times["second_halt"])
     if abs(settled.mean() / TARGET_PERIOD - 1) > 0.03:
         raise SimulationError(f"ring period after wake is {settled.mean():.4e} s, not near 3.5 GHz")
 
     # every pulse of out_clk after settling, runts included
-    after = time >= settling[0]
+    after = time >= RING_START - 0.1e-9
     starts = pulse_starts(time[after], waves["out_clk"][after], rail)
     if len(starts) < 6:
         raise SimulationError(f"only {len(starts)} out_clk pulses in the whole run")
@@ -313,15 +428,15 @@ def main():
     # halted once the last edge has left the ring, until the wake; out_clk low whenever stopped
     halted = (times["stop"] + RING_STOP, times["wake"])
     stopped = (low_and_still(time, waves["dco_out"], vdco, *halted)
+               and low_and_still(time, waves["dco_out"], vdco, times["second_stop"] + RING_STOP, times["end"])
                and low_and_still(time, waves["out_clk"], rail, times["stop"], times["wake"])
-               and low_and_still(time, waves["out_clk"], rail, times["reset_stop"], times["end"]))
+               and low_and_still(time, waves["out_clk"], rail, times["second_stop"], times["end"]))
+    rise, dip = supply_steps(time, waves["vdco"], times)
 
     print(f"# band {band}, legs {legs}, period after wake {settled.mean() * 1e12:.2f} ps, "
-          f"{len(starts)} out_clk pulses", file=sys.stderr)
-    report(stopped_low=int(stopped), min_period_ps=periods.min() * 1e12, wake_period_ps=settled.mean() * 1e12)
-
-    ack_low, pulses = open_job.result()
-    pool.shutdown()
+          f"{len(starts)} out_clk pulses, vdco {vdco * 1e3:.2f} mV at the start", file=sys.stderr)
+    report(stopped_low=int(stopped), min_period_ps=periods.min() * 1e12, wake_period_ps=settled.mean() * 1e12,
+           stop_rise_mv=rise * 1e3, wake_dip_mv=dip * 1e3)
     report(open_start_ack_low=ack_low, open_start_pulses=pulses)
 
 

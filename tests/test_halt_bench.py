@@ -1,0 +1,171 @@
+"""Halt bench measurements: pulses, rest, ring periods, the LDO's nets and the sequence's timing."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import halt  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "halt"
+PS = 1e-12
+NS = 1e-9
+RAIL = 0.7
+STEP = 1 * PS
+
+
+def square(period, stop, high=RAIL, start=0.0, edge=20 * PS):
+    """Trapezoid clock on a 1 ps grid, low before start."""
+    time = np.arange(0.0, stop, STEP)
+    phase = np.mod(time - start, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    wave = high * (rise - fall)
+    wave[time < start] = 0.0
+    return time, wave
+
+
+# pulse_starts
+
+def test_every_pulse_of_a_clock_is_found_a_period_apart():
+    time, wave = square(285 * PS, 3 * NS, start=0.1 * NS)
+    starts = halt.pulse_starts(time, wave, RAIL)
+    assert len(starts) == 11
+    assert np.diff(starts) == pytest.approx(285 * PS, abs=0.01 * PS)
+
+
+def test_a_runt_counts_as_a_pulse():
+    time, wave = square(285 * PS, 1 * NS, start=0.1 * NS)
+    runt = (time > 0.8 * NS) & (time < 0.83 * NS)
+    wave[time >= 0.7 * NS] = 0.0
+    wave[runt] = 0.25 * RAIL
+    starts = halt.pulse_starts(time, wave, RAIL)
+    assert len(starts) == 4
+    assert starts[-1] == pytest.approx(0.8 * NS, abs=1.5 * PS)
+
+
+def test_a_pulse_that_never_falls_low_counts_once():
+    time = np.arange(0.0, 1 * NS, STEP)
+    wave = np.where(time > 0.2 * NS, 0.5 * RAIL, 0.0)
+    wave[(time > 0.5 * NS) & (time < 0.6 * NS)] = 0.15 * RAIL
+    assert len(halt.pulse_starts(time, wave, RAIL)) == 1
+
+
+# low_and_still
+
+def test_quiet_low_line_passes():
+    time = np.arange(0.0, 1 * NS, STEP)
+    wave = 0.01 * RAIL + 0.01 * RAIL * np.sin(time / (0.1 * NS))
+    assert halt.low_and_still(time, wave, RAIL, 0.2 * NS, 0.8 * NS)
+
+
+def test_line_that_wanders_inside_the_low_band_fails():
+    time = np.arange(0.0, 1 * NS, STEP)
+    wave = np.where(time > 0.5 * NS, 0.08 * RAIL, 0.0)
+    assert not halt.low_and_still(time, wave, RAIL, 0.2 * NS, 0.8 * NS)
+
+
+def test_high_line_fails():
+    time = np.arange(0.0, 1 * NS, STEP)
+    assert not halt.low_and_still(time, np.full(time.size, 0.2 * RAIL), RAIL, 0.2 * NS, 0.8 * NS)
+
+
+def test_empty_window_cannot_pass():
+    time = np.arange(0.0, 1 * NS, STEP)
+    with pytest.raises(SimulationError):
+        halt.low_and_still(time, np.zeros(time.size), RAIL, 2 * NS, 3 * NS)
+
+
+# ring_periods
+
+def test_ring_period_after_the_settling_period():
+    time, wave = square(300 * PS, 2 * NS, high=0.6, start=0.05 * NS)
+    periods = halt.ring_periods(time, wave, 0.3, 0.0, 2 * NS)
+    assert periods.size == halt.MEASURED_PERIODS
+    assert periods == pytest.approx(300 * PS, abs=0.01 * PS)
+
+
+def test_too_few_ring_edges_raise():
+    time, wave = square(300 * PS, 2 * NS, high=0.6, start=0.05 * NS)
+    with pytest.raises(SimulationError):
+        halt.ring_periods(time, wave, 0.3, 0.0, 0.5 * NS)
+
+
+# the LDO's nets, whatever the design
+
+def test_nets_of_the_landed_ldo():
+    ports, nets = halt.subckt_nets((ROOT / "spice" / "ldo.sp").read_text(), "ldo")
+    assert ports == ["vdd", "vss", "vref", "en", "vdco"]
+    assert "gate" in nets and "cout_mid" in nets
+    assert not set(nets) & set(ports)
+
+
+def test_nets_through_continuations_comments_and_a_subcircuit():
+    ports, nets = halt.subckt_nets((CASES / "ldo_soft_start.sp").read_text(), "ldo")
+    assert ports == ["vdd", "vss", "vref", "en", "vdco"]
+    assert nets == ["amp_out", "cout_mid", "en_buf", "gate", "soft", "xamp.tail"]
+
+
+def test_missing_ldo_raises():
+    with pytest.raises(SimulationError):
+        halt.subckt_nets(".subckt dco a b\n.ends dco\n", "ldo")
+
+
+def test_unknown_element_raises():
+    text = ".subckt ldo vdd vss vref en vdco\nKcouple l1 l2 0.9\n.ends ldo\n"
+    with pytest.raises(SimulationError):
+        halt.subckt_nets(text, "ldo")
+
+
+# the sequence
+
+def edges_of(events, pin):
+    """(time, level) of every change of one pin."""
+    found, level = [], None
+    for time, levels in events:
+        if level is not None and levels[pin] != level:
+            found.append((time, levels[pin]))
+        level = levels[pin]
+    return found
+
+
+def test_dco_en_stays_low_one_reference_period_and_the_gate_opens_one():
+    events, times = halt.sequence(4, 50)
+    dco_en = edges_of(events, "dco_en")
+    gate_en = edges_of(events, "gate_en")
+    assert [level for _, level in dco_en] == [1, 0, 1, 0]
+    assert dco_en[2][0] - dco_en[1][0] == pytest.approx(4 * NS)
+    assert gate_en[2][0] == dco_en[2][0]
+    assert gate_en[3][0] - gate_en[2][0] == pytest.approx(4 * NS)
+
+
+def test_band_moves_only_while_the_ring_is_stopped():
+    events, times = halt.sequence(4, 50)
+    for time, level in edges_of(events, "b1"):
+        assert times["stop"] < time < times["wake"]
+
+
+def test_every_step_follows_the_last():
+    _, times = halt.sequence(4, 50)
+    order = ["start", "halt", "stop", "move", "wake", "second_halt", "second_stop", "end"]
+    assert all(times[a] < times[b] for a, b in zip(order, order[1:]))
+
+
+# vdco's steps
+
+def test_supply_rise_at_stop_and_dip_at_wake():
+    _, times = halt.sequence(4, 50)
+    time = np.arange(0.0, times["end"], STEP)
+    vdco = np.full(time.size, 0.6)
+    stopped = (time > times["stop"]) & (time <= times["wake"])
+    vdco[stopped] += 2e-3 * (time[stopped] - times["stop"]) / (times["wake"] - times["stop"])
+    running = time > times["wake"]
+    vdco[running] = 0.602 - 5e-3 * np.sin(np.pi * np.clip((time[running] - times["wake"]) / (2 * NS), 0, 1))
+    rise, dip = halt.supply_steps(time, vdco, times)
+    assert rise == pytest.approx(2e-3, abs=1e-5)
+    assert dip == pytest.approx(5e-3, abs=1e-5)
