@@ -43,8 +43,10 @@ ACK_LOAD = 1e-15
 # Every run starts from zero with the ring stopped and the LDO at its own DC state, and the rest of the
 # domain settles before the first enable edge.
 RING_START = 0.6e-9
-# vdco may move this much while the stopped domain charges from zero
+# vdco may move this much while the stopped domain charges from zero. The first points are left out
+# because ngspice writes the time-zero point of a uic run before the node initial conditions hold.
 SETTLE_DRIFT = 5e-3
+SETTLE_SKIP = 10e-12
 
 # Characterization run, which also holds the gate powered up open
 SETTLE_PERIODS = 1
@@ -255,7 +257,7 @@ def settled_start(time, waves, rail, vdco):
     if not (low_and_still(time, waves["dco_out"], vdco, *settling)
             and low_and_still(time, waves["out_clk"], rail, *settling)):
         raise SimulationError("DCO output or out_clk had not settled low before the first enable edge")
-    before = time <= RING_START
+    before = (time >= SETTLE_SKIP) & (time <= RING_START)
     drift = np.abs(waves["vdco"][before] - vdco).max()
     if drift > SETTLE_DRIFT:
         raise SimulationError(f"vdco moved {drift * 1e3:.2f} mV from the LDO state before the first enable edge")
