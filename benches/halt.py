@@ -154,14 +154,14 @@ def ldo_nets():
     return nets
 
 
-def ldo_lines():
+def ldo_lines(output="vdco"):
     """The LDO on the rail, with vref through its resistance and en high."""
     return [
         "Vref vref_src 0 {vref}",
         "Rref vref_src vref {10k*rscale}",
         "Vldo_en ldo_en_src 0 {vdd}",
         f"Rldo_en ldo_en_src ldo_en {PIN_OHMS}",
-        "Xldo vdd 0 vref ldo_en vdco ldo",
+        f"Xldo vdd 0 vref ldo_en {output} ldo",
     ]
 
 
@@ -176,20 +176,21 @@ def read_printed(log, probes):
     return values
 
 
-def ldo_state():
-    """DC state of the LDO alone with the domain stopped, to start every run from.
+def ldo_state(load, name):
+    """DC state of the LDO alone at a steady load, to start a run from.
 
     ngspice finds no operating point for the whole deck, and a zero start kicks the pass gate, so the
-    runs start from this state with uic. The stopped domain draws only its leakage, which we leave out.
+    runs start from this state with uic.
     """
     nets = ldo_nets()
     probes = ["v(vdco)", "v(vref)", "v(ldo_en)"] + [f"v(xldo.{net})" for net in nets]
-    deck = ["* halt bench, LDO state", header(), "Vdd vdd 0 {vdd}"] + ldo_lines() + [
+    deck = [f"* halt bench, {name}", header(), "Vdd vdd 0 {vdd}"] + ldo_lines() + [
+        f"Iload vdco 0 dc {load:.6e}",
         ".control", "set num_threads=1", "op", "print " + " ".join(probes), "quit", ".endc", ".end"]
-    values = read_printed(run("\n".join(deck), "ldo_state"), probes)
+    values = read_printed(run("\n".join(deck), name), probes)
     state = {probe[2:-1]: value for probe, value in values.items()}
     if abs(state["vdco"] - corner()["vref"]) > 0.05:
-        raise SimulationError(f"LDO state: vdco {state['vdco']:.4f} V with the domain stopped")
+        raise SimulationError(f"LDO state: vdco {state['vdco']:.4f} V at {load * 1e3:.3f} mA")
     return state
 
 
@@ -198,9 +199,15 @@ def dco_instance():
     return f"Xdco dco_en b0 b1 b2 b3 b4 {fine} bb_now prop_en dco_out vdco 0 dco"
 
 
-def common_lines(state):
-    """Supplies, the LDO, the DCO and the output path into the spine load, the LDO at its DC state."""
-    return ["Vdd vdd 0 {vdd}"] + ldo_lines() + [
+def common_lines(state, metered=False):
+    """Supplies, the LDO, the DCO and the output path into the spine load, the LDO at its DC state.
+
+    metered puts a 0 V source between the LDO's output and vdco to read the domain's current."""
+    output = "ldo_out" if metered else "vdco"
+    values = dict(state)
+    if metered:
+        values["ldo_out"] = state["vdco"]
+    return ["Vdd vdd 0 {vdd}"] + ldo_lines(output) + (["Vmeter ldo_out vdco dc 0"] if metered else []) + [
         dco_instance(),
         f"Cclock_inputs dco_out 0 {CLOCK_INPUTS}",
         "Xgate dco_out gate_en dco_en ack gate_out vdco 0 outgate",
@@ -209,7 +216,7 @@ def common_lines(state):
         f"Cspine out_clk 0 {SPINE_LOAD}",
         "Xshift_ack ack ack_vdd vdco vdd 0 lvlshift",
         f"Cack ack_vdd 0 {ACK_LOAD}",
-        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in state.items()),
+        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()),
     ]
 
 
@@ -217,13 +224,14 @@ def transient(lines, stop, probes, name):
     """One transient at a 1 ps maximum step from the given state; returns time and the probed waveforms."""
     # KLU with the looser vntol and abstol moved no edge by more than 0.06 ps, against 12 ps of margin on
     # the shortest out_clk period.
+    vectors = " ".join(probe if probe.startswith("i(") else f"v({probe})" for probe in probes)
     deck = [f"* halt bench, {name}", header(PARENTS)] + lines + [
         ".option method=trap klu vntol=1e-5 abstol=1e-10",
-        ".save " + " ".join(f"v({p})" for p in probes),
+        f".save {vectors}",
         ".control",
         "set num_threads=1",
         f"tran 1p {stop:.6e} 0 1p uic",
-        f"wrdata {name}.txt " + " ".join(f"v({p})" for p in probes),
+        f"wrdata {name}.txt {vectors}",
         "quit",
         ".endc",
         ".end",
@@ -240,6 +248,27 @@ def ring_periods(time, wave, level, start, stop):
     if len(rises) < SETTLE_PERIODS + MEASURED_PERIODS + 1:
         raise SimulationError(f"only {len(rises)} DCO edges between {start:.3e} and {stop:.3e} s")
     return np.diff(rises)[SETTLE_PERIODS:SETTLE_PERIODS + MEASURED_PERIODS]
+
+
+def running_current(time, wave, current, level, start, stop):
+    """Frequency and mean current over the whole periods of a window, after the ring has settled."""
+    rises = crossings(time, wave, level)
+    rises = rises[(rises > start) & (rises < stop)][SETTLE_PERIODS:]
+    if len(rises) < 2:
+        raise SimulationError(f"only {len(rises)} settled DCO edges between {start:.3e} and {stop:.3e} s")
+    inside = (time >= rises[0]) & (time <= rises[-1])
+    if inside.sum() < 10:
+        raise SimulationError(f"no current samples between {rises[0]:.3e} and {rises[-1]:.3e} s")
+    mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return (len(rises) - 1) / (rises[-1] - rises[0]), abs(float(mean))
+
+
+def load_at(frequency, first, second):
+    """Current at a frequency, on the line through two (frequency, current) points."""
+    (f1, i1), (f2, i2) = first, second
+    if f1 == f2:
+        raise SimulationError("the two current windows ran at the same frequency")
+    return i1 + (i2 - i1) * (frequency - f1) / (f2 - f1)
 
 
 def gate_state(closed=True):
@@ -270,7 +299,9 @@ def characterize(state):
     The ring starts at band 0, the fastest, stops, moves to PROBE_BAND and runs again, and the legs switch
     in while it runs. The fine codes may move while the ring runs, the band may not. gate_en stays low
     throughout, so the clear must close the gate and drop ack before the ring starts, and no DCO pulse may
-    reach out_clk. Returns the fastest period, the steps a band and a leg, ack held low, and the pulses.
+    reach out_clk. The domain's current is read at band 0 and with all legs, to start the sequence's LDO
+    at the running load. Returns the fastest period, the steps a band and a leg, that load, ack held
+    low, and the pulses.
     """
     rail = corner()["vdd"]
     vdco = state["vdco"]
@@ -286,8 +317,8 @@ def characterize(state):
         (restart, pin_levels(PROBE_BAND, 0, 1) | {"gate_en": 0}),
         (legs_at, pin_levels(PROBE_BAND, LEGS, 1) | {"gate_en": 0}),
     ]
-    probes = ["dco_out", "out_clk", "ack_vdd", "vdco"]
-    lines = common_lines(state) + drive(events, end) + [gate_state(closed=False)]
+    probes = ["dco_out", "out_clk", "ack_vdd", "vdco", "i(vmeter)"]
+    lines = common_lines(state, metered=True) + drive(events, end) + [gate_state(closed=False)]
     time, waves = transient(lines, end, probes, "characterize")
     settled_start(time, waves, rail, vdco)
 
@@ -299,6 +330,9 @@ def characterize(state):
     leg_step = (slow_full - slow) / LEGS
     if band_step <= 0 or leg_step <= 0:
         raise SimulationError(f"DCO periods do not grow with band or legs: {fast:.4e} {slow:.4e} {slow_full:.4e} s")
+    current = waves["i(vmeter)"]
+    load = load_at(1 / AIM_PERIOD, running_current(time, waves["dco_out"], current, level, RING_START, stop_at),
+                   running_current(time, waves["dco_out"], current, level, legs_at, end))
 
     before = (time > RING_START - 0.1e-9) & (time < RING_START)
     ack_low = bool(np.all(waves["ack_vdd"][before] < LOW_FRACTION * rail)) and \
@@ -306,7 +340,7 @@ def characterize(state):
     # the zero start itself can blip out_clk, so pulses count from just before the ring starts
     after = time >= RING_START - 0.1e-9
     pulses = len(pulse_starts(time[after], waves["out_clk"][after], rail))
-    return fast, band_step, leg_step, int(ack_low), pulses
+    return fast, band_step, leg_step, load, int(ack_low), pulses
 
 
 def operating_point(fast, band_step, leg_step):
@@ -395,14 +429,18 @@ def supply_steps(time, vdco, times):
 
 def main():
     rail = corner()["vdd"]
-    state = ldo_state()
-    vdco = state["vdco"]
-    fast, band_step, leg_step, ack_low, pulses = characterize(state)
+    stopped_state = ldo_state(0.0, "ldo_state_stopped")
+    fast, band_step, leg_step, load, ack_low, pulses = characterize(stopped_state)
     band, legs = operating_point(fast, band_step, leg_step)
 
+    # The LDO starts where it holds the running domain, and a current source stands in for the ring until
+    # the first enable edge, so the first stop is a full load step.
+    state = ldo_state(load, "ldo_state_running")
+    vdco = state["vdco"]
     events, times = sequence(band, legs)
     probes = ["dco_out", "out_clk", "ack_vdd", "gate_en", "dco_en", "vdco"]
-    lines = common_lines(state) + drive(events, times["end"]) + [gate_state()]
+    stand_in = f"Iring vdco 0 pwl(0 {load:.6e} {RING_START:.6e} {load:.6e} {RING_START + EDGE:.6e} 0)"
+    lines = common_lines(state) + [stand_in] + drive(events, times["end"]) + [gate_state()]
     time, waves = transient(lines, times["end"], probes, "sequence")
     settled_start(time, waves, rail, vdco)
 
@@ -436,7 +474,7 @@ def main():
     rise, dip = supply_steps(time, waves["vdco"], times)
 
     print(f"# band {band}, legs {legs}, period after wake {settled.mean() * 1e12:.2f} ps, "
-          f"{len(starts)} out_clk pulses, vdco {vdco * 1e3:.2f} mV at the start", file=sys.stderr)
+          f"{len(starts)} out_clk pulses, vdco {vdco * 1e3:.2f} mV at {load * 1e3:.3f} mA", file=sys.stderr)
     report(stopped_low=int(stopped), min_period_ps=periods.min() * 1e12, wake_period_ps=settled.mean() * 1e12,
            stop_rise_mv=rise * 1e3, wake_dip_mv=dip * 1e3)
     report(open_start_ack_low=ack_low, open_start_pulses=pulses)

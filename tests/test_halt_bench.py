@@ -169,3 +169,21 @@ def test_supply_rise_at_stop_and_dip_at_wake():
     rise, dip = halt.supply_steps(time, vdco, times)
     assert rise == pytest.approx(2e-3, abs=1e-5)
     assert dip == pytest.approx(5e-3, abs=1e-5)
+
+
+# the domain's running current
+
+def test_running_current_over_whole_periods():
+    time, wave = square(250 * PS, 2 * NS, high=0.6, start=0.05 * NS)
+    # a current pulse on every rising edge, 0.1 mA mean
+    phase = np.mod(time - 0.05 * NS, 250 * PS)
+    current = np.where(phase < 25 * PS, 1e-3, 0.0)
+    frequency, mean = halt.running_current(time, wave, -current, 0.3, 0.0, 2 * NS)
+    assert frequency == pytest.approx(4e9, rel=1e-4)
+    assert mean == pytest.approx(1e-4, rel=0.02)
+
+
+def test_load_on_the_line_through_two_windows():
+    assert halt.load_at(3.5e9, (4.5e9, 0.45e-3), (2.5e9, 0.25e-3)) == pytest.approx(0.35e-3)
+    with pytest.raises(SimulationError):
+        halt.load_at(3.5e9, (3e9, 0.3e-3), (3e9, 0.4e-3))
