@@ -44,8 +44,8 @@ ACK_LOAD = 1e-15
 # Every run starts from zero with the ring stopped and the LDO at its own DC state, and the rest of the
 # domain settles before the first enable edge.
 RING_START = 0.6e-9
-# vdco may move this much while the stopped domain charges from zero. The first points are left out
-# because ngspice writes the time-zero point of a uic run before the node initial conditions hold.
+# vdco may move this much while the stopped domain charges from zero. The first picoseconds, in which
+# the domain's own nodes charge, are left out.
 SETTLE_DRIFT = 5e-3
 SETTLE_SKIP = 10e-12
 
@@ -204,7 +204,9 @@ def common_lines(state, metered=False):
 
     metered puts a 0 V source between the LDO's output and vdco to read the domain's current."""
     output = "ldo_out" if metered else "vdco"
-    values = dict(state)
+    # vdd starts at its level too. From zero it would step at the first point and couple through the pass
+    # device's gate capacitance, which threw vdco 20 to 40 mV high for a fraction of a picosecond.
+    values = dict(state) | {"vdd": corner()["vdd"]}
     if metered:
         values["ldo_out"] = state["vdco"]
     return ["Vdd vdd 0 {vdd}"] + ldo_lines(output) + (["Vmeter ldo_out vdco dc 0"] if metered else []) + [
