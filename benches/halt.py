@@ -49,7 +49,10 @@ RING_START = 0.6e-9
 SETTLE_DRIFT = 5e-3
 SETTLE_SKIP = 10e-12
 
-# Characterization run, which also holds the gate powered up open
+# Characterization run, which also holds the gate powered up open. Its LDO starts at the load the domain
+# draws near 3.5 GHz (0.34 mA at tt), so the codes are found on about the vdco the sequence runs at.
+# From the stopped state vdco sits 26 mV higher at ss.
+LOAD_GUESS = 0.35e-3
 SETTLE_PERIODS = 1
 MEASURED_PERIODS = 1
 PROBE_BAND = 2
@@ -295,7 +298,12 @@ def settled_start(time, waves, rail, vdco):
         raise SimulationError(f"vdco moved {drift * 1e3:.2f} mV from the LDO state before the first enable edge")
 
 
-def characterize(state):
+def stand_in(load):
+    """A current that holds the LDO at its starting load until the first enable edge, in place of the ring."""
+    return f"Iring vdco 0 pwl(0 {load:.6e} {RING_START:.6e} {load:.6e} {RING_START + EDGE:.6e} 0)"
+
+
+def characterize(state, load):
     """Period at two bands with no legs and the reach of all 120 legs in one run, with the gate powered up open.
 
     The ring starts at band 0, the fastest, stops, moves to PROBE_BAND and runs again, and the legs switch
@@ -320,7 +328,7 @@ def characterize(state):
         (legs_at, pin_levels(PROBE_BAND, LEGS, 1) | {"gate_en": 0}),
     ]
     probes = ["dco_out", "out_clk", "ack_vdd", "vdco", "i(vmeter)"]
-    lines = common_lines(state, metered=True) + drive(events, end) + [gate_state(closed=False)]
+    lines = common_lines(state, metered=True) + [stand_in(load)] + drive(events, end) + [gate_state(closed=False)]
     time, waves = transient(lines, end, probes, "characterize")
     settled_start(time, waves, rail, vdco)
 
@@ -431,18 +439,16 @@ def supply_steps(time, vdco, times):
 
 def main():
     rail = corner()["vdd"]
-    stopped_state = ldo_state(0.0, "ldo_state_stopped")
-    fast, band_step, leg_step, load, ack_low, pulses = characterize(stopped_state)
+    fast, band_step, leg_step, load, ack_low, pulses = characterize(ldo_state(LOAD_GUESS, "ldo_state_guess"),
+                                                                    LOAD_GUESS)
     band, legs = operating_point(fast, band_step, leg_step)
 
-    # The LDO starts where it holds the running domain, and a current source stands in for the ring until
-    # the first enable edge, so the first stop is a full load step.
+    # The LDO starts where it holds the running domain, so the first stop is a full load step
     state = ldo_state(load, "ldo_state_running")
     vdco = state["vdco"]
     events, times = sequence(band, legs)
     probes = ["dco_out", "out_clk", "ack_vdd", "gate_en", "dco_en", "vdco"]
-    stand_in = f"Iring vdco 0 pwl(0 {load:.6e} {RING_START:.6e} {load:.6e} {RING_START + EDGE:.6e} 0)"
-    lines = common_lines(state) + [stand_in] + drive(events, times["end"]) + [gate_state()]
+    lines = common_lines(state) + [stand_in(load)] + drive(events, times["end"]) + [gate_state()]
     time, waves = transient(lines, times["end"], probes, "sequence")
     settled_start(time, waves, rail, vdco)
 

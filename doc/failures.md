@@ -126,6 +126,12 @@ way. The retiming stages are held too, so no stale edge leaves them after a rest
 **No operating point for the halt deck at ff.** Every node came out NaN at -40 C. The halt bench starts from zero
 with initial conditions on the gate flops and lets the circuit settle for 0.6 ns before any pulse is judged.
 
+**No operating point for the halt deck with the LDO.** With the LDO in place of the bench supply, ngspice found no
+operating point for the halt deck, so the bench ran on an ideal vdco. It now solves the LDO alone at a steady load,
+takes every net of the netlisted ldo from the netlist, and starts the whole deck from that state with uic. vdd must be
+among the initial conditions as well. From zero it steps at the first point and couples through the pass device's
+gate capacitance, which put vdco 20 mV (tt) to 41 mV (ff) high for a fraction of a picosecond.
+
 **NaN from single-point PWL sources.** A PWL with one point gave NaN in the transient. Every PWL now has an end point.
 
 **Power-up blip on out_clk.** A pulse at 6 ps appeared under the zero start. It is a start-up artefact, so pulses
