@@ -170,7 +170,6 @@ twice that on CI's build):
 |---|---|---|---|
 | jitter | charge kicks into the DCO on its LDO at the 3.0 GHz codes, about 30 periods (930 devices over 10 ns), and `.noise` at the cycle's bias points | 9.3 M | 3 |
 | dco, overlap at every mux boundary | both ends of the bands on each side of the four inner mux boundaries, 2.4 ns each (913 devices) | 8.8 M | 3 |
-| halt on the LDO | the LDO in the halt deck and a shortest halt and wake, about 3 ns more | 3 M | 1 |
 | three more faults | each reruns a short bench (detector, model, flow) at every corner | | 10 in all |
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at the
@@ -311,7 +310,7 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | counters | prescaler at 2 to 10 GHz and from the illegal state 0100, divider moduli and restart at 4 GHz with three fb edges each, capture over 12 reference phases 1/12 of a DCO period apart. The 16 runs go three side by side. Where the capture, the detector or a level shifter only loads a net, its input gates stand in for it | prescaler_fmax, prescaler_recovers, divider_ratios, divider_restart_early, divider_restart_late, capture_phases | 4.1 CPU min at tt (20.9 M transistor-ps) and 1.4 min of wall time, against 5.9 CPU min (28.1 M) and 6.3 min run one after another before these cuts, development runs of 2026-12-22 on one machine; 11.4 to 13.2 CPU min a corner in run D |
 | counters_n_step | prescaler, capture and divider at 3.0 GHz through div_p 4 to 5 with div_sync on the sequencer's reference edges (JUMP cut to 2 cycles, sync held 1), against the model's prescaler, capture and divider on the same edges, every fb edge, strobe and captured state. The detector and level shifters, which only load their nets, are there as their input gates | counters_n_step | 2.8 CPU min at tt, 396 transistors over 34.2 ns (13.5 M transistor-ps), against 3.3 CPU min with 422 (14.4 M), development runs of 2026-12-22; 6.2 to 6.4 CPU min a corner in run D |
 | detector | refbuf, sense amp and retime over 100 fixed mismatch seeds, flip point by bisection to 0.1 ps | detector_offset | 2 min |
-| halt | DCO at the 3.5 GHz codes with outgate, lvlshift and outbuf: halt, band change, wake, reset while running 1.4 ns after the wake, and a start with the gate powered up open | halt_stopped_low, halt_min_period, halt_open_start_ack, halt_open_start_pulses | 3.7 CPU min at tt (14.3 M transistor-ps) against 4.1 (14.7 M) before these cuts, development runs of 2026-12-22 at 02:01 and 02:37 on one machine, schematic; 9.4 to 11.0 CPU min a corner in run D |
+| halt | LDO and DCO with outgate, lvlshift and outbuf. A characterization run starts with the gate powered up open and reads the domain's current, and the sequence starts the LDO where it holds that load: halt, the shortest halt (dco_en low one reference period) with a band change, wake at the 3.5 GHz codes with the gate open for one reference period, and a second halt | halt_stopped_low, halt_min_period, halt_open_start_ack, halt_open_start_pulses | 6.7 CPU min at tt, 6.5 at ss and 7.6 at ff (16.2 M transistor-ps) against 4.7, 4.9 and 5.6 (14.3 M) on the bench supply, development runs of 2026-12-22 from 15:40 to 17:04 on a loaded machine, schematic (same 4 ns deck 101 to 107 s with either supply there); 9.4 to 11.0 CPU min a corner in run D on the bench supply |
 | model | DCO and LDO fits on transistors, then the real-number model around the RTL: lock at every N, all 42 N changes, halt and wake, with and without the rail sine | lock_time, relock_time, wake_time, model_min_period | 4 min |
 | loop | light fits, three settled runs of the whole domain at the preset beside the flip search, then the settling run, the N-step run and the thirteen-cycle transistor run side by side, and the model on the same phase step and N step | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power, model_phase_step, model_n_step, loop_start_drift, model_phase_step_flip, model_phase_step_mean | 55 to 58 CPU min a corner in run E (fits 10 to 11 min of wall time, the transistor run 25 min of CPU over 54.5 ns of 1486 devices, the N-step run 13 min, the settling run 7 to 10 min), about twice that on CI's build |
 | logic | self-checking Verilator bench around the model, 23 scenarios | logic_failures, logic_cases | 13 s, once |

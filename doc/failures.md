@@ -128,9 +128,10 @@ with initial conditions on the gate flops and lets the circuit settle for 0.6 ns
 
 **No operating point for the halt deck with the LDO.** With the LDO in place of the bench supply, ngspice found no
 operating point for the halt deck, so the bench ran on an ideal vdco. It now solves the LDO alone at a steady load,
-takes every net of the netlisted ldo from the netlist, and starts the whole deck from that state with uic. vdd must be
-among the initial conditions as well. From zero it steps at the first point and couples through the pass device's
-gate capacitance, which put vdco 20 mV (tt) to 41 mV (ff) high for a fraction of a picosecond.
+takes every net of the netlisted ldo from the netlist, and starts the whole deck from that state with uic, vdd
+included. Without vdd, its step at the first point coupled through the pass device's gate capacitance and put vdco
+20 mV (tt) to 41 mV (ff) high. The domain's own nodes still charge from zero and pull vdco up to 19 mV low for under a
+picosecond (ss), so vdco's hold before the first enable edge is judged from 10 ps on.
 
 **NaN from single-point PWL sources.** A PWL with one point gave NaN in the transient. Every PWL now has an end point.
 
