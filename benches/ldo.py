@@ -1,4 +1,4 @@
-"""LDO bench: dropout, PSRR, loop phase margin, start-up and output level at one corner."""
+"""LDO bench: dropout, PSRR, loop phase margin, start-up, inrush, output level and output capacitance at one corner."""
 
 import os
 import re
@@ -11,8 +11,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicerun import SimulationError, corner, header, read_wrdata, report, run  # noqa: E402
 
 RIPPLE_TROUGH = 0.0175
-LOADS = {"light": 0.05e-3, "heavy": 4e-3}
+LOADS = {"light": 0.05e-3, "full": 1e-3}
 DROPOUT_FALL = 0.006
+
+# Thin-oxide MOS capacitor on ASAP7: EOT 1 nm gives 34.5 fF/um2 of gate, and a 20 nm gate wraps each fin over
+# 2 x 32 nm + 6.5 nm, which is 1,410 nm2 of gate in every 54 nm x 27 nm cell (1,458 nm2) of the fin and gate grid.
+MOSCAP_FF_PER_UM2 = 33.4
+CAP_FREQ = 1e6
 
 
 def open_loop_cell():
@@ -52,25 +57,27 @@ def supplies(rail):
 
 def ac_runs(rail, folder):
     """Closed-loop PSRR and open-loop gain at both loads; returns PSRR (dB), phase margin (deg), amp gain."""
-    deck = [f"* ldo ac at {rail:.4f} V", header(), open_loop_cell(), supplies(rail)]
-    deck += ["Xclosed vdd 0 vref en out_closed ldo",
-             "Iclosed out_closed 0 dc 4m",
-             "Xopen vdd 0 vref en out_open fb ldo_open",
-             "Iopen out_open 0 dc 4m",
-             "Lbreak out_open fb 1e6",
-             "Cinject fb inject 1",
-             "Vinject inject 0 dc 0 ac 0",
-             ".control", "set num_threads=1"]
+    # The operating point starts from gmin stepping, because at ff, -40 C, light load a plain Newton start took
+    # a NaN from its first step as a converged point.
+    closed = [f"* ldo psrr at {rail:.4f} V", header(), supplies(rail),
+              "Xclosed vdd 0 vref en out_closed ldo",
+              f"Iclosed out_closed 0 dc {LOADS['full']}",
+              ".options noopiter",
+              ".control", "set num_threads=1"]
+    opened = [f"* ldo loop gain at {rail:.4f} V", header(), open_loop_cell(), supplies(rail).replace(" ac 1", " ac 0"),
+              "Xopen vdd 0 vref en out_open fb ldo_open",
+              f"Iopen out_open 0 dc {LOADS['full']}",
+              # Voltage injection in series with the sensing gates (Middlebrook): they load vdco with a few fF
+              # only, so -v(out)/v(fb) is the loop gain, and the operating point is the closed loop's own.
+              "Vinject fb out_open dc 0 ac 1",
+              ".options noopiter",
+              ".control", "set num_threads=1"]
     for name, load in LOADS.items():
-        deck += [f"alter Iclosed dc={load}", f"alter Iopen dc={load}",
-                 "alter Vdd ac=1", "alter Vinject ac=0",
-                 "ac dec 50 1e4 1e10",
-                 f"wrdata {name}_psrr.txt v(out_closed)",
-                 "alter Vdd ac=0", "alter Vinject ac=1",
-                 "ac dec 50 1e4 1e10",
-                 f"wrdata {name}_loop.txt v(out_open) v(fb) v(xopen.gate)"]
-    deck += ["quit", ".endc", ".end"]
-    run("\n".join(deck), "ldo_ac", folder)
+        closed += [f"alter Iclosed dc={load}", "ac dec 50 1 1e10", f"wrdata {name}_psrr.txt v(out_closed)"]
+        opened += [f"alter Iopen dc={load}", "ac dec 50 1 1e10",
+                   f"wrdata {name}_loop.txt v(out_open) v(fb) v(xopen.gate)"]
+    for deck, name in ((closed, "ldo_psrr"), (opened, "ldo_loop")):
+        run("\n".join(deck + ["quit", ".endc", ".end"]), name, folder)
 
     psrr, margins, gains = [], [], []
     for name in LOADS:
@@ -96,15 +103,19 @@ def read_complex(path, columns):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[0] < 2 or data.shape[1] != 3 * columns:
         raise SimulationError(f"{path}: expected {columns} complex signals, found shape {data.shape}")
+    if not np.isfinite(data).all():
+        raise SimulationError(f"{path}: the simulation returned values that are not finite")
     return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(columns)]
 
 
 def dc_run(rail, folder):
-    """Output at the rail trough and 4 mA, and the dropout where the output has fallen by 1 %."""
+    """Output at the rail trough and full load, and the dropout where the output has fallen by 1 %."""
     deck = [f"* ldo dc at {rail:.4f} V", header(), supplies(rail),
-            "Xldo vdd 0 vref en vdco ldo", "Iload vdco 0 dc 4m",
+            "Xldo vdd 0 vref en vdco ldo", f"Iload vdco 0 dc {LOADS['full']}",
             ".control", "set num_threads=1",
-            f"dc Vdd {rail + 0.02:.4f} 0.55 -0.0005",
+            # The sweep starts at the trough: from 20 mV above it the first operating point failed to converge at
+            # ff, -40 C, with a netlist that converges at the trough.
+            f"dc Vdd {rail:.4f} 0.55 -0.0005",
             "wrdata dropout.txt v(vdco)", "quit", ".endc", ".end"]
     run("\n".join(deck), "ldo_dc", folder)
     vin, (vout,) = read_wrdata(folder / "dropout.txt", 1)
@@ -123,9 +134,56 @@ def dc_run(rail, folder):
     return regulated, vin_drop - limit
 
 
+def load_sweep(rail, vref, folder):
+    """Largest |vdco - vref| over the load range at the rail trough."""
+    deck = [f"* ldo load sweep at {rail:.4f} V", header(), supplies(rail),
+            "Xldo vdd 0 vref en vdco ldo", f"Iload vdco 0 dc {LOADS['full']}",
+            ".control", "set num_threads=1",
+            f"dc Iload {LOADS['light']:.6g} {LOADS['full']:.6g} {(LOADS['full'] - LOADS['light']) / 38:.6g}",
+            "wrdata load_sweep.txt v(vdco)", "quit", ".endc", ".end"]
+    run("\n".join(deck), "ldo_load", folder)
+    load, (vout,) = read_wrdata(folder / "load_sweep.txt", 1)
+    return output_error(load, vout, vref)
+
+
+def output_error(load, vout, vref):
+    """Worst |vout - vref| of a load sweep, which must span the light and the full load."""
+    if len(load) < 2 or load.min() > LOADS["light"] * 1.001 or load.max() < LOADS["full"] * 0.999:
+        raise SimulationError(f"load sweep covers {load.min():.3g} to {load.max():.3g} A only")
+    if not np.isfinite(vout).all():
+        raise SimulationError("load sweep returned values that are not finite")
+    return float(np.max(np.abs(vout - vref)))
+
+
+def cap_run(rail, folder):
+    """Capacitance on vdco with the regulator disabled, from the AC current of a source held at vref."""
+    deck = [f"* ldo output capacitance at {rail:.4f} V", header(),
+            f"Vdd vdd 0 dc {rail}",
+            "Vref vref_source 0 dc {vref}", "Rref vref_source vref {10k*rscale}",
+            "Ven en 0 dc 0",
+            "Xldo vdd 0 vref en vdco ldo",
+            "Vprobe vdco 0 dc {vref} ac 1",
+            ".control", "set num_threads=1",
+            f"ac lin 3 {CAP_FREQ / 2:.6g} {CAP_FREQ * 1.5:.6g}",
+            "wrdata cap.txt i(Vprobe)", "quit", ".endc", ".end"]
+    run("\n".join(deck), "ldo_cap", folder)
+    freq, (current,) = read_complex(folder / "cap.txt", 1)
+    return capacitance(freq, current)
+
+
+def capacitance(freq, current):
+    """Capacitance from the current of a 1 V AC source: the imaginary part over 2 pi f, at the middle point."""
+    middle = len(freq) // 2
+    farads = abs(current[middle].imag) / (2 * np.pi * freq[middle])
+    if not np.isfinite(farads) or farads <= 0:
+        raise SimulationError("no capacitance read on vdco")
+    return farads
+
+
 def start_run(rail, folder):
-    """Enable edge into a resistive load at each current; time to settle within 1 % of the final output."""
-    times = []
+    """Enable edge into a resistive load at each current; time to settle within 1 % of the final output, and
+    the peak current drawn from the rail after the edge."""
+    times, peaks = [], []
     for name, load in LOADS.items():
         deck = [f"* ldo start-up, {name} load", header(),
                 f"Vdd vdd 0 dc {rail}",
@@ -136,17 +194,34 @@ def start_run(rail, folder):
                 ".ic v(vdco)=0",
                 ".control", "set num_threads=1",
                 "tran 1p 151n 0 1p uic",
-                f"wrdata start_{name}.txt v(vdco) v(en)", "quit", ".endc", ".end"]
+                f"wrdata start_{name}.txt v(vdco) v(en) i(Vdd)", "quit", ".endc", ".end"]
         run("\n".join(deck), f"ldo_start_{name}", folder)
-        t, (vout, enable) = read_wrdata(folder / f"start_{name}.txt", 2)
-        edge = t[np.argmax(enable > rail / 2)]
+        t, (vout, enable, supply) = read_wrdata(folder / f"start_{name}.txt", 3)
+        edge = enable_edge(t, enable, rail)
+        peaks.append(inrush(t, supply, edge))
         final = vout[t > 141e-9].mean()
         outside = np.abs(vout - final) > 0.01 * final
         if not outside.any() or outside[-1] or np.ptp(vout[t > 141e-9]) > 0.01 * final:
             raise SimulationError(f"{name} load: output not settled by the end of the start-up run")
         last = np.nonzero(outside)[0][-1]
         times.append(t[last + 1] - edge)
-    return max(times)
+    return max(times), max(peaks)
+
+
+def enable_edge(t, enable, rail):
+    """Time of the enable's rising crossing of half the rail; the first point of a uic run is not an edge."""
+    rising = np.nonzero((enable[:-1] <= rail / 2) & (enable[1:] > rail / 2))[0]
+    if len(rising) != 1:
+        raise SimulationError(f"expected one rising enable edge, found {len(rising)}")
+    return t[rising[0] + 1]
+
+
+def inrush(t, supply, edge):
+    """Peak current out of the rail source from the enable edge on (ngspice counts it negative)."""
+    after = t >= edge
+    if after.sum() < 2 or not np.isfinite(supply[after]).all():
+        raise SimulationError("no rail current recorded after the enable edge")
+    return float(np.max(-supply[after]))
 
 
 def main():
@@ -154,10 +229,13 @@ def main():
     rail = params["vdd"] - RIPPLE_TROUGH
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdco, dropout = dc_run(rail, folder)
+    error = load_sweep(rail, params["vref"], folder)
     psrr, margin, gain = ac_runs(rail, folder)
-    start = start_run(params["vdd"], folder)
+    cout = cap_run(rail, folder)
+    start, peak = start_run(params["vdd"], folder)
     report(dropout_mv=dropout * 1e3, psrr_10mhz_db=psrr, start_ns=start * 1e9,
-           phase_margin_deg=margin, vdco_v=vdco, amp_gain_10mhz=gain)
+           phase_margin_deg=margin, vdco_v=vdco, amp_gain_10mhz=gain, vdco_error_mv=error * 1e3,
+           cout_pf=cout * 1e12, cout_area_mm2=cout / (MOSCAP_FF_PER_UM2 * 1e-15) * 1e-6, inrush_ma=peak * 1e3)
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ from spicerun import ROOT, SimulationError, corner, header, read_wrdata, report,
 RIPPLE_PP = 0.035
 RIPPLE_HZ = 10e6
 VDCO_STEP = 0.01
-LOAD_OHMS = 200.0
+LOAD_OHMS = 600.0
 OUT_LOAD = "3f"
 
 # Estimates, not fitted here: flop, shifter, buffer and control inverter delays, and the detector.

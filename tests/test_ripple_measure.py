@@ -137,7 +137,7 @@ def test_mismatched_series_fails():
 # LDO nodes that ride on vdco
 
 def test_output_capacitor_of_the_ldo_is_found(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "spice" / "ldo.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "ldo_series_zero.sp"))
     assert vdco_nodes() == ["cout_mid"]
 
 
@@ -149,7 +149,7 @@ def test_renamed_capacitors_behind_resistors_are_found(monkeypatch):
 
 
 def test_lift_raises_vdco_and_its_capacitor_only(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "spice" / "ldo.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "ldo_series_zero.sp"))
     state = {"vdco": 0.6129, "vref": 0.6, "xldo.cout_mid": 0.6129, "xldo.bleed_en": 0.14}
     lifted = lift(state, 0.3e-3)
     assert lifted["vdco"] == pytest.approx(0.6132)
@@ -159,7 +159,7 @@ def test_lift_raises_vdco_and_its_capacitor_only(monkeypatch):
 
 
 def test_lift_refuses_a_capacitor_node_off_vdco(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "spice" / "ldo.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "ldo_series_zero.sp"))
     with pytest.raises(SimulationError, match="from vdco"):
         lift({"vdco": 0.6129, "xldo.cout_mid": 0.6079}, 0.3e-3)
     with pytest.raises(SimulationError, match="no xldo.cout_mid"):

@@ -37,6 +37,52 @@ stays as it was, and the redesign is kept apart until its rejection at ss and it
 0.665 V its light-load loop gain never crosses unity, and at ss with passives at 0.8 its dropout is 25.7 mV. The
 resistor-loaded second stage cannot pull the 16,000-fin gate far enough, which the redesign above addresses.
 
+**Redesign, second attempt: stage one from vdco cannot start softly.** With stage one on vdco the feedback device is
+off until vdco passes about 0.35 V, so any start-up path drives the pass device full on. Stage one now runs from the
+rail with its mirror there, and a PMOS turn stage (source on the rail) feeds an NMOS mirror that pulls the pass gate
+down against a 3.5 kΩ resistor to the rail. The gate then follows the rail at 10 MHz and still swings to 0.1 V.
+
+**Loop gain 20 times larger at ff, -40 C than at ss, 125 C.** In design decks (folder
+/work/runs/ldo/design, 22 Dec 2026, 15:45 to 16:35 UTC) the amplifier gain at 10 MHz was 9 to 14 at ss and 180 to 300
+at ff, which left -3 to -55 degrees of margin at ff. A lag network (220 kΩ in series with 100 fF from stage one to the
+rail) sets the stage gain above a few MHz to about gm times 220 kΩ and keeps the full gain at DC. Returning the lag
+capacitor to the rail instead of the mirror raised the PSRR at the ss trough from 26 to 30 dB, returning it to ground
+dropped it to 21 dB.
+
+**Lag of 10 pF held vdco 22 mV low 80 ns after enable.** The lag capacitor charges to the stage-one level of the
+start-up transient and relaxes through 220 kΩ (2.4 µs at ss). It is 100 fF now, a 26 ns time constant.
+
+**Output error of 8 mV over the load at ss.** The DC gain at 125 C was about 40, so the pass gate's swing from light
+to full load left 5 mV of load regulation on top of a 3 mV offset. Longer input and mirror devices (120 nm), half the
+tail current and a 0.1 mA bleed that narrows the pass current's range bring it to 3.4 mV.
+
+**Ramped reference through a series device did not ramp.** A device in series with the reference input, gated by a
+ramp, only limits the reference side below its own threshold, and the feedback device is off below 0.35 V anyway, so
+vdco jumped as soon as the ramp reached about 0.3 V and the rail gave 91 to 96 mA. It was replaced by a current limit,
+a 1:1000 replica of the pass device whose drain voltage turns on a device stealing the mirror's input. The limit
+spreads 2.2 times over the corners (14 mA at ss, 31 mA at ff), so the enable current still misses at tt and ff and the
+start misses at ss (see the report of the ldo bench).
+
+**ldo bench on the new regulator: NaN and no convergence at ff, -40 C.** With the closed and the broken loop in one
+deck, on one vref, ngspice returned NaN from its first Newton step as a converged point, and elsewhere its operating
+point failed, also in the old deck's 1 MH and 1 F loop break. The loop is now broken by a voltage source in series
+with the sensing gates (Middlebrook's injection, which needs the gate side's impedance to be far above the output's),
+the closed and the broken loop run in separate decks from gmin stepping, and the dropout sweep starts at the trough.
+Where both converged (design decks k1 and k3 at ff), the two breaks gave the same margin to within 0.1 degree.
+
+**Second redesign on the DCO: vdco sinks 11 mV in the ripple run, start too slow for the model.** In the ripple bench
+at ss (run /work/runs/ldo/ripple_ss, 22 Dec 2026, 16:40 to 17:14 UTC, schematic) vdco fell steadily from 0.602 V to
+0.591 V over the 53 ns run and ripple_jitter read 7.98 ps (limit 3). The same regulator under resistors and the same
+rail sine (deck /work/runs/ldo/tran_psrr) moved 0.3 mV in the first half period and rejected 36 dB at 0.33 mA and
+29 dB at 1 mA in steady state, so the drift comes with the DCO as the load, started with uic, and is not explained
+yet. The model bench at ss (run /work/runs/ldo/model_ss) stopped because vdco overshoots by about 20 mV at enable and
+does not settle to 1 % by 120 ns under 600 Ω: the regulator cannot sink current, and the overshoot drains through
+the load and the 0.1 mA bleed. In the loop bench at ss (run /work/runs/ldo/loop_ss, 16:38 to 17:29 UTC) the
+thirteen-cycle transistor run locked, but the settling run did not (final error -1,134 ps), and the phase step's
+first change of decision came 2 cycles off the model's, which fits the same slow drift of vdco under the DCO. The
+second redesign is therefore kept apart on branch i7-ldo (netlist of commit 0c2b28a), and the design keeps
+the first regulator with the new ldo rows open.
+
 ## DCO
 
 **Leg step five to ten times too small.** The first fine legs moved the period by 0.03 to 0.05 ps. Velocity
