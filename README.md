@@ -307,7 +307,7 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | Bench | What it runs | Rows | CPU a corner (development runs on a loaded machine) |
 |---|---|---|---|
 | dco | LDO and DCO: a short probe on a bench supply sizes the windows, then three transients side by side: the ends of bands 1, 30 and 31 at a 1 ps step with two measured cycles a code, and band 0 through every leg count of one stage and each further stage full in two 0.5 ps transients with one measured cycle a code. The period against vdco, which no row reads, runs only by `make dco-slope` | range_low, range_high, band_overlap, fine_step_min, fine_step_max, fine_monotonic | 11.1 CPU min at tt with the slope run, 1.3 min (11.5 %) of it in that run (development run of 2026-12-22, 02:09, schematic). The run without it (02:31) took 12.1 on a busier machine, where the unchanged decks took 22 % longer. About 5 min of wall time, set by the band-end run. 23.3 to 26.8 CPU min a corner in run D, with the slope run |
-| ldo | LDO alone: dropout at the rail trough, PSRR and loop gain by AC, start-up by transient | ldo_dropout, ldo_psrr, ldo_start, ldo_phase_margin | 1 min |
+| ldo | LDO alone over 0.05 to 1 mA, the full load set from the 0.61 mA that the whole domain drew at its fastest codes at ff: dropout and vdco's error at the rail trough by DC sweep, PSRR and loop gain by AC with the loop broken at the sensing gates, the capacitance on vdco by AC with the regulator disabled, and start-up and the rail's peak current at enable by transient | ldo_dropout, ldo_psrr, ldo_start, ldo_phase_margin, ldo_vdco_error, ldo_cout, ldo_inrush | 1 min |
 | ripple | LDO on the rippled rail powering the DCO at its 3.0 GHz codes, with codes from kit cells on the same rail. The codes are searched with the rail at the sine's crest and the LDO started at the load that the DCO and its loads draw, then one prescaler pattern (8 periods) of quiet run and a half ripple period with a fitted 10 MHz sine | ripple_jitter, ripple_jitter_stretch | 47 to 49 CPU min a corner on a loaded machine (development runs of 2026-12-21 from 18:20 at tt and ss: 0.379 and 0.896 ps) |
 | counters | prescaler at 2 to 10 GHz and from the illegal state 0100, divider moduli and restart at 4 GHz with three fb edges each, capture over 12 reference phases 1/12 of a DCO period apart. The 16 runs go three side by side. Where the capture, the detector or a level shifter only loads a net, its input gates stand in for it | prescaler_fmax, prescaler_recovers, divider_ratios, divider_restart_early, divider_restart_late, capture_phases | 4.1 CPU min at tt (20.9 M transistor-ps) and 1.4 min of wall time, against 5.9 CPU min (28.1 M) and 6.3 min run one after another before these cuts, development runs of 2026-12-22 on one machine; 11.4 to 13.2 CPU min a corner in run D |
 | counters_n_step | prescaler, capture and divider at 3.0 GHz through div_p 4 to 5 with div_sync on the sequencer's reference edges (JUMP cut to 2 cycles, sync held 1), against the model's prescaler, capture and divider on the same edges, every fb edge, strobe and captured state. The detector and level shifters, which only load their nets, are there as their input gates | counters_n_step | 2.8 CPU min at tt, 396 transistors over 34.2 ns (13.5 M transistor-ps), against 3.3 CPU min with 422 (14.4 M), development runs of 2026-12-22; 6.2 to 6.4 CPU min a corner in run D |
