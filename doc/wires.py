@@ -330,7 +330,10 @@ def run_record(out, jobs, workers, command, reuse):
             entry["benches"] = [bench for bench in entry["benches"] if bench not in benches]
             if entry["benches"]:
                 earlier.append(entry)
+    # The earlier runs are written back at once, so a run that is stopped loses only its own record
     path.unlink(missing_ok=True)
+    if earlier:
+        path.write_text(json.dumps({"runs": earlier}, indent=1) + "\n")
     for job in jobs:
         (out / job["bench"] / f"{job['label']}.exit").unlink(missing_ok=True)
     entry = {"command": command, "commit": commit_text(), "benches": benches, "started": now()}

@@ -169,6 +169,19 @@ def test_a_second_run_keeps_the_first_for_its_other_benches(tmp_path, monkeypatc
     assert reused["runs"] == record["runs"] and "tabulated" in reused
 
 
+def test_a_stopped_run_keeps_the_earlier_record(tmp_path, monkeypatch):
+    quiet_runs(monkeypatch)
+    wires.run_record(tmp_path, [{"bench": "counters", "label": "tt"}], 1, "first", False)
+
+    def stopped(jobs, out, workers):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(wires, "run_jobs", stopped)
+    with pytest.raises(KeyboardInterrupt):
+        wires.run_record(tmp_path, [{"bench": "loop", "label": "tt"}], 1, "second", False)
+    assert [entry["command"] for entry in wires.read_runs(tmp_path / "run.json")] == ["first"]
+
+
 def test_provenance_names_every_run():
     record = {"runs": [{"command": "a", "commit": "commit 1", "benches": ["ldo"], "started": "s1", "finished": "f1"},
                        {"command": "b", "commit": "commit 2", "benches": ["dco", "halt"], "started": "s2",
