@@ -162,6 +162,19 @@ def window_mean(data, signal, first, last):
     return float(np.trapezoid(data[signal][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
+def settled_levels(t, v, level):
+    """Low and high levels that a ring node rests at between its edges, after the start-up.
+
+    The extremes are no use here. At ff the input edge of a fine stage couples through its 80-fin pull-up
+    and lifts the output 55 mV above vdco (and as far below ground on the other edge), so 90 % of that swing
+    lies above the level the node settles to and its own rising edge never reaches it."""
+    late = v[t > SETTLE]
+    low, high = late[late < level], late[late > level]
+    if low.size == 0 or high.size == 0:
+        raise BenchError("a kicked node does not cross the ring's mid level")
+    return float(np.median(low)), float(np.median(high))
+
+
 def transition_time(t, v, low, high, rising):
     """Median 10-90 % time of one direction's edges."""
     swing = high - low
@@ -190,7 +203,7 @@ def plan_kicks(data, groups, period, level):
             found = crossings(t, v, level, rising)
             if found.size < 2:
                 raise BenchError(f"{group['node']} does not switch in the state run")
-            width = transition_time(t, v, float(v.min()), float(v.max()), rising)
+            width = transition_time(t, v, *settled_levels(t, v, level), rising)
             group[f"width_{side}"] = width
             group[f"last_{side}"] = float(found[-1])
             for offset in OFFSETS:
