@@ -481,8 +481,31 @@ The kicks are five times larger, and a double kick checks that they stay linear 
 **Pulse width not relaxed.** A kick changes one edge's pulse width for more than a period, which gave a residual of
 180 fs. Crossings are counted from 1.5 periods after the kicked edge, and the residual fell to 8 fs.
 
-**No full edge at ff.** At ff the bench stops with "a kicked node shows no full edge". The cause is not found yet,
-so ff has no estimate.
+**No full edge at ff.** At ff the bench stopped with "a kicked node shows no full edge". The 10-90 % levels were
+taken from a node's extremes, and at ff the input edge of a fine stage couples through the 80-fin pull-up and lifts
+n4 to 0.653 V, 55 mV above vdco, before it falls. 90 % of that swing is never reached by the settled high level. The
+same bump made the n4 rise look 18.3 ps wide at tt instead of 6.6 ps, so the n4 kicks sat 12.8 ps from the crossing
+instead of 4.6 ps. The levels are now the medians of the samples above and below mid level after the start-up
+(tests/test_jitter_bench.py). With it the tt estimate read 4.969 ps (run /work/runs/jitter/tt1, 2026-12-22 16:29).
+
+**Kicks not linear at ff.** With the levels fixed, ff stops at the linearity check: twice the charge gave 0.65 times
+the shift on n4 and 0.89 times on the coarse tap (run /work/runs/jitter/ff2, 2026-12-22 15:47, schematic). The 1 ps
+step does not resolve edges of 3 to 5 ps. At a 0.5 ps step the fit's residual fell from 45 fs to 2.5 fs whatever the
+kick's width, and with 40 aC tap kicks ff passed the check (run ff4). That version is kept on branch i7-jitter and
+not in the bench, because it costs about 1.6 times the CPU (30 CPU minutes a corner on a loaded machine, and ff4 was
+cut by the bench's 30-minute time-out in its noise step), and at tt it failed the same check (2.36 and 1.75 in run
+tt4), where the check interpolates a double kick that lands 0.3 to 0.6 ps after its single twin across three samples
+of a peaked sensitivity. ff therefore has no estimate.
+
+**Pass-gate noise counted at both ends.** The noise deck holds every ring node and takes each node's current noise as
+its own source. A conducting transmission gate of the mux joins two held nodes, so its channel noise leaves one hold
+source and enters the other, and it is counted at both ends with the full weight of the slow v node. The right weight
+is the difference of the two nodes' sensitivities: kicks at t6, u3 and v1 at tt (run /work/runs/jitter/tgkick) gave
+4.4e3, 15.2e3 and 27.7e3 s/C, so the gate between u3 and v1 counts with (27.7 - 15.2)^2 and not 27.7^2 + 27.7^2. The
+mux group is then 0.15 of what the bench takes, and the ring's thermal term at tt about -82.3 dBc/Hz at 1 MHz instead
+of -78.2, 5.8 dB above the ring's 7.33 kT/P floor rather than 10.1 dB. The bench in the design still overstates the
+DCO term this way, so its tt and ss figures are upper bounds on this count. The fix (kicks at the selected tap, u and
+v, and pair sums in the noise deck) is on branch i7-jitter with known-answer tests and has no corner figure yet.
 
 ## CI time
 
