@@ -197,8 +197,17 @@ bench's transistor runs. Most are answered by later work, and the table says so 
      - The LDO is not buildable per tile: a 3 nF output capacitor, 16,000 pass fins and no limit on the enable
        current.
      - high
-     - None yet.
-     - not built yet
+     - Not mended in the design. The ldo bench now holds the regulator to rows for the capacitance on vdco (by AC
+       with the regulator disabled, with its area at 33.4 fF/um2), the rail's peak current at enable (20 mA) and
+       vdco's error against vref (5 mV), over 0.05 to 1 mA, the full load set from the 0.61 mA the whole domain drew
+       at its fastest codes at ff. The regulator in the design misses the first at ss (3,600 pF), the second at every
+       corner (137 to 373 mA) and the third at ss (17 mV). Two redesigns that swing the pass gate to ground are
+       recorded in the design failures and kept apart: 1,900 fins with 900 pF, and 2,000 fins with 1.5 nF, a
+       rail-referenced gate drive and a current limit. The second met dropout, PSRR, margin and vdco's error at the
+       corners and the crossings but read 7.98 ps of ripple jitter at ss and did not lock the loop's settling run
+       there.
+     - ldo bench (ldo_cout, ldo_inrush, ldo_vdco_error, with ldo_dropout, ldo_psrr, ldo_start and
+       ldo_phase_margin), tests/test_ldo_bench.py; the three new rows are on the pending list
    * - L20
      - The halt bench powers vdco from an ideal source, and halted is a timer that never looks at the ring.
      - medium
@@ -248,8 +257,11 @@ bench's transistor runs. Most are answered by later work, and the table says so 
      - An LDO with a few hundred pF cannot meet PSRR and phase margin; about 2 nF is the floor for a 4 mA pass
        device, less for the load the DCO really draws.
      - high
-     - None yet.
-     - not built yet
+     - The load range is now 0.05 to 1 mA, from the measured domain load, and the ldo bench reports the
+       capacitance on vdco and its area. The second redesign of L19 reached 23.1 dB of PSRR at the ss trough and
+       55.8 to 71.7 degrees of margin with 1.2 to 1.8 nF (schematic, development runs of 2026-12-22), so the floor
+       for a 2,000-fin device lies well under 2 nF, but on the DCO that regulator has not yet held vdco.
+     - ldo bench (ldo_cout, ldo_psrr, ldo_phase_margin); ripple and model benches on the regulator in the design
    * - L26
      - A proportional step large enough to follow the ripple's phase slew would break the jitter rows, and the slow
        relock under ripple has another cause.
