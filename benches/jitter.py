@@ -514,8 +514,9 @@ def main():
                   "seed": 1, "n": N, "track_band": band, "track_legs": legs, "track_fraction": fraction,
                   "dco_tprop_ps": largest_leg_step(dco_fit), "settle_cycles": SETTLE_CYCLES,
                   "cycles": MEASURED_CYCLES}
-    dco_count = (SETTLE_CYCLES + MEASURED_CYCLES + 64) * N
-    reference_count = SETTLE_CYCLES + MEASURED_CYCLES + 64
+    # The boot and the start in tracking take a few hundred reference cycles, more at ss
+    dco_count = (SETTLE_CYCLES + MEASURED_CYCLES + 1024) * N
+    reference_count = SETTLE_CYCLES + MEASURED_CYCLES + 1024
     quiet_dco, quiet_reference = np.zeros(dco_count), np.zeros(reference_count)
 
     dco_noise = (budget.noise_sequence(lambda f: np.full(f.shape, 2 * white * TARGET ** 2), F0, dco_count,

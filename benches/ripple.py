@@ -48,7 +48,6 @@ MINIMUM_SPAN = 0.4 / RIPPLE_HZ
 # near 3.0 GHz.
 LEGS_PER_BAND = 66
 # The ripple run takes 30 to 50 minutes of CPU, more on a loaded machine, longer than the default time-out of a run.
-RIPPLE_TIMEOUT_S = 6000
 # A 1 ps step is over 300 steps a cycle at 3.0 GHz.
 STEP = 1e-12
 DRIVE_RESISTANCE = 1e3
@@ -220,7 +219,7 @@ def loads():
 
 
 def oscillator_run(band, legs, params, folder, name, stop, step, ripple_start, state, cells=True,
-                   timeout=3600):
+                   timeout=None):
     """Rising edges of out, the time points, vdco and, for a search run (no cells), the current into vdco."""
     run(deck(band, legs, params, name, stop, step, ripple_start, state, cells), name, folder, timeout)
     t, columns = read_wrdata(folder / f"{name}.txt", 2 if cells else 3)
@@ -469,7 +468,7 @@ def main():
     state = ldo_state(params, load, folder, crest)
     state, drop = starting_state(band, legs, params, folder, state)
     found, t, (vdco,) = oscillator_run(band, legs, params, folder, "ripple", QUIET_STOP + RIPPLE_WINDOW, STEP,
-                                       QUIET_STOP, state, timeout=RIPPLE_TIMEOUT_S)
+                                       QUIET_STOP, state)
 
     # period at the crest, over one whole pattern before the sine
     quiet_edges = found[(found >= SETTLED) & (found <= QUIET_STOP)][:PATTERN + 1]

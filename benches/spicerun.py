@@ -55,8 +55,11 @@ def header(parents=()):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, name, folder=None, timeout_s=3600):
-    """Run one deck in batch mode; any error line, a non-zero exit or a time-out raises."""
+def run(deck, name, folder=None, timeout_s=None):
+    """Run one deck in batch mode; any error line, a non-zero exit or a given time-out raises.
+
+    No wall-clock limit by default: a run's wall time follows the machine's load, and the bench's own
+    limit in the sign-off configuration ends a run that hangs."""
     folder = Path(folder or workdir())
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -76,7 +79,7 @@ def run(deck, name, folder=None, timeout_s=3600):
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
             if pid:
                 break
-            if time.time() - began > timeout_s:
+            if timeout_s is not None and time.time() - began > timeout_s:
                 process.kill()
                 os.wait4(process.pid, 0)
                 raise SimulationError(f"{name}: ngspice did not finish in {timeout_s} s")

@@ -244,7 +244,9 @@ bench's transistor runs. Most are answered by later work, and the table says so 
      - The transistor run starts at once from the fits instead of after a preamble, the fits run side by side, and
        the CPU of each bench is kept in the README. Every ngspice run now has one thread (the loop, dco, counters
        and detector benches ran two), and each run's CPU goes into a ledger that `make cpu-table` turns into the
-       README's table. CI still took 89.7 minutes in run D, ended by the ten-cycle transistor runs.
+       README's table. CI still took 89.7 minutes in run D, ended by the ten-cycle transistor runs. With the loop
+       and ripple rows first and the cuts of finding 35, the CI of the landing after run E passed in 46.6 minutes
+       (2794 s) with the jitter bench and the overlap at every mux level in.
      - CI wall and CPU time in the README; not met
    * - L24
      - The 2/3 divider cells are static flops, while the specification names TSPC cells.

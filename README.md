@@ -101,25 +101,38 @@ step and the N step at every corner. What each run did, in run E:
 - The model's phase step, from the same codes and the same first error, pulled in 5.5, 13.5 and 11.0 % faster than
   the transistors, flipped within one cycle of them and then held a mean phase within 0.24 of a proportional step.
 
-This session mended or built:
+Since run E the benches have grown to cover findings 19 to 22 of the design review, and the LDO is the part
+still open:
 
-- The transistor run used to start from `uic`, which kicked the pass gate to 1.2 V and sagged vdco 0.2 mV, and at
-  ss left vdco 60 uV high through the run after the logic's boot. The fit runs and the transistor run now start from
-  an operating point with every node held where a short snapshot run left it, with the LDO where it holds the running
-  load and that load drawn until the ring starts.
-- The preset's fraction and the model's fine slope use the step at the dithered leg, read at the preset's legs.
-- The phase step bench's boot clock also clocked the model's detector, so the model's integral path and dither
-  started a step the other way from the transistor run's. The model's decisions are cleared at the end of the boot.
-- A calibration restore in the logic (registers 0x14 to 0x18 and CONTROL bit 3), so that a start from presets can
-  relock through the band jump and gain table, with two new logic bench cases.
-- The N step against the model (model_n_step), beside the transistor run.
-- The logic's DCO input now comes from the ring through a ninth level shifter in both loop runs, and the fitted vdco
-  load leaves out the output gate that the settling deck holds as transistors.
-- The 2/3 divider cells are TSPC with a weak keeper on every node that can float (54 devices a cell), and every
-  counters row holds at every corner.
-- CPU: shorter band fits, the flip search with the capture's load instead of the block, counters runs side by side
-  with lighter loads, measured tolerances on the counters and halt decks, and the dco bench's supply slope moved to
-  `make dco-slope`.
+- The ldo bench works at the full load of 1 mA, set from the 0.61 mA the whole domain drew at its fastest codes at
+  ff, and has rows for the capacitance on vdco, the rail's peak current at enable and vdco's error against vref. The
+  regulator in the design misses all three (3,600 pF at ss, 137 to 373 mA at enable, 17 mV at ss). Two redesigns
+  that swing the pass gate to ground are recorded in `doc/failures.md` and kept apart: the second met the ldo rows
+  at the corners and crossings with 2,000 fins and 1.5 nF but let vdco sink 11 mV under the DCO in the ripple bench
+  at ss (7.98 ps). The model now fits the LDO at 1 mA instead of 3 mA.
+- The halt bench runs on the LDO from its own state at the domain's running load, through the shortest halt and
+  wake the logic allows.
+- The dco bench reads the band overlap at both ends and at the first boundary of every mux level.
+- The ripple figure is twice the fitted 10 MHz amplitude plus the prescaler pattern term and the fit's whole
+  residual, an upper bound that holds the LDO's drift, since a fitted drift line took part of the sine itself.
+- The jitter bench gives the integrated-jitter estimate at tt and ss. At ff it stops at its linearity check, and its
+  DCO term counts each mux pass gate at both ends, an overstatement; both are described in `doc/failures.md`.
+- The model bench reports a lock that never comes as the time-out instead of stopping, and a planted circuit fault
+  (the group-3 short gates of the fine stages tied to the enable, which leaves gaps between bands) is caught by
+  relock_time at every corner.
+- `make wires` and `make crossings` rerun the benches with doubled wire loads and at the corner crossings, outside
+  CI, into `doc/wires.md` and `doc/crossings.md`.
+
+The CI of the landing after run E passed in 2794 s (46.6 minutes) on CI's machine. A clean-clone rehearsal of
+commit 047c4b4 (run F, 2026-12-22 18:00 to 19:48, FARM_NGSPICE=0) took 107.6 minutes and 716 CPU minutes on a
+machine that also ran doubled-wire runs for its first 12 minutes, and ended SIGNOFF FAIL. Its loop bench stopped
+at every corner because the whole-domain run passed the 3600 s wall-clock limit that each ngspice run then had,
+and its jitter bench stopped at ss because the model's reference noise sequence had only 64 cycles to spare. Every
+other row read what the development runs read: ripple_jitter 0.377, 0.936 and 0.456 ps, band_overlap 39.9, 29.4 and
+40.8 %, halt_min_period 283.3, 286.9 and 288.1 ps, relock_ripple 0.621, 0.701 and 0.610 us, and the new ldo rows as
+listed in `signoff/pending`. Both planted faults were caught. The next commit removes the per-run wall-clock limit,
+so a run is bounded only by its bench's limit in the sign-off configuration, and gives the noise sequences 1024
+cycles to spare. It has not been rehearsed.
 
 Run E took 49.1 minutes of wall time and 341 CPU minutes (/usr/bin/time over `.ci/run`), 316 of them in ngspice, so
 CI met its 60-minute aim here. A second rehearsal of the same kind on commit 1f06ca1, which adds only the three
