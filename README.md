@@ -130,7 +130,7 @@ at every corner because the whole-domain run passed the 3600 s wall-clock limit 
 and its jitter bench stopped at ss because the model's reference noise sequence had only 64 cycles to spare. Every
 other row read what the development runs read: ripple_jitter 0.377, 0.936 and 0.456 ps, band_overlap 39.9, 29.4 and
 40.8 %, halt_min_period 283.3, 286.9 and 288.1 ps, relock_ripple 0.621, 0.701 and 0.610 us, and the new ldo rows as
-listed in `signoff/pending`. Both planted faults were caught. The next commit removes the per-run wall-clock limit,
+listed in `signoff/pending`. Both planted faults were caught. A later commit removes the per-run wall-clock limit,
 so a run is bounded only by its bench's limit in the sign-off configuration, and gives the noise sequences 1024
 cycles to spare. It has not been rehearsed.
 
