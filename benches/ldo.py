@@ -108,17 +108,23 @@ def read_complex(path, columns):
     return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(columns)]
 
 
-def dc_run(rail, folder):
-    """Output at the rail trough and full load, and the dropout where the output has fallen by 1 %."""
-    deck = [f"* ldo dc at {rail:.4f} V", header(), supplies(rail),
+def dc_sweep(rail, sweep, name, folder):
+    """vdco over one DC sweep at the rail trough and full load; the swept values and vdco."""
+    deck = [f"* ldo {name} at {rail:.4f} V", header(), supplies(rail),
             "Xldo vdd 0 vref en vdco ldo", f"Iload vdco 0 dc {LOADS['full']}",
             ".control", "set num_threads=1",
-            # The sweep starts at the trough: from 20 mV above it the first operating point failed to converge at
-            # ff, -40 C, with a netlist that converges at the trough.
-            f"dc Vdd {rail:.4f} 0.55 -0.0005",
-            "wrdata dropout.txt v(vdco)", "quit", ".endc", ".end"]
-    run("\n".join(deck), "ldo_dc", folder)
-    vin, (vout,) = read_wrdata(folder / "dropout.txt", 1)
+            f"dc {sweep}",
+            f"wrdata {name}.txt v(vdco)", "quit", ".endc", ".end"]
+    run("\n".join(deck), f"ldo_{name}", folder)
+    swept, (vout,) = read_wrdata(folder / f"{name}.txt", 1)
+    return swept, vout
+
+
+def dc_run(rail, folder):
+    """Output at the rail trough and full load, and the dropout where the output has fallen by 1 %."""
+    # The sweep starts at the trough: from 20 mV above it the first operating point failed to converge at
+    # ff, -40 C, with a netlist that converges at the trough.
+    vin, vout = dc_sweep(rail, f"Vdd {rail:.4f} 0.55 -0.0005", "dropout", folder)
     order = np.argsort(vin)
     vin, vout = vin[order], vout[order]
     regulated = np.interp(rail, vin, vout)
@@ -136,13 +142,8 @@ def dc_run(rail, folder):
 
 def load_sweep(rail, vref, folder):
     """Largest |vdco - vref| over the load range at the rail trough."""
-    deck = [f"* ldo load sweep at {rail:.4f} V", header(), supplies(rail),
-            "Xldo vdd 0 vref en vdco ldo", f"Iload vdco 0 dc {LOADS['full']}",
-            ".control", "set num_threads=1",
-            f"dc Iload {LOADS['light']:.6g} {LOADS['full']:.6g} {(LOADS['full'] - LOADS['light']) / 38:.6g}",
-            "wrdata load_sweep.txt v(vdco)", "quit", ".endc", ".end"]
-    run("\n".join(deck), "ldo_load", folder)
-    load, (vout,) = read_wrdata(folder / "load_sweep.txt", 1)
+    span = f"Iload {LOADS['light']:.6g} {LOADS['full']:.6g} {(LOADS['full'] - LOADS['light']) / 38:.6g}"
+    load, vout = dc_sweep(rail, span, "load_sweep", folder)
     return output_error(load, vout, vref)
 
 

@@ -47,7 +47,6 @@ MINIMUM_SPAN = 0.4 / RIPPLE_HZ
 # Fine legs that move the period as far as one band, to size the first fine step: about 62 at tt and 71 at ss
 # near 3.0 GHz.
 LEGS_PER_BAND = 66
-# The ripple run takes 30 to 50 minutes of CPU, more on a loaded machine, longer than the default time-out of a run.
 # A 1 ps step is over 300 steps a cycle at 3.0 GHz.
 STEP = 1e-12
 DRIVE_RESISTANCE = 1e3
@@ -218,10 +217,9 @@ def loads():
             "Xoutgate out code_high dco_en ack gated vdco 0 outgate"]
 
 
-def oscillator_run(band, legs, params, folder, name, stop, step, ripple_start, state, cells=True,
-                   timeout=None):
+def oscillator_run(band, legs, params, folder, name, stop, step, ripple_start, state, cells=True):
     """Rising edges of out, the time points, vdco and, for a search run (no cells), the current into vdco."""
-    run(deck(band, legs, params, name, stop, step, ripple_start, state, cells), name, folder, timeout)
+    run(deck(band, legs, params, name, stop, step, ripple_start, state, cells), name, folder)
     t, columns = read_wrdata(folder / f"{name}.txt", 2 if cells else 3)
     return edges(t, columns[0], params["vref"] / 2), t, columns[1:]
 

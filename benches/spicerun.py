@@ -55,11 +55,11 @@ def header(parents=()):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, name, folder=None, timeout_s=None):
-    """Run one deck in batch mode; any error line, a non-zero exit or a given time-out raises.
+def run(deck, name, folder=None):
+    """Run one deck in batch mode; any error line or a non-zero exit raises.
 
-    No wall-clock limit by default: a run's wall time follows the machine's load, and the bench's own
-    limit in the sign-off configuration ends a run that hangs."""
+    There is no wall-clock limit: a run's wall time follows the machine's load, and the bench's own limit in
+    the sign-off configuration ends a run that hangs."""
     folder = Path(folder or workdir())
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -75,15 +75,7 @@ def run(deck, name, folder=None, timeout_s=None):
     began = time.time()
     with open(folder / f"{name}.log", "w+", errors="replace") as sink:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=sink, stderr=subprocess.STDOUT)
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if timeout_s is not None and time.time() - began > timeout_s:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise SimulationError(f"{name}: ngspice did not finish in {timeout_s} s")
-            time.sleep(0.2)
+        _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         sink.seek(0)
         log = sink.read()
