@@ -509,6 +509,8 @@ v, and pair sums in the noise deck) is on branch i7-jitter with known-answer tes
 
 ## CI time
 
+**Wall-clock limit on each ngspice run.** In the clean-clone rehearsal of 2026-12-22 (run F, 18:00 to 19:48, FARM_NGSPICE=0) the loop bench's whole-domain run passed the 3600 s that spicerun allowed every run, at every corner, because the machine carried twice its cores in runs. A wall-clock limit makes a figure depend on the machine's load, so runs now have none, and the bench's own limit in the sign-off configuration ends one that hangs. The jitter bench stopped at ss in the same run because its model's noise sequences had only 64 reference cycles beyond the measured ones, and the boot took more at ss; they now have 1024.
+
 **Two threads for every ngspice run.** The loop, dco, counters and detector benches never set `num_threads`, so
 ngspice ran its device evaluation on two OpenMP threads. On a loaded machine a 10 ns piece of the settling run took
 36.2 s of CPU on two threads and 20.6 s on one, with the wall time 42.6 and 37.6 s. ngspice's own "Total analysis
