@@ -30,18 +30,13 @@ FINE_SHARE = 0.16
 MARGIN = 1.04
 
 # Band overlap at boundary b/b+1 is T(b, 120) - T(b + 1, 0) as a share of T(b, 120) - T(b, 0), the
-# fine span of the lower band.
-# The tap mux joins taps b and b + 1 at level 1 plus the number of trailing ones in b. The two low
-# select bits decide which taps carry a level-1 and a level-2 gate, so the coarse step, and with it
-# the overlap, is set mostly by the join level. Every band at both fine ends would cost about 60 ns
-# of ring time a corner, against 14 ns for the band-end run, so we measure both ends of the range
-# and the first boundary of each inner level, the cheapest ones. Later boundaries of a level read up
-# to 1 % lower at tt, because the step grows slowly with the band.
-# The added bands start from a stopped ring with the LDO at their own load, and one cycle is measured
-# a code to keep the cost down.
-MUX_LEVELS = 5
-BOUNDARIES = [0] + [2 ** level - 1 for level in range(1, MUX_LEVELS)] + [30]
-
+# fine span of the lower band. Every boundary is measured. Bands 1 to 31 run in a few transients, each
+# band started from a stopped ring at fine 0 and then moved to fine 120 while it runs, one measured
+# cycle a code. The first cycle after a restart needs no settle cycle, because every node of the loop
+# starts from rest.
+BANDS = 32
+BAND_RUNS = 4
+STOP_MARGIN = 30e-12
 
 def clock_pin_load():
     """Gate fins on the clock pins of the blocks that out drives, as dummy gates on out."""
@@ -118,21 +113,30 @@ class Schedule:
     def bound(self, band, legs):
         return self.period_00 * (1 + BAND_SHARE * band + FINE_SHARE * legs / 120) * MARGIN
 
-    def hold(self, band, legs, load_ma=0.0, extra=0.0, label=None):
-        """Run at one code for a settle cycle and the measured cycles (more if the ring is faster)."""
+    def hold(self, band, legs, load_ma=0.0, extra=0.0, label=None, launch=False):
+        """Run at one code for a settle cycle and the measured cycles (more if the ring is faster).
+
+        A launch from a stopped ring needs no settle cycle, only the half loop from the enable gate to
+        the tap mux before the first measured edge."""
         if not self.steps or self.steps[-1][1:4] != (band, legs, 1):
             self.steps.append((self.time, band, legs, 1, load_ma))
         start = self.time
-        self.time += (self.cycles + 1) * self.bound(band, legs) + CODE_DELAY + extra
-        self.windows.append({"label": label or (band, legs), "start": start + extra, "end": self.time,
-                             "edges": self.cycles + 1})
+        lead = (0.5 * self.bound(band, legs) if launch else self.bound(band, legs)) + CODE_DELAY
+        self.time += self.cycles * self.bound(band, legs) + lead + extra
+        self.windows.append({"label": label or (band, legs), "start": start + extra + (0.0 if launch else CODE_DELAY),
+                             "end": self.time, "edges": self.cycles + 1})
 
     def stop(self, band, load_ma):
-        """Stop the ring, change the band once every tap has come to rest, and wait to restart."""
-        self.steps.append((self.time, self.steps[-1][1], self.steps[-1][2], 0, load_ma))
-        self.time += 0.6 * self.bound(31, 0) + 100e-12
+        """Stop the ring, change to the band's fine 0 once the enable gate holds, and restart when the
+        new loop has come to rest.
+
+        The last edge launched by the stop runs through the new tap, mux and fine line and dies at the
+        enable gate, so half a bound of the new code covers it and any glitch of the select change."""
+        _, last_band, last_legs, _, _ = self.steps[-1]
+        self.steps.append((self.time, last_band, last_legs, 0, load_ma))
+        self.time += STOP_MARGIN
         self.steps.append((self.time, band, 0, 0, load_ma))
-        self.time += 100e-12
+        self.time += 0.5 * self.bound(band, 0) + STOP_MARGIN
 
     def sources(self):
         lines = []
@@ -199,7 +203,7 @@ def measure(schedule, t, out, vdco):
     rises = sr.crossings(t, out, 0.5 * float(np.median(vdco)), rising=True)
     results = []
     for window in schedule.windows:
-        inside = rises[(rises > window["start"] + CODE_DELAY) & (rises < window["end"])]
+        inside = rises[(rises > window["start"]) & (rises < window["end"])]
         if len(inside) < window["edges"]:
             raise sr.SimulationError(f"window {window['label']} from {window['start'] * 1e12:.0f} ps holds "
                                      f"{len(inside)} edges, fewer than the {window['edges']} it was sized for")
@@ -211,7 +215,7 @@ def measure(schedule, t, out, vdco):
 
 def main():
     corner = sr.corner()["name"]
-    workers = ThreadPoolExecutor(max_workers=3)
+    workers = ThreadPoolExecutor(max_workers=2)
 
     nominal = ldo_state("ldo_nominal", 1.0)
     period_00, ring_ma = probe_ring(nominal["vdco"])
@@ -229,56 +233,49 @@ def main():
         t, out, vdco, _ = ring_deck(name, schedule, state=state, step=FINE_STEP)
         return measure(schedule, t, out, vdco)
 
-    def bands():
-        """Both ends of bands 1, 30 and 31, each band started afresh after a stop."""
-        load = {b: ring_ma / (1 + 0.0619 * b) for b in (1, 30, 31)}
-        state = ldo_state("ldo_bands", load[1])
-        schedule = Schedule(period_00)
-        schedule.steps = [(0.0, 1, 0, 0, load[1])]
-        for k, band in enumerate((1, 30, 31)):
-            if k:
-                schedule.stop(band, load[band])
-            schedule.hold(band, 0, extra=schedule.bound(band, 0))
-            schedule.hold(band, 120)
-        t, out, vdco, _ = ring_deck("bands", schedule, state=state)
-        return measure(schedule, t, out, vdco)
-
     # The band 0 sweep is split in two transients that run side by side. Leg count 11 is measured in
     # both, so every fine step still compares two codes of one run.
-    low_job = workers.submit(sweep, "sweep_low", list(range(12)))
-    high_job = workers.submit(sweep, "sweep_high", list(range(11, 16)) + [15 * k for k in range(2, 9)], True)
-    bands_job = workers.submit(bands)
-    inner_jobs = [workers.submit(band_start, band, codes, period_00, ring_ma) for band, codes in boundary_codes(BOUNDARIES).items()]
-    low, high = low_job.result(), high_job.result()
-    ends = bands_job.result()
-    inner = [w for job in inner_jobs for w in job.result()]
+    jobs = [workers.submit(sweep, "sweep_low", list(range(12))),
+            workers.submit(sweep, "sweep_high", list(range(11, 16)) + [15 * k for k in range(2, 9)], True)]
+    jobs += [workers.submit(band_run, f"bands{k}", group, period_00, ring_ma)
+             for k, group in enumerate(band_groups(period_00, BAND_RUNS))]
+    low, high = jobs[0].result(), jobs[1].result()
+    ends = [window for job in jobs[2:] for window in job.result()]
     workers.shutdown()
     band0 = {"low": low, "high": high}
 
-    report_figures(corner, band0, ends, inner, period_00, ring_ma)
+    report_figures(corner, band0, ends, period_00, ring_ma)
 
 
-def band_start(band, codes, period_00, ring_ma, cycles=1, settle=False, name=None):
-    """One band from a stopped ring through the given leg counts, in one transient."""
-    load = ring_ma / (1 + 0.0619 * band)
-    name = name or f"band{band}"
-    state = ldo_state(f"ldo_{name}", load)
-    schedule = Schedule(period_00, cycles=cycles)
-    schedule.steps = [(0.0, band, 0, 0, load)]
-    schedule.hold(band, codes[0], extra=schedule.bound(band, codes[0]) if settle else 0.0)
-    for legs in codes[1:]:
-        schedule.hold(band, legs)
+def ring_load(ring_ma, band):
+    """Ring current at a band, scaled from band 0 by the typical corner's frequency ratio."""
+    return ring_ma / (1 + 0.0619 * band)
+
+
+def band_groups(period_00, count):
+    """Bands 1 to 31 in consecutive groups of about equal ring time."""
+    schedule = Schedule(period_00, cycles=1)
+    cost = [schedule.bound(band, 0) + schedule.bound(band, 120) for band in range(1, BANDS)]
+    edges = np.searchsorted(np.cumsum(cost), np.sum(cost) * np.arange(1, count) / count)
+    return [group.tolist() for group in np.split(np.arange(1, BANDS), edges + 1) if group.size]
+
+
+def band_run(name, bands, period_00, ring_ma):
+    """Both fine ends of each band, every band launched from a stopped ring, in one transient.
+
+    The LDO starts at the group's mean load and a bench current stands in for the ring while it is
+    stopped, so vdco stays near the level each band runs at."""
+    load = {band: ring_load(ring_ma, band) for band in bands}
+    state = ldo_state(f"ldo_{name}", float(np.mean(list(load.values()))))
+    schedule = Schedule(period_00, cycles=1)
+    schedule.steps = [(0.0, bands[0], 0, 0, load[bands[0]])]
+    for k, band in enumerate(bands):
+        if k:
+            schedule.stop(band, load[band])
+        schedule.hold(band, 0, launch=True)
+        schedule.hold(band, 120)
     t, out, vdco, _ = ring_deck(name, schedule, state=state)
     return measure(schedule, t, out, vdco)
-
-
-def boundary_codes(boundaries, measured=(0, 1, 30, 31)):
-    """Leg counts each band needs for the given boundaries, less the bands measured elsewhere."""
-    codes = {}
-    for band in boundaries:
-        codes.setdefault(band, set()).update((0, 120))
-        codes.setdefault(band + 1, set()).add(0)
-    return {band: sorted(legs) for band, legs in sorted(codes.items()) if band not in measured}
 
 
 def supply_slope(period_00, level):
@@ -364,33 +361,48 @@ def band_overlaps(table, boundaries):
     return overlaps
 
 
-def report_figures(corner, band0, ends, inner, period_00, ring_ma):
+def span_to_step(table, boundaries):
+    """Least fine span over the largest band step T(b + 1, 0) - T(b, 0), with the bands that set them."""
+    spans = {band: table[band][1] - table[band][0] for band in boundaries}
+    steps = {band: table[band + 1][0] - table[band][0] for band in boundaries}
+    narrow = min(spans, key=spans.get)
+    wide = max(steps, key=steps.get)
+    if not steps[wide] > 0:
+        raise sr.SimulationError(f"no band step is positive (largest {steps[wide] * 1e12:.3f} ps at {wide}/{wide + 1})")
+    return {"ratio": spans[narrow] / steps[wide], "span_band": narrow, "span_ps": spans[narrow] * 1e12,
+            "step_bands": [wide, wide + 1], "step_ps": steps[wide] * 1e12}
+
+
+def report_figures(corner, band0, ends, period_00, ring_ma):
     first = [w["period"] for w in band0["low"]]
     second = [w["period"] for w in band0["high"]]
     steps_ps = np.concatenate((np.diff(first), np.diff(second[:5]), np.diff(second[4:12]) / 15)) * 1e12
     repeat_ps = (second[12] - first[0]) * 1e12
     periods = first + second[1:]
 
-    table = band_table(band0, ends + inner)
-    overlaps = band_overlaps(table, BOUNDARIES)
+    table = band_table(band0, ends)
+    boundaries = list(range(BANDS - 1))
+    overlaps = band_overlaps(table, boundaries)
     worst = min(overlaps, key=overlaps.get)
+    ratio = span_to_step(table, boundaries)
 
-    ranged = {band: row for band, row in table.items() if band in (0, 1, 30, 31)}
-    fit = fit_summary(corner, ranged, periods, steps_ps)
+    fit = fit_summary(corner, table, periods, steps_ps)
     fit.update({"probe_period_ps": period_00 * 1e12, "probe_ring_ma": ring_ma, "repeat_ps": repeat_ps,
                 "legs11_runs_ps": (second[0] - first[11]) * 1e12,
                 "band_overlap_pct": {f"{b}/{b + 1}": {"level": join_level(b), "pct": overlaps[b]} for b in overlaps},
                 "band_overlap_min": {"bands": [worst, worst + 1], "pct": overlaps[worst]},
+                "fine_span_to_band_step": ratio,
                 "sweep": {run: [{**w, "period": w["period"] * 1e12} for w in found] for run, found in band0.items()},
-                "bands": [{**w, "label": list(w["label"]), "period": w["period"] * 1e12} for w in ends + inner]})
+                "bands": [{**w, "label": list(w["label"]), "period": w["period"] * 1e12} for w in ends]})
     (sr.workdir() / "dco_fit.json").write_text(json.dumps(fit, indent=1, default=str))
 
     print(f"least band overlap at bands {worst}/{worst + 1}: "
           + ", ".join(f"{b}/{b + 1} {pct:.1f} %" for b, pct in overlaps.items()), file=sys.stderr)
-    sr.report(fmin_ghz=1e-9 / table[31][1], fmax_ghz=1e-9 / table[0][0], band_overlap_pct=overlaps[worst],
-              band_overlap_min_band=worst, fine_step_min_ps=float(steps_ps.min()),
-              fine_step_max_ps=float(steps_ps.max()), fine_reversals=int(np.sum(steps_ps <= 0)),
-              repeat_error_ps=repeat_ps)
+    sr.report(fmin_ghz=1e-9 / table[BANDS - 1][1], fmax_ghz=1e-9 / table[0][0], band_overlap_pct=overlaps[worst],
+              band_overlap_min_band=worst, fine_span_to_band_step=ratio["ratio"],
+              band_step_max_ps=ratio["step_ps"], fine_span_min_ps=ratio["span_ps"],
+              fine_step_min_ps=float(steps_ps.min()), fine_step_max_ps=float(steps_ps.max()),
+              fine_reversals=int(np.sum(steps_ps <= 0)), repeat_error_ps=repeat_ps)
 
 
 def fit_summary(corner, table, periods, steps_ps):
@@ -421,7 +433,7 @@ def fit_summary(corner, table, periods, steps_ps):
         codes[f"{target:.1f}GHz"] = best
     return {
         "corner": corner,
-        "source": "schematic, dco bench (LDO and DCO), band model interpolated between bands 0, 1, 30 and 31",
+        "source": "schematic, dco bench (LDO and DCO), every band at both fine ends",
         "T0_ps": table[0][0] * 1e12,
         "Tc_ps": (table[31][0] - table[0][0]) / 31 * 1e12,
         "Tc_band0_to_1_ps": (table[1][0] - table[0][0]) * 1e12,
