@@ -252,3 +252,40 @@ def test_report_counts_a_fine_reversal(monkeypatch, tmp_path, capsys):
     dco.report_figures("tt", band0, band_windows("band_ends.json"), 224 * PS, 0.5)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["fine_reversals"]) == 1
+
+
+# operating point
+
+def fake_ring_run(monkeypatch, tmp_path, vdco_start):
+    monkeypatch.setattr(spicerun, "workdir", lambda: tmp_path)
+    monkeypatch.setattr(spicerun, "header", lambda parents=(): "* header\n")
+    monkeypatch.setattr(dco, "clock_pin_load", lambda: "* load")
+    decks = []
+
+    def run(deck, name):
+        decks.append(deck)
+        t = np.arange(0.0, 50 * PS, PS)
+        columns = [t, np.zeros(t.size), t, np.full(t.size, vdco_start), t, np.full(t.size, -1e-4)]
+        np.savetxt(tmp_path / f"{name}.dat", np.column_stack(columns))
+    monkeypatch.setattr(spicerun, "run", run)
+    return decks
+
+
+def test_the_ldo_run_seeds_its_operating_point_and_holds_no_node(monkeypatch, tmp_path):
+    decks = fake_ring_run(monkeypatch, tmp_path, 0.6001)
+    schedule = two_code_schedule()
+    dco.ring_deck("run", schedule, state={"vdco": 0.6, "xldo.gate": 0.54})
+    assert "\n.nodeset v(vdco)=0.6 v(xldo.gate)=0.54 " in decks[0]
+    assert "\n.ic " not in decks[0] and " uic" not in decks[0]
+
+
+def test_the_ldo_run_refuses_a_start_away_from_the_ldo_state(monkeypatch, tmp_path):
+    fake_ring_run(monkeypatch, tmp_path, 0.263)
+    with pytest.raises(SimulationError, match="vdco starts at 0.2630"):
+        dco.ring_deck("run", two_code_schedule(), state={"vdco": 0.6})
+
+
+def test_the_bench_supply_run_starts_from_held_nodes(monkeypatch, tmp_path):
+    decks = fake_ring_run(monkeypatch, tmp_path, 0.6)
+    dco.ring_deck("run", two_code_schedule(), supply=[(0.0, 0.6)])
+    assert "\n.ic " in decks[0] and " uic" in decks[0] and ".nodeset" not in decks[0]
