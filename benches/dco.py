@@ -38,8 +38,9 @@ BANDS = 32
 BAND_RUNS = 4
 STOP_MARGIN = 30e-12
 
-# The LDO run starts from its own operating point, which must lie by the LDO alone at the same load.
+# vdco at the start of an LDO run against the LDO alone at the same load
 START_ERROR = 2e-3
+
 
 def clock_pin_load():
     """Gate fins on the clock pins of the blocks that out drives, as dummy gates on out."""
