@@ -239,14 +239,16 @@ Cw_c31 c31 vss {cwire}
 
 * The enable gate closes the ring. Its ring input matches a fine stage's input so the
 * last fine stage sees the same load as the others.
-Npr x0 n8 vdco vdco pmos_lvt l=20n nfin=80 $ same gate as a fine stage pull-up
-Npe x0 ring_en vdco vdco pmos_lvt l=20n nfin=2 $ holds x0 high while stopped
-Nnr x0 n8 enable_mid vss nmos_rvt l=20n nfin=15 $ same gate as the fifteen leg inputs
-Nne enable_mid ring_en vss vss nmos_slvt l=20n nfin=15 $ as wide as the ring input device
+Npr x0 n8 vdco vdco pmos_lvt l=20n nfin=160 $ same gate as a fine stage pull-up
+Npe x0 ring_en vdco vdco pmos_lvt l=20n nfin=4 $ holds x0 high while stopped
+Nnr x0 n8 enable_mid vss nmos_rvt l=20n nfin=30 $ same gate as the fifteen leg inputs
+Nne enable_mid ring_en vss vss nmos_slvt l=20n nfin=30 $ as wide as the ring input device
 Cw_x0 x0 vss {cwire}
 Cw_enable_mid enable_mid vss {cwire}
 
-* coarse line
+* coarse line; band b runs through pairs 0 to b - 1 and leaves at tap b, the buffer on x(b).
+* Pair 31 carries no band. It stays as the load on x31, so every x node sees one pair input
+* and one tap buffer.
 Xpair0 x0 x1 t0 vdco vss dco_coarse
 Xpair1 x1 x2 t1 vdco vss dco_coarse
 Xpair2 x2 x3 t2 vdco vss dco_coarse
@@ -344,7 +346,7 @@ Cw_t29 t29 vss {cwire}
 Cw_t30 t30 vss {cwire}
 Cw_t31 t31 vss {cwire}
 
-* tap select; all taps rest low while the ring is stopped, so the band may change then
+* tap select; x rests high and every tap low while the ring is stopped, so the band may change then
 Xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 s0 s1 s2 s3 s4 n0 vdco vss dco_mux
 Cw_n0 n0 vss {cwire}
 

@@ -1,7 +1,13 @@
-* Coarse delay pair; tap is the first inverter's output, which the mux can select
+* Coarse delay pair with its tap buffer, whose gate is all the load a tap puts on the ring
 .subckt dco_coarse in out tap vdco vss
-Np1 tap in vdco vdco pmos_slvt l=20n nfin=4 $ drives the mux tree besides the second inverter, sized for fmax at ss
-Nn1 tap in vss vss nmos_slvt l=20n nfin=4 $ as above
-Np2 out tap vdco vdco pmos_slvt l=20n nfin=2 $ drives the next pair
-Nn2 out tap vss vss nmos_slvt l=20n nfin=2 $ as above
+Np1 mid in vdco vdco pmos_slvt l=20n nfin=4 $ drives the second inverter alone
+Nn1 mid in vss vss nmos_slvt l=20n nfin=4 $ as above
+Np2 out mid vdco vdco pmos_slvt l=20n nfin=6 $ drives the next pair and its tap buffer
+Nn2 out mid vss vss nmos_slvt l=20n nfin=6 $ as above
+Cw_mid mid vss {cwire}
+
+* The buffer inverts the pair's input, so the tap keeps the polarity of the old
+* first-inverter tap and the ring's inversion count stays odd.
+Np3 tap in vdco vdco pmos_slvt l=20n nfin=4 $ drives the mux's first level; small, as it loads every pair
+Nn3 tap in vss vss nmos_slvt l=20n nfin=4 $ as above
 .ends dco_coarse

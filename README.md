@@ -296,9 +296,9 @@ counts below are BSIM-CMG devices, parents expanded (`python3 benches/transistor
 | ldo | 11 | two-stage FinFET error amplifier on vdco, PMOS pass device, 3 nF output capacitor with a series zero, enable |
 | dco_fine | 56 | NAND of 15 unit legs in groups of 1, 2, 4 and 8, shared footer, group selects |
 | dco_prop | 8 | one unit leg on the first fine stage, switched by bb_now and prop_en |
-| dco_coarse | 4 | inverter pair with a tap |
-| dco_mux | 154 | 32-way balanced transmission-gate tree |
-| dco (parent) | 900 | enable NAND, 8 fine stages, proportional leg, 32 coarse pairs, mux, vdco control inverters |
+| dco_coarse | 6 | inverter pair with a tap buffer on its input |
+| dco_mux | 154 | 32-way balanced transmission-gate tree, driven by the tap buffers |
+| dco (parent) | 964 | enable NAND, 8 fine stages, proportional leg, 32 coarse pairs, mux, vdco control inverters |
 | prescaler | 60 | Johnson ring of four TSPC flops, forced to 0000 while disabled |
 | capture | 106 | reference retimed by two DCO-clocked flops, prescaler state captured on the strobe |
 | div23 | 54 | 2/3 cell of two TSPC flops, the logic merged into their first stages, with a weak keeper on every node that can float in a long clock phase |
@@ -309,7 +309,7 @@ counts below are BSIM-CMG devices, parents expanded (`python3 benches/transistor
 | outgate | 79 | DCO-clocked glitch-free gate with acknowledge, cleared while dco_en and gate_en are low |
 | lvlshift | 4 | 0.60 to 0.70 V shifter |
 | outbuf | 8 | tapered chain into 20 fF |
-| amadco_analog (whole loop) | 1486 | every block above, with nine level shifters (the ninth brings the DCO output to the logic) |
+| amadco_analog (whole loop) | 1550 | every block above, with nine level shifters (the ninth brings the DCO output to the logic) |
 
 ## Benches
 
