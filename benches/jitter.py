@@ -27,21 +27,39 @@ LOAD_RUN = 1.2e-9             # reads the ring's current at the first guess of t
 STATE_RUN = 1.8e-9            # the bias points and the kick plan come from this run
 SETTLE = 0.4e-9
 LOAD_GUESS = 0.3e-3
-FIRST_KICK = 1.2e-9
+FIRST_KICK = 1.0e-9
 CODE_R = "1k"
 
 # Kicks: a triangle of 2 ps, placed at these multiples of the node's own 10-90 % transition time from its
 # crossing, on both edges. The charge of each group is 1 to 5 % of its node's swing charge, so a kick moves an
 # edge by a few tenths of a ps. Kicks of a fifth of that left shifts of 20 to 100 fs under a fit residual of
-# 40 fs, and their signs scattered.
+# 40 fs, and their signs scattered. On the first ring a 75 aC kick moved the 3.4 ps tap edge at ff by 0.6 ps
+# and was not linear.
 OFFSETS = (-0.7, 0.0, 0.7)
 KICK_RISE = 1e-12
-# A kick moves one edge of the pair, and the pulse width it leaves takes more than a period to relax, so
-# crossings count only from 1.5 periods after the kicked edge. With 40 ps the fit residual was 180 fs.
-SETTLE_PERIODS = 1.5
-GAP = 60e-12                  # crossings needed between one kick's start and the next kick
-LINEAR_GROUPS = ("fine", "coarse_tap")
+# The kick is a gaussian without breakpoints. A PWL triangle's corners, and breakpoints every ps to refine
+# the step around the kicks at ff, each cut ngspice to a backward-Euler step, and that moved the edge then
+# in transit by 30 to 200 fs whatever the kick's charge (the kick and its opposite gave s + e and -s + e).
+# A trapezoid sum of a gaussian of 0.7 ps on a 1 ps grid is exact to 1e-4, so the charge does not depend
+# on where the time points fall.
+KICK_SIGMA = 0.7e-12
+# A kick moves one edge of the pair, and the pulse width it leaves takes most of a period to relax, so
+# crossings count only from 0.75 periods after the kicked edge. On the first ring at tt the fit residual
+# was 180 fs with 40 ps, 10.3 fs with 0.75 periods, 18.9 fs with 0.6 and 8.6 fs with 1.5, and the shifts
+# from 0.75 and 1.5 periods agreed within 18 fs.
+SETTLE_PERIODS = 0.75
+GAP = 30e-12                  # crossings needed between one kick's start and the next kick
+# The linearity check kicks its node three times at one moment of the edge: once, once with the opposite
+# charge, which takes the edge back to where the first kick found it, and once with twice the charge.
+LINEAR_GROUPS = ("fine", "coarse_mid", "path_v")
 LINEAR_LIMITS = (1.8, 2.2)
+
+# The proportional leg is switched on after the last kick: PROP_LEAD periods before the switch and
+# PROP_PERIODS periods from one period after it give its period step.
+PROP_LEAD = 1.5
+PROP_PERIODS = 1.2
+
+VDCO_STEP = 5e-3              # each side of vdco, for the DCO's supply gain at the 3.0 GHz codes
 
 # model runs
 SETTLE_CYCLES = 512
@@ -54,25 +72,42 @@ class BenchError(RuntimeError):
     pass
 
 
+def mux_path(band):
+    """Nodes of the conducting mux path from the selected tap to the last pass-gate level, in order."""
+    return [f"xdco.t{band}", f"xdco.xmux.u{band // 2}", f"xdco.xmux.v{band // 4}", f"xdco.xmux.w{band // 4}",
+            f"xdco.xmux.x{band // 8}", f"xdco.xmux.y{band // 16}", "xdco.xmux.z0"]
+
+
+PATH_CHARGES = (40e-18, 40e-18, 30e-18, 60e-18, 40e-18, 40e-18, 40e-18)
+PATH_SPACING = 2e-12          # path bias points closer than this are taken once
+PATH_INVERTED = 3             # w and the levels after it switch opposite to the tap
+
+
 def groups_for(band):
     """Node groups of the ring at this band, each with the node that stands for it, its count and kick charge.
 
-    The ring is the enable gate, band coarse pairs (tap and output each), the tap of pair band into the mux,
-    the mux path (five pass-gate levels, two inverters and its output buffer) and eight fine stages. The enable
-    gate is a fine stage's twin and counts with them, and the mux's two inverters count with the coarse taps."""
+    The ring is the enable gate, band coarse pairs (middle node and output each), the buffer of tap band,
+    the mux path (five conducting pass gates, two inverters and its output buffer) and eight fine stages.
+    The enable gate is a fine stage's twin and counts with them, and the output buffer's first inverter
+    counts with the pairs' middle nodes. The other taps' buffers hang off the ring and do not count. Every
+    node of the conducting mux path is kicked on its own, because its pass gates join two nodes and count
+    with the difference of the two nodes' sensitivities (noise_deck)."""
     middle = max(1, band // 2)
     groups = [
-        {"name": "fine", "node": "xdco.n4", "count": 9, "charge": 300e-18},
-        {"name": "mux_out", "node": "xdco.n0", "count": 1, "charge": 300e-18},
-        {"name": "coarse_tap", "node": f"xdco.t{min(middle, band)}", "count": band + 3, "charge": 75e-18},
-        {"name": "mux_pass", "node": f"xdco.xmux.v{band // 4}", "count": 5, "charge": 50e-18},
+        {"name": "fine", "node": "xdco.n4", "count": 9, "charge": 600e-18},
+        {"name": "mux_out", "node": "xdco.n0", "count": 1, "charge": 600e-18},
+        {"name": "coarse_mid", "node": f"xdco.xpair{max(0, min(middle, band - 1))}.mid", "count": band + 1,
+         "charge": 30e-18},
     ]
     if band >= 1:
-        groups.append({"name": "coarse_out", "node": f"xdco.x{middle}", "count": band, "charge": 50e-18})
+        groups.append({"name": "coarse_out", "node": f"xdco.x{middle}", "count": band, "charge": 40e-18})
+    for k, (node, charge) in enumerate(zip(mux_path(band), PATH_CHARGES)):
+        groups.append({"name": f"path_{'tuvwxyz'[k]}", "node": node, "count": 1, "charge": charge, "path": k,
+                       "inverted": k >= PATH_INVERTED})
     return groups
 
 
-HELD = re.compile(r"^(xdco\.(x\d+|t\d+|n\d+|o1|o2)|xdco\.xmux\.([uvwxyz]\d+|ob)|out)$")
+HELD = re.compile(r"^(xdco\.(x\d+|t\d+|n\d+|o1|o2|xpair\d+\.mid)|xdco\.xmux\.([uvwxyz]\d+|ob)|out)$")
 
 
 # codes
@@ -93,15 +128,17 @@ def choose_codes(fit):
     return band, legs, min(int(round((exact - legs) * 16)), 15)
 
 
-def largest_leg_step(fit):
-    """Largest period step of one leg over the fine range, in ps, which the proportional leg is taken to be."""
-    steps = [fit["dco_g1_ps"] + fit["dco_g2_ps"] * (2 * f + 1) for f in (0, 119)]
-    return max(steps)
-
-
 # ring on the LDO
 
-def ring_deck(c, band, legs, state, stop, name, kicks=(), saves=None):
+def kick_current(kicks):
+    """Expression of a node's kick current: one gaussian pulse of each kick's charge, centred KICK_RISE after
+    its time."""
+    amplitude = 1 / (KICK_SIGMA * np.sqrt(2 * np.pi))
+    return " + ".join(f"{kick['charge'] * amplitude:.6e}*exp(-0.5*((time-{kick['time'] + KICK_RISE:.6e})/{KICK_SIGMA:.3e})^2)"
+                      for kick in sorted(kicks, key=lambda item: item["time"]))
+
+
+def ring_deck(c, band, legs, state, stop, name, kicks=(), saves=None, prop_at=None):
     vdd = c["vdd"]
     lines = [f"* jitter bench, {name}", header(["dco"]),
              f"Vrail vdd 0 dc {vdd}",
@@ -113,23 +150,19 @@ def ring_deck(c, band, legs, state, stop, name, kicks=(), saves=None):
     levels = [(band >> k) & 1 for k in range(5)] + system_model.fine_bits(legs)
     for pin, level in zip(controls, levels):
         lines += [f"V{pin} {pin}_source 0 dc {vdd * level}", f"R{pin} {pin}_source {pin} {CODE_R}"]
-    lines += ["Vbb bb_source 0 dc 0", f"Rbb bb_source bb_now {CODE_R}",
-              "Vprop prop_source 0 dc 0", f"Rprop prop_source prop_en {CODE_R}",
+    proportional = "dc 0" if prop_at is None else f"pwl(0 0 {prop_at:.6e} 0 {prop_at + 15e-12:.6e} {vdd})"
+    lines += [f"Vbb bb_source 0 {proportional}", f"Rbb bb_source bb_now {CODE_R}",
+              f"Vprop prop_source 0 {proportional}", f"Rprop prop_source prop_en {CODE_R}",
               f"Vstart start_source 0 pulse(0 {vdd} {ENABLE:.4g} 15p 15p 1 2)", f"Rstart start_source dco_en {CODE_R}",
               "Xdco dco_en " + " ".join(controls) + " bb_now prop_en out vdco 0 dco",
               clock_pin_load()]
 
-    # kicks, one current source a node
+    # kicks, one behavioural current source a node
     by_node = {}
     for kick in kicks:
         by_node.setdefault(kick["node"], []).append(kick)
     for k, (node, chosen) in enumerate(by_node.items()):
-        points = ["0 0"]
-        for kick in sorted(chosen, key=lambda item: item["time"]):
-            peak = kick["charge"] / KICK_RISE
-            t = kick["time"]
-            points += [f"{t:.6e} 0", f"{t + KICK_RISE:.6e} {peak:.6e}", f"{t + 2 * KICK_RISE:.6e} 0"]
-        lines.append(f"Ikick{k} 0 {node} pwl({' '.join(points)})")
+        lines.append(f"Bkick{k} 0 {node} I = {kick_current(chosen)}")
 
     # The stopped ring is held at its own levels while the operating point is found, and the LDO at the
     # state where it carries the running ring's load.
@@ -146,8 +179,8 @@ def ring_deck(c, band, legs, state, stop, name, kicks=(), saves=None):
     return "\n".join(lines)
 
 
-def ring_run(c, band, legs, state, stop, name, folder, kicks=(), saves=None):
-    run(ring_deck(c, band, legs, state, stop, name, kicks, saves), name, folder)
+def ring_run(c, band, legs, state, stop, name, folder, kicks=(), saves=None, prop_at=None):
+    run(ring_deck(c, band, legs, state, stop, name, kicks, saves, prop_at), name, folder)
     data = read_raw(folder / f"{name}.raw")
     rising = crossings(data["time"], data["out"], float(np.mean(data["vdco"])) / 2)
     rising = rising[rising > SETTLE]
@@ -187,13 +220,55 @@ def transition_time(t, v, low, high, rising):
     return float(np.median(spans))
 
 
+# supply gain
+
+def supply_gain(c, band, legs, vdco, period, folder):
+    """Fractional frequency change per volt of vdco (kv) at these codes, from the DCO alone on a bench source
+    at VDCO_STEP on each side of its running vdco. Each run's period is the mean from the second rising edge
+    of out after the enable, as the model's fits take it."""
+    vdd = c["vdd"]
+    periods = []
+    for turn, level in enumerate((vdco - VDCO_STEP, vdco + VDCO_STEP)):
+        name = f"kv_run{turn}"
+        lines = [f"* jitter bench, DCO at vdco {level:.4f} V", header(["dco"]), f"Vdco vdco 0 dc {level:.6g}"]
+        controls = [f"b{k}" for k in range(5)] + [f"f{k}" for k in range(32)]
+        bits = [(band >> k) & 1 for k in range(5)] + system_model.fine_bits(legs)
+        for pin, bit in zip(controls, bits):
+            lines += [f"V{pin} {pin}_source 0 dc {vdd * bit}", f"R{pin} {pin}_source {pin} {CODE_R}"]
+        lines += ["Vbb bb_source 0 dc 0", f"Rbb bb_source bb_now {CODE_R}",
+                  "Vprop prop_source 0 dc 0", f"Rprop prop_source prop_en {CODE_R}",
+                  f"Vstart start_source 0 pulse(0 {vdd} {ENABLE:.4g} 15p 15p 1 2)",
+                  f"Rstart start_source dco_en {CODE_R}",
+                  "Xdco dco_en " + " ".join(controls) + " bb_now prop_en out vdco 0 dco", clock_pin_load()]
+        start = system_model.stopped_state(band, legs, vdd, level)
+        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()))
+        stop = ENABLE + 40e-12 + 3.3 * period
+        lines += [".options method=trap rshunt=1e12 klu vntol=1e-5 abstol=1e-10", ".control", "set num_threads=1",
+                  "set filetype=binary", "save out", f"tran 1p {stop:.6e} 0 1p", f"write {name}.raw out", "quit",
+                  ".endc", ".end"]
+        run("\n".join(lines), name, folder)
+        data = read_raw(folder / f"{name}.raw")
+        rising = crossings(data["time"], data["out"], level / 2)
+        rising = rising[rising > ENABLE]
+        if rising.size < 3:
+            raise BenchError(f"{name}: {rising.size} rising edges of out after the enable")
+        periods.append((rising[-1] - rising[1]) / (rising.size - 2))
+    low, high = periods
+    kv = -(high - low) / (2 * VDCO_STEP) / (0.5 * (high + low))
+    if not 0.0 < kv < 10.0:
+        raise BenchError(f"DCO supply gain {kv:.3g} /V at the 3.0 GHz codes is not plausible")
+    return float(kv)
+
+
 # kicks
 
 def plan_kicks(data, groups, period, level):
-    """Kick times from the state run's crossings, extended at its last period beyond its end.
+    """Kick times from the state run's crossings, extended at its last period beyond its end, and the moment
+    that the proportional leg is switched on after them.
 
     Each kick has a start after which every crossing carries its lasting shift: SETTLE_PERIODS past the
-    kicked node's first crossing that the kick can still move. The next kick waits GAP past that start."""
+    kicked node's first crossing that the kick can still move. The next kick waits GAP past that start, and
+    it is whichever pending kick comes first after that. A linearity check's three kicks follow each other."""
     t = data["time"]
     plan = []
     for group in groups:
@@ -209,33 +284,46 @@ def plan_kicks(data, groups, period, level):
             for offset in OFFSETS:
                 plan.append({"group": group["name"], "node": group["node"], "side": side,
                              "offset": offset * width, "charge": group["charge"]})
+    followers = {}
     for group in groups:
         if group["name"] in LINEAR_GROUPS:
-            plan.append({"group": group["name"], "node": group["node"], "side": "rise", "offset": 0.0,
-                         "charge": 2 * group["charge"], "double": True})
+            common = {"group": group["name"], "node": group["node"], "side": "rise", "offset": 0.0}
+            followers[group["name"]] = [dict(common, charge=-group["charge"], role="undo"),
+                                        dict(common, charge=2 * group["charge"], role="double")]
+    if set(followers) != set(LINEAR_GROUPS):
+        raise BenchError(f"the linearity groups {LINEAR_GROUPS} are not all in the ring's groups")
 
-    # interleave groups so that neighbouring kicks sit on different nodes
-    order = sorted(range(len(plan)), key=lambda k: (k % len(OFFSETS), k))
     by_name = {group["name"]: group for group in groups}
-    cursor, kicks = FIRST_KICK, []
-    for k in order:
-        kick = dict(plan[k])
+
+    def earliest(kick, cursor):
+        last = by_name[kick["group"]][f"last_{kick['side']}"]
+        return last + np.ceil((cursor - kick["offset"] - last) / period) * period + kick["offset"] - KICK_RISE
+
+    cursor, kicks, queue = FIRST_KICK, [], []
+    while plan or queue:
+        if queue:
+            kick = queue.pop(0)
+        else:
+            kick = plan.pop(int(np.argmin([earliest(item, cursor) for item in plan])))
+            if kick["offset"] == 0.0 and kick["side"] == "rise" and kick["group"] in followers:
+                kick["role"] = "twin"
+                queue = followers.pop(kick["group"])
         group = by_name[kick["group"]]
-        last = group[f"last_{kick['side']}"]
-        steps = np.ceil((cursor - kick["offset"] - last) / period)
-        kick["time"] = last + steps * period + kick["offset"] - KICK_RISE
+        kick["time"] = float(earliest(kick, cursor))
         other = "fall" if kick["side"] == "rise" else "rise"
-        edges = [group[f"last_{s}"] + np.arange(-2, 200) * period for s in (kick["side"], other)]
+        edges = [group[f"last_{s}"] + np.arange(-2, 400) * period for s in (kick["side"], other)]
         edges = np.sort(np.concatenate(edges))
         reach = kick["time"] - 1.5 * max(group["width_rise"], group["width_fall"])
         kick["start"] = float(max(edges[edges >= reach][0], kick["time"] + 2 * KICK_RISE) + SETTLE_PERIODS * period)
         kicks.append(kick)
         cursor = kick["start"] + GAP
-    return kicks, cursor + period
+    switch = kicks[-1]["start"] + PROP_LEAD * period
+    return kicks, switch, switch + (1 + PROP_PERIODS) * period
 
 
-def read_shifts(data, kicks, groups, level):
-    """Lasting shift of each kick from the crossings of every ring node that the run saved."""
+def read_shifts(data, kicks, level, switch):
+    """Lasting shift of each kick from the crossings of every ring node that the run saved before the
+    proportional leg was switched on, and each kick's moment from its node's unperturbed crossing."""
     t = data["time"]
     series = {}
     for name, v in data.items():
@@ -243,44 +331,93 @@ def read_shifts(data, kicks, groups, level):
             continue
         for rising in (True, False):
             found = crossings(t, v, level, rising)
-            found = found[found > SETTLE]
+            found = found[(found > SETTLE) & (found < switch)]
             if found.size >= 3:
                 series[(name, rising)] = found
     starts = [kick["start"] for kick in kicks]
     spans = [(kick["time"], kick["start"]) for kick in kicks]
-    shifts, residual = budget.lasting_shifts(series, starts, spans, FIRST_KICK)
+    fit = budget.fit_crossings(series, starts, spans, FIRST_KICK)
+    shifts = fit["solution"][-len(kicks):]
 
-    # each kick's time from its node's crossing on the kicked side, as it happened
+    # The kicked crossing itself moves with the kick, so the kick's moment is taken from where the fit puts
+    # that crossing without it.
     for kick, shift in zip(kicks, shifts):
-        found = crossings(t, data[kick["node"]], level, kick["side"] == "rise")
+        rising = kick["side"] == "rise"
+        found = crossings(t, data[kick["node"]], level, rising)
         centre = kick["time"] + KICK_RISE
-        kick["actual"] = float(centre - found[np.argmin(np.abs(found - centre))])
+        observed = found[np.argmin(np.abs(found - centre))]
+        if (kick["node"], rising) not in series:
+            raise BenchError(f"{kick['node']} has too few crossings to place its kicks")
+        kick["actual"] = float(centre - budget.unperturbed_crossing(fit, (kick["node"], rising), observed))
         kick["shift"] = float(shift)
         kick["isf"] = float(shift / kick["charge"])
-    return residual
+    return fit["residual"]
 
 
-def linearity(double, singles):
-    """Shift of a kick of twice the charge over the single kicks' ISF at the same moment of the edge.
+def single(kick):
+    """Whether a kick samples the ISF: every kick but a linearity check's undo and double."""
+    return kick.get("role") in (None, "twin")
 
-    Earlier kicks move the edges, so the double and its single twin land up to 2 ps apart on a steep ISF,
-    and the single ISF is interpolated to the double's own moment."""
-    singles = sorted(singles, key=lambda k: k["actual"])
-    sensitivity = np.interp(double["actual"], [k["actual"] for k in singles], [k["isf"] for k in singles])
+
+def linearity(twin, undo, double):
+    """Shift of a kick of twice the charge over the single kicks' ISF at the double's moment.
+
+    The undo kick takes the edge back, so the double lands within a few tens of fs of its twin, and the
+    ISF at its moment is read between the twin and the undo, which lie on either side of it."""
+    moments = np.array([twin["actual"], undo["actual"]])
+    values = np.array([twin["isf"], undo["isf"]])
+    order = np.argsort(moments)
+    sensitivity = np.interp(double["actual"], moments[order], values[order])
     if sensitivity == 0:
         raise BenchError("the single kicks show no shift, so linearity can't be judged")
-    return float(double["shift"] / (sensitivity * singles[0]["charge"]))
+    return float(double["shift"] / (sensitivity * twin["charge"]))
+
+
+def proportional_step(data, level, kicks, switch, stop, period):
+    """Period step of the proportional leg: the mean period of every saved node after the switch against
+    before it, the first period after the switch left out."""
+    t = data["time"]
+    before, after = [], []
+    for name, v in data.items():
+        if name in ("time", "vdco") or name.startswith("i("):
+            continue
+        found = crossings(t, v, level, True)
+        early = found[(found > kicks[-1]["start"]) & (found < switch)]
+        late = found[(found > switch + period) & (found <= stop)]
+        if early.size >= 2 and late.size >= 2:
+            before.append((early[-1] - early[0]) / (early.size - 1))
+            after.append((late[-1] - late[0]) / (late.size - 1))
+    if len(before) < 20:
+        raise BenchError(f"only {len(before)} nodes switch on both sides of the proportional leg's step")
+    step = float(np.median(np.array(after) - np.array(before)))
+    if not 0 < step < 0.05 * period:
+        raise BenchError(f"the proportional leg moves the period by {step * 1e12:.3f} ps")
+    return step
 
 
 # device noise at the bias points
 
+def path_sense(sources, path):
+    """A chain of CCVSs whose output is the sum of the path nodes' hold currents, each weighted by its gain.
+
+    A pass gate that joins two held nodes sends its channel noise out of one hold source and into the other,
+    so in the weighted sum it counts with the difference of its two nodes' sensitivities. Returns the lines
+    and the output node."""
+    lines, below = [], "0"
+    for k, node in enumerate(path):
+        lines.append(f"Hpath{k} path{k} {below} {sources[node]} 0")
+        below = f"path{k}"
+    return lines, below
+
+
 def noise_deck(c, band, legs, data, held, bias, groups):
-    """The DCO at each bias point, every ring node held by a source at its value in the state run. The noise
-    current of the kicked node flows in its source, which a CCVS turns into the .noise output. The default
-    solver is used, because KLU breaks .noise."""
+    """The DCO at each bias point, every ring node held by a source at its value in the state run. A bias
+    point of a node group takes the current noise of its node's hold source, and one of the mux path takes
+    the path's weighted sum (path_sense). The default solver is used, because KLU breaks .noise."""
     vdd = c["vdd"]
     t = data["time"]
-    values = [{node: float(np.interp(moment, t, data[node])) for node in held + ["vdco"]} for moment, _ in bias]
+    values = [{node: float(np.interp(point["moment"], t, data[node])) for node in held + ["vdco"]}
+              for point in bias]
     lines = ["* jitter bench, ring noise at the cycle's bias points", header(["dco"]),
              f"Vdco vdco 0 dc {values[0]['vdco']:.6g}"]
     controls = [f"b{k}" for k in range(5)] + [f"f{k}" for k in range(32)]
@@ -293,22 +430,70 @@ def noise_deck(c, band, legs, data, held, bias, groups):
               "Xdco dco_en " + " ".join(controls) + " bb_now prop_en out vdco 0 dco",
               clock_pin_load()]
     kicked = {group["node"] for group in groups}
+    missing = kicked - set(held)
+    if missing:
+        raise BenchError(f"kicked nodes that the noise deck does not hold: {sorted(missing)}")
     source = {node: f"vhold{k}" for k, node in enumerate(held)}
     for node in held:
         extra = " ac 1" if node in kicked else ""
         lines.append(f"{source[node]} {node} 0 dc {values[0][node]:.6g}{extra}")
-    for k, node in enumerate(sorted(kicked)):
+    lumped = sorted({point["node"] for point in bias if "node" in point})
+    for k, node in enumerate(lumped):
         lines.append(f"Hsense{k} sense{k} 0 {source[node]} 1")
-    sense = {node: f"sense{k}" for k, node in enumerate(sorted(kicked))}
+    sense = {node: f"sense{k}" for k, node in enumerate(lumped)}
+    path = [group["node"] for group in sorted((g for g in groups if "path" in g), key=lambda g: g["path"])]
+    chain, path_output = path_sense(source, path)
+    lines += chain
 
     lines += [".options rshunt=1e12", ".control", "set num_threads=1"]
-    for k, ((_, node), value) in enumerate(zip(bias, values)):
+    for k, (point, value) in enumerate(zip(bias, values)):
         lines += [f"alter {source[name]} dc = {level:.6g}" for name, level in value.items() if name in source]
         lines.append(f"alter vdco dc = {value['vdco']:.6g}")
-        lines += [f"noise v({sense[node]}) {source[node]} dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g}",
+        if "node" in point:
+            output, driven = f"v({sense[point['node']]})", source[point["node"]]
+        else:
+            lines += [f"alter hpath{j} gain = {point['weights'].get(node, 0.0):.6g}" for j, node in enumerate(path)]
+            output, driven = f"v({path_output})", source[path[0]]
+        lines += [f"noise {output} {driven} dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g}",
                   f"setplot noise{2 * k + 1}", f"wrdata bias{k}.txt onoise_spectrum"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines)
+
+
+def path_bias(kicks, groups, data, level, period):
+    """Bias points of the mux path on each of its transitions, at every moment that one of its nodes was
+    kicked, each with every path node's ISF at that moment as its weight.
+
+    Moments are taken from the tap's crossing. A node after the w inverter switches opposite to the tap,
+    so its rising edge belongs to the tap's falling transition."""
+    t = data["time"]
+    path = sorted((g for g in groups if "path" in g), key=lambda g: g["path"])
+    tap = path[0]["node"]
+    points = []
+    for transition in ("rise", "fall"):
+        anchors = crossings(t, data[tap], level, transition == "rise")
+        anchors = anchors[anchors > SETTLE]
+        samples = {}
+        for group in path:
+            side = transition if not group["inverted"] else ("fall" if transition == "rise" else "rise")
+            own = crossings(t, data[group["node"]], level, side == "rise")
+            own = own[own > SETTLE]
+            if own.size < 2 or anchors.size < 2:
+                raise BenchError(f"{group['node']} does not switch in the state run")
+            delays = [c - anchors[np.argmin(np.abs(anchors - c))] for c in own]
+            delay = float(np.median(delays))
+            if not -0.25 * period < delay < 0.5 * period:
+                raise BenchError(f"{group['node']} crosses {delay * 1e12:.1f} ps from the tap")
+            chosen = [k for k in kicks if k["node"] == group["node"] and k["side"] == side and single(k)]
+            samples[group["node"]] = ([delay + k["actual"] for k in chosen], [k["isf"] for k in chosen])
+        moments = np.sort(np.concatenate([times for times, _ in samples.values()]))
+        moments = moments[np.concatenate([[True], np.diff(moments) > PATH_SPACING])]
+        weights = {node: budget.sensitivity_at(times, isf, moments) for node, (times, isf) in samples.items()}
+        for k, moment in enumerate(moments):
+            anchor = anchors[anchors + moment <= t[-1]][-1]
+            points.append({"moment": float(anchor + moment), "offset": float(moment), "edge": transition,
+                           "weights": {node: float(values[k]) for node, values in weights.items()}})
+    return points
 
 
 def fit_noise(path):
@@ -453,66 +638,76 @@ def main():
     for group in groups:
         if group["node"] not in data:
             raise BenchError(f"{group['node']} is not a node of the ring")
-    kicks, stop = plan_kicks(data, groups, period, level)
+    kicks, switch, stop = plan_kicks(data, groups, period, level)
     saves = sorted(set(held) | {"vdco"})
 
-    # LDO and reference path
+    # LDO, reference path and the DCO's supply gain at its codes
     supply_f, supply_psd = ldo_noise(c, load, folder)
     refbuf_sigma, sense_sigma = reference_jitter(c, folder, out_slope)
     reference_sigma = float(np.hypot(refbuf_sigma, sense_sigma))
+    kv = supply_gain(c, band, legs, vdco, period, folder)
 
     # One simulator process a corner at a time, so that the three corners can share the machine.
-    kick_data, _ = ring_run(c, band, legs, state, stop, "kick_run", folder, kicks, saves + ["i(vload)"])
-    residual = read_shifts(kick_data, kicks, groups, level)
-    single = {k["group"]: k for k in kicks if k["side"] == "rise" and k["offset"] == 0.0 and not k.get("double")}
-    double = {k["group"]: k for k in kicks if k.get("double")}
-    ratios = [linearity(double[name], [k for k in kicks if k["group"] == name and k["side"] == "rise"
-                                       and not k.get("double")]) for name in LINEAR_GROUPS]
-    if not all(LINEAR_LIMITS[0] <= ratio <= LINEAR_LIMITS[1] for ratio in ratios):
+    kick_data, _ = ring_run(c, band, legs, state, stop, "kick_run", folder, kicks, saves + ["i(vload)"], switch)
+    residual = read_shifts(kick_data, kicks, level, switch)
+    ratios = {}
+    for name in LINEAR_GROUPS:
+        roles = {k["role"]: k for k in kicks if k["group"] == name and "role" in k}
+        ratios[name] = linearity(roles["twin"], roles["undo"], roles["double"])
+    if not all(LINEAR_LIMITS[0] <= ratio <= LINEAR_LIMITS[1] for ratio in ratios.values()):
         raise BenchError(f"kicks are not linear: twice the charge gives {ratios} times the shift")
+    prop_step = proportional_step(kick_data, level, kicks, switch, stop, period)
 
     # device noise at the kicks' own bias points, placed in the state run's last periods
     t_state = data["time"]
     bias = []
-    for kick in kicks:
-        if kick.get("double"):
-            continue
+    on_path = {group["name"] for group in groups if "path" in group}
+    lumped = [kick for kick in kicks if single(kick) and kick["group"] not in on_path]
+    for kick in lumped:
         found = crossings(t_state, data[kick["node"]], level, kick["side"] == "rise")
         moment = found[-1] + kick["actual"]
         if moment > t_state[-1]:
             moment -= period
-        bias.append((moment, kick["node"]))
+        bias.append({"moment": moment, "node": kick["node"]})
+    path_points = path_bias(kicks, groups, data, level, period)
+    bias += path_points
     run(noise_deck(c, band, legs, data, held, bias, groups), "ring_noise", folder)
-    single_kicks = [kick for kick in kicks if not kick.get("double")]
-    for k, kick in enumerate(single_kicks):
-        kick["thermal"], kick["flicker"] = fit_noise(folder / f"bias{k}.txt")
+    noise = [fit_noise(folder / f"bias{k}.txt") for k in range(len(bias))]
+    for kick, (thermal, corner_noise) in zip(lumped, noise):
+        kick["thermal"], kick["flicker"] = thermal, corner_noise
 
     sets = []
     for group in groups:
-        chosen = [kick for kick in single_kicks if kick["group"] == group["name"]]
+        if "path" in group:
+            continue
+        chosen = [kick for kick in lumped if kick["group"] == group["name"]]
         sets.append({"name": group["name"], "count": group["count"],
                      "time": [kick["actual"] for kick in chosen], "isf": [kick["isf"] for kick in chosen],
                      "thermal": [kick["thermal"] for kick in chosen], "flicker": [kick["flicker"] for kick in chosen],
                      "edge": [kick["side"] for kick in chosen]})
+    # The path's weights are already in its noise, so its samples carry a unit ISF.
+    path_noise = noise[len(lumped):]
+    sets.append({"name": "mux_path", "count": 1, "time": [point["offset"] for point in path_points],
+                 "isf": [1.0] * len(path_points), "thermal": [value[0] for value in path_noise],
+                 "flicker": [value[1] for value in path_noise], "edge": [point["edge"] for point in path_points]})
     white, flicker = budget.ring_coefficients(period, sets)
-    f0 = 1 / period
     by_group = {group["name"]: budget.ring_coefficients(period, [group]) for group in sets}
 
     # open-loop phase noise by source
     offsets = np.logspace(5, np.log10(BAND_HIGH), 60)
     thermal_pn, flicker_pn = budget.ring_phase_noise(offsets, F0, white, flicker)
     supply_level = np.exp(np.interp(np.log(offsets), np.log(supply_f), np.log(supply_psd)))
-    ldo_pn = budget.supply_phase_noise(offsets, supply_level, F0, dco_fit["dco_kv"])
+    ldo_pn = budget.supply_phase_noise(offsets, supply_level, F0, kv)
     reference_pn = budget.sampled_phase_noise(offsets, reference_sigma, 1 / T_REF, F0)
     floor = budget.thermal_floor(power, F0, 1e6, c["temp"])
 
-    # the model in lock at 3.0 GHz, the proportional leg at the corner's largest leg step
+    # the model in lock at 3.0 GHz, with the proportional leg's step and the supply gain at these codes
     binary = system_model.build("jitter_tb", folder)
     parameters = {**dco_fit, **ldo_fit, **system_model.DELAYS, **system_model.DETECTOR, "vdd": c["vdd"],
                   "rail_pp": 0.0, "rail_hz": 10e6, "rail_phase_deg": 0.0, "rail_step_ps": 100.0,
                   "lock_timeout_ps": system_model.LOCK_TIMEOUT_PS, "hold_ps": system_model.HOLD_PS,
                   "seed": 1, "n": N, "track_band": band, "track_legs": legs, "track_fraction": fraction,
-                  "dco_tprop_ps": largest_leg_step(dco_fit), "settle_cycles": SETTLE_CYCLES,
+                  "dco_tprop_ps": prop_step * 1e12, "dco_kv": kv, "settle_cycles": SETTLE_CYCLES,
                   "cycles": MEASURED_CYCLES}
     # The boot and the start in tracking take a few hundred reference cycles, more at ss
     dco_count = (SETTLE_CYCLES + MEASURED_CYCLES + 1024) * N
@@ -523,7 +718,7 @@ def main():
                                        SEEDS["dco"])
                  + budget.noise_sequence(lambda f: TARGET ** 2 * flicker / f, F0, dco_count, SEEDS["dco"] + 100))
     supply_of = lambda f: np.exp(np.interp(np.log(f), np.log(supply_f), np.log(supply_psd)))
-    ldo_noise_sequence = budget.noise_sequence(lambda f: (dco_fit["dco_kv"] * TARGET) ** 2 * supply_of(f), F0,
+    ldo_noise_sequence = budget.noise_sequence(lambda f: (kv * TARGET) ** 2 * supply_of(f), F0,
                                                dco_count, SEEDS["ldo"])
     reference_noise = np.random.default_rng(SEEDS["reference"]).standard_normal(reference_count) * reference_sigma
     cases = {"limit_cycle": (quiet_dco, quiet_reference), "dco": (dco_noise, quiet_reference),
@@ -568,8 +763,10 @@ def main():
         "closed_loop": {name: smoothed(*spectra[name]) for name in spectra},
         "rms_ps": {name: value * 1e12 for name, value in rms.items()},
         "groups": {name: {"white_s2_per_s": value[0], "flicker_d2": value[1]} for name, value in by_group.items()},
-        "kicks": [{key: kick[key] for key in ("group", "node", "side", "offset", "charge", "time", "actual",
-                                               "shift")} for kick in kicks],
+        "kicks": [{key: kick.get(key) for key in ("group", "node", "side", "offset", "charge", "time", "actual",
+                                                   "shift", "role")} for kick in kicks],
+        "mux_path": [{"offset_ps": point["offset"] * 1e12, "edge": point["edge"], "weights": point["weights"]}
+                     for point in path_points],
     }
     (folder / "phase_noise.json").write_text(json.dumps(record, indent=1))
 
@@ -584,9 +781,12 @@ def main():
            thermal_floor_1mhz_dbc=float(budget.to_dbc(floor)), ring_power_mw=power * 1e3,
            reference_edge_jitter_ps=reference_sigma * 1e12, refbuf_edge_jitter_ps=refbuf_sigma * 1e12,
            sense_edge_jitter_ps=sense_sigma * 1e12, accumulated_jitter_ps=np.sqrt(white * T_REF) * 1e12,
-           proportional_step_ps=largest_leg_step(dco_fit) * N, isf_linearity=min(ratios),
+           proportional_step_ps=prop_step * N * 1e12, prop_leg_step_ps=prop_step * 1e12,
+           fitted_leg_step_ps=dco_fit["dco_g1_ps"] + dco_fit["dco_g2_ps"] * (2 * legs + 1), dco_kv_per_v=kv,
+           fitted_kv_per_v=dco_fit["dco_kv"], ring_current_ma=load * 1e3,
+           **{f"isf_linearity_{name}": ratio for name, ratio in ratios.items()},
            isf_fit_residual_ps=residual * 1e12, period_ps=period * 1e12, band=band, legs=legs,
-           kicks=len(kicks), cpu_min=cpu / 60)
+           kicks=len(kicks), path_bias_points=len(path_points), cpu_min=cpu / 60)
     return 0
 
 

@@ -197,13 +197,13 @@ def noise_sequence(psd, rate, count, seed):
 
 # impulse sensitivity
 
-def lasting_shifts(series, starts, spans, reference):
-    """Lasting shift of every kick from the crossing times of several nodes.
+def fit_crossings(series, starts, spans, reference):
+    """Least-squares fit of crossing times from several nodes around a train of kicks.
 
     series maps a node and direction to its crossing times. Each kick k shifts every crossing after starts[k];
     crossings inside any span (kick time, start) are left out. Each series has its own offset, and all share
     the period and a cubic drift over time, so a slow drift of the supply is not read as a shift. Returns the
-    shifts and the rms residual of the fit."""
+    fit, from which lasting_shifts and unperturbed_crossing read."""
     starts = _array(starts, "kick starts")
     rows, times = [], []
     names = list(series)
@@ -211,12 +211,13 @@ def lasting_shifts(series, starts, spans, reference):
         raise BudgetError("no crossing series")
     every = np.concatenate([_array(series[name], f"crossings of {name}") for name in names])
     scale = max(every.max() - reference, reference - every.min(), 1e-15)
+    layout = {}
     for j, name in enumerate(names):
         crossings = np.sort(_array(series[name], f"crossings of {name}"))
         if crossings.size < 3:
             raise BudgetError(f"{name}: {crossings.size} crossings")
-        periods = np.diff(crossings)
-        period = np.median(periods)
+        period = np.median(np.diff(crossings))
+        layout[name] = (j, crossings[0], period)
         index = np.rint((crossings - crossings[0]) / period)
         for t, n in zip(crossings, index):
             if any(low < t <= high for low, high in spans):
@@ -234,4 +235,41 @@ def lasting_shifts(series, starts, spans, reference):
         raise BudgetError("some kick has no crossing between it and the next, so its shift is not defined")
     solution, *_ = np.linalg.lstsq(matrix, times, rcond=None)
     residual = times - matrix @ solution
-    return solution[-starts.size:], float(np.sqrt(np.mean(residual ** 2)))
+    return {"solution": solution, "layout": layout, "starts": starts, "reference": reference, "scale": scale,
+            "count": len(names), "residual": float(np.sqrt(np.mean(residual ** 2)))}
+
+
+def lasting_shifts(series, starts, spans, reference):
+    """Lasting shift of every kick from the crossing times of several nodes, and the rms residual of the fit."""
+    fit = fit_crossings(series, starts, spans, reference)
+    return fit["solution"][-fit["starts"].size:], fit["residual"]
+
+
+def unperturbed_crossing(fit, name, observed):
+    """Where the fit puts the crossing of series name nearest to observed, with the shifts of the kicks that
+    started before it and without the kick that may be moving it."""
+    if name not in fit["layout"]:
+        raise BudgetError(f"{name} is not a fitted series")
+    j, first, period = fit["layout"][name]
+    solution, count = fit["solution"], fit["count"]
+    n = np.rint((observed - first) / period)
+    u = (observed - fit["reference"]) / fit["scale"]
+    steps = solution[count + 3:] @ (observed > fit["starts"]).astype(float)
+    return float(solution[j] + solution[count] * n + solution[count + 1] * u ** 2 + solution[count + 2] * u ** 3
+                 + steps)
+
+
+def sensitivity_at(times, isf, moments):
+    """A node's ISF at the given moments, from its kick samples on one edge, linear between them and falling to
+    zero one sample spacing beyond the outer samples, as ring_coefficients takes it."""
+    times, isf = _array(times, "sample times"), _array(isf, "ISF")
+    if times.size != isf.size or times.size < 2:
+        raise BudgetError("an edge needs two or more ISF samples, as many times as values")
+    order = np.argsort(times)
+    times, isf = times[order], isf[order]
+    pad = np.diff(times).mean()
+    if not pad > 0:
+        raise BudgetError("ISF samples share one moment")
+    times = np.concatenate([[times[0] - pad], times, [times[-1] + pad]])
+    isf = np.concatenate([[0.0], isf, [0.0]])
+    return np.interp(_array(moments, "moments"), times, isf, left=0.0, right=0.0)

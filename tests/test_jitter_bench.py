@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import jitter  # noqa: E402
 from jitter import BenchError  # noqa: E402
+from spicerun import run  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "jitter"
 PS = 1e-12
@@ -43,3 +44,170 @@ def test_settled_levels_refuse_a_node_that_never_crosses():
     t = np.linspace(0, 2e-9, 2001)
     with pytest.raises(BenchError, match="mid level"):
         jitter.settled_levels(t, np.full(t.shape, 0.59), 0.3)
+
+
+# linearity check
+
+def kick(actual, charge, shift, role):
+    return {"actual": actual * PS, "charge": charge, "shift": shift * PS, "isf": shift * PS / charge, "role": role}
+
+
+def test_linearity_reads_the_isf_between_the_twin_and_its_undo():
+    # the ISF falls from -1e4 to -0.9e4 s/C between the twin and the undo, 0.3 ps later
+    q = 40e-18
+    twin, undo = kick(0.0, q, -0.40, "twin"), kick(0.3, -q, 0.36, "undo")
+    sensitivity = -1e4 + 0.1e4 * (0.1 / 0.3)
+    double = kick(0.1, 2 * q, 2 * q * sensitivity / PS, "double")
+    assert jitter.linearity(twin, undo, double) == pytest.approx(2.0, rel=1e-9)
+    # the undo may land before the twin
+    early = kick(-0.3, -q, 0.44, "undo")
+    double = kick(-0.1, 2 * q, 2 * q * (-1e4 - 0.1e4 * (0.1 / 0.3)) / PS, "double")
+    assert jitter.linearity(twin, early, double) == pytest.approx(2.0, rel=1e-9)
+    # a double that moves the edge by 1.5 times the single's shift is not linear
+    double = kick(0.0, 2 * q, -0.60, "double")
+    assert jitter.linearity(twin, undo, double) == pytest.approx(1.5, rel=1e-9)
+
+
+def test_linearity_refuses_kicks_without_a_shift():
+    twin, undo = kick(0.0, 1e-17, 0.0, "twin"), kick(0.3, -1e-17, 0.0, "undo")
+    with pytest.raises(BenchError, match="no shift"):
+        jitter.linearity(twin, undo, kick(0.0, 2e-17, 0.1, "double"))
+
+
+# proportional leg
+
+def ring_nodes(step, switch, period=333e-12, stop=5e-9):
+    """Thirty ring nodes whose period grows by step from one period after the switch."""
+    t = np.arange(0, stop, 0.5e-12)
+    slow = switch + period
+    cycle = np.where(t < slow, t / period, slow / period + (t - slow) / (period + step))
+    data = {"time": t, "vdco": np.full(t.shape, 0.6)}
+    for k in range(30):
+        data[f"xdco.n{k}"] = 0.3 * (1 + np.tanh(8 * np.sin(2 * np.pi * (cycle - k / 30))))
+    return data
+
+
+def test_proportional_step_from_the_periods_around_the_switch():
+    period, switch, kicks = 333e-12, 3e-9, [{"start": 2e-9}]
+    found = jitter.proportional_step(ring_nodes(0.25e-12, switch), 0.3, kicks, switch, 5e-9, period)
+    assert found == pytest.approx(0.25e-12, rel=0.02)
+    # a leg that speeds the ring up is wired the wrong way round
+    with pytest.raises(BenchError, match="moves the period"):
+        jitter.proportional_step(ring_nodes(-0.25e-12, switch), 0.3, kicks, switch, 5e-9, period)
+    with pytest.raises(BenchError, match="only"):
+        data = ring_nodes(0.25e-12, switch)
+        jitter.proportional_step({"time": data["time"], "vdco": data["vdco"]}, 0.3, kicks, switch, 5e-9, period)
+
+
+# kick sources
+
+def test_kick_current_carries_each_kick_s_charge():
+    kicks = [{"time": 1e-9, "charge": 3e-17}, {"time": 0.5e-9, "charge": -6e-17}]
+    expression = jitter.kick_current(kicks)
+    t = np.arange(0.3e-9, 1.2e-9, 1e-12) + 0.37e-12
+    current = eval(expression.replace("^", "**"), {"exp": np.exp, "time": t})
+    early, late = t < 0.75e-9, t >= 0.75e-9
+    assert np.trapezoid(current[early], t[early]) == pytest.approx(-6e-17, rel=1e-4)
+    assert np.trapezoid(current[late], t[late]) == pytest.approx(3e-17, rel=1e-4)
+    assert t[np.argmax(current)] == pytest.approx(1e-9 + jitter.KICK_RISE, abs=0.5e-12)
+
+
+# mux path noise
+
+def test_a_pass_gate_counts_with_the_difference_of_its_nodes(tmp_path):
+    """Two held nodes joined by a 1 kohm 'pass gate', the first also driven through 2 kohm. The path sum
+    gives the gate's noise the weight (ha - hb)^2 and the driver's ha^2."""
+    ha, hb = 27.7e3, 15.2e3
+    chain, output = jitter.path_sense({"a": "va", "b": "vb"}, ["a", "b"])
+    deck = ["* pass gate weights", ".temp 27", "va a 0 dc 0 ac 1", "vb b 0 dc 0", "Rgate a b 1k", "Rdriver a 0 2k",
+            *chain, ".control", "set num_threads=1"]
+    for k, (first, second) in enumerate(((ha, hb), (hb, ha))):
+        deck += [f"alter hpath0 gain = {first}", f"alter hpath1 gain = {second}",
+                 f"noise v({output}) va dec 1 1e6 1e7", f"setplot noise{2 * k + 1}",
+                 f"wrdata order{k}.txt onoise_spectrum"]
+    deck += ["quit", ".endc", ".end"]
+    run("\n".join(deck), "pass_gate", tmp_path)
+    four_kt = 4 * 1.380649e-23 * 300.15
+    found = [np.loadtxt(tmp_path / f"order{k}.txt")[0, 1] ** 2 for k in range(2)]
+    assert found[0] == pytest.approx(four_kt * ((ha - hb) ** 2 / 1e3 + ha ** 2 / 2e3), rel=1e-3)
+    assert found[1] == pytest.approx(four_kt * ((ha - hb) ** 2 / 1e3 + hb ** 2 / 2e3), rel=1e-3)
+    # counting each node's whole current with its own weight would give about 2.6 times as much
+    both_ends = four_kt * (ha ** 2 * (1 / 1e3 + 1 / 2e3) + hb ** 2 / 1e3)
+    assert both_ends > 2.5 * found[0]
+
+
+# kick plan
+
+def planned(names=("fine", "coarse_mid", "path_v")):
+    period = 333e-12
+    data = ring_nodes(0.0, 1.0, period, 1.8e-9)
+    groups = [{"name": name, "node": f"xdco.n{10 * k}", "count": 1, "charge": (k + 1) * 1e-17}
+              for k, name in enumerate(names)]
+    return jitter.plan_kicks(data, groups, period, 0.3), period
+
+
+def test_kick_plan_keeps_each_linearity_check_together():
+    (kicks, switch, stop), period = planned()
+    assert len(kicks) == 3 * 2 * len(jitter.OFFSETS) + 2 * 3
+    roles = [kick.get("role") for kick in kicks]
+    for name in ("fine", "coarse_mid", "path_v"):
+        first = next(k for k, kick in enumerate(kicks) if kick["group"] == name and kick.get("role") == "twin")
+        twin, undo, double = kicks[first:first + 3]
+        assert [undo["role"], double["role"]] == ["undo", "double"]
+        assert undo["charge"] == -twin["charge"] and double["charge"] == 2 * twin["charge"]
+        assert twin["offset"] == undo["offset"] == double["offset"] == 0.0
+        assert twin["side"] == undo["side"] == double["side"] == "rise"
+    assert roles.count(None) == 3 * 2 * len(jitter.OFFSETS) - 3
+    for before, after in zip(kicks, kicks[1:]):
+        assert after["time"] >= before["start"] + jitter.GAP - 1e-15
+    for kick in kicks:
+        assert kick["start"] >= kick["time"] + jitter.SETTLE_PERIODS * period
+    assert switch == pytest.approx(kicks[-1]["start"] + jitter.PROP_LEAD * period)
+    assert stop == pytest.approx(switch + (1 + jitter.PROP_PERIODS) * period)
+
+
+def test_kick_plan_needs_every_linearity_group():
+    with pytest.raises(BenchError, match="linearity groups"):
+        planned(("fine", "coarse_mid", "mux_out"))
+
+
+def test_mux_path_follows_the_tree_at_band_ten():
+    assert jitter.mux_path(10) == ["xdco.t10", "xdco.xmux.u5", "xdco.xmux.v2", "xdco.xmux.w2", "xdco.xmux.x1",
+                                   "xdco.xmux.y0", "xdco.xmux.z0"]
+    groups = {group["name"]: group for group in jitter.groups_for(6)}
+    assert groups["coarse_mid"]["node"] == "xdco.xpair3.mid" and groups["coarse_mid"]["count"] == 7
+    assert groups["path_w"]["inverted"] and not groups["path_v"]["inverted"]
+
+
+def test_path_bias_weights_each_node_at_the_moments_of_its_transition():
+    period = 333e-12
+    t = np.arange(0, 1.8e-9, 0.5e-12)
+    names = [f"p{k}" for k in range(7)]
+    data = {"time": t}
+    groups = []
+    for k, name in enumerate(names):
+        swing = np.tanh(8 * np.sin(2 * np.pi * (t - 9 * k * PS) / period))
+        data[name] = 0.3 * (1 - swing if k >= 3 else 1 + swing)
+        groups.append({"name": f"path_{k}", "node": name, "path": k, "inverted": k >= 3})
+    kicks = []
+    for k, name in enumerate(names):
+        for side in ("rise", "fall"):
+            for actual, scale in ((-3, 1), (0, 2), (3, 1)):
+                kicks.append({"node": name, "side": side, "actual": actual * PS, "isf": (k + 1) * scale * 1e3})
+    kicks.append({"node": "p0", "side": "rise", "actual": 0.0, "isf": 9e9, "role": "double"})
+
+    points = jitter.path_bias(kicks, groups, data, 0.3, period)
+    assert len(points) == 2 * 21
+    assert [p["edge"] for p in points].count("rise") == 21
+    # w rises on the tap's falling transition, 27 ps after the tap
+    chosen = [p for p in points if p["edge"] == "fall" and abs(p["offset"] - 27 * PS) < 0.1 * PS]
+    assert len(chosen) == 1
+    weights = chosen[0]["weights"]
+    assert weights["p3"] == pytest.approx(8e3)
+    assert weights["p2"] == pytest.approx(0.0) and weights["p4"] == pytest.approx(0.0)
+    # u's first sample lies where the tap's pad ends, and the tap's last where u's pad begins
+    late = [p for p in points if p["edge"] == "rise" and abs(p["offset"] - 6 * PS) < 0.1 * PS][0]
+    assert late["weights"]["p0"] == pytest.approx(0.0) and late["weights"]["p1"] == pytest.approx(2e3)
+    early = [p for p in points if p["edge"] == "rise" and abs(p["offset"] - 3 * PS) < 0.1 * PS][0]
+    assert early["weights"]["p0"] == pytest.approx(1e3) and early["weights"]["p1"] == pytest.approx(0.0)
+    assert late["moment"] <= t[-1]

@@ -160,3 +160,39 @@ def test_missing_or_garbled_input_fails():
     with pytest.raises(BudgetError, match="missing"):
         budget.rss({"dco": 1.0, "ldo": None})
     assert budget.rss({"dco": 3.0, "ldo": 4.0}) == pytest.approx(5.0)
+
+
+def test_unperturbed_crossing_leaves_out_the_kick_that_moves_it():
+    shifts, starts = [0.3e-12, -0.2e-12, 0.05e-12], [3e-9, 7e-9, 12e-9]
+    spans = [(start - 300e-12, start) for start in starts]
+    series = crossing_series(shifts, starts, drift=2e-12)
+    clean = crossing_series([shifts[0]], starts[:1], drift=2e-12)
+
+    # the crossing of b rising inside the second kick's span is moved by that kick
+    kicked = ("b", True)
+    inside = np.nonzero((series[kicked] > spans[1][0]) & (series[kicked] <= spans[1][1]))[0][0]
+    series[kicked] = series[kicked].copy()
+    series[kicked][inside] += 0.4e-12
+    fit = budget.fit_crossings(series, starts, spans, 10e-9)
+    found = budget.unperturbed_crossing(fit, kicked, series[kicked][inside])
+    assert found == pytest.approx(clean[kicked][inside], abs=1e-16)
+
+    # a crossing after every start carries every shift, and one before the first carries none
+    late = series[("c", False)][40]
+    assert late > starts[-1]
+    assert budget.unperturbed_crossing(fit, ("c", False), late) == pytest.approx(late, abs=1e-16)
+    early = series[("a", True)][2]
+    assert budget.unperturbed_crossing(fit, ("a", True), early + 1e-13) == pytest.approx(early, abs=1e-16)
+    with pytest.raises(BudgetError, match="not a fitted series"):
+        budget.unperturbed_crossing(fit, ("d", True), late)
+
+
+def test_sensitivity_between_samples_and_beyond_them():
+    times = np.array([1e-12, -1e-12, 0.0])
+    isf = np.array([-2e4, -2e4, -4e4])
+    found = budget.sensitivity_at(times, isf, [-3e-12, -1.5e-12, 0.5e-12, 1.5e-12, 2.5e-12])
+    assert found == pytest.approx([0.0, -1e4, -3e4, -1e4, 0.0])
+    with pytest.raises(BudgetError, match="two or more"):
+        budget.sensitivity_at([0.0], [1.0], [0.0])
+    with pytest.raises(BudgetError, match="one moment"):
+        budget.sensitivity_at([0.0, 0.0], [1.0, 2.0], [0.0])
