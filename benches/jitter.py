@@ -56,8 +56,13 @@ LINEAR_LIMITS = (1.8, 2.2)
 
 # The proportional leg is switched on after the last kick: PROP_LEAD periods before the switch and
 # PROP_PERIODS periods from one period after it give its period step.
-PROP_LEAD = 1.5
-PROP_PERIODS = 1.2
+PROP_LEAD = 2.1
+PROP_PERIODS = 2.1
+
+# At ff the ring's edges are 3 to 5 ps, and at a 1 ps step a kick moved its edge by 30 to 110 fs of its own
+# whatever its sign, a third of the shift itself, so the ring runs take 0.5 ps there. The period moves with
+# the step, so the load, state and kick runs share it.
+MAX_STEP = {"ff": 0.5e-12}
 
 VDCO_STEP = 5e-3              # each side of vdco, for the DCO's supply gain at the 3.0 GHz codes
 
@@ -175,7 +180,8 @@ def ring_deck(c, band, legs, state, stop, name, kicks=(), saves=None, prop_at=No
               "set filetype=binary"]
     if saves is not None:
         lines.append(f"save {saved}")
-    lines += [f"tran 1p {stop:.6e} 0 1p", f"write {name}.raw {saved}", "quit", ".endc", ".end"]
+    step = MAX_STEP.get(c["name"], 1e-12)
+    lines += [f"tran {step:.3g} {stop:.6e} 0 {step:.3g}", f"write {name}.raw {saved}", "quit", ".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -242,7 +248,7 @@ def supply_gain(c, band, legs, vdco, period, folder):
                   "Xdco dco_en " + " ".join(controls) + " bb_now prop_en out vdco 0 dco", clock_pin_load()]
         start = system_model.stopped_state(band, legs, vdd, level)
         lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()))
-        stop = ENABLE + 40e-12 + 3.3 * period
+        stop = ENABLE + 40e-12 + 2.8 * period
         lines += [".options method=trap rshunt=1e12 klu vntol=1e-5 abstol=1e-10", ".control", "set num_threads=1",
                   "set filetype=binary", "save out", f"tran 1p {stop:.6e} 0 1p", f"write {name}.raw out", "quit",
                   ".endc", ".end"]
@@ -360,14 +366,13 @@ def single(kick):
 
 
 def linearity(twin, undo, double):
-    """Shift of a kick of twice the charge over the single kicks' ISF at the double's moment.
+    """Shift of a kick of twice the charge over twice the single kicks' shift at the same moment of the edge.
 
-    The undo kick takes the edge back, so the double lands within a few tens of fs of its twin, and the
-    ISF at its moment is read between the twin and the undo, which lie on either side of it."""
-    moments = np.array([twin["actual"], undo["actual"]])
-    values = np.array([twin["isf"], undo["isf"]])
-    order = np.argsort(moments)
-    sensitivity = np.interp(double["actual"], moments[order], values[order])
+    The undo kick takes the edge back, so the three land within a few tenths of a ps of each other. The single
+    shift is the mean of the twin's and the undo's ISF times the charge: every kick also moves the edge by a
+    small amount of its own (the integration's response to the kick, 10 to 110 fs at a 1 ps step), which the
+    twin and the undo share with the same sign and the mean cancels."""
+    sensitivity = 0.5 * (twin["isf"] + undo["isf"])
     if sensitivity == 0:
         raise BenchError("the single kicks show no shift, so linearity can't be judged")
     return float(double["shift"] / (sensitivity * twin["charge"]))
@@ -445,7 +450,9 @@ def noise_deck(c, band, legs, data, held, bias, groups):
     chain, path_output = path_sense(source, path)
     lines += chain
 
-    lines += [".options rshunt=1e12", ".control", "set num_threads=1"]
+    # The first Newton attempt of every bias point meets a singular matrix at the held transmission gates and
+    # falls back to gmin stepping, so it is skipped: the same densities to 1e-7 at 0.4 times the CPU.
+    lines += [".options rshunt=1e12 noopiter", ".control", "set num_threads=1"]
     for k, (point, value) in enumerate(zip(bias, values)):
         lines += [f"alter {source[name]} dc = {level:.6g}" for name, level in value.items() if name in source]
         lines.append(f"alter vdco dc = {value['vdco']:.6g}")

@@ -52,20 +52,18 @@ def kick(actual, charge, shift, role):
     return {"actual": actual * PS, "charge": charge, "shift": shift * PS, "isf": shift * PS / charge, "role": role}
 
 
-def test_linearity_reads_the_isf_between_the_twin_and_its_undo():
-    # the ISF falls from -1e4 to -0.9e4 s/C between the twin and the undo, 0.3 ps later
-    q = 40e-18
-    twin, undo = kick(0.0, q, -0.40, "twin"), kick(0.3, -q, 0.36, "undo")
-    sensitivity = -1e4 + 0.1e4 * (0.1 / 0.3)
-    double = kick(0.1, 2 * q, 2 * q * sensitivity / PS, "double")
-    assert jitter.linearity(twin, undo, double) == pytest.approx(2.0, rel=1e-9)
-    # the undo may land before the twin
-    early = kick(-0.3, -q, 0.44, "undo")
-    double = kick(-0.1, 2 * q, 2 * q * (-1e4 - 0.1e4 * (0.1 / 0.3)) / PS, "double")
-    assert jitter.linearity(twin, early, double) == pytest.approx(2.0, rel=1e-9)
+def test_linearity_takes_the_single_shift_from_the_twin_and_its_undo():
+    # every kick also moves the edge by 40 fs of its own, whatever its sign
+    q, single, own = 40e-18, -0.40, 0.04
+    twin, undo = kick(0.0, q, single + own, "twin"), kick(0.3, -q, -single + own, "undo")
+    double = kick(0.1, 2 * q, 2 * single + own, "double")
+    assert jitter.linearity(twin, undo, double) == pytest.approx((2 * single + own) / single, rel=1e-9)
     # a double that moves the edge by 1.5 times the single's shift is not linear
-    double = kick(0.0, 2 * q, -0.60, "double")
+    double = kick(0.0, 2 * q, 1.5 * single, "double")
     assert jitter.linearity(twin, undo, double) == pytest.approx(1.5, rel=1e-9)
+    # a sign lost on the double shows as a negative ratio
+    double = kick(0.0, 2 * q, -2 * single, "double")
+    assert jitter.linearity(twin, undo, double) == pytest.approx(-2.0, rel=1e-9)
 
 
 def test_linearity_refuses_kicks_without_a_shift():
