@@ -378,3 +378,62 @@ run, added the cases below. Their numbers follow that review, so S30 and S31 are
        calibration in use and take one that CONTROL bit 3 restores. Both sides of the N step start from the
        calibration that the model's acquisition measures at the corner.
      - logic bench cases restore_n_change and restore_zero_slope; loop bench model_n_step
+
+A review of the third to fifth landings read the LDO and DCO netlists, the jitter, ripple, halt and dco benches, the
+jitter budget and the doubled-wire and crossing tables, beside a clean-clone CI run and whole-loop transistor runs
+held outside CI. Cases T37 to T42 are what it found. The fixes for T39 to T41 belong to the regulator's redesign,
+which is still open on the pending list (ldo_output_capacitor, corner_crossings, ripple_at_output, halt_long).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T37
+     - With cwire doubled the bands lost their overlap (-17.6 % at ss, 16.1 % at ff) and the model never locked at
+       some N at ss. In every group of four taps one tap carried two pass gates and the w inverter, and it joined
+       the ring at 3/4, 7/8 and 15/16, where the band step was about 24 ps against 18 ps elsewhere. The fixed
+       0.15 fF wire was comparable to the 4- and 2-fin pairs and the 1-fin leg nodes.
+     - high
+     - Every pair drives its tap through a 4-fin buffer on its input, so each ring node carries one pair input and
+       one buffer gate whatever the band, and the mux never loads the ring. The ring is scaled by two, which halves
+       the wire's share. band_overlap is the least of all 31 boundaries.
+     - dco bench (band_overlap, fine_span_to_band_step, all 31 boundaries); doubled-wire table
+   * - T38
+     - integrated_jitter sat at its limit (5.07 ps at tt, 5.06 ps at ss, none at ff) with the ring at 0.17 mW. The
+       estimate counted each mux pass gate at both of its ends and gave the model a fitted proportional step 1.3 to
+       1.6 times the leg's own. The LDO's amplifier ran on 6 µA a side with vref unfiltered.
+     - high
+     - Ring scaled by two (0.34 mW at tt). Each conducting pass gate weighted by the difference of its two nodes'
+       sensitivities, the proportional step and kv measured at the 3.0 GHz codes, gaussian kicks with a single and
+       double kick at the same moment and a 0.5 ps step at ff. The amplifier runs at 125 µA a side and vref is
+       filtered inside the regulator.
+     - jitter bench (integrated_jitter at every corner)
+   * - T39
+     - The rail sine swung the locked output's phase by 68 ps pp at ss on the whole transistor loop (a 10 MHz
+       component of 32 ps), and no figure showed it.
+     - high
+     - Not mended yet. It needs more rejection at 10 MHz from the regulator's redesign and a report of the
+       output's phase with the sine at every corner.
+     - pending item ripple_at_output
+   * - T40
+     - The regulator holds 16,000 pass fins and 3 nF behind an ideal 0.25 Ω resistor, draws 137 to 373 mA at
+       enable and does not regulate at ss, -40 C.
+     - high
+     - Not mended yet beyond the amplifier's bias (T38). The redesign is open.
+     - ldo bench rows ldo_inrush, ldo_vdco_error, ldo_cout; pending items ldo_output_capacitor, corner_crossings
+   * - T41
+     - No halt long enough for the LDO to settle at the halted load is simulated, and the model's LDO has no load
+       term, so wake_time is taken on a supply that does not move with the load.
+     - medium
+     - Not mended yet.
+     - pending item halt_long
+   * - T42
+     - Docs and the pending list named runs by folders of a development machine.
+     - low
+     - Runs are named by bench, corner, date and commit.
+     - README, design failures, pending list

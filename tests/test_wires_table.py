@@ -225,3 +225,9 @@ def test_crossing_verdicts():
     assert crossings.verdict(ROWS["ldo_psrr"], "ss", found[("ldo", "ss")]) == "not measured"
     assert crossings.verdict(ROWS["ldo_psrr"], "ff", found[("ldo", "ff")]) == "crashed"
     assert crossings.verdict(ROWS["ldo_psrr"], "ff", None) == "not run"
+
+
+def test_provenance_drops_folder_options():
+    command = "python3 doc/wires.py --normal /tmp/normal --benches ldo,dco --jobs 2 --out /tmp/doubled"
+    assert wires.public_command(command) == "python3 doc/wires.py --benches ldo,dco --jobs 2"
+    assert wires.public_command("python3 doc/crossings.py --jobs 1") == "python3 doc/crossings.py --jobs 1"
