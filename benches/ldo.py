@@ -181,22 +181,29 @@ def capacitance(freq, current):
     return farads
 
 
+def start_deck(rail, name, load, head):
+    """Enable edge at 1 ns into a resistive load, from the disabled operating point with vdco held at zero.
+
+    No uic: the operating point charges the vref filter as it is in the product, where vref is up long
+    before the enable. From uic the filter would charge from zero after the enable, over microseconds."""
+    return [f"* ldo start-up, {name} load", head,
+            f"Vdd vdd 0 dc {rail}",
+            "Vref vref_source 0 dc {vref}", "Rref vref_source vref {10k*rscale}",
+            f"Ven en_source 0 dc 0 pulse(0 {rail} 1n 20p 20p 1 2)", "Ren en_source en 1k",
+            "Xldo vdd 0 vref en vdco ldo",
+            f"Rload vdco 0 {0.6 / load:.6g}",
+            ".ic v(vdco)=0",
+            ".control", "set num_threads=1",
+            "tran 1p 151n 0 1p",
+            f"wrdata start_{name}.txt v(vdco) v(en) i(Vdd)", "quit", ".endc", ".end"]
+
+
 def start_run(rail, folder):
     """Enable edge into a resistive load at each current; time to settle within 1 % of the final output, and
     the peak current drawn from the rail after the edge."""
     times, peaks = [], []
     for name, load in LOADS.items():
-        deck = [f"* ldo start-up, {name} load", header(),
-                f"Vdd vdd 0 dc {rail}",
-                "Vref vref_source 0 dc {vref}", "Rref vref_source vref {10k*rscale}",
-                f"Ven en_source 0 dc 0 pulse(0 {rail} 1n 20p 20p 1 2)", "Ren en_source en 1k",
-                "Xldo vdd 0 vref en vdco ldo",
-                f"Rload vdco 0 {0.6 / load:.6g}",
-                ".ic v(vdco)=0",
-                ".control", "set num_threads=1",
-                "tran 1p 151n 0 1p uic",
-                f"wrdata start_{name}.txt v(vdco) v(en) i(Vdd)", "quit", ".endc", ".end"]
-        run("\n".join(deck), f"ldo_start_{name}", folder)
+        run("\n".join(start_deck(rail, name, load, header())), f"ldo_start_{name}", folder)
         t, (vout, enable, supply) = read_wrdata(folder / f"start_{name}.txt", 3)
         edge = enable_edge(t, enable, rail)
         peaks.append(inrush(t, supply, edge))
@@ -210,7 +217,7 @@ def start_run(rail, folder):
 
 
 def enable_edge(t, enable, rail):
-    """Time of the enable's rising crossing of half the rail; the first point of a uic run is not an edge."""
+    """Time of the enable's rising crossing of half the rail; a first point above it is not an edge."""
     rising = np.nonzero((enable[:-1] <= rail / 2) & (enable[1:] > rail / 2))[0]
     if len(rising) != 1:
         raise SimulationError(f"expected one rising enable edge, found {len(rising)}")

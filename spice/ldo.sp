@@ -1,24 +1,31 @@
 * ldo: 0.60 V regulator for the DCO domain
 .subckt ldo vdd vss vref en vdco
 
+* vref filter
+* vref comes from far away through about 10 kohm, and that resistance alone was as loud as the ring below
+* 10 MHz. The filter corner sits near 20 kHz, so vref must be up for 60 us (five time constants at ss)
+* before the enable; the regulator's start does not wait for it.
+Rfilter vref vref_quiet {200k*rscale}
+Cfilter vref_quiet vss {40p*cscale}                           $ about 1 nV/rtHz left at 1 MHz
+
 * error amplifier, first stage
 * The first stage runs from vdco, not from the rail, because a mirror on the rail puts half the ripple on
 * stage1 and the ground-referenced drive below would pass it straight to the pass gate.
-Nin_ref mirror vref tail vss nmos_sram l=40n nfin=4           $ high threshold leaves the pair drain headroom
-Nin_fb stage1 vdco tail vss nmos_sram l=40n nfin=4            $ matched to Nin_ref
-Nload_a mirror mirror vdco vdco pmos_slvt l=80n nfin=6        $ long for gain, sits near 0.35 V at 6 uA
-Nload_b stage1 mirror vdco vdco pmos_slvt l=80n nfin=6        $ matched to Nload_a
-Rtail tail tail_en {10k*rscale}
-Nen_tail tail_en en vss vss nmos_lvt l=20n nfin=8             $ switch, under 5 mV at 15 uA
+Nin_ref mirror vref_quiet tail vss nmos_sram l=40n nfin=120   $ 1 uA a fin, near weak inversion for gm
+Nin_fb stage1 vdco tail vss nmos_sram l=40n nfin=120          $ matched to Nin_ref
+Nload_a mirror mirror vdco vdco pmos_slvt l=80n nfin=90       $ low gm against the pair, mirror near 0.3 V
+Nload_b stage1 mirror vdco vdco pmos_slvt l=80n nfin=90       $ matched to Nload_a
+Rtail tail tail_en {600*rscale}                               $ 0.25 mA, 125 uA a side at tt
+Nen_tail tail_en en vss vss nmos_lvt l=20n nfin=120           $ switch, about 10 mV at 0.25 mA
 
 * start-up
 * Stage one has no supply until vdco rises, so this device lifts stage1 while vdco is low. It is off in
 * regulation, where its gate sits within 0.14 V of the rail.
-Nstart stage1 vdco vdd vdd pmos_lvt l=20n nfin=4              $ enough to start into a 4 mA resistive load
+Nstart stage1 vdco vdd vdd pmos_lvt l=20n nfin=30             $ a third of Nload_b, which sinks stage1 into a low vdco
 
 * second stage and pass device
-Ndrive gate stage1 drive_en vss nmos_lvt l=20n nfin=48        $ 60 to 400 uA into Rgate over load and corner
-Nen_drive drive_en en vss vss nmos_lvt l=20n nfin=48          $ switch, as wide as the drive
+Ndrive gate stage1 drive_en vss nmos_lvt l=20n nfin=40        $ lifts stage1 off the pair at ss, 32 leaves a low state
+Nen_drive drive_en en vss vss nmos_lvt l=20n nfin=48          $ switch
 Rgate vdd gate {0.8k*rscale}
 Npass vdco gate vdd vdd pmos_lvt l=20n nfin=16000             $ 4 mA under 20 mV dropout at ss 125 C, low leakage hot
 Noff gate en vdd vdd pmos_lvt l=20n nfin=4                    $ holds the pass device off while disabled
@@ -35,6 +42,7 @@ Cw_mirror mirror vss {cwire}
 Cw_stage1 stage1 vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_tail_en tail_en vss {cwire}
+Cw_vref_quiet vref_quiet vss {cwire}
 Cw_gate gate vss {cwire}
 Cw_drive_en drive_en vss {cwire}
 Cw_bleed_en bleed_en vss {cwire}

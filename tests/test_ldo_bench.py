@@ -67,3 +67,14 @@ def test_output_error_worst_of_sweep():
 def test_output_error_short_sweep():
     with pytest.raises(SimulationError):
         ldo.output_error(np.array([0.05e-3, 0.5e-3]), np.array([0.6, 0.6]), 0.6)
+
+
+# start-up deck
+
+def test_start_deck_starts_from_the_disabled_operating_point():
+    deck = ldo.start_deck(0.7, "full", 1e-3, "* header")
+    tran = [line for line in deck if line.startswith("tran ")]
+    assert len(tran) == 1 and "uic" not in tran[0]
+    assert ".ic v(vdco)=0" in deck
+    assert any(line.startswith("Ven ") and "dc 0 pulse(0 0.7 1n" in line for line in deck)
+    assert "Rload vdco 0 600" in deck
