@@ -215,7 +215,7 @@ bench's transistor runs. Most are answered by later work, and the table says so 
        started from the LDO's own state at the domain's running load, through the shortest halt and wake the logic
        allows: dco_en low for one reference period, then high for 5.1 ns before the next halt. vdco rose 0.33 to
        0.45 mV over the stop and dipped 0.23 to 0.42 mV at the restart, and the shortest out_clk period was 283.3,
-       286.9 and 288.1 ps at tt, ss and ff (schematic, development runs of 2026-12-22 in /work/runs/halt).
+       286.9 and 288.1 ps at tt, ss and ff (schematic, halt bench development runs of 2026-12-22).
      - logic bench cases halt_wake, ring_running_after_halt_low and ring_running_after_halt_high; halt bench
        (halt_stopped_low, halt_min_period) with tests/test_halt_bench.py
    * - L21

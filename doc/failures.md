@@ -42,8 +42,8 @@ off until vdco passes about 0.35 V, so any start-up path drives the pass device 
 rail with its mirror there, and a PMOS turn stage (source on the rail) feeds an NMOS mirror that pulls the pass gate
 down against a 3.5 kΩ resistor to the rail. The gate then follows the rail at 10 MHz and still swings to 0.1 V.
 
-**Loop gain 20 times larger at ff, -40 C than at ss, 125 C.** In design decks (folder
-/work/runs/ldo/design, 22 Dec 2026, 15:45 to 16:35 UTC) the amplifier gain at 10 MHz was 9 to 14 at ss and 180 to 300
+**Loop gain 20 times larger at ff, -40 C than at ss, 125 C.** In design decks (LDO design decks of
+22 Dec 2026, 15:45 to 16:35 UTC, on the second redesign's branch) the amplifier gain at 10 MHz was 9 to 14 at ss and 180 to 300
 at ff, which left -3 to -55 degrees of margin at ff. A lag network (220 kΩ in series with 100 fF from stage one to the
 rail) sets the stage gain above a few MHz to about gm times 220 kΩ and keeps the full gain at DC. Returning the lag
 capacitor to the rail instead of the mirror raised the PSRR at the ss trough from 26 to 30 dB, returning it to ground
@@ -71,17 +71,37 @@ the closed and the broken loop run in separate decks from gmin stepping, and the
 Where both converged (design decks k1 and k3 at ff), the two breaks gave the same margin to within 0.1 degree.
 
 **Second redesign on the DCO: vdco sinks 11 mV in the ripple run, start too slow for the model.** In the ripple bench
-at ss (run /work/runs/ldo/ripple_ss, 22 Dec 2026, 16:40 to 17:14 UTC, schematic) vdco fell steadily from 0.602 V to
+at ss (ripple bench, ss, 22 Dec 2026, 16:40 to 17:14 UTC, schematic, second redesign) vdco fell steadily from 0.602 V to
 0.591 V over the 53 ns run and ripple_jitter read 7.98 ps (limit 3). The same regulator under resistors and the same
-rail sine (deck /work/runs/ldo/tran_psrr) moved 0.3 mV in the first half period and rejected 36 dB at 0.33 mA and
+rail sine (an LDO transient deck of the same day) moved 0.3 mV in the first half period and rejected 36 dB at 0.33 mA and
 29 dB at 1 mA in steady state, so the drift comes with the DCO as the load, started with uic, and is not explained
-yet. The model bench at ss (run /work/runs/ldo/model_ss) stopped because vdco overshoots by about 20 mV at enable and
+yet. The model bench at ss (model bench, ss, same day) stopped because vdco overshoots by about 20 mV at enable and
 does not settle to 1 % by 120 ns under 600 Ω: the regulator cannot sink current, and the overshoot drains through
-the load and the 0.1 mA bleed. In the loop bench at ss (run /work/runs/ldo/loop_ss, 16:38 to 17:29 UTC) the
+the load and the 0.1 mA bleed. In the loop bench at ss (loop bench, ss, 16:38 to 17:29 UTC) the
 thirteen-cycle transistor run locked, but the settling run did not (final error -1,134 ps), and the phase step's
 first change of decision came 2 cycles off the model's, which fits the same slow drift of vdco under the DCO. The
 second redesign is therefore kept apart on branch i7-ldo (netlist of commit 0c2b28a), and the design keeps
 the first regulator with the new ldo rows open.
+
+**Amplifier noise as large as the ring's.** The first stage ran on about 6 µA a side and vref came in through an
+unfiltered 10 kΩ, so the LDO's term equalled the ring's below 10 MHz (jitter bench, 2.0 ps at tt). The pair is now 120
+fins and the mirror 90 fins on 255 µA, and vref passes a 200 kΩ, 40 pF filter inside the regulator (about 20 kHz).
+The noise on vdco fell from 22.7 to 3.9 nV/√Hz at 1 MHz at tt, and the LDO's phase noise lies at least 15.5 dB under
+the first cut's ring term from 1 to 125 MHz at ss (commit 47089cd, 2026-12-23, estimate). vref must be up about
+60 µs before the enable, five filter time constants at ss.
+
+**No start with the wider mirror.** With vdco low the 90-fin mirror conducts backwards from stage1 into vdco and held
+stage1 near 0.31 V, which the 4-fin start device could not overpower (vdco 0.1 V at 150 ns, an operating point at
+-17 mV). The start device is 30 fins.
+
+**A low state with a weaker drive.** With the drive device at 24 to 32 fins an operating point at vdco 0.34 to 0.42 V
+existed at tt and ff under 1 to 2 mA, because stage1 cannot rise above vdco. The drive is 40 fins, where no low
+state was found at tt, ss and ff, at 0.3, 1 and 2 mA, at the trough and the nominal rail. At ss with a 0.05 mA load
+the feedback device still sits 29 mV under saturation.
+
+**Longer devices did not help.** A 60 nm pair raised the ss noise at 1 MHz from 6.29 to 6.66 nV/√Hz, because the
+lower gm/Id outweighs the flicker gain where thermal noise dominates. A 120 nm mirror put the pair and the mirror's
+output device out of saturation at ss.
 
 ## DCO
 
@@ -124,6 +144,31 @@ stepping failed even with .nodeset. The benches start the ring from initial cond
 boundaries of the mux tree read 40 %. The coarse step depends on the level at which two taps join in the tree, so the
 bench now reads both ends and the first boundary of every level. A scan at tt found later boundaries of a level up to
 a point lower than the first one.
+
+**Overlap lost under doubled wires.** With cwire doubled the first cut read -17.6 % at ss and 16.1 % at ff. In every
+group of four taps one tap carried two pass gates and the w inverter, and that tap joined the ring at 3/4, 7/8 and
+15/16, where the band step was about 24 ps against 18 ps elsewhere at ss. The 0.15 fF wire was also comparable to
+the 4- and 2-fin pairs and the 1-fin leg nodes. Each pair now drives its tap through a 4-fin inverter on its own
+input, so every ring node carries one pair input and one buffer gate whatever the band, and every ring device is
+twice as wide. The dco bench at 6 boundaries (commit c9c70ec, 2026-12-23, schematic) read 55.4 % at ss and 58.3 % at
+ff, and 41.8 % and 49.8 % with doubled wires.
+
+**Scaled domain over the LDO's full load.** At ff at the fastest codes the scaled domain draws 1.055 mA (1.102 mA with
+doubled wires, dco bench probe, commit c9c70ec), over the 1 mA that the ldo bench takes as full load. The rows still
+pass, because every DCO bench starts the LDO at the load it measures. The regulator's redesign must size for it
+(ldo_output_capacitor on the pending list).
+
+**Operating point by .nodeset.** Seeding the dco bench's LDO runs with .nodeset in place of held nodes failed on normal
+wires at tt: the matrix was singular at BSIM-CMG internal nodes of the dummy gates, gmin and source stepping failed,
+and the first time point failed on node vref. The bench keeps the held start. With the scaled ring the same start
+converges with doubled wires at tt (49.3 % overlap, dco bench, tt, cwire 0.3 fF, 2026-12-23, commit cdc604c), where the
+first cut had failed.
+
+**All 31 boundaries cost 1.6 times the old bench.** Every band launched from a stopped ring needs about two periods
+of ring time a code, the measured one and the half loops to launch and to come to rest. At tt the bench took 21.5 CPU
+minutes against 13.3 for the six-boundary version on the same machine (dco bench, tt, 2026-12-23). The codes that
+changed method (bands 1, 30 and 31, which had a settle cycle and two measured periods) moved by up to 0.44 ps, partly
+from vdco (0.1 to 0.3 mV higher, now started at each group's own load); the least overlap moved by 0.03 points.
 
 ## Prescaler, capture and divider
 
@@ -486,12 +531,12 @@ taken from a node's extremes, and at ff the input edge of a fine stage couples t
 n4 to 0.653 V, 55 mV above vdco, before it falls. 90 % of that swing is never reached by the settled high level. The
 same bump made the n4 rise look 18.3 ps wide at tt instead of 6.6 ps, so the n4 kicks sat 12.8 ps from the crossing
 instead of 4.6 ps. The levels are now the medians of the samples above and below mid level after the start-up
-(tests/test_jitter_bench.py). With it the tt estimate read 4.969 ps (run /work/runs/jitter/tt1, 2026-12-22 16:29).
+(tests/test_jitter_bench.py). With it the tt estimate read 4.969 ps (jitter bench, tt, 2026-12-22 16:29).
 
 **Kicks not linear at ff.** With the levels fixed, ff stops at the linearity check: twice the charge gave 0.65 times
-the shift on n4 and 0.89 times on the coarse tap (run /work/runs/jitter/ff2, 2026-12-22 15:47, schematic). The 1 ps
+the shift on n4 and 0.89 times on the coarse tap (jitter bench, ff, 2026-12-22 15:47, schematic). The 1 ps
 step does not resolve edges of 3 to 5 ps. At a 0.5 ps step the fit's residual fell from 45 fs to 2.5 fs whatever the
-kick's width, and with 40 aC tap kicks ff passed the check (run ff4). That version is kept on branch i7-jitter and
+kick's width, and with 40 aC tap kicks ff passed the check (a later ff run of the same day). That version is kept on branch i7-jitter and
 not in the bench, because it costs about 1.6 times the CPU (30 CPU minutes a corner on a loaded machine, and ff4 was
 cut by the bench's 30-minute time-out in its noise step), and at tt it failed the same check (2.36 and 1.75 in run
 tt4), where the check interpolates a double kick that lands 0.3 to 0.6 ps after its single twin across three samples
@@ -500,7 +545,7 @@ of a peaked sensitivity. ff therefore has no estimate.
 **Pass-gate noise counted at both ends.** The noise deck holds every ring node and takes each node's current noise as
 its own source. A conducting transmission gate of the mux joins two held nodes, so its channel noise leaves one hold
 source and enters the other, and it is counted at both ends with the full weight of the slow v node. The right weight
-is the difference of the two nodes' sensitivities: kicks at t6, u3 and v1 at tt (run /work/runs/jitter/tgkick) gave
+is the difference of the two nodes' sensitivities: kicks at t6, u3 and v1 at tt (a kick deck of 2026-12-22 at tt) gave
 4.4e3, 15.2e3 and 27.7e3 s/C, so the gate between u3 and v1 counts with (27.7 - 15.2)^2 and not 27.7^2 + 27.7^2. The
 mux group is then 0.15 of what the bench takes, and the ring's thermal term at tt about -82.3 dBc/Hz at 1 MHz instead
 of -78.2, 5.8 dB above the ring's 7.33 kT/P floor rather than 10.1 dB. The bench in the design still overstates the
