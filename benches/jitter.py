@@ -471,7 +471,10 @@ def noise_deck(c, band, legs, data, held, bias, groups):
 
     # The first Newton attempt of every bias point meets a singular matrix at the held transmission gates and
     # falls back to gmin stepping, so it is skipped: the same densities to 1e-7 at 0.4 times the CPU.
-    lines += [".options rshunt=1e12 noopiter", ".control", "set num_threads=1"]
+    # With a 1e12 shunt one bias point at ff failed gmin and source stepping both, between the internal nodes
+    # of devices whose every terminal is held. A 1e9 shunt finds every point there and gives the points that
+    # converged before the same densities to 2e-6. The shunt is a matrix conductance and adds no noise.
+    lines += [".options rshunt=1e9 noopiter", ".control", "set num_threads=1"]
     for k, (point, value) in enumerate(zip(bias, values)):
         lines += [f"alter {source[name]} dc = {level:.6g}" for name, level in value.items() if name in source]
         lines.append(f"alter vdco dc = {value['vdco']:.6g}")
