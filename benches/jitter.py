@@ -35,6 +35,8 @@ CODE_R = "1k"
 # edge by a few tenths of a ps. Kicks of a fifth of that left shifts of 20 to 100 fs under a fit residual of
 # 40 fs, and their signs scattered. On the first ring a 75 aC kick moved the 3.4 ps tap edge at ff by 0.6 ps
 # and was not linear.
+# At 600 aC the fine kick gave 1.75 in the linearity check at ss and 1.81 at ff (2.10 at tt), while its own
+# shift from the integration was 1 to 6 fs, so the nonlinearity is the node's and the charge is halved.
 OFFSETS = (-0.7, 0.0, 0.7)
 KICK_RISE = 1e-12
 # The kick is a gaussian without breakpoints. A PWL triangle's corners, and breakpoints every ps to refine
@@ -49,12 +51,6 @@ KICK_SIGMA = 0.7e-12
 # from 0.75 and 1.5 periods agreed within 18 fs.
 SETTLE_PERIODS = 0.75
 GAP = 30e-12                  # crossings needed between one kick's start and the next kick
-# The fine stage's kick shrinks with the square of its node's rising 10-90 % time beyond FINE_EDGE. At ss the
-# 600 aC kick on its 9 ps edge moved the edge by 0.49 ps and gave 1.75 in the linearity check, although it
-# was linear at tt (6.4 ps edge, 2.01) and ff (4.9 ps, 1.89); the square brings it to about 300 aC there.
-# A smaller fixed charge would not do, because the kick's own shift from the integration (35 fs at tt)
-# then weighs twice as much in every fine sample at tt.
-FINE_EDGE = 6.5e-12
 # The linearity check kicks its node three times at one moment of the edge: once, once with the opposite
 # charge, which takes the edge back to where the first kick found it, and once with twice the charge.
 LINEAR_GROUPS = ("fine", "coarse_mid", "path_v")
@@ -105,7 +101,7 @@ def groups_for(band):
     with the difference of the two nodes' sensitivities (noise_deck)."""
     middle = max(1, band // 2)
     groups = [
-        {"name": "fine", "node": "xdco.n4", "count": 9, "charge": 600e-18, "edge": FINE_EDGE},
+        {"name": "fine", "node": "xdco.n4", "count": 9, "charge": 300e-18},
         {"name": "mux_out", "node": "xdco.n0", "count": 1, "charge": 600e-18},
         {"name": "coarse_mid", "node": f"xdco.xpair{max(0, min(middle, band - 1))}.mid", "count": band + 1,
          "charge": 30e-18},
@@ -274,17 +270,6 @@ def supply_gain(c, band, legs, vdco, period, folder):
 
 # kicks
 
-def sized_charge(group):
-    """Kick charge of a group at this corner: its own charge, cut by the square of how much slower than its
-    reference edge (if it has one) its node rises."""
-    if "edge" not in group:
-        return group["charge"]
-    width = group.get("width_rise")
-    if not width or not np.isfinite(width) or width <= 0:
-        raise BenchError(f"{group['name']}: no rising edge time to size its kick")
-    return group["charge"] * min(1.0, (group["edge"] / width) ** 2)
-
-
 def plan_kicks(data, groups, period, level):
     """Kick times from the state run's crossings, extended at its last period beyond its end, and the moment
     that the proportional leg is switched on after them.
@@ -301,11 +286,9 @@ def plan_kicks(data, groups, period, level):
             found = crossings(t, v, level, rising)
             if found.size < 2:
                 raise BenchError(f"{group['node']} does not switch in the state run")
-            group[f"width_{side}"] = transition_time(t, v, *settled_levels(t, v, level), rising)
+            width = transition_time(t, v, *settled_levels(t, v, level), rising)
+            group[f"width_{side}"] = width
             group[f"last_{side}"] = float(found[-1])
-        group["charge"] = sized_charge(group)
-        for side in ("rise", "fall"):
-            width = group[f"width_{side}"]
             for offset in OFFSETS:
                 plan.append({"group": group["name"], "node": group["node"], "side": side,
                              "offset": offset * width, "charge": group["charge"]})
@@ -815,8 +798,7 @@ def main():
            fitted_kv_per_v=dco_fit["dco_kv"], ring_current_ma=load * 1e3,
            **{f"isf_linearity_{name}": ratio for name, ratio in ratios.items()},
            isf_fit_residual_ps=residual * 1e12, period_ps=period * 1e12, band=band, legs=legs,
-           kicks=len(kicks), path_bias_points=len(path_points),
-           fine_kick_charge_ac=next(g["charge"] for g in groups if g["name"] == "fine") * 1e18, cpu_min=cpu / 60)
+           kicks=len(kicks), path_bias_points=len(path_points), cpu_min=cpu / 60)
     return 0
 
 

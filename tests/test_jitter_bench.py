@@ -134,27 +134,6 @@ def test_a_pass_gate_counts_with_the_difference_of_its_nodes(tmp_path):
     assert both_ends > 2.5 * found[0]
 
 
-# kick charge
-
-def test_fine_kick_shrinks_with_the_square_of_a_slow_edge():
-    group = {"name": "fine", "charge": 600e-18, "edge": 6.5 * PS}
-    assert jitter.sized_charge({**group, "width_rise": 13 * PS}) == pytest.approx(150e-18)
-    assert jitter.sized_charge({**group, "width_rise": 9 * PS}) == pytest.approx(600e-18 * (6.5 / 9) ** 2)
-    assert jitter.sized_charge({**group, "width_rise": 4 * PS}) == pytest.approx(600e-18)
-    assert jitter.sized_charge({"name": "coarse_mid", "charge": 30e-18, "width_rise": 13 * PS}) == 30e-18
-
-
-def test_fine_kick_needs_its_edge_time():
-    for width in (None, 0.0, float("nan")):
-        with pytest.raises(BenchError, match="rising edge"):
-            jitter.sized_charge({"name": "fine", "charge": 600e-18, "edge": 6.5 * PS, "width_rise": width})
-
-
-def test_fine_group_carries_its_reference_edge():
-    fine = next(group for group in jitter.groups_for(7) if group["name"] == "fine")
-    assert fine["edge"] == jitter.FINE_EDGE and fine["charge"] == 600e-18
-
-
 # kick plan
 
 def planned(names=("fine", "coarse_mid", "path_v")):
@@ -183,24 +162,6 @@ def test_kick_plan_keeps_each_linearity_check_together():
         assert kick["start"] >= kick["time"] + jitter.SETTLE_PERIODS * period
     assert switch == pytest.approx(kicks[-1]["start"] + jitter.PROP_LEAD * period)
     assert stop == pytest.approx(switch + (1 + jitter.PROP_PERIODS) * period)
-
-
-def test_kick_plan_uses_the_sized_charge_for_every_kick_of_its_group():
-    period = 333e-12
-    data = ring_nodes(0.0, 1.0, period, 1.8e-9)
-    groups = [{"name": name, "node": f"xdco.n{10 * k}", "count": 1, "charge": 600e-18}
-              for k, name in enumerate(("fine", "coarse_mid", "path_v"))]
-    groups[0]["edge"] = 0.5 * PS
-    kicks, _, _ = jitter.plan_kicks(data, groups, period, 0.3)
-    width = groups[0]["width_rise"]
-    expected = 600e-18 * (0.5 * PS / width) ** 2
-    assert expected < 300e-18
-    fine = [kick for kick in kicks if kick["group"] == "fine"]
-    singles = [kick["charge"] for kick in fine if kick.get("role") in (None, "twin")]
-    assert len(singles) == 2 * len(jitter.OFFSETS) and singles == pytest.approx([expected] * len(singles))
-    assert sorted(kick["charge"] for kick in fine if kick.get("role") in ("undo", "double")) == \
-        [pytest.approx(-expected), pytest.approx(2 * expected)]
-    assert {kick["charge"] for kick in kicks if kick["group"] != "fine" and kick.get("role") is None} == {600e-18}
 
 
 def test_kick_plan_needs_every_linearity_group():
