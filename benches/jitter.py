@@ -35,6 +35,8 @@ CODE_R = "1k"
 # edge by a few tenths of a ps. Kicks of a fifth of that left shifts of 20 to 100 fs under a fit residual of
 # 40 fs, and their signs scattered. On the first ring a 75 aC kick moved the 3.4 ps tap edge at ff by 0.6 ps
 # and was not linear.
+# At 600 aC the fine kick gave 1.75 in the linearity check at ss and 1.81 at ff (2.10 at tt), while its own
+# shift from the integration was 1 to 6 fs, so the nonlinearity is the node's and the charge is halved.
 OFFSETS = (-0.7, 0.0, 0.7)
 KICK_RISE = 1e-12
 # The kick is a gaussian without breakpoints. A PWL triangle's corners, and breakpoints every ps to refine
@@ -99,7 +101,7 @@ def groups_for(band):
     with the difference of the two nodes' sensitivities (noise_deck)."""
     middle = max(1, band // 2)
     groups = [
-        {"name": "fine", "node": "xdco.n4", "count": 9, "charge": 600e-18},
+        {"name": "fine", "node": "xdco.n4", "count": 9, "charge": 300e-18},
         {"name": "mux_out", "node": "xdco.n0", "count": 1, "charge": 600e-18},
         {"name": "coarse_mid", "node": f"xdco.xpair{max(0, min(middle, band - 1))}.mid", "count": band + 1,
          "charge": 30e-18},
@@ -452,7 +454,10 @@ def noise_deck(c, band, legs, data, held, bias, groups):
 
     # The first Newton attempt of every bias point meets a singular matrix at the held transmission gates and
     # falls back to gmin stepping, so it is skipped: the same densities to 1e-7 at 0.4 times the CPU.
-    lines += [".options rshunt=1e12 noopiter", ".control", "set num_threads=1"]
+    # With a 1e12 shunt one bias point at ff failed gmin and source stepping both, between the internal nodes
+    # of devices whose every terminal is held. A 1e9 shunt finds every point there and gives the points that
+    # converged before the same densities to 2e-6. The shunt is a matrix conductance and adds no noise.
+    lines += [".options rshunt=1e9 noopiter", ".control", "set num_threads=1"]
     for k, (point, value) in enumerate(zip(bias, values)):
         lines += [f"alter {source[name]} dc = {level:.6g}" for name, level in value.items() if name in source]
         lines.append(f"alter vdco dc = {value['vdco']:.6g}")
