@@ -145,6 +145,21 @@ def kick_current(kicks):
                       for kick in sorted(kicks, key=lambda item: item["time"]))
 
 
+def dco_lines(vdd, band, legs, proportional="dc 0", start=None):
+    """The DCO at fixed codes, each control through CODE_R, with its clock-pin load."""
+    start = start or f"pulse(0 {vdd} {ENABLE:.4g} 15p 15p 1 2)"
+    controls = [f"b{k}" for k in range(5)] + [f"f{k}" for k in range(32)]
+    levels = [(band >> k) & 1 for k in range(5)] + system_model.fine_bits(legs)
+    lines = []
+    for pin, level in zip(controls, levels):
+        lines += [f"V{pin} {pin}_source 0 dc {vdd * level}", f"R{pin} {pin}_source {pin} {CODE_R}"]
+    lines += [f"Vbb bb_source 0 {proportional}", f"Rbb bb_source bb_now {CODE_R}",
+              f"Vprop prop_source 0 {proportional}", f"Rprop prop_source prop_en {CODE_R}",
+              f"Vstart start_source 0 {start}", f"Rstart start_source dco_en {CODE_R}",
+              "Xdco dco_en " + " ".join(controls) + " bb_now prop_en out vdco 0 dco", clock_pin_load()]
+    return lines
+
+
 def ring_deck(c, band, legs, state, stop, name, kicks=(), saves=None, prop_at=None):
     vdd = c["vdd"]
     lines = [f"* jitter bench, {name}", header(["dco"]),
@@ -153,16 +168,8 @@ def ring_deck(c, band, legs, state, stop, name, kicks=(), saves=None, prop_at=No
              f"Ven ldo_en_source 0 dc {vdd}", f"Rldo_en ldo_en_source ldo_en {CODE_R}",
              "Xldo vdd 0 vref ldo_en vdco_ldo ldo",
              "Vload vdco_ldo vdco dc 0"]
-    controls = [f"b{k}" for k in range(5)] + [f"f{k}" for k in range(32)]
-    levels = [(band >> k) & 1 for k in range(5)] + system_model.fine_bits(legs)
-    for pin, level in zip(controls, levels):
-        lines += [f"V{pin} {pin}_source 0 dc {vdd * level}", f"R{pin} {pin}_source {pin} {CODE_R}"]
     proportional = "dc 0" if prop_at is None else f"pwl(0 0 {prop_at:.6e} 0 {prop_at + 15e-12:.6e} {vdd})"
-    lines += [f"Vbb bb_source 0 {proportional}", f"Rbb bb_source bb_now {CODE_R}",
-              f"Vprop prop_source 0 {proportional}", f"Rprop prop_source prop_en {CODE_R}",
-              f"Vstart start_source 0 pulse(0 {vdd} {ENABLE:.4g} 15p 15p 1 2)", f"Rstart start_source dco_en {CODE_R}",
-              "Xdco dco_en " + " ".join(controls) + " bb_now prop_en out vdco 0 dco",
-              clock_pin_load()]
+    lines += dco_lines(vdd, band, legs, proportional)
 
     # kicks, one behavioural current source a node
     by_node = {}
@@ -239,15 +246,7 @@ def supply_gain(c, band, legs, vdco, period, folder):
     for turn, level in enumerate((vdco - VDCO_STEP, vdco + VDCO_STEP)):
         name = f"kv_run{turn}"
         lines = [f"* jitter bench, DCO at vdco {level:.4f} V", header(["dco"]), f"Vdco vdco 0 dc {level:.6g}"]
-        controls = [f"b{k}" for k in range(5)] + [f"f{k}" for k in range(32)]
-        bits = [(band >> k) & 1 for k in range(5)] + system_model.fine_bits(legs)
-        for pin, bit in zip(controls, bits):
-            lines += [f"V{pin} {pin}_source 0 dc {vdd * bit}", f"R{pin} {pin}_source {pin} {CODE_R}"]
-        lines += ["Vbb bb_source 0 dc 0", f"Rbb bb_source bb_now {CODE_R}",
-                  "Vprop prop_source 0 dc 0", f"Rprop prop_source prop_en {CODE_R}",
-                  f"Vstart start_source 0 pulse(0 {vdd} {ENABLE:.4g} 15p 15p 1 2)",
-                  f"Rstart start_source dco_en {CODE_R}",
-                  "Xdco dco_en " + " ".join(controls) + " bb_now prop_en out vdco 0 dco", clock_pin_load()]
+        lines += dco_lines(vdd, band, legs)
         start = system_model.stopped_state(band, legs, vdd, level)
         lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()))
         stop = ENABLE + 40e-12 + 2.8 * period
@@ -427,15 +426,7 @@ def noise_deck(c, band, legs, data, held, bias, groups):
               for point in bias]
     lines = ["* jitter bench, ring noise at the cycle's bias points", header(["dco"]),
              f"Vdco vdco 0 dc {values[0]['vdco']:.6g}"]
-    controls = [f"b{k}" for k in range(5)] + [f"f{k}" for k in range(32)]
-    levels = [(band >> k) & 1 for k in range(5)] + system_model.fine_bits(legs)
-    for pin, level in zip(controls, levels):
-        lines += [f"V{pin} {pin}_source 0 dc {vdd * level}", f"R{pin} {pin}_source {pin} {CODE_R}"]
-    lines += ["Vbb bb_source 0 dc 0", f"Rbb bb_source bb_now {CODE_R}",
-              "Vprop prop_source 0 dc 0", f"Rprop prop_source prop_en {CODE_R}",
-              f"Vstart start_source 0 dc {vdd}", f"Rstart start_source dco_en {CODE_R}",
-              "Xdco dco_en " + " ".join(controls) + " bb_now prop_en out vdco 0 dco",
-              clock_pin_load()]
+    lines += dco_lines(vdd, band, legs, start=f"dc {vdd}")
     kicked = {group["node"] for group in groups}
     missing = kicked - set(held)
     if missing:
