@@ -27,163 +27,121 @@ its figures; the runs are listed below the table.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|
-| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | E |
-| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | E |
-| static_phase_error | ≥ -15 ps and ≤ 15 ps | -0.7992 | -2.341 | -0.9351 | loop | schematic | E |
-| period_jitter | ≤ 5 ps | 0.3156 | 0.6893 | 0.4854 | loop | schematic | E |
-| analog_power | ≤ 12 mW | 0.5444 |  |  | loop | schematic | E |
-| model_phase_step | ≤ 20 % | 5.536 | 13.49 | 11 | loop | model against schematic | E |
-| model_n_step | ≤ 20 % | 0.9216 | 1.31 | 0.5966 | loop | model against schematic | E |
-| ripple_jitter | ≤ 3 ps | 0.4263 | 0.881 | 0.1901 | ripple | schematic | E |
-| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.4263 | 0.881 | 0.1901 | ripple | schematic | E |
-| range_low | ≤ 2 GHz | 1.326 | 1.099 | 1.595 | dco | schematic | E |
-| range_high | ≥ 3.5 GHz | 4.461 | 3.863 | 5.239 | dco | schematic | E |
-| band_overlap | ≥ 25 % | 54.23 | 47.2 | 54.52 | dco | schematic | E |
-| fine_step_min | ≥ 0.1 ps | 0.1576 | 0.1805 | 0.1343 | dco | schematic | E |
-| fine_step_max | ≤ 0.5 ps | 0.3179 | 0.3755 | 0.2682 | dco | schematic | E |
-| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | E |
-| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | E |
-| halt_min_period | ≥ 271 ps | 283.6 | 285.1 | 287.5 | halt | schematic | E |
-| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | E |
-| lock_time | ≤ 2 us | 1.559 | 1.624 | 1.52 | model | model on schematic fits | E |
-| relock_time | ≤ 1 us | 0.6158 | 0.784 | 0.6193 | model | model on schematic fits | E |
-| wake_time | ≤ 100 ns, stretch | 79.9 | 79.9 | 79.94 | model | model on schematic fits | E |
-| model_min_period | ≥ 271 ps | 284.5 | 283.8 | 284.7 | model | model on schematic fits | E |
-| lock_ripple | ≤ 2 us | 1.532 | 1.705 | 1.52 | model | model on schematic fits | E |
-| relock_ripple | ≤ 1 us | 0.6575 | 0.9742 | 0.6237 | model | model on schematic fits | E |
-| wake_ripple | ≤ 100 ns, stretch | 79.54 | 79.85 | 79.59 | model | model on schematic fits | E |
-| model_min_period_ripple | ≥ 271 ps | 284.6 | 283.4 | 284.8 | model | model on schematic fits | E |
-| integrated_jitter | ≤ 5 ps | not measured |  |  | jitter | estimate and model |  |
-| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | E |
-| logic_cases | ≥ 7 | 23 |  |  | logic | RTL around the model | E |
-| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | E |
-| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | E |
-| flow_setup_slack | ≥ 0 ns | 0.1288 |  |  | flow | RTL through the stock flow | E |
-| flow_hold_slack | ≥ 0 ns | 0.01994 |  |  | flow | RTL through the stock flow | E |
-| loop_start_drift | ≤ 10 % | 0.304 | 4.717 | 0.06562 | loop | schematic | E |
-| model_phase_step_flip | ≤ 1 cycles | 1 | 0 | 1 | loop | model against schematic | E |
-| model_phase_step_mean | ≤ 1 | 0.09236 | 0.2407 | 0.1677 | loop | model against schematic | E |
-| ldo_dropout | ≤ 20 mV | 5.145 | 12.9 | 2.828 | ldo | schematic | E |
-| ldo_psrr | ≥ 21 dB | 42.31 | 23.54 | 51.78 | ldo | schematic | E |
-| ldo_start | ≤ 100 ns | 12.34 | 48.27 | 6.472 | ldo | schematic | E |
-| ldo_phase_margin | ≥ 45 deg | 78.98 | 97.22 | 57.56 | ldo | schematic | E |
-| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | E |
-| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | E |
-| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | E |
-| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | E |
-| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | E |
-| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | E |
-| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | E |
-| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | E |
-| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | E |
+| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | G |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | G |
+| static_phase_error | ≥ -15 ps and ≤ 15 ps | 1.106 | -2.289 | -0.8316 | loop | schematic | G |
+| period_jitter | ≤ 5 ps | 0.5932 | 1.057 | 0.5176 | loop | schematic | G |
+| analog_power | ≤ 12 mW | 0.9218 |  |  | loop | schematic | G |
+| model_phase_step | ≤ 20 % | 2.848 | 12.71 | 22.14 | loop | model against schematic | G |
+| model_n_step | ≤ 20 % | 1.51 | 2.212 | 0.9823 | loop | model against schematic | G |
+| ripple_jitter | ≤ 3 ps | 0.2403 | 0.9704 | 0.5613 | ripple | schematic | G |
+| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.2403 | 0.9704 | 0.5613 | ripple | schematic | G |
+| range_low | ≤ 2 GHz | 1.447 | 1.204 |  | dco | schematic | H |
+| range_high | ≥ 3.5 GHz | 4.444 | 3.79 |  | dco | schematic | H |
+| band_overlap | ≥ 25 % | 59.43 | 54.91 |  | dco | schematic | H |
+| fine_step_min | ≥ 0.1 ps | 0.1652 | 0.2083 |  | dco | schematic | H |
+| fine_step_max | ≤ 0.5 ps | 0.3792 | 0.441 |  | dco | schematic | H |
+| fine_monotonic | ≤ 0 | 0 | 0 |  | dco | schematic | H |
+| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | G |
+| halt_min_period | ≥ 271 ps | 284.5 | 285 | 289 | halt | schematic | G |
+| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | G |
+| lock_time | ≤ 2 us | 1.532 | 1.544 | 1.532 | model | model on schematic fits | G |
+| relock_time | ≤ 1 us | 0.7462 | 0.9077 | 0.6359 | model | model on schematic fits | G |
+| wake_time | ≤ 100 ns, stretch | 79.27 | 79.28 | 79.97 | model | model on schematic fits | G |
+| model_min_period | ≥ 271 ps | 284.7 | 284.1 | 284.6 | model | model on schematic fits | G |
+| lock_ripple | ≤ 2 us | 1.562 | 1.673 | 1.531 | model | model on schematic fits | G |
+| relock_ripple | ≤ 1 us | 0.7461 | 0.9411 | 0.6357 | model | model on schematic fits | G |
+| wake_ripple | ≤ 100 ns, stretch | 79.75 | 78.94 | 79.56 | model | model on schematic fits | G |
+| model_min_period_ripple | ≥ 271 ps | 284.6 | 284.2 | 284.8 | model | model on schematic fits | G |
+| integrated_jitter | ≤ 5 ps | 2.146 | 2.669 | 1.795 | jitter | estimate and model | G |
+| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | G |
+| logic_cases | ≥ 7 | 23 |  |  | logic | RTL around the model | G |
+| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | G |
+| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | G |
+| flow_setup_slack | ≥ 0 ns | 0.1288 |  |  | flow | RTL through the stock flow | G |
+| flow_hold_slack | ≥ 0 ns | 0.01994 |  |  | flow | RTL through the stock flow | G |
+| loop_start_drift | ≤ 10 % | 0.2237 | 1.784 | 0.08507 | loop | schematic | G |
+| model_phase_step_flip | ≤ 1 cycles | 1 | 0 | 2 | loop | model against schematic | G |
+| model_phase_step_mean | ≤ 1 | 0.7052 | 0.0983 | 0.1525 | loop | model against schematic | G |
+| ldo_dropout | ≤ 20 mV | 2.313 | 8.283 | 1.192 | ldo | schematic | G |
+| ldo_psrr | ≥ 21 dB | 46.72 | 27.38 | 54.41 | ldo | schematic | G |
+| ldo_start | ≤ 100 ns | 51.12 | 71.43 | 34.9 | ldo | schematic | G |
+| ldo_phase_margin | ≥ 45 deg | 94.16 | 96.01 | 95.66 | ldo | schematic | G |
+| ldo_vdco_error | ≤ 5 mV | 3.459 | 6.57 | 3.581 | ldo | schematic | G |
+| ldo_cout | ≤ 3000 pF | 3000 | 3600 | 2400 | ldo | schematic | G |
+| ldo_inrush | ≤ 20 mA | 109 | 57.88 | 189.7 | ldo | schematic | G |
+| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | G |
+| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | G |
+| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | G |
+| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | G |
+| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | G |
+| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | G |
+| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | G |
+| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | G |
+| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | G |
 
-(E) a rehearsal of CI, `bash .ci/run` in a clean clone of commit b440d33 with an empty HOME, FARM_NGSPICE=0 and only the shared folder beside it, 04:08 to 04:57 on 2026-12-22, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`, every bench at every corner where its rows apply. Its verdict was SIGNOFF OPEN. 45 of 46 spec items passed, and the one that failed, integrated_jitter, is on the pending list. The planted fault was caught. Three later commits change no figure (one leg-count function shared by the model files, the loop bench reading its waveforms once, and one control section for the fit runs). A blank cell is a corner where the row does not apply, and rows marked not measured gave no figure at all.
+(G) a rehearsal of CI, `bash .ci/run` under `/usr/bin/time` in a clean clone of commit 0e13782 with an empty HOME and only the shared folder beside it, 03:17 to 05:00 on 2026-12-23, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`. Its verdict was SIGNOFF FAIL: the dco bench passed the 45 minutes of wall time it then had at tt and ss, and model_phase_step and model_phase_step_flip missed at ff. Both faults were caught. Its dco bench finished at ff and printed range 1.723 to 5.230 GHz, band overlap 58.1 % (least at 22/23), fine step 0.133 to 0.309 ps with no reversal, but signoff records no dco figure for a run in which a corner gave none, so the table's ff cells for the dco rows are blank. (H) the dco bench alone at tt and ss, `signoff sim signoff/amadco.toml dco --corner tt,ss` at commit 9e513dc on 2026-12-23 (the same netlists and bench as G, the allowance at 90 minutes). A blank cell is otherwise a corner where the row does not apply.
 <!-- results end -->
 
 ## Status
 
-The loop holds lock on transistors at tt, ss and ff, and the model now agrees with the transistors on both the phase
-step and the N step at every corner. What each run did, in run E:
+The loop holds lock on transistors at tt, ss and ff on the second cut of the ring, and every binding row is met at
+every corner except three rows of the regulator, which wait for its redesign (ldo_inrush at every corner, and
+ldo_vdco_error and ldo_cout at ss), and the model's phase step at ff, which was met on the first cut and now
+reads 22.1 % against 20 % (model_phase_step, with its flip row at two cycles). All of these are on the pending list.
+The figures below are those of run G, a clean-clone rehearsal of CI, and run H for the dco bench at tt and ss.
 
-- The ten-cycle transistor run (now thirteen reference cycles, 1486 devices) starts with lock forced, in the last
-  gear with the gate open, from the preset codes, with fb 10.3 to 10.6 ps before the detector's fitted flip point
-  (aimed at 12 ps). It pulled in for 7, 6 and 8 cycles at tt, ss and ff with every clear decision pointing the right
-  way, flipped, and held. Static phase error, period jitter and power are read from the first flip to the end, 5, 6
-  and 4 reference cycles: static phase error -0.80, -2.34 and -0.94 ps, period jitter 0.32, 0.69 and 0.49 ps, and
-  0.54 mW at tt. vdco moved 0.9, 17 and 0.2 uV from the first cycle to the last, 0.3, 4.7 and 0.07 % of N
+The second cut of the ring scales every ring device by k = 2 and buffers every coarse tap. We chose k from the joint
+budget of random jitter, supply rejection and the regulator's load. The random walk of a ring falls by the square
+root of k, and at k = 2 the integrated-jitter estimate is 2.15, 2.67 and 1.80 ps at tt, ss and ff,
+under the 3.5 ps aimed at. The fixed 0.15 fF wire weighs half as much, so with doubled wires the band overlap now
+stays above 41 %. The price is supply rejection and load: a ring drawing twice the current passes more of the rail
+ripple through the present regulator (ripple_jitter 0.24, 0.97 and 0.56 ps, inside the 1.5 ps stretch
+row), and at ff the whole domain draws 1.055 mA at its fastest codes, already over the 1 mA that the regulator is
+sized for. A larger k waits for the redesigned regulator. At the 3.0 GHz codes at tt the ring draws 0.564 mA
+(0.338 mW, 0.172 mW in the first cut), and the whole analog part 0.92 mW (loop bench, run G). The error
+amplifier of the present regulator now runs at 255 µA with vref filtered inside it, so the LDO's noise term lies
+15 dB or more under the ring's.
+
+What each run of the loop bench did in run G:
+
+- The ten-cycle transistor run (thirteen reference cycles, 1550 devices) starts with lock forced, in the last gear
+  with the gate open, from the preset codes, with fb 12.0 to 13.3 ps from the detector's fitted flip point. It
+  showed the right count and a correction of the right sign at every corner. Static phase error 1.11, -2.29 and -0.83 ps, period
+  jitter 0.59, 1.06 and 0.52 ps and power are read from the first flip to the end. vdco's change over the run is 0.22, 1.78 and 0.09 % of N
   proportional steps a cycle (loop_start_drift).
-- The settling run starts from the preset codes in tracking with fb about 26 ps late, and locked in 140, 224 and
-  140 ns. It is not a start from reset, which the model covers (lock_time).
-- The N-step run starts in lock at N = 12 from the same preset with the calibration that the model's own
-  acquisition measured, and N moves to 13 on the second reference edge. It went through the band jump and one
-  acquisition window and was back in the bang-bang window after 76 reference cycles (0.304 us) at every corner, as
-  was the model. The codes held on the way agreed within 0.6 to 1.3 % of the step's change of period.
-- The model's phase step, from the same codes and the same first error, pulled in 5.5, 13.5 and 11.0 % faster than
-  the transistors, flipped within one cycle of them and then held a mean phase within 0.24 of a proportional step.
+- The settling run starts from the preset codes in tracking with fb about 26 ps late and locked in 272, 216 and 228 ns. It
+  is not a start from reset, which the model covers (lock_time).
+- The N-step run starts in lock at N = 12 with the calibration that the model's own acquisition measured, and N
+  moves to 13 on the second reference edge. It was back in the bang-bang window after 0.304 us, as was the model.
+- The model's phase step, from the same codes and the same first error, differs from the transistors' pull-in
+  slope by 2.8, 12.7 and 22.1 %, and flips within one cycle of them.
 
-Since run E the benches have grown to cover findings 19 to 22 of the design review, and the LDO is the part
-still open:
+The relock after an N change at ss is the row with the least margin: 0.91 us without the rail sine and 0.94 us
+with it (model bench, run G), from the changes into N = 14, where the target lands near a band boundary after the
+regulator's move of vdco by 5 mV at ss. It was 0.50 and 0.64 us with the same ring on the old amplifier.
 
-- The ldo bench works at the full load of 1 mA, set from the 0.61 mA the whole domain drew at its fastest codes at
-  ff, and has rows for the capacitance on vdco, the rail's peak current at enable and vdco's error against vref. The
-  regulator in the design misses all three (3,600 pF at ss, 137 to 373 mA at enable, 17 mV at ss). Two redesigns
-  that swing the pass gate to ground are recorded in `doc/failures.md` and kept apart: the second met the ldo rows
-  at the corners and crossings with 2,000 fins and 1.5 nF but let vdco sink 11 mV under the DCO in the ripple bench
-  at ss (7.98 ps). The model now fits the LDO at 1 mA instead of 3 mA.
-- The halt bench runs on the LDO from its own state at the domain's running load, through the shortest halt and
-  wake the logic allows.
-- The dco bench reads the band overlap at both ends and at the first boundary of every mux level.
-- The ripple figure is twice the fitted 10 MHz amplitude plus the prescaler pattern term and the fit's whole
-  residual, an upper bound that holds the LDO's drift, since a fitted drift line took part of the sine itself.
-- The jitter bench gives the integrated-jitter estimate at tt and ss. At ff it stops at its linearity check, and its
-  DCO term counts each mux pass gate at both ends, an overstatement; both are described in `doc/failures.md`.
-- The model bench reports a lock that never comes as the time-out instead of stopping, and a planted circuit fault
-  (the group-3 short gates of the fine stages tied to the enable, which leaves gaps between bands) is caught by
-  relock_time at every corner.
-- `make wires` and `make crossings` rerun the benches with doubled wire loads and at the corner crossings, outside
-  CI, into `doc/wires.md` and `doc/crossings.md`.
+The history of earlier runs and rehearsals is in `doc/runs.md`.
 
-The CI of the landing after run E passed in 2794 s (46.6 minutes) on CI's machine. A clean-clone rehearsal of
-commit 047c4b4 (run F, 2026-12-22 18:00 to 19:48, FARM_NGSPICE=0) took 107.6 minutes and 716 CPU minutes on a
-machine that also ran doubled-wire runs for its first 12 minutes, and ended SIGNOFF FAIL. Its loop bench stopped
-at every corner because the whole-domain run passed the 3600 s wall-clock limit that each ngspice run then had,
-and its jitter bench stopped at ss because the model's reference noise sequence had only 64 cycles to spare. Every
-other row read what the development runs read: ripple_jitter 0.377, 0.936 and 0.456 ps, band_overlap 39.9, 29.4 and
-40.8 %, halt_min_period 283.3, 286.9 and 288.1 ps, relock_ripple 0.621, 0.701 and 0.610 us, and the new ldo rows as
-listed in `signoff/pending`. Both planted faults were caught. A later commit removes the per-run wall-clock limit,
-so a run is bounded only by its bench's limit in the sign-off configuration, and gives the noise sequences 1024
-cycles to spare. It has not been rehearsed.
+Rehearsal G took 102.7 minutes of wall time and 584 CPU minutes (`/usr/bin/time` over `.ci/run`). It was not an
+idle machine: doubled-wire runs of the loop, ripple, dco and halt benches ran beside it at normal priority for its
+first 30 minutes and at the lowest priority after that, and its dco bench passed the 45 minutes of wall time it then
+had at tt and ss, now 90. The CPU of each bench a corner, summed from the run ledgers of run G, is below. The model bench keeps no ledger, and
+`make cpu-table` stopped on run G because the fault runs' decks name a temporary copy of the tree that no longer
+exists. The loop (75 minutes), dco (25) and jitter (12 at ff) benches are over the plan's budgets, all on a loaded
+machine (dco_bench_cpu and jitter_bench_cpu on the pending list).
 
-Run E took 49.1 minutes of wall time and 341 CPU minutes (/usr/bin/time over `.ci/run`), 316 of them in ngspice, so
-CI met its 60-minute aim here. A second rehearsal of the same kind on commit 1f06ca1, which adds only the three
-figure-neutral commits and the documents, ran from 05:09 to 06:08 (59.1 minutes, 416 CPU minutes) with the same
-verdict and the same loop bench figures at every corner. The run set FARM_NGSPICE=0, but its ngspice ran at 11 to 24 us a transistor-ps
-against 24 to 37 in run D (the clean-clone rehearsal of 2026-12-21, on CI's build), about half, so it did not get CI's slower build here. Scaled by that ratio,
-CI's build would take about 600 ngspice CPU minutes, and the loop bench, 47 minutes of wall time here, about 90
-minutes, which is the chain that sets CI's time. The table below comes from `make cpu-table` on run E. The chain is
-the CPU of the longest run in each group of runs that overlapped, summed: the bench's wall time with a core for each
-run.
-
-| Bench | Corner | Runs | CPU min | Chain min | Transistor-ps | µs per transistor-ps |
-|---|---|---|---|---|---|---|
-| counters | ff | 16 | 4.3 | 0.6 | 22.3 M | 11.5 |
-| counters | ss | 16 | 5.0 | 0.6 | 22.3 M | 13.5 |
-| counters | tt | 16 | 4.4 | 0.5 | 22.3 M | 11.9 |
-| counters_n_step | ff | 1 | 2.7 | 2.7 | 14.2 M | 11.3 |
-| counters_n_step | ss | 1 | 2.8 | 2.8 | 14.2 M | 12.0 |
-| counters_n_step | tt | 1 | 2.6 | 2.6 | 14.2 M | 11.1 |
-| dco | ff | 8 | 9.1 | 3.5 | 23.1 M | 23.6 |
-| dco | ss | 8 | 11.4 | 4.3 | 31.0 M | 22.1 |
-| dco | tt | 8 | 10.2 | 4.0 | 26.7 M | 22.9 |
-| detector | ff | 16 | 1.3 | 1.3 | 1.0 M | 74.6 |
-| detector | ss | 16 | 1.4 | 1.4 | 1.1 M | 81.4 |
-| detector | tt | 16 | 1.3 | 1.3 | 1.0 M | 75.1 |
-| halt | ff | 3 | 4.5 | 3.9 | 14.3 M | 18.8 |
-| halt | ss | 3 | 3.8 | 3.2 | 14.3 M | 15.8 |
-| halt | tt | 3 | 3.4 | 2.9 | 14.3 M | 14.1 |
-| ldo | ff | 4 | 0.5 | 0.5 | 3.3 M | 8.5 |
-| ldo | ss | 4 | 0.5 | 0.5 | 3.3 M | 8.9 |
-| ldo | tt | 4 | 0.5 | 0.5 | 3.3 M | 8.5 |
-| loop | ff | 33 | 58.2 | 31.9 | 222.4 M | 15.7 |
-| loop | ss | 27 | 57.8 | 30.3 | 234.0 M | 14.8 |
-| loop | tt | 25 | 54.8 | 30.0 | 215.2 M | 15.3 |
-| model | ff | 6 | 1.6 | 1.6 | 7.9 M | 11.9 |
-| model | ss | 6 | 1.8 | 1.8 | 9.3 M | 11.9 |
-| model | tt | 6 | 1.5 | 1.5 | 8.5 M | 11.0 |
-| ripple | ff | 8 | 24.7 | 24.7 | 78.2 M | 18.9 |
-| ripple | ss | 9 | 22.4 | 22.4 | 80.3 M | 16.8 |
-| ripple | tt | 9 | 23.8 | 23.8 | 80.3 M | 17.8 |
-
-ngspice CPU of every run: 316 min
-
-Benches still to come, from their transistor-picoseconds at run E's rate (about 20 us a transistor-ps here, and
-twice that on CI's build):
-
-| Bench | What it will run | Transistor-ps a corner | CPU min a corner, here |
+| Bench | tt | ss | ff |
 |---|---|---|---|
-| jitter | charge kicks into the DCO on its LDO at the 3.0 GHz codes, about 30 periods (930 devices over 10 ns), and `.noise` at the cycle's bias points | 9.3 M | 3 |
-| dco, overlap at every mux boundary | both ends of the bands on each side of the four inner mux boundaries, 2.4 ns each (913 devices) | 8.8 M | 3 |
-| three more faults | each reruns a short bench (detector, model, flow) at every corner | | 10 in all |
+| loop | 82.5 | 79.7 | 86.6 |
+| ripple | 34.9 | 33.2 | 38.8 |
+| dco | 26.4 (stopped) | 28.4 (stopped) | 38.2 |
+| jitter | 9.8 | 8.6 | 16.8 |
+| halt | 6.2 | 6.5 | 6.6 |
+| counters | 4.8 | 4.6 | 4.3 |
+| counters_n_step | 2.7 | 2.8 | 2.8 |
+| detector | 1.7 | 1.6 | 1.4 |
+| ldo | 0.6 | 0.5 | 0.5 |
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at the
 typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is
@@ -265,7 +223,9 @@ ring through a balanced transmission-gate mux, and f (0 to 120) is the number of
 spread over the 8 fine stages so that stage i holds floor((f + i)/8) of them. Each fine stage is a NAND of 15
 identical unit legs in binary groups of 1, 2, 4 and 8. A leg is a two-input stack when its group's short device is
 on, and a three-input stack with a long third device when it is off, so the stage delay depends only on how many
-legs are in three-input mode and the fine line is monotonic by construction. The band changes only while the ring
+legs are in three-input mode and the fine line is monotonic by construction. Each coarse pair drives its tap
+through a small inverter on its own input, so every ring node carries the same load whatever band the mux
+selects, and the band step is the same at every boundary. The band changes only while the ring
 is stopped, and every control input of the DCO ends in an inverter on vdco, so no gate in the ring sees the
 rippled rail.
 
@@ -293,7 +253,7 @@ counts below are BSIM-CMG devices, parents expanded (`python3 benches/transistor
 
 | Block | Transistors | Circuit |
 |---|---|---|
-| ldo | 11 | two-stage FinFET error amplifier on vdco, PMOS pass device, 3 nF output capacitor with a series zero, enable |
+| ldo | 11 | two-stage FinFET error amplifier on vdco (255 µA first stage), vref filtered to 20 kHz, PMOS pass device, 3 nF output capacitor with a series zero, enable |
 | dco_fine | 56 | NAND of 15 unit legs in groups of 1, 2, 4 and 8, shared footer, group selects |
 | dco_prop | 8 | one unit leg on the first fine stage, switched by bb_now and prop_en |
 | dco_coarse | 6 | inverter pair with a tap buffer on its input |
@@ -319,8 +279,9 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 
 | Bench | What it runs | Rows | CPU a corner (development runs on a loaded machine) |
 |---|---|---|---|
-| dco | LDO and DCO: a short probe on a bench supply sizes the windows, then three transients side by side: the ends of bands 1, 30 and 31 at a 1 ps step with two measured cycles a code, and band 0 through every leg count of one stage and each further stage full in two 0.5 ps transients with one measured cycle a code. The period against vdco, which no row reads, runs only by `make dco-slope` | range_low, range_high, band_overlap, fine_step_min, fine_step_max, fine_monotonic | 11.1 CPU min at tt with the slope run, 1.3 min (11.5 %) of it in that run (development run of 2026-12-22, 02:09, schematic). The run without it (02:31) took 12.1 on a busier machine, where the unchanged decks took 22 % longer. About 5 min of wall time, set by the band-end run. 23.3 to 26.8 CPU min a corner in run D, with the slope run |
+| dco | LDO and DCO: a short probe on a bench supply sizes the windows, then band 0 through every leg count of one stage and each further stage full in two 0.5 ps transients with one measured cycle a code, beside four 1 ps transients that stop the ring, change the band, restart it and read one period at fine 0 and one at fine 120 for bands 1 to 31, each transient from the LDO's state at its group's load. The period against vdco, which no row reads, runs only by `make dco-slope` | range_low, range_high, band_overlap (least of all 31 boundaries), fine_step_min, fine_step_max, fine_monotonic | 21.5 CPU min at tt in a development run of 2026-12-23 on a loaded machine, against 13.3 for the six-boundary bench in the same conditions. In rehearsal G, with eight benches at once, ff took 38.2 CPU min, and tt and ss passed the 45 minutes of wall time the bench then had |
 | ldo | LDO alone over 0.05 to 1 mA, the full load set from the 0.61 mA that the whole domain drew at its fastest codes at ff: dropout and vdco's error at the rail trough by DC sweep, PSRR and loop gain by AC with the loop broken at the sensing gates, the capacitance on vdco by AC with the regulator disabled, and start-up and the rail's peak current at enable by transient | ldo_dropout, ldo_psrr, ldo_start, ldo_phase_margin, ldo_vdco_error, ldo_cout, ldo_inrush | 1 min |
+| jitter | LDO and DCO at the 3.0 GHz codes: charge kicks on every node group of the ring and the conducting mux path (single, undone and double kicks at the same moment for the linearity check), the proportional leg switched on after the last kick, two short runs at vdco ± 5 mV for kv, `.noise` of the ring at its bias points with each pass gate weighted by the difference of its nodes' sensitivities, the LDO's and the reference path's noise, then the model's loop with each source alone and together | integrated_jitter | 11.5, 10.4 and 18.0 CPU min at tt, ss and ff (development runs of 2026-12-23). ff runs its kicks at a 0.5 ps step |
 | ripple | LDO on the rippled rail powering the DCO at its 3.0 GHz codes, with codes from kit cells on the same rail. The codes are searched with the rail at the sine's crest and the LDO started at the load that the DCO and its loads draw, then one prescaler pattern (8 periods) of quiet run and a half ripple period with a fitted 10 MHz sine | ripple_jitter, ripple_jitter_stretch | 47 to 49 CPU min a corner on a loaded machine (development runs of 2026-12-21 from 18:20 at tt and ss: 0.379 and 0.896 ps) |
 | counters | prescaler at 2 to 10 GHz and from the illegal state 0100, divider moduli and restart at 4 GHz with three fb edges each, capture over 12 reference phases 1/12 of a DCO period apart. The 16 runs go three side by side. Where the capture, the detector or a level shifter only loads a net, its input gates stand in for it | prescaler_fmax, prescaler_recovers, divider_ratios, divider_restart_early, divider_restart_late, capture_phases | 4.1 CPU min at tt (20.9 M transistor-ps) and 1.4 min of wall time, against 5.9 CPU min (28.1 M) and 6.3 min run one after another before these cuts, development runs of 2026-12-22 on one machine; 11.4 to 13.2 CPU min a corner in run D |
 | counters_n_step | prescaler, capture and divider at 3.0 GHz through div_p 4 to 5 with div_sync on the sequencer's reference edges (JUMP cut to 2 cycles, sync held 1), against the model's prescaler, capture and divider on the same edges, every fb edge, strobe and captured state. The detector and level shifters, which only load their nets, are there as their input gates | counters_n_step | 2.8 CPU min at tt, 396 transistors over 34.2 ns (13.5 M transistor-ps), against 3.3 CPU min with 422 (14.4 M), development runs of 2026-12-22; 6.2 to 6.4 CPU min a corner in run D |

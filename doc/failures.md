@@ -500,6 +500,14 @@ level shifter, and both loop runs drive the logic's input from it.
 the output gate, while the same deck holds the gate as transistors. The fits now meter the gate's supply, and the
 fitted load leaves it out.
 
+**Model's phase step 22 % fast at ff on the second cut.** In rehearsal G (2026-12-23, commit 0e13782, schematic and
+model) the model pulled in at 2.23 ps a reference cycle against 1.82 on transistors at ff and flipped two cycles
+apart (11.0 % and one cycle on the first cut in run E); tt (2.8 %) and ss (12.7 %) held. The preset runs read the
+proportional step at ff as 0.280 ps at 70 legs, while the jitter bench's own switching of the leg read 0.217 ps at
+75 legs, a ratio close to the two slopes'. Which reading is right, or whether the integral path and dither add the
+difference, is not found yet. Both rows are on the pending list as missed at ff. With doubled wires the flip row
+also read 2 cycles at tt.
+
 ## Ripple bench
 
 **Drift counted as jitter.** At ss the LDO was still settling during the quiet run, so its raw period spread (1.07 ps)

@@ -1,0 +1,110 @@
+# Run record
+
+The history of the sign-off runs and rehearsals of AMADCO, oldest first. The README's status section holds only
+the latest run. Every figure here is schematic unless it says model or estimate.
+
+## Runs E and F (first cut of the ring, 2026-12-22)
+
+The loop holds lock on transistors at tt, ss and ff, and the model now agrees with the transistors on both the phase
+step and the N step at every corner. What each run did, in run E:
+
+- The ten-cycle transistor run (now thirteen reference cycles, 1486 devices) starts with lock forced, in the last
+  gear with the gate open, from the preset codes, with fb 10.3 to 10.6 ps before the detector's fitted flip point
+  (aimed at 12 ps). It pulled in for 7, 6 and 8 cycles at tt, ss and ff with every clear decision pointing the right
+  way, flipped, and held. Static phase error, period jitter and power are read from the first flip to the end, 5, 6
+  and 4 reference cycles: static phase error -0.80, -2.34 and -0.94 ps, period jitter 0.32, 0.69 and 0.49 ps, and
+  0.54 mW at tt. vdco moved 0.9, 17 and 0.2 uV from the first cycle to the last, 0.3, 4.7 and 0.07 % of N
+  proportional steps a cycle (loop_start_drift).
+- The settling run starts from the preset codes in tracking with fb about 26 ps late, and locked in 140, 224 and
+  140 ns. It is not a start from reset, which the model covers (lock_time).
+- The N-step run starts in lock at N = 12 from the same preset with the calibration that the model's own
+  acquisition measured, and N moves to 13 on the second reference edge. It went through the band jump and one
+  acquisition window and was back in the bang-bang window after 76 reference cycles (0.304 us) at every corner, as
+  was the model. The codes held on the way agreed within 0.6 to 1.3 % of the step's change of period.
+- The model's phase step, from the same codes and the same first error, pulled in 5.5, 13.5 and 11.0 % faster than
+  the transistors, flipped within one cycle of them and then held a mean phase within 0.24 of a proportional step.
+
+Since run E the benches have grown to cover findings 19 to 22 of the design review, and the LDO is the part
+still open:
+
+- The ldo bench works at the full load of 1 mA, set from the 0.61 mA the whole domain drew at its fastest codes at
+  ff, and has rows for the capacitance on vdco, the rail's peak current at enable and vdco's error against vref. The
+  regulator in the design misses all three (3,600 pF at ss, 137 to 373 mA at enable, 17 mV at ss). Two redesigns
+  that swing the pass gate to ground are recorded in `doc/failures.md` and kept apart: the second met the ldo rows
+  at the corners and crossings with 2,000 fins and 1.5 nF but let vdco sink 11 mV under the DCO in the ripple bench
+  at ss (7.98 ps). The model now fits the LDO at 1 mA instead of 3 mA.
+- The halt bench runs on the LDO from its own state at the domain's running load, through the shortest halt and
+  wake the logic allows.
+- The dco bench reads the band overlap at both ends and at the first boundary of every mux level.
+- The ripple figure is twice the fitted 10 MHz amplitude plus the prescaler pattern term and the fit's whole
+  residual, an upper bound that holds the LDO's drift, since a fitted drift line took part of the sine itself.
+- The jitter bench gives the integrated-jitter estimate at tt and ss. At ff it stops at its linearity check, and its
+  DCO term counts each mux pass gate at both ends, an overstatement; both are described in `doc/failures.md`.
+- The model bench reports a lock that never comes as the time-out instead of stopping, and a planted circuit fault
+  (the group-3 short gates of the fine stages tied to the enable, which leaves gaps between bands) is caught by
+  relock_time at every corner.
+- `make wires` and `make crossings` rerun the benches with doubled wire loads and at the corner crossings, outside
+  CI, into `doc/wires.md` and `doc/crossings.md`.
+
+The CI of the landing after run E passed in 2794 s (46.6 minutes) on CI's machine. A clean-clone rehearsal of
+commit 047c4b4 (run F, 2026-12-22 18:00 to 19:48, FARM_NGSPICE=0) took 107.6 minutes and 716 CPU minutes on a
+machine that also ran doubled-wire runs for its first 12 minutes, and ended SIGNOFF FAIL. Its loop bench stopped
+at every corner because the whole-domain run passed the 3600 s wall-clock limit that each ngspice run then had,
+and its jitter bench stopped at ss because the model's reference noise sequence had only 64 cycles to spare. Every
+other row read what the development runs read: ripple_jitter 0.377, 0.936 and 0.456 ps, band_overlap 39.9, 29.4 and
+40.8 %, halt_min_period 283.3, 286.9 and 288.1 ps, relock_ripple 0.621, 0.701 and 0.610 us, and the new ldo rows as
+listed in `signoff/pending`. Both planted faults were caught. A later commit removes the per-run wall-clock limit,
+so a run is bounded only by its bench's limit in the sign-off configuration, and gives the noise sequences 1024
+cycles to spare. It has not been rehearsed.
+
+Run E took 49.1 minutes of wall time and 341 CPU minutes (/usr/bin/time over `.ci/run`), 316 of them in ngspice, so
+CI met its 60-minute aim here. A second rehearsal of the same kind on commit 1f06ca1, which adds only the three
+figure-neutral commits and the documents, ran from 05:09 to 06:08 (59.1 minutes, 416 CPU minutes) with the same
+verdict and the same loop bench figures at every corner. The run set FARM_NGSPICE=0, but its ngspice ran at 11 to 24 us a transistor-ps
+against 24 to 37 in run D (the clean-clone rehearsal of 2026-12-21, on CI's build), about half, so it did not get CI's slower build here. Scaled by that ratio,
+CI's build would take about 600 ngspice CPU minutes, and the loop bench, 47 minutes of wall time here, about 90
+minutes, which is the chain that sets CI's time. The table below comes from `make cpu-table` on run E. The chain is
+the CPU of the longest run in each group of runs that overlapped, summed: the bench's wall time with a core for each
+run.
+
+| Bench | Corner | Runs | CPU min | Chain min | Transistor-ps | µs per transistor-ps |
+|---|---|---|---|---|---|---|
+| counters | ff | 16 | 4.3 | 0.6 | 22.3 M | 11.5 |
+| counters | ss | 16 | 5.0 | 0.6 | 22.3 M | 13.5 |
+| counters | tt | 16 | 4.4 | 0.5 | 22.3 M | 11.9 |
+| counters_n_step | ff | 1 | 2.7 | 2.7 | 14.2 M | 11.3 |
+| counters_n_step | ss | 1 | 2.8 | 2.8 | 14.2 M | 12.0 |
+| counters_n_step | tt | 1 | 2.6 | 2.6 | 14.2 M | 11.1 |
+| dco | ff | 8 | 9.1 | 3.5 | 23.1 M | 23.6 |
+| dco | ss | 8 | 11.4 | 4.3 | 31.0 M | 22.1 |
+| dco | tt | 8 | 10.2 | 4.0 | 26.7 M | 22.9 |
+| detector | ff | 16 | 1.3 | 1.3 | 1.0 M | 74.6 |
+| detector | ss | 16 | 1.4 | 1.4 | 1.1 M | 81.4 |
+| detector | tt | 16 | 1.3 | 1.3 | 1.0 M | 75.1 |
+| halt | ff | 3 | 4.5 | 3.9 | 14.3 M | 18.8 |
+| halt | ss | 3 | 3.8 | 3.2 | 14.3 M | 15.8 |
+| halt | tt | 3 | 3.4 | 2.9 | 14.3 M | 14.1 |
+| ldo | ff | 4 | 0.5 | 0.5 | 3.3 M | 8.5 |
+| ldo | ss | 4 | 0.5 | 0.5 | 3.3 M | 8.9 |
+| ldo | tt | 4 | 0.5 | 0.5 | 3.3 M | 8.5 |
+| loop | ff | 33 | 58.2 | 31.9 | 222.4 M | 15.7 |
+| loop | ss | 27 | 57.8 | 30.3 | 234.0 M | 14.8 |
+| loop | tt | 25 | 54.8 | 30.0 | 215.2 M | 15.3 |
+| model | ff | 6 | 1.6 | 1.6 | 7.9 M | 11.9 |
+| model | ss | 6 | 1.8 | 1.8 | 9.3 M | 11.9 |
+| model | tt | 6 | 1.5 | 1.5 | 8.5 M | 11.0 |
+| ripple | ff | 8 | 24.7 | 24.7 | 78.2 M | 18.9 |
+| ripple | ss | 9 | 22.4 | 22.4 | 80.3 M | 16.8 |
+| ripple | tt | 9 | 23.8 | 23.8 | 80.3 M | 17.8 |
+
+ngspice CPU of every run: 316 min
+
+Benches still to come, from their transistor-picoseconds at run E's rate (about 20 us a transistor-ps here, and
+twice that on CI's build):
+
+| Bench | What it will run | Transistor-ps a corner | CPU min a corner, here |
+|---|---|---|---|
+| jitter | charge kicks into the DCO on its LDO at the 3.0 GHz codes, about 30 periods (930 devices over 10 ns), and `.noise` at the cycle's bias points | 9.3 M | 3 |
+| dco, overlap at every mux boundary | both ends of the bands on each side of the four inner mux boundaries, 2.4 ns each (913 devices) | 8.8 M | 3 |
+| three more faults | each reruns a short bench (detector, model, flow) at every corner | | 10 in all |
+
