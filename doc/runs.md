@@ -108,3 +108,23 @@ twice that on CI's build):
 | dco, overlap at every mux boundary | both ends of the bands on each side of the four inner mux boundaries, 2.4 ns each (913 devices) | 8.8 M | 3 |
 | three more faults | each reruns a short bench (detector, model, flow) at every corner | | 10 in all |
 
+
+## Run G (second cut of the ring, 2026-12-23)
+
+Run G is a clean-clone rehearsal of CI on commit 0e13782: the ring with a buffer on every coarse tap and every
+ring device scaled by two, the error amplifier at 255 µA with vref filtered, the dco bench at all 31 band
+boundaries and the jitter bench with each pass gate weighted by the difference of its nodes' sensitivities. It ran
+`bash .ci/run` under `/usr/bin/time` with an empty HOME and only the shared folder beside the clone, from 03:17 to
+05:00. It took 102.7 minutes of wall time and 584 CPU minutes, on a machine that also carried doubled-wire runs
+(at normal priority for its first 30 minutes, at the lowest after that).
+
+Its verdict was SIGNOFF FAIL, with 38 of 49 spec items passed and both planted faults caught:
+
+- The dco bench passed its 45 minutes of wall time at tt and ss, with eight benches at once on 8 cores. The
+  allowance is now 90 minutes, and run H (the dco bench alone at tt and ss, commit 9e513dc) met every dco row
+  there: range 1.447 and 1.204 GHz low, 4.444 and 3.790 GHz high, band overlap 59.4 and 54.9 % (least at 29/30),
+  fine span at least 2.2 times the largest band step.
+- model_phase_step (22.1 %) and model_phase_step_flip (2 cycles) missed at ff, where run E read 11.0 % and 1.
+- ldo_inrush, ldo_vdco_error at ss and ldo_cout at ss missed as listed.
+
+The figures of every other row are the README's results table.
