@@ -197,6 +197,14 @@ def noise_sequence(psd, rate, count, seed):
 
 # impulse sensitivity
 
+def _crossing_row(j, count, n, u, started):
+    """One row of the crossing fit: the series' offset, the period times the cycle index, the drift and the
+    kicks already started."""
+    offsets = np.zeros(count)
+    offsets[j] = 1.0
+    return np.concatenate([offsets, [n, u ** 2, u ** 3], np.asarray(started, dtype=float)])
+
+
 def fit_crossings(series, starts, spans, reference):
     """Least-squares fit of crossing times from several nodes around a train of kicks.
 
@@ -222,10 +230,7 @@ def fit_crossings(series, starts, spans, reference):
         for t, n in zip(crossings, index):
             if any(low < t <= high for low, high in spans):
                 continue
-            offsets = np.zeros(len(names))
-            offsets[j] = 1.0
-            u = (t - reference) / scale
-            rows.append(np.concatenate([offsets, [n, u ** 2, u ** 3], (t > starts).astype(float)]))
+            rows.append(_crossing_row(j, len(names), n, (t - reference) / scale, t > starts))
             times.append(t)
     matrix, times = np.array(rows), np.array(times)
     unknowns = matrix.shape[1]
@@ -251,12 +256,9 @@ def unperturbed_crossing(fit, name, observed):
     if name not in fit["layout"]:
         raise BudgetError(f"{name} is not a fitted series")
     j, first, period = fit["layout"][name]
-    solution, count = fit["solution"], fit["count"]
     n = np.rint((observed - first) / period)
     u = (observed - fit["reference"]) / fit["scale"]
-    steps = solution[count + 3:] @ (observed > fit["starts"]).astype(float)
-    return float(solution[j] + solution[count] * n + solution[count + 1] * u ** 2 + solution[count + 2] * u ** 3
-                 + steps)
+    return float(_crossing_row(j, fit["count"], n, u, observed > fit["starts"]) @ fit["solution"])
 
 
 def sensitivity_at(times, isf, moments):
