@@ -51,13 +51,15 @@ signoff:
 cpu-table:
 	$(PYTHON) doc/cpu_table.py $(BUILD)/signoff/amadco --runs
 
-# Every bench again with cwire doubled, against a normal run: make wires NORMAL=build/signoff/amadco BENCHES=ldo
+# Every bench again with cwire doubled, against a normal run:
+# make wires NORMAL=build/signoff/amadco NORMAL_RUN="the sign-off run of commit 1234abc, 2026-12-23" BENCHES=ldo
 NORMAL  ?= $(BUILD)/signoff/amadco
+NORMAL_RUN ?=
 BENCHES ?=
 JOBS    ?= 8
 
 wires:
-	$(PYTHON) doc/wires.py --normal $(NORMAL) --jobs $(JOBS) $(if $(BENCHES),--benches $(BENCHES))
+	$(PYTHON) doc/wires.py --normal $(NORMAL) --normal-run "$(NORMAL_RUN)" --jobs $(JOBS) $(if $(BENCHES),--benches $(BENCHES))
 
 # Each block's shortest bench at slow-cold, fast-hot at low supply and swapped passives
 crossings:

@@ -20,9 +20,12 @@ import transistors  # noqa: E402
 
 
 def devices(deck):
-    """BSIM-CMG devices of a deck: its own N lines and its X instances expanded."""
+    """BSIM-CMG devices of a deck: its own N lines and its X instances expanded. None when an included
+    netlist is gone, as a fault run's patched copy of the tree is after the sign-off."""
     text = deck.read_text(errors="replace")
     for path in re.findall(r"^\.include\s+(\S+\.sp)\s*$", text, re.M | re.I):
+        if not Path(path).exists():
+            return None
         text += "\n" + Path(path).read_text(errors="replace")
     table = transistors.parse(text)
     count, depth = 0, 0
@@ -92,7 +95,7 @@ def main():
         groups.setdefault(parts[1:3], []).append(ledger)
     detail, grand = [], 0.0
     for (bench, corner), found in sorted(groups.items()):
-        runs, work, timed_cpu = [], 0.0, 0.0
+        runs, work, timed_cpu, uncounted = [], 0.0, 0.0, 0
         for ledger in found:
             for line in ledger.read_text().splitlines():
                 name, began, ended, cpu = line.split(",")
@@ -100,7 +103,8 @@ def main():
                 runs.append(run)
                 deck = ledger.parent / f"{name}.sp"
                 count = devices(deck)
-                end = last_time(deck)
+                end = last_time(deck) if count is not None else None
+                uncounted += count is None
                 product = count * end * 1e12 if end else 0.0
                 work += product
                 timed_cpu += run[3] if end else 0.0
@@ -108,15 +112,17 @@ def main():
         cpu = sum(run[3] for run in runs)
         grand += cpu
         rate = f"{timed_cpu / work * 1e6:.1f}" if work else ""
-        print(f"| {bench} | {corner} | {len(runs)} | {cpu / 60:.1f} | {chain(runs) / 60:.1f} | "
-              f"{work / 1e6:.1f} M | {rate} |")
+        counted = f"{work / 1e6:.1f} M" + (f" ({uncounted} runs not counted, their netlists are gone)"
+                                            if uncounted else "")
+        print(f"| {bench} | {corner} | {len(runs)} | {cpu / 60:.1f} | {chain(runs) / 60:.1f} | {counted} | {rate} |")
     print(f"\nngspice CPU of every run: {grand / 60:.0f} min")
     if "--runs" in sys.argv:
         print("\n| Folder | Run | Transistors | Simulated ns | CPU s | Transistor-ps |")
         print("|---|---|---|---|---|---|")
         for folder, name, count, end, cpu, product in detail:
             simulated = f"{end * 1e9:.2f}" if end else ""
-            print(f"| {folder} | {name} | {count} | {simulated} | {cpu:.0f} | {product / 1e6:.2f} M |")
+            shown = "netlist gone" if count is None else count
+            print(f"| {folder} | {name} | {shown} | {simulated} | {cpu:.0f} | {product / 1e6:.2f} M |")
 
 
 if __name__ == "__main__":

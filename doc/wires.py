@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Reruns the benches with every wire load doubled and writes doc/wires.md beside the normal figures.
 
-Usage: python3 doc/wires.py [--normal build/signoff/amadco] [--benches ldo,dco] [--jobs 8] [--reuse]
+Usage: python3 doc/wires.py --normal-run "the sign-off run of commit 1234abc" [--normal build/signoff/amadco] [--benches ldo,dco] [--jobs 8] [--reuse]
 """
 
 import argparse
@@ -390,7 +390,7 @@ def write_table(path, config, benches, normal_folder, normal, results, record):
         "There is no analog layout on ASAP7 here, so in place of extraction every bench was rerun on the schematic "
         f"netlists with every local net at cwire = {', '.join(f'{value * 1e15:g}' for value in doubled)} fF, "
         "twice each corner's value. Each bench ran once a corner through `signoff sim`. "
-        f"The normal figures are from `{normal_folder}`. A margin is the distance to the nearer limit in the row's "
+        f"The normal figures are from {normal_folder}. A margin is the distance to the nearer limit in the row's "
         "unit, positive where the row is met, and the change is the doubled run's margin less the normal one.",
         "",
         bench_note(config, benches),
@@ -413,6 +413,9 @@ def write_table(path, config, benches, normal_folder, normal, results, record):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--normal", default="build/signoff/amadco")
+    # The table names the normal run in words, never by its folder, which is a place on one machine.
+    parser.add_argument("--normal-run", required=True,
+                        help='the normal run in words, for example "the sign-off run of commit 1234abc, 2026-12-23"')
     parser.add_argument("--benches", default="", help="benches with commas between them (default: every bench)")
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--out", default="build/wires")
@@ -430,6 +433,8 @@ def main(argv=None):
             raise TableError(f"bench {name} is not a bench with corners in {CONFIG}")
     if args.jobs < 1:
         raise TableError("--jobs must be at least 1")
+    if not args.normal_run.strip():
+        raise TableError("--normal-run must say which run the normal figures come from")
 
     params = {corner["name"]: corner.get("params", {}) for corner in config["corners"]}
     jobs = []
@@ -444,7 +449,7 @@ def main(argv=None):
     record = run_record(out, jobs, args.jobs, command, args.reuse)
     normal = read_normal(ROOT / args.normal)
     results = {(job["bench"], job["corner"]): job_result(job, out, config) for job in jobs}
-    failures = write_table(ROOT / args.table, config, chosen, args.normal, normal, results, record)
+    failures = write_table(ROOT / args.table, config, chosen, args.normal_run, normal, results, record)
     print(f"wrote {args.table}: {len(jobs)} runs, {len(failures)} failure lines")
     return 1 if failures else 0
 

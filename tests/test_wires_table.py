@@ -231,3 +231,8 @@ def test_provenance_drops_folder_options():
     command = "python3 doc/wires.py --normal /tmp/normal --benches ldo,dco --jobs 2 --out /tmp/doubled"
     assert wires.public_command(command) == "python3 doc/wires.py --benches ldo,dco --jobs 2"
     assert wires.public_command("python3 doc/crossings.py --jobs 1") == "python3 doc/crossings.py --jobs 1"
+
+
+def test_normal_run_must_be_named():
+    with pytest.raises(wires.TableError, match="normal-run"):
+        wires.main(["--normal-run", " ", "--benches", "ldo"])
