@@ -21,11 +21,13 @@ F0 = N / T_REF
 TARGET = 1 / F0
 BAND_LOW, BAND_HIGH = 1e6, 0.5 / T_REF
 
-# ring runs
+# ring runs, in periods of the slowest code of the chosen band on the fitted DCO
 ENABLE = 50e-12
-LOAD_RUN = 1.2e-9             # reads the ring's current at the first guess of the LDO's load
-STATE_RUN = 1.8e-9            # the bias points and the kick plan come from this run
 SETTLE = 0.4e-9
+# A fixed 1.2 ns load run held two edges after SETTLE with doubled wires at tt and ff, so each run is sized from
+# the band's slowest fitted period, which follows the wire load.
+LOAD_PERIODS = 3.5            # the ring's current at the first guess of the LDO's load
+STATE_PERIODS = 4.2           # the bias points and the kick plan
 LOAD_GUESS = 0.3e-3
 FIRST_KICK = 1.0e-9
 CODE_R = "1k"
@@ -45,25 +47,31 @@ KICK_RISE = 1e-12
 # A trapezoid sum of a gaussian of 0.7 ps on a 1 ps grid is exact to 1e-4, so the charge does not depend
 # on where the time points fall.
 KICK_SIGMA = 0.7e-12
-# A kick moves one edge of the pair, and the pulse width it leaves takes most of a period to relax, so
-# crossings count only from 0.75 periods after the kicked edge. On the first ring at tt the fit residual
-# was 180 fs with 40 ps, 10.3 fs with 0.75 periods, 18.9 fs with 0.6 and 8.6 fs with 1.5, and the shifts
-# from 0.75 and 1.5 periods agreed within 18 fs.
-SETTLE_PERIODS = 0.75
-GAP = 30e-12                  # crossings needed between one kick's start and the next kick
-# The linearity check kicks its node three times at one moment of the edge: once, once with the opposite
+# A kick moves one edge of the pair, and the pulse width it leaves takes part of a period to relax, so
+# crossings count only from 0.4 periods after the kicked edge. Only nodes of the loop are fitted: the coarse
+# chain beyond the band and the unselected mux branches follow the loop through up to 30 pairs, and at ss with
+# doubled wires that delay outlasted the settle, which gave a 97 fs residual and failed the linearity check.
+# Refitting the kick runs of 2026-12-23 on the loop alone gave 2.5 to 8 fs at 0.75 periods, and 0.4 periods
+# moved the shifts by 3 to 11 fs rms.
+SETTLE_PERIODS = 0.4
+GAP = 20e-12                  # crossings needed between one kick's start and the next kick
+# The linearity check kicks its node three times at one moment of each edge: once, once with the opposite
 # charge, which takes the edge back to where the first kick found it, and once with twice the charge.
 LINEAR_GROUPS = ("fine", "coarse_mid", "path_v")
 LINEAR_LIMITS = (1.8, 2.2)
+TAIL_PERIODS = 0.3            # crossings after the last kick's start
 
-# The proportional leg is switched on after the last kick: PROP_LEAD periods before the switch and
-# PROP_PERIODS periods from one period after it give its period step.
-PROP_LEAD = 2.1
-PROP_PERIODS = 2.1
+# The proportional leg gets a short run of its own at a 0.5 ps step, without kicks. In the kick run the period
+# swung 0.1 to 0.2 ps from cycle to cycle, which was the kicks themselves, and a ring-only deck at tt still
+# beat by 0.04 ps against the 1 ps time grid (0.003 ps at 0.5 ps). PROP_LEAD periods before the switch and
+# PROP_PERIODS from one period after it give the step on both edges of every loop node.
+PROP_STEP = 0.5e-12
+PROP_LEAD = 2.2
+PROP_PERIODS = 2.2
 
 # At ff the ring's edges are 3 to 5 ps, and at a 1 ps step a kick moved its edge by 30 to 110 fs of its own
 # whatever its sign, a third of the shift itself, so the ring runs take 0.5 ps there. The period moves with
-# the step, so the load, state and kick runs share it.
+# the step, so the state and kick runs share it. The load run only reads the current and stays at 1 ps.
 MAX_STEP = {"ff": 0.5e-12}
 
 VDCO_STEP = 5e-3              # each side of vdco, for the DCO's supply gain at the 3.0 GHz codes
@@ -77,6 +85,14 @@ NOISE_FREQUENCIES = (1e5, 1e6, 1e7, 1e8, 1e9)
 
 class BenchError(RuntimeError):
     pass
+
+
+def loop_nodes(band):
+    """Nodes of the ring's loop at this band and the output buffer behind it, which lag the loop by a few
+    stages at most: the pairs up to the tap and the next pair's input, the mux path, the fine line, out."""
+    nodes = {f"xdco.x{k}" for k in range(band + 2)} | {f"xdco.xpair{k}.mid" for k in range(band + 1)}
+    nodes |= set(mux_path(band)) | {"xdco.xmux.ob", "xdco.o1", "xdco.o2", "out"}
+    return nodes | {f"xdco.n{k}" for k in range(9)}
 
 
 def mux_path(band):
@@ -119,6 +135,16 @@ HELD = re.compile(r"^(xdco\.(x\d+|t\d+|n\d+|o1|o2|xpair\d+\.mid)|xdco\.xmux\.([u
 
 # codes
 
+def slowest_period(fit, band):
+    """Longest fitted period of this band over its fine codes."""
+    legs = np.arange(120)
+    periods = fit["dco_t0_ps"] + band * fit["dco_tc_ps"] + fit["dco_g1_ps"] * legs + fit["dco_g2_ps"] * legs ** 2
+    slowest = float(np.max(periods)) * 1e-12
+    if not np.isfinite(slowest) or slowest <= 0:
+        raise BenchError(f"the fitted DCO gives no period at band {band}")
+    return slowest
+
+
 def choose_codes(fit):
     """Band and fine leg count (with sixteenths) of 3.0 GHz on the fitted T(b, f), fine nearest mid range."""
     best = None
@@ -160,7 +186,7 @@ def dco_lines(vdd, band, legs, proportional="dc 0", start=None):
     return lines
 
 
-def ring_deck(c, band, legs, state, stop, name, kicks=(), saves=None, prop_at=None):
+def ring_deck(c, band, legs, state, stop, name, kicks=(), saves=None, prop_at=None, step=None):
     vdd = c["vdd"]
     lines = [f"* jitter bench, {name}", header(["dco"]),
              f"Vrail vdd 0 dc {vdd}",
@@ -189,13 +215,13 @@ def ring_deck(c, band, legs, state, stop, name, kicks=(), saves=None, prop_at=No
               "set filetype=binary"]
     if saves is not None:
         lines.append(f"save {saved}")
-    step = MAX_STEP.get(c["name"], 1e-12)
+    step = step or MAX_STEP.get(c["name"], 1e-12)
     lines += [f"tran {step:.3g} {stop:.6e} 0 {step:.3g}", f"write {name}.raw {saved}", "quit", ".endc", ".end"]
     return "\n".join(lines)
 
 
-def ring_run(c, band, legs, state, stop, name, folder, kicks=(), saves=None, prop_at=None):
-    run(ring_deck(c, band, legs, state, stop, name, kicks, saves, prop_at), name, folder)
+def ring_run(c, band, legs, state, stop, name, folder, kicks=(), saves=None, prop_at=None, step=None):
+    run(ring_deck(c, band, legs, state, stop, name, kicks, saves, prop_at, step), name, folder)
     data = read_raw(folder / f"{name}.raw")
     rising = crossings(data["time"], data["out"], float(np.mean(data["vdco"])) / 2)
     rising = rising[rising > SETTLE]
@@ -270,8 +296,8 @@ def supply_gain(c, band, legs, vdco, period, folder):
 # kicks
 
 def plan_kicks(data, groups, period, level):
-    """Kick times from the state run's crossings, extended at its last period beyond its end, and the moment
-    that the proportional leg is switched on after them.
+    """Kick times from the state run's crossings, extended at its last period beyond its end, and the end of
+    the kick run.
 
     Each kick has a start after which every crossing carries its lasting shift: SETTLE_PERIODS past the
     kicked node's first crossing that the kick can still move. The next kick waits GAP past that start, and
@@ -294,10 +320,11 @@ def plan_kicks(data, groups, period, level):
     followers = {}
     for group in groups:
         if group["name"] in LINEAR_GROUPS:
-            common = {"group": group["name"], "node": group["node"], "side": "rise", "offset": 0.0}
-            followers[group["name"]] = [dict(common, charge=-group["charge"], role="undo"),
-                                        dict(common, charge=2 * group["charge"], role="double")]
-    if set(followers) != set(LINEAR_GROUPS):
+            for side in ("rise", "fall"):
+                common = {"group": group["name"], "node": group["node"], "side": side, "offset": 0.0}
+                followers[(group["name"], side)] = [dict(common, charge=-group["charge"], role="undo"),
+                                                    dict(common, charge=2 * group["charge"], role="double")]
+    if {name for name, _ in followers} != set(LINEAR_GROUPS):
         raise BenchError(f"the linearity groups {LINEAR_GROUPS} are not all in the ring's groups")
 
     by_name = {group["name"]: group for group in groups}
@@ -312,9 +339,9 @@ def plan_kicks(data, groups, period, level):
             kick = queue.pop(0)
         else:
             kick = plan.pop(int(np.argmin([earliest(item, cursor) for item in plan])))
-            if kick["offset"] == 0.0 and kick["side"] == "rise" and kick["group"] in followers:
+            if kick["offset"] == 0.0 and (kick["group"], kick["side"]) in followers:
                 kick["role"] = "twin"
-                queue = followers.pop(kick["group"])
+                queue = followers.pop((kick["group"], kick["side"]))
         group = by_name[kick["group"]]
         kick["time"] = float(earliest(kick, cursor))
         other = "fall" if kick["side"] == "rise" else "rise"
@@ -324,23 +351,30 @@ def plan_kicks(data, groups, period, level):
         kick["start"] = float(max(edges[edges >= reach][0], kick["time"] + 2 * KICK_RISE) + SETTLE_PERIODS * period)
         kicks.append(kick)
         cursor = kick["start"] + GAP
-    switch = kicks[-1]["start"] + PROP_LEAD * period
-    return kicks, switch, switch + (1 + PROP_PERIODS) * period
+    return kicks, kicks[-1]["start"] + TAIL_PERIODS * period
 
 
-def read_shifts(data, kicks, level, switch):
-    """Lasting shift of each kick from the crossings of every ring node that the run saved before the
-    proportional leg was switched on, and each kick's moment from its node's unperturbed crossing."""
+def loop_series(data, level, nodes, first, last, least=3):
+    """Crossing times of each saved loop node and direction between first and last, where it crosses least
+    times or more."""
     t = data["time"]
     series = {}
-    for name, v in data.items():
-        if name in ("time", "vdco") or name.startswith("i("):
-            continue
+    for name in sorted(nodes & set(data)):
         for rising in (True, False):
-            found = crossings(t, v, level, rising)
-            found = found[(found > SETTLE) & (found < switch)]
-            if found.size >= 3:
+            found = crossings(t, data[name], level, rising)
+            found = found[(found > first) & (found <= last)]
+            if found.size >= least:
                 series[(name, rising)] = found
+    return series
+
+
+def read_shifts(data, kicks, level, nodes):
+    """Lasting shift of each kick from the crossings of the loop's nodes, and each kick's moment from its
+    node's unperturbed crossing."""
+    t = data["time"]
+    series = loop_series(data, level, nodes, SETTLE, t[-1])
+    if len(series) < 20:
+        raise BenchError(f"only {len(series)} loop crossing series in the kick run")
     starts = [kick["start"] for kick in kicks]
     spans = [(kick["time"], kick["start"]) for kick in kicks]
     fit = budget.fit_crossings(series, starts, spans, FIRST_KICK)
@@ -366,36 +400,36 @@ def single(kick):
     return kick.get("role") in (None, "twin")
 
 
+def own_offset(twin, undo):
+    """Shift that the twin and its undo share whatever their sign (the integration's response to a kick, 10 to
+    110 fs at a 1 ps step)."""
+    return 0.5 * (twin["shift"] + undo["shift"])
+
+
 def linearity(twin, undo, double):
     """Shift of a kick of twice the charge over twice the single kicks' shift at the same moment of the edge.
 
     The undo kick takes the edge back, so the three land within a few tenths of a ps of each other. The single
-    shift is the mean of the twin's and the undo's ISF times the charge: every kick also moves the edge by a
-    small amount of its own (the integration's response to the kick, 10 to 110 fs at a 1 ps step), which the
-    twin and the undo share with the same sign and the mean cancels."""
-    sensitivity = 0.5 * (twin["isf"] + undo["isf"])
-    if sensitivity == 0:
+    shift is the mean of the twin's and the undo's ISF times the charge, which cancels their own offset. The
+    double carries the same offset, so it is taken off the double too. Left in, a 43 fs offset at tt read
+    1.82 for a kick that doubles its shift exactly."""
+    single = 0.5 * (twin["isf"] + undo["isf"]) * twin["charge"]
+    if single == 0:
         raise BenchError("the single kicks show no shift, so linearity can't be judged")
-    return float(double["shift"] / (sensitivity * twin["charge"]))
+    return float((double["shift"] - own_offset(twin, undo)) / single)
 
 
-def proportional_step(data, level, kicks, switch, stop, period):
-    """Period step of the proportional leg: the mean period of every saved node after the switch against
-    before it, the first period after the switch left out."""
-    t = data["time"]
-    before, after = [], []
-    for name, v in data.items():
-        if name in ("time", "vdco") or name.startswith("i("):
-            continue
-        found = crossings(t, v, level, True)
-        early = found[(found > kicks[-1]["start"]) & (found < switch)]
-        late = found[(found > switch + period) & (found <= stop)]
-        if early.size >= 2 and late.size >= 2:
-            before.append((early[-1] - early[0]) / (early.size - 1))
-            after.append((late[-1] - late[0]) / (late.size - 1))
-    if len(before) < 20:
-        raise BenchError(f"only {len(before)} nodes switch on both sides of the proportional leg's step")
-    step = float(np.median(np.array(after) - np.array(before)))
+def proportional_step(data, level, nodes, switch, stop, period):
+    """Period step of the proportional leg: the mean period of every loop node and direction over whole
+    periods after the switch against before it, the first period after the switch left out."""
+    before = loop_series(data, level, nodes, switch - PROP_LEAD * period, switch, 2)
+    after = loop_series(data, level, nodes, switch + period, stop, 2)
+    steps = [(after[key][-1] - after[key][0]) / (after[key].size - 1)
+             - (before[key][-1] - before[key][0]) / (before[key].size - 1)
+             for key in sorted(set(before) & set(after))]
+    if len(steps) < 20:
+        raise BenchError(f"only {len(steps)} loop nodes switch on both sides of the proportional leg's step")
+    step = float(np.median(steps))
     if not 0 < step < 0.05 * period:
         raise BenchError(f"the proportional leg moves the period by {step * 1e12:.3f} ps")
     return step
@@ -621,11 +655,13 @@ def main():
     band, legs, fraction = choose_codes(dco_fit)
 
     # state run at the ring's own load
+    slowest = slowest_period(dco_fit, band)
     state = ldo_state(c, LOAD_GUESS, folder, c["vdd"])
-    data, rising = ring_run(c, band, legs, state, LOAD_RUN, "load_run", folder, saves=["out", "vdco", "i(vload)"])
+    data, rising = ring_run(c, band, legs, state, SETTLE + LOAD_PERIODS * slowest, "load_run", folder,
+                            saves=["out", "vdco", "i(vload)"], step=1e-12)
     load = abs(window_mean(data, "i(vload)", rising[0], rising[-1]))
     state = ldo_state(c, load, folder, c["vdd"])
-    data, rising = ring_run(c, band, legs, state, STATE_RUN, "state_run", folder)
+    data, rising = ring_run(c, band, legs, state, SETTLE + STATE_PERIODS * slowest, "state_run", folder)
     period = float(np.mean(np.diff(rising[-5:])))
     load = abs(window_mean(data, "i(vload)", rising[0], rising[-1]))
     vdco = window_mean(data, "vdco", rising[0], rising[-1])
@@ -641,8 +677,12 @@ def main():
     for group in groups:
         if group["node"] not in data:
             raise BenchError(f"{group['node']} is not a node of the ring")
-    kicks, switch, stop = plan_kicks(data, groups, period, level)
-    saves = sorted(set(held) | {"vdco"})
+    kicks, stop = plan_kicks(data, groups, period, level)
+    loop = loop_nodes(band)
+    missing = (loop | {group["node"] for group in groups}) - set(held)
+    if missing:
+        raise BenchError(f"loop nodes missing from the state run: {sorted(missing)}")
+    saves = sorted(loop | {"vdco"})
 
     # LDO, reference path and the DCO's supply gain at its codes
     supply_f, supply_psd = ldo_noise(c, load, folder)
@@ -650,16 +690,24 @@ def main():
     reference_sigma = float(np.hypot(refbuf_sigma, sense_sigma))
     kv = supply_gain(c, band, legs, vdco, period, folder)
 
+    # proportional leg, from the same state
+    switch = SETTLE + (1 + PROP_LEAD) * slowest
+    prop_stop = switch + (1 + PROP_PERIODS) * slowest
+    prop_data, _ = ring_run(c, band, legs, state, prop_stop, "prop_run", folder, saves=saves, prop_at=switch,
+                            step=PROP_STEP)
+    prop_step = proportional_step(prop_data, level, loop, switch, prop_stop, period)
+
     # One simulator process a corner at a time, so that the three corners can share the machine.
-    kick_data, _ = ring_run(c, band, legs, state, stop, "kick_run", folder, kicks, saves + ["i(vload)"], switch)
-    residual = read_shifts(kick_data, kicks, level, switch)
-    ratios = {}
+    kick_data, _ = ring_run(c, band, legs, state, stop, "kick_run", folder, kicks, saves)
+    residual = read_shifts(kick_data, kicks, level, loop)
+    ratios, offsets_own = {}, {}
     for name in LINEAR_GROUPS:
-        roles = {k["role"]: k for k in kicks if k["group"] == name and "role" in k}
-        ratios[name] = linearity(roles["twin"], roles["undo"], roles["double"])
+        for side in ("rise", "fall"):
+            roles = {k["role"]: k for k in kicks if k["group"] == name and k["side"] == side and "role" in k}
+            ratios[f"{name}_{side}"] = linearity(roles["twin"], roles["undo"], roles["double"])
+            offsets_own[f"{name}_{side}"] = own_offset(roles["twin"], roles["undo"])
     if not all(LINEAR_LIMITS[0] <= ratio <= LINEAR_LIMITS[1] for ratio in ratios.values()):
         raise BenchError(f"kicks are not linear: twice the charge gives {ratios} times the shift")
-    prop_step = proportional_step(kick_data, level, kicks, switch, stop, period)
 
     # device noise at the kicks' own bias points, placed in the state run's last periods
     t_state = data["time"]
@@ -788,6 +836,7 @@ def main():
            fitted_leg_step_ps=dco_fit["dco_g1_ps"] + dco_fit["dco_g2_ps"] * (2 * legs + 1), dco_kv_per_v=kv,
            fitted_kv_per_v=dco_fit["dco_kv"], ring_current_ma=load * 1e3,
            **{f"isf_linearity_{name}": ratio for name, ratio in ratios.items()},
+           **{f"kick_offset_{name}_ps": value * 1e12 for name, value in offsets_own.items()},
            isf_fit_residual_ps=residual * 1e12, period_ps=period * 1e12, band=band, legs=legs,
            kicks=len(kicks), path_bias_points=len(path_points), cpu_min=cpu / 60)
     return 0

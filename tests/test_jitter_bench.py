@@ -52,18 +52,24 @@ def kick(actual, charge, shift, role):
     return {"actual": actual * PS, "charge": charge, "shift": shift * PS, "isf": shift * PS / charge, "role": role}
 
 
-def test_linearity_takes_the_single_shift_from_the_twin_and_its_undo():
-    # every kick also moves the edge by 40 fs of its own, whatever its sign
-    q, single, own = 40e-18, -0.40, 0.04
-    twin, undo = kick(0.0, q, single + own, "twin"), kick(0.3, -q, -single + own, "undo")
-    double = kick(0.1, 2 * q, 2 * single + own, "double")
-    assert jitter.linearity(twin, undo, double) == pytest.approx((2 * single + own) / single, rel=1e-9)
+def test_linearity_takes_the_kicks_own_offset_off_the_double():
+    # every kick also moves the edge by 43 fs of its own, whatever its sign or charge
+    q, single, own = 30e-18, -0.24, 0.043
+    twin, undo = kick(0.0, q, single + own, "twin"), kick(0.2, -q, -single + own, "undo")
+    assert jitter.own_offset(twin, undo) == pytest.approx(own * PS, rel=1e-9)
+    double = kick(0.0, 2 * q, 2 * single + own, "double")
+    assert jitter.linearity(twin, undo, double) == pytest.approx(2.0, rel=1e-9)
+    # left on the double, the offset alone would have read 1.82
+    assert (2 * single + own) / single == pytest.approx(1.82, abs=0.01)
     # a double that moves the edge by 1.5 times the single's shift is not linear
-    double = kick(0.0, 2 * q, 1.5 * single, "double")
+    double = kick(0.0, 2 * q, 1.5 * single + own, "double")
     assert jitter.linearity(twin, undo, double) == pytest.approx(1.5, rel=1e-9)
     # a sign lost on the double shows as a negative ratio
-    double = kick(0.0, 2 * q, -2 * single, "double")
+    double = kick(0.0, 2 * q, -2 * single + own, "double")
     assert jitter.linearity(twin, undo, double) == pytest.approx(-2.0, rel=1e-9)
+    # the same kicks with the offset of the other sign
+    twin, undo = kick(0.0, q, single - own, "twin"), kick(0.2, -q, -single - own, "undo")
+    assert jitter.linearity(twin, undo, kick(0.0, 2 * q, 2.2 * single - own, "double")) == pytest.approx(2.2)
 
 
 def test_linearity_refuses_kicks_without_a_shift():
@@ -74,27 +80,111 @@ def test_linearity_refuses_kicks_without_a_shift():
 
 # proportional leg
 
-def ring_nodes(step, switch, period=333e-12, stop=5e-9):
-    """Thirty ring nodes whose period grows by step from one period after the switch."""
+LOOP = {f"xdco.n{k}" for k in range(30)}
+
+
+def ring_nodes(step, switch, period=333e-12, stop=5e-9, nodes=30, delay=0.0):
+    """Ring nodes whose period grows by step from one period after the switch, each delay later than the last."""
     t = np.arange(0, stop, 0.5e-12)
     slow = switch + period
-    cycle = np.where(t < slow, t / period, slow / period + (t - slow) / (period + step))
     data = {"time": t, "vdco": np.full(t.shape, 0.6)}
-    for k in range(30):
-        data[f"xdco.n{k}"] = 0.3 * (1 + np.tanh(8 * np.sin(2 * np.pi * (cycle - k / 30))))
+    for k in range(nodes):
+        late = t - k * delay
+        cycle = np.where(late < slow, late / period, slow / period + (late - slow) / (period + step))
+        data[f"xdco.n{k}"] = 0.3 * (1 + np.tanh(8 * np.sin(2 * np.pi * (cycle - k / nodes))))
     return data
 
 
 def test_proportional_step_from_the_periods_around_the_switch():
-    period, switch, kicks = 333e-12, 3e-9, [{"start": 2e-9}]
-    found = jitter.proportional_step(ring_nodes(0.25e-12, switch), 0.3, kicks, switch, 5e-9, period)
+    period, switch = 333e-12, 3e-9
+    found = jitter.proportional_step(ring_nodes(0.25e-12, switch), 0.3, LOOP, switch, 5e-9, period)
     assert found == pytest.approx(0.25e-12, rel=0.02)
     # a leg that speeds the ring up is wired the wrong way round
     with pytest.raises(BenchError, match="moves the period"):
-        jitter.proportional_step(ring_nodes(-0.25e-12, switch), 0.3, kicks, switch, 5e-9, period)
+        jitter.proportional_step(ring_nodes(-0.25e-12, switch), 0.3, LOOP, switch, 5e-9, period)
+
+
+def test_proportional_step_reads_only_its_windows_and_the_loop():
+    period, switch = 333e-12, 3e-9
+    data = ring_nodes(0.25e-12, switch)
+    # an early disturbance ahead of the lead window and a node off the loop that never switches change nothing
+    early = data["time"] < switch - (jitter.PROP_LEAD + 0.5) * period
+    for k in range(30):
+        data[f"xdco.n{k}"] = np.where(early, 0.0, data[f"xdco.n{k}"])
+    data["xdco.x30"] = np.zeros(data["time"].shape)
+    found = jitter.proportional_step(data, 0.3, LOOP | {"xdco.x30"}, switch, 5e-9, period)
+    assert found == pytest.approx(0.25e-12, rel=0.02)
+
+
+def test_proportional_step_fails_without_loop_nodes():
+    period, switch = 333e-12, 3e-9
+    data = ring_nodes(0.25e-12, switch)
     with pytest.raises(BenchError, match="only"):
-        data = ring_nodes(0.25e-12, switch)
-        jitter.proportional_step({"time": data["time"], "vdco": data["vdco"]}, 0.3, kicks, switch, 5e-9, period)
+        jitter.proportional_step({"time": data["time"], "vdco": data["vdco"]}, 0.3, LOOP, switch, 5e-9, period)
+    with pytest.raises(BenchError, match="only"):
+        jitter.proportional_step(data, 0.3, {f"xdco.x{k}" for k in range(30)}, switch, 5e-9, period)
+    # a run that stops at the switch has no periods after it
+    with pytest.raises(BenchError, match="only"):
+        jitter.proportional_step(data, 0.3, LOOP, switch, switch + period, period)
+
+
+# run lengths and the loop
+
+def test_runs_are_sized_from_the_slowest_code_of_the_band():
+    fit = {"dco_t0_ps": 300.0, "dco_tc_ps": 10.0, "dco_g1_ps": -0.5, "dco_g2_ps": 0.001}
+    assert jitter.slowest_period(fit, 4) == pytest.approx(340e-12)
+    # legs that slow the ring put the slowest code at the top of the range
+    fit["dco_g1_ps"] = 0.5
+    assert jitter.slowest_period(fit, 4) == pytest.approx((340 + 0.5 * 119 + 0.001 * 119 ** 2) * 1e-12)
+    with pytest.raises(BenchError, match="no period"):
+        jitter.slowest_period({**fit, "dco_t0_ps": -500.0, "dco_g1_ps": -1.0}, 0)
+    with pytest.raises(KeyError):
+        jitter.slowest_period({"dco_t0_ps": 300.0}, 0)
+
+
+def test_loop_nodes_at_band_two():
+    nodes = jitter.loop_nodes(2)
+    assert {"xdco.x0", "xdco.x2", "xdco.x3", "xdco.xpair2.mid", "xdco.t2", "xdco.xmux.u1", "xdco.xmux.z0",
+            "xdco.n0", "xdco.n8", "out"} <= nodes
+    assert not nodes & {"xdco.x4", "xdco.x30", "xdco.xpair3.mid", "xdco.t3", "xdco.xmux.u0", "xdco.n9"}
+    for group in jitter.groups_for(2):
+        assert group["node"] in nodes
+
+
+def kicked_ring(shift, moment, delay_of_follower, period=333e-12, stop=3e-9):
+    """Loop nodes at band 0 that take a lasting shift at moment, and x30 that follows them delay_of_follower
+    later."""
+    t = np.arange(0, stop, 0.5e-12)
+    names = sorted(jitter.loop_nodes(0))
+    data = {"time": t, "vdco": np.full(t.shape, 0.6)}
+    for k, name in enumerate(names + ["xdco.x30"]):
+        lag = delay_of_follower if name == "xdco.x30" else 0.0
+        late = t - lag
+        phase = late / period - np.where(late > moment, shift / period, 0.0) - k / (len(names) + 1)
+        data[name] = 0.3 * (1 + np.tanh(8 * np.sin(2 * np.pi * phase)))
+    return data
+
+
+def test_shift_is_fitted_on_the_loop_alone():
+    period, shift = 333e-12, 0.3e-12
+    data = kicked_ring(shift, 1.6e-9, 1.2 * period)
+    kick = {"node": "xdco.n4", "side": "rise", "time": 1.59e-9, "start": 1.6e-9 + jitter.SETTLE_PERIODS * period,
+            "charge": 3e-17}
+    jitter.read_shifts(data, [kick], 0.3, jitter.loop_nodes(0))
+    assert kick["shift"] == pytest.approx(shift, rel=0.01)
+    assert kick["isf"] == pytest.approx(shift / 3e-17, rel=0.01)
+    # the follower, fitted as well, reads late and pulls the shift away
+    everything = set(data) - {"time", "vdco"}
+    jitter.read_shifts(data, [kick], 0.3, everything)
+    assert abs(kick["shift"] - shift) > 0.01 * shift
+
+
+def test_shift_fit_needs_the_loop_in_the_run():
+    data = kicked_ring(0.3e-12, 1.6e-9, 0.0)
+    kick = {"node": "xdco.n4", "side": "rise", "time": 1.59e-9, "start": 1.75e-9, "charge": 3e-17}
+    with pytest.raises(BenchError, match="loop crossing series"):
+        jitter.read_shifts({"time": data["time"], "vdco": data["vdco"], "xdco.n4": data["xdco.n4"]}, [kick], 0.3,
+                           jitter.loop_nodes(0))
 
 
 # kick sources
@@ -144,24 +234,25 @@ def planned(names=("fine", "coarse_mid", "path_v")):
     return jitter.plan_kicks(data, groups, period, 0.3), period
 
 
-def test_kick_plan_keeps_each_linearity_check_together():
-    (kicks, switch, stop), period = planned()
-    assert len(kicks) == 3 * 2 * len(jitter.OFFSETS) + 2 * 3
+def test_kick_plan_keeps_each_linearity_check_together_on_both_edges():
+    (kicks, stop), period = planned()
+    assert len(kicks) == 3 * 2 * len(jitter.OFFSETS) + 3 * 2 * 2
     roles = [kick.get("role") for kick in kicks]
     for name in ("fine", "coarse_mid", "path_v"):
-        first = next(k for k, kick in enumerate(kicks) if kick["group"] == name and kick.get("role") == "twin")
-        twin, undo, double = kicks[first:first + 3]
-        assert [undo["role"], double["role"]] == ["undo", "double"]
-        assert undo["charge"] == -twin["charge"] and double["charge"] == 2 * twin["charge"]
-        assert twin["offset"] == undo["offset"] == double["offset"] == 0.0
-        assert twin["side"] == undo["side"] == double["side"] == "rise"
-    assert roles.count(None) == 3 * 2 * len(jitter.OFFSETS) - 3
+        for side in ("rise", "fall"):
+            first = next(k for k, kick in enumerate(kicks)
+                         if kick["group"] == name and kick["side"] == side and kick.get("role") == "twin")
+            twin, undo, double = kicks[first:first + 3]
+            assert [undo["role"], double["role"]] == ["undo", "double"]
+            assert undo["charge"] == -twin["charge"] and double["charge"] == 2 * twin["charge"]
+            assert twin["offset"] == undo["offset"] == double["offset"] == 0.0
+            assert twin["side"] == undo["side"] == double["side"] == side
+    assert roles.count(None) == 3 * 2 * len(jitter.OFFSETS) - 6
     for before, after in zip(kicks, kicks[1:]):
         assert after["time"] >= before["start"] + jitter.GAP - 1e-15
     for kick in kicks:
         assert kick["start"] >= kick["time"] + jitter.SETTLE_PERIODS * period
-    assert switch == pytest.approx(kicks[-1]["start"] + jitter.PROP_LEAD * period)
-    assert stop == pytest.approx(switch + (1 + jitter.PROP_PERIODS) * period)
+    assert stop == pytest.approx(kicks[-1]["start"] + jitter.TAIL_PERIODS * period)
 
 
 def test_kick_plan_needs_every_linearity_group():
