@@ -301,29 +301,38 @@ def plan_kicks(data, groups, period, level):
 
     Each kick has a start after which every crossing carries its lasting shift: SETTLE_PERIODS past the
     kicked node's first crossing that the kick can still move. The next kick waits GAP past that start, and
-    it is whichever pending kick comes first after that. A linearity check's three kicks follow each other."""
+    it is whichever pending kick comes first after that. A linearity check's three kicks follow each other.
+
+    The group's charge is for its faster edge, and the slower edge takes it scaled by the ratio of the two
+    widths, so that both move by about the same time. At ss with doubled wires the fine stage's fall is 41 ps
+    against a 9.5 ps rise, and 300 aC moved it by 1.0 ps, which read 2.21 in the linearity check."""
     t = data["time"]
     plan = []
     for group in groups:
         v = data[group["node"]]
         group["level"] = level
+        levels = settled_levels(t, v, level)
         for side, rising in (("rise", True), ("fall", False)):
             found = crossings(t, v, level, rising)
             if found.size < 2:
                 raise BenchError(f"{group['node']} does not switch in the state run")
-            width = transition_time(t, v, *settled_levels(t, v, level), rising)
-            group[f"width_{side}"] = width
+            group[f"width_{side}"] = transition_time(t, v, *levels, rising)
             group[f"last_{side}"] = float(found[-1])
+        faster = min(group["width_rise"], group["width_fall"])
+        for side in ("rise", "fall"):
+            width = group[f"width_{side}"]
+            group[f"charge_{side}"] = group["charge"] * faster / width
             for offset in OFFSETS:
                 plan.append({"group": group["name"], "node": group["node"], "side": side,
-                             "offset": offset * width, "charge": group["charge"]})
+                             "offset": offset * width, "charge": group[f"charge_{side}"]})
     followers = {}
     for group in groups:
         if group["name"] in LINEAR_GROUPS:
             for side in ("rise", "fall"):
                 common = {"group": group["name"], "node": group["node"], "side": side, "offset": 0.0}
-                followers[(group["name"], side)] = [dict(common, charge=-group["charge"], role="undo"),
-                                                    dict(common, charge=2 * group["charge"], role="double")]
+                charge = group[f"charge_{side}"]
+                followers[(group["name"], side)] = [dict(common, charge=-charge, role="undo"),
+                                                    dict(common, charge=2 * charge, role="double")]
     if {name for name, _ in followers} != set(LINEAR_GROUPS):
         raise BenchError(f"the linearity groups {LINEAR_GROUPS} are not all in the ring's groups")
 

@@ -300,3 +300,20 @@ def test_path_bias_weights_each_node_at_the_moments_of_its_transition():
     early = [p for p in points if p["edge"] == "rise" and abs(p["offset"] - 3 * PS) < 0.1 * PS][0]
     assert early["weights"]["p0"] == pytest.approx(1e3) and early["weights"]["p1"] == pytest.approx(0.0)
     assert late["moment"] <= t[-1]
+
+
+def test_slower_edge_takes_a_charge_scaled_by_the_widths():
+    t, v = ff_fine_node()
+    data = {"time": t, "xdco.n4": v}
+    groups = [{"name": name, "node": "xdco.n4", "count": 1, "charge": 3e-16}
+              for name in ("fine", "coarse_mid", "path_v")]
+    kicks, _ = jitter.plan_kicks(data, groups, float(np.median(np.diff(jitter.crossings(t, v, 0.299)))), 0.299)
+    group = groups[0]
+    ratio = group["width_rise"] / group["width_fall"]
+    assert 0.1 < ratio < 0.6
+    for kick in kicks:
+        size = abs(kick["charge"]) / (2 if kick.get("role") == "double" else 1)
+        expected = 3e-16 if kick["side"] == "rise" else 3e-16 * ratio
+        assert size == pytest.approx(expected, rel=1e-12)
+    undo = [kick for kick in kicks if kick.get("role") == "undo" and kick["side"] == "fall"]
+    assert len(undo) == 3 and all(kick["charge"] == pytest.approx(-3e-16 * ratio) for kick in undo)
