@@ -26,6 +26,11 @@ DOMAIN_RUN = 3.0e-9            # fit runs of the whole vdco domain, read from DO
 FIRST_RUN = 4.8e-9             # runs on to the divider's first edge, a modulus after its release
 FLIP_MODULUS = 8               # the shortest modulus brings the flip search's feedback edge soonest
 DOMAIN_SETTLE = 1.6e-9
+# The preset runs start settled and are read over one whole divider cycle from PRESET_SETTLE on. The period
+# repeats a pattern of +-0.1 ps over the divider's N states, which left windows of a few periods 0.03 to
+# 0.05 ps off, and the loop's pull-in rate moves by N times that.
+PRESET_RUN = 5.2e-9
+PRESET_SETTLE = 0.7e-9
 SNAPSHOT_FIT = 0.15e-9         # the fit runs' nodes are read this long after a zero start, before the ring starts
 
 
@@ -228,9 +233,9 @@ def flip_error(c, folder, head, vdco, edges, first_edge):
                           f"{[(round(e * 1e12, 2), d) for e, d in known]}")
 
 
-def segment_periods(data, steps, t_segment, settle=0.9e-9):
+def segment_periods(data, steps, t_segment, settle=0.9e-9, count=None):
     """Mean ring period, vdco and supply current in the steady part of each segment, the current with and
-    without the output gate's share."""
+    without the output gate's share; over the first count periods of that part where count is given."""
     t = data["time"]
     rising = crossings(t, data["out"], 0.3)
     current = data.get("i(vload)", data.get("i(vdco)"))
@@ -241,6 +246,10 @@ def segment_periods(data, steps, t_segment, settle=0.9e-9):
         edges = rising[(rising > start) & (rising < stop)]
         if edges.size < 3:
             raise SimulationError(f"ring segment {k}: {edges.size} edges, the ring did not run")
+        if count is not None:
+            if edges.size < count + 1:
+                raise SimulationError(f"ring segment {k}: {edges.size - 1} periods, fewer than the {count} read")
+            edges = edges[:count + 1]
         span = (t >= edges[0]) & (t <= edges[-1])
         mean = lambda v: float(np.trapezoid(v[span], t[span]) / (t[span][-1] - t[span][0]))
         found.append({"period": float((edges[-1] - edges[0]) / (edges.size - 1)), "vdco": mean(data["vdco"]),
@@ -365,7 +374,7 @@ def fits(c, folder, head):
     # loop decks start from, which also times the divider's first edge there, one leg more, and the
     # proportional leg on. The fine line bends at the stage boundaries, and at ff one leg's step lies
     # anywhere from 0.13 to 0.27 ps, so the step that the dither toggles is read at the dithered leg itself.
-    points = {(legs, 0): FIRST_RUN, (legs + 1, 0): DOMAIN_RUN, (legs, 1): DOMAIN_RUN}
+    points = {(legs, 0): PRESET_RUN, (legs + 1, 0): PRESET_RUN, (legs, 1): PRESET_RUN}
 
     def preset_runs(wanted):
         with ThreadPoolExecutor(max_workers=len(wanted)) as runs:
@@ -382,7 +391,7 @@ def fits(c, folder, head):
 
     def read_preset(code, bb):
         found = segment_periods(read_raw(folder / f"preset_{code}_{bb}.raw"), [(code, bb, state["vdco"])],
-                                DOMAIN_RUN, settle=DOMAIN_SETTLE)[0]
+                                PRESET_RUN, settle=PRESET_SETTLE, count=N)[0]
         periods[(code, bb)] = held(found)
         return found
 
@@ -417,7 +426,7 @@ def fits(c, folder, head):
         if abs(moved - legs) > 2 or not 0 <= moved <= 119:
             raise SimulationError(f"the preset runs at {legs} legs put the preset at {exact:.2f} legs")
         base = moved
-        extra = {(code, 0): DOMAIN_RUN for code in (base, base + 1) if (code, 0) not in periods}
+        extra = {(code, 0): PRESET_RUN for code in (base, base + 1) if (code, 0) not in periods}
         preset_runs(extra)
         for code, bb in extra:
             read_preset(code, bb)

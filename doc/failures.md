@@ -508,6 +508,21 @@ proportional step at ff as 0.280 ps at 70 legs, while the jitter bench's own swi
 difference, is not found yet. Both rows are on the pending list as missed at ff. With doubled wires the flip row
 also read 2 cycles at tt.
 
+**Second attempt: the preset runs read over a whole divider cycle.** The ring's period repeats a pattern of about
++-0.1 ps over the divider's twelve states, and the preset runs were read over about four periods, so each reading
+carried up to 0.05 ps of that pattern. In lock the pull-in rate moves by N = 12 times any error in the period, about
+0.6 ps a cycle for 0.05 ps. The preset runs now start settled and are read over exactly one divider cycle. At ff
+this reads the proportional step as 0.216 ps, which agrees with the jitter bench's own reading (0.211 ps), against
+0.280 before. The loop bench at ff (2026-12-23, schematic and model, this change on 7cbcd0f) then read
+model_phase_step 25.5 % with the model now the slower one (2.03 against 2.7 ps a cycle) and the flip row met at
+1 cycle. The transistor run itself explains it: read cycle by cycle from fb edge to fb edge, its periods in the
+states with the proportional leg on lie up to 0.06 ps above the same codes held still for a whole cycle (333.29
+against 333.22 ps at 70 legs at ff in rehearsal G), while the states with the leg off agree within 0.02 ps, and a
+fine code stepped on its own in a held run settles within one period. So the row is set by differences of a few
+hundredths of a picosecond between the ring in lock and the ring held, about the scatter of a 12-period mean at
+the 1 ps step (0.01 to 0.02 ps). The whole-cycle reading stays, because it removes a known bias and agrees with
+an independent measurement. The row stays on the pending list.
+
 ## Ripple bench
 
 **Drift counted as jitter.** At ss the LDO was still settling during the quiet run, so its raw period spread (1.07 ps)
