@@ -18,25 +18,42 @@ START = 20e-12
 STEP = "1p"
 # At ff a 1 ps step lets each ring edge land on the time grid with a phase that slides from cycle to
 # cycle, which moves single periods by up to 0.3 ps. The fine sweep and the supply slope therefore run
-# at 0.5 ps, where one measured cycle a code is enough. The band ends stay at 1 ps with two measured
-# cycles. Their run keeps its schedule and solver settings, because a shifted time grid can move a band
-# end by about 0.1 ps there.
+# at 0.5 ps, where one measured cycle a code is enough. The band ends stay at 1 ps, where a shifted time
+# grid can move a band end by about 0.1 ps.
 FINE_STEP = "0.5p"
 
-# Period shape relative to band 0, fine 0, from the typical corner with some room for the
-# other corners. It only sizes the windows: every figure comes from the measured edges.
+# Prior period shape relative to band 0, fine 0. It sizes the probe's windows only, with a wide margin,
+# and every later window comes from the periods and launch delays the probe measures on this corner and
+# wire load.
 BAND_SHARE = 0.075
 FINE_SHARE = 0.16
-MARGIN = 1.04
+PRIOR_SLACK = 0.3
+SLACK = 0.03
+SLACK_PS = 4e-12
+
+# A code change timed on the ring's edges must reach the fine legs after the last fine stage of the old
+# cycle has switched and before the next measured cycle enters the fine line. That gap is the coarse part
+# of the loop, which the launch delay bounds: a change less than CODE_DELAY before a rising edge of out is
+# too late, and one more than the launch delay less GUARD before it is too early.
+GUARD = 10e-12
+GAP_MIN = 20e-12
 
 # Band overlap at boundary b/b+1 is T(b, 120) - T(b + 1, 0) as a share of T(b, 120) - T(b, 0), the
 # fine span of the lower band. Every boundary is measured. Bands 1 to 31 run in a few transients, each
-# band started from a stopped ring at fine 0 and then moved to fine 120 while it runs, one measured
-# cycle a code. The first cycle after a restart needs no settle cycle, because every node of the loop
-# starts from rest.
+# band launched from a stopped ring at fine 0 and then moved to fine 120 in the coarse part of its first
+# cycle, one measured cycle a code. The first cycle after a launch needs no settle cycle, because every
+# node of the loop starts from rest.
 BANDS = 32
 BAND_RUNS = 4
 STOP_MARGIN = 30e-12
+LDO_STATE_ERROR = 0.05
+
+# Band 0 in four 0.5 ps transients, each from its own launch so that a timed change never rests on more
+# than a few predicted periods. Neighbouring runs share one code, so every fine step compares two codes
+# of one run.
+SWEEPS = [list(range(0, 6)), list(range(5, 11)), list(range(10, 16)), [15 * k for k in range(1, 9)] + ["repeat"]]
+FILL_LEGS = list(range(16)) + [15 * k for k in range(2, 9)]
+
 
 def clock_pin_load():
     """Gate fins on the clock pins of the blocks that out drives, as dummy gates on out."""
@@ -60,8 +77,15 @@ def clock_pin_load():
     return "\n".join(lines)
 
 
-def ldo_state(name, load_ma):
-    """Operating point of the LDO alone at a DC load, used as the start of a DCO run."""
+def ldo_state(name, load_ma, seed=None):
+    """Operating point of the LDO alone at a DC load, used as the start of a DCO run.
+
+    A seed (an earlier state) goes in as .nodeset. Without it the regulator can settle in a second DC
+    state near 0.26 V at ff under 0.4 mA, which is no state it reaches while running, so a state far
+    from vref fails here instead of in a ring that then never starts."""
+    nodeset = ""
+    if seed:
+        nodeset = ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in seed.items()) + "\n"
     deck = sr.header() + f"""
 Vdd vdd 0 {{vdd}}
 Vref vref_s 0 {{vref}}
@@ -69,7 +93,7 @@ Rref vref_s vref {{10k*rscale}}
 Ven en 0 {{vdd}}
 Xldo vdd 0 vref en vdco ldo
 Iload vdco 0 {load_ma:.6g}m
-.control
+{nodeset}.control
 op
 print all > {name}.txt
 quit
@@ -81,6 +105,10 @@ quit
     state = {node: float(value) for node, value in values.items() if node.startswith("xldo.") or node == "vdco"}
     if "vdco" not in state:
         raise sr.SimulationError("LDO operating point has no vdco")
+    error = state["vdco"] - sr.corner()["vref"]
+    if abs(error) > LDO_STATE_ERROR:
+        raise sr.SimulationError(f"{name}: LDO operating point at {state['vdco']:.4f} V, {error * 1e3:.0f} mV from "
+                                 f"vref at {load_ma:.3f} mA, not the regulating state")
     return state
 
 
@@ -100,31 +128,91 @@ def pwl(points, scale="vdd"):
     return " ".join(f"{t:.12g} {{{v}*{scale}}}" for t, v in out)
 
 
+class Shape:
+    """Period and launch delay against code, on straight lines through measured points."""
+
+    def __init__(self, period_00, period_0f, period_310, launch_0, launch_31):
+        self.period_00, self.period_0f, self.period_310 = period_00, period_0f, period_310
+        self.launch_0, self.launch_31 = launch_0, launch_31
+        if not (0 < period_00 < period_0f and period_00 < period_310 and 0 < launch_0 <= launch_31):
+            raise sr.SimulationError(f"ring shape out of order: {self}")
+
+    @classmethod
+    def prior(cls, period_00):
+        """The shape a ring of this period is expected to have, for the probe alone."""
+        period_310 = period_00 * (1 + BAND_SHARE * (BANDS - 1))
+        return cls(period_00, period_00 * (1 + FINE_SHARE), period_310, 0.5 * period_00, 0.5 * period_310)
+
+    def period(self, band, legs):
+        return (self.period_00 + (self.period_310 - self.period_00) * band / (BANDS - 1)
+                + (self.period_0f - self.period_00) * legs / 120)
+
+    def launch(self, band):
+        return self.launch_0 + (self.launch_31 - self.launch_0) * band / (BANDS - 1)
+
+    def __str__(self):
+        return (f"T(0, 0) {self.period_00 * 1e12:.1f} ps, T(0, 120) {self.period_0f * 1e12:.1f} ps, "
+                f"T(31, 0) {self.period_310 * 1e12:.1f} ps, launch {self.launch_0 * 1e12:.1f} to "
+                f"{self.launch_31 * 1e12:.1f} ps")
+
+
 class Schedule:
     """Codes, enable and stand-in load of one transient, with the windows to measure."""
 
-    def __init__(self, period_00, cycles=2):
-        self.period_00 = period_00
+    def __init__(self, shape, cycles=1, slack=SLACK):
+        self.shape = shape
         self.cycles = cycles
+        self.slack = slack
         self.time = START
         self.steps = [(0.0, 0, 0, 0, 0.0)]
         self.windows = []
+        self.rise = None
 
     def bound(self, band, legs):
-        return self.period_00 * (1 + BAND_SHARE * band + FINE_SHARE * legs / 120) * MARGIN
+        return self.shape.period(band, legs) * (1 + self.slack) + SLACK_PS
 
-    def hold(self, band, legs, load_ma=0.0, extra=0.0, label=None, launch=False):
-        """Run at one code for a settle cycle and the measured cycles (more if the ring is faster).
+    def hold(self, band, legs, load_ma=0.0, extra=0.0, label=None, launch=False, settle=0):
+        """Run at one code for the measured cycles, more if the ring is faster.
 
-        A launch from a stopped ring needs no settle cycle, only the half loop from the enable gate to
-        the tap mux before the first measured edge."""
+        After a running change the phase is unknown, so the window holds a settle cycle too. A launch from
+        a stopped ring needs none, only the launch delay to the first measured edge, and leaves the phase
+        known for a timed change. settle skips that many cycles after a launch."""
         if not self.steps or self.steps[-1][1:4] != (band, legs, 1):
             self.steps.append((self.time, band, legs, 1, load_ma))
-        start = self.time
-        lead = (0.5 * self.bound(band, legs) if launch else self.bound(band, legs)) + CODE_DELAY
+        start = self.time + extra
+        period = self.shape.period(band, legs)
+        if launch:
+            self.rise = start + self.shape.launch(band) + (settle + self.cycles) * period
+            lead = self.shape.launch(band) * (1 + self.slack) + SLACK_PS + settle * self.bound(band, legs)
+            opens = start + (self.shape.launch(band) + (settle - 0.5) * period if settle else 0.0)
+        else:
+            self.rise = None
+            lead = self.bound(band, legs) + CODE_DELAY
+            opens = start + CODE_DELAY
         self.time += self.cycles * self.bound(band, legs) + lead + extra
-        self.windows.append({"label": label or (band, legs), "start": start + extra + (0.0 if launch else CODE_DELAY),
-                             "end": self.time, "edges": self.cycles + 1})
+        self.windows.append({"label": label or (band, legs), "start": opens, "end": self.time,
+                             "edges": self.cycles + 1})
+
+    def follow(self, band, legs, label=None):
+        """Change the code in the coarse part of the cycle that ends at the predicted rise, and measure from
+        that rise on. The window records the gap, so the measurement can prove the change fell in it."""
+        if self.rise is None:
+            raise sr.SimulationError(f"code {band}, {legs}: a timed change needs a known phase")
+        last_band = self.steps[-1][1]
+        early, late = self.shape.launch(last_band) - GUARD, CODE_DELAY
+        if early - late < GAP_MIN:
+            raise sr.SimulationError(f"band {last_band} leaves {(early - late) * 1e12:.0f} ps for a timed change")
+        change = self.rise - 0.5 * (early + late)
+        if change <= self.steps[-1][0] + EDGE:
+            raise sr.SimulationError(f"timed change to {band}, {legs} comes before the last one")
+        self.windows[-1]["end"] = change + early
+        self.steps.append((change, band, legs, 1, 0.0))
+        period = self.shape.period(band, legs)
+        self.rise += self.cycles * period
+        # The window closes no sooner than the phase error that the gap accepts.
+        self.time = self.rise + 0.5 * (early - late) + self.cycles * period * self.slack + SLACK_PS
+        self.windows.append({"label": label or (band, legs), "start": change, "end": self.time,
+                             "edges": self.cycles + 1, "gap": (late, early)})
 
     def stop(self, band, load_ma):
         """Stop the ring, change to the band's fine 0 once the enable gate holds, and restart when the
@@ -133,6 +221,7 @@ class Schedule:
         The last edge launched by the stop runs through the new tap, mux and fine line and dies at the
         enable gate, so half a bound of the new code covers it and any glitch of the select change."""
         _, last_band, last_legs, _, _ = self.steps[-1]
+        self.rise = None
         self.steps.append((self.time, last_band, last_legs, 0, load_ma))
         self.time += STOP_MARGIN
         self.steps.append((self.time, band, 0, 0, load_ma))
@@ -174,24 +263,22 @@ def ring_deck(name, schedule, state=None, supply=None, step=STEP):
                  + " bb_now prop_en out vdco 0 dco")
     lines.append(clock_pin_load())
 
-    # The stopped state goes in as .ic. On the LDO the run starts from an operating point with those
-    # nodes held, because a start from uic kicks vdco by 2 mV and the LDO takes tens of ns to recover.
+    # The stopped state goes in as .ic, and every run starts from an operating point with those nodes
+    # held. On the LDO a start from uic kicks vdco by 2 mV and the LDO takes tens of ns to recover, and on
+    # a bench supply it leaves the mux and output nodes at zero, which sends a false edge at the launch.
     # rshunt gives the dummy gates' internal nodes a DC path, without which that operating point fails.
     ic = [f"v({node})={value:.6g}" for node, value in (state or {}).items()]
     ic += [f"v(xdco.x{k})={rail:.6g}" for k in range(33)]
     ic += [f"v(xdco.t{k})=0" for k in range(32)]
     ic += [f"v(xdco.n{i})={rail if i % 2 == 0 else 0:.6g}" for i in range(9)]
-    if supply is not None:
-        ic.append(f"v(vdco)={rail:.6g}")
     lines.append(".ic " + " ".join(ic))
-    start = " uic" if supply is not None else ""
     # itl4 lets a step through the many simultaneous code edges converge before the step is cut.
     # KLU and the short .save cut CPU time and leave every time point where it was (edges move by
     # about 1 fs). Looser vntol and abstol would move them, which the 1 ps runs can't take.
-    lines.append(".options method=trap itl4=100 klu" + ("" if start else " rshunt=1e12"))
+    lines.append(".options method=trap itl4=100 klu rshunt=1e12")
     source = "vdd" if supply is None else "vdco"
     lines.append(f".save v(out) v(vdco) {source}#branch")
-    lines.append(f".control\ntran {step} {schedule.time:.6g} 0 {step}{start}\n"
+    lines.append(f".control\ntran {step} {schedule.time:.6g} 0 {step}\n"
                  f"wrdata {name}.dat v(out) v(vdco) i({source})\nquit\n.endc")
     sr.run("\n".join(lines), name)
     t, (out, vdco, current) = sr.read_wrdata(sr.workdir() / f"{name}.dat", 3)
@@ -199,7 +286,7 @@ def ring_deck(name, schedule, state=None, supply=None, step=STEP):
 
 
 def measure(schedule, t, out, vdco):
-    """Mean period, cycle count and mean vdco of each window, after its settle cycle."""
+    """Mean period, cycle count and mean vdco of each window, from its first rising edge on."""
     rises = sr.crossings(t, out, 0.5 * float(np.median(vdco)), rising=True)
     results = []
     for window in schedule.windows:
@@ -207,9 +294,16 @@ def measure(schedule, t, out, vdco):
         if len(inside) < window["edges"]:
             raise sr.SimulationError(f"window {window['label']} from {window['start'] * 1e12:.0f} ps holds "
                                      f"{len(inside)} edges, fewer than the {window['edges']} it was sized for")
+        if "gap" in window:
+            lead = inside[0] - window["start"]
+            late, early = window["gap"]
+            if not late <= lead <= early:
+                raise sr.SimulationError(f"timed change to {window['label']} came {lead * 1e12:.1f} ps before its "
+                                         f"edge, outside {late * 1e12:.0f} to {early * 1e12:.0f} ps")
         mask = (t >= inside[0]) & (t <= inside[-1])
         results.append({"label": window["label"], "period": (inside[-1] - inside[0]) / (len(inside) - 1),
-                        "cycles": len(inside) - 1, "vdco": float(np.mean(vdco[mask]))})
+                        "cycles": len(inside) - 1, "vdco": float(np.mean(vdco[mask])),
+                        "first": float(inside[0]), "last": float(inside[-1])})
     return results
 
 
@@ -218,33 +312,33 @@ def main():
     workers = ThreadPoolExecutor(max_workers=2)
 
     nominal = ldo_state("ldo_nominal", 1.0)
-    period_00, ring_ma = probe_ring(nominal["vdco"])
+    shape, ring_ma = probe_ring(nominal["vdco"])
+    print(f"probe: {shape}, ring {ring_ma:.3f} mA", file=sys.stderr)
 
-    def sweep(name, codes, repeat=False):
-        """Band 0 through the given leg counts in one transient, then optionally the first code again."""
-        state = ldo_state(f"ldo_{name}", ring_ma)
-        schedule = Schedule(period_00, cycles=1)
-        schedule.steps = [(0.0, 0, codes[0], 0, ring_ma)]
-        schedule.hold(0, codes[0], extra=schedule.bound(0, codes[0]))
-        for legs in codes[1:]:
-            schedule.hold(0, legs)
-        if repeat:
-            schedule.hold(0, 0, label="repeat")
-        t, out, vdco, _ = ring_deck(name, schedule, state=state, step=FINE_STEP)
-        return measure(schedule, t, out, vdco)
-
-    # The band 0 sweep is split in two transients that run side by side. Leg count 11 is measured in
-    # both, so every fine step still compares two codes of one run.
-    jobs = [workers.submit(sweep, "sweep_low", list(range(12))),
-            workers.submit(sweep, "sweep_high", list(range(11, 16)) + [15 * k for k in range(2, 9)], True)]
-    jobs += [workers.submit(band_run, f"bands{k}", group, period_00, ring_ma)
-             for k, group in enumerate(band_groups(period_00, BAND_RUNS))]
-    low, high = jobs[0].result(), jobs[1].result()
-    ends = [window for job in jobs[2:] for window in job.result()]
+    jobs = [workers.submit(sweep, f"sweep{k}", codes, shape, ring_ma, nominal) for k, codes in enumerate(SWEEPS)]
+    jobs += [workers.submit(band_run, f"bands{k}", group, shape, ring_ma, nominal)
+             for k, group in enumerate(band_groups(shape, BAND_RUNS))]
+    band0 = {f"sweep{k}": job.result() for k, job in enumerate(jobs[:len(SWEEPS)])}
+    ends = [window for job in jobs[len(SWEEPS):] for window in job.result()]
     workers.shutdown()
-    band0 = {"low": low, "high": high}
 
-    report_figures(corner, band0, ends, period_00, ring_ma)
+    report_figures(corner, band0, ends, shape, ring_ma)
+
+
+def sweep(name, codes, shape, ring_ma, nominal):
+    """Band 0 through the given leg counts in one transient, each code changed on the ring's edges."""
+    state = ldo_state(f"ldo_{name}", ring_ma, nominal)
+    schedule = Schedule(shape)
+    schedule.steps = [(0.0, 0, codes[0], 0, ring_ma)]
+    # The first cycle after a launch runs about 0.9 ps short at band 0 (tt), so each run skips it.
+    schedule.hold(0, codes[0], launch=True, settle=1)
+    for legs in codes[1:]:
+        if legs == "repeat":
+            schedule.follow(0, 0, label="repeat")
+        else:
+            schedule.follow(0, legs)
+    t, out, vdco, _ = ring_deck(name, schedule, state=state, step=FINE_STEP)
+    return measure(schedule, t, out, vdco)
 
 
 def ring_load(ring_ma, band):
@@ -252,37 +346,36 @@ def ring_load(ring_ma, band):
     return ring_ma / (1 + 0.0619 * band)
 
 
-def band_groups(period_00, count):
+def band_groups(shape, count):
     """Bands 1 to 31 in consecutive groups of about equal ring time."""
-    schedule = Schedule(period_00, cycles=1)
-    cost = [schedule.bound(band, 0) + schedule.bound(band, 120) for band in range(1, BANDS)]
+    cost = [shape.period(band, 0) * 2 + shape.period(band, 120) for band in range(1, BANDS)]
     edges = np.searchsorted(np.cumsum(cost), np.sum(cost) * np.arange(1, count) / count)
     return [group.tolist() for group in np.split(np.arange(1, BANDS), edges + 1) if group.size]
 
 
-def band_run(name, bands, period_00, ring_ma):
+def band_run(name, bands, shape, ring_ma, nominal):
     """Both fine ends of each band, every band launched from a stopped ring, in one transient.
 
     The LDO starts at the group's mean load and a bench current stands in for the ring while it is
     stopped, so vdco stays near the level each band runs at."""
     load = {band: ring_load(ring_ma, band) for band in bands}
-    state = ldo_state(f"ldo_{name}", float(np.mean(list(load.values()))))
-    schedule = Schedule(period_00, cycles=1)
+    state = ldo_state(f"ldo_{name}", float(np.mean(list(load.values()))), nominal)
+    schedule = Schedule(shape)
     schedule.steps = [(0.0, bands[0], 0, 0, load[bands[0]])]
     for k, band in enumerate(bands):
         if k:
             schedule.stop(band, load[band])
         schedule.hold(band, 0, launch=True)
-        schedule.hold(band, 120)
+        schedule.follow(band, 120)
     t, out, vdco, _ = ring_deck(name, schedule, state=state)
     return measure(schedule, t, out, vdco)
 
 
-def supply_slope(period_00, level):
+def supply_slope(shape, level):
     """Period against vdco on a bench supply stepped 10 mV either side, near the 3.0 GHz codes."""
-    band = int(round((1 / 3.0e9 / period_00 - 1 - 0.133 * 0.5) / 0.0619))
+    band = int(round((1 / 3.0e9 - shape.period(0, 60)) / (shape.period(1, 0) - shape.period(0, 0))))
     band = min(31, max(0, band))
-    schedule = Schedule(period_00, cycles=1)
+    schedule = Schedule(shape)
     levels = [level, level + 0.01, level - 0.01]
     supply = [(0.0, level)]
     schedule.steps = [(0.0, band, 60, 0, 0.0)]
@@ -299,35 +392,72 @@ def supply_slope(period_00, level):
 def slope_main():
     """The supply slope alone, which no row reads, so sign-off leaves it to make dco-slope."""
     nominal = ldo_state("ldo_nominal", 1.0)
-    period_00, _ = probe_ring(nominal["vdco"])
-    slope = supply_slope(period_00, nominal["vdco"])
+    shape, _ = probe_ring(nominal["vdco"])
+    slope = supply_slope(shape, nominal["vdco"])
     (sr.workdir() / "dco_slope.json").write_text(json.dumps({"corner": sr.corner()["name"], **slope}, indent=1))
     sr.report(dT_dvdco_ps_per_mv=slope["ps_per_mv"])
 
 
 def probe_ring(level):
-    """Period and supply current of the ring at band 0, fine 0 on a bench supply at the LDO's level.
-    The period sizes the windows and the current sets the LDO's start, so the regulated runs begin
-    without a load step."""
+    """Ring shape and supply current on a bench supply at the LDO's level, with this corner's wire load.
+
+    Band 0 runs at fine 0 and 120, then band 31 at fine 0 after a stop, and both launches give their delay
+    to the first edge. The shape sizes every later window and the current sets the LDO's start, so the
+    regulated runs begin without a load step."""
     guess = {"tt": 235e-12, "ss": 300e-12, "ff": 215e-12}.get(sr.corner()["name"], 300e-12)
-    schedule = Schedule(guess * 1.25)
-    schedule.hold(0, 0, extra=schedule.bound(0, 0))
-    t, out, _, current = ring_deck("probe", schedule, supply=[(0.0, level)])
-    rises = sr.crossings(t, out, 0.5 * level, rising=True)
-    if len(rises) < 4:
-        raise sr.SimulationError(f"probe run gave only {len(rises)} rising edges")
-    mask = (t >= rises[-3]) & (t <= rises[-1])
+    schedule = Schedule(Shape.prior(guess), cycles=2, slack=PRIOR_SLACK)
+    schedule.hold(0, 0, launch=True)
+    schedule.cycles = 1
+    schedule.hold(0, 120)
+    schedule.stop(BANDS - 1, 0.0)
+    schedule.hold(BANDS - 1, 0, launch=True)
+    t, out, vdco, current = ring_deck("probe", schedule, supply=[(0.0, level)])
+    found = measure(schedule, t, out, vdco)
+    launches = [step[0] for step, last in zip(schedule.steps[1:], schedule.steps) if step[3] and not last[3]]
+    shape = Shape(found[0]["period"], found[1]["period"], found[2]["period"],
+                  found[0]["first"] - launches[0], found[2]["first"] - launches[1])
+
+    mask = (t >= found[0]["first"]) & (t <= found[0]["last"])
     if mask.sum() < 20:
-        raise sr.SimulationError("probe current has too few points in its last two cycles")
+        raise sr.SimulationError("probe current has too few points in its first window")
     span, level_current = t[mask], current[mask]
     charge = np.sum(0.5 * (level_current[1:] + level_current[:-1]) * np.diff(span))
-    average = float(charge / (span[-1] - span[0]))
-    return (rises[-1] - rises[-3]) / 2, average * 1e3
+    return shape, float(charge / (span[-1] - span[0])) * 1e3
 
 
-def band_table(band0, ends):
+def fine_curve(band0):
+    """Band 0 period at each leg count, the fine steps a leg, the repeat and the codes shared by two runs.
+
+    band0 holds the sweep runs in order of their codes. A step compares two neighbouring codes of one run,
+    and a code measured in two runs keeps the first run's period."""
+    periods, steps, links, repeat = {}, [], {}, None
+    for run, windows in band0.items():
+        found = [w for w in windows if w["label"] != "repeat"]
+        for window in windows:
+            if window["label"] == "repeat":
+                repeat = window["period"]
+        for before, after in zip(found, found[1:]):
+            legs = after["label"][1] - before["label"][1]
+            if not legs > 0:
+                raise sr.SimulationError(f"{run}: codes {before['label']} and {after['label']} are not in order")
+            steps.append((after["period"] - before["period"]) / legs)
+        for window in found:
+            band, legs = window["label"]
+            if band != 0:
+                raise sr.SimulationError(f"{run}: window {window['label']} is not in band 0")
+            if legs in periods:
+                links[legs] = window["period"] - periods[legs]
+            else:
+                periods[legs] = window["period"]
+    missing = [legs for legs in FILL_LEGS if legs not in periods]
+    if missing or repeat is None:
+        raise sr.SimulationError(f"band 0 sweep lacks leg counts {missing}" + ("" if repeat else " and the repeat"))
+    return periods, np.array(steps), links, repeat - periods[0]
+
+
+def band_table(periods, ends):
     """Period at fine 0 and 120 of every band measured, None for an end not measured."""
-    table = {0: [band0["low"][0]["period"], band0["high"][11]["period"]]}
+    table = {0: [periods[0], periods[120]]}
     for window in ends:
         band, legs = window["label"]
         if legs not in (0, 120) or band == 0:
@@ -373,22 +503,23 @@ def span_to_step(table, boundaries):
             "step_bands": [wide, wide + 1], "step_ps": steps[wide] * 1e12}
 
 
-def report_figures(corner, band0, ends, period_00, ring_ma):
-    first = [w["period"] for w in band0["low"]]
-    second = [w["period"] for w in band0["high"]]
-    steps_ps = np.concatenate((np.diff(first), np.diff(second[:5]), np.diff(second[4:12]) / 15)) * 1e12
-    repeat_ps = (second[12] - first[0]) * 1e12
-    periods = first + second[1:]
+def report_figures(corner, band0, ends, shape, ring_ma):
+    periods, steps, links, repeat = fine_curve(band0)
+    steps_ps = steps * 1e12
+    repeat_ps = repeat * 1e12
 
-    table = band_table(band0, ends)
+    table = band_table(periods, ends)
     boundaries = list(range(BANDS - 1))
     overlaps = band_overlaps(table, boundaries)
     worst = min(overlaps, key=overlaps.get)
     ratio = span_to_step(table, boundaries)
 
-    fit = fit_summary(corner, table, periods, steps_ps)
-    fit.update({"probe_period_ps": period_00 * 1e12, "probe_ring_ma": ring_ma, "repeat_ps": repeat_ps,
-                "legs11_runs_ps": (second[0] - first[11]) * 1e12,
+    fit = fit_summary(corner, table, [periods[legs] for legs in FILL_LEGS], steps_ps)
+    fit.update({"probe_period_ps": shape.period_00 * 1e12, "probe_period_0_120_ps": shape.period_0f * 1e12,
+                "probe_period_31_0_ps": shape.period_310 * 1e12,
+                "probe_launch_ps": [shape.launch_0 * 1e12, shape.launch_31 * 1e12],
+                "probe_ring_ma": ring_ma, "repeat_ps": repeat_ps,
+                "shared_codes_ps": {str(legs): gap * 1e12 for legs, gap in links.items()},
                 "band_overlap_pct": {f"{b}/{b + 1}": {"level": join_level(b), "pct": overlaps[b]} for b in overlaps},
                 "band_overlap_min": {"bands": [worst, worst + 1], "pct": overlaps[worst]},
                 "fine_span_to_band_step": ratio,
@@ -410,8 +541,8 @@ def fit_summary(corner, table, periods, steps_ps):
     bands = np.array(sorted(table))
     low = np.array([table[b][0] for b in bands])
     high = np.array([table[b][1] for b in bands])
-    fill_legs = np.array(list(range(16)) + [15 * k for k in range(2, 9)])
-    fill_periods = np.array(periods[:23])
+    fill_legs = np.array(FILL_LEGS)
+    fill_periods = np.array(periods)
     shape = (fill_periods - fill_periods[0]) / (fill_periods[-1] - fill_periods[0])
 
     def period(band, legs):

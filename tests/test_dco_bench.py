@@ -24,12 +24,17 @@ def band_windows(case):
 
 
 def band0_sweep(gain_ps=32 / 120):
-    """Band 0 sweep windows of a fine line that is exactly linear, from 224 ps at fine 0."""
-    def window(legs):
-        return {"label": legs, "period": (224 + gain_ps * legs) * PS, "cycles": 1, "vdco": 0.6}
-    low = [window(legs) for legs in range(12)]
-    high = [window(legs) for legs in list(range(11, 16)) + [15 * k for k in range(2, 9)] + [0]]
-    return {"low": low, "high": high}
+    """Band 0 sweep runs of a fine line that is exactly linear, from 224 ps at fine 0."""
+    def window(legs, label=None):
+        return {"label": label or (0, legs), "period": (224 + gain_ps * legs) * PS, "cycles": 1, "vdco": 0.6}
+    runs = {}
+    for k, codes in enumerate(dco.SWEEPS):
+        runs[f"sweep{k}"] = [window(0, "repeat") if legs == "repeat" else window(legs) for legs in codes]
+    return runs
+
+
+def tt_shape():
+    return dco.Shape(224 * PS, 256 * PS, 720 * PS, 95 * PS, 310 * PS)
 
 
 def ring_wave(rises, high=100 * PS, ramp=20 * PS, step=1 * PS, swing=0.6):
@@ -43,7 +48,7 @@ def ring_wave(rises, high=100 * PS, ramp=20 * PS, step=1 * PS, swing=0.6):
 
 
 def two_code_schedule():
-    schedule = dco.Schedule(240 * PS)
+    schedule = dco.Schedule(dco.Shape(240 * PS, 272 * PS, 720 * PS, 100 * PS, 300 * PS), cycles=2)
     schedule.hold(0, 0, extra=schedule.bound(0, 0))
     schedule.hold(0, 120)
     return schedule
@@ -56,6 +61,25 @@ def two_code_rises(schedule, first=240 * PS, second=272 * PS, end=None):
     while rises[-1] < (end or schedule.time):
         rises.append(rises[-1] + (first if rises[-1] < change else second))
     return np.array(rises[:-1])
+
+
+def timed_schedule():
+    """Band 4 launched at fine 0 and changed to fine 120 on its edges."""
+    schedule = dco.Schedule(tt_shape())
+    schedule.steps = [(0.0, 4, 0, 0, 0.5)]
+    schedule.hold(4, 0, launch=True)
+    schedule.follow(4, 120)
+    return schedule
+
+
+def timed_rises(schedule, shift=0.0, launch=None):
+    """Rising edges of an ideal ring that follows the schedule's codes, the second code from its own edge."""
+    shape = schedule.shape
+    first = dco.START + (launch or shape.launch(4))
+    rises = [first, first + shape.period(4, 0) + shift]
+    while rises[-1] < schedule.time + 300 * PS:
+        rises.append(rises[-1] + shape.period(4, 120))
+    return np.array(rises)
 
 
 # window measurement
@@ -86,29 +110,117 @@ def test_measure_refuses_a_flat_output():
         dco.measure(schedule, t, np.zeros(t.size), np.full(t.size, 0.6))
 
 
-# launch and stop
+def test_a_timed_change_gives_one_clean_cycle_a_code():
+    schedule = timed_schedule()
+    t, out, vdco = ring_wave(timed_rises(schedule), high=80 * PS)
+    found = dco.measure(schedule, t, out, vdco)
+    assert [w["label"] for w in found] == [(4, 0), (4, 120)]
+    assert found[0]["period"] == pytest.approx(tt_shape().period(4, 0), abs=0.01 * PS)
+    assert found[1]["period"] == pytest.approx(tt_shape().period(4, 120), abs=0.01 * PS)
+    assert [w["cycles"] for w in found] == [1, 1]
+    assert found[0]["first"] == pytest.approx(dco.START + tt_shape().launch(4), abs=0.01 * PS)
 
-def test_a_launch_window_opens_at_the_restart_and_lasts_a_half_and_a_full_bound():
-    schedule = dco.Schedule(240 * PS, cycles=1)
+
+@pytest.mark.parametrize("shift, match", [(-45 * PS, "came 31.4 ps before its edge"), (40 * PS, "fewer than")])
+def test_a_timed_change_outside_the_coarse_gap_fails(shift, match):
+    schedule = timed_schedule()
+    t, out, vdco = ring_wave(timed_rises(schedule, shift=shift), high=80 * PS)
+    with pytest.raises(SimulationError, match=match):
+        dco.measure(schedule, t, out, vdco)
+
+
+def test_a_ring_that_launches_late_fails_instead_of_measuring_a_mixed_cycle():
+    schedule = timed_schedule()
+    t, out, vdco = ring_wave(timed_rises(schedule, launch=tt_shape().launch(4) + 45 * PS), high=80 * PS)
+    with pytest.raises(SimulationError):
+        dco.measure(schedule, t, out, vdco)
+
+
+# ring shape
+
+def test_shape_of_known_points():
+    shape = tt_shape()
+    assert shape.period(0, 0) == pytest.approx(224 * PS)
+    assert shape.period(31, 0) == pytest.approx(720 * PS)
+    assert shape.period(10, 60) == pytest.approx((224 + 160 + 16) * PS)
+    assert shape.launch(0) == pytest.approx(95 * PS)
+    assert shape.launch(31) == pytest.approx(310 * PS)
+    assert shape.launch(31) - shape.launch(0) > 0
+
+
+@pytest.mark.parametrize("points", [(224, 220, 720, 95, 310), (224, 256, 200, 95, 310), (224, 256, 720, 310, 95),
+                                    (224, 256, 720, 0, 310)])
+def test_shape_refuses_points_out_of_order(points):
+    with pytest.raises(SimulationError, match="out of order"):
+        dco.Shape(*[value * PS for value in points])
+
+
+def test_prior_shape_is_wider_than_the_ring_it_sizes():
+    prior = dco.Shape.prior(224 * PS)
+    assert prior.period(31, 120) > tt_shape().period(31, 120)
+    assert prior.launch(0) == pytest.approx(112 * PS)
+
+
+# schedule
+
+def test_a_launch_window_opens_at_the_restart_and_lasts_the_launch_delay_and_a_bound():
+    schedule = dco.Schedule(tt_shape())
     schedule.steps = [(0.0, 5, 0, 0, 0.2)]
     schedule.hold(5, 0, launch=True)
     window = schedule.windows[0]
     assert window["start"] == pytest.approx(dco.START)
-    assert schedule.time - dco.START == pytest.approx(1.5 * schedule.bound(5, 0) + dco.CODE_DELAY)
+    shape = tt_shape()
+    lead = shape.launch(5) * (1 + dco.SLACK) + dco.SLACK_PS
+    assert schedule.time - dco.START == pytest.approx(lead + schedule.bound(5, 0))
+    assert schedule.rise == pytest.approx(dco.START + shape.launch(5) + shape.period(5, 0))
     assert schedule.steps[-1] == (dco.START, 5, 0, 1, 0.0)
 
 
 def test_a_running_change_skips_the_code_delay_and_a_settle_cycle():
-    schedule = dco.Schedule(240 * PS, cycles=1)
+    schedule = dco.Schedule(tt_shape())
     schedule.hold(5, 0, launch=True)
     began = schedule.time
     schedule.hold(5, 120)
     assert schedule.windows[1]["start"] == pytest.approx(began + dco.CODE_DELAY)
     assert schedule.time - began == pytest.approx(2 * schedule.bound(5, 120) + dco.CODE_DELAY)
+    assert schedule.rise is None
+
+
+def test_a_timed_change_lands_in_the_middle_of_the_coarse_gap():
+    schedule = timed_schedule()
+    shape = tt_shape()
+    rise = dco.START + shape.launch(4) + shape.period(4, 0)
+    early = shape.launch(4) - dco.GUARD
+    change = rise - 0.5 * (early + dco.CODE_DELAY)
+    assert schedule.steps[-1] == (pytest.approx(change), 4, 120, 1, 0.0)
+    assert schedule.windows[0]["end"] == pytest.approx(change + early)
+    assert schedule.windows[1]["start"] == pytest.approx(change)
+    assert schedule.windows[1]["gap"] == (dco.CODE_DELAY, pytest.approx(early))
+    assert schedule.rise == pytest.approx(rise + shape.period(4, 120))
+    slack = shape.period(4, 120) * dco.SLACK + dco.SLACK_PS
+    assert schedule.time == pytest.approx(schedule.rise + 0.5 * (early - dco.CODE_DELAY) + slack)
+
+
+def test_a_timed_change_needs_a_known_phase():
+    schedule = dco.Schedule(tt_shape())
+    schedule.hold(4, 0, launch=True)
+    schedule.hold(4, 60)
+    with pytest.raises(SimulationError, match="known phase"):
+        schedule.follow(4, 120)
+    schedule.stop(5, 0.3)
+    with pytest.raises(SimulationError, match="known phase"):
+        schedule.follow(5, 120)
+
+
+def test_a_timed_change_refuses_a_gap_too_short():
+    schedule = dco.Schedule(dco.Shape(224 * PS, 256 * PS, 720 * PS, 60 * PS, 310 * PS))
+    schedule.hold(0, 0, launch=True)
+    with pytest.raises(SimulationError, match="leaves 10 ps"):
+        schedule.follow(0, 1)
 
 
 def test_a_stop_holds_the_ring_while_the_band_changes():
-    schedule = dco.Schedule(240 * PS, cycles=1)
+    schedule = dco.Schedule(tt_shape())
     schedule.hold(5, 120, launch=True)
     stopped = schedule.time
     schedule.stop(6, 0.3)
@@ -120,7 +232,7 @@ def test_a_stop_holds_the_ring_while_the_band_changes():
 
 
 def test_band_groups_cover_every_band_once_in_order():
-    groups = dco.band_groups(240 * PS, dco.BAND_RUNS)
+    groups = dco.band_groups(tt_shape(), dco.BAND_RUNS)
     assert len(groups) == dco.BAND_RUNS
     assert [band for group in groups for band in group] == list(range(1, 32))
     assert len(groups[0]) > len(groups[-1])
@@ -129,7 +241,7 @@ def test_band_groups_cover_every_band_once_in_order():
 # overlap
 
 def full_table(case="band_ends.json"):
-    return dco.band_table(band0_sweep(), band_windows(case))
+    return dco.band_table(dco.fine_curve(band0_sweep())[0], band_windows(case))
 
 
 def test_overlaps_of_a_known_table():
@@ -161,7 +273,7 @@ def test_band_table_refuses_a_window_that_is_not_a_band_end():
 def test_band_table_refuses_a_band_end_measured_twice():
     windows = band_windows("band_ends.json")
     with pytest.raises(SimulationError, match="twice"):
-        dco.band_table(band0_sweep(), windows + windows[:1])
+        dco.band_table(dco.fine_curve(band0_sweep())[0], windows + windows[:1])
 
 
 def test_overlap_refuses_a_band_without_fine_range():
@@ -207,7 +319,7 @@ def test_report_names_the_least_overlap_wherever_it_is(monkeypatch, tmp_path, ca
     for window in windows:
         if window["label"][0] > weak:
             window["period"] += 8 * PS
-    dco.report_figures("tt", band0_sweep(), windows, 224 * PS, 0.5)
+    dco.report_figures("tt", band0_sweep(), windows, tt_shape(), 0.5)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert int(figures["band_overlap_min_band"]) == weak
     assert float(figures["band_overlap_pct"]) == pytest.approx(25.0, abs=1e-4)
@@ -216,7 +328,7 @@ def test_report_names_the_least_overlap_wherever_it_is(monkeypatch, tmp_path, ca
 
 def test_report_names_the_least_overlap_and_keeps_every_boundary(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(spicerun, "workdir", lambda: tmp_path)
-    dco.report_figures("tt", band0_sweep(), band_windows("band_ends.json"), 224 * PS, 0.5)
+    dco.report_figures("tt", band0_sweep(), band_windows("band_ends.json"), tt_shape(), 0.5)
 
     out = capsys.readouterr()
     figures = {name: float(value) for name, value in (line.split(" = ") for line in out.out.splitlines())}
@@ -242,13 +354,135 @@ def test_report_names_the_least_overlap_and_keeps_every_boundary(monkeypatch, tm
 def test_report_refuses_a_missing_boundary(monkeypatch, tmp_path):
     monkeypatch.setattr(spicerun, "workdir", lambda: tmp_path)
     with pytest.raises(SimulationError, match="15/16"):
-        dco.report_figures("tt", band0_sweep(), band_windows("band_ends_missing.json"), 224 * PS, 0.5)
+        dco.report_figures("tt", band0_sweep(), band_windows("band_ends_missing.json"), tt_shape(), 0.5)
 
 
 def test_report_counts_a_fine_reversal(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(spicerun, "workdir", lambda: tmp_path)
     band0 = band0_sweep()
-    band0["low"][5]["period"] = band0["low"][4]["period"] - 0.05 * PS
-    dco.report_figures("tt", band0, band_windows("band_ends.json"), 224 * PS, 0.5)
+    band0["sweep0"][5]["period"] = band0["sweep0"][4]["period"] - 0.05 * PS
+    dco.report_figures("tt", band0, band_windows("band_ends.json"), tt_shape(), 0.5)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["fine_reversals"]) == 1
+
+
+# band 0 fine curve
+
+def test_fine_curve_of_a_linear_line():
+    periods, steps, links, repeat = dco.fine_curve(band0_sweep())
+    assert sorted(periods) == dco.FILL_LEGS
+    assert periods[120] == pytest.approx((224 + 32) * PS)
+    assert len(steps) == 22
+    assert steps == pytest.approx(np.full(22, 32 / 120 * PS))
+    assert links == {5: pytest.approx(0.0), 10: pytest.approx(0.0), 15: pytest.approx(0.0)}
+    assert repeat == pytest.approx(0.0)
+
+
+def test_fine_curve_divides_a_stage_step_by_its_fifteen_legs():
+    band0 = band0_sweep()
+    for window in band0["sweep3"]:
+        if window["label"] == (0, 45):
+            window["period"] += 3 * PS
+    _, steps, _, _ = dco.fine_curve(band0)
+    assert steps[16] == pytest.approx((32 / 120 + 0.2) * PS)
+    assert steps[17] == pytest.approx((32 / 120 - 0.2) * PS)
+
+
+@pytest.mark.parametrize("run, sign", [("sweep0", -1), ("sweep1", 1)])
+def test_a_shared_code_keeps_the_first_runs_period_in_either_order(run, sign):
+    band0 = band0_sweep()
+    for window in band0[run]:
+        if window["label"] == (0, 5):
+            window["period"] += 0.3 * PS
+    periods, steps, links, _ = dco.fine_curve(band0)
+    assert links[5] == pytest.approx(sign * 0.3 * PS)
+    assert periods[5] == pytest.approx((224 + 5 * 32 / 120 + (0.3 if run == "sweep0" else 0)) * PS)
+    assert steps[4] == pytest.approx((32 / 120 + (0.3 if run == "sweep0" else -0.3)) * PS)
+
+
+def test_fine_curve_reads_the_repeat_against_fine_0():
+    band0 = band0_sweep()
+    band0["sweep3"][-1]["period"] += 0.02 * PS
+    assert dco.fine_curve(band0)[3] == pytest.approx(0.02 * PS)
+
+
+def test_fine_curve_refuses_a_missing_code_or_repeat():
+    band0 = band0_sweep()
+    band0["sweep2"] = [w for w in band0["sweep2"] if w["label"] != (0, 12)]
+    with pytest.raises(SimulationError, match=r"\[12\]"):
+        dco.fine_curve(band0)
+    band0 = band0_sweep()
+    band0["sweep3"].pop()
+    with pytest.raises(SimulationError, match="repeat"):
+        dco.fine_curve(band0)
+
+
+def test_fine_curve_refuses_codes_out_of_order_or_off_band_0():
+    band0 = band0_sweep()
+    band0["sweep1"][2], band0["sweep1"][3] = band0["sweep1"][3], band0["sweep1"][2]
+    with pytest.raises(SimulationError, match="not in order"):
+        dco.fine_curve(band0)
+    band0 = band0_sweep()
+    band0["sweep1"][2]["label"] = (1, 7)
+    with pytest.raises(SimulationError, match="not in band 0"):
+        dco.fine_curve(band0)
+
+
+# LDO start
+
+def fake_ldo(monkeypatch, tmp_path, vdco):
+    decks = []
+
+    def run(deck, name):
+        decks.append(deck)
+        lines = [f"xldo.gate = 5.1e-01", f"xldo.stage1 = 3.7e-01", "vdd = 7.0e-01"]
+        if vdco is not None:
+            lines.append(f"vdco = {vdco:.10e}")
+        (tmp_path / f"{name}.txt").write_text("\n".join(lines) + "\n")
+
+    monkeypatch.setattr(spicerun, "workdir", lambda: tmp_path)
+    monkeypatch.setattr(spicerun, "header", lambda parents=(): "* header\n")
+    monkeypatch.setattr(spicerun, "run", run)
+    return decks
+
+
+def test_ldo_state_keeps_the_regulating_state_and_seeds_from_another(monkeypatch, tmp_path):
+    decks = fake_ldo(monkeypatch, tmp_path, 0.5966)
+    state = dco.ldo_state("ldo_a", 0.4, {"vdco": 0.5965, "xldo.gate": 0.51})
+    assert state == {"xldo.gate": 0.51, "xldo.stage1": 0.37, "vdco": pytest.approx(0.5966)}
+    assert ".nodeset v(vdco)=0.5965 v(xldo.gate)=0.51" in decks[0]
+    assert "Iload vdco 0 0.4m" in decks[0]
+    dco.ldo_state("ldo_b", 1.0)
+    assert ".nodeset" not in decks[1]
+
+
+@pytest.mark.parametrize("vdco", [0.255, 0.66])
+def test_ldo_state_refuses_a_state_far_from_vref(monkeypatch, tmp_path, vdco):
+    fake_ldo(monkeypatch, tmp_path, vdco)
+    with pytest.raises(SimulationError, match="not the regulating state"):
+        dco.ldo_state("ldo_a", 0.39)
+
+
+def test_ldo_state_refuses_a_result_without_vdco(monkeypatch, tmp_path):
+    fake_ldo(monkeypatch, tmp_path, None)
+    with pytest.raises(SimulationError, match="no vdco"):
+        dco.ldo_state("ldo_a", 0.39)
+
+
+def test_a_settled_launch_skips_the_first_cycle():
+    schedule = dco.Schedule(tt_shape())
+    schedule.steps = [(0.0, 0, 5, 0, 0.8)]
+    schedule.hold(0, 5, launch=True, settle=1)
+    shape = tt_shape()
+    first = dco.START + shape.launch(0)
+    window = schedule.windows[0]
+    assert first < window["start"] < first + shape.period(0, 5)
+    assert schedule.rise == pytest.approx(first + 2 * shape.period(0, 5))
+    schedule.follow(0, 6)
+    rises = [first, first + shape.period(0, 5) - 0.9 * PS]
+    rises += [rises[-1] + shape.period(0, 5), rises[-1] + shape.period(0, 5) + shape.period(0, 6)]
+    rises += [rises[-1] + shape.period(0, 6)]
+    t, out, vdco = ring_wave(np.array(rises), high=80 * PS)
+    found = dco.measure(schedule, t, out, vdco)
+    assert found[0]["period"] == pytest.approx(shape.period(0, 5), abs=0.01 * PS)
+    assert found[1]["period"] == pytest.approx(shape.period(0, 6), abs=0.01 * PS)
