@@ -37,6 +37,7 @@ SLACK_PS = 4e-12
 # too late, and one more than the launch delay less GUARD before it is too early.
 GUARD = 10e-12
 GAP_MIN = 20e-12
+EARLY_MARGIN = 20e-12
 
 # Band overlap at boundary b/b+1 is T(b, 120) - T(b + 1, 0) as a share of T(b, 120) - T(b, 0), the
 # fine span of the lower band. Every boundary is measured. Bands 1 to 31 run in a few transients, each
@@ -202,7 +203,7 @@ class Schedule:
         early, late = self.shape.launch(last_band) - GUARD, CODE_DELAY
         if early - late < GAP_MIN:
             raise sr.SimulationError(f"band {last_band} leaves {(early - late) * 1e12:.0f} ps for a timed change")
-        change = self.rise - 0.5 * (early + late)
+        change = self.rise - max(0.5 * (early + late), early - EARLY_MARGIN)
         if change <= self.steps[-1][0] + EDGE:
             raise sr.SimulationError(f"timed change to {band}, {legs} comes before the last one")
         self.windows[-1]["end"] = change + early

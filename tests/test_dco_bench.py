@@ -121,7 +121,7 @@ def test_a_timed_change_gives_one_clean_cycle_a_code():
     assert found[0]["first"] == pytest.approx(dco.START + tt_shape().launch(4), abs=0.01 * PS)
 
 
-@pytest.mark.parametrize("shift, match", [(-45 * PS, "came 31.4 ps before its edge"), (40 * PS, "fewer than")])
+@pytest.mark.parametrize("shift, match", [(-60 * PS, "came 32.7 ps before its edge"), (40 * PS, "fewer than")])
 def test_a_timed_change_outside_the_coarse_gap_fails(shift, match):
     schedule = timed_schedule()
     t, out, vdco = ring_wave(timed_rises(schedule, shift=shift), high=80 * PS)
@@ -186,12 +186,13 @@ def test_a_running_change_skips_the_code_delay_and_a_settle_cycle():
     assert schedule.rise is None
 
 
-def test_a_timed_change_lands_in_the_middle_of_the_coarse_gap():
+def test_a_timed_change_lands_early_in_the_coarse_gap():
     schedule = timed_schedule()
     shape = tt_shape()
     rise = dco.START + shape.launch(4) + shape.period(4, 0)
     early = shape.launch(4) - dco.GUARD
-    change = rise - 0.5 * (early + dco.CODE_DELAY)
+    change = rise - (early - dco.EARLY_MARGIN)
+    assert early - dco.EARLY_MARGIN > 0.5 * (early + dco.CODE_DELAY)
     assert schedule.steps[-1] == (pytest.approx(change), 4, 120, 1, 0.0)
     assert schedule.windows[0]["end"] == pytest.approx(change + early)
     assert schedule.windows[1]["start"] == pytest.approx(change)
@@ -486,3 +487,11 @@ def test_a_settled_launch_skips_the_first_cycle():
     found = dco.measure(schedule, t, out, vdco)
     assert found[0]["period"] == pytest.approx(shape.period(0, 5), abs=0.01 * PS)
     assert found[1]["period"] == pytest.approx(shape.period(0, 6), abs=0.01 * PS)
+
+
+def test_a_narrow_gap_takes_its_middle():
+    schedule = dco.Schedule(dco.Shape(224 * PS, 256 * PS, 720 * PS, 80 * PS, 310 * PS))
+    schedule.hold(0, 0, launch=True)
+    rise = schedule.rise
+    schedule.follow(0, 1)
+    assert schedule.steps[-1][0] == pytest.approx(rise - 0.5 * (70 * PS + dco.CODE_DELAY))
