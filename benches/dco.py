@@ -41,9 +41,11 @@ EARLY_MARGIN = 20e-12
 
 # Band overlap at boundary b/b+1 is T(b, 120) - T(b + 1, 0) as a share of T(b, 120) - T(b, 0), the
 # fine span of the lower band. Every boundary is measured. Bands 1 to 31 run in a few transients, each
-# band launched from a stopped ring at fine 0 and then moved to fine 120 in the coarse part of its first
-# cycle, one measured cycle a code. The first cycle after a launch needs no settle cycle, because every
-# node of the loop starts from rest.
+# band launched from a stopped ring at fine 0 and then moved to fine 120 in the coarse part of its
+# measured cycle, one measured cycle a code. On the fast bands the first cycle after a launch runs short
+# and the next one long (tt: -0.65 and +0.18 ps at band 1, -0.19 and +0.03 at band 3, nothing from band
+# 5 on), so the bands under SETTLE_BANDS skip one cycle after the launch.
+SETTLE_BANDS = 8
 BANDS = 32
 BAND_RUNS = 4
 STOP_MARGIN = 30e-12
@@ -331,7 +333,7 @@ def sweep(name, codes, shape, ring_ma, nominal):
     state = ldo_state(f"ldo_{name}", ring_ma, nominal)
     schedule = Schedule(shape)
     schedule.steps = [(0.0, 0, codes[0], 0, ring_ma)]
-    # The first cycle after a launch runs about 0.9 ps short at band 0 (tt), so each run skips it.
+    # The first cycle after a launch runs 0.9 ps short at band 0 (tt), so each run skips it.
     schedule.hold(0, codes[0], launch=True, settle=1)
     for legs in codes[1:]:
         if legs == "repeat":
@@ -349,7 +351,8 @@ def ring_load(ring_ma, band):
 
 def band_groups(shape, count):
     """Bands 1 to 31 in consecutive groups of about equal ring time."""
-    cost = [shape.period(band, 0) * 2 + shape.period(band, 120) for band in range(1, BANDS)]
+    cost = [shape.period(band, 0) * (3 if band < SETTLE_BANDS else 2) + shape.period(band, 120)
+            for band in range(1, BANDS)]
     edges = np.searchsorted(np.cumsum(cost), np.sum(cost) * np.arange(1, count) / count)
     return [group.tolist() for group in np.split(np.arange(1, BANDS), edges + 1) if group.size]
 
@@ -366,7 +369,7 @@ def band_run(name, bands, shape, ring_ma, nominal):
     for k, band in enumerate(bands):
         if k:
             schedule.stop(band, load[band])
-        schedule.hold(band, 0, launch=True)
+        schedule.hold(band, 0, launch=True, settle=1 if band < SETTLE_BANDS else 0)
         schedule.follow(band, 120)
     t, out, vdco, _ = ring_deck(name, schedule, state=state)
     return measure(schedule, t, out, vdco)

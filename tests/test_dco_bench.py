@@ -495,3 +495,23 @@ def test_a_narrow_gap_takes_its_middle():
     rise = schedule.rise
     schedule.follow(0, 1)
     assert schedule.steps[-1][0] == pytest.approx(rise - 0.5 * (70 * PS + dco.CODE_DELAY))
+
+
+def test_the_fast_bands_skip_a_cycle_after_their_launch(monkeypatch):
+    seen = []
+
+    def deck(name, schedule, state=None, step=None):
+        seen.append(schedule)
+        raise SimulationError("stop here")
+
+    monkeypatch.setattr(dco, "ldo_state", lambda *args: {"vdco": 0.6})
+    monkeypatch.setattr(dco, "ring_deck", deck)
+    with pytest.raises(SimulationError):
+        dco.band_run("bands0", [dco.SETTLE_BANDS - 1, dco.SETTLE_BANDS], tt_shape(), 0.8, {"vdco": 0.6})
+    windows = seen[0].windows
+    shape = tt_shape()
+    fast, slow = windows[0], windows[2]
+    assert fast["start"] - seen[0].steps[1][0] == pytest.approx(
+        shape.launch(dco.SETTLE_BANDS - 1) + 0.5 * shape.period(dco.SETTLE_BANDS - 1, 0))
+    launch = [step for step in seen[0].steps if step[1:4] == (dco.SETTLE_BANDS, 0, 1)][0]
+    assert slow["start"] == pytest.approx(launch[0])
