@@ -43,9 +43,12 @@ EARLY_MARGIN = 20e-12
 # fine span of the lower band. Every boundary is measured. Bands 1 to 31 run in a few transients, each
 # band launched from a stopped ring at fine 0 and then moved to fine 120 in the coarse part of its
 # measured cycle, one measured cycle a code. On the fast bands the first cycle after a launch runs short
-# and the next one long (tt: -0.65 and +0.18 ps at band 1, -0.19 and +0.03 at band 3, nothing from band
-# 5 on), so the bands under SETTLE_BANDS skip one cycle after the launch.
+# (tt: -0.9 ps at band 0, -0.65 at band 1, -0.19 at band 3, nothing from band 5 on), and the first cycle
+# after a code change overshoots by nearly 1 % of the change (+0.27 ps from fine 0 to 120 at band 0,
+# +0.18 at band 1, +0.03 at band 3). The bands under SETTLE_BANDS skip one cycle after the launch and
+# one after the change, and so do the band 0 changes of a whole stage or more.
 SETTLE_BANDS = 8
+STAGE_LEGS = 15
 BANDS = 32
 BAND_RUNS = 4
 STOP_MARGIN = 30e-12
@@ -196,9 +199,10 @@ class Schedule:
         self.windows.append({"label": label or (band, legs), "start": opens, "end": self.time,
                              "edges": self.cycles + 1})
 
-    def follow(self, band, legs, label=None):
+    def follow(self, band, legs, label=None, settle=0):
         """Change the code in the coarse part of the cycle that ends at the predicted rise, and measure from
-        that rise on. The window records the gap, so the measurement can prove the change fell in it."""
+        that rise on, or settle cycles later. The window records the gap, so the measurement can prove the
+        change fell in it."""
         if self.rise is None:
             raise sr.SimulationError(f"code {band}, {legs}: a timed change needs a known phase")
         last_band = self.steps[-1][1]
@@ -211,11 +215,11 @@ class Schedule:
         self.windows[-1]["end"] = change + early
         self.steps.append((change, band, legs, 1, 0.0))
         period = self.shape.period(band, legs)
-        self.rise += self.cycles * period
+        self.rise += (settle + self.cycles) * period
         # The window closes no sooner than the phase error that the gap accepts.
-        self.time = self.rise + 0.5 * (early - late) + self.cycles * period * self.slack + SLACK_PS
+        self.time = self.rise + 0.5 * (early - late) + (settle + self.cycles) * period * self.slack + SLACK_PS
         self.windows.append({"label": label or (band, legs), "start": change, "end": self.time,
-                             "edges": self.cycles + 1, "gap": (late, early)})
+                             "edges": self.cycles + 1 + settle, "gap": (late, early), "skip": settle})
 
     def stop(self, band, load_ma):
         """Stop the ring, change to the band's fine 0 once the enable gate holds, and restart when the
@@ -303,6 +307,7 @@ def measure(schedule, t, out, vdco):
             if not late <= lead <= early:
                 raise sr.SimulationError(f"timed change to {window['label']} came {lead * 1e12:.1f} ps before its "
                                          f"edge, outside {late * 1e12:.0f} to {early * 1e12:.0f} ps")
+            inside = inside[window.get("skip", 0):]
         mask = (t >= inside[0]) & (t <= inside[-1])
         results.append({"label": window["label"], "period": (inside[-1] - inside[0]) / (len(inside) - 1),
                         "cycles": len(inside) - 1, "vdco": float(np.mean(vdco[mask])),
@@ -333,13 +338,12 @@ def sweep(name, codes, shape, ring_ma, nominal):
     state = ldo_state(f"ldo_{name}", ring_ma, nominal)
     schedule = Schedule(shape)
     schedule.steps = [(0.0, 0, codes[0], 0, ring_ma)]
-    # The first cycle after a launch runs 0.9 ps short at band 0 (tt), so each run skips it.
     schedule.hold(0, codes[0], launch=True, settle=1)
-    for legs in codes[1:]:
+    for before, legs in zip(codes, codes[1:]):
         if legs == "repeat":
-            schedule.follow(0, 0, label="repeat")
+            schedule.follow(0, 0, label="repeat", settle=1)
         else:
-            schedule.follow(0, legs)
+            schedule.follow(0, legs, settle=1 if legs - before >= STAGE_LEGS else 0)
     t, out, vdco, _ = ring_deck(name, schedule, state=state, step=FINE_STEP)
     return measure(schedule, t, out, vdco)
 
@@ -351,7 +355,7 @@ def ring_load(ring_ma, band):
 
 def band_groups(shape, count):
     """Bands 1 to 31 in consecutive groups of about equal ring time."""
-    cost = [shape.period(band, 0) * (3 if band < SETTLE_BANDS else 2) + shape.period(band, 120)
+    cost = [(shape.period(band, 0) * 2 + shape.period(band, 120)) * (2 if band < SETTLE_BANDS else 1)
             for band in range(1, BANDS)]
     edges = np.searchsorted(np.cumsum(cost), np.sum(cost) * np.arange(1, count) / count)
     return [group.tolist() for group in np.split(np.arange(1, BANDS), edges + 1) if group.size]
@@ -369,8 +373,9 @@ def band_run(name, bands, shape, ring_ma, nominal):
     for k, band in enumerate(bands):
         if k:
             schedule.stop(band, load[band])
-        schedule.hold(band, 0, launch=True, settle=1 if band < SETTLE_BANDS else 0)
-        schedule.follow(band, 120)
+        settle = 1 if band < SETTLE_BANDS else 0
+        schedule.hold(band, 0, launch=True, settle=settle)
+        schedule.follow(band, 120, settle=settle)
     t, out, vdco, _ = ring_deck(name, schedule, state=state)
     return measure(schedule, t, out, vdco)
 

@@ -515,3 +515,37 @@ def test_the_fast_bands_skip_a_cycle_after_their_launch(monkeypatch):
         shape.launch(dco.SETTLE_BANDS - 1) + 0.5 * shape.period(dco.SETTLE_BANDS - 1, 0))
     launch = [step for step in seen[0].steps if step[1:4] == (dco.SETTLE_BANDS, 0, 1)][0]
     assert slow["start"] == pytest.approx(launch[0])
+
+
+def test_a_settled_change_skips_the_overshoot_of_its_first_cycle():
+    schedule = dco.Schedule(tt_shape())
+    schedule.steps = [(0.0, 2, 0, 0, 0.8)]
+    schedule.hold(2, 0, launch=True)
+    schedule.follow(2, 120, settle=1)
+    shape = tt_shape()
+    assert schedule.windows[1]["edges"] == 3 and schedule.windows[1]["skip"] == 1
+    first = dco.START + shape.launch(2)
+    rises = [first, first + shape.period(2, 0)]
+    rises += [rises[-1] + shape.period(2, 120) + 0.27 * PS]
+    rises += [rises[-1] + shape.period(2, 120), rises[-1] + 2 * shape.period(2, 120)]
+    t, out, vdco = ring_wave(np.array(rises), high=100 * PS)
+    found = dco.measure(schedule, t, out, vdco)
+    assert found[1]["period"] == pytest.approx(shape.period(2, 120), abs=0.01 * PS)
+    assert found[1]["first"] == pytest.approx(rises[2], abs=0.01 * PS)
+
+
+def test_sweeps_settle_after_a_whole_stage_and_the_repeat_only(monkeypatch):
+    seen = []
+
+    def deck(name, schedule, state=None, step=None):
+        seen.append(schedule)
+        raise SimulationError("stop here")
+
+    monkeypatch.setattr(dco, "ldo_state", lambda *args: {"vdco": 0.6})
+    monkeypatch.setattr(dco, "ring_deck", deck)
+    for codes in (dco.SWEEPS[0], dco.SWEEPS[3]):
+        with pytest.raises(SimulationError):
+            dco.sweep("sweep", codes, tt_shape(), 0.8, {"vdco": 0.6})
+    assert [w.get("skip", 0) for w in seen[0].windows[1:]] == [0] * 5
+    assert [w.get("skip", 0) for w in seen[1].windows[1:]] == [1] * 8
+    assert seen[1].windows[-1]["label"] == "repeat"
