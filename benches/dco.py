@@ -317,7 +317,7 @@ def measure(schedule, t, out, vdco):
 
 def main():
     corner = sr.corner()["name"]
-    workers = ThreadPoolExecutor(max_workers=2)
+    workers = ThreadPoolExecutor(max_workers=int(os.environ.get("DCO_BENCH_WORKERS", 2)))
 
     nominal = ldo_state("ldo_nominal", 1.0)
     shape, ring_ma = probe_ring(nominal["vdco"])
