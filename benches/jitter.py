@@ -77,7 +77,11 @@ MAX_STEP = {"ff": 0.5e-12}
 VDCO_STEP = 5e-3              # each side of vdco, for the DCO's supply gain at the 3.0 GHz codes
 
 # model runs
-SETTLE_CYCLES = 512
+# The logic reports lock as soon as it tracks from the preset, and a preset a leg off the lock point then wanders
+# for up to about 1200 reference cycles (tt with doubled wires), so the window starts well after that.
+SETTLE_CYCLES = 2048
+DRIFT_LIMIT = 10e-12           # mean phase of the window's first and last quarters, several times N P
+LOCK_LIMIT_CYCLES = 3072       # the model must report lock within this many reference cycles of its start
 MEASURED_CYCLES = 4096
 SEEDS = {"dco": 11, "ldo": 12, "reference": 13}
 NOISE_FREQUENCIES = (1e5, 1e6, 1e7, 1e8, 1e9)
@@ -650,7 +654,20 @@ def model_run(binary, parameters, name, folder, dco_offsets, reference_offsets):
     edges = np.array([float(fields[1]) for kind, *fields in figures if kind == "fb"])
     if edges.size != MEASURED_CYCLES:
         raise BenchError(f"{name}: {edges.size} fb edges, expected {MEASURED_CYCLES}")
-    return (edges - edges[0] - np.arange(edges.size) * T_REF * 1e12) * 1e-12
+    phase = (edges - edges[0] - np.arange(edges.size) * T_REF * 1e12) * 1e-12
+    steady(phase, name)
+    return phase
+
+
+def steady(phase, name):
+    """The window must be in lock: a loop still pulling in moves its mean phase from quarter to quarter."""
+    quarter = phase.size // 4
+    if quarter < 1:
+        raise BenchError(f"{name}: {phase.size} fb edges are too few to judge the lock")
+    drift = abs(phase[-quarter:].mean() - phase[:quarter].mean())
+    if not np.isfinite(drift) or drift > DRIFT_LIMIT:
+        raise BenchError(f"{name}: the mean phase moved {drift * 1e12:.1f} ps across the window, "
+                         f"over {DRIFT_LIMIT * 1e12:.0f} ps, so the loop was not yet in lock")
 
 
 def main():
@@ -768,10 +785,10 @@ def main():
                   "lock_timeout_ps": system_model.LOCK_TIMEOUT_PS, "hold_ps": system_model.HOLD_PS,
                   "seed": 1, "n": N, "track_band": band, "track_legs": legs, "track_fraction": fraction,
                   "dco_tprop_ps": prop_step * 1e12, "dco_kv": kv, "settle_cycles": SETTLE_CYCLES,
-                  "cycles": MEASURED_CYCLES}
-    # The boot and the start in tracking take a few hundred reference cycles, more at ss
-    dco_count = (SETTLE_CYCLES + MEASURED_CYCLES + 1024) * N
-    reference_count = SETTLE_CYCLES + MEASURED_CYCLES + 1024
+                  "lock_limit_cycles": LOCK_LIMIT_CYCLES, "cycles": MEASURED_CYCLES}
+    # the boot, the pull-in to lock and the settle before the measured window
+    dco_count = (LOCK_LIMIT_CYCLES + SETTLE_CYCLES + MEASURED_CYCLES + 1024) * N
+    reference_count = LOCK_LIMIT_CYCLES + SETTLE_CYCLES + MEASURED_CYCLES + 1024
     quiet_dco, quiet_reference = np.zeros(dco_count), np.zeros(reference_count)
 
     dco_noise = (budget.noise_sequence(lambda f: np.full(f.shape, 2 * white * TARGET ** 2), F0, dco_count,

@@ -43,14 +43,25 @@ module jitter_tb;
   // period noise, one value a DCO cycle
   always @(posedge dut.dco_out) dut.dco.drift = next_value(dco_file, "DCO");
 
-  // fb edges once the loop has settled, one a reference cycle
+  // fb edges from settle cycles after the logic first reports lock, one a reference cycle. A start far from
+  // the codes' own lock point can take hundreds of cycles to pull in, and its wander is no jitter.
+  int lock_limit, since_placed = 0;
+  logic locked_once = 1'b0;
+
   always @(posedge dut.fb) if (placed) begin
-    if (fb_count >= settle && fb_count < settle + cycles)
-      $display("figure fb %0d %0.5f", fb_count - settle, $realtime);
-    fb_count++;
-    if (fb_count == settle + cycles) begin
-      $display("done");
-      $finish;
+    since_placed++;
+    if (!locked_once && lock) locked_once = 1'b1;
+    if (!locked_once && since_placed > lock_limit)
+      $fatal(1, "no lock in %0d reference cycles", lock_limit);
+    if (locked_once) begin
+      if (fb_count >= settle && !lock) $fatal(1, "lock fell at fb edge %0d of the measured window", fb_count - settle);
+      if (fb_count >= settle && fb_count < settle + cycles)
+        $display("figure fb %0d %0.5f", fb_count - settle, $realtime);
+      fb_count++;
+      if (fb_count == settle + cycles) begin
+        $display("done");
+        $finish;
+      end
     end
   end
 
@@ -63,6 +74,7 @@ module jitter_tb;
     ref_file = $fopen(ref_name, "r");
     if (dco_file == 0 || ref_file == 0) $fatal(1, "cannot open the noise files");
     settle = need_int("settle_cycles");
+    lock_limit = need_int("lock_limit_cycles");
     cycles = need_int("cycles");
     n = 4'(need_int("n"));
 

@@ -317,3 +317,22 @@ def test_slower_edge_takes_a_charge_scaled_by_the_widths():
         assert size == pytest.approx(expected, rel=1e-12)
     undo = [kick for kick in kicks if kick.get("role") == "undo" and kick["side"] == "fall"]
     assert len(undo) == 3 and all(kick["charge"] == pytest.approx(-3e-16 * ratio) for kick in undo)
+
+
+def test_steady_window_passes_a_limit_cycle():
+    cycle = np.tile([1e-12, -1e-12, 2e-12, -2e-12], 256)
+    jitter.steady(cycle, "limit")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_steady_window_fails_a_pull_in(sign):
+    ramp = sign * np.linspace(0, 30e-12, 1024)
+    with pytest.raises(jitter.BenchError, match="not yet in lock"):
+        jitter.steady(ramp, "pull")
+
+
+def test_steady_window_fails_nan_and_empty():
+    with pytest.raises(jitter.BenchError):
+        jitter.steady(np.array([np.nan] * 8), "nan")
+    with pytest.raises(jitter.BenchError):
+        jitter.steady(np.array([0.0, 1e-12]), "short")
