@@ -170,6 +170,20 @@ minutes against 13.3 for the six-boundary version on the same machine (dco bench
 changed method (bands 1, 30 and 31, which had a settle cycle and two measured periods) moved by up to 0.44 ps, partly
 from vdco (0.1 to 0.3 mV higher, now started at each group's own load); the least overlap moved by 0.03 points.
 
+**The first cycle after a launch runs short, and after a code change it overshoots.** Read cycle by cycle at tt, the
+first period after the ring starts is 0.9 ps short at band 0, 0.65 at band 1, 0.19 at band 3 and nothing from band
+5 on, and the first period after a code change overshoots by nearly 1 % of the change (0.27 ps for fine 0 to 120 at
+band 0). The bench had read bands 1 to 4 at fine 0 on that short cycle. Bands 1 to 7, every sweep start and every
+whole-stage change in band 0 now skip one cycle (dco bench, tt, 2026-12-23, commit de6b858): bands 1 to 4 at fine 0
+moved by +0.67 to +0.14 ps and the least overlap by 0.07 points. The same rebuild changes codes on the ring's own
+edges instead of stopping it, which brought the bench to 20.9 to 22.3 CPU minutes a corner.
+
+**Windows sized from the normal ring, and a second regulator state.** With doubled wires at ff the bench stopped on
+a window for band 27 that held no edge. The cause was not the window: the LDO's operating point for that band group
+(0.392 mA) converged to a second DC state at vdco 0.255 V. Every LDO start after the first is now seeded from the
+1 mA state and fails when it lies more than 50 mV from vref, and the windows come from a probe of the corner's own
+ring at its own wire load (dco bench, ff and ss with cwire 0.6 and 0.3 fF doubled, 2026-12-23, commit 1cb8685).
+
 ## Prescaler, capture and divider
 
 **TSPC divider cells lost their state.** At 4 GHz and tt, N = 8 came out as 9, 10 or 5. In the second and third
