@@ -182,7 +182,7 @@ edges instead of stopping it, which brought the bench to 20.9 to 22.3 CPU minute
 a window for band 27 that held no edge. The cause was not the window: the LDO's operating point for that band group
 (0.392 mA) converged to a second DC state at vdco 0.255 V. Every LDO start after the first is now seeded from the
 1 mA state and fails when it lies more than 50 mV from vref, and the windows come from a probe of the corner's own
-ring at its own wire load (dco bench, ff and ss with cwire 0.6 and 0.3 fF doubled, 2026-12-23, commit 1cb8685).
+ring at its own wire load (dco bench, ff and ss with cwire doubled to 0.3 fF, 2026-12-23, commit 1cb8685).
 
 ## Prescaler, capture and divider
 
