@@ -497,7 +497,8 @@ def test_a_narrow_gap_takes_its_middle():
     assert schedule.steps[-1][0] == pytest.approx(rise - 0.5 * (70 * PS + dco.CODE_DELAY))
 
 
-def test_the_fast_bands_skip_a_cycle_after_their_launch(monkeypatch):
+def schedules_without_runs(monkeypatch):
+    """The schedules the bench builds, each stopped before its deck runs."""
     seen = []
 
     def deck(name, schedule, state=None, step=None):
@@ -506,6 +507,11 @@ def test_the_fast_bands_skip_a_cycle_after_their_launch(monkeypatch):
 
     monkeypatch.setattr(dco, "ldo_state", lambda *args: {"vdco": 0.6})
     monkeypatch.setattr(dco, "ring_deck", deck)
+    return seen
+
+
+def test_the_fast_bands_skip_a_cycle_after_their_launch(monkeypatch):
+    seen = schedules_without_runs(monkeypatch)
     with pytest.raises(SimulationError):
         dco.band_run("bands0", [dco.SETTLE_BANDS - 1, dco.SETTLE_BANDS], tt_shape(), 0.8, {"vdco": 0.6})
     windows = seen[0].windows
@@ -535,14 +541,7 @@ def test_a_settled_change_skips_the_overshoot_of_its_first_cycle():
 
 
 def test_sweeps_settle_after_a_whole_stage_and_the_repeat_only(monkeypatch):
-    seen = []
-
-    def deck(name, schedule, state=None, step=None):
-        seen.append(schedule)
-        raise SimulationError("stop here")
-
-    monkeypatch.setattr(dco, "ldo_state", lambda *args: {"vdco": 0.6})
-    monkeypatch.setattr(dco, "ring_deck", deck)
+    seen = schedules_without_runs(monkeypatch)
     for codes in (dco.SWEEPS[0], dco.SWEEPS[3]):
         with pytest.raises(SimulationError):
             dco.sweep("sweep", codes, tt_shape(), 0.8, {"vdco": 0.6})
