@@ -117,6 +117,7 @@ def main():
         fit_legs=fit["legs"],
         fit_leg_step_ps=fit["per_leg"] * 1e12,
         fit_prop_step_ps=fit["prop"] * 1e12,
+        fit_prop_step_per_leg_ps=fit["prop_per_leg"] * 1e12,
         transistors=devices,
         cpu_us_per_transistor_ps=cpu / devices / simulated * 1e6,
         fit_minutes=(fitted - began) / 60,

@@ -374,7 +374,9 @@ def fits(c, folder, head):
     # loop decks start from, which also times the divider's first edge there, one leg more, and the
     # proportional leg on. The fine line bends at the stage boundaries, and at ff one leg's step lies
     # anywhere from 0.13 to 0.27 ps, so the step that the dither toggles is read at the dithered leg itself.
-    points = {(legs, 0): PRESET_RUN, (legs + 1, 0): PRESET_RUN, (legs, 1): PRESET_RUN}
+    # The proportional leg's own step changes with the fine code too (0.216 ps at 70 legs and 0.263 at 71 at
+    # ff), so it is read at both legs that the dither visits.
+    points = {(code, bb): PRESET_RUN for code in (legs, legs + 1) for bb in (0, 1)}
 
     def preset_runs(wanted):
         with ThreadPoolExecutor(max_workers=len(wanted)) as runs:
@@ -396,8 +398,8 @@ def fits(c, folder, head):
         return found
 
     at_legs = read_preset(legs, 0)
-    read_preset(legs + 1, 0)
-    read_preset(legs, 1)
+    for code, bb in ((legs + 1, 0), (legs, 1), (legs + 1, 1)):
+        read_preset(code, bb)
     prop = periods[(legs, 1)] - periods[(legs, 0)]
     preset_data = read_raw(folder / f"preset_{legs}_0.raw")
     preset_first, _, first_feedback = first_edges(preset_data)
@@ -426,7 +428,7 @@ def fits(c, folder, head):
         if abs(moved - legs) > 2 or not 0 <= moved <= 119:
             raise SimulationError(f"the preset runs at {legs} legs put the preset at {exact:.2f} legs")
         base = moved
-        extra = {(code, 0): PRESET_RUN for code in (base, base + 1) if (code, 0) not in periods}
+        extra = {(code, bb): PRESET_RUN for code in (base, base + 1) for bb in (0, 1) if (code, bb) not in periods}
         preset_runs(extra)
         for code, bb in extra:
             read_preset(code, bb)
@@ -434,6 +436,8 @@ def fits(c, folder, head):
         raise SimulationError(f"the preset moved twice from {legs} legs, to {exact:.2f}")
     fraction = min(int(round((exact - base) * 16)), 15)
     per_leg = step
+    prop = periods[(base, 1)] - periods[(base, 0)]
+    prop_per_leg = periods[(base + 1, 1)] - periods[(base + 1, 0)] - prop
     period = periods[(base, 0)] + per_leg * fraction / 16
     # Until the first reference edge the ring runs at the whole leg count, as the dither starts there. The
     # first feedback edge was read at the preset run's legs and is moved by the periods between.
@@ -442,6 +446,7 @@ def fits(c, folder, head):
     return {
         "band": band, "legs": base, "fraction": fraction, "period": period, "period_start": period_start,
         "per_leg": per_leg, "per_leg_wide": per_leg_wide, "per_band": per_band, "prop": prop,
+        "prop_per_leg": prop_per_leg,
         "per_volt": per_volt, "vdco": state["vdco"], "ldo": state, "load_static": static, "load_charge": charge,
         "domain_current": near[0]["current"], "divider_first": divider_first, "divider_delay": divider_delay,
         "first_feedback": first_feedback,

@@ -9,13 +9,16 @@ from spicerun import SimulationError
 
 def model_parameters(c, fit):
     """The model's blocks at this corner's fits: a straight fine line through the preset, the proportional
-    step, the divider's delay, the reference buffer and the detector's flip point."""
+    step at the two legs that the dither visits, the divider's delay, the reference buffer and the detector's
+    flip point."""
+    prop_per_leg = fit["prop_per_leg"]
     return {
         "n": N, "cycles": TRANSISTOR_CYCLES, "track_band": fit["band"], "track_legs": fit["legs"],
         "track_fraction": fit["fraction"],
         "dco_t0_ps": (fit["period_start"] - fit["per_leg"] * fit["legs"]) * 1e12, "dco_tc_ps": 0.0,
         "dco_g1_ps": fit["per_leg"] * 1e12, "dco_g2_ps": 0.0, "dco_gbf_ps": 0.0, "dco_kv": fit["per_volt"],
-        "dco_vnom": fit["vdco"], "dco_tprop_ps": fit["prop"] * 1e12, "dco_vmin": 0.3,
+        "dco_vnom": fit["vdco"], "dco_tprop_ps": (fit["prop"] - prop_per_leg * fit["legs"]) * 1e12,
+        "dco_gpf_ps": prop_per_leg * 1e12, "dco_vmin": 0.3,
         "ldo_vout": fit["vdco"], "ldo_tau_ps": 10.0, "ldo_psrr_gain": 0.0, "ldo_psrr_phase_deg": 0.0,
         "ldo_dropout": 0.02, "vdd": c["vdd"], "rail_pp": 0.0, "rail_hz": 10e6, "rail_phase_deg": 0.0,
         "rail_step_ps": 10.0, "t_cq_ps": fit["divider_delay"] * 1e12, "t_ls_ps": 20.0, "t_ctl_ps": 10.0,
@@ -102,6 +105,7 @@ def relock_parameters(c, fit):
     parameters.update({
         "dco_t0_ps": (fit["period_start"] - fit["per_band"] * fit["band"] - fit["per_leg_wide"] * fit["legs"]) * 1e12,
         "dco_tc_ps": fit["per_band"] * 1e12, "dco_g1_ps": fit["per_leg_wide"] * 1e12,
+        "dco_tprop_ps": fit["prop"] * 1e12, "dco_gpf_ps": 0.0,
         "n_new": N_STEP_TO, "step_cycle": N_STEP_CYCLE, "cycles": N_STEP_CYCLES,
     })
     return parameters

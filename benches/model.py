@@ -145,7 +145,7 @@ def fit_dco(folder, vnom):
     periods = [period for _, _, _, period in measured[:-1]]
     t0, tc, g1, g2 = np.linalg.solve(np.array(rows), np.array(periods))
     return {"dco_t0_ps": t0, "dco_tc_ps": tc, "dco_g1_ps": g1, "dco_gbf_ps": 0.0, "dco_g2_ps": g2,
-            "dco_kv": kv, "dco_vnom": vnom, "dco_tprop_ps": g1, "dco_vmin": 0.3}, measured
+            "dco_kv": kv, "dco_vnom": vnom, "dco_tprop_ps": g1, "dco_gpf_ps": 0.0, "dco_vmin": 0.3}, measured
 
 
 def sine_fit(t, v, hz):

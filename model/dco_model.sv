@@ -13,9 +13,10 @@ module dco_model (
 );
   import model_pkg::*;
 
-  // T(b, f, vdco) = (t0 + drift + b*tc + f*(g1 + gbf*b) + g2*f^2 + prop) * (1 - kv*(vdco - vnom)),
-  // where f counts the three-input legs and drift is a slow shift a testbench may apply, as temperature would.
-  real t0, tc, g1, g2, gbf, kv, vnom, tprop, vmin, drift;
+  // T(b, f, vdco) = (t0 + drift + b*tc + f*(g1 + gbf*b) + g2*f^2 + bb*(tprop + gpf*f)) * (1 - kv*(vdco - vnom)),
+  // where f counts the three-input legs, bb is the proportional leg's state and drift is a slow shift a
+  // testbench may apply, as temperature would.
+  real t0, tc, g1, g2, gbf, kv, vnom, tprop, gpf, vmin, drift;
   logic ring;
 
   // Test switches. keep_running holds a running ring going after dco_en falls, as a broken enable
@@ -32,6 +33,7 @@ module dco_model (
     kv = need("dco_kv");
     vnom = need("dco_vnom");
     tprop = need("dco_tprop_ps");
+    gpf = need("dco_gpf_ps");
     vmin = need("dco_vmin");
     drift = 0.0;
     keep_running = 1'b0;
@@ -48,7 +50,7 @@ module dco_model (
   function automatic real period();
     real value = nominal();
     if (!dco_en && held_period_ps > 0.0) return held_period_ps;
-    if (prop_en && bb_now) value += tprop;
+    if (prop_en && bb_now) value += tprop + gpf * real'(legs(fine));
     return value * (1.0 - kv * (vdco - vnom));
   endfunction
 

@@ -201,7 +201,7 @@ def test_no_change_of_decision_is_no_lock():
 
 # The model against the transistor run on the same phase step, with the model's runs stood in for
 
-FIT = {"band": 6, "legs": 62, "fraction": 9, "period_start": 333.07e-12, "per_leg": 0.255e-12, "prop": 0.251e-12,
+FIT = {"band": 6, "legs": 62, "fraction": 9, "period_start": 333.07e-12, "per_leg": 0.255e-12, "prop": 0.251e-12, "prop_per_leg": 0.0,
        "per_volt": 2.5, "vdco": 0.6, "divider_delay": 22e-12, "refbuf_delay": 21e-12, "flip_error": -2e-12}
 
 
