@@ -128,3 +128,25 @@ Its verdict was SIGNOFF FAIL, with 38 of 49 spec items passed and both planted f
 - ldo_inrush, ldo_vdco_error at ss and ldo_cout at ss missed as listed.
 
 The figures of every other row are the README's results table.
+
+In run G the loop bench's transistor run (thirteen reference cycles, 1550 devices) started with fb 12.0 to 13.3 ps
+from the detector's fitted flip point and read static phase error 1.11, -2.29 and -0.83 ps and period jitter 0.59,
+1.06 and 0.52 ps at tt, ss and ff. The settling run locked in 272, 216 and 228 ns, and the N-step run was back in
+the bang-bang window after 0.304 us, as was the model. The model's phase step differed from the transistors'
+pull-in slope by 2.8, 12.7 and 22.1 %.
+
+## Run I (rebuilt dco and jitter benches, 2026-12-23)
+
+Run I is a clean-clone rehearsal of CI on commit fd642ff: the dco bench that changes codes on the ring's own edges
+and sizes its windows from a probe of the corner's own ring, the jitter bench with crossings fitted on the loop's
+nodes, the proportional step from its own run and the model read well after lock, and the loop bench's preset runs
+read over a whole divider cycle. It ran `bash .ci/run` under `/usr/bin/time` with an empty HOME and only the shared
+folder beside the clone, from 08:36 to 09:36 on an otherwise idle machine. It took 59.6 minutes of wall time and
+417 CPU minutes (ngspice 392 of them).
+
+Its verdict was SIGNOFF FAIL, with 45 of 50 spec items passed and both planted faults caught. Every row met or
+missed as listed except one: model_phase_step_flip was met at every corner (0, 0 and 1 cycles), so its pending row
+failed as stale. model_phase_step read 14.9, 1.8 and 25.5 %, and the regulator's three rows missed as listed. The
+dco bench met every row at every corner, with the least overlap 59.4, 55.0 and 57.9 %, and the jitter estimate
+read 2.06, 2.54 and 1.85 ps.
+
