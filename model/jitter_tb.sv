@@ -43,8 +43,9 @@ module jitter_tb;
   // period noise, one value a DCO cycle
   always @(posedge dut.dco_out) dut.dco.drift = next_value(dco_file, "DCO");
 
-  // fb edges from settle cycles after the logic first reports lock, one a reference cycle. A start far from
-  // the codes' own lock point can take hundreds of cycles to pull in, and its wander is no jitter.
+  // fb edges from settle cycles after the logic first reports lock, one a reference cycle, and lock must hold
+  // through them. The logic reports lock almost at once from the preset, so the settle count, not the lock,
+  // covers a pull-in.
   int lock_limit, since_placed = 0;
   logic locked_once = 1'b0;
 
