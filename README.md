@@ -27,121 +27,96 @@ its figures; the runs are listed below the table.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|
-| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | G |
-| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | G |
-| static_phase_error | ≥ -15 ps and ≤ 15 ps | 1.106 | -2.289 | -0.8316 | loop | schematic | G |
-| period_jitter | ≤ 5 ps | 0.5932 | 1.057 | 0.5176 | loop | schematic | G |
-| analog_power | ≤ 12 mW | 0.9218 |  |  | loop | schematic | G |
-| model_phase_step | ≤ 20 % | 2.848 | 12.71 | 22.14 | loop | model against schematic | G |
-| model_n_step | ≤ 20 % | 1.51 | 2.212 | 0.9823 | loop | model against schematic | G |
-| ripple_jitter | ≤ 3 ps | 0.2403 | 0.9704 | 0.5613 | ripple | schematic | G |
-| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.2403 | 0.9704 | 0.5613 | ripple | schematic | G |
-| range_low | ≤ 2 GHz | 1.447 | 1.204 |  | dco | schematic | H |
-| range_high | ≥ 3.5 GHz | 4.444 | 3.79 |  | dco | schematic | H |
-| band_overlap | ≥ 25 % | 59.43 | 54.91 |  | dco | schematic | H |
-| fine_step_min | ≥ 0.1 ps | 0.1652 | 0.2083 |  | dco | schematic | H |
-| fine_step_max | ≤ 0.5 ps | 0.3792 | 0.441 |  | dco | schematic | H |
-| fine_monotonic | ≤ 0 | 0 | 0 |  | dco | schematic | H |
-| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | G |
-| halt_min_period | ≥ 271 ps | 284.5 | 285 | 289 | halt | schematic | G |
-| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | G |
-| lock_time | ≤ 2 us | 1.532 | 1.544 | 1.532 | model | model on schematic fits | G |
-| relock_time | ≤ 1 us | 0.7462 | 0.9077 | 0.6359 | model | model on schematic fits | G |
-| wake_time | ≤ 100 ns, stretch | 79.27 | 79.28 | 79.97 | model | model on schematic fits | G |
-| model_min_period | ≥ 271 ps | 284.7 | 284.1 | 284.6 | model | model on schematic fits | G |
-| lock_ripple | ≤ 2 us | 1.562 | 1.673 | 1.531 | model | model on schematic fits | G |
-| relock_ripple | ≤ 1 us | 0.7461 | 0.9411 | 0.6357 | model | model on schematic fits | G |
-| wake_ripple | ≤ 100 ns, stretch | 79.75 | 78.94 | 79.56 | model | model on schematic fits | G |
-| model_min_period_ripple | ≥ 271 ps | 284.6 | 284.2 | 284.8 | model | model on schematic fits | G |
-| integrated_jitter | ≤ 5 ps | 2.146 | 2.669 | 1.795 | jitter | estimate and model | G |
-| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | G |
-| logic_cases | ≥ 7 | 23 |  |  | logic | RTL around the model | G |
-| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | G |
-| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | G |
-| flow_setup_slack | ≥ 0 ns | 0.1288 |  |  | flow | RTL through the stock flow | G |
-| flow_hold_slack | ≥ 0 ns | 0.01994 |  |  | flow | RTL through the stock flow | G |
-| loop_start_drift | ≤ 10 % | 0.2237 | 1.784 | 0.08507 | loop | schematic | G |
-| model_phase_step_flip | ≤ 1 cycles | 1 | 0 | 2 | loop | model against schematic | G |
-| model_phase_step_mean | ≤ 1 | 0.7052 | 0.0983 | 0.1525 | loop | model against schematic | G |
-| ldo_dropout | ≤ 20 mV | 2.313 | 8.283 | 1.192 | ldo | schematic | G |
-| ldo_psrr | ≥ 21 dB | 46.72 | 27.38 | 54.41 | ldo | schematic | G |
-| ldo_start | ≤ 100 ns | 51.12 | 71.43 | 34.9 | ldo | schematic | G |
-| ldo_phase_margin | ≥ 45 deg | 94.16 | 96.01 | 95.66 | ldo | schematic | G |
-| ldo_vdco_error | ≤ 5 mV | 3.459 | 6.57 | 3.581 | ldo | schematic | G |
-| ldo_cout | ≤ 3000 pF | 3000 | 3600 | 2400 | ldo | schematic | G |
-| ldo_inrush | ≤ 20 mA | 109 | 57.88 | 189.7 | ldo | schematic | G |
-| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | G |
-| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | G |
-| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | G |
-| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | G |
-| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | G |
-| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | G |
-| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | G |
-| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | G |
-| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | G |
+| lock_typical | ≥ 1 | 1 | 1 | 1 | loop | schematic | J |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | J |
+| static_phase_error | ≥ -15 ps and ≤ 15 ps | -0.3019 | -2.439 | -0.5012 | loop | schematic | J |
+| period_jitter | ≤ 5 ps | 0.6275 | 0.747 | 0.8536 | loop | schematic | J |
+| analog_power | ≤ 12 mW | 0.9219 | 0.7822 | 1.171 | loop | schematic | J |
+| model_phase_step | ≤ 20 % | 18.54 | 0.9771 | 10.65 | loop | model against schematic | J |
+| model_n_step | ≤ 20 % | 1.495 | 2.216 | 0.9643 | loop | model against schematic | J |
+| ripple_jitter | ≤ 3 ps | 0.2403 | 0.9704 | 0.5613 | ripple | schematic | I |
+| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.2403 | 0.9704 | 0.5613 | ripple | schematic | I |
+| range_low | ≤ 2 GHz | 1.447 | 1.204 | 1.724 | dco | schematic | I |
+| range_high | ≥ 3.5 GHz | 4.444 | 3.791 | 5.23 | dco | schematic | I |
+| band_overlap | ≥ 25 % | 59.36 | 55.02 | 57.93 | dco | schematic | I |
+| fine_step_min | ≥ 0.1 ps | 0.1711 | 0.2079 | 0.1337 | dco | schematic | I |
+| fine_step_max | ≤ 0.5 ps | 0.3749 | 0.4429 | 0.3018 | dco | schematic | I |
+| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | I |
+| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | I |
+| halt_min_period | ≥ 271 ps | 284.5 | 285 | 289 | halt | schematic | I |
+| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | I |
+| lock_time | ≤ 2 us | 1.532 | 1.544 | 1.532 | model | model on schematic fits | I |
+| relock_time | ≤ 1 us | 0.7462 | 0.9077 | 0.6359 | model | model on schematic fits | I |
+| wake_time | ≤ 100 ns, stretch | 79.27 | 79.28 | 79.97 | model | model on schematic fits | I |
+| model_min_period | ≥ 271 ps | 284.7 | 284.1 | 284.6 | model | model on schematic fits | I |
+| lock_ripple | ≤ 2 us | 1.562 | 1.673 | 1.531 | model | model on schematic fits | I |
+| relock_ripple | ≤ 1 us | 0.7461 | 0.9411 | 0.6357 | model | model on schematic fits | I |
+| wake_ripple | ≤ 100 ns, stretch | 79.75 | 78.94 | 79.56 | model | model on schematic fits | I |
+| model_min_period_ripple | ≥ 271 ps | 284.6 | 284.2 | 284.8 | model | model on schematic fits | I |
+| integrated_jitter | ≤ 5 ps | 2.06 | 2.541 | 1.847 | jitter | estimate and model | I |
+| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | I |
+| logic_cases | ≥ 7 | 23 |  |  | logic | RTL around the model | I |
+| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | I |
+| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | I |
+| flow_setup_slack | ≥ 0 ns | 0.1288 |  |  | flow | RTL through the stock flow | I |
+| flow_hold_slack | ≥ 0 ns | 0.01994 |  |  | flow | RTL through the stock flow | I |
+| loop_start_drift | ≤ 10 % | 0.2745 | 1.785 | 0.1139 | loop | schematic | J |
+| model_phase_step_flip | ≤ 1 cycles | 0 | 0 | 0 | loop | model against schematic | J |
+| model_phase_step_mean | ≤ 1 | 0.3753 | 0.01794 | 0.2225 | loop | model against schematic | J |
+| ldo_dropout | ≤ 20 mV | 2.313 | 8.283 | 1.192 | ldo | schematic | I |
+| ldo_psrr | ≥ 21 dB | 46.72 | 27.38 | 54.41 | ldo | schematic | I |
+| ldo_start | ≤ 100 ns | 51.12 | 71.43 | 34.9 | ldo | schematic | I |
+| ldo_phase_margin | ≥ 45 deg | 94.16 | 96.01 | 95.66 | ldo | schematic | I |
+| ldo_vdco_error | ≤ 5 mV | 3.459 | 6.57 | 3.581 | ldo | schematic | I |
+| ldo_cout | ≤ 3000 pF | 3000 | 3600 | 2400 | ldo | schematic | I |
+| ldo_inrush | ≤ 20 mA | 109 | 57.88 | 189.7 | ldo | schematic | I |
+| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | I |
+| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | I |
+| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | I |
+| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | I |
+| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | I |
+| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | I |
+| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | I |
+| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | I |
+| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | I |
 
-(G) a rehearsal of CI, `bash .ci/run` under `/usr/bin/time` in a clean clone of commit 0e13782 with an empty HOME and only the shared folder beside it, 03:17 to 05:00 on 2026-12-23, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`. Its verdict was SIGNOFF FAIL: the dco bench passed the 45 minutes of wall time it then had at tt and ss, and model_phase_step and model_phase_step_flip missed at ff. Both faults were caught. Its dco bench finished at ff and printed range 1.723 to 5.230 GHz, band overlap 58.1 % (least at 22/23), fine step 0.133 to 0.309 ps with no reversal, but signoff records no dco figure for a run in which a corner gave none, so the table's ff cells for the dco rows are blank. (H) the dco bench alone at tt and ss, `signoff sim signoff/amadco.toml dco --corner tt,ss` at commit 9e513dc on 2026-12-23 (the same netlists and bench as G, the allowance at 90 minutes). A blank cell is otherwise a corner where the row does not apply.
+(I) a rehearsal of CI, `bash .ci/run` under `/usr/bin/time` in a clean clone of commit fd642ff with an empty HOME and only the shared folder beside it, 08:36 to 09:36 on 2026-12-23 on an otherwise idle machine, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`. Its verdict was SIGNOFF FAIL only because the pending row of model_phase_step_flip had become stale (the row was met at every corner); every other row met or missed as listed, and both faults were caught. (J) the loop bench alone at tt, ss and ff, `signoff sim signoff/amadco.toml loop --corner tt,ss,ff` at commit af20621 on 2026-12-23, after the proportional step came to be read at both dithered legs; its rows replace run I's loop rows, and every other bench is unchanged by that commit. A blank cell is a corner where the row does not apply.
 <!-- results end -->
 
 ## Status
 
-The loop holds lock on transistors at tt, ss and ff on the second cut of the ring, and every binding row is met at
-every corner except three rows of the regulator, which wait for its redesign (ldo_inrush at every corner, and
-ldo_vdco_error and ldo_cout at ss), and the model's phase step at ff, which was met on the first cut and now
-reads 22.1 % against 20 % (model_phase_step, with its flip row at two cycles). All of these are on the pending list.
-The figures below are those of run G, a clean-clone rehearsal of CI, and run H for the dco bench at tt and ss.
+On the schematic, the loop locks at tt, ss and ff, and every row of the specification is met at every corner except
+three rows of the regulator: ldo_inrush at every corner (58 to 190 mA against 20 mA, for want of a soft start), and
+ldo_vdco_error (6.6 mV against 5 mV) and ldo_cout (3,600 pF against 3,000 pF) at ss. The regulator's second cut is
+the open work. Beside the rows, `signoff/pending` lists what is not built yet (a second circuit fault, the full
+transistor loop at tt, the plots other than phase noise, the rail sine's effect on the locked output's phase) and
+the risks found while building, among them the regulator's failures at the crossings (no regulation at ss, -40 C)
+and the doubled-wire miss below. Every figure in the table above names its run.
 
-The second cut of the ring scales every ring device by k = 2 and buffers every coarse tap. We chose k from the joint
-budget of random jitter, supply rejection and the regulator's load. The random walk of a ring falls by the square
-root of k, and at k = 2 the integrated-jitter estimate is 2.15, 2.67 and 1.80 ps at tt, ss and ff,
-under the 3.5 ps aimed at. The fixed 0.15 fF wire weighs half as much, so with doubled wires the band overlap now
-stays above 41 %. The price is supply rejection and load: a ring drawing twice the current passes more of the rail
-ripple through the present regulator (ripple_jitter 0.24, 0.97 and 0.56 ps, inside the 1.5 ps stretch
-row), and at ff the whole domain draws 1.055 mA at its fastest codes, already over the 1 mA that the regulator is
-sized for. A larger k waits for the redesigned regulator. At the 3.0 GHz codes at tt the ring draws 0.564 mA
-(0.338 mW, 0.172 mW in the first cut), and the whole analog part 0.92 mW (loop bench, run G). The error
-amplifier of the present regulator now runs at 255 µA with vref filtered inside it, so the LDO's noise term lies
-15 dB or more under the ring's.
+The last clean-clone rehearsal of CI (run I, commit fd642ff, 2026-12-23) took 59.6 minutes of wall time and 417 CPU
+minutes on an otherwise idle 8-core machine, and every bench but the jitter bench at ff (12.2 against 12 CPU
+minutes) stayed within the plan's CPU table. Runs, rehearsals and each bench's CPU are recorded in `doc/runs.md`.
 
-What each run of the loop bench did in run G:
+### The ring's power
 
-- The ten-cycle transistor run (thirteen reference cycles, 1550 devices) starts with lock forced, in the last gear
-  with the gate open, from the preset codes, with fb 12.0 to 13.3 ps from the detector's fitted flip point. It
-  showed the right count and a correction of the right sign at every corner. Static phase error 1.11, -2.29 and -0.83 ps, period
-  jitter 0.59, 1.06 and 0.52 ps and power are read from the first flip to the end. vdco's change over the run is 0.22, 1.78 and 0.09 % of N
-  proportional steps a cycle (loop_start_drift).
-- The settling run starts from the preset codes in tracking with fb about 26 ps late and locked in 272, 216 and 228 ns. It
-  is not a start from reset, which the model covers (lock_time).
-- The N-step run starts in lock at N = 12 with the calibration that the model's own acquisition measured, and N
-  moves to 13 on the second reference edge. It was back in the bang-bang window after 0.304 us, as was the model.
-- The model's phase step, from the same codes and the same first error, differs from the transistors' pull-in
-  slope by 2.8, 12.7 and 22.1 %, and flips within one cycle of them.
+The second cut of the ring scales every ring device by k = 2 and buffers every coarse tap, so every tap carries the
+same load whatever the band. We chose k from the joint budget of random jitter, supply rejection and the
+regulator's load. The ring's random walk falls by the square root of k, and at k = 2 the integrated-jitter estimate
+is 2.06, 2.54 and 1.85 ps at tt, ss and ff (run I), under the 3.5 ps aimed at. The fixed 0.15 fF wire weighs half as
+much, so with doubled wires the least band overlap over all 31 boundaries stays at 49.6, 42.3 and 49.7 %
+(`doc/wires.md`). The price is supply rejection and load. A ring drawing twice the current passes more of the rail
+ripple through the present regulator (ripple_jitter 0.24, 0.97 and 0.56 ps, inside the 1.5 ps stretch row), and at
+ff the whole domain draws 1.055 mA at its fastest codes, over the 1 mA that the present regulator is sized for, so a
+larger k waits for the regulator's second cut. At the 3.0 GHz codes at tt the ring draws 0.563 mA (0.336 mW, against
+0.172 mW in the first cut), and the whole analog part 0.92 mW (jitter and loop benches, run I, schematic).
 
-The relock after an N change at ss is the row with the least margin: 0.91 us without the rail sine and 0.94 us
-with it (model bench, run G), from the changes into N = 14, where the target lands near a band boundary after the
-regulator's move of vdco by 5 mV at ss. It was 0.50 and 0.64 us with the same ring on the old amplifier.
+### Doubled wires
 
-The history of earlier runs and rehearsals is in `doc/runs.md`.
-
-Rehearsal G took 102.7 minutes of wall time and 584 CPU minutes (`/usr/bin/time` over `.ci/run`). It was not an
-idle machine: doubled-wire runs of the loop, ripple, dco and halt benches ran beside it at normal priority for its
-first 30 minutes and at the lowest priority after that, and its dco bench passed the 45 minutes of wall time it then
-had at tt and ss, now 90. The CPU of each bench a corner, summed from the run ledgers of run G, is below. The model bench keeps no ledger, and
-`make cpu-table` stopped on run G because the fault runs' decks name a temporary copy of the tree that no longer
-exists. The loop (75 minutes), dco (25) and jitter (12 at ff) benches are over the plan's budgets, all on a loaded
-machine (dco_bench_cpu and jitter_bench_cpu on the pending list).
-
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| loop | 82.5 | 79.7 | 86.6 |
-| ripple | 34.9 | 33.2 | 38.8 |
-| dco | 26.4 (stopped) | 28.4 (stopped) | 38.2 |
-| jitter | 9.8 | 8.6 | 16.8 |
-| halt | 6.2 | 6.5 | 6.6 |
-| counters | 4.8 | 4.6 | 4.3 |
-| counters_n_step | 2.7 | 2.8 | 2.8 |
-| detector | 1.7 | 1.6 | 1.4 |
-| ldo | 0.6 | 0.5 | 0.5 |
+There is no analog layout, so every bench was rerun with every local wire at twice its capacitance
+(`doc/wires.md`, commit 4478178, 2026-12-23, schematic). Every row keeps the result it has with normal wires at
+every corner, with one exception: at tt the model's phase step changes its decision two cycles away from the
+transistors' (model_phase_step_flip, limit one cycle), while its slope still agrees within 0.6 %. The ldo rows that
+miss with normal wires miss there too.
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at the
 typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is
@@ -348,7 +323,7 @@ of N proportional steps.
 
 The model then runs the same phase step: the real-number model around the same RTL, with its DCO a straight fine
 line through the preset run's period at the step of the dithered leg, the proportional leg's step at both legs that
-the dither visits (the model's `dco_gpf_ps` is its change per leg, 0.05 ps at ff, about nothing at tt and ss), and
+the dither visits (the model's `dco_gpf_ps` is its change per leg: -0.012, 0.001 and 0.032 ps at tt, ss and ff in run J), and
 the divider delay, reference buffer and flip point of the fits, started in lock from the same codes with the same first error
 from the flip point. Three figures compare the response as a designer reads it. `phase_step_error_pct`
 (model_phase_step) is the difference of the pull-in slopes, in ps a reference cycle up to the first flip, as a

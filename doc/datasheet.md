@@ -10,60 +10,60 @@ its figures; the runs are listed below the table.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|
-| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | G |
-| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | G |
-| static_phase_error | ≥ -15 ps and ≤ 15 ps | 1.106 | -2.289 | -0.8316 | loop | schematic | G |
-| period_jitter | ≤ 5 ps | 0.5932 | 1.057 | 0.5176 | loop | schematic | G |
-| analog_power | ≤ 12 mW | 0.9218 |  |  | loop | schematic | G |
-| model_phase_step | ≤ 20 % | 2.848 | 12.71 | 22.14 | loop | model against schematic | G |
-| model_n_step | ≤ 20 % | 1.51 | 2.212 | 0.9823 | loop | model against schematic | G |
-| ripple_jitter | ≤ 3 ps | 0.2403 | 0.9704 | 0.5613 | ripple | schematic | G |
-| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.2403 | 0.9704 | 0.5613 | ripple | schematic | G |
-| range_low | ≤ 2 GHz | 1.447 | 1.204 |  | dco | schematic | H |
-| range_high | ≥ 3.5 GHz | 4.444 | 3.79 |  | dco | schematic | H |
-| band_overlap | ≥ 25 % | 59.43 | 54.91 |  | dco | schematic | H |
-| fine_step_min | ≥ 0.1 ps | 0.1652 | 0.2083 |  | dco | schematic | H |
-| fine_step_max | ≤ 0.5 ps | 0.3792 | 0.441 |  | dco | schematic | H |
-| fine_monotonic | ≤ 0 | 0 | 0 |  | dco | schematic | H |
-| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | G |
-| halt_min_period | ≥ 271 ps | 284.5 | 285 | 289 | halt | schematic | G |
-| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | G |
-| lock_time | ≤ 2 us | 1.532 | 1.544 | 1.532 | model | model on schematic fits | G |
-| relock_time | ≤ 1 us | 0.7462 | 0.9077 | 0.6359 | model | model on schematic fits | G |
-| wake_time | ≤ 100 ns, stretch | 79.27 | 79.28 | 79.97 | model | model on schematic fits | G |
-| model_min_period | ≥ 271 ps | 284.7 | 284.1 | 284.6 | model | model on schematic fits | G |
-| lock_ripple | ≤ 2 us | 1.562 | 1.673 | 1.531 | model | model on schematic fits | G |
-| relock_ripple | ≤ 1 us | 0.7461 | 0.9411 | 0.6357 | model | model on schematic fits | G |
-| wake_ripple | ≤ 100 ns, stretch | 79.75 | 78.94 | 79.56 | model | model on schematic fits | G |
-| model_min_period_ripple | ≥ 271 ps | 284.6 | 284.2 | 284.8 | model | model on schematic fits | G |
-| integrated_jitter | ≤ 5 ps | 2.146 | 2.669 | 1.795 | jitter | estimate and model | G |
-| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | G |
-| logic_cases | ≥ 7 | 23 |  |  | logic | RTL around the model | G |
-| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | G |
-| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | G |
-| flow_setup_slack | ≥ 0 ns | 0.1288 |  |  | flow | RTL through the stock flow | G |
-| flow_hold_slack | ≥ 0 ns | 0.01994 |  |  | flow | RTL through the stock flow | G |
-| loop_start_drift | ≤ 10 % | 0.2237 | 1.784 | 0.08507 | loop | schematic | G |
-| model_phase_step_flip | ≤ 1 cycles | 1 | 0 | 2 | loop | model against schematic | G |
-| model_phase_step_mean | ≤ 1 | 0.7052 | 0.0983 | 0.1525 | loop | model against schematic | G |
-| ldo_dropout | ≤ 20 mV | 2.313 | 8.283 | 1.192 | ldo | schematic | G |
-| ldo_psrr | ≥ 21 dB | 46.72 | 27.38 | 54.41 | ldo | schematic | G |
-| ldo_start | ≤ 100 ns | 51.12 | 71.43 | 34.9 | ldo | schematic | G |
-| ldo_phase_margin | ≥ 45 deg | 94.16 | 96.01 | 95.66 | ldo | schematic | G |
-| ldo_vdco_error | ≤ 5 mV | 3.459 | 6.57 | 3.581 | ldo | schematic | G |
-| ldo_cout | ≤ 3000 pF | 3000 | 3600 | 2400 | ldo | schematic | G |
-| ldo_inrush | ≤ 20 mA | 109 | 57.88 | 189.7 | ldo | schematic | G |
-| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | G |
-| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | G |
-| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | G |
-| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | G |
-| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | G |
-| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | G |
-| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | G |
-| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | G |
-| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | G |
+| lock_typical | ≥ 1 | 1 | 1 | 1 | loop | schematic | J |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | J |
+| static_phase_error | ≥ -15 ps and ≤ 15 ps | -0.3019 | -2.439 | -0.5012 | loop | schematic | J |
+| period_jitter | ≤ 5 ps | 0.6275 | 0.747 | 0.8536 | loop | schematic | J |
+| analog_power | ≤ 12 mW | 0.9219 | 0.7822 | 1.171 | loop | schematic | J |
+| model_phase_step | ≤ 20 % | 18.54 | 0.9771 | 10.65 | loop | model against schematic | J |
+| model_n_step | ≤ 20 % | 1.495 | 2.216 | 0.9643 | loop | model against schematic | J |
+| ripple_jitter | ≤ 3 ps | 0.2403 | 0.9704 | 0.5613 | ripple | schematic | I |
+| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.2403 | 0.9704 | 0.5613 | ripple | schematic | I |
+| range_low | ≤ 2 GHz | 1.447 | 1.204 | 1.724 | dco | schematic | I |
+| range_high | ≥ 3.5 GHz | 4.444 | 3.791 | 5.23 | dco | schematic | I |
+| band_overlap | ≥ 25 % | 59.36 | 55.02 | 57.93 | dco | schematic | I |
+| fine_step_min | ≥ 0.1 ps | 0.1711 | 0.2079 | 0.1337 | dco | schematic | I |
+| fine_step_max | ≤ 0.5 ps | 0.3749 | 0.4429 | 0.3018 | dco | schematic | I |
+| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | I |
+| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | I |
+| halt_min_period | ≥ 271 ps | 284.5 | 285 | 289 | halt | schematic | I |
+| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | I |
+| lock_time | ≤ 2 us | 1.532 | 1.544 | 1.532 | model | model on schematic fits | I |
+| relock_time | ≤ 1 us | 0.7462 | 0.9077 | 0.6359 | model | model on schematic fits | I |
+| wake_time | ≤ 100 ns, stretch | 79.27 | 79.28 | 79.97 | model | model on schematic fits | I |
+| model_min_period | ≥ 271 ps | 284.7 | 284.1 | 284.6 | model | model on schematic fits | I |
+| lock_ripple | ≤ 2 us | 1.562 | 1.673 | 1.531 | model | model on schematic fits | I |
+| relock_ripple | ≤ 1 us | 0.7461 | 0.9411 | 0.6357 | model | model on schematic fits | I |
+| wake_ripple | ≤ 100 ns, stretch | 79.75 | 78.94 | 79.56 | model | model on schematic fits | I |
+| model_min_period_ripple | ≥ 271 ps | 284.6 | 284.2 | 284.8 | model | model on schematic fits | I |
+| integrated_jitter | ≤ 5 ps | 2.06 | 2.541 | 1.847 | jitter | estimate and model | I |
+| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | I |
+| logic_cases | ≥ 7 | 23 |  |  | logic | RTL around the model | I |
+| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | I |
+| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | I |
+| flow_setup_slack | ≥ 0 ns | 0.1288 |  |  | flow | RTL through the stock flow | I |
+| flow_hold_slack | ≥ 0 ns | 0.01994 |  |  | flow | RTL through the stock flow | I |
+| loop_start_drift | ≤ 10 % | 0.2745 | 1.785 | 0.1139 | loop | schematic | J |
+| model_phase_step_flip | ≤ 1 cycles | 0 | 0 | 0 | loop | model against schematic | J |
+| model_phase_step_mean | ≤ 1 | 0.3753 | 0.01794 | 0.2225 | loop | model against schematic | J |
+| ldo_dropout | ≤ 20 mV | 2.313 | 8.283 | 1.192 | ldo | schematic | I |
+| ldo_psrr | ≥ 21 dB | 46.72 | 27.38 | 54.41 | ldo | schematic | I |
+| ldo_start | ≤ 100 ns | 51.12 | 71.43 | 34.9 | ldo | schematic | I |
+| ldo_phase_margin | ≥ 45 deg | 94.16 | 96.01 | 95.66 | ldo | schematic | I |
+| ldo_vdco_error | ≤ 5 mV | 3.459 | 6.57 | 3.581 | ldo | schematic | I |
+| ldo_cout | ≤ 3000 pF | 3000 | 3600 | 2400 | ldo | schematic | I |
+| ldo_inrush | ≤ 20 mA | 109 | 57.88 | 189.7 | ldo | schematic | I |
+| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | I |
+| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | I |
+| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | I |
+| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | I |
+| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | I |
+| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | I |
+| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | I |
+| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | I |
+| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | I |
 
-(G) a rehearsal of CI, `bash .ci/run` under `/usr/bin/time` in a clean clone of commit 0e13782 with an empty HOME and only the shared folder beside it, 03:17 to 05:00 on 2026-12-23, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`. Its verdict was SIGNOFF FAIL: the dco bench passed the 45 minutes of wall time it then had at tt and ss, and model_phase_step and model_phase_step_flip missed at ff. Both faults were caught. Its dco bench finished at ff and printed range 1.723 to 5.230 GHz, band overlap 58.1 % (least at 22/23), fine step 0.133 to 0.309 ps with no reversal, but signoff records no dco figure for a run in which a corner gave none, so the table's ff cells for the dco rows are blank. (H) the dco bench alone at tt and ss, `signoff sim signoff/amadco.toml dco --corner tt,ss` at commit 9e513dc on 2026-12-23 (the same netlists and bench as G, the allowance at 90 minutes). A blank cell is otherwise a corner where the row does not apply.
+(I) a rehearsal of CI, `bash .ci/run` under `/usr/bin/time` in a clean clone of commit fd642ff with an empty HOME and only the shared folder beside it, 08:36 to 09:36 on 2026-12-23 on an otherwise idle machine, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`. Its verdict was SIGNOFF FAIL only because the pending row of model_phase_step_flip had become stale (the row was met at every corner); every other row met or missed as listed, and both faults were caught. (J) the loop bench alone at tt, ss and ff, `signoff sim signoff/amadco.toml loop --corner tt,ss,ff` at commit af20621 on 2026-12-23, after the proportional step came to be read at both dithered legs; its rows replace run I's loop rows, and every other bench is unchanged by that commit. A blank cell is a corner where the row does not apply.
 
 ## Every figure the benches print
 
@@ -71,7 +71,7 @@ its figures; the runs are listed below the table.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | G | G | G |
+| run | I | I | I |
 | capture_errors | 0 | 0 | 0 |
 | divider_ratio_errors | 0 | 0 | 0 |
 | divider_restart_lag_max | 0 | 0 | 0 |
@@ -85,31 +85,31 @@ its figures; the runs are listed below the table.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | G | G | G |
+| run | I | I | I |
 | n_step_mismatches | 0 | 0 | 0 |
 
 ### dco
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | H | H | G |
-| band_overlap_min_band | 29 | 29 | 22 |
-| band_overlap_pct | 59.43 | 54.91 | 58.14 |
-| band_step_max_ps | 14.26 | 17.6 | 12.1 |
+| run | I | I | I |
+| band_overlap_min_band | 30 | 29 | 7 |
+| band_overlap_pct | 59.36 | 55.02 | 57.93 |
+| band_step_max_ps | 14.2 | 17.49 | 12.21 |
 | fine_reversals | 0 | 0 | 0 |
-| fine_span_min_ps | 34.22 | 38.85 | 27.92 |
-| fine_span_to_band_step | 2.4 | 2.207 | 2.308 |
-| fine_step_max_ps | 0.3792 | 0.441 | 0.3085 |
-| fine_step_min_ps | 0.1652 | 0.2083 | 0.1331 |
-| fmax_ghz | 4.444 | 3.79 | 5.23 |
-| fmin_ghz | 1.447 | 1.204 | 1.723 |
-| repeat_error_ps | -0.2784 | -0.04908 | 0.006618 |
+| fine_span_min_ps | 34.23 | 38.39 | 27.76 |
+| fine_span_to_band_step | 2.411 | 2.195 | 2.274 |
+| fine_step_max_ps | 0.3749 | 0.4429 | 0.3018 |
+| fine_step_min_ps | 0.1711 | 0.2079 | 0.1337 |
+| fmax_ghz | 4.444 | 3.791 | 5.23 |
+| fmin_ghz | 1.447 | 1.204 | 1.724 |
+| repeat_error_ps | -0.01472 | -0.007368 | -0.009839 |
 
 ### detector
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | G | G | G |
+| run | I | I | I |
 | aperture_offset_ps | 0.1426 | 0.2156 | 0.1175 |
 | latency_bb_now_ps | 56.98 | 75.12 | 44.34 |
 | latency_bb_ps | 2057 | 2075 | 2045 |
@@ -125,17 +125,17 @@ its figures; the runs are listed below the table.
 
 | Figure | tt |
 |---|---|
-| run | G |
+| run | I |
 | hold_slack_ns | 0.01994 |
 | route_violations | 0 |
 | setup_slack_ns | 0.1288 |
-| wall_minutes | 12.53 |
+| wall_minutes | 9.177 |
 
 ### halt
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | G | G | G |
+| run | I | I | I |
 | min_period_ps | 284.5 | 285 | 289 |
 | open_start_ack_low | 1 | 1 | 1 |
 | open_start_pulses | 0 | 0 | 0 |
@@ -148,38 +148,47 @@ its figures; the runs are listed below the table.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | G | G | G |
-| accumulated_jitter_ps | 1.08 | 1.46 | 0.9092 |
+| run | I | I | I |
+| accumulated_jitter_ps | 1.093 | 1.355 | 0.9134 |
 | band | 7 | 3 | 11 |
-| budget_rss_ps | 2.001 | 2.639 | 1.77 |
-| cpu_min | 12.47 | 11.11 | 18.83 |
-| dco_flicker_1mhz_dbc | -95.45 | -93.09 | -97.12 |
+| budget_rss_ps | 2.01 | 2.516 | 1.889 |
+| cpu_min | 9.054 | 8.396 | 12.43 |
+| dco_flicker_1mhz_dbc | -94.99 | -92.94 | -96.84 |
 | dco_kv_per_v | 2.425 | 2.24 | 2.515 |
-| dco_open_loop_rms_ps | 3.93 | 5.306 | 3.306 |
-| dco_rms_ps | 1.433 | 1.755 | 0.8775 |
-| dco_thermal_1mhz_dbc | -85.8 | -83.18 | -87.3 |
+| dco_open_loop_rms_ps | 3.986 | 4.949 | 3.326 |
+| dco_rms_ps | 1.26 | 1.551 | 1.107 |
+| dco_thermal_1mhz_dbc | -85.7 | -83.83 | -87.26 |
 | fitted_kv_per_v | 2.568 | 2.244 | 2.548 |
 | fitted_leg_step_ps | 0.2678 | 0.34 | 0.2497 |
-| integrated_rms_ps | 2.146 | 2.669 | 1.795 |
-| isf_fit_residual_ps | 0.01457 | 0.02331 | 0.003011 |
-| isf_linearity_coarse_mid | 1.945 | 1.916 | 1.927 |
-| isf_linearity_fine | 1.934 | 1.876 | 1.994 |
-| isf_linearity_path_v | 1.921 | 1.946 | 1.92 |
-| kicks | 72 | 72 | 72 |
+| integrated_rms_ps | 2.06 | 2.541 | 1.847 |
+| isf_fit_residual_ps | 0.007834 | 0.004956 | 0.002478 |
+| isf_linearity_coarse_mid_fall | 1.894 | 2.049 | 2.056 |
+| isf_linearity_coarse_mid_rise | 2.03 | 1.982 | 2.041 |
+| isf_linearity_fine_fall | 2.179 | 2.064 | 2.001 |
+| isf_linearity_fine_rise | 2.137 | 1.921 | 1.85 |
+| isf_linearity_path_v_fall | 1.913 | 1.971 | 2.014 |
+| isf_linearity_path_v_rise | 1.99 | 2 | 1.963 |
+| kick_offset_coarse_mid_fall_ps | -0.0006956 | 0.002393 | -0.002457 |
+| kick_offset_coarse_mid_rise_ps | 0.008961 | 0.002883 | -0.0006552 |
+| kick_offset_fine_fall_ps | -0.01124 | 0.003101 | 0.004482 |
+| kick_offset_fine_rise_ps | -0.000955 | 0.005424 | -0.003476 |
+| kick_offset_path_v_fall_ps | 0.02528 | 0.005965 | 0.006996 |
+| kick_offset_path_v_rise_ps | -0.005916 | 0.006068 | 0.001357 |
+| kicks | 78 | 78 | 78 |
 | ldo_1mhz_dbc | -94.03 | -91.69 | -95.79 |
 | ldo_open_loop_rms_ps | 1.399 | 1.741 | 1.105 |
-| ldo_rms_ps | 0.2813 | 0.3414 | 0 |
+| ldo_rms_ps | 0 | 0.3194 | 0.2149 |
 | legs | 50 | 66 | 70 |
-| limit_cycle_rms_ps | 1.368 | 1.942 | 1.537 |
-| path_bias_points | 25 | 29 | 25 |
+| limit_cycle_rms_ps | 1.559 | 1.955 | 1.516 |
+| path_bias_points | 26 | 31 | 24 |
 | period_ps | 333 | 331.5 | 332.4 |
-| prop_leg_step_ps | 0.1948 | 0.2974 | 0.2122 |
-| proportional_step_ps | 2.338 | 3.569 | 2.546 |
+| prop_leg_step_ps | 0.2447 | 0.2975 | 0.2109 |
+| proportional_step_ps | 2.936 | 3.569 | 2.531 |
 | refbuf_edge_jitter_ps | 0.03028 | 0.04522 | 0.02131 |
 | reference_edge_jitter_ps | 0.03155 | 0.04756 | 0.02203 |
-| reference_rms_ps | 0 | 0 | 0 |
+| reference_rms_ps | 0.1492 | 0 | 0.01295 |
 | ring_current_ma | 0.5625 | 0.5935 | 0.6072 |
-| ring_power_mw | 0.3358 | 0.3578 | 0.3623 |
+| ring_power_mw | 0.3358 | 0.3579 | 0.3623 |
 | sense_edge_jitter_ps | 0.008884 | 0.01472 | 0.005599 |
 | thermal_floor_1mhz_dbc | -90.92 | -89.94 | -92.32 |
 
@@ -187,7 +196,7 @@ its figures; the runs are listed below the table.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | G | G | G |
+| run | I | I | I |
 | amp_gain_10mhz | 31.71 | 4.936 | 54.09 |
 | cout_area_mm2 | 0.08982 | 0.1078 | 0.07186 |
 | cout_pf | 3000 | 3600 | 2400 |
@@ -203,7 +212,7 @@ its figures; the runs are listed below the table.
 
 | Figure | tt |
 |---|---|
-| run | G |
+| run | I |
 | cases | 23 |
 | failures | 0 |
 
@@ -211,49 +220,50 @@ its figures; the runs are listed below the table.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | G | G | G |
-| analog_power_mw | 0.9218 | 0.7822 | 1.171 |
-| cpu_us_per_transistor_ps | 43.34 | 43.32 | 45.98 |
+| run | J | J | J |
+| analog_power_mw | 0.9219 | 0.7822 | 1.171 |
+| cpu_us_per_transistor_ps | 29.07 | 27.87 | 30.17 |
 | fit_band | 7 | 3 | 11 |
-| fit_leg_step_ps | 0.2636 | 0.36 | 0.2951 |
+| fit_leg_step_ps | 0.2713 | 0.3579 | 0.2907 |
 | fit_legs | 50 | 70 | 70 |
-| fit_minutes | 17.83 | 16.76 | 19.27 |
-| fit_prop_step_ps | 0.2399 | 0.298 | 0.2802 |
+| fit_minutes | 6.35 | 6.207 | 6.733 |
+| fit_prop_step_per_leg_ps | -0.01248 | 0.000898 | 0.03238 |
+| fit_prop_step_ps | 0.2434 | 0.2978 | 0.2165 |
 | locked | 1 | 1 | 1 |
 | n_step_back_us | 0.304 | 0.304 | 0.304 |
 | n_step_codes | 3 | 3 | 3 |
-| n_step_error_pct | 1.51 | 2.212 | 0.9823 |
+| n_step_error_pct | 1.495 | 2.216 | 0.9643 |
 | n_step_model_back_us | 0.304 | 0.304 | 0.304 |
-| n_step_model_codes | 3 | 3 | 3 |
-| period_jitter_pp_ps | 0.5932 | 1.057 | 0.5176 |
-| phase_step_error_pct | 2.848 | 12.71 | 22.14 |
-| phase_step_flip_cycles | 1 | 0 | 2 |
-| phase_step_mean_gap_steps | 0.7052 | 0.0983 | 0.1525 |
-| phase_step_model_slope_ps | 1.742 | 2.424 | 2.228 |
-| phase_step_slope_ps | 1.694 | 2.151 | 1.825 |
-| settle_final_error_ps | -1.696 | -1.688 | -0.6504 |
-| settle_initial_error_ps | 26.24 | 26.56 | 25.66 |
-| settle_lock_ns | 272 | 216 | 228 |
+| n_step_model_codes | 3 | 3 | 2 |
+| period_jitter_pp_ps | 0.6275 | 0.747 | 0.8536 |
+| phase_step_error_pct | 18.54 | 0.9771 | 10.65 |
+| phase_step_flip_cycles | 0 | 0 | 0 |
+| phase_step_mean_gap_steps | 0.3753 | 0.01794 | 0.2225 |
+| phase_step_model_slope_ps | 1.533 | 2.03 | 2.393 |
+| phase_step_slope_ps | 1.882 | 2.05 | 2.679 |
+| settle_final_error_ps | -0.8366 | -0.9207 | -1.013 |
+| settle_initial_error_ps | 26.24 | 26.56 | 25.67 |
+| settle_lock_ns | 300 | 216 | 208 |
 | settle_locked | 1 | 1 | 1 |
-| start_drift_pct | 0.2237 | 1.784 | 0.08507 |
-| start_drift_ps | 0.006439 | 0.06382 | 0.002861 |
-| start_vdco_change_mv | -0.0006647 | 0.007111 | -0.0002902 |
-| static_phase_error_ps | 1.106 | -2.289 | -0.8316 |
+| start_drift_pct | 0.2745 | 1.785 | 0.1139 |
+| start_drift_ps | 0.008016 | 0.06379 | 0.002959 |
+| start_vdco_change_mv | -0.0008275 | 0.007107 | -0.0003001 |
+| static_phase_error_ps | -0.3019 | -2.439 | -0.5012 |
 | transistor_count_right | 1 | 1 | 1 |
 | transistor_initial_error_ps | -12.03 | -13.33 | -12.3 |
 | transistor_locked | 1 | 1 | 1 |
-| transistor_response_ps | 2.024 | 3.735 | 2.21 |
+| transistor_response_ps | 2.828 | 2.375 | 3.607 |
 | transistor_sign_right | 1 | 1 | 1 |
 | transistors | 1550 | 1550 | 1550 |
-| wall_minutes | 80.58 | 79.13 | 86.16 |
+| wall_minutes | 47.72 | 45.9 | 49.63 |
 
 ### model
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | G | G | G |
+| run | I | I | I |
 | check_failures | 0 | 0 | 0 |
-| fit_cpu_s | 147.1 | 142.9 | 120.4 |
+| fit_cpu_s | 99.26 | 94.23 | 75.7 |
 | fit_kv_per_v | 2.568 | 2.244 | 2.548 |
 | fit_leg_ps | 0.1724 | 0.1939 | 0.153 |
 | fit_psrr_db | 45.2 | 29.58 | 52.53 |
@@ -277,14 +287,14 @@ its figures; the runs are listed below the table.
 
 | Figure | tt |
 |---|---|
-| run | G |
+| run | I |
 | unknown_outputs | 0 |
 
 ### ripple
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| run | G | G | G |
+| run | I | I | I |
 | band | 7 | 3 | 11 |
 | dco_current_ma | 0.595 | 0.6242 | 0.6377 |
 | fine_legs | 51 | 73 | 71 |

@@ -537,6 +537,17 @@ hundredths of a picosecond between the ring in lock and the ring held, about the
 the 1 ps step (0.01 to 0.02 ps). The whole-cycle reading stays, because it removes a known bias and agrees with
 an independent measurement. The row stays on the pending list.
 
+**Third attempt: the proportional step read at both legs that the dither visits.** In lock the dither moves the
+fine code between two neighbouring leg counts, and at ff the proportional leg's step differs between them by about
+0.03 ps, which over N = 12 periods is the pull-in rate's gap between the model and the transistors. The loop fits now
+read the preset ring in all four states, the leg count and the next one each with the proportional leg off and on,
+and the DCO model takes the step at the base count plus its change per leg (`dco_gpf_ps`). Other users of the model,
+such as the N step, pass a change of zero, because there the code moves far from the preset. Before the loop bench
+ran, the fitted values predicted 18.5, 1.0 and 11.5 %. The loop bench at tt, ss and ff (2026-12-23, commit af20621,
+schematic and model, run J) read model_phase_step 18.5, 1.0 and 10.7 %, with the flip row at 0 cycles at every
+corner, so both rows are met and off the pending list. With doubled wires (commit 4478178) the slope still agreed
+within 0.6 % at tt, but the flip came 2 cycles off the transistors' there.
+
 ## Ripple bench
 
 **Drift counted as jitter.** At ss the LDO was still settling during the quiet run, so its raw period spread (1.07 ps)

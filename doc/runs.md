@@ -135,6 +135,22 @@ from the detector's fitted flip point and read static phase error 1.11, -2.29 an
 the bang-bang window after 0.304 us, as was the model. The model's phase step differed from the transistors'
 pull-in slope by 2.8, 12.7 and 22.1 %.
 
+Run G was not on an idle machine: doubled-wire runs of the loop, ripple, dco and halt benches ran beside it at
+normal priority for its first 30 minutes and at the lowest priority after that. The CPU minutes of each bench a
+corner, summed from the run ledgers, are below (the model bench then kept no ledger).
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 82.5 | 79.7 | 86.6 |
+| ripple | 34.9 | 33.2 | 38.8 |
+| dco | 26.4 (stopped) | 28.4 (stopped) | 38.2 |
+| jitter | 9.8 | 8.6 | 16.8 |
+| halt | 6.2 | 6.5 | 6.6 |
+| counters | 4.8 | 4.6 | 4.3 |
+| counters_n_step | 2.7 | 2.8 | 2.8 |
+| detector | 1.7 | 1.6 | 1.4 |
+| ldo | 0.6 | 0.5 | 0.5 |
+
 ## Run I (rebuilt dco and jitter benches, 2026-12-23)
 
 Run I is a clean-clone rehearsal of CI on commit fd642ff: the dco bench that changes codes on the ring's own edges
@@ -150,3 +166,50 @@ failed as stale. model_phase_step read 14.9, 1.8 and 25.5 %, and the regulator's
 dco bench met every row at every corner, with the least overlap 59.4, 55.0 and 57.9 %, and the jitter estimate
 read 2.06, 2.54 and 1.85 ps.
 
+The CPU of each bench a corner in run I, from `python3 doc/cpu_table.py` over its sign-off folder, is below. The
+chain is the bench's wall time on a machine with a core for every run. The fault run counts only the runs whose
+patched netlists were still there after the sign-off.
+
+| Bench | Corner | Runs | CPU min | Chain min | Transistor-ps | µs per transistor-ps |
+|---|---|---|---|---|---|---|
+| counters | ff | 16 | 4.1 | 0.5 | 22.3 M | 11.0 |
+| counters | ss | 16 | 4.1 | 0.5 | 22.3 M | 11.1 |
+| counters | tt | 16 | 4.1 | 0.5 | 22.3 M | 11.1 |
+| counters_n_step | ff | 1 | 2.5 | 2.5 | 14.2 M | 10.5 |
+| counters_n_step | ss | 1 | 2.6 | 2.6 | 14.2 M | 11.0 |
+| counters_n_step | tt | 1 | 2.5 | 2.5 | 14.2 M | 10.7 |
+| dco | ff | 18 | 18.4 | 4.3 | 53.0 M | 20.9 |
+| dco | ss | 18 | 23.7 | 6.0 | 74.8 M | 19.0 |
+| dco | tt | 18 | 21.5 | 5.4 | 62.4 M | 20.7 |
+| detector | ff | 16 | 1.2 | 1.2 | 1.0 M | 66.8 |
+| detector | ss | 16 | 1.3 | 1.3 | 1.1 M | 72.0 |
+| detector | tt | 16 | 1.2 | 1.2 | 1.0 M | 67.9 |
+| fine_group3_short_on_en | run | 18 | 4.3 | 0.4 | 13.2 M (15 runs not counted, their netlists are gone) | 0.4 |
+| halt | ff | 4 | 3.8 | 3.8 | 17.2 M | 13.3 |
+| halt | ss | 4 | 3.8 | 3.8 | 17.2 M | 13.2 |
+| halt | tt | 4 | 4.2 | 4.2 | 17.2 M | 14.8 |
+| jitter | ff | 22 | 12.2 | 12.2 | 32.5 M | 21.3 |
+| jitter | ss | 22 | 8.2 | 8.2 | 34.7 M | 13.7 |
+| jitter | tt | 22 | 8.8 | 8.8 | 33.6 M | 14.6 |
+| ldo | ff | 7 | 0.5 | 0.5 | 3.3 M | 8.7 |
+| ldo | ss | 7 | 0.5 | 0.5 | 3.3 M | 8.5 |
+| ldo | tt | 7 | 0.5 | 0.5 | 3.3 M | 8.4 |
+| loop | ff | 33 | 63.8 | 32.5 | 246.5 M | 15.5 |
+| loop | ss | 25 | 57.0 | 27.9 | 240.7 M | 14.2 |
+| loop | tt | 25 | 61.2 | 29.4 | 254.8 M | 14.4 |
+| model | ff | 6 | 1.3 | 1.3 | 8.1 M | 9.3 |
+| model | ss | 6 | 1.6 | 1.6 | 9.7 M | 9.8 |
+| model | tt | 6 | 1.7 | 1.7 | 8.8 M | 11.3 |
+| ripple | ff | 9 | 26.0 | 26.0 | 84.2 M | 18.5 |
+| ripple | ss | 9 | 22.6 | 22.6 | 84.2 M | 16.1 |
+| ripple | tt | 9 | 23.6 | 23.6 | 84.2 M | 16.8 |
+
+ngspice CPU of every run: 392 min
+
+## Run J (the loop bench after the proportional step's fix, 2026-12-23)
+
+Run J is the loop bench alone at tt, ss and ff, `signoff sim signoff/amadco.toml loop --corner tt,ss,ff` on commit
+af20621, where the loop fits read the proportional leg's step at both legs that the dither visits and the DCO model
+takes its change per leg (`dco_gpf_ps`). model_phase_step read 18.5, 1.0 and 10.7 %, with the flip row at 0 cycles
+at every corner and the mean gap at 0.38, 0.02 and 0.22 steps. The fitted proportional step was 0.243, 0.298 and
+0.216 ps and its change per leg -0.012, 0.001 and 0.032 ps. Every other loop figure equals run I's.
