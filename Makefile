@@ -65,5 +65,22 @@ wires:
 crossings:
 	$(PYTHON) doc/crossings.py --jobs $(JOBS) $(if $(BENCHES),--benches $(BENCHES))
 
+# Every plot under doc/ from a finished sign-off and the flow's build folder. RUN names the sign-off run in
+# the captions, and LOOP and LOOP_RUN a later loop bench run if its settling run replaces the sign-off's:
+# make plots SIGNOFF=path RUN="run I, commit fd642ff, 2026-12-23"
+SIGNOFF  ?= $(BUILD)/signoff/amadco
+FLOW_DIR ?= $(BUILD)/flow
+RUN      ?= commit $(shell git rev-parse --short HEAD), $(shell date -u +%F)
+LOOP     ?= $(SIGNOFF)
+LOOP_RUN ?= $(RUN)
+GDS      := $(FLOW_DIR)/results/asap7/amadco_logic/base/6_final.gds
+
+plots:
+	$(PYTHON) doc/phase_noise_plot.py $(SIGNOFF) doc/phase_noise_tt.png --run "$(RUN)"
+	$(PYTHON) doc/tuning_plot.py $(SIGNOFF) doc/tuning_curves.png --run "$(RUN)"
+	$(PYTHON) doc/lock_plot.py $(SIGNOFF) $(LOOP) doc/lock_transient.png --run "$(RUN)" --loop-run "$(LOOP_RUN)" \
+	    --work $(BUILD)/plots/lock
+	$(PYTHON) doc/routed_plot.py $(GDS) doc/routed_logic.png --run "flow bench, $(RUN)"
+
 clean:
 	rm -rf $(BUILD)
