@@ -97,12 +97,14 @@ def model_parameters(signoff, corner="tt"):
         raise PlotError(f"model fits at {corner} cannot be read again: {error}") from None
 
     fitted = {**dco, **ldo}
+    again = {shown: fitted[key] for shown, key in CHECKED.items()}
+    again["fit_psrr_db"] = -20 * np.log10(ldo["ldo_psrr_gain"])
     figures = printed(folder)
-    for shown, key in CHECKED.items():
+    for shown, value in again.items():
         if shown not in figures:
             raise PlotError(f"{folder}/command.log lacks {shown}")
-        if abs(fitted[key] - figures[shown]) > 1e-4 * abs(figures[shown]):
-            raise PlotError(f"refitted {key} = {fitted[key]:.6g}, but the bench printed {shown} = {figures[shown]:.6g}")
+        if abs(value - figures[shown]) > 1e-4 * abs(figures[shown]):
+            raise PlotError(f"refitted {shown} is {value:.6g}, but the bench printed {figures[shown]:.6g}")
     return {**fitted, **model.DELAYS, **model.DETECTOR, "vdd": vdd, "rail_pp": 0.0, "rail_hz": model.RIPPLE_HZ,
             "rail_phase_deg": 0.0, "rail_step_ps": 100.0, "seed": SEED}
 

@@ -329,3 +329,29 @@ def test_ports_and_registers_checked():
         make_datasheet.check_ports(PORTS, MODEL.replace("lock", "locked"), REGS)
     with pytest.raises(make_datasheet.SheetError):
         make_datasheet.check_ports(PORTS, MODEL, REGS.replace("5'h11", "5'h12"))
+
+
+def test_results_blank_where_a_row_does_not_apply():
+    spec = [{"name": "lock_typical", "figure": "loop.locked", "min": 1, "corners": ["tt"]},
+            {"name": "static_phase_error", "figure": "loop.static_phase_error_ps", "min": -15, "max": 15, "unit": "ps"}]
+    table = {"lock_typical": {"tt": 1.0, "ss": 0.0}, "static_phase_error": {"tt": -0.3, "ss": -2.4, "ff": 16.0}}
+    labels = {"lock_typical": {"tt": "I", "ss": "I"}, "static_phase_error": {"tt": "J", "ss": "J", "ff": "J"}}
+    lines = make_datasheet.sheet_results(table, labels, spec).splitlines()
+    assert lines[2].startswith("| lock_typical |  | ≥ 1 | 1 |  |  | +0 (tt) |")
+    assert "| -0.3 | -2.4 | 16 | -1 ps (ff), not met |" in lines[3]
+
+
+def test_block_table_counts_leaves_from_run_and_parents_from_spice(tmp_path):
+    run, spice = tmp_path / "run", tmp_path / "spice"
+    (run / "netlists").mkdir(parents=True)
+    spice.mkdir()
+    (run / "netlists" / "leaf.schematic.spice").write_text(
+        ".subckt leaf a\nN1 a a 0 0 nmos_lvt l=20n nfin=1\nN2 a a 0 0 nmos_lvt l=20n nfin=1\n.ends\n")
+    (spice / "leaf.sp").write_text(".subckt leaf a\nN1 a a 0 0 nmos_lvt l=20n nfin=1\nCw a 0 {cwire}\n.ends\n")
+    (spice / "top.sp").write_text(".subckt top a\nX1 a leaf\nX2 a leaf\nNt a a 0 0 nmos_lvt l=20n nfin=1\n"
+                                  "Cbig a 0 {2p*cscale}\n.ends\n")
+    lines = make_datasheet.block_table(run, spice, 0.15e-15).splitlines()
+    assert lines[2] == "| leaf | 2 | 0 pF | 1 net, 0.15 fF |  |"
+    assert lines[3] == "| top (parent) | 5 | 2 pF | 0 nets, 0 fF | 2 pF, 2 nets, 0.3 fF |"
+    with pytest.raises(make_datasheet.SheetError):
+        make_datasheet.block_table(tmp_path / "none", spice, 0.15e-15)
