@@ -71,6 +71,9 @@ def main(argv=None):
     source = Path(args.source)
     if source.is_dir():
         source = source / "spec" / "jitter" / args.corner / "phase_noise.json"
+    if not source.is_file():
+        print(f"phase_noise_plot: {source} is missing", file=sys.stderr)
+        return 1
     try:
         record = json.loads(source.read_text())
         plot(record, args.out, args.run)
