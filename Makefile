@@ -5,7 +5,8 @@ BENCH   ?= loop
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all loop sim dco-slope test build lint-rtl model-build signoff cpu-table wires crossings plots clean
+.PHONY: all loop sim dco-slope test build lint-rtl model-build signoff cpu-table wires crossings plots clean \
+        full-loop ripple-loop
 
 all: loop
 
@@ -64,6 +65,28 @@ wires:
 # Each block's shortest bench at slow-cold, fast-hot at low supply and swapped passives
 crossings:
 	$(PYTHON) doc/crossings.py --jobs $(JOBS) $(if $(BENCHES),--benches $(BENCHES))
+
+# The whole loop on transistors for hours, outside CI: make full-loop (tt), make ripple-loop (ss).
+# Each writes its own configuration beside the run, since no row reads these benches. STOP_NS cuts every run
+# short, FIT reuses the fit.json of an earlier run of the same netlist, SINE=on or off makes one ripple run.
+LOOP_CELLS := "ldo", "dco_fine", "dco_prop", "dco_coarse", "dco_mux", "prescaler", "capture", "div23", \
+              "sense_amp", "retime", "refbuf", "outgate", "lvlshift", "outbuf"
+LOOP_OUT   ?= $(BUILD)/$@/$(CORNER)
+PROCESSES  ?= 2
+STOP_NS    ?=
+FIT        ?=
+SINE       ?= both
+
+ripple-loop: CORNER = ss
+
+full-loop ripple-loop:
+	mkdir -p $(BUILD)/$@ $(LOOP_OUT)
+	printf '%s\n' 'include = "signoff/amadco.toml"' 'name = "$@"' '[[bench]]' 'name = "$(subst -,_,$@)"' \
+	    'cell = [$(LOOP_CELLS)]' \
+	    'command = "python3 benches/full_loop.py $(subst -loop,,$@) --processes $(PROCESSES) --sine $(SINE)$(if $(STOP_NS), --stop-ns $(STOP_NS))$(if $(FIT), --fit $(abspath $(FIT)))"' \
+	    'minutes = 900' >$(BUILD)/$@/$(CORNER).toml
+	-signoff sim $(BUILD)/$@/$(CORNER).toml $(subst -,_,$@) --corner $(CORNER) --out $(LOOP_OUT)
+	cat $(LOOP_OUT)/spec/$(subst -,_,$@)/$(CORNER)/$(subst -,_,$@).json
 
 clean:
 	rm -rf $(BUILD)
