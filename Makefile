@@ -67,8 +67,9 @@ crossings:
 	$(PYTHON) doc/crossings.py --jobs $(JOBS) $(if $(BENCHES),--benches $(BENCHES))
 
 # The whole loop on transistors for hours, outside CI: make full-loop (tt), make ripple-loop (ss).
-# Each writes its own configuration beside the run, since no row reads these benches. STOP_NS cuts every run
-# short, FIT reuses the fit.json of an earlier run of the same netlist, SINE=on or off makes one ripple run.
+# Each writes its own configuration, since no row reads these benches, and fails unless its run ended and
+# locked. STOP_NS cuts every run short, FIT reuses the fit.json of an earlier run of the same netlist, and
+# SINE=on or off makes one ripple run.
 LOOP_CELLS := "ldo", "dco_fine", "dco_prop", "dco_coarse", "dco_mux", "prescaler", "capture", "div23", \
               "sense_amp", "retime", "refbuf", "outgate", "lvlshift", "outbuf"
 LOOP_OUT   ?= $(BUILD)/$@/$(CORNER)
@@ -85,8 +86,10 @@ full-loop ripple-loop:
 	    'cell = [$(LOOP_CELLS)]' \
 	    'command = "python3 benches/full_loop.py $(subst -loop,,$@) --processes $(PROCESSES) --sine $(SINE)$(if $(STOP_NS), --stop-ns $(STOP_NS))$(if $(FIT), --fit $(abspath $(FIT)))"' \
 	    'minutes = 900' >$(BUILD)/$@/$(CORNER).toml
-	-signoff sim $(BUILD)/$@/$(CORNER).toml $(subst -,_,$@) --corner $(CORNER) --out $(LOOP_OUT)
-	cat $(LOOP_OUT)/spec/$(subst -,_,$@)/$(CORNER)/$(subst -,_,$@).json
+	signoff sim $(BUILD)/$@/$(CORNER).toml $(subst -,_,$@) --corner $(CORNER) --out $(LOOP_OUT)
+	$(PYTHON) -c 'import json, sys; found = json.load(open(sys.argv[1])); print(json.dumps(found, indent=1)); \
+	    sys.exit(found["stopped_by"] is not None or not found["locked"])' \
+	    $(LOOP_OUT)/spec/$(subst -,_,$@)/$(CORNER)/$(subst -,_,$@).json
 
 clean:
 	rm -rf $(BUILD)

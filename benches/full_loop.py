@@ -273,11 +273,12 @@ def loop_deck(c, fit, logic, stopped, name, target, t_stop, finish, hold=None, s
     if not found or OPTIONS in body:
         raise SimulationError("the transistor deck has no single options line before its control section")
     if sine:
-        supply = f"Vdd vdd 0 {vdd:.4g}"
-        if body.count(f"\n{supply}\n") != 1:
+        lines = body.split("\n")
+        supply = [k for k, line in enumerate(lines) if line == f"Vdd vdd 0 {vdd:.4g}"]
+        if len(supply) != 1:
             raise SimulationError("the transistor deck has no single supply line to put the sine on")
-        body = body.replace(f"\n{supply}\n", f"\nVdd vdd 0 dc {vdd:.4g} sin({vdd:.4g} {RIPPLE_PP / 2:.4g} "
-                                             f"{RIPPLE_HZ:g} 0 0 0)\n")
+        lines[supply[0]] = f"Vdd vdd 0 dc {vdd:.4g} sin({vdd:.4g} {RIPPLE_PP / 2:.4g} {RIPPLE_HZ:g} 0 0 0)"
+        body = "\n".join(lines)
     steps = control(vdd, t_stop, SAVES, "transistor", fit, fit["first_feedback"], target, f"{name}.raw",
                     start="").split("\n")
     placed = [k for k, line in enumerate(steps) if line.startswith("echo placed")]
@@ -367,7 +368,11 @@ class Watcher(threading.Thread):
 
     def run(self):
         while not self.done.wait(POLL):
-            self.look()
+            # The progress file is only a view of the run, so a failed look is noted in it and the run goes on.
+            try:
+                self.look()
+            except Exception as failure:  # noqa: BLE001
+                self.runs.setdefault("problem", str(failure))
 
 
 def stop_on_signal(number, _frame):
@@ -397,7 +402,7 @@ def main():
     if options.processes < 1 or (options.stop_ns is not None and options.stop_ns <= 0):
         raise ValueError("--processes and --stop-ns must be positive")
 
-    began, cpu_began = now_utc(), time.time()
+    began, wall_began = now_utc(), time.time()
     c = corner()
     folder = workdir()
     vdd = c["vdd"]
@@ -455,16 +460,17 @@ def main():
     watcher = Watcher(folder, list(runs), measure, base)
     watcher.start()
     stopped_by, logs = None, {}
+    pool = ThreadPoolExecutor(max_workers=min(len(decks), options.processes))
     try:
-        with ThreadPoolExecutor(max_workers=min(len(decks), options.processes)) as pool:
-            jobs = {name: pool.submit(spicerun.run, deck, name) for name, deck in decks.items()}
-            for name, job in jobs.items():
-                logs[name] = job.result()
-    except Stopped as reason:
+        jobs = {name: pool.submit(spicerun.run, deck, name) for name, deck in decks.items()}
+        for name, job in jobs.items():
+            logs[name] = job.result()
+    except (Stopped, SimulationError) as reason:
         stopped_by = str(reason)
-    except SimulationError as failure:
-        stopped_by = str(failure)
+    pool.shutdown(wait=True, cancel_futures=True)
     watcher.done.set()
+    watcher.join()
+    watcher.look()
 
     # the result, from the last waveforms of each run
     results, finished = {}, ledger(folder)
@@ -485,10 +491,14 @@ def main():
     summary = {
         **base, "finished": now_utc(), "stopped_by": stopped_by, "transistors": devices,
         "simulated_ns": main_run["simulated_ns"], "cpu_s": main_run["cpu_s"],
-        "cpu_s_all_runs": sum(ledger(folder).values()), "wall_minutes": (time.time() - cpu_began) / 60,
+        "cpu_s_all_runs": sum(ledger(folder).values()), "wall_minutes": (time.time() - wall_began) / 60,
         "locked": main_run.get("figures", {}).get("locked", 0), "runs": results,
     }
+    write_json(folder / f"{options.target}_loop_edges.json",
+               {**base, "runs": {name: entry.pop("edges", []) for name, entry in results.items()}})
     write_json(folder / f"{options.target}_loop.json", summary)
+    spicerun.report(locked=summary["locked"], simulated_ns=summary["simulated_ns"],
+                    cpu_s=summary["cpu_s"] or float("nan"))
     for name, entry in results.items():
         figures = entry.get("figures", {})
         print(f"# {name}: {entry['simulated_ns']:.1f} ns, {entry['cpu_s'] or 0:.0f} s CPU, "
