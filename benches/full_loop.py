@@ -243,8 +243,12 @@ def limit_processes(count):
 
 
 def netlist_digest(head, netlist):
+    """A key of the models, corner, cells and parents that a fit was made on; comments, such as the bench's name
+    in signoff's netlist, are left out."""
     parents = "".join((ROOT / "spice" / f"{name}.sp").read_text() for name in PARENTS)
-    return hashlib.sha256((head + netlist + parents).encode()).hexdigest()[:16]
+    lines = [line.strip() for line in (head + netlist + parents).splitlines()]
+    kept = "\n".join(line for line in lines if line and not line.startswith("*"))
+    return hashlib.sha256(kept.encode()).hexdigest()[:16]
 
 
 def get_fit(c, folder, head, digest, given, revision):

@@ -268,3 +268,9 @@ def test_a_fit_of_another_corner_or_netlist_is_refused(tmp_path):
         full_loop.get_fit({**CORNER, "name": "ss"}, tmp_path, "", "abd", str(path), "1234abc")
     fit, source = full_loop.get_fit({**CORNER, "name": "ss"}, tmp_path, "", "abc", str(path), "5678def")
     assert fit == {} and source == {"commit": "1234abc", "date": "d", "reused": True}
+
+
+def test_the_netlist_key_ignores_comments_and_follows_devices():
+    plain = full_loop.netlist_digest("* tt\n.temp 25\n", "* The cells of bench a\nNm1 d g s b nmos_lvt nfin=2\n")
+    assert plain == full_loop.netlist_digest("* tt\n.temp 25\n", "* The cells of bench b\nNm1 d g s b nmos_lvt nfin=2\n")
+    assert plain != full_loop.netlist_digest("* tt\n.temp 25\n", "* The cells of bench a\nNm1 d g s b nmos_lvt nfin=3\n")
