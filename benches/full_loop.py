@@ -380,7 +380,11 @@ class Watcher(threading.Thread):
 
 
 def stop_on_signal(number, _frame):
-    """Ends the own ngspice runs, so that the result file is written from what they wrote last."""
+    raise Stopped(f"signal {number}")
+
+
+def end_own_runs():
+    """Ends the ngspice runs that this process started, so that the result is written from what they wrote last."""
     for entry in Path("/proc").iterdir():
         if entry.name.isdigit():
             try:
@@ -389,7 +393,6 @@ def stop_on_signal(number, _frame):
                     os.kill(int(entry.name), signal.SIGTERM)
             except (OSError, ValueError, IndexError):
                 continue
-    raise Stopped(f"signal {number}")
 
 
 # the two targets
@@ -470,8 +473,11 @@ def main():
         for name, job in jobs.items():
             logs[name] = job.result()
     except (Stopped, SimulationError) as reason:
+        # Runs still queued are dropped before the running ones end, or a free worker would start the next.
         stopped_by = str(reason)
-    pool.shutdown(wait=True, cancel_futures=True)
+        pool.shutdown(wait=False, cancel_futures=True)
+        end_own_runs()
+    pool.shutdown(wait=True)
     watcher.done.set()
     watcher.join()
     watcher.look()
