@@ -123,6 +123,13 @@ typical, slow and fast corners and holds each figure to the specification. Only 
 `SIGNOFF PASS` is signed off. Until then, every row that is not met, and every part of the specification that is
 not built, stands in `signoff/pending`, which CI prints.
 
+## Datasheet and plots
+
+`doc/datasheet.md` gathers the ports, registers, operating conditions, results with margins, power, transistor
+counts and capacitance. The plots are the DCO tuning curves at every corner (`doc/tuning_curves.png`), the lock
+from reset in the model beside the transistor settling run (`doc/lock_transient.png`), the phase noise by source at
+tt (`doc/phase_noise_tt.png`) and the routed logic (`doc/routed_logic.png`). Each names its run in its caption.
+
 ## Using it
 
 | Command | What it does |
@@ -135,6 +142,9 @@ not built, stands in `signoff/pending`, which CI prints.
 | `make signoff` | the whole sign-off, every bench at every corner |
 | `make wires` | every bench at every corner with cwire doubled, tabulated beside the normal run in `NORMAL` (default `build/signoff/amadco`) into `doc/wires.md`; `BENCHES=ldo,dco` and `JOBS=4` narrow it. Outside CI |
 | `make crossings` | each block's shortest bench at ss -40 C, ff 125 C 0.665 V and with the passives swapped, into `doc/crossings.md`. Outside CI |
+| `make plots SIGNOFF=folder RUN="run text"` | the tuning curves, lock transient, phase noise and routed logic PNGs under `doc/` from a finished sign-off and the flow's build folder |
+| `make full-loop` | the whole loop on transistors at tt with the logic through d_cosim, from preset codes with fb 30 ps late, until lock has held 12 cycles or 600 ns. Hours of CPU, outside CI; it writes its progress as it goes |
+| `make ripple-loop` | the whole transistor loop in lock at ss with the 35 mV, 10 MHz rail sine (and then without), about 220 ns each, reporting fb against the reference and its 10 MHz component. Outside CI |
 | `bash .ci/run` | what CI runs: installs, `make test`, `make build`, the whole sign-off |
 
 ## Ports
