@@ -103,6 +103,23 @@ the feedback device still sits 29 mV under saturation.
 lower gm/Id outweighs the flicker gain where thermal noise dominates. A 120 nm mirror put the pair and the mirror's
 output device out of saturation at ss.
 
+**Redesign, third attempt: the soft start and the rejection at 1.6 mA.** The third redesign (kept as a patch
+in `doc/alternatives/ldo_second_cut.patch`) puts the amplifier and a push-pull driver on the rail, pulls a
+2,800-fin pass gate down against 5 kΩ to the rail, sinks 60 to 120 µA through a copy of the feedback side and holds
+1.2 nF on vdco. In the ldo bench with a 1.6 mA full load (2026-12-23, commit 07166ca on its branch, schematic) it met
+dropout (7.4, 14.0, 4.6 mV), phase margin (63, 75, 51 degrees), output error (0.5, 3.7, 0.5 mV) and capacitance at
+tt, ss and ff, with one DC state from every seed, but its start took 127.6 ns at ss and its enable current was 21.2
+and 32.7 mA at tt and ff. Two causes were found. The ramp limiter's PMOS pair on vdco / 5 lets go only about 180 mV
+past its target, 0.9 V on vdco, so the end of the start waits on the ramp. And an RC ramp on ideal parts spreads with
+rscale times cscale and the rail, so the enable current at ff times the start time at ss is at least 1.4 nC with
+1.2 nF, which leaves nothing for the load at 20 mA and 70 ns. Sharper limiters either ran ahead at the enable (26 to
+43 mA) or held vdco at zero and let go at once (71 to 118 mA). The rejection at 10 MHz at the ss trough was 21.1 dB,
+because at 47.5 mV of headroom the pass device's gds is about 16 times its current per volt, 25 mS at 1.6 mA against
+90 mS from 1.44 nF at 10 MHz. On it the ripple bench read 11.1 ps at ss, with vdco falling 8 mV over the first 21 ns
+from the bench's start, and the model bench could not time the start at ss (about 127 ns against its 120 ns
+window). The design on main stays the first regulator. A start that meets both rows needs a limiter that lets go
+within a few mV of its target and a slope that spreads less than the passives do.
+
 ## DCO
 
 **Leg step five to ten times too small.** The first fine legs moved the period by 0.03 to 0.05 ps. Velocity
