@@ -9,8 +9,9 @@ from typing import NamedTuple
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loop_decks import boot_load, held_nodes, held_values  # noqa: E402
 from periodjitter import JitterError, edges, periods  # noqa: E402
-from spicerun import SimulationError, corner, header, read_wrdata, run  # noqa: E402
+from spicerun import SimulationError, corner, header, read_raw, read_wrdata, run  # noqa: E402
 
 TARGET_PERIOD = 1 / 3.0e9
 RIPPLE_PP = 0.035
@@ -52,8 +53,14 @@ STEP = 1e-12
 DRIVE_RESISTANCE = 1e3
 # Only the band runs start from the LDO state at this load. They measure the real one.
 LOAD_GUESS = 0.3e-3
-# Every run starts from uic, so the nodes of the DCO and its loads charge from vdco before the enable edge.
+# The search runs start from uic, so the nodes of the DCO and its loads charge from vdco before the enable
+# edge. The snapshot of the stopped domain is read at the same time.
 PRECHARGE = START - 5e-12
+# Nets that the snapshot does not hold: the LDO's own, which start from its state, and the bench's sources
+UNHELD = ("xldo.", "vdco", "vdd", "vref", "start_source")
+# The ripple run starts where the LDO holds the running load, and its vdco over the quiet pattern must come
+# within this of that state. A millivolt moves the period by about 0.8 ps at ss.
+START_OFFSET = 0.2e-3
 
 
 def driver_cells():
@@ -144,13 +151,17 @@ def fine_bits(legs):
     return bits
 
 
-def deck(band, legs, params, name, stop, step, ripple_start, ldo_state, cells):
+def deck(band, legs, params, name, stop, step, ripple_start, ldo_state, cells, held=None, load=None,
+         snapshot=False):
     """LDO on the rail powering the DCO and its loads, every control input from a buffer on the same rail.
 
     The search runs (no cells) hold the rail at the sine's crest, where the ripple run's quiet stretch is, and
     read the current the DCO and its loads draw from vdco through a 0 V source between the LDO's output and
     vdco, since the LDO's rail current also carries the charging of its output capacitor. The ripple run has
-    no such source."""
+    no such source.
+
+    A snapshot run writes every node of the stopped domain. With held (those nodes) and load (the running
+    domain's current) the run starts from an operating point instead of uic."""
     vdd = params["vdd"]
     crest = vdd + RIPPLE_PP / 2
     lines = [f"* ripple bench, {name}", header(["dco", "divider"]), driver_cells() if cells else ""]
@@ -192,19 +203,36 @@ def deck(band, legs, params, name, stop, step, ripple_start, ldo_state, cells):
     lines.append(f"Xdco dco_en {codes} {line['bb_now']} {line['prop_en']} out vdco 0 dco")
     lines += loads()
 
-    # The full deck has no operating point that ngspice finds reliably, so every run starts from the LDO's own
-    # DC state and lets the rest settle from zero before the enable edge.
+    # The full deck has no operating point that ngspice finds reliably from nothing. The search runs and the
+    # snapshot start from uic with the LDO at its own DC state and let the rest charge before the enable edge.
     state = dict(ldo_state)
     if not cells:
         state["vdco_ldo"] = state["vdco"]
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in state.items()))
+
+    # The ripple run holds every node where the snapshot left it and finds its operating point from there,
+    # with the running domain's current drawn from vdco until the ring starts. From uic the LDO was still
+    # recovering from the charge and its own enable edge through the whole window: at ss vdco rose 0.11 mV
+    # over it, and the drift cut the fitted sine by 0.09 ps peak to peak (ripple bench, ss, 2026-12-23, against
+    # rehearsal I).
+    start = "uic"
+    if held is not None:
+        lines += held_nodes(held)
+        lines.append(boot_load("vdco", "dco_en", load, crest))
+        start = ""
+
     # KLU runs this deck 7 % faster and moves no edge by more than 1e-4 ps. The looser vntol and abstol take
     # 5 % fewer Newton iterations; over the whole ripple run at tt they moved single periods by at most 0.022 ps
     # (0.009 ps rms) and the figure by -0.03 ps. Keeping only the vectors that are read spares the ripple run
     # 1.6 GB of waveforms in memory and moves nothing.
+    lines += [".options klu vntol=1e-5 abstol=1e-10"]
+    if snapshot:
+        lines += [".control", "set num_threads=1", "set filetype=binary", f"tran {step:g} {stop:g} 0 {step:g} uic",
+                  f"write {name}.raw all", "quit", ".endc", ".end"]
+        return "\n".join(lines)
     probes = "v(out) v(vdco)" + ("" if cells else " i(Vload)")
-    lines += [".options klu vntol=1e-5 abstol=1e-10", f".save {probes}", ".control", "set num_threads=1",
-              f"tran {step:g} {stop:g} 0 {step:g} uic",
+    lines += [f".save {probes}", ".control", "set num_threads=1",
+              f"tran {step:g} {stop:g} 0 {step:g} {start}".rstrip(),
               f"wrdata {name}.txt {probes}",
               "quit", ".endc", ".end"]
     return "\n".join(lines)
@@ -217,9 +245,10 @@ def loads():
             "Xoutgate out code_high dco_en ack gated vdco 0 outgate"]
 
 
-def oscillator_run(band, legs, params, folder, name, stop, step, ripple_start, state, cells=True):
+def oscillator_run(band, legs, params, folder, name, stop, step, ripple_start, state, cells=True, held=None,
+                   load=None):
     """Rising edges of out, the time points, vdco and, for a search run (no cells), the current into vdco."""
-    run(deck(band, legs, params, name, stop, step, ripple_start, state, cells), name, folder)
+    run(deck(band, legs, params, name, stop, step, ripple_start, state, cells, held, load), name, folder)
     t, columns = read_wrdata(folder / f"{name}.txt", 2 if cells else 3)
     return edges(t, columns[0], params["vref"] / 2), t, columns[1:]
 
@@ -378,19 +407,24 @@ def search_codes(params, folder, rail):
     return band, legs, load_mid + (legs - 60) * (load_trial - load_mid) / (trial - 60)
 
 
-def starting_state(band, legs, params, folder, state):
-    """LDO state for the ripple run, lifted by what vdco loses while the DCO and its loads come up from zero.
+def stopped_domain(band, legs, params, folder, state):
+    """Node voltages of the ripple deck with the ring stopped, after a run from uic up to just before the
+    enable edge, less the LDO's and the bench's sources."""
+    name = "ripple_snapshot"
+    run(deck(band, legs, params, name, PRECHARGE, STEP, QUIET_STOP, state, True, snapshot=True), name, folder)
+    return held_values(read_raw(folder / f"{name}.raw"), UNHELD)
 
-    The LDO takes tens of ns to win that drop back. A run of the same deck up to just before the enable edge
-    reads it, and the ripple run starts vdco and the output capacitor that much higher, so it starts where
-    the LDO holds it while the ring runs."""
-    name = "ripple_start"
-    run(deck(band, legs, params, name, PRECHARGE, STEP, QUIET_STOP, state, True), name, folder)
-    _, (_, vdco) = read_wrdata(folder / f"{name}.txt", 2)
-    drop = state["vdco"] - float(vdco[-1])
-    if abs(drop) > 0.005:
-        raise SimulationError(f"{name}: vdco moved by {-drop * 1e3:.3f} mV before the enable edge")
-    return lift(state, drop), drop
+
+def start_offset(t, vdco, found, held):
+    """Mean vdco over the periods between the given edges, less the vdco that the start held."""
+    t = np.asarray(t, dtype=float)
+    vdco = np.asarray(vdco, dtype=float)
+    found = np.asarray(found, dtype=float)
+    if t.shape != vdco.shape or t.size < 2 or found.size < 2:
+        raise SimulationError(f"start offset: {t.size} time points, {vdco.size} vdco samples, {found.size} edges")
+    if not (np.all(np.isfinite(vdco)) and np.all(np.isfinite(found))) or found[0] < t[0] or found[-1] > t[-1]:
+        raise SimulationError("start offset: edges outside the run or samples not finite")
+    return float(np.mean(cycle_means(t, vdco, found)) - held)
 
 
 class RippleError(ValueError):
@@ -462,16 +496,19 @@ def main():
     crest = params["vdd"] + RIPPLE_PP / 2
     band, legs, load = search_codes(params, folder, crest)
 
-    # LDO state at the crest and at the chosen codes' load, lifted by the start's drop
+    # settled start: LDO state at the crest and the chosen codes' load, the stopped domain from its snapshot
     state = ldo_state(params, load, folder, crest)
-    state, drop = starting_state(band, legs, params, folder, state)
+    held = stopped_domain(band, legs, params, folder, state)
     found, t, (vdco,) = oscillator_run(band, legs, params, folder, "ripple", QUIET_STOP + RIPPLE_WINDOW, STEP,
-                                       QUIET_STOP, state)
+                                       QUIET_STOP, state, held=held, load=load)
 
     # period at the crest, over one whole pattern before the sine
     quiet_edges = found[(found >= SETTLED) & (found <= QUIET_STOP)][:PATTERN + 1]
     if quiet_edges.size < PATTERN + 1:
         raise SimulationError(f"ripple run: only {quiet_edges.size} edges before the sine, need {PATTERN + 1}")
+    offset = start_offset(t, vdco, quiet_edges, state["vdco"])
+    if abs(offset) > START_OFFSET:
+        raise SimulationError(f"ripple run: vdco sits {offset * 1e3:.3f} mV from the LDO state before the sine")
 
     # ripple window
     window = found[found >= QUIET_STOP]
@@ -484,7 +521,7 @@ def main():
     print(f"fine_legs = {legs}")
     print(f"period_ps = {np.diff(quiet_edges).mean() * 1e12:.6g}")
     print(f"dco_current_ma = {load * 1e3:.6g}")
-    print(f"start_drop_mv = {drop * 1e3:.6g}")
+    print(f"start_offset_mv = {offset * 1e3:.6g}")
     print(f"ripple_amplitude_ps = {fit.amplitude * 1e12:.6g}")
     print(f"ripple_phase_deg = {fit.phase_deg:.6g}")
     print(f"ripple_residual_ps = {fit.residual * 1e12:.6g}")

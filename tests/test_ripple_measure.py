@@ -1,5 +1,6 @@
-"""Ripple bench measurement: the sine and pattern fit and the LDO nodes that ride on vdco."""
+"""Ripple bench measurement: the sine and pattern fit, the LDO nodes that ride on vdco and the settled start."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -11,7 +12,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ripple  # noqa: E402
 from periodjitter import JitterError  # noqa: E402
-from ripple import RippleError, cycle_means, fit_ripple, lift, ripple_jitter, vdco_nodes  # noqa: E402
+from ripple import (RippleError, cycle_means, fit_ripple, lift, ripple_jitter, start_offset,  # noqa: E402
+                    stopped_domain, vdco_nodes)
 from spicerun import SimulationError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "ripple"
@@ -172,3 +174,94 @@ def test_netlist_without_an_ldo_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     with pytest.raises(SimulationError, match="no .subckt ldo"):
         vdco_nodes()
+
+
+# Settled start
+
+def quiet_vdco(level, ripple=0.3e-3):
+    """vdco at level with a ring-rate sine on it, and edges a whole number of its cycles apart."""
+    t = np.linspace(0, 4 * NS, 40001)
+    wave = level + ripple * np.sin(2 * np.pi * (t - 0.5 * NS) / PERIOD)
+    return t, wave, 0.5 * NS + PERIOD * np.arange(9)
+
+
+@pytest.mark.parametrize("offset", [0.05e-3, -0.12e-3])
+def test_start_offset_is_the_mean_over_the_periods_less_the_held_value(offset):
+    t, wave, found = quiet_vdco(0.6035 + offset)
+    assert start_offset(t, wave, found, 0.6035) == pytest.approx(offset, abs=1e-7)
+
+
+def test_start_offset_reads_only_the_periods_between_the_edges():
+    t, wave, found = quiet_vdco(0.6035)
+    wave = np.where(t > found[-1], wave + 5e-3, wave)
+    assert start_offset(t, wave, found, 0.6035) == pytest.approx(0.0, abs=1e-7)
+
+
+@pytest.mark.parametrize("change", ["one edge", "short vdco", "edge after the run", "nan"])
+def test_start_offset_refuses_missing_or_garbled_input(change):
+    t, wave, found = quiet_vdco(0.6035)
+    if change == "one edge":
+        found = found[:1]
+    elif change == "short vdco":
+        wave = wave[:-1]
+    elif change == "edge after the run":
+        found = found + 2 * NS
+    else:
+        wave[100] = np.nan
+    with pytest.raises(SimulationError):
+        start_offset(t, wave, found, 0.6035)
+
+
+def snapshot_data(count=120):
+    data = {"time": np.array([0.0, 95 * PS])}
+    data.update({f"xdco.xfine{k}.n1": np.array([0.0, 0.5 + k * 1e-4]) for k in range(count)})
+    for name in ("xldo.gate", "xldo.cout_mid", "vdco", "vdd", "vdd_ldo", "vref", "vref_source", "start_source",
+                 "code_high", "dco_en", "start_in", "xdco.nfb#dint", "vrail#branch", "i(vstart)"):
+        data[name] = np.array([0.0, 0.3])
+    return data
+
+
+def settled_environment(monkeypatch, tmp_path):
+    head = tmp_path / "header.spice"
+    head.write_text("* nokit\n.param vdd=0.7 vref=0.6 rscale=1 cscale=1 cwire=0.15f\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(head))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "ldo_series_zero.sp"))
+    return {"vdd": 0.7, "vref": 0.6}
+
+
+def test_snapshot_holds_the_stopped_domain_but_not_the_ldo_or_the_sources(monkeypatch, tmp_path):
+    params = settled_environment(monkeypatch, tmp_path)
+    decks = []
+    monkeypatch.setattr(ripple, "run", lambda deck, name, folder: decks.append(deck))
+    monkeypatch.setattr(ripple, "read_raw", lambda path: snapshot_data())
+    held = stopped_domain(3, 73, params, tmp_path, {"vdco": 0.6035, "xldo.gate": 0.21})
+    assert set(held) == {f"xdco.xfine{k}.n1" for k in range(120)} | {"code_high", "dco_en", "start_in"}
+    assert held["xdco.xfine7.n1"] == pytest.approx(0.5007)
+    assert held["dco_en"] == 0.3
+    deck = decks[0]
+    assert re.search(rf"^tran 1e-12 {ripple.PRECHARGE:g} 0 1e-12 uic$", deck, re.M)
+    assert "write ripple_snapshot.raw all" in deck
+    assert ".save" not in deck and "Bboot_load" not in deck
+
+
+def test_snapshot_with_too_few_nodes_fails(monkeypatch, tmp_path):
+    params = settled_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(ripple, "run", lambda deck, name, folder: None)
+    monkeypatch.setattr(ripple, "read_raw", lambda path: snapshot_data(count=20))
+    with pytest.raises(SimulationError, match="nodes"):
+        stopped_domain(3, 73, params, tmp_path, {"vdco": 0.6035})
+
+
+def test_settled_run_starts_from_an_operating_point_with_the_running_load(monkeypatch, tmp_path):
+    params = settled_environment(monkeypatch, tmp_path)
+    held = {f"xdco.xfine{k}.n1": 0.5 for k in range(20)}
+    state = {"vdco": 0.6035, "vref": 0.6, "xldo.gate": 0.21}
+    deck = ripple.deck(3, 73, params, "ripple", 53.4 * NS, PS, START, state, True, held, 0.624e-3)
+    assert re.search(r"^tran 1e-12 5\.34e-08 0 1e-12$", deck, re.M)
+    assert "uic" not in deck
+    assert re.search(r"^Bboot_load vdco 0 I = 6\.240000e-04 \* min\(max\(1 - v\(dco_en\) / 0\.7175, 0\), 1\)$",
+                     deck, re.M)
+    assert ".ic v(vdco)=0.603500 v(vref)=0.600000 v(xldo.gate)=0.210000" in deck
+    assert sum(line.startswith(".ic v(xdco.") for line in deck.splitlines()) == 3
+    # the rail starts at the crest, where the state was found
+    assert "sin(0.7 0.0175 1e+07 3.4e-09 0 90)" in deck
