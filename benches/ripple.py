@@ -59,7 +59,7 @@ PRECHARGE = START - 5e-12
 # Nets that the snapshot does not hold: the LDO's own, which start from its state, and the bench's sources
 UNHELD = ("xldo.", "vdco", "vdd", "vref", "start_source")
 # The ripple run starts where the LDO holds the running load, and its vdco over the quiet pattern must come
-# within this of that state. A millivolt moves the period by about 0.8 ps at ss.
+# within this of that state. A millivolt moves the period by about 0.75 ps at ss.
 START_OFFSET = 0.2e-3
 
 
@@ -443,8 +443,9 @@ def fit_ripple(times, values, sine_start):
     frequency and what is left.
 
     The rail is at its crest at sine_start and follows a cosine from there. The phase is how far the series'
-    sine lags that cosine. No drift term is fitted: over half a ripple period a straight line takes most of
-    the sine itself (development runs of 2026-12-22 at ss, against a quiet run from the same state)."""
+    sine lags that cosine. No drift term is fitted: over half a ripple period a straight line takes much of
+    the sine itself (0.37 of 0.95 ps at ss), and from the settled start the same deck without the sine drifts
+    0.0001 ps over the window (ripple bench and a quiet run of its deck, ss, 2026-12-23)."""
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
     if times.shape != values.shape or times.ndim != 1:
@@ -477,7 +478,10 @@ def ripple_jitter(edge_times, sine_start):
     """Period jitter that the rail sine adds, from the rising edges after it starts, with the fit behind it.
 
     The figure is the peak-to-peak of the period's 10 MHz component over a whole ripple period, plus the
-    peak-to-peak of what the fit leaves. The prescaler's pattern is fitted alongside the sine and left out."""
+    peak-to-peak of what the fit leaves. The prescaler's pattern is fitted alongside the sine and left out.
+    At ss what is left is 0.10 ps, of which 0.03 ps is the scatter of the 1 ps step and the rest the LDO's
+    decaying response to the sine's start (fitted with the sine, a 30 ns decay leaves 7 uV of vdco and a
+    second harmonic 19 uV). Neither belongs to the steady ripple, so the figure is an upper bound."""
     spans = periods(edge_times)
     found = np.asarray(edge_times, dtype=float)
     fit = fit_ripple((found[1:] + found[:-1]) / 2, spans, sine_start)
