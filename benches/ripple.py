@@ -215,10 +215,12 @@ def deck(band, legs, params, name, stop, step, ripple_start, ldo_state, cells, h
     # recovering from the charge and its own enable edge through the whole window: at ss vdco rose 0.11 mV
     # over it, and the drift cut the fitted sine by 0.09 ps peak to peak (ripple bench, ss, 2026-12-23, against
     # rehearsal I).
+    # The boot load fades out as dco_en rises to half the rail. dco_en follows the rippled rail, and a load
+    # scaled to the crest drew 2.6 % of the running load again at every trough.
     start = "uic"
     if held is not None:
         lines += held_nodes(held)
-        lines.append(boot_load("vdco", "dco_en", load, crest))
+        lines.append(boot_load("vdco", "dco_en", load, vdd / 2))
         start = ""
 
     # KLU runs this deck 7 % faster and moves no edge by more than 1e-4 ps. The looser vntol and abstol take

@@ -259,8 +259,13 @@ def test_settled_run_starts_from_an_operating_point_with_the_running_load(monkey
     deck = ripple.deck(3, 73, params, "ripple", 53.4 * NS, PS, START, state, True, held, 0.624e-3)
     assert re.search(r"^tran 1e-12 5\.34e-08 0 1e-12$", deck, re.M)
     assert "uic" not in deck
-    assert re.search(r"^Bboot_load vdco 0 I = 6\.240000e-04 \* min\(max\(1 - v\(dco_en\) / 0\.7175, 0\), 1\)$",
-                     deck, re.M)
+    found = re.search(r"^Bboot_load vdco 0 I = (\S+) \* min\(max\(1 - v\(dco_en\) / (\S+), 0\), 1\)$", deck, re.M)
+    assert float(found[1]) == pytest.approx(0.624e-3)
+    # wholly off once dco_en is high, down to the rail's trough, and wholly on while it is low
+    scale = float(found[2])
+    trough = params["vdd"] - ripple.RIPPLE_PP / 2
+    assert 1 - trough / scale <= 0
+    assert 1 - 0.0 / scale == 1
     assert ".ic v(vdco)=0.603500 v(vref)=0.600000 v(xldo.gate)=0.210000" in deck
     assert sum(line.startswith(".ic v(xdco.") for line in deck.splitlines()) == 3
     # the rail starts at the crest, where the state was found
