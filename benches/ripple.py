@@ -211,10 +211,10 @@ def deck(band, legs, params, name, stop, step, ripple_start, ldo_state, cells, h
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in state.items()))
 
     # The ripple run holds every node where the snapshot left it and finds its operating point from there,
-    # with the running domain's current drawn from vdco until the ring starts. From uic the LDO was still
-    # recovering from the charge and its own enable edge through the whole window: at ss vdco rose 0.11 mV
-    # over it, and the drift cut the fitted sine by 0.09 ps peak to peak (ripple bench, ss, 2026-12-23, against
-    # rehearsal I).
+    # with the running domain's current drawn from vdco until the ring starts. The earlier start from uic,
+    # with the LDO lifted by the precharge drop, left vdco 38 uV high at ss and drifting 1.5 uV over the
+    # window (ripple bench against rehearsal I, ss, 2026-12-23).
+    #
     # The boot load fades out as dco_en rises to half the rail. dco_en follows the rippled rail, and a load
     # scaled to the crest drew 2.6 % of the running load again at every trough.
     start = "uic"
@@ -446,7 +446,7 @@ def fit_ripple(times, values, sine_start):
 
     The rail is at its crest at sine_start and follows a cosine from there. The phase is how far the series'
     sine lags that cosine. No drift term is fitted: over half a ripple period a straight line takes much of
-    the sine itself (0.37 of 0.95 ps at ss), and from the settled start the same deck without the sine drifts
+    the sine itself (0.34 of 0.86 ps at ss), and from the settled start the same deck without the sine drifts
     0.0001 ps over the window (ripple bench and a quiet run of its deck, ss, 2026-12-23)."""
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -481,9 +481,9 @@ def ripple_jitter(edge_times, sine_start):
 
     The figure is the peak-to-peak of the period's 10 MHz component over a whole ripple period, plus the
     peak-to-peak of what the fit leaves. The prescaler's pattern is fitted alongside the sine and left out.
-    At ss what is left is 0.10 ps, of which 0.03 ps is the scatter of the 1 ps step and the rest the LDO's
-    decaying response to the sine's start (fitted with the sine, a 30 ns decay leaves 7 uV of vdco and a
-    second harmonic 19 uV). Neither belongs to the steady ripple, so the figure is an upper bound."""
+    At ss what is left is 0.09 ps, of which 0.03 ps is the scatter of the 1 ps step and the rest the LDO's
+    decaying response to the sine's start (fitted with the sine, a 30 ns decay leaves 6 uV of vdco and a
+    second harmonic 18 uV). Neither belongs to the steady ripple, so the figure is an upper bound."""
     spans = periods(edge_times)
     found = np.asarray(edge_times, dtype=float)
     fit = fit_ripple((found[1:] + found[:-1]) / 2, spans, sine_start)
