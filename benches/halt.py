@@ -1,4 +1,4 @@
-"""Halt, band change, shortest halt and wake, and a second halt, on the LDO, the DCO and the output path at 3.5 GHz."""
+"""Halt, band change, shortest halt and wake, a second halt, and a long halt, on the LDO, the DCO and the output path at 3.5 GHz."""
 
 import os
 import re
@@ -58,6 +58,19 @@ MEASURED_PERIODS = 1
 PROBE_BAND = 2
 PROBE_WINDOW = 1.0e-9
 LEGS_WINDOW = 1.1e-9
+
+# Long halt. The domain starts from its own operating point at the 3.5 GHz codes, with the ring stopped
+# and the gate closed, so the LDO sits at its halted level. vdco is highest at the wake and falls back
+# from there, so the transistor run holds one reference period of DCO cycles. The slow return of vdco
+# (tens of ns at ss) is run on the LDO alone, with the domain's current replayed and then held at its
+# running mean. "Back" means within 1 % of the running level, "settled" within a tenth of the excursion.
+LONG_WAKE = 0.3e-9
+LONG_CYCLES = 14
+RECOVERY_LIMIT = 1e-6
+RECOVERY_STEP = 50e-12
+RUNNING_SHARE = 0.1
+BACK_FRACTION = 0.01
+SETTLE_FRACTION = 0.1
 
 # Judging: low means under a tenth of the rail, still means under a twentieth peak to peak
 LOW_FRACTION = 0.1
@@ -182,8 +195,8 @@ def read_printed(log, probes):
 def ldo_state(load, name):
     """DC state of the LDO alone at a steady load, to start a run from.
 
-    ngspice finds no operating point for the whole deck, and a zero start kicks the pass gate, so the
-    runs start from this state with uic.
+    A running ring has no operating point and a zero start kicks the pass gate, so the runs that start
+    with the ring running start from this state with uic.
     """
     nets = ldo_nets()
     probes = ["v(vdco)", "v(vref)", "v(ldo_en)"] + [f"v(xldo.{net})" for net in nets]
@@ -202,10 +215,11 @@ def dco_instance():
     return f"Xdco dco_en b0 b1 b2 b3 b4 {fine} bb_now prop_en dco_out vdco 0 dco"
 
 
-def common_lines(state, metered=False):
+def common_lines(state, metered=False, card=".ic"):
     """Supplies, the LDO, the DCO and the output path into the spine load, the LDO at its DC state.
 
-    metered puts a 0 V source between the LDO's output and vdco to read the domain's current."""
+    metered puts a 0 V source between the LDO's output and vdco to read the domain's current. With card
+    ".nodeset" the state only seeds an operating point."""
     output = "ldo_out" if metered else "vdco"
     # vdd starts at its level too. From zero it would step at the first point and couple through the pass
     # device's gate capacitance, which threw vdco 20 to 40 mV high for a fraction of a picosecond.
@@ -221,12 +235,14 @@ def common_lines(state, metered=False):
         f"Cspine out_clk 0 {SPINE_LOAD}",
         "Xshift_ack ack ack_vdd vdco vdd 0 lvlshift",
         f"Cack ack_vdd 0 {ACK_LOAD}",
-        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()),
+        f"{card} " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()),
     ]
 
 
-def transient(lines, stop, probes, name):
-    """One transient at a 1 ps maximum step from the given state; returns time and the probed waveforms."""
+def transient(lines, stop, probes, name, uic=True):
+    """One transient at a 1 ps maximum step; returns time and the probed waveforms.
+
+    With uic it starts from the .ic state, without it from the deck's operating point at time zero."""
     # KLU with the looser vntol and abstol moved no edge by more than 0.06 ps, against 12 ps of margin on
     # the shortest out_clk period.
     vectors = " ".join(probe if probe.startswith("i(") else f"v({probe})" for probe in probes)
@@ -235,7 +251,7 @@ def transient(lines, stop, probes, name):
         f".save {vectors}",
         ".control",
         "set num_threads=1",
-        f"tran 1p {stop:.6e} 0 1p uic",
+        f"tran 1p {stop:.6e} 0 1p{' uic' if uic else ''}",
         f"wrdata {name}.txt {vectors}",
         "quit",
         ".endc",
@@ -276,23 +292,23 @@ def load_at(frequency, first, second):
     return i1 + (i2 - i1) * (frequency - f1) / (f2 - f1)
 
 
-def gate_state(closed=True):
+def gate_state(closed=True, card=".ic"):
     """The gate's flops at power-up: closed, as after any earlier halt or reset, or open."""
     low = ["qa", "qb", "qg", "mg"]
     high = ["sa", "sb", "sg", "mgb"]
     if not closed:
         low, high = high, low
-    return ".ic " + " ".join([f"v(xgate.{node})=0" for node in low] +
+    return f"{card} " + " ".join([f"v(xgate.{node})=0" for node in low] +
                              [f"v(xgate.{node})={corner()['vref']}" for node in high])
 
 
-def settled_start(time, waves, rail, vdco):
+def settled_start(time, waves, rail, vdco, until=RING_START):
     """The ring and out_clk rest low before the first enable edge, and vdco has held its DC state."""
-    settling = (RING_START - 0.1e-9, RING_START)
+    settling = (until - 0.1e-9, until)
     if not (low_and_still(time, waves["dco_out"], vdco, *settling)
             and low_and_still(time, waves["out_clk"], rail, *settling)):
         raise SimulationError("DCO output or out_clk had not settled low before the first enable edge")
-    before = (time >= SETTLE_SKIP) & (time <= RING_START)
+    before = (time >= SETTLE_SKIP) & (time <= until)
     drift = np.abs(waves["vdco"][before] - vdco).max()
     if drift > SETTLE_DRIFT:
         raise SimulationError(f"vdco moved {drift * 1e3:.2f} mV from the LDO state before the first enable edge")
@@ -437,6 +453,163 @@ def supply_steps(time, vdco, times):
     return rise, dip
 
 
+def long_sequence(band, legs):
+    """The long halt: the domain halted at the 3.5 GHz codes from its own operating point, then a wake with
+    the gate opening, held for LONG_CYCLES DCO periods and one more for the ring's start."""
+    wake = LONG_WAKE
+    end = wake + (LONG_CYCLES + 1) * TARGET_PERIOD
+    events = [
+        (0.0, pin_levels(band, legs, 0) | {"gate_en": 0}),
+        (wake, pin_levels(band, legs, 1) | {"gate_en": 1}),
+    ]
+    return events, {"wake": wake, "end": end}
+
+
+def window_means(time, signal, edges):
+    """Midpoint and mean of a signal between every pair of neighbouring edges."""
+    if len(edges) < 2:
+        raise SimulationError(f"only {len(edges)} edges to take means between")
+    mids, means = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (time > first) & (time < last)
+        if inside.sum() < 3 or first < time[0] or last > time[-1]:
+            raise SimulationError(f"too few samples between {first:.3e} and {last:.3e} s")
+        points = np.concatenate(([first], time[inside], [last]))
+        mids.append((first + last) / 2)
+        means.append(np.trapezoid(np.interp(points, time, signal), points) / (last - first))
+    return np.array(mids), np.array(means)
+
+
+def replay_load(time, current, stop, mean):
+    """PWL points of the domain's current as simulated up to stop, then the running mean from EDGE later."""
+    kept = time <= stop
+    if kept.sum() < 10 or time[0] > 0:
+        raise SimulationError(f"no current samples to replay up to {stop:.3e} s")
+    return np.append(time[kept], stop + EDGE), np.append(current[kept], mean)
+
+
+def recovery_time(time, vdco, level, band, start):
+    """Time from start until vdco comes back within band of level for good; zero if it never left.
+
+    A trace that ends outside the band has not come back, which raises."""
+    after = time >= start
+    time, away = time[after], np.abs(vdco[after] - level)
+    if time.size < 2:
+        raise SimulationError(f"no vdco samples after {start:.3e} s")
+    outside = np.nonzero(away > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == time.size - 1:
+        raise SimulationError(f"vdco is still {away[-1] * 1e3:.3f} mV from {level * 1e3:.2f} mV "
+                              f"at {time[-1]:.3e} s, outside {band * 1e3:.3f} mV")
+    t0, t1, a0, a1 = time[last], time[last + 1], away[last], away[last + 1]
+    return t0 + (a0 - band) * (t1 - t0) / (a0 - a1) - start
+
+
+def hand_over(times, currents, name):
+    """The LDO alone from its operating point at the first current, its load following the PWL points
+    and holding the last value until RECOVERY_LIMIT; returns time and vdco."""
+    pairs = [f"{time:.6e} {current:.6e}" for time, current in zip(times, currents)]
+    rows = ["+ " + " ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
+    deck = [f"* halt bench, {name}", header(), "Vdd vdd 0 {vdd}"] + ldo_lines() + ["Iload vdco 0 pwl("] + rows + [
+        "+ )",
+        ".option method=trap",
+        ".save v(vdco)",
+        ".control",
+        "set num_threads=1",
+        f"tran {RECOVERY_STEP:.3e} {RECOVERY_LIMIT:.3e} 0 {RECOVERY_STEP:.3e}",
+        f"wrdata {name}.txt v(vdco)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    run("\n".join(deck), name)
+    time, (vdco,) = read_wrdata(workdir() / f"{name}.txt", 1)
+    return time, vdco
+
+
+def long_halt(band, legs, seed):
+    """The long halt on transistors, then the LDO alone until vdco is back.
+
+    Returns the out_clk periods, whether the ring and out_clk stayed low while halted, and the figures."""
+    rail = corner()["vdd"]
+    state_nets = ["vref", "ldo_en"] + [f"xldo.{net}" for net in ldo_nets()]
+    events, times = long_sequence(band, legs)
+    wake, end = times["wake"], times["end"]
+    probes = ["dco_out", "out_clk", "ack_vdd", "vdco", "i(vmeter)"] + state_nets
+    lines = common_lines(seed, metered=True, card=".nodeset") + drive(events, end) + [gate_state(card=".nodeset")]
+    time, waves = transient(lines, end, probes, "long_halt", uic=False)
+    vdco = waves["vdco"]
+
+    # the halted operating point
+    halted = vdco[0]
+    if abs(halted - corner()["vref"]) > 0.05:
+        raise SimulationError(f"halted operating point: vdco {halted:.4f} V")
+    settled_start(time, waves, rail, halted, until=wake)
+    before = (time >= SETTLE_SKIP) & (time <= wake)
+    halted_load = abs(waves["i(vmeter)"][before].mean())
+    if not low_and_still(time, waves["ack_vdd"], rail, SETTLE_SKIP, wake):
+        raise SimulationError("ack was not low at the halted operating point, so the gate was not closed")
+    if not np.any(crossings(time, waves["ack_vdd"], rail / 2) > wake):
+        raise SimulationError("ack did not rise after the long halt's wake")
+    stopped = (low_and_still(time, waves["dco_out"], halted, SETTLE_SKIP, wake)
+               and low_and_still(time, waves["out_clk"], rail, SETTLE_SKIP, wake))
+
+    # the woken ring
+    level = halted / 2
+    rises = crossings(time, waves["dco_out"], level)
+    rises = rises[rises > wake]
+    if len(rises) < LONG_CYCLES:
+        raise SimulationError(f"only {len(rises)} DCO edges after the long halt's wake")
+    wake_period = np.diff(rises)[SETTLE_PERIODS:].mean()
+    _, running_load = running_current(time, waves["dco_out"], waves["i(vmeter)"], level, wake, end)
+    after = time >= SETTLE_SKIP
+    starts = pulse_starts(time[after], waves["out_clk"][after], rail)
+    if len(starts) < LONG_CYCLES // 2:
+        raise SimulationError(f"only {len(starts)} out_clk pulses after the long halt's wake")
+    mids, means = window_means(time, vdco, rises)
+
+    # The LDO alone replays the domain's current up to the last DCO edge and holds the running mean from
+    # there. It starts from its own operating point, so it must track vdco through the transistor run.
+    later, later_vdco = hand_over(*replay_load(time, waves["i(vmeter)"], rises[-1], running_load), "long_recovery")
+    _, tracked = window_means(later, later_vdco, rises)
+    track_error = np.abs(tracked - means).max()
+    edges = np.append(rises, np.arange(rises[-1], later[-1], rises[-1] - rises[-2])[1:])
+    later_mids, later_means = window_means(later, later_vdco, edges)
+    running = later_means[later_mids > (1 - RUNNING_SHARE) * later[-1]].mean()
+
+    # vdco never comes back above its highest period mean, so the transistor run holds the fastest periods
+    held = later_mids > rises[-1]
+    if later_means[held].max() > means.max():
+        raise SimulationError(f"vdco rises to {later_means[held].max() * 1e3:.2f} mV after the long halt's "
+                              f"transistor run, above {means.max() * 1e3:.2f} mV inside it")
+    trace_time = np.concatenate((mids, later_mids[held]))
+    trace = np.concatenate((means, later_means[held]))
+    excursion = np.interp(wake, time, vdco) - running
+    figures = {
+        "long_vdco_halted_mv": halted * 1e3,
+        "long_vdco_running_mv": running * 1e3,
+        "long_excursion_mv": excursion * 1e3,
+        "long_recovery_ns": recovery_time(trace_time, trace, running, BACK_FRACTION * running, wake) * 1e9,
+        "long_settle_ns": recovery_time(trace_time, trace, running, SETTLE_FRACTION * abs(excursion), wake) * 1e9,
+        "long_track_error_mv": track_error * 1e3,
+        "long_halted_load_ua": halted_load * 1e6,
+        "long_running_load_ua": running_load * 1e6,
+        "long_wake_period_ps": wake_period * 1e12,
+        "long_min_period_ps": np.diff(starts).min() * 1e12,
+    }
+    return np.diff(starts), stopped, figures
+
+
+def shortest_period(*runs):
+    """The shortest out_clk period over every run's periods; a run without periods raises."""
+    for periods in runs:
+        if len(periods) == 0:
+            raise SimulationError("a run has no out_clk periods")
+    return min(float(np.min(periods)) for periods in runs)
+
+
 def main():
     rail = corner()["vdd"]
     fast, band_step, leg_step, load, ack_low, pulses = characterize(ldo_state(LOAD_GUESS, "ldo_state_guess"),
@@ -480,12 +653,17 @@ def main():
                and low_and_still(time, waves["out_clk"], rail, times["stop"], times["wake"])
                and low_and_still(time, waves["out_clk"], rail, times["second_stop"], times["end"]))
     rise, dip = supply_steps(time, waves["vdco"], times)
-
     print(f"# band {band}, legs {legs}, period after wake {settled.mean() * 1e12:.2f} ps, "
           f"{len(starts)} out_clk pulses, vdco {vdco * 1e3:.2f} mV at {load * 1e3:.3f} mA", file=sys.stderr)
-    report(stopped_low=int(stopped), min_period_ps=periods.min() * 1e12, wake_period_ps=settled.mean() * 1e12,
-           stop_rise_mv=rise * 1e3, wake_dip_mv=dip * 1e3)
+
+    # the long halt at the same codes; the shortest period is the worst of both runs
+    long_periods, long_stopped, figures = long_halt(band, legs, state)
+    print(f"# long halt: {len(long_periods) + 1} out_clk pulses, shortest period {long_periods.min() * 1e12:.2f} ps",
+          file=sys.stderr)
+    report(stopped_low=int(stopped and long_stopped), min_period_ps=shortest_period(periods, long_periods) * 1e12,
+           wake_period_ps=settled.mean() * 1e12, stop_rise_mv=rise * 1e3, wake_dip_mv=dip * 1e3)
     report(open_start_ack_low=ack_low, open_start_pulses=pulses)
+    report(**figures)
 
 
 if __name__ == "__main__":

@@ -187,3 +187,96 @@ def test_load_on_the_line_through_two_windows():
     assert halt.load_at(3.5e9, (4.5e9, 0.45e-3), (2.5e9, 0.25e-3)) == pytest.approx(0.35e-3)
     with pytest.raises(SimulationError):
         halt.load_at(3.5e9, (3e9, 0.3e-3), (3e9, 0.4e-3))
+
+
+# the long halt
+
+def test_long_halt_wakes_once_at_its_own_codes():
+    events, times = halt.long_sequence(4, 50)
+    assert [level for _, level in edges_of(events, "dco_en")] == [1]
+    assert edges_of(events, "gate_en") == edges_of(events, "dco_en") == [(times["wake"], 1)]
+    assert all(not edges_of(events, f"b{bit}") and not edges_of(events, f"f{bit}") for bit in range(5))
+    assert events[0][1]["b2"] == 1 and events[0][1]["dco_en"] == 0
+    assert times["end"] - times["wake"] == pytest.approx((halt.LONG_CYCLES + 1) * halt.TARGET_PERIOD)
+
+
+def test_means_over_whole_periods():
+    time = np.arange(0.0, 2 * NS, STEP)
+    ramp = 0.6 + 1e-3 * time / NS
+    mids, means = halt.window_means(time, ramp, np.array([0.1, 0.4, 1.0]) * NS)
+    assert mids == pytest.approx([0.25 * NS, 0.7 * NS])
+    assert means == pytest.approx([0.60025, 0.6007], abs=1e-9)
+
+
+def test_means_cancel_the_ripple_of_a_period():
+    time = np.arange(0.0, 2 * NS, 0.1 * PS)
+    period = 285 * PS
+    ripple = 0.6 + 2e-3 * np.sin(2 * np.pi * time / period)
+    _, means = halt.window_means(time, ripple, np.arange(1, 6) * period)
+    assert means == pytest.approx(0.6, abs=1e-6)
+
+
+def test_means_need_two_edges_inside_the_run():
+    time = np.arange(0.0, 1 * NS, STEP)
+    with pytest.raises(SimulationError):
+        halt.window_means(time, np.zeros(time.size), np.array([0.5 * NS]))
+    with pytest.raises(SimulationError):
+        halt.window_means(time, np.zeros(time.size), np.array([0.5, 1.5]) * NS)
+
+
+def decay(start, height, tau, stop):
+    time = np.arange(0.0, stop, 50 * PS)
+    vdco = np.full(time.size, 0.6 + height)
+    after = time >= start
+    vdco[after] = 0.6 + height * np.exp(-(time[after] - start) / tau)
+    return time, vdco
+
+
+def test_recovery_of_an_exponential_above_and_below():
+    for height in (10e-3, -10e-3):
+        time, vdco = decay(1 * NS, height, 20 * NS, 300 * NS)
+        back = halt.recovery_time(time, vdco, 0.6, 1e-3, 1 * NS)
+        assert back == pytest.approx(20 * NS * np.log(10), abs=0.05 * NS)
+
+
+def test_recovery_is_zero_inside_the_band_and_counts_from_the_start():
+    time, vdco = decay(1 * NS, 0.5e-3, 20 * NS, 300 * NS)
+    assert halt.recovery_time(time, vdco, 0.6, 1e-3, 1 * NS) == 0.0
+    time, vdco = decay(1 * NS, 10e-3, 20 * NS, 300 * NS)
+    later = halt.recovery_time(time, vdco, 0.6, 1e-3, 0.0)
+    assert later == pytest.approx(1 * NS + 20 * NS * np.log(10), abs=0.05 * NS)
+
+
+def test_recovery_that_never_comes_back_raises():
+    time, vdco = decay(1 * NS, 10e-3, 200 * NS, 300 * NS)
+    with pytest.raises(SimulationError):
+        halt.recovery_time(time, vdco, 0.6, 1e-3, 1 * NS)
+    with pytest.raises(SimulationError):
+        halt.recovery_time(time, vdco, 0.6, 1e-3, 400 * NS)
+
+
+def test_replayed_load_then_the_running_mean():
+    time = np.arange(0.0, 1 * NS, STEP)
+    current = 1e-3 * (np.mod(time, 250 * PS) < 25 * PS)
+    times, currents = halt.replay_load(time, current, 0.5 * NS, 0.1e-3)
+    assert np.all(np.diff(times) > 0)
+    assert times[-1] == pytest.approx(0.5 * NS + halt.EDGE)
+    assert currents[-1] == 0.1e-3
+    assert currents[:-1] == pytest.approx(current[time <= 0.5 * NS])
+
+
+def test_replay_needs_samples_from_time_zero():
+    time = np.arange(0.0, 1 * NS, STEP)
+    with pytest.raises(SimulationError):
+        halt.replay_load(time + 0.1 * NS, np.zeros(time.size), 0.5 * NS, 0.1e-3)
+    with pytest.raises(SimulationError):
+        halt.replay_load(time, np.zeros(time.size), 2 * PS, 0.1e-3)
+
+
+def test_shortest_period_of_both_runs_in_either_order():
+    short, long = np.array([290e-12, 284e-12]), np.array([283e-12, 288e-12])
+    assert halt.shortest_period(short, long) == 283e-12
+    assert halt.shortest_period(long, short) == 283e-12
+    assert halt.shortest_period(np.array([279e-12]), long) == 279e-12
+    with pytest.raises(SimulationError):
+        halt.shortest_period(short, np.array([]))
