@@ -63,7 +63,8 @@ LEGS_WINDOW = 1.1e-9
 # and the gate closed, so the LDO sits at its halted level. vdco is highest at the wake and falls back
 # from there, so the transistor run holds one reference period of DCO cycles. The slow return of vdco
 # (tens of ns at ss) is run on the LDO alone, with the domain's current replayed and then held at its
-# running mean. "Back" means within 1 % of the running level, "settled" within a tenth of the excursion.
+# running mean. "Back" means within 1 % of the running level, "settled" within a tenth of the excursion
+# and no closer than 10 uV.
 LONG_WAKE = 0.3e-9
 LONG_CYCLES = 14
 RECOVERY_LIMIT = 1e-6
@@ -71,6 +72,7 @@ RECOVERY_STEP = 50e-12
 RUNNING_SHARE = 0.1
 BACK_FRACTION = 0.01
 SETTLE_FRACTION = 0.1
+SETTLE_FLOOR = 10e-6
 
 # Judging: low means under a tenth of the rail, still means under a twentieth peak to peak
 LOW_FRACTION = 0.1
@@ -507,6 +509,18 @@ def recovery_time(time, vdco, level, band, start):
     return t0 + (a0 - band) * (t1 - t0) / (a0 - a1) - start
 
 
+def settle_band(excursion, track_error, tail):
+    """The band that settled means, checked against how well the LDO alone tracked the transistor run and
+    how flat it ended, since the band is only as good as either."""
+    band = max(SETTLE_FRACTION * abs(excursion), SETTLE_FLOOR)
+    if len(tail) < 2:
+        raise SimulationError("no running level at the end of the LDO's run")
+    if track_error > band or np.ptp(tail) > band:
+        raise SimulationError(f"the LDO alone tracks vdco to {track_error * 1e3:.4f} mV and ends "
+                              f"{np.ptp(tail) * 1e3:.4f} mV from flat, against a {band * 1e3:.4f} mV band")
+    return band
+
+
 def hand_over(times, currents, name):
     """The LDO alone from its operating point at the first current, its load following the PWL points
     and holding the last value until RECOVERY_LIMIT; returns time and vdco."""
@@ -577,7 +591,8 @@ def long_halt(band, legs, seed):
     track_error = np.abs(tracked - means).max()
     edges = np.append(rises, np.arange(rises[-1], later[-1], rises[-1] - rises[-2])[1:])
     later_mids, later_means = window_means(later, later_vdco, edges)
-    running = later_means[later_mids > (1 - RUNNING_SHARE) * later[-1]].mean()
+    tail = later_means[later_mids > (1 - RUNNING_SHARE) * later[-1]]
+    running = tail.mean()
 
     # vdco never comes back above its highest period mean, so the transistor run holds the fastest periods
     held = later_mids > rises[-1]
@@ -587,12 +602,14 @@ def long_halt(band, legs, seed):
     trace_time = np.concatenate((mids, later_mids[held]))
     trace = np.concatenate((means, later_means[held]))
     excursion = np.interp(wake, time, vdco) - running
+
+    band = settle_band(excursion, track_error, tail)
     figures = {
         "long_vdco_halted_mv": halted * 1e3,
         "long_vdco_running_mv": running * 1e3,
         "long_excursion_mv": excursion * 1e3,
         "long_recovery_ns": recovery_time(trace_time, trace, running, BACK_FRACTION * running, wake) * 1e9,
-        "long_settle_ns": recovery_time(trace_time, trace, running, SETTLE_FRACTION * abs(excursion), wake) * 1e9,
+        "long_settle_ns": recovery_time(trace_time, trace, running, band, wake) * 1e9,
         "long_track_error_mv": track_error * 1e3,
         "long_halted_load_ua": halted_load * 1e6,
         "long_running_load_ua": running_load * 1e6,

@@ -280,3 +280,20 @@ def test_shortest_period_of_both_runs_in_either_order():
     assert halt.shortest_period(np.array([279e-12]), long) == 279e-12
     with pytest.raises(SimulationError):
         halt.shortest_period(short, np.array([]))
+
+
+def test_settle_band_is_a_tenth_of_the_excursion_with_a_floor():
+    flat = np.full(20, 0.5969)
+    assert halt.settle_band(0.8e-3, 5e-6, flat) == pytest.approx(80e-6)
+    assert halt.settle_band(-6e-3, 5e-6, flat) == pytest.approx(600e-6)
+    assert halt.settle_band(20e-6, 1e-6, flat) == pytest.approx(halt.SETTLE_FLOOR)
+
+
+def test_settle_band_fails_on_poor_tracking_a_drifting_end_or_no_end():
+    flat = np.full(20, 0.5969)
+    with pytest.raises(SimulationError):
+        halt.settle_band(0.8e-3, 0.1e-3, flat)
+    with pytest.raises(SimulationError):
+        halt.settle_band(0.8e-3, 5e-6, 0.5969 + np.linspace(0, 0.2e-3, 20))
+    with pytest.raises(SimulationError):
+        halt.settle_band(0.8e-3, 5e-6, np.array([]))
