@@ -67,6 +67,7 @@ LEGS_WINDOW = 1.1e-9
 # and no closer than 10 uV.
 LONG_WAKE = 0.3e-9
 LONG_CYCLES = 14
+LONG_OPTIONS = "klu reltol=1e-5 vntol=1e-7 abstol=1e-12"
 RECOVERY_LIMIT = 1e-6
 RECOVERY_STEP = 50e-12
 RUNNING_SHARE = 0.1
@@ -241,7 +242,7 @@ def common_lines(state, metered=False, card=".ic"):
     ]
 
 
-def transient(lines, stop, probes, name, uic=True):
+def transient(lines, stop, probes, name, uic=True, options="klu vntol=1e-5 abstol=1e-10"):
     """One transient at a 1 ps maximum step; returns time and the probed waveforms.
 
     With uic it starts from the .ic state, without it from the deck's operating point at time zero."""
@@ -249,7 +250,7 @@ def transient(lines, stop, probes, name, uic=True):
     # the shortest out_clk period.
     vectors = " ".join(probe if probe.startswith("i(") else f"v({probe})" for probe in probes)
     deck = [f"* halt bench, {name}", header(PARENTS)] + lines + [
-        ".option method=trap klu vntol=1e-5 abstol=1e-10",
+        f".option method=trap {options}",
         f".save {vectors}",
         ".control",
         "set num_threads=1",
@@ -553,7 +554,8 @@ def long_halt(band, legs, seed):
     wake, end = times["wake"], times["end"]
     probes = ["dco_out", "out_clk", "ack_vdd", "vdco", "i(vmeter)"] + state_nets
     lines = common_lines(seed, metered=True, card=".nodeset") + drive(events, end) + [gate_state(card=".nodeset")]
-    time, waves = transient(lines, end, probes, "long_halt", uic=False)
+    # The whole deck's operating point at the usual tolerances left vdco 0.14 mV under the LDO's own at ss
+    time, waves = transient(lines, end, probes, "long_halt", uic=False, options=LONG_OPTIONS)
     vdco = waves["vdco"]
 
     # the halted operating point
