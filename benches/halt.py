@@ -67,7 +67,12 @@ LEGS_WINDOW = 1.1e-9
 # and no closer than 10 uV.
 LONG_WAKE = 0.3e-9
 LONG_CYCLES = 14
-LONG_OPTIONS = "klu reltol=1e-5 vntol=1e-7 abstol=1e-12"
+# The LDO's nets are held at its own DC state at no load for the operating point, because at ff the
+# whole deck found none, at tight tolerances or with the LDO only seeded. The halted domain draws
+# microamps, each of which moves vdco by under a microvolt, and the bench checks the held state against
+# the LDO's own at the load it measures.
+HALTED_HOLD = 0.0
+HOLD_MATCH = 20e-6
 RECOVERY_LIMIT = 1e-6
 RECOVERY_STEP = 50e-12
 RUNNING_SHARE = 0.1
@@ -242,7 +247,7 @@ def common_lines(state, metered=False, card=".ic"):
     ]
 
 
-def transient(lines, stop, probes, name, uic=True, options="klu vntol=1e-5 abstol=1e-10"):
+def transient(lines, stop, probes, name, uic=True):
     """One transient at a 1 ps maximum step; returns time and the probed waveforms.
 
     With uic it starts from the .ic state, without it from the deck's operating point at time zero."""
@@ -250,7 +255,7 @@ def transient(lines, stop, probes, name, uic=True, options="klu vntol=1e-5 absto
     # the shortest out_clk period.
     vectors = " ".join(probe if probe.startswith("i(") else f"v({probe})" for probe in probes)
     deck = [f"* halt bench, {name}", header(PARENTS)] + lines + [
-        f".option method=trap {options}",
+        ".option method=trap klu vntol=1e-5 abstol=1e-10",
         f".save {vectors}",
         ".control",
         "set num_threads=1",
@@ -544,7 +549,16 @@ def hand_over(times, currents, name):
     return time, vdco
 
 
-def long_halt(band, legs, seed):
+def held_state_check(held, measured):
+    """The held vdco near vref and on the LDO's own DC state at the halted load the deck measured."""
+    if abs(held - corner()["vref"]) > 0.05:
+        raise SimulationError(f"halted operating point: vdco {held:.4f} V")
+    if abs(measured - held) > HOLD_MATCH:
+        raise SimulationError(f"the LDO's state at the measured halted load puts vdco {abs(measured - held) * 1e6:.1f} uV "
+                              f"from the held state, more than {HOLD_MATCH * 1e6:.0f} uV")
+
+
+def long_halt(band, legs):
     """The long halt on transistors, then the LDO alone until vdco is back.
 
     Returns the out_clk periods, whether the ring and out_clk stayed low while halted, and the figures."""
@@ -553,18 +567,19 @@ def long_halt(band, legs, seed):
     events, times = long_sequence(band, legs)
     wake, end = times["wake"], times["end"]
     probes = ["dco_out", "out_clk", "ack_vdd", "vdco", "i(vmeter)"] + state_nets
-    lines = common_lines(seed, metered=True, card=".nodeset") + drive(events, end) + [gate_state(card=".nodeset")]
-    # The whole deck's operating point at the usual tolerances left vdco 0.14 mV under the LDO's own at ss
-    time, waves = transient(lines, end, probes, "long_halt", uic=False, options=LONG_OPTIONS)
+    held = ldo_state(HALTED_HOLD, "ldo_state_halted")
+
+    # Without uic, .ic holds the LDO's nets through the operating point and releases them for the transient
+    lines = common_lines(held, metered=True) + drive(events, end) + [gate_state(card=".nodeset")]
+    time, waves = transient(lines, end, probes, "long_halt", uic=False)
     vdco = waves["vdco"]
 
     # the halted operating point
     halted = vdco[0]
-    if abs(halted - corner()["vref"]) > 0.05:
-        raise SimulationError(f"halted operating point: vdco {halted:.4f} V")
     settled_start(time, waves, rail, halted, until=wake)
     before = (time >= SETTLE_SKIP) & (time <= wake)
     halted_load = abs(waves["i(vmeter)"][before].mean())
+    held_state_check(halted, ldo_state(halted_load, "ldo_state_measured")["vdco"])
     if not low_and_still(time, waves["ack_vdd"], rail, SETTLE_SKIP, wake):
         raise SimulationError("ack was not low at the halted operating point, so the gate was not closed")
     if not np.any(crossings(time, waves["ack_vdd"], rail / 2) > wake):
@@ -676,7 +691,7 @@ def main():
           f"{len(starts)} out_clk pulses, vdco {vdco * 1e3:.2f} mV at {load * 1e3:.3f} mA", file=sys.stderr)
 
     # the long halt at the same codes; the shortest period is the worst of both runs
-    long_periods, long_stopped, figures = long_halt(band, legs, state)
+    long_periods, long_stopped, figures = long_halt(band, legs)
     print(f"# long halt: {len(long_periods) + 1} out_clk pulses, shortest period {long_periods.min() * 1e12:.2f} ps",
           file=sys.stderr)
     report(stopped_low=int(stopped and long_stopped), min_period_ps=shortest_period(periods, long_periods) * 1e12,

@@ -297,3 +297,13 @@ def test_settle_band_fails_on_poor_tracking_a_drifting_end_or_no_end():
         halt.settle_band(0.8e-3, 5e-6, 0.5969 + np.linspace(0, 0.2e-3, 20))
     with pytest.raises(SimulationError):
         halt.settle_band(0.8e-3, 5e-6, np.array([]))
+
+
+def test_held_state_near_vref_and_on_the_measured_load(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VREF", "0.6")
+    halt.held_state_check(0.5969, 0.5969 - 5e-6)
+    halt.held_state_check(0.5969 - 5e-6, 0.5969)
+    halt.held_state_check(0.6449, 0.6449 + 15e-6)
+    for held, measured in ((0.5969, 0.5969 - 30e-6), (0.5969 - 30e-6, 0.5969), (0.255, 0.255), (0.651, 0.651)):
+        with pytest.raises(SimulationError):
+            halt.held_state_check(held, measured)
