@@ -67,12 +67,12 @@ LEGS_WINDOW = 1.1e-9
 # and no closer than 10 uV.
 LONG_WAKE = 0.3e-9
 LONG_CYCLES = 14
-# The LDO's nets are held at its own DC state at no load for the operating point, because at ff the
-# whole deck found none, at tight tolerances or with the LDO only seeded. The halted domain draws
-# microamps, each of which moves vdco by under a microvolt, and the bench checks the held state against
-# the LDO's own at the load it measures.
-HALTED_HOLD = 0.0
+# The LDO's nets are held at its own DC state for the operating point, because at ff the whole deck found
+# none, at tight tolerances or with the LDO only seeded. The run is held first at no load and measures
+# the halted domain's current before the wake (0.08 uA at ff, 20 uA at ss). If the LDO's state at that
+# load is further than HOLD_MATCH from the held one, the run is repeated once, held at that state.
 HOLD_MATCH = 20e-6
+HOLD_TRIES = 2
 RECOVERY_LIMIT = 1e-6
 RECOVERY_STEP = 50e-12
 RUNNING_SHARE = 0.1
@@ -567,19 +567,26 @@ def long_halt(band, legs):
     events, times = long_sequence(band, legs)
     wake, end = times["wake"], times["end"]
     probes = ["dco_out", "out_clk", "ack_vdd", "vdco", "i(vmeter)"] + state_nets
-    held = ldo_state(HALTED_HOLD, "ldo_state_halted")
 
     # Without uic, .ic holds the LDO's nets through the operating point and releases them for the transient
-    lines = common_lines(held, metered=True) + drive(events, end) + [gate_state(card=".nodeset")]
-    time, waves = transient(lines, end, probes, "long_halt", uic=False)
+    def halted_deck(state):
+        return common_lines(state, metered=True) + drive(events, end) + [gate_state(card=".nodeset")]
+
+    held = ldo_state(0.0, "ldo_state_unloaded")
+    for attempt in range(HOLD_TRIES):
+        time, waves = transient(halted_deck(held), end, probes, f"long_halt_{attempt}", uic=False)
+        before = (time >= SETTLE_SKIP) & (time <= wake)
+        halted_load = abs(waves["i(vmeter)"][before].mean())
+        measured = ldo_state(halted_load, f"ldo_state_measured_{attempt}")
+        if abs(measured["vdco"] - held["vdco"]) <= HOLD_MATCH:
+            break
+        held = measured
     vdco = waves["vdco"]
 
     # the halted operating point
     halted = vdco[0]
+    held_state_check(halted, measured["vdco"])
     settled_start(time, waves, rail, halted, until=wake)
-    before = (time >= SETTLE_SKIP) & (time <= wake)
-    halted_load = abs(waves["i(vmeter)"][before].mean())
-    held_state_check(halted, ldo_state(halted_load, "ldo_state_measured")["vdco"])
     if not low_and_still(time, waves["ack_vdd"], rail, SETTLE_SKIP, wake):
         raise SimulationError("ack was not low at the halted operating point, so the gate was not closed")
     if not np.any(crossings(time, waves["ack_vdd"], rail / 2) > wake):
