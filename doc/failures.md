@@ -580,6 +580,16 @@ vdco lags the rail by about 77 degrees and over half a period that part of the r
 fits no drift term, fits the prescaler's eight-period pattern as its own term, and adds the fit's whole residual, so
 the figure is an upper bound (0.94 ps at ss).
 
+**Settled start, and a boot load that came back at every trough.** The ripple run now starts as the loop bench's
+settled start does: the stopped domain held from a short snapshot, the LDO at its own DC state at the measured load,
+and a boot load on vdco that stands in for the ring until dco_en rises. The first version scaled the boot load to the
+rail's crest, and dco_en follows the rippled rail, so 2.6 % of the running load came back at every trough and added a
+sine-shaped load (ss read 1.056 ps). The boot load is now fully off by half the rail. The same deck without the sine
+then drifted 0.0001 ps over the window at ss, so the drift is gone by construction. The residual term stays in the
+figure (0.092 ps at ss, 0.03 ps of it the 1 ps step's scatter, the rest the regulator's transient as the sine
+starts), so the figure remains an upper bound. Ripple bench, 2026-12-23, commit 10b44ce, schematic: 0.241, 0.956
+and 0.473 ps at tt, ss and ff.
+
 ## Jitter estimate
 
 **Noise input named by its node.** The LDO's `.noise` aborted because the analysis named the node vref_source
