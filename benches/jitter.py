@@ -778,10 +778,12 @@ def main():
     reference_pn = budget.sampled_phase_noise(offsets, reference_sigma, 1 / T_REF, F0)
     floor = budget.thermal_floor(power, F0, 1e6, c["temp"])
 
-    # the model in lock at 3.0 GHz, with the proportional leg's step and the supply gain at these codes
+    # the model in lock at 3.0 GHz, with the proportional leg's step and the supply gain at these codes, and
+    # no load regulation, so vdco holds still as the supply noise sequence assumes
     binary = system_model.build("jitter_tb", folder)
     parameters = {**dco_fit, **ldo_fit, **system_model.DELAYS, **system_model.DETECTOR, "vdd": c["vdd"],
                   "rail_pp": 0.0, "rail_hz": 10e6, "rail_phase_deg": 0.0, "rail_step_ps": 100.0,
+                  "ldo_load_a": 0.0, "ldo_rout_ohm": 0.0, "ldo_tau_rise_ps": 1.0, "ldo_tau_fall_ps": 1.0,
                   "lock_timeout_ps": system_model.LOCK_TIMEOUT_PS, "hold_ps": system_model.HOLD_PS,
                   "seed": 1, "n": N, "track_band": band, "track_legs": legs, "track_fraction": fraction,
                   "dco_tprop_ps": prop_step * 1e12, "dco_kv": kv, "settle_cycles": SETTLE_CYCLES,

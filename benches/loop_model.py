@@ -10,7 +10,7 @@ from spicerun import SimulationError
 def model_parameters(c, fit):
     """The model's blocks at this corner's fits: a straight fine line through the preset, the proportional
     step at the two legs that the dither visits, the divider's delay, the reference buffer and the detector's
-    flip point."""
+    flip point. vdco holds still: the LDO has no load regulation here and the ring draws no current."""
     prop_per_leg = fit["prop_per_leg"]
     return {
         "n": N, "cycles": TRANSISTOR_CYCLES, "track_band": fit["band"], "track_legs": fit["legs"],
@@ -20,7 +20,9 @@ def model_parameters(c, fit):
         "dco_vnom": fit["vdco"], "dco_tprop_ps": (fit["prop"] - prop_per_leg * fit["legs"]) * 1e12,
         "dco_gpf_ps": prop_per_leg * 1e12, "dco_vmin": 0.3,
         "ldo_vout": fit["vdco"], "ldo_tau_ps": 10.0, "ldo_psrr_gain": 0.0, "ldo_psrr_phase_deg": 0.0,
-        "ldo_dropout": 0.02, "vdd": c["vdd"], "rail_pp": 0.0, "rail_hz": 10e6, "rail_phase_deg": 0.0,
+        "ldo_dropout": 0.02, "ldo_load_a": 0.0, "ldo_rout_ohm": 0.0, "ldo_tau_rise_ps": 1.0, "ldo_tau_fall_ps": 1.0,
+        "dco_q0_fc": 0.0, "dco_qb_fc": 0.0, "dco_qf_fc": 0.0, "dco_ihalt_a": 0.0, "vdd": c["vdd"], "rail_pp": 0.0,
+        "rail_hz": 10e6, "rail_phase_deg": 0.0,
         "rail_step_ps": 10.0, "t_cq_ps": fit["divider_delay"] * 1e12, "t_ls_ps": 20.0, "t_ctl_ps": 10.0,
         "t_ref_ps": fit["refbuf_delay"] * 1e12, "t_out_ps": 30.0, "det_offset_ps": fit["flip_error"] * 1e12,
         "det_aperture_ps": 1.0, "det_latency_ps": 60.0, "seed": 1,

@@ -15,7 +15,7 @@ module amadco_model (
 );
 
   // supplies
-  real vdd, vdco;
+  real vdd, vdco, dco_current;
   rail_source rail (.vdd(vdd));
 
   // logic outputs, and the same at the analog blocks after their control inverters
@@ -50,11 +50,11 @@ module amadco_model (
   delay_line #(.WIDTH(1), .DELAY("t_ref_ps")) refbuf (.in(ref_clk), .out(clk_ref));
 
   // analog blocks
-  ldo_model ldo (.en(ldo_en_a), .vdd, .vdco);
+  ldo_model ldo (.en(ldo_en_a), .vdd, .load(dco_current), .vdco);
 
   dco_model dco (
     .dco_en(dco_en_a), .band(band_a), .fine(fine_a), .bb_now, .prop_en(prop_en_a), .vdco,
-    .out(dco_out), .running(dco_running), .edges(dco_edges)
+    .out(dco_out), .running(dco_running), .edges(dco_edges), .current(dco_current)
   );
 
   prescaler_model prescaler (.in(dco_out), .en(dco_en_a), .q, .pclk);

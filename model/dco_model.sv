@@ -9,7 +9,8 @@ module dco_model (
   input  real         vdco,
   output logic        out,
   output logic        running,
-  output int          edges
+  output int          edges,
+  output real         current
 );
   import model_pkg::*;
 
@@ -17,6 +18,9 @@ module dco_model (
   // where f counts the three-input legs, bb is the proportional leg's state and drift is a slow shift a
   // testbench may apply, as temperature would.
   real t0, tc, g1, g2, gbf, kv, vnom, tprop, gpf, vmin, drift;
+
+  // Supply current: q(b, f) = q0 + qb*b + qf*f a period while the ring runs, leakage when stopped.
+  real q0, qb, qf, stopped;
   logic ring;
 
   // Test switches. keep_running holds a running ring going after dco_en falls, as a broken enable
@@ -35,6 +39,11 @@ module dco_model (
     tprop = need("dco_tprop_ps");
     gpf = need("dco_gpf_ps");
     vmin = need("dco_vmin");
+    q0 = need("dco_q0_fc");
+    qb = need("dco_qb_fc");
+    qf = need("dco_qf_fc");
+    stopped = need("dco_ihalt_a");
+    current = stopped;
     drift = 0.0;
     keep_running = 1'b0;
     held_period_ps = 0.0;
@@ -59,6 +68,10 @@ module dco_model (
     return nominal() * (1.0 - kv * (vdco - vnom));
   endfunction
 
+  function automatic real running_current();
+    return (q0 + qb * real'(band) + qf * real'(legs(fine))) * 1e-3 / period();
+  endfunction
+
   // The output is gated by the enable, so a falling dco_en ends a high phase at once.
   assign out = ring & (dco_en | keep_running);
 
@@ -69,16 +82,20 @@ module dco_model (
     forever begin
       wait (dco_en && vdco > vmin);
       running = 1'b1;
+      current = running_current();
       #(0.5 * period());
       while (dco_en || keep_running) begin
         ring = 1'b1;
         edges++;
+        current = running_current();
         #(0.5 * period());
         ring = 1'b0;
+        current = running_current();
         #(0.5 * period() + shift_ps);
         shift_ps = 0.0;
       end
       running = 1'b0;
+      current = stopped;
     end
   end
 endmodule

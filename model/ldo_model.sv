@@ -1,13 +1,15 @@
-// LDO: first-order start, rail ripple through the PSRR, dropout clamp
+// LDO: first-order start, load regulation with its recovery, rail ripple through the PSRR, dropout clamp
 `timescale 1ps/1fs
 module ldo_model (
   input  logic en,
   input  real  vdd,
+  input  real  load,
   output real  vdco
 );
   import model_pkg::*;
 
   real vref, tau, psrr_gain, psrr_phase, psrr_hz, dropout, vdd_dc, step;
+  real load_nominal, rout, tau_rise, tau_fall, target, offset;
   real regulated, vdd_last, slope, ripple, in_phase, quadrature;
 
   initial begin
@@ -17,9 +19,15 @@ module ldo_model (
     psrr_phase = need("ldo_psrr_phase_deg");
     psrr_hz = need("rail_hz");
     dropout = need("ldo_dropout");
+    load_nominal = need("ldo_load_a");
+    rout = need("ldo_rout_ohm");
+    tau_rise = need("ldo_tau_rise_ps");
+    tau_fall = need("ldo_tau_fall_ps");
     vdd_dc = need("vdd");
     step = need("rail_step_ps");
+    if (tau_rise <= 0.0 || tau_fall <= 0.0) $fatal(1, "LDO load time constants must be positive");
     regulated = 0.0;
+    offset = 0.0;
     vdd_last = vdd_dc;
     vdco = 0.0;
 
@@ -31,10 +39,16 @@ module ldo_model (
     forever begin
       #(step);
       regulated = regulated + ((en ? vref : 0.0) - regulated) * (1.0 - $exp(-step / tau));
+
+      // vref holds at the running load. The load term moves towards its static value with the time
+      // constant of the transistor's own step, which differs for a rise (the regulator sinks) and a fall.
+      target = en ? rout * (load_nominal - load) : 0.0;
+      offset = offset + (target - offset) * (1.0 - $exp(-step / (target > offset ? tau_rise : tau_fall)));
+
       slope = (vdd - vdd_last) / step;
       vdd_last = vdd;
       ripple = en ? in_phase * (vdd - vdd_dc) + quadrature * slope : 0.0;
-      vdco = regulated + ripple;
+      vdco = regulated + offset + ripple;
       if (vdco > vdd - dropout) vdco = vdd - dropout;
     end
   end

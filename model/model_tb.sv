@@ -81,17 +81,20 @@ module model_tb;
   endtask
 
   task automatic halt_and_wake();
-    real start, delay;
+    real start, delay, running, woken;
     #(100000.0 + random_ps(100000.0));
+    running = dut.vdco;
     halt = 1'b1;
     start = $realtime;
     while (!halted && $realtime < start + 1e6) #(100.0);
     if (!halted) abort("halted never asserted");
     #(200000.0 + random_ps(4 * REF_HALF_PS));
+    woken = dut.vdco;
     halt = 1'b0;
     start = $realtime;
     wait_lock(start, $sformatf("wake at N = %0d", n), delay);
     $display("figure wake %0d %0.1f", n, delay);
+    $display("figure wake_vdco %0d %0.6f %0.6f %0.6f", n, running, woken, dut.vdco);
   endtask
 
   // out_clk periods in the hold
@@ -115,6 +118,7 @@ module model_tb;
     if (error > REF_HALF_PS) error -= 2.0 * REF_HALF_PS;
     error_sum += error;
     error_count++;
+    $display("figure phase %0.1f %0.4f %0.7f %0.7f", $realtime, error, dut.vdco, dut.vdd);
     if (error < error_min) error_min = error;
     if (error > error_max) error_max = error;
   end
