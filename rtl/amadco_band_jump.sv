@@ -82,8 +82,12 @@ module amadco_band_jump (
     logic [25:0]        numerator;
     logic signed [15:0] offset;
     logic [15:0]        biased;
-    logic [8:0]         landing;
+    logic signed [9:0]  landing;
+    logic [6:0]         landing_legs;
     logic [7:0]         band_sum;
+    logic [6:0]         aim;
+    logic [6:0]         old_bow;
+    logic [6:0]         aim_bow;
 
     assign product_last = product + (multiplier[0] ? multiplicand : 20'd0);
     assign fits         = 33'(remainder) >= divisor;
@@ -117,6 +121,7 @@ module amadco_band_jump (
             distance     <= '0;
             band_new     <= '0;
             legs_new     <= 7'd60;
+            aim          <= 7'd60;
         end else begin
             case (phase)
                 IDLE:
@@ -243,11 +248,17 @@ module amadco_band_jump (
                         end
                         divisor <= divisor >> 1;
                         count   <= count - 4'd1;
-                        if (count == 4'd0)
+                        if (count == 4'd0) begin
                             phase <= FINISH;
+                            count <= 4'd3;
+                        end
                     end
 
-                FINISH: begin
+                FINISH: if (count != 4'd0) begin
+                    // legs from the linear landing, two fixed-point steps
+                    aim   <= count == 4'd3 ? landing_legs : 7'(8'(landing_legs) + 8'(aim_bow));
+                    count <= count - 4'd1;
+                end else begin
                     phase <= IDLE;
                     if (!known) begin
                         band_new <= band_old;
@@ -260,7 +271,7 @@ module amadco_band_jump (
                         legs_new <= 7'd60;
                     end else begin
                         band_new <= 5'(band_sum - 8'd64);
-                        legs_new <= landing > 9'd120 ? 7'd120 : 7'(landing);
+                        legs_new <= aim > 7'd120 ? 7'd120 : aim;
                     end
                 end
 
@@ -289,12 +300,32 @@ module amadco_band_jump (
             end
         end
 
-    // y = legs_old - 60 +- distance, biased by B/2 and 64 B so that the band
+    // The fine step grows with the legs switched (about 0.6 of its mean at
+    // fine 0 to 1.4 at fine 120), so the work is done on a straightened scale
+    // u = f - f * (120 - f) / 320, on which mid-range (60 legs) sits at
+    // u = 49. The landing is taken back to legs by f = u + bow(f). Without
+    // this an old lock at 86 legs read 9 legs too high and the landing 10 too
+    // low.
+    function automatic logic [6:0] bow(input logic [6:0] legs);
+        logic [6:0]  clipped;
+        logic [13:0] square;
+        logic [21:0] weighted;
+        clipped  = legs > 7'd120 ? 7'd120 : legs;
+        square   = 14'(clipped) * 14'(7'd120 - clipped);
+        weighted = 22'(square) * 22'd205;
+        return 7'(weighted >> 16);
+    endfunction
+
+    assign old_bow = bow(legs_old);
+    assign aim_bow = bow(aim);
+
+    // y = u_old - 49 +- distance, biased by B/2 and 64 B so that the band
     // division works on a positive number
     always_comb begin
-        offset   = 16'(legs_old) - 16'sd60 + (faster ? -16'(distance) : 16'(distance));
+        offset   = 16'(legs_old) - 16'(old_bow) - 16'sd49 + (faster ? -16'(distance) : 16'(distance));
         biased   = 16'(offset + 16'(period >> 1) + (16'(period) << 6));
-        landing  = 9'd60 - 9'(period >> 1) + 9'(remainder);
+        landing  = 10'sd49 - 10'(period >> 1) + 10'(remainder[7:0]);
+        landing_legs = landing < 0 ? 7'd0 : landing > 10'sd120 ? 7'd120 : 7'(landing);
         band_sum = 8'(band_old) + 8'(quotient[6:0]);
     end
 

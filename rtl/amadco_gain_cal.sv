@@ -15,6 +15,7 @@ module amadco_gain_cal (
     output logic               restore_ok,
     output logic               valid,
     output logic [3:0]         shift,
+    output logic [3:0]         mantissa,
     output logic [11:0]        difference,
     output logic [3:0]         n_cal,
     output logic [6:0]         seed_legs,
@@ -26,9 +27,13 @@ module amadco_gain_cal (
     // two at or below 1/slope and the slope scales with (N/n_cal)^2. We keep the
     // difference and n_cal rather than g, so the table follows every N change.
     //
-    // shift is the largest s in 0 to 10 with difference*N^2*2^s <= 1920*n_cal^2.
-    // A serial multiply and scan refreshes it every 20 cycles, well before the
-    // first acquisition window after a calibration or an N change closes.
+    // shift is the largest s in 0 to 10 with difference*N^2*2^s <= 1920*n_cal^2,
+    // and mantissa (8 to 15) the largest m with that product times m/8 still
+    // within the bound, so the acquisition gain is m/8 * 2^s to within 1/8.
+    // A power of two alone reads up to half low, and with it a jump that lands
+    // 10 counts off took four windows to pull in. A serial multiply and scan
+    // refreshes both every 23 cycles, well before the first acquisition window
+    // after a calibration or an N change closes.
     localparam logic [11:0] LIMIT = 12'd1920;
 
     logic signed [15:0] low;
@@ -40,6 +45,11 @@ module amadco_gain_cal (
     logic [19:0]        bound;
     logic [3:0]         best;
     logic               over;
+    logic [19:0]        base;
+    logic [3:0]         fraction;
+    logic [3:0]         trial;
+    logic               fits;
+    logic [23:0]        scaled;
 
     function automatic logic [7:0] square(input logic [3:0] value);
         return 8'(value) * 8'(value);
@@ -123,7 +133,12 @@ module amadco_gain_cal (
             bit_index <= bit_index - 3'd1;
         end
 
-    // serial multiply (steps 1 to 8), then the scan over s (steps 9 to 19)
+    // serial multiply (steps 1 to 8), the scan over s (steps 9 to 19), then
+    // the mantissa a bit a step (steps 20 to 22)
+    assign trial  = fraction | (4'd4 >> (step - 5'd20));
+    assign scaled = 24'(base) * 24'(trial);
+    assign fits   = scaled <= 24'(bound) << 3;
+
     always_ff @(posedge clk_ref)
         if (clear) begin
             step       <= '0;
@@ -133,9 +148,12 @@ module amadco_gain_cal (
             bound      <= '0;
             best       <= '0;
             over       <= 1'b0;
+            base       <= '0;
+            fraction   <= 4'd8;
             shift      <= '0;
+            mantissa   <= 4'd8;
         end else begin
-            step <= step == 5'd19 ? 5'd0 : step + 5'd1;
+            step <= step == 5'd22 ? 5'd0 : step + 5'd1;
             if (step == 5'd0) begin
                 multiplier <= square(n);
                 addend     <= 20'(difference);
@@ -148,15 +166,24 @@ module amadco_gain_cal (
                     product <= product + addend;
                 multiplier <= multiplier >> 1;
                 addend     <= addend << 1;
-            end else begin
+                base       <= product + (multiplier[0] ? addend : 20'd0);
+            end else if (step <= 5'd19) begin
                 if (!over && product <= bound) begin
                     best    <= 4'(step - 5'd9);
+                    base    <= product;
                     product <= product << 1;
                 end else begin
                     over <= 1'b1;
                 end
                 if (step == 5'd19)
-                    shift <= (!over && product <= bound) ? 4'd10 : best;
+                    fraction <= 4'd8;
+            end else begin
+                if (fits)
+                    fraction <= trial;
+                if (step == 5'd22) begin
+                    shift    <= over ? best : 4'd10;
+                    mantissa <= fits ? trial : fraction;
+                end
             end
         end
 endmodule

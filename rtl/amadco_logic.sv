@@ -67,6 +67,7 @@ module amadco_logic (
     logic               measured_ok;
     logic               cal_valid;
     logic [3:0]         shift;
+    logic [3:0]         mantissa;
     logic [11:0]        difference;
     logic [6:0]         legs;
     logic [10:0]        acc;
@@ -199,6 +200,7 @@ module amadco_logic (
         .restore_ok,
         .valid(cal_valid),
         .shift,
+        .mantissa,
         .difference,
         .n_cal,
         .seed_legs,
@@ -241,6 +243,7 @@ module amadco_logic (
         .window_update,
         .residue(update_residue),
         .shift,
+        .mantissa,
         .track,
         .track_start,
         .wake_start,

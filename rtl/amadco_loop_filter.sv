@@ -15,6 +15,7 @@ module amadco_loop_filter (
     input  logic               window_update,
     input  logic signed [15:0] residue,
     input  logic [3:0]         shift,
+    input  logic [3:0]         mantissa,
     input  logic               track,
     input  logic               track_start,
     input  logic               wake_start,
@@ -69,6 +70,61 @@ module amadco_loop_filter (
     assign integral   = stage == 3'd6 || propo >= 7'd16 ? propo : propo >> 1;
     assign first_gear = shift >= 4'd9 ? 6'd0 : shift == 4'd8 ? 6'd8 : 6'd16;
 
+    // A window adds residue * mantissa/8 * 2^shift legs/16, scaled by the
+    // mean leg step over the local one across the step. The step of one leg
+    // grows with the legs already switched, from about 0.6 of the mean at
+    // fine 0 to 1.4 at fine 120 at every corner, so near the bottom one count
+    // is worth half as many legs again as the table says. The local step is
+    // read at the middle of a first, unscaled step. The step is registered
+    // every cycle from the residue and the code it will be added to, and the
+    // sequencer adds it a cycle after the window closes, so that the two
+    // multiplies stay out of the cycle that bb ends.
+    function automatic logic [4:0] curve(input logic signed [20:0] code);
+        // 16 times the mean step over the local one, in eighths of the range
+        if (code < 0)
+            return 5'd24;
+        if (code > 21'(TOP))
+            return 5'd12;
+        case (code[10:8])
+            3'd0:    return 5'd24;
+            3'd1:    return 5'd21;
+            3'd2:    return 5'd18;
+            3'd3:    return 5'd16;
+            3'd4:    return 5'd15;
+            3'd5:    return 5'd14;
+            3'd6:    return 5'd13;
+            default: return 5'd12;
+        endcase
+    endfunction
+
+    function automatic logic signed [20:0] scale(input logic signed [15:0] count, input logic [8:0] gain,
+                                                 input logic [3:0] power);
+        logic signed [25:0] weighted;
+        logic signed [36:0] stretched;
+        weighted  = 26'(count) * 26'(signed'({1'b0, gain}));
+        stretched = ((37'(weighted) <<< power) + 37'sd64) >>> 7;
+        if (stretched > 37'sd65535)
+            return 21'sd65535;
+        if (stretched < -37'sd65535)
+            return -21'sd65535;
+        return 21'(stretched);
+    endfunction
+
+    logic [10:0]        base;
+    logic signed [20:0] plain;
+    logic signed [20:0] middle;
+    logic signed [20:0] step;
+
+    assign base   = load ? load_value : acc;
+    assign plain  = scale(residue, {1'b0, mantissa, 4'd0}, shift);
+    assign middle = signed'(21'(base)) + (plain >>> 1);
+
+    always_ff @(posedge clk_ref)
+        if (clear)
+            step <= '0;
+        else
+            step <= scale(residue, 9'(mantissa) * 9'(curve(middle)), shift);
+
     // Both outcomes of bb are worked out from registers and bb only picks one
     // at the end. It arrives half a cycle late from the retiming flop, and the
     // adders, saturation, dither and mapping behind it did not fit in the rest.
@@ -89,7 +145,7 @@ module amadco_loop_filter (
             if (load)
                 total = 21'(load_value);
             else if (window_update)
-                total = 21'(acc) + (21'(residue) <<< shift);
+                total = 21'(acc) + step;
             else if (track && pulled_in)
                 total = decision != 0 ? 21'(acc) + 21'(integral) : 21'(acc) - 21'(integral);
             next_acc[decision] = saturate(total);

@@ -149,6 +149,7 @@ module amadco_sequencer (
     logic signed [15:0] other_residue, other_residue_next;
     logic [4:0]  cal_band, cal_band_next;
     logic        jumped, jumped_next;
+    logic        pending, pending_next;
     logic        preset_locked, preset_locked_next;
     logic [4:0]  band_next;
     logic        dco_en_next, prop_en_next, ldo_en_next, div_sync_next;
@@ -198,6 +199,7 @@ module amadco_sequencer (
         other_residue_next = other_residue;
         cal_band_next     = cal_band;
         jumped_next       = jumped;
+        pending_next      = 1'b0;
         preset_locked_next = preset_locked;
         band_next         = band;
         dco_en_next       = dco_en;
@@ -226,7 +228,7 @@ module amadco_sequencer (
         filter_load    = 1'b0;
         load_value     = MID_CODE;
         window_update  = 1'b0;
-        update_residue = residue;
+        update_residue = current == STOP ? seed : residue;
         track          = 1'b0;
         track_start    = 1'b0;
         wake_start     = 1'b0;
@@ -430,6 +432,10 @@ module amadco_sequencer (
                     if (timer >= ACQUIRE_CYCLES) begin
                         reason_next = FOR_TIMEOUT;
                         next        = CLOSE;
+                    end else if (pending) begin
+                        // the filter's step for this residue is ready now
+                        window_update = 1'b1;
+                        start_next    = 1'b1;
                     end else if (window_done) begin
                         if (in_window) begin
                             // hand-off: the divider restarts on this edge
@@ -449,8 +455,7 @@ module amadco_sequencer (
                             resume_next = ACQUIRE;
                             next        = STOP;
                         end else begin
-                            window_update = 1'b1;
-                            start_next    = 1'b1;
+                            pending_next = 1'b1;
                         end
                     end
                 end
@@ -690,6 +695,7 @@ module amadco_sequencer (
             other_residue     <= '0;
             cal_band          <= '0;
             jumped            <= 1'b0;
+            pending           <= 1'b0;
             preset_locked     <= 1'b0;
             band              <= 5'd16;
             dco_en            <= 1'b0;
@@ -724,6 +730,7 @@ module amadco_sequencer (
             other_residue     <= other_residue_next;
             cal_band          <= cal_band_next;
             jumped            <= jumped_next;
+            pending           <= pending_next;
             preset_locked     <= preset_locked_next;
             band              <= band_next;
             dco_en            <= dco_en_next;
