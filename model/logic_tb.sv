@@ -638,6 +638,29 @@ module logic_tb;
     end
   endtask
 
+  // An N change from a lock far from mid-range, on a fine scale whose leg step grows across the range
+  // as the transistor fits do. The jump and the windows after it must still relock within 0.8 us
+  // each way.
+  task automatic relock_far(int first, int second);
+    logic locked;
+    real start;
+    lock_at(first, 2.0e6, locked);
+    if (!locked) return;
+    check_frequency(first);
+    #(100000.0);
+    $display("lock at N = %0d on band %0d, %0d legs", first, dut.band, legs(dut.fine));
+    check(legs(dut.fine) <= 35 || legs(dut.fine) >= 85, "the lock is not far from mid-range");
+    for (int turn = 0; turn < 2; turn++) begin
+      #(200000.0 + real'($urandom() % 4000));
+      n = 4'(turn == 0 ? second : first);
+      start = $realtime;
+      wait_lock(start, 0.8e6, $sformatf("after a change to N = %0d", n), locked);
+      if (!locked) return;
+      $display("relock to N = %0d after %0.3f us", n, (lock_rise - start) * 1e-6);
+      check_frequency(int'(n));
+    end
+  endtask
+
   // The ring slows by 0.03 ps a reference cycle from an N change on, more than twice what the last
   // gear's integral step of 1/16 leg (0.0125 ps) can follow. The loop may lock while the larger gears
   // still follow, but the last gear must never be qualified while the ramp runs, and once the ramp
@@ -801,6 +824,7 @@ module logic_tb;
       "ring_running_after_halt_high": ring_running_after_halt(1'b1);
       "ripple_relock_n8":    relock_pair(8, 9);
       "ripple_relock_n14":   relock_pair(14, 13);
+      "relock_far":          relock_far(8, 14);
       "drifting_loop":       drifting_loop();
       "restore_n_change":    restore_n_change();
       "restore_zero_slope":  restore_zero_slope();
