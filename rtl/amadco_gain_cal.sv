@@ -22,9 +22,10 @@ module amadco_gain_cal (
     output logic               seed_ready
 );
     // difference is the count at fine 0 minus the count at fine 120 over a
-    // 32-cycle window, taken at n_cal. Acquisition adds residue << shift to the
-    // accumulator (1/16 leg units), so shift = g + 4, where 2^g is the power of
-    // two at or below 1/slope and the slope scales with (N/n_cal)^2. We keep the
+    // 32-cycle window, taken at n_cal. Acquisition adds residue times
+    // mantissa/8 << shift to the accumulator (1/16 leg units), where
+    // mantissa/8 * 2^(shift - 4) is 1/slope to within an eighth and the slope
+    // scales with (N/n_cal)^2. We keep the
     // difference and n_cal rather than g, so the table follows every N change.
     //
     // shift is the largest s in 0 to 10 with difference*N^2*2^s <= 1920*n_cal^2,

@@ -1,7 +1,8 @@
 // Fine-code accumulator, gear shift and sigma-delta dither
 //
 // acc holds the fine leg count with four fractional bits (0 to 1920). Each
-// acquisition window adds residue << shift. In tracking every cycle adds or
+// acquisition window adds the residue times the gain table's legs a count,
+// corrected for the local leg step. In tracking every cycle adds or
 // takes I, and the code is acc plus or minus (P-1)/2 legs, dithered by a
 // first-order sigma-delta, so the mean code does not move as P steps from 64,
 // 32 or 16 legs down to 1, eight cycles a stage. I is P/16 in the large
