@@ -76,17 +76,13 @@ module amadco_loop_filter (
     // grows with the legs already switched, from about 0.6 of the mean at
     // fine 0 to 1.4 at fine 120 at every corner, so near the bottom one count
     // is worth half as many legs again as the table says. The local step is
-    // read at the middle of a first, unscaled step. The step is registered
-    // every cycle from the residue and the code it will be added to, and the
-    // sequencer adds it a cycle after the window closes, so that the two
-    // multiplies stay out of the cycle that bb ends.
-    function automatic logic [4:0] curve(input logic signed [20:0] code);
-        // 16 times the mean step over the local one, in eighths of the range
-        if (code < 0)
-            return 5'd24;
-        if (code > 21'(TOP))
-            return 5'd12;
-        case (code[10:8])
+    // taken an eighth of the range further on for a step of 16 legs or more.
+    // The gains of the three eighths around the code are registered, and so
+    // is the step, which the sequencer adds a cycle after the window closes,
+    // to keep the multiply out of the cycle that bb ends.
+    function automatic logic [4:0] curve(input logic [2:0] eighth);
+        // 16 times the mean step over the local one
+        case (eighth)
             3'd0:    return 5'd24;
             3'd1:    return 5'd21;
             3'd2:    return 5'd18;
@@ -98,33 +94,40 @@ module amadco_loop_filter (
         endcase
     endfunction
 
-    function automatic logic signed [20:0] scale(input logic signed [15:0] count, input logic [8:0] gain,
-                                                 input logic [3:0] power);
-        logic signed [25:0] weighted;
-        logic signed [36:0] stretched;
-        weighted  = 26'(count) * 26'(signed'({1'b0, gain}));
-        stretched = ((37'(weighted) <<< power) + 37'sd64) >>> 7;
-        if (stretched > 37'sd65535)
-            return 21'sd65535;
-        if (stretched < -37'sd65535)
-            return -21'sd65535;
-        return 21'(stretched);
-    endfunction
-
-    logic [10:0]        base;
-    logic signed [20:0] plain;
-    logic signed [20:0] middle;
+    logic [2:0]         eighth;
+    logic [8:0]         gain_down, gain_here, gain_up;
+    logic signed [9:0]  count;
+    logic               far;
+    logic [8:0]         gain;
+    logic signed [19:0] weighted;
+    logic signed [30:0] stretched;
     logic signed [20:0] step;
 
-    assign base   = load ? load_value : acc;
-    assign plain  = scale(residue, {1'b0, mantissa, 4'd0}, shift);
-    assign middle = signed'(21'(base)) + (plain >>> 1);
+    assign eighth = load ? load_value[10:8] : acc[10:8];
+
+    always_ff @(posedge clk_ref)
+        if (clear) begin
+            gain_down <= '0;
+            gain_here <= '0;
+            gain_up   <= '0;
+        end else begin
+            gain_down <= 9'(mantissa) * 9'(curve(eighth == 3'd0 ? eighth : eighth - 3'd1));
+            gain_here <= 9'(mantissa) * 9'(curve(eighth));
+            gain_up   <= 9'(mantissa) * 9'(curve(eighth == 3'd7 ? eighth : eighth + 3'd1));
+        end
+
+    // a window more than 255 counts out moves the code to an end either way
+    assign count     = residue > 16'sd255 ? 10'sd255 : residue < -16'sd255 ? -10'sd255 : 10'(residue);
+    assign far       = (count < 0 ? 20'(-count) : 20'(count)) << shift >= 20'd256;
+    assign gain      = !far ? gain_here : count < 0 ? gain_down : gain_up;
+    assign weighted  = 20'(count) * 20'(signed'({1'b0, gain}));
+    assign stretched = ((31'(weighted) <<< shift) + 31'sd64) >>> 7;
 
     always_ff @(posedge clk_ref)
         if (clear)
             step <= '0;
         else
-            step <= scale(residue, 9'(mantissa) * 9'(curve(middle)), shift);
+            step <= stretched > 31'sd65535 ? 21'sd65535 : stretched < -31'sd65535 ? -21'sd65535 : 21'(stretched);
 
     // Both outcomes of bb are worked out from registers and bb only picks one
     // at the end. It arrives half a cycle late from the retiming flop, and the

@@ -176,6 +176,9 @@ module amadco_sequencer (
     assign side_count  = cal_band > 5'd27 ? high_count : low_count;
     assign excess      = cal_band > 5'd27 ? other_residue - low_residue : high_residue - other_residue;
     assign div_p = 3'(n_active - 4'd8);
+
+    // the filter registers its step from this, so the seed is offered in STOP
+    assign update_residue = current == STOP ? seed : residue;
     assign in_window = residue <= 16'sd1 && residue >= -16'sd1;
     assign gate_closed = !gate_en && ((!ack_sync && !ack_missing) || close_age >= CLOSE_CYCLES);
 
@@ -228,7 +231,6 @@ module amadco_sequencer (
         filter_load    = 1'b0;
         load_value     = MID_CODE;
         window_update  = 1'b0;
-        update_residue = current == STOP ? seed : residue;
         track          = 1'b0;
         track_start    = 1'b0;
         wake_start     = 1'b0;
@@ -307,9 +309,8 @@ module amadco_sequencer (
                             if (jumped) begin
                                 load_value = {jump_legs, 4'd0};
                             end else begin
-                                filter_load    = 1'b0;
-                                window_update  = 1'b1;
-                                update_residue = seed;
+                                filter_load   = 1'b0;
+                                window_update = 1'b1;
                             end
                             jumped_next = 1'b0;
                         end
