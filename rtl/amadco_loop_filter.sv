@@ -1,7 +1,8 @@
 // Fine-code accumulator, gear shift and sigma-delta dither
 //
 // acc holds the fine leg count with four fractional bits (0 to 1920). Each
-// acquisition window adds residue << shift. In tracking every cycle adds or
+// acquisition window adds the residue times the gain table's legs a count,
+// corrected for the local leg step. In tracking every cycle adds or
 // takes I, and the code is acc plus or minus (P-1)/2 legs, dithered by a
 // first-order sigma-delta, so the mean code does not move as P steps from 64,
 // 32 or 16 legs down to 1, eight cycles a stage. I is P/16 in the large
@@ -15,6 +16,7 @@ module amadco_loop_filter (
     input  logic               window_update,
     input  logic signed [15:0] residue,
     input  logic [3:0]         shift,
+    input  logic [3:0]         mantissa,
     input  logic               track,
     input  logic               track_start,
     input  logic               wake_start,
@@ -69,6 +71,64 @@ module amadco_loop_filter (
     assign integral   = stage == 3'd6 || propo >= 7'd16 ? propo : propo >> 1;
     assign first_gear = shift >= 4'd9 ? 6'd0 : shift == 4'd8 ? 6'd8 : 6'd16;
 
+    // A window adds residue * mantissa/8 * 2^shift legs/16, scaled by the
+    // mean leg step over the local one across the step. The step of one leg
+    // grows with the legs already switched, from about 0.6 of the mean at
+    // fine 0 to 1.4 at fine 120 at every corner, so near the bottom one count
+    // is worth half as many legs again as the table says. The local step is
+    // taken an eighth of the range further on for a step of 16 legs or more.
+    // The gains of the three eighths around the code are registered, and so
+    // is the step, which the sequencer adds a cycle after the window closes,
+    // to keep the multiply out of the cycle that bb ends.
+    function automatic logic [4:0] curve(input logic [2:0] eighth);
+        // 16 times the mean step over the local one
+        case (eighth)
+            3'd0:    return 5'd24;
+            3'd1:    return 5'd21;
+            3'd2:    return 5'd18;
+            3'd3:    return 5'd16;
+            3'd4:    return 5'd15;
+            3'd5:    return 5'd14;
+            3'd6:    return 5'd13;
+            default: return 5'd12;
+        endcase
+    endfunction
+
+    logic [2:0]         eighth;
+    logic [8:0]         gain_down, gain_here, gain_up;
+    logic signed [9:0]  count;
+    logic               far;
+    logic [8:0]         gain;
+    logic signed [19:0] weighted;
+    logic signed [30:0] stretched;
+    logic signed [20:0] step;
+
+    assign eighth = load ? load_value[10:8] : acc[10:8];
+
+    always_ff @(posedge clk_ref)
+        if (clear) begin
+            gain_down <= '0;
+            gain_here <= '0;
+            gain_up   <= '0;
+        end else begin
+            gain_down <= 9'(mantissa) * 9'(curve(eighth == 3'd0 ? eighth : eighth - 3'd1));
+            gain_here <= 9'(mantissa) * 9'(curve(eighth));
+            gain_up   <= 9'(mantissa) * 9'(curve(eighth == 3'd7 ? eighth : eighth + 3'd1));
+        end
+
+    // a window more than 255 counts out moves the code to an end either way
+    assign count     = residue > 16'sd255 ? 10'sd255 : residue < -16'sd255 ? -10'sd255 : 10'(residue);
+    assign far       = (count < 0 ? 20'(-count) : 20'(count)) << shift >= 20'd256;
+    assign gain      = !far ? gain_here : count < 0 ? gain_down : gain_up;
+    assign weighted  = 20'(count) * 20'(signed'({1'b0, gain}));
+    assign stretched = ((31'(weighted) <<< shift) + 31'sd64) >>> 7;
+
+    always_ff @(posedge clk_ref)
+        if (clear)
+            step <= '0;
+        else
+            step <= stretched > 31'sd65535 ? 21'sd65535 : stretched < -31'sd65535 ? -21'sd65535 : 21'(stretched);
+
     // Both outcomes of bb are worked out from registers and bb only picks one
     // at the end. It arrives half a cycle late from the retiming flop, and the
     // adders, saturation, dither and mapping behind it did not fit in the rest.
@@ -89,7 +149,7 @@ module amadco_loop_filter (
             if (load)
                 total = 21'(load_value);
             else if (window_update)
-                total = 21'(acc) + (21'(residue) <<< shift);
+                total = 21'(acc) + step;
             else if (track && pulled_in)
                 total = decision != 0 ? 21'(acc) + 21'(integral) : 21'(acc) - 21'(integral);
             next_acc[decision] = saturate(total);
