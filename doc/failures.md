@@ -380,6 +380,21 @@ stopped ring's DC solve at band 8 failed ("trouble with node dco_en"). The fit d
 at its stopped value during that solve, and the bench fails if out is high at the enable. A zero start was tried and
 rejected, because the first time step kicked every node and out rose before the enable.
 
+**Relock at ff over 1 µs once the model's LDO carried the ring's load.** With the model's vdco taken at the ring's
+own current (0.606 mA at ff) instead of 600 Ω, vdco moved by 0.13 mV and relock_time at ff went from 0.64 to
+1.077 µs (model bench, ff, 2026-12-23, commit da93319). The N = 8 lock then sat at 86 legs, the jump to 13 landed 30
+legs off, and acquisition took four windows of 148 ns for 9 counts. Two causes added. The power-of-two gain can read
+up to half too low, and the leg step rises from about 0.6 of its mean at fine 0 to 1.4 at fine 120, so near the bottom
+of the range a count is worth about three times the legs the gain applied. And the jump's distance rests on one
+32-cycle count difference of about 14 counts at ff, which reads 7 % short. The gain table now carries a 3-bit
+mantissa, each window's step is scaled for where the code sits in the fine range, and the jump works on a
+straightened fine scale. A first version with two multiplies in series missed setup by 1.42 ns in the flow, so the
+three candidate gains and the step are registered. Every relock now meets 1 µs with margin (worst 0.783 µs at ss),
+and the flow meets timing (setup slack 0.130 ns; model bench tt, ss, ff and flow bench, 2026-12-23, commit ab133ea).
+The jump itself still lands 5 to 12 counts off, which the next windows correct. The logic bench's new case
+relock_far (a lock at 85 legs on a curved fine scale, then N to 14 and back) passes on the old design as well, so it
+guards against a regression but does not reproduce this failure.
+
 ## Loop bench
 
 **No operating point for the loop decks.** With the divider and capture clocks stopped their dynamic nodes float, and
