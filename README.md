@@ -215,8 +215,9 @@ is stopped, and every control input of the DCO ends in an inverter on vdco, so n
 rippled rail.
 
 After reset the logic enables the LDO, searches the 32 bands at fine code 60, calibrates the fine gain from counts at
-fine 0 and 120, and acquires frequency by adding each window's residue, shifted by the gain table, to the
-accumulator. The count is in DCO cycles, 8·C + J, from a Gray counter on pclk and the Johnson prescaler state J
+fine 0 and 120, and acquires frequency by adding each window's residue, scaled by the gain table, to the
+accumulator. Each table entry is a power of two with a 3-bit mantissa, and the step is also scaled for where the code
+sits in the fine range, because the leg step rises from about 0.6 to 1.4 of its mean across the range. The count is in DCO cycles, 8·C + J, from a Gray counter on pclk and the Johnson prescaler state J
 captured on the reference edge retimed into the DCO domain. Once the residue is within one count, the divider is
 restarted on a reference edge (div_sync). Its first feedback edge comes a whole modulus later, within about half a
 DCO period of the next reference edge, and the bang-bang detector takes over. The proportional leg acts in the same reference
@@ -265,16 +266,16 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | Bench | What it runs | Rows | CPU a corner (development runs on a loaded machine) |
 |---|---|---|---|
 | dco | LDO and DCO: a probe of the corner's own ring at its own wire load sizes every window, then band 0 through every leg count of one stage and each further stage in four 0.5 ps transients, beside four 1 ps transients that launch each of bands 1 to 31 from a stopped ring at fine 0 and move it to fine 120 on its own edges, one measured cycle a code, each transient from the LDO's state at its group's load. The fast bands and whole-stage changes skip one cycle after a launch or a change, which runs short or overshoots. The period against vdco, which no row reads, runs only by `make dco-slope` | range_low, range_high, band_overlap (least of all 31 boundaries), fine_step_min, fine_step_max, fine_monotonic | 20.9 to 22.3 CPU min a corner in development runs of 2026-12-23 on a shared machine, 19.2 with doubled wires at ff; see the status for run I |
-| ldo | LDO alone over 0.05 to 1 mA, the full load set from the 0.61 mA that the whole domain drew at its fastest codes at ff: dropout and vdco's error at the rail trough by DC sweep, PSRR and loop gain by AC with the loop broken at the sensing gates, the capacitance on vdco by AC with the regulator disabled, and start-up and the rail's peak current at enable by transient | ldo_dropout, ldo_psrr, ldo_start, ldo_phase_margin, ldo_vdco_error, ldo_cout, ldo_inrush | 1 min |
+| ldo | LDO alone over 0.05 to 1 mA: dropout and vdco's error at the rail trough by DC sweep, PSRR and loop gain by AC with the loop broken at the sensing gates, the capacitance on vdco by AC with the regulator disabled, and start-up and the rail's peak current at enable by transient | ldo_dropout, ldo_psrr, ldo_start, ldo_phase_margin, ldo_vdco_error, ldo_cout, ldo_inrush | 1 min |
 | jitter | LDO and DCO at the 3.0 GHz codes: charge kicks on every node group of the loop and the conducting mux path (single, undone and double kicks at the same moment on both edges for the linearity check, the slower edge's charge scaled by its width), crossings fitted on the loop's own nodes, the proportional leg's step from its own 0.5 ps run read over whole periods, two short runs at vdco ± 5 mV for kv, `.noise` of the ring at its bias points with each pass gate weighted by the difference of its nodes' sensitivities, the LDO's and the reference path's noise, then the model's loop with each source alone and together, read 2048 reference cycles after lock over a window whose mean phase must hold still | integrated_jitter | 8.6 and 6.7 CPU min at tt and ss and 13.2 at ff (development runs of 2026-12-23); ff runs its kicks at a 0.5 ps step |
-| ripple | LDO on the rippled rail powering the DCO at its 3.0 GHz codes, with codes from kit cells on the same rail. The codes are searched with the rail at the sine's crest and the LDO started at the load that the DCO and its loads draw, then one prescaler pattern (8 periods) of quiet run and a half ripple period with a fitted 10 MHz sine | ripple_jitter, ripple_jitter_stretch | 47 to 49 CPU min a corner on a loaded machine (development runs of 2026-12-21 from 18:20 at tt and ss: 0.379 and 0.896 ps) |
+| ripple | LDO on the rippled rail powering the DCO at its 3.0 GHz codes, with codes from kit cells on the same rail. The codes are searched with the rail at the sine's crest. The run starts settled, as the loop bench's does: the stopped domain held from a short snapshot, the LDO at its own state at the load the search measured, and a boot load that stands in for the ring until dco_en rises. Then one prescaler pattern (8 periods) of quiet run and a half ripple period with a fitted 10 MHz sine, whose fit residual is added to the figure | ripple_jitter, ripple_jitter_stretch | CPU a corner in `doc/runs.md` (26.5 to 31.8 CPU min in development runs of 2026-12-23 on a loaded machine) |
 | counters | prescaler at 2 to 10 GHz and from the illegal state 0100, divider moduli and restart at 4 GHz with three fb edges each, capture over 12 reference phases 1/12 of a DCO period apart. The 16 runs go three side by side. Where the capture, the detector or a level shifter only loads a net, its input gates stand in for it | prescaler_fmax, prescaler_recovers, divider_ratios, divider_restart_early, divider_restart_late, capture_phases | 4.1 CPU min at tt (20.9 M transistor-ps) and 1.4 min of wall time, against 5.9 CPU min (28.1 M) and 6.3 min run one after another before these cuts, development runs of 2026-12-22 on one machine; 11.4 to 13.2 CPU min a corner in run D |
 | counters_n_step | prescaler, capture and divider at 3.0 GHz through div_p 4 to 5 with div_sync on the sequencer's reference edges (JUMP cut to 2 cycles, sync held 1), against the model's prescaler, capture and divider on the same edges, every fb edge, strobe and captured state. The detector and level shifters, which only load their nets, are there as their input gates | counters_n_step | 2.8 CPU min at tt, 396 transistors over 34.2 ns (13.5 M transistor-ps), against 3.3 CPU min with 422 (14.4 M), development runs of 2026-12-22; 6.2 to 6.4 CPU min a corner in run D |
 | detector | refbuf, sense amp and retime over 100 fixed mismatch seeds, flip point by bisection to 0.1 ps | detector_offset | 2 min |
-| halt | LDO and DCO with outgate, lvlshift and outbuf. A characterization run starts with the gate powered up open and reads the domain's current, and the sequence starts the LDO where it holds that load: halt, the shortest halt (dco_en low one reference period) with a band change, wake at the 3.5 GHz codes with the gate open for one reference period, and a second halt | halt_stopped_low, halt_min_period, halt_open_start_ack, halt_open_start_pulses | 6.7 CPU min at tt, 6.5 at ss and 7.6 at ff (16.2 M transistor-ps) against 4.7, 4.9 and 5.6 (14.3 M) on the bench supply, development runs of 2026-12-22 from 15:40 to 17:04 on a loaded machine, schematic (same 4 ns deck 101 to 107 s with either supply there); 9.4 to 11.0 CPU min a corner in run D on the bench supply |
-| model | DCO and LDO fits on transistors, then the real-number model around the RTL: lock at every N, all 42 N changes, halt and wake, with and without the rail sine | lock_time, relock_time, wake_time, model_min_period | 4 min |
+| halt | LDO and DCO with outgate, lvlshift and outbuf. A characterization run starts with the gate powered up open and reads the domain's current, and the sequence starts the LDO where it holds that load: halt, the shortest halt (dco_en low one reference period) with a band change, wake at the 3.5 GHz codes with the gate open for one reference period, and a second halt. A long halt then starts from the whole domain's operating point with the ring stopped and the LDO at its own state at the halted load it measures, wakes at the same codes for one reference period on transistors, and replays the domain's current into the LDO alone for the recovery of vdco | halt_stopped_low, halt_min_period (shortest of both cases), halt_open_start_ack, halt_open_start_pulses | CPU a corner in `doc/runs.md` (6.4 to 7.5 CPU min in development runs of 2026-12-23) |
+| model | DCO and LDO fits on transistors (the ring's period and charge per period, the LDO's start, its rejection at the ring's load, its load regulation and its recovery at a step of the load), then the real-number model around the RTL: lock at every N, all 42 N changes, halt and wake with the ring's current moving vdco, with and without the rail sine, and the locked output's phase under the sine over 2 µs | lock_time, relock_time, wake_time, model_min_period and their forms with the sine | 1.9 to 2.7 CPU min a corner |
 | loop | light fits, four settled runs of the whole domain at the preset's two legs with the proportional leg off and on, each read over one whole divider cycle, beside the flip search, then the settling run, the N-step run and the thirteen-cycle transistor run side by side, and the model on the same phase step and N step | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power, model_phase_step, model_n_step, loop_start_drift, model_phase_step_flip, model_phase_step_mean | 55 to 58 CPU min a corner in run E (fits 10 to 11 min of wall time, the transistor run 25 min of CPU over 54.5 ns of 1486 devices, the N-step run 13 min, the settling run 7 to 10 min), about twice that on CI's build |
-| logic | self-checking Verilator bench around the model, 23 scenarios | logic_failures, logic_cases | 13 s, once |
+| logic | self-checking Verilator bench around the model, 24 scenarios | logic_failures, logic_cases | 13 s, once |
 | reset | Icarus power-up test with every flop unknown | reset_unknowns | seconds, once |
 | flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack | 18 to 20 min wall and about 37 CPU min on 4 cores with the machine loaded (2026-12-21), 8 min of it detailed routing; once |
 
