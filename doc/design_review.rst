@@ -417,21 +417,27 @@ which is still open on the pending list (ldo_output_capacitor, corner_crossings,
      - The rail sine swung the locked output's phase by 68 ps pp at ss on the whole transistor loop (a 10 MHz
        component of 32 ps), and no figure showed it.
      - high
-     - Not mended yet. It needs more rejection at 10 MHz from the regulator's redesign and a report of the
-       output's phase with the sine at every corner.
-     - pending item ripple_at_output
+     - The model bench reports the locked output's phase under the sine at every corner, and ``make
+       ripple-loop`` runs the whole transistor loop at ss with it (66.4 ps pp, a 10 MHz component of 22.8 ps,
+       against 66.8 and 23.5 ps in the model). The aim of 10 ps at ss is not met. The model shows it needs about
+       9 dB more rejection at 10 MHz, which waits for the regulator's redesign (issue on the LDO's second cut).
+     - model bench (ripple_phase_pp_ps, ripple_phase_10mhz_ps); make ripple-loop; pending item ripple_at_output
    * - T40
      - The regulator holds 16,000 pass fins and 3 nF behind an ideal 0.25 Ω resistor, draws 137 to 373 mA at
        enable and does not regulate at ss, -40 C.
      - high
-     - Not mended yet beyond the amplifier's bias (T38). The redesign is open.
+     - Not mended yet beyond the amplifier's bias (T38). A third redesign met dropout, rejection, margin, error,
+       capacitance and one DC state at every corner but missed the start at ss and the enable current at tt and
+       ff, so it is kept apart as a patch (issue on the LDO's second cut).
      - ldo bench rows ldo_inrush, ldo_vdco_error, ldo_cout; pending items ldo_output_capacitor, corner_crossings
    * - T41
      - No halt long enough for the LDO to settle at the halted load is simulated, and the model's LDO has no load
        term, so wake_time is taken on a supply that does not move with the load.
      - medium
-     - Not mended yet.
-     - pending item halt_long
+     - The halt bench holds a long halt from the LDO's state at the halted load, woken at the fastest codes
+       (halt_min_period 281.3 ps at ss). The model's LDO carries a fitted load regulation and recovery, and the
+       DCO model draws the ring's current, so wake_time and model_min_period are taken with vdco moving.
+     - halt bench (halt_min_period); model bench (wake_time, model_min_period)
    * - T42
      - Docs and the pending list named runs by folders of a development machine.
      - low

@@ -213,3 +213,19 @@ af20621, where the loop fits read the proportional leg's step at both legs that 
 takes its change per leg (`dco_gpf_ps`). model_phase_step read 18.5, 1.0 and 10.7 %, with the flip row at 0 cycles
 at every corner and the mean gap at 0.38, 0.02 and 0.22 steps. The fitted proportional step was 0.243, 0.298 and
 0.216 ps and its change per leg -0.012, 0.001 and 0.032 ps. Every other loop figure equals run I's.
+
+## Whole transistor loop, outside CI (2026-12-23)
+
+Both targets ran on commit 5ac8ec5 (the first regulator and the logic before the relock change), every analog
+block as transistors (1550 devices) and the logic through d_cosim, one ngspice thread each, from 16:10 to 17:49
+UTC, when the session's time ran out and both were stopped.
+
+- `make full-loop` at tt, from the preset codes for N = 12 at 3.0 GHz in tracking with fb 30 ps late of the
+  detector's flip point: 181 ns simulated in 99 CPU minutes (about 33 CPU seconds a simulated ns). The error rang
+  down from 30 ps through -54 and +45 ps and stayed within 5 ps from about 100 ns. Lock had not risen by the stop,
+  so the run does not show lock. The settling run of the loop bench locked at 272 to 300 ns at tt.
+- `make ripple-loop` at ss, in lock with the 35 mV pp, 10 MHz rail sine: 189 ns simulated in 99 CPU minutes. Lock
+  held. Over 44 decisions (1.7 ripple periods) fb swung 66.4 ps pp against the reference, with a fitted 10 MHz
+  component of 22.8 ps in amplitude (16.1 ps rms). The model bench at ss (commit da93319) read 66.8 ps pp and
+  23.5 ps. The run without the sine was not reached.
+
