@@ -16,7 +16,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from make_datasheet import limit_text
+from make_datasheet import SheetError, limit_text
+from make_datasheet import margin as row_margin
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/amadco.toml"
@@ -192,14 +193,10 @@ def job_result(job, out, config):
 
 def margin(row, value):
     """Distance to the nearer limit in the row's unit, positive where the row is met."""
-    sides = []
-    if "min" in row:
-        sides.append(value - row["min"])
-    if "max" in row:
-        sides.append(row["max"] - value)
-    if not sides:
-        raise TableError(f"row {row['name']} has no limit")
-    return min(sides)
+    try:
+        return row_margin(row, value)
+    except SheetError as error:
+        raise TableError(str(error)) from error
 
 
 def number(value):
