@@ -88,14 +88,40 @@ its figures; the runs are listed below the table.
 On the schematic, the loop locks at tt, ss and ff, and every row of the specification is met at every corner except
 three rows of the regulator: ldo_inrush at every corner (58 to 190 mA against 20 mA, for want of a soft start), and
 ldo_vdco_error (6.6 mV against 5 mV) and ldo_cout (3,600 pF against 3,000 pF) at ss. The regulator's second cut is
-the open work. Beside the rows, `signoff/pending` lists what is not built yet (a second circuit fault, the full
-transistor loop at tt, the plots other than phase noise, the rail sine's effect on the locked output's phase) and
-the risks found while building, among them the regulator's failures at the crossings (no regulation at ss, -40 C)
-and the doubled-wire miss below. Every figure in the table above names its run.
+the open work: a third redesign met five of its rows but not the start and the enable current, and is kept apart in
+`doc/alternatives/`. Beside the rows, `signoff/pending` lists what is not built yet (the crossings on the present
+design, a whole transistor loop run to lock, the release run) and the risks found while building, among them the
+rail sine's 10 MHz component at the output (below) and a gain table that is no longer a pure power of two. Every
+figure in the table above names its run.
 
-The last clean-clone rehearsal of CI (run I, commit fd642ff, 2026-12-23) took 59.6 minutes of wall time and 417 CPU
-minutes on an otherwise idle 8-core machine, and every bench but the jitter bench at ff (12.2 against 12 CPU
-minutes) stayed within the plan's CPU table. Runs, rehearsals and each bench's CPU are recorded in `doc/runs.md`.
+Work of 2026-12-23 not yet in that table (development runs, schematic or model as named): every relock after an N
+change now lands within 0.78 µs (model bench, tt, ss, ff, commit ab133ea), the model's LDO moves vdco with the
+ring's load, the halt bench holds a long halt from the halted domain's state (halt_min_period 284.3, 281.3 and
+289.0 ps, commit 13522ac), the ripple bench starts settled (0.241, 0.956 and 0.473 ps, commit 10b44ce), and four
+planted faults are caught (logic, DCO fine stage, sense amplifier, routed logic). The last clean-clone rehearsal on
+record (run I, commit fd642ff) took 59.6 minutes of wall time and 417 CPU minutes on an otherwise idle 8-core
+machine, and every bench but the jitter bench at ff (12.2 against 12 CPU minutes) stayed within the plan's CPU
+table. Runs, rehearsals and each bench's CPU are recorded in `doc/runs.md`.
+
+### The rail sine at the output
+
+The 35 mV pp, 10 MHz rail sine reaches the ring through the regulator and swings the locked output's phase. The model
+bench reports it at every corner, and one whole transistor loop in lock at ss (`make ripple-loop`) agrees with it.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| fb against the reference, pp, with the sine (ps) | 17.7 | 66.8 | 9.5 |
+| the same without the sine (ps) | 8.4 | 7.3 | 8.5 |
+| 10 MHz component, amplitude (ps) | 4.5 | 23.5 | 1.0 |
+| its rms, beside the random estimate of 2.06, 2.54 and 1.85 ps (ps) | 3.2 | 16.6 | 0.7 |
+| whole transistor loop at ss: pp and 10 MHz amplitude (ps) | | 66.4, 22.8 | |
+
+The model figures are from the model bench at commit da93319 (2026-12-23, model on schematic fits), the transistor
+figures from `make ripple-loop` at commit 5ac8ec5 (2026-12-23, schematic, 189 ns in lock). integrated_jitter stays
+the random estimate with the limit cycle, as the specification defines it, but at ss the tone is most of the
+1 to 125 MHz jitter with the sine on. The loop adds to it (1.3 times the free ring's phase at ss), because 10 MHz sits
+near the loop's peaking. The model shows that the aim of 10 ps at ss needs about 9 dB more rejection at 10 MHz from
+the regulator, or a proportional step of 3 legs, which would raise the quiet limit cycle to about 4.5 ps rms.
 
 ### The ring's power
 
