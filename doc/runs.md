@@ -229,3 +229,16 @@ UTC, when the session's time ran out and both were stopped.
   component of 22.8 ps in amplitude (16.1 ps rms). The model bench at ss (commit da93319) read 66.8 ps pp and
   23.5 ps. The run without the sine was not reached.
 
+
+## Run K (rehearsal of commit 28677ae, 2026-12-23, unfinished)
+
+Run K is a clean-clone rehearsal of CI on commit 28677ae, started at 17:51 on an otherwise idle machine under
+`/usr/bin/time` with an empty HOME. It carries the settled ripple start, the long halt, the model's LDO with its
+load, the relock change and four planted faults. By 19:15, when the session's time ran out, the dco, loop, ripple,
+halt, ldo, model, detector, logic and reset benches had finished at every corner, and every row they judge was met
+except the three regulator rows on the pending list (ldo_inrush, ldo_vdco_error and ldo_cout, with the figures of run
+I). The loop bench's figures equal run J's, and relock_time read 0.684, 0.783 and 0.686 µs, relock_ripple 0.713,
+0.778 and 0.773 µs, halt_min_period 284.3, 281.3 and 289.0 ps, and ripple_jitter 0.241, 0.956 and 0.473 ps at tt, ss
+and ff (schematic, and model on schematic fits for the model rows). The model's output phase under the rail sine
+read 17.9, 73.7 and 8.0 ps pp, with a 10 MHz component of 4.6, 23.5 and 0.9 ps. The jitter, counters and flow benches
+and the fault runs were still running, so run K has no verdict, wall time or CPU total.
