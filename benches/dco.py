@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import spicerun as sr
+from loop_decks import legs_to_fine
 
 LOAD_PINS = {"prescaler": "in", "capture": "dco", "divider": "in", "outgate": "clk"}
 EDGE = 10e-12
@@ -54,11 +55,19 @@ BAND_RUNS = 4
 STOP_MARGIN = 30e-12
 LDO_STATE_ERROR = 0.05
 
-# Band 0 in four 0.5 ps transients, each from its own launch so that a timed change never rests on more
-# than a few predicted periods. Neighbouring runs share one code, so every fine step compares two codes
-# of one run.
-SWEEPS = [list(range(0, 6)), list(range(5, 11)), list(range(10, 16)), [15 * k for k in range(1, 9)] + ["repeat"]]
-FILL_LEGS = list(range(16)) + [15 * k for k in range(2, 9)]
+# The fine line in four 0.5 ps transients, each from its own launch. Band 0 runs every code of the bottom
+# octet, where each code moves the first leg of one stage, and every eighth code above, where all stages
+# move together. The band of 3.0 GHz runs every code of the bottom and the top octet, where each code moves
+# the last leg of one stage. On band 0 the short loop gives some stages a smaller step, so the largest step
+# comes from the other band (ss: 0.509 ps on band 0 against 0.548 from band 3 up, 20 cycles a code on a
+# fixed supply), while the smallest can come from either. Neighbouring runs share one code, so every step
+# compares two codes of one run.
+OCTET = 8
+BOTTOM = list(range(0, OCTET + 1))
+TOP = list(range(120 - OCTET, 121))
+SWEEPS = [("fast", BOTTOM), ("fast", list(range(OCTET, 121, OCTET)) + ["repeat"]), ("target", BOTTOM),
+          ("target", TOP)]
+FILL_LEGS = sorted({legs for band, codes in SWEEPS if band == "fast" for legs in codes if legs != "repeat"})
 
 
 def clock_pin_load():
@@ -119,8 +128,8 @@ quit
 
 
 def code_bits(band, legs):
-    """Band bits and the 32 fine bits for a leg count filled stage by stage from stage 0."""
-    stages = [min(15, max(0, legs - 15 * i)) for i in range(8)]
+    """Band bits and the 32 fine bits of a leg count, spread over the stages as the logic does."""
+    stages = legs_to_fine(legs)
     fine = [(stages[i // 4] >> (i % 4)) & 1 for i in range(32)]
     return [(band >> i) & 1 for i in range(5)], fine
 
@@ -135,12 +144,17 @@ def pwl(points, scale="vdd"):
 
 
 class Shape:
-    """Period and launch delay against code, on straight lines through measured points."""
+    """Period and launch delay against code, straight in the band and through three points in the legs.
 
-    def __init__(self, period_00, period_0f, period_310, launch_0, launch_31):
+    The fine line's step grows with the legs switched, so a straight line in the legs would misplace the
+    timed changes of a long sweep by several picoseconds a cycle."""
+
+    def __init__(self, period_00, period_0f, period_310, launch_0, launch_31, period_0m=None):
         self.period_00, self.period_0f, self.period_310 = period_00, period_0f, period_310
+        self.period_0m = 0.5 * (period_00 + period_0f) if period_0m is None else period_0m
         self.launch_0, self.launch_31 = launch_0, launch_31
-        if not (0 < period_00 < period_0f and period_00 < period_310 and 0 < launch_0 <= launch_31):
+        if not (0 < period_00 < self.period_0m < period_0f and period_00 < period_310
+                and 0 < launch_0 <= launch_31):
             raise sr.SimulationError(f"ring shape out of order: {self}")
 
     @classmethod
@@ -150,14 +164,16 @@ class Shape:
         return cls(period_00, period_00 * (1 + FINE_SHARE), period_310, 0.5 * period_00, 0.5 * period_310)
 
     def period(self, band, legs):
+        bow = (0.5 * (self.period_00 + self.period_0f) - self.period_0m) * legs * (120 - legs) / 3600
         return (self.period_00 + (self.period_310 - self.period_00) * band / (BANDS - 1)
-                + (self.period_0f - self.period_00) * legs / 120)
+                + (self.period_0f - self.period_00) * legs / 120 - bow)
 
     def launch(self, band):
         return self.launch_0 + (self.launch_31 - self.launch_0) * band / (BANDS - 1)
 
     def __str__(self):
-        return (f"T(0, 0) {self.period_00 * 1e12:.1f} ps, T(0, 120) {self.period_0f * 1e12:.1f} ps, "
+        return (f"T(0, 0) {self.period_00 * 1e12:.1f} ps, T(0, 60) {self.period_0m * 1e12:.1f} ps, "
+                f"T(0, 120) {self.period_0f * 1e12:.1f} ps, "
                 f"T(31, 0) {self.period_310 * 1e12:.1f} ps, launch {self.launch_0 * 1e12:.1f} to "
                 f"{self.launch_31 * 1e12:.1f} ps")
 
@@ -323,29 +339,41 @@ def main():
     shape, ring_ma = probe_ring(nominal["vdco"])
     print(f"probe: {shape}, ring {ring_ma:.3f} mA", file=sys.stderr)
 
-    jobs = [workers.submit(sweep, f"sweep{k}", codes, shape, ring_ma, nominal) for k, codes in enumerate(SWEEPS)]
+    bands = {"fast": 0, "target": target_band(shape)}
+    jobs = [workers.submit(sweep, f"sweep{k}", bands[band], codes, shape, ring_ma, nominal)
+            for k, (band, codes) in enumerate(SWEEPS)]
     jobs += [workers.submit(band_run, f"bands{k}", group, shape, ring_ma, nominal)
              for k, group in enumerate(band_groups(shape, BAND_RUNS))]
-    band0 = {f"sweep{k}": job.result() for k, job in enumerate(jobs[:len(SWEEPS)])}
+    sweeps = {f"sweep{k}": job.result() for k, job in enumerate(jobs[:len(SWEEPS)])}
     ends = [window for job in jobs[len(SWEEPS):] for window in job.result()]
     workers.shutdown()
 
-    report_figures(corner, band0, ends, shape, ring_ma)
+    report_figures(corner, sweeps, ends, shape, ring_ma)
 
 
-def sweep(name, codes, shape, ring_ma, nominal):
-    """Band 0 through the given leg counts in one transient, each code changed on the ring's edges."""
-    state = ldo_state(f"ldo_{name}", ring_ma, nominal)
+def sweep(name, band, codes, shape, ring_ma, nominal):
+    """One band through the given leg counts in one transient, each code changed on the ring's edges.
+
+    One measured cycle a code is enough for a step of one leg: skipping a cycle after each change moved the
+    single steps by 0.014 ps at most (ss, 2026-12-24)."""
+    load = ring_load(ring_ma, band)
+    state = ldo_state(f"ldo_{name}", load, nominal)
     schedule = Schedule(shape)
-    schedule.steps = [(0.0, 0, codes[0], 0, ring_ma)]
-    schedule.hold(0, codes[0], launch=True, settle=1)
+    schedule.steps = [(0.0, band, codes[0], 0, load)]
+    schedule.hold(band, codes[0], launch=True, settle=1)
     for before, legs in zip(codes, codes[1:]):
         if legs == "repeat":
-            schedule.follow(0, 0, label="repeat", settle=1)
+            schedule.follow(band, 0, label="repeat", settle=1)
         else:
-            schedule.follow(0, legs, settle=1 if legs - before >= STAGE_LEGS else 0)
+            schedule.follow(band, legs, settle=1 if legs - before >= STAGE_LEGS else 0)
     t, out, vdco, _ = ring_deck(name, schedule, state=state, step=FINE_STEP)
     return measure(schedule, t, out, vdco)
+
+
+def target_band(shape):
+    """Band whose mid code lies nearest 3.0 GHz on the probe's shape."""
+    band = int(round((1 / 3.0e9 - shape.period(0, 60)) / (shape.period(1, 0) - shape.period(0, 0))))
+    return min(BANDS - 1, max(0, band))
 
 
 def ring_load(ring_ma, band):
@@ -382,8 +410,7 @@ def band_run(name, bands, shape, ring_ma, nominal):
 
 def supply_slope(shape, level):
     """Period against vdco on a bench supply stepped 10 mV either side, near the 3.0 GHz codes."""
-    band = int(round((1 / 3.0e9 - shape.period(0, 60)) / (shape.period(1, 0) - shape.period(0, 0))))
-    band = min(31, max(0, band))
+    band = target_band(shape)
     schedule = Schedule(shape)
     levels = [level, level + 0.01, level - 0.01]
     supply = [(0.0, level)]
@@ -410,21 +437,22 @@ def slope_main():
 def probe_ring(level):
     """Ring shape and supply current on a bench supply at the LDO's level, with this corner's wire load.
 
-    Band 0 runs at fine 0 and 120, then band 31 at fine 0 after a stop, and both launches give their delay
-    to the first edge. The shape sizes every later window and the current sets the LDO's start, so the
-    regulated runs begin without a load step."""
+    Band 0 runs at fine 0, 120 and 60, then band 31 at fine 0 after a stop, and both launches give their
+    delay to the first edge. The shape sizes every later window and the current sets the LDO's start, so
+    the regulated runs begin without a load step."""
     guess = {"tt": 235e-12, "ss": 300e-12, "ff": 215e-12}.get(sr.corner()["name"], 300e-12)
     schedule = Schedule(Shape.prior(guess), cycles=2, slack=PRIOR_SLACK)
     schedule.hold(0, 0, launch=True)
     schedule.cycles = 1
     schedule.hold(0, 120)
+    schedule.hold(0, 60)
     schedule.stop(BANDS - 1, 0.0)
     schedule.hold(BANDS - 1, 0, launch=True)
     t, out, vdco, current = ring_deck("probe", schedule, supply=[(0.0, level)])
     found = measure(schedule, t, out, vdco)
     launches = [step[0] for step, last in zip(schedule.steps[1:], schedule.steps) if step[3] and not last[3]]
-    shape = Shape(found[0]["period"], found[1]["period"], found[2]["period"],
-                  found[0]["first"] - launches[0], found[2]["first"] - launches[1])
+    shape = Shape(found[0]["period"], found[1]["period"], found[3]["period"],
+                  found[0]["first"] - launches[0], found[3]["first"] - launches[1], period_0m=found[2]["period"])
 
     mask = (t >= found[0]["first"]) & (t <= found[0]["last"])
     if mask.sum() < 20:
@@ -434,26 +462,29 @@ def probe_ring(level):
     return shape, float(charge / (span[-1] - span[0])) * 1e3
 
 
-def fine_curve(band0):
-    """Band 0 period at each leg count, the fine steps a leg, the repeat and the codes shared by two runs.
+def fine_curve(runs):
+    """Band 0 period at each leg count, the fine steps, the repeat and the codes shared by two runs.
 
-    band0 holds the sweep runs in order of their codes. A step compares two neighbouring codes of one run,
-    and a code measured in two runs keeps the first run's period."""
+    runs holds the sweep runs in order of their codes. A step compares two neighbouring codes of one run
+    and is kept as (band, legs before, legs after, period change a leg). Only band 0 gives periods, and a
+    code measured in two runs keeps the first run's period."""
     periods, steps, links, repeat = {}, [], {}, None
-    for run, windows in band0.items():
+    for run, windows in runs.items():
         found = [w for w in windows if w["label"] != "repeat"]
         for window in windows:
             if window["label"] == "repeat":
                 repeat = window["period"]
         for before, after in zip(found, found[1:]):
-            legs = after["label"][1] - before["label"][1]
-            if not legs > 0:
+            (band, low), (other, high) = before["label"], after["label"]
+            if other != band:
+                raise sr.SimulationError(f"{run}: codes {before['label']} and {after['label']} are on two bands")
+            if not high > low:
                 raise sr.SimulationError(f"{run}: codes {before['label']} and {after['label']} are not in order")
-            steps.append((after["period"] - before["period"]) / legs)
+            steps.append((band, low, high, (after["period"] - before["period"]) / (high - low)))
         for window in found:
             band, legs = window["label"]
             if band != 0:
-                raise sr.SimulationError(f"{run}: window {window['label']} is not in band 0")
+                continue
             if legs in periods:
                 links[legs] = window["period"] - periods[legs]
             else:
@@ -461,7 +492,24 @@ def fine_curve(band0):
     missing = [legs for legs in FILL_LEGS if legs not in periods]
     if missing or repeat is None:
         raise sr.SimulationError(f"band 0 sweep lacks leg counts {missing}" + ("" if repeat else " and the repeat"))
-    return periods, np.array(steps), links, repeat - periods[0]
+    return periods, steps, links, repeat - periods[0]
+
+
+def single_steps(steps):
+    """Period changes in ps of the steps of one code, with their bands and codes, which the rows judge.
+
+    The steps across a whole octet are means over eight codes and count only as reversals. The bottom
+    octet must be there on band 0, and both octets on one other band."""
+    single = [(band, high, step * 1e12) for band, low, high, step in steps if high - low == 1]
+    found = {}
+    for band, high, _ in single:
+        found.setdefault(band, []).append(high)
+    others = [band for band in found if band != 0]
+    expected = {0: BOTTOM[1:], **{band: BOTTOM[1:] + TOP[1:] for band in others[:1]}}
+    if len(others) != 1 or {band: sorted(codes) for band, codes in found.items()} != expected:
+        raise sr.SimulationError(f"the sweeps give single-code steps to {found} by band, not the bottom octet "
+                                 "on band 0 and both octets on one other band")
+    return single
 
 
 def band_table(periods, ends):
@@ -512,9 +560,12 @@ def span_to_step(table, boundaries):
             "step_bands": [wide, wide + 1], "step_ps": steps[wide] * 1e12}
 
 
-def report_figures(corner, band0, ends, shape, ring_ma):
-    periods, steps, links, repeat = fine_curve(band0)
-    steps_ps = steps * 1e12
+def report_figures(corner, sweeps, ends, shape, ring_ma):
+    periods, steps, links, repeat = fine_curve(sweeps)
+    single = single_steps(steps)
+    largest = max(single, key=lambda entry: entry[2])
+    smallest = min(single, key=lambda entry: entry[2])
+    steps_ps = np.array([step for _, _, _, step in steps]) * 1e12
     repeat_ps = repeat * 1e12
 
     table = band_table(periods, ends)
@@ -523,16 +574,19 @@ def report_figures(corner, band0, ends, shape, ring_ma):
     worst = min(overlaps, key=overlaps.get)
     ratio = span_to_step(table, boundaries)
 
-    fit = fit_summary(corner, table, [periods[legs] for legs in FILL_LEGS], steps_ps)
-    fit.update({"probe_period_ps": shape.period_00 * 1e12, "probe_period_0_120_ps": shape.period_0f * 1e12,
+    fit = fit_summary(corner, table, [periods[legs] for legs in FILL_LEGS], steps)
+    fit.update({"probe_period_ps": shape.period_00 * 1e12, "probe_period_0_60_ps": shape.period_0m * 1e12,
+                "probe_period_0_120_ps": shape.period_0f * 1e12,
                 "probe_period_31_0_ps": shape.period_310 * 1e12,
                 "probe_launch_ps": [shape.launch_0 * 1e12, shape.launch_31 * 1e12],
                 "probe_ring_ma": ring_ma, "repeat_ps": repeat_ps,
                 "shared_codes_ps": {str(legs): gap * 1e12 for legs, gap in links.items()},
+                "fine_step_max": {"band": largest[0], "to_legs": largest[1], "ps": largest[2]},
+                "fine_step_min": {"band": smallest[0], "to_legs": smallest[1], "ps": smallest[2]},
                 "band_overlap_pct": {f"{b}/{b + 1}": {"level": join_level(b), "pct": overlaps[b]} for b in overlaps},
                 "band_overlap_min": {"bands": [worst, worst + 1], "pct": overlaps[worst]},
                 "fine_span_to_band_step": ratio,
-                "sweep": {run: [{**w, "period": w["period"] * 1e12} for w in found] for run, found in band0.items()},
+                "sweep": {run: [{**w, "period": w["period"] * 1e12} for w in found] for run, found in sweeps.items()},
                 "bands": [{**w, "label": list(w["label"]), "period": w["period"] * 1e12} for w in ends]})
     (sr.workdir() / "dco_fit.json").write_text(json.dumps(fit, indent=1, default=str))
 
@@ -541,11 +595,11 @@ def report_figures(corner, band0, ends, shape, ring_ma):
     sr.report(fmin_ghz=1e-9 / table[BANDS - 1][1], fmax_ghz=1e-9 / table[0][0], band_overlap_pct=overlaps[worst],
               band_overlap_min_band=worst, fine_span_to_band_step=ratio["ratio"],
               band_step_max_ps=ratio["step_ps"], fine_span_min_ps=ratio["span_ps"],
-              fine_step_min_ps=float(steps_ps.min()), fine_step_max_ps=float(steps_ps.max()),
+              fine_step_min_ps=smallest[2], fine_step_max_ps=largest[2],
               fine_reversals=int(np.sum(steps_ps <= 0)), repeat_error_ps=repeat_ps)
 
 
-def fit_summary(corner, table, periods, steps_ps):
+def fit_summary(corner, table, periods, steps):
     """Straight-line band model and fine curve from the measured points, and codes for three targets."""
     bands = np.array(sorted(table))
     low = np.array([table[b][0] for b in bands])
@@ -578,11 +632,8 @@ def fit_summary(corner, table, periods, steps_ps):
         "Tc_ps": (table[31][0] - table[0][0]) / 31 * 1e12,
         "Tc_band0_to_1_ps": (table[1][0] - table[0][0]) * 1e12,
         "fine_range_ps": {str(b): (table[b][1] - table[b][0]) * 1e12 for b in bands},
-        "leg_step_mean_ps": float(np.mean(steps_ps)),
-        "leg_step_min_ps": float(steps_ps.min()),
-        "leg_step_max_ps": float(steps_ps.max()),
-        "leg_step_std_ps": float(np.std(steps_ps)),
-        "leg_steps_ps": steps_ps.tolist(),
+        "leg_step_mean_ps": (periods[-1] - periods[0]) / 120 * 1e12,
+        "leg_steps_ps": [{"band": band, "legs": [low, high], "ps": step * 1e12} for band, low, high, step in steps],
         "band_periods_ps": {str(b): [table[b][0] * 1e12, table[b][1] * 1e12] for b in bands},
         "codes_band_legs": codes,
     }

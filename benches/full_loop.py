@@ -21,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_fits  # noqa: E402
 import spicerun  # noqa: E402
 from loop_decks import (DECISION_TAIL, LEAVES, LOCK_HOLD, N, OPTIONS, PARENTS, SETTLE_ERROR, T_REF,  # noqa: E402
-                        build_logic, control, logic_block, transistor_deck)
+                        TRANSISTOR_OPTIONS, build_logic, control, logic_block, transistor_deck)
 from loop_runs import count_transistors, started, stopped_nodes, usage  # noqa: E402
 from ripple import RIPPLE_HZ, RIPPLE_PP  # noqa: E402
 from spicerun import ROOT, SimulationError, corner, crossings, header, read_raw, sample, workdir  # noqa: E402
@@ -273,7 +273,7 @@ def loop_deck(c, fit, logic, stopped, name, target, t_stop, finish, hold=None, s
     at t_stop, or with hold given once lock has held that long."""
     vdd = c["vdd"]
     deck = transistor_deck(c, fit, logic, f"{name}.raw", t_stop, stopped)
-    body, found, _ = deck.partition(f"\n{OPTIONS}\n")
+    body, found, _ = deck.partition(f"\n{TRANSISTOR_OPTIONS}\n")
     if not found or OPTIONS in body:
         raise SimulationError("the transistor deck has no single options line before its control section")
     if sine:
@@ -284,7 +284,7 @@ def loop_deck(c, fit, logic, stopped, name, target, t_stop, finish, hold=None, s
         lines[supply[0]] = f"Vdd vdd 0 dc {vdd:.4g} sin({vdd:.4g} {RIPPLE_PP / 2:.4g} {RIPPLE_HZ:g} 0 0 0)"
         body = "\n".join(lines)
     steps = control(vdd, t_stop, SAVES, "transistor", fit, fit["first_feedback"], target, f"{name}.raw",
-                    start="").split("\n")
+                    start="", options=TRANSISTOR_OPTIONS).split("\n")
     placed = [k for k, line in enumerate(steps) if line.startswith("echo placed")]
     if len(placed) != 1 or steps[placed[0] + 1] != "delete all":
         raise SimulationError("the loop bench's control section has no single placement step")

@@ -15,7 +15,7 @@ import model as system_model  # noqa: E402
 from dco import clock_pin_load  # noqa: E402
 from loop_decks import N, RAMP, T_REF  # noqa: E402
 from ripple import ldo_state  # noqa: E402
-from spicerun import SimulationError, corner, crossings, header, read_raw, report, run, workdir  # noqa: E402
+from spicerun import SimulationError, corner, crossings, header, read_raw, report, run, run_all, workdir  # noqa: E402
 
 F0 = N / T_REF
 TARGET = 1 / F0
@@ -60,6 +60,10 @@ GAP = 20e-12                  # crossings needed between one kick's start and th
 LINEAR_GROUPS = ("fine", "coarse_mid", "path_v")
 LINEAR_LIMITS = (1.8, 2.2)
 TAIL_PERIODS = 0.3            # crossings after the last kick's start
+# The kick plan is split by node group over this many runs side by side, each from the same state. One run of
+# every kick took 17 CPU minutes at ff at its 0.5 ps step and was the last bench to end in a CI rehearsal;
+# each further run adds one ring start and FIRST_KICK of settling.
+KICK_RUNS = 3
 
 # The proportional leg gets a short run of its own at a 0.5 ps step, without kicks. In the kick run the period
 # swung 0.1 to 0.2 ps from cycle to cycle, which was the kicks themselves, and a ring-only deck at tt still
@@ -70,9 +74,11 @@ PROP_LEAD = 2.2
 PROP_PERIODS = 2.2
 
 # At ff the ring's edges are 3 to 5 ps, and at a 1 ps step a kick moved its edge by 30 to 110 fs of its own
-# whatever its sign, a third of the shift itself, so the ring runs take 0.5 ps there. The period moves with
-# the step, so the state and kick runs share it. The load run only reads the current and stays at 1 ps.
-MAX_STEP = {"ff": 0.5e-12}
+# whatever its sign, a third of the shift itself, so the ring runs take 0.5 ps there. At tt, since the fine
+# stages' held twin leg, a 1 ps step left the fine kicks 17 to 21 fs of their own and twice the charge read
+# 1.67 times the shift, so tt takes 0.5 ps too. The period moves with the step, so the state and kick runs
+# share it. The load run only reads the current and stays at 1 ps.
+MAX_STEP = {"tt": 0.5e-12, "ff": 0.5e-12}
 
 VDCO_STEP = 5e-3              # each side of vdco, for the DCO's supply gain at the 3.0 GHz codes
 
@@ -226,6 +232,11 @@ def ring_deck(c, band, legs, state, stop, name, kicks=(), saves=None, prop_at=No
 
 def ring_run(c, band, legs, state, stop, name, folder, kicks=(), saves=None, prop_at=None, step=None):
     run(ring_deck(c, band, legs, state, stop, name, kicks, saves, prop_at, step), name, folder)
+    return ring_read(folder, name)
+
+
+def ring_read(folder, name):
+    """A ring run's waveforms and the rising edges of out after the settle."""
     data = read_raw(folder / f"{name}.raw")
     rising = crossings(data["time"], data["out"], float(np.mean(data["vdco"])) / 2)
     rising = rising[rising > SETTLE]
@@ -299,6 +310,26 @@ def supply_gain(c, band, legs, vdco, period, folder):
 
 # kicks
 
+def split_groups(groups, parts):
+    """Node groups dealt over parts runs, the largest kick count first to the run that holds fewest, so that
+    a linearity check's three kicks stay in the run of their group's other kicks."""
+    if not set(LINEAR_GROUPS) <= {group["name"] for group in groups}:
+        raise BenchError(f"the linearity groups {LINEAR_GROUPS} are not all in the ring's groups")
+    runs = [[] for _ in range(parts)]
+    load = [0] * parts
+    for group in sorted(groups, key=kick_count, reverse=True):
+        k = int(np.argmin(load))
+        runs[k].append(group)
+        load[k] += kick_count(group)
+    return [run for run in runs if run]
+
+
+def kick_count(group):
+    """Kicks that plan_kicks gives a group: each offset on both edges, and a linearity check's undo and double
+    on both edges."""
+    return 2 * len(OFFSETS) + (4 if group["name"] in LINEAR_GROUPS else 0)
+
+
 def plan_kicks(data, groups, period, level):
     """Kick times from the state run's crossings, extended at its last period beyond its end, and the end of
     the kick run.
@@ -337,8 +368,6 @@ def plan_kicks(data, groups, period, level):
                 charge = group[f"charge_{side}"]
                 followers[(group["name"], side)] = [dict(common, charge=-charge, role="undo"),
                                                     dict(common, charge=2 * charge, role="double")]
-    if {name for name, _ in followers} != set(LINEAR_GROUPS):
-        raise BenchError(f"the linearity groups {LINEAR_GROUPS} are not all in the ring's groups")
 
     by_name = {group["name"]: group for group in groups}
 
@@ -703,7 +732,7 @@ def main():
     for group in groups:
         if group["node"] not in data:
             raise BenchError(f"{group['node']} is not a node of the ring")
-    kicks, stop = plan_kicks(data, groups, period, level)
+    plans = [plan_kicks(data, part, period, level) for part in split_groups(groups, KICK_RUNS)]
     loop = loop_nodes(band)
     missing = (loop | {group["node"] for group in groups}) - set(held)
     if missing:
@@ -719,13 +748,19 @@ def main():
     # proportional leg, from the same state
     switch = SETTLE + (1 + PROP_LEAD) * slowest
     prop_stop = switch + (1 + PROP_PERIODS) * slowest
-    prop_data, _ = ring_run(c, band, legs, state, prop_stop, "prop_run", folder, saves=saves, prop_at=switch,
-                            step=PROP_STEP)
+    # and the kick runs, side by side
+    jobs = [(ring_deck(c, band, legs, state, prop_stop, "prop_run", saves=saves, prop_at=switch, step=PROP_STEP),
+             "prop_run")]
+    jobs += [(ring_deck(c, band, legs, state, stop, f"kick_run{k}", planned, saves), f"kick_run{k}")
+             for k, (planned, stop) in enumerate(plans)]
+    run_all(jobs)
+    prop_data, _ = ring_read(folder, "prop_run")
     prop_step = proportional_step(prop_data, level, loop, switch, prop_stop, period)
-
-    # One simulator process a corner at a time, so that the three corners can share the machine.
-    kick_data, _ = ring_run(c, band, legs, state, stop, "kick_run", folder, kicks, saves)
-    residual = read_shifts(kick_data, kicks, level, loop)
+    kicks, residual = [], 0.0
+    for k, (planned, _) in enumerate(plans):
+        kick_data, _ = ring_read(folder, f"kick_run{k}")
+        residual = max(residual, read_shifts(kick_data, planned, level, loop))
+        kicks += planned
     ratios, offsets_own = {}, {}
     for name in LINEAR_GROUPS:
         for side in ("rise", "fall"):

@@ -30,9 +30,13 @@ DECISION_TAIL = 1.6e-9         # a decision is read this long after its referenc
 # Every run keeps one step of at most 1 ps. A step of 0.5 ps moves the ring's period by 0.3 ps, which is a
 # frequency step of 3.6 ps a reference cycle for the loop, twice its proportional correction. At 1 ps the
 # periods of a free ring scatter by about 0.1 ps more than at 0.5 ps, which the jitter figure carries.
-# These tolerances cut the transistor run's CPU by a tenth and moved the ring's period by 0.014 ps. KLU
-# gained 2 % on the transistor deck and halved the speed of the settling deck, so the default solver stays.
+# These tolerances cut the transistor run's CPU by a tenth and moved the ring's period by 0.014 ps. KLU on
+# the transistor deck gained 2 % in an earlier measurement and 8 % over the run's first 3 ns at tt on
+# 2026-12-24, with the same 3414 time points and 10100 iterations as the default solver and every saved node
+# within 1 uV. It halved the speed of the settling deck, and on 2026-12-24 had not finished it in four times
+# the default solver's CPU, so only the transistor decks take it.
 OPTIONS = ".options vntol=1e-5 abstol=1e-10 reltol=2e-3"
+TRANSISTOR_OPTIONS = OPTIONS + " klu"
 BOOT_PERIOD = 40e-12           # logic clock through reset and the preset writes
 BOOT_CYCLES = 32             # the N-step run writes nine registers before the ring starts, at 0.9 ns
 RESET_END = 0.1e-9
@@ -172,7 +176,7 @@ def boot(vdd):
     ])
 
 
-def control(vdd, t_stop, saves, mode, fit, lead, target, raw, start="uic"):
+def control(vdd, t_stop, saves, mode, fit, lead, target, raw, start="uic", options=OPTIONS):
     """Wait for the ring to start, place the reference so that the first feedback edge comes target after it,
     then run on.
 
@@ -183,7 +187,7 @@ def control(vdd, t_stop, saves, mode, fit, lead, target, raw, start="uic"):
     half = vdd / 2
     period = fit["period_start"]
     lines = [
-        OPTIONS,
+        options,
         ".control",
         "set filetype=binary",
         f"save {' '.join(saves)}",
@@ -371,7 +375,8 @@ def transistor_deck(c, fit, logic_lines, raw, t_stop, stopped=None):
     # placed from the preset run, which starts the same way at the preset's whole legs.
     lead = fit["first_feedback"]
     deck = "\n".join(body) + "\n" + control(vdd, t_stop, saves, "transistor", fit, lead,
-                                               fit["flip_error"] - TRANSISTOR_ERROR, raw, start="")
+                                               fit["flip_error"] - TRANSISTOR_ERROR, raw, start="",
+                                               options=TRANSISTOR_OPTIONS)
     return deck.replace("v(fb)", "v(xana.fb)").replace("v(dco_out)", "v(xana.dco)")
 
 

@@ -443,3 +443,13 @@ which is still open on the pending list (ldo_output_capacitor, corner_crossings,
      - low
      - Runs are named by bench, corner, date and commit.
      - README, design failures, pending list
+   * - T43
+     - One fine code moved the period by 0.548 ps at ss; the bench read 15-leg means.
+     - medium
+     - Both octets measured code by code; stages 1 to 6 carry a held twin leg; 36 nm third input.
+     - dco bench (fine step rows)
+   * - T44
+     - Datasheet and README claimed ss at -40 C, relock after temperature drift and vref at reset.
+     - low
+     - Each now stated as it holds.
+     - README, datasheet, pending item corner_crossings

@@ -351,8 +351,13 @@ model, and the logic alone has been placed and routed by the stock flow."""
 CONDITIONS = """The tile rail (vdd) is 0.70 V, 5 % either way, and carries ripple from neighbouring logic, which the
 benches model as a 35 mV peak-to-peak sine at 10 MHz. The LDO holds vdco at vref, 0.60 V from the chip
 reference. The reference (ref_clk) is 250 MHz, driven through 50 ohm with real edges, and out_clk drives a 20 fF
-clock-spine input. Temperature runs from -40 to 125 C. Each sign-off corner sets the process, rail and
-temperature together, with the ideal passives scaled by rscale and cscale and every local net loaded by cwire:"""
+clock-spine input. Temperature runs from -40 to 125 C, except that with slow devices at -40 C and a rail of
+0.665 V the present regulator does not regulate and the DCO does not run, so the range, band overlap and fine step
+rows fail there. The calibration is taken once after reset, so relock_time holds with the calibration taken at the present
+temperature. After a large temperature change since calibration an N change can take longer than 1 µs to relock,
+and lock falls, with out_clk stopped, when the temperature moves the ring beyond its fine range. Each sign-off
+corner sets the process, rail and temperature together, with the ideal passives scaled by rscale and cscale and
+every local net loaded by cwire:"""
 
 PLOTS = [("tuning_curves.png", "DCO frequency against band at both fine ends, and band 0 against the fine code"),
          ("lock_transient.png", "The model's lock from reset at N = 12, and the loop bench's settling run"),
@@ -378,21 +383,25 @@ def main(argv=None):
 
 def write(runs_text, pairs, readme_too=True):
     spec = rows()
+    applies = {row["name"]: row.get("corners", CORNERS) for row in spec}
     table, labels, figures, sources = {}, {}, {}, {}
     for label, run in pairs:
         for name, where in values(run).items():
+            # a run of chosen corners reports a row at corners where the row does not apply
+            where = {corner: value for corner, value in where.items() if corner in applies.get(name, CORNERS)}
             table.setdefault(name, {}).update(where)
             labels.setdefault(name, {}).update(dict.fromkeys(where, label))
         for bench, corners in bench_figures(run).items():
             figures.setdefault(bench, {}).update(corners)
             sources.setdefault(bench, {}).update(dict.fromkeys(corners, label))
     # A row whose bench failed at one corner gets no value from the sign-off at all; its cells then show
-    # what the bench printed at the corners where it finished, and the failed corner stays blank.
+    # what the bench printed at the corners where it finished, a later run's corners kept, and a corner
+    # where no run finished stays blank.
     for row in spec:
-        if row["name"] in table:
-            continue
         bench, figure = row["figure"].split(".", 1)
         for corner in row.get("corners", CORNERS):
+            if corner in table.get(row["name"], {}):
+                continue
             value = figures.get(bench, {}).get(corner, {}).get(figure)
             if value is not None:
                 table.setdefault(row["name"], {})[corner] = value

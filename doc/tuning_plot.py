@@ -30,7 +30,8 @@ def band_ends(fit):
 
 
 def fine_curve(fit):
-    """Band 0 period in ps at each leg count of the sweeps; a code measured twice keeps the first run's period."""
+    """Band 0 period in ps at each leg count of the sweeps; a code measured twice keeps the first run's period.
+    Sweeps of other bands, which measure single steps only, are left out."""
     periods = {}
     try:
         runs = fit["sweep"]
@@ -39,9 +40,8 @@ def fine_curve(fit):
                 if window["label"] == "repeat":
                     continue
                 band, legs = window["label"]
-                if band != 0:
-                    raise PlotError(f"{run}: sweep window at band {band}, not band 0")
-                periods.setdefault(int(legs), float(window["period"]))
+                if int(band) == 0:
+                    periods.setdefault(int(legs), float(window["period"]))
     except (KeyError, TypeError, ValueError) as error:
         raise PlotError(f"sweep is garbled ({error})") from None
     if len(periods) < 2 or 0 not in periods:

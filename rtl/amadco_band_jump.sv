@@ -34,14 +34,16 @@ module amadco_band_jump (
     // gives 32 * L / T counts, where L is the reference period in legs, so the
     // two calibration counts (low_count at fine 0, high_count at fine 120) give
     // L = 120 * low_count * high_count / (32 * difference). The band period B
-    // comes from one more calibration window four bands away (other_count). The
-    // lower band at fine 120 and the upper band at fine 0 are 4B - 120 legs
-    // apart, and excess is the first count minus the second, so
-    // 4B - 120 = 120 * side_count * excess / (difference * other_count), where
+    // comes from one more calibration window eight bands away (other_count).
+    // The lower band at fine 120 and the upper band at fine 0 are 8B - 120
+    // legs apart, and excess is the first count minus the second, so
+    // 8B - 120 = 120 * side_count * excess / (difference * other_count), where
     // side_count is the calibration count on the far side of the pair. The
     // exact count-to-period relation matters here: the linear slope alone
     // reads B several percent high, and a jump across 20 bands then lands a
-    // band off.
+    // band off. Eight bands rather than four halve the count's rounding in B:
+    // at N = 8 and ff, four bands gave an excess of about 10 counts, read B
+    // 3.5 % low and landed a 13-band jump past the end of the fine range.
     //
     // An N change from n_old to n_new moves the period by
     // L * (n_old - n_new) / (n_old * n_new) legs. From the locked band and legs
@@ -71,8 +73,8 @@ module amadco_band_jump (
     logic               fits;
     logic [25:0]        reduced;
     logic               below;
-    logic [6:0]         magnitude;
-    logic [16:0]        spread;
+    logic [7:0]         magnitude;
+    logic [17:0]        spread;
     logic               second;
     logic [24:0]        stretch;
     logic               faster;
@@ -92,8 +94,8 @@ module amadco_band_jump (
     assign product_last = product + (multiplier[0] ? multiplicand : 20'd0);
     assign fits         = 33'(remainder) >= divisor;
     assign reduced      = 26'(33'(remainder) - divisor);
-    assign magnitude    = excess[15] ? (excess < -16'sd127 ? 7'd127 : 7'(-excess))
-                                     : (excess > 16'sd127 ? 7'd127 : 7'(excess));
+    assign magnitude    = excess[15] ? (excess < -16'sd255 ? 8'd255 : 8'(-excess))
+                                     : (excess > 16'sd255 ? 8'd255 : 8'(excess));
     assign delta_n      = n_old > n_new ? 3'(n_old - n_new) : 3'(n_new - n_old);
     assign scaled       = 22'(span) * 22'(delta_n);
 
@@ -171,7 +173,7 @@ module amadco_band_jump (
                     if (count == 4'd0) begin
                         if (!second) begin
                             second       <= 1'b1;
-                            spread       <= 17'(product_last);
+                            spread       <= 18'(product_last);
                             multiplier   <= other_count;
                             multiplicand <= 20'(difference);
                             product      <= '0;
@@ -283,10 +285,10 @@ module amadco_band_jump (
             if (phase == PERIOD && count == 4'd0) begin
                 logic [12:0] span_legs;
                 span_legs = {1'b0, fits ? quotient | 12'd1 : quotient};
-                if (below || span_legs < 13'd40)
+                if (below || span_legs < 13'd200)
                     period <= 8'd40;
                 else
-                    period <= span_legs >= 13'd680 ? 8'd200 : 8'((13'd122 + span_legs) >> 2);
+                    period <= span_legs >= 13'd1480 ? 8'd200 : 8'((13'd124 + span_legs) >> 3);
             end
 
             // A restore comes only while we are idle. The period is held to

@@ -51,7 +51,9 @@ module amadco_band_search (
             end
         end
 
-    // Fine is pinned at one end and the window still asks for more
-    assign step_slower = at_top && residue > 16'sd1 && band != 5'd31;
-    assign step_faster = at_bottom && residue < -16'sd1 && band != 5'd0;
+    // Fine is pinned at one end and the window still asks for more. A
+    // residue of one count is enough: a band jump can land where the target
+    // lies a count past the band's end, which tracking cannot reach.
+    assign step_slower = at_top && residue > 16'sd0 && band != 5'd31;
+    assign step_faster = at_bottom && residue < 16'sd0 && band != 5'd0;
 endmodule

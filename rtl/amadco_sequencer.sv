@@ -173,8 +173,8 @@ module amadco_sequencer (
     // band period window: four bands up at fine 0, or four down at fine 120
     // near the top of the range
     assign other_count = 10'(16'({n_active, 5'd0}) + other_residue);
-    assign side_count  = cal_band > 5'd27 ? high_count : low_count;
-    assign excess      = cal_band > 5'd27 ? other_residue - low_residue : high_residue - other_residue;
+    assign side_count  = cal_band > 5'd23 ? high_count : low_count;
+    assign excess      = cal_band > 5'd23 ? other_residue - low_residue : high_residue - other_residue;
     assign div_p = 3'(n_active - 4'd8);
 
     // the filter registers its step from this, so the seed is offered in STOP
@@ -314,7 +314,7 @@ module amadco_sequencer (
                             end
                             jumped_next = 1'b0;
                         end
-                        CAL_BAND: load_value = cal_band > 5'd27 ? TOP_CODE : '0;
+                        CAL_BAND: load_value = cal_band > 5'd23 ? TOP_CODE : '0;
                         CAL_SEED: begin
                             filter_load = 1'b0;
                             start_next  = 1'b0;
@@ -392,7 +392,7 @@ module amadco_sequencer (
                         start_next    = 1'b0;
                         timer_next    = '0;
                         cal_band_next = band;
-                        target_next   = band > 5'd27 ? band - 5'd4 : band + 5'd4;
+                        target_next   = band > 5'd23 ? band - 5'd8 : band + 5'd8;
                         resume_next   = CAL_BAND;
                         next          = STOP;
                     end else if (!attempt) begin
@@ -438,7 +438,12 @@ module amadco_sequencer (
                         window_update = 1'b1;
                         start_next    = 1'b1;
                     end else if (window_done) begin
-                        if (in_window) begin
+                        if (step_slower || step_faster) begin
+                            target_next = step_slower ? band + 5'd1 : band - 5'd1;
+                            seed_next   = '0;
+                            resume_next = ACQUIRE;
+                            next        = STOP;
+                        end else if (in_window) begin
                             // hand-off: the divider restarts on this edge
                             div_sync_next    = 1'b0;
                             prop_en_next     = 1'b1;
@@ -450,11 +455,6 @@ module amadco_sequencer (
                             valid_codes_next = 1'b1;
                             keep_n           = 1'b1;
                             next             = TRACK;
-                        end else if (step_slower || step_faster) begin
-                            target_next = step_slower ? band + 5'd1 : band - 5'd1;
-                            seed_next   = '0;
-                            resume_next = ACQUIRE;
-                            next        = STOP;
                         end else begin
                             pending_next = 1'b1;
                         end

@@ -369,6 +369,16 @@ Cw_n7 n7 vss {cwire}
 Cw_n8 n8 vss {cwire}
 Xprop n0 n1 bb_now prop_en vdco vss dco_prop
 
+* Stages 1 to 6 carry the proportional leg's twin, held two-input. It evens their legs with stage 0
+* and straightens each stage's curve, whose last leg gave the largest step of the line. Stage 7 goes
+* without, because it drives the lighter enable gate and its steps are the smallest already.
+Xhold1 n1 n2 vss vss vdco vss dco_prop
+Xhold2 n2 n3 vss vss vdco vss dco_prop
+Xhold3 n3 n4 vss vss vdco vss dco_prop
+Xhold4 n4 n5 vss vss vdco vss dco_prop
+Xhold5 n5 n6 vss vss vdco vss dco_prop
+Xhold6 n6 n7 vss vss vdco vss dco_prop
+
 * output from n0, which rests high, through three inverters, so out rests low
 Npo1 o1 n0 vdco vdco pmos_slvt l=20n nfin=2 $ small load on the ring
 Nno1 o1 n0 vss vss nmos_slvt l=20n nfin=2 $ as above

@@ -11,7 +11,7 @@ Cw_nand_mid nand_mid vss {cwire}
 
 * one unit leg with its own share of the stage footer
 Nin out in a vss nmos_rvt l=20n nfin=2 $ unit leg
-Nthird a vdco foot vss nmos_rvt l=40n nfin=2 $ unit leg, slow third input
+Nthird a vdco foot vss nmos_rvt l=36n nfin=2 $ unit leg, slow third input; 36 nm holds the largest leg step near 0.42 ps at ss
 Nshort a short foot vss nmos_slvt l=20n nfin=2 $ unit leg, low resistance when on
 Nfoot foot vdco vss vss nmos_slvt l=20n nfin=2 $ the fins a fine leg has in its stage footer
 Cw_a a vss {cwire}

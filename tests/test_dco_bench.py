@@ -23,13 +23,20 @@ def band_windows(case):
             for row in rows]
 
 
+TARGET = 6
+
+
 def band0_sweep(gain_ps=32 / 120):
-    """Band 0 sweep runs of a fine line that is exactly linear, from 224 ps at fine 0."""
-    def window(legs, label=None):
-        return {"label": label or (0, legs), "period": (224 + gain_ps * legs) * PS, "cycles": 1, "vdco": 0.6}
+    """Sweep runs of a fine line that is exactly linear, from 224 ps at band 0 and fine 0, 16 ps a band."""
+    bands = {"fast": 0, "target": TARGET}
+
+    def window(band, legs, label=None):
+        return {"label": label or (band, legs), "period": (224 + 16 * band + gain_ps * legs) * PS, "cycles": 1,
+                "vdco": 0.6}
     runs = {}
-    for k, codes in enumerate(dco.SWEEPS):
-        runs[f"sweep{k}"] = [window(0, "repeat") if legs == "repeat" else window(legs) for legs in codes]
+    for k, (band, codes) in enumerate(dco.SWEEPS):
+        runs[f"sweep{k}"] = [window(bands[band], 0, "repeat") if legs == "repeat" else window(bands[band], legs)
+                             for legs in codes]
     return runs
 
 
@@ -153,6 +160,23 @@ def test_shape_of_known_points():
 def test_shape_refuses_points_out_of_order(points):
     with pytest.raises(SimulationError, match="out of order"):
         dco.Shape(*[value * PS for value in points])
+
+
+def test_shape_bends_the_fine_line_through_its_mid_point():
+    shape = dco.Shape(224 * PS, 256 * PS, 720 * PS, 95 * PS, 310 * PS, period_0m=236 * PS)
+    assert shape.period(0, 60) == pytest.approx(236 * PS)
+    assert shape.period(0, 120) == pytest.approx(256 * PS)
+    assert shape.period(3, 0) == pytest.approx((224 + 3 * 16) * PS)
+    # 240 ps on the chord, 4 ps under it at mid-range, three quarters of that at 30 and 90 legs
+    assert shape.period(0, 30) == pytest.approx((232 - 3) * PS)
+    assert shape.period(0, 90) == pytest.approx((248 - 3) * PS)
+    assert tt_shape().period(0, 30) == pytest.approx(232 * PS)
+
+
+@pytest.mark.parametrize("middle", [224, 256, 260])
+def test_shape_refuses_a_mid_point_outside_the_fine_ends(middle):
+    with pytest.raises(SimulationError, match="out of order"):
+        dco.Shape(224 * PS, 256 * PS, 720 * PS, 95 * PS, 310 * PS, period_0m=middle * PS)
 
 
 def test_prior_shape_is_wider_than_the_ring_it_sizes():
@@ -372,48 +396,54 @@ def test_report_counts_a_fine_reversal(monkeypatch, tmp_path, capsys):
 def test_fine_curve_of_a_linear_line():
     periods, steps, links, repeat = dco.fine_curve(band0_sweep())
     assert sorted(periods) == dco.FILL_LEGS
+    assert dco.FILL_LEGS == list(range(9)) + list(range(16, 121, 8))
     assert periods[120] == pytest.approx((224 + 32) * PS)
-    assert len(steps) == 22
-    assert steps == pytest.approx(np.full(22, 32 / 120 * PS))
-    assert links == {5: pytest.approx(0.0), 10: pytest.approx(0.0), 15: pytest.approx(0.0)}
+    assert len(steps) == 8 + 14 + 8 + 8
+    assert [step for _, _, _, step in steps] == pytest.approx(np.full(38, 32 / 120 * PS))
+    assert [high - low for _, low, high, _ in steps] == [1] * 8 + [8] * 14 + [1] * 16
+    assert [band for band, _, _, _ in steps] == [0] * 22 + [TARGET] * 16
+    assert links == {8: pytest.approx(0.0)}
     assert repeat == pytest.approx(0.0)
 
 
-def test_fine_curve_divides_a_stage_step_by_its_fifteen_legs():
+def test_fine_curve_divides_an_octet_step_by_its_eight_codes():
     band0 = band0_sweep()
-    for window in band0["sweep3"]:
-        if window["label"] == (0, 45):
+    for window in band0["sweep1"]:
+        if window["label"] == (0, 48):
             window["period"] += 3 * PS
     _, steps, _, _ = dco.fine_curve(band0)
-    assert steps[16] == pytest.approx((32 / 120 + 0.2) * PS)
-    assert steps[17] == pytest.approx((32 / 120 - 0.2) * PS)
+    assert steps[12] == (0, 40, 48, pytest.approx((32 / 120 + 3 / 8) * PS))
+    assert steps[13] == (0, 48, 56, pytest.approx((32 / 120 - 3 / 8) * PS))
 
 
 @pytest.mark.parametrize("run, sign", [("sweep0", -1), ("sweep1", 1)])
 def test_a_shared_code_keeps_the_first_runs_period_in_either_order(run, sign):
     band0 = band0_sweep()
     for window in band0[run]:
-        if window["label"] == (0, 5):
+        if window["label"] == (0, 8):
             window["period"] += 0.3 * PS
     periods, steps, links, _ = dco.fine_curve(band0)
-    assert links[5] == pytest.approx(sign * 0.3 * PS)
-    assert periods[5] == pytest.approx((224 + 5 * 32 / 120 + (0.3 if run == "sweep0" else 0)) * PS)
-    assert steps[4] == pytest.approx((32 / 120 + (0.3 if run == "sweep0" else -0.3)) * PS)
+    assert links[8] == pytest.approx(sign * 0.3 * PS)
+    assert periods[8] == pytest.approx((224 + 8 * 32 / 120 + (0.3 if run == "sweep0" else 0)) * PS)
+    if run == "sweep0":
+        assert steps[7][3] == pytest.approx((32 / 120 + 0.3) * PS)
+    else:
+        assert steps[8][3] == pytest.approx((32 / 120 - 0.3 / 8) * PS)
 
 
 def test_fine_curve_reads_the_repeat_against_fine_0():
     band0 = band0_sweep()
-    band0["sweep3"][-1]["period"] += 0.02 * PS
+    band0["sweep1"][-1]["period"] += 0.02 * PS
     assert dco.fine_curve(band0)[3] == pytest.approx(0.02 * PS)
 
 
 def test_fine_curve_refuses_a_missing_code_or_repeat():
     band0 = band0_sweep()
-    band0["sweep2"] = [w for w in band0["sweep2"] if w["label"] != (0, 12)]
-    with pytest.raises(SimulationError, match=r"\[12\]"):
+    band0["sweep1"] = [w for w in band0["sweep1"] if w["label"] != (0, 48)]
+    with pytest.raises(SimulationError, match=r"\[48\]"):
         dco.fine_curve(band0)
     band0 = band0_sweep()
-    band0["sweep3"].pop()
+    band0["sweep1"].pop()
     with pytest.raises(SimulationError, match="repeat"):
         dco.fine_curve(band0)
 
@@ -424,9 +454,102 @@ def test_fine_curve_refuses_codes_out_of_order_or_off_band_0():
     with pytest.raises(SimulationError, match="not in order"):
         dco.fine_curve(band0)
     band0 = band0_sweep()
-    band0["sweep1"][2]["label"] = (1, 7)
-    with pytest.raises(SimulationError, match="not in band 0"):
+    band0["sweep1"][2]["label"] = (1, 24)
+    with pytest.raises(SimulationError, match="on two bands"):
         dco.fine_curve(band0)
+
+
+def test_fine_curve_takes_periods_from_band_0_alone():
+    periods, _, links, _ = dco.fine_curve(band0_sweep())
+    assert periods[0] == pytest.approx(224 * PS)
+    assert periods[112] == pytest.approx((224 + 112 * 32 / 120) * PS)
+    assert 116 not in periods and set(links) == {8}
+
+
+# single-code steps
+
+def curved_sweep(top_ps, bottom_ps, mid_ps=0.3, target_bottom_ps=None):
+    """Sweeps whose single steps are given code by code and mid_ps a code between the octets. The band of
+    3.0 GHz has the same steps, but for its bottom octet where that is given."""
+    band0 = band0_sweep(0.0)
+
+    def curve(bottom):
+        period = {0: 224.0}
+        for legs in range(1, 121):
+            if legs <= 8:
+                step = bottom[legs - 1]
+            elif legs > 112:
+                step = top_ps[legs - 113]
+            else:
+                step = mid_ps
+            period[legs] = period[legs - 1] + step
+        return period
+    periods = {0: curve(bottom_ps), TARGET: curve(target_bottom_ps or bottom_ps)}
+    for windows in band0.values():
+        for window in windows:
+            band, legs = (0, 0) if window["label"] == "repeat" else window["label"]
+            window["period"] = (periods[band][legs] + 16 * band) * PS
+    return band0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_rows_take_the_largest_and_smallest_single_step_in_either_order(monkeypatch, tmp_path, capsys, order):
+    monkeypatch.setattr(spicerun, "workdir", lambda: tmp_path)
+    top = [0.43, 0.53, 0.49, 0.51, 0.49, 0.51, 0.548, 0.43][::order]
+    bottom = [0.21, 0.19, 0.2, 0.22, 0.2, 0.21, 0.2, 0.23][::order]
+    dco.report_figures("ss", curved_sweep(top, bottom), band_windows("band_ends.json"), tt_shape(), 0.5)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["fine_step_max_ps"]) == pytest.approx(0.548, abs=1e-6)
+    assert float(figures["fine_step_min_ps"]) == pytest.approx(0.19, abs=1e-6)
+    assert float(figures["fine_reversals"]) == 0
+
+
+def test_an_octet_mean_outside_the_single_steps_counts_only_as_a_reversal(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(spicerun, "workdir", lambda: tmp_path)
+    band0 = curved_sweep([0.4] * 8, [0.2] * 8, mid_ps=0.3)
+    for window in band0["sweep1"]:
+        if window["label"] == (0, 64):
+            window["period"] -= 3.0 * PS
+    dco.report_figures("tt", band0, band_windows("band_ends.json"), tt_shape(), 0.5)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["fine_step_max_ps"]) == pytest.approx(0.4, abs=1e-6)
+    assert float(figures["fine_step_min_ps"]) == pytest.approx(0.2, abs=1e-6)
+    assert float(figures["fine_reversals"]) == 1
+
+
+@pytest.mark.parametrize("fast_low", [True, False])
+def test_the_smallest_step_may_come_from_either_band(monkeypatch, tmp_path, capsys, fast_low):
+    monkeypatch.setattr(spicerun, "workdir", lambda: tmp_path)
+    low, high = [0.2] * 7 + [0.17], [0.21, 0.18] + [0.2] * 6
+    band0 = curved_sweep([0.4, 0.42] + [0.4] * 6, low if fast_low else high, target_bottom_ps=high if fast_low else low)
+    dco.report_figures("ss", band0, band_windows("band_ends.json"), tt_shape(), 0.5)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["fine_step_min_ps"]) == pytest.approx(0.17, abs=1e-6)
+    fit = json.loads((tmp_path / "dco_fit.json").read_text())
+    assert fit["fine_step_min"] == {"band": 0 if fast_low else TARGET, "to_legs": 8, "ps": pytest.approx(0.17)}
+    assert fit["fine_step_max"] == {"band": TARGET, "to_legs": 114, "ps": pytest.approx(0.42)}
+
+
+def test_single_steps_refuse_sweeps_short_of_an_octet_code_or_a_band():
+    _, steps, _, _ = dco.fine_curve(band0_sweep())
+    assert len(dco.single_steps(steps)) == 24
+    with pytest.raises(SimulationError, match="not the bottom octet"):
+        dco.single_steps(steps[:-1])
+    with pytest.raises(SimulationError, match="not the bottom octet"):
+        dco.single_steps([step for step in steps if step[0] == 0])
+    with pytest.raises(SimulationError, match="not the bottom octet"):
+        dco.single_steps(steps + [(TARGET + 1, 0, 1, 0.2 * PS)])
+
+
+def test_code_bits_spread_the_legs_as_the_logic_does():
+    _, fine = dco.code_bits(0, 113)
+    stages = [sum(bit << k for k, bit in enumerate(fine[4 * i:4 * i + 4])) for i in range(8)]
+    assert stages == [14] * 7 + [15]
+    _, fine = dco.code_bits(0, 7)
+    stages = [sum(bit << k for k, bit in enumerate(fine[4 * i:4 * i + 4])) for i in range(8)]
+    assert stages == [0] + [1] * 7
+    band, fine = dco.code_bits(21, 120)
+    assert band == [1, 0, 1, 0, 1] and fine == [1] * 32
 
 
 # LDO start
@@ -540,11 +663,20 @@ def test_a_settled_change_skips_the_overshoot_of_its_first_cycle():
     assert found[1]["first"] == pytest.approx(rises[2], abs=0.01 * PS)
 
 
-def test_sweeps_settle_after_a_whole_stage_and_the_repeat_only(monkeypatch):
+def test_sweeps_settle_after_the_repeat_only(monkeypatch):
     seen = schedules_without_runs(monkeypatch)
-    for codes in (dco.SWEEPS[0], dco.SWEEPS[3]):
+    for band, codes in dco.SWEEPS:
         with pytest.raises(SimulationError):
-            dco.sweep("sweep", codes, tt_shape(), 0.8, {"vdco": 0.6})
-    assert [w.get("skip", 0) for w in seen[0].windows[1:]] == [0] * 5
-    assert [w.get("skip", 0) for w in seen[1].windows[1:]] == [1] * 8
+            dco.sweep("sweep", {"fast": 0, "target": TARGET}[band], codes, tt_shape(), 0.8, {"vdco": 0.6})
+    assert [w.get("skip", 0) for w in seen[0].windows[1:]] == [0] * 8
+    assert [w.get("skip", 0) for w in seen[1].windows[1:]] == [0] * 14 + [1]
     assert seen[1].windows[-1]["label"] == "repeat"
+    assert [w["label"] for w in seen[3].windows] == [(TARGET, legs) for legs in dco.TOP]
+    assert seen[3].steps[0] == (0.0, TARGET, 112, 0, pytest.approx(dco.ring_load(0.8, TARGET)))
+
+
+def test_the_target_band_holds_3_ghz_at_mid_code():
+    assert dco.target_band(tt_shape()) == 6
+    fast = dco.Shape(100 * PS, 130 * PS, 300 * PS, 95 * PS, 310 * PS)
+    slow = dco.Shape(400 * PS, 430 * PS, 900 * PS, 95 * PS, 310 * PS)
+    assert dco.target_band(fast) == 31 and dco.target_band(slow) == 0

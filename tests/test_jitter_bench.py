@@ -256,8 +256,28 @@ def test_kick_plan_keeps_each_linearity_check_together_on_both_edges():
 
 
 def test_kick_plan_needs_every_linearity_group():
+    groups = [{"name": name, "node": f"xdco.n{10 * k}"} for k, name in enumerate(("fine", "coarse_mid", "mux_out"))]
     with pytest.raises(BenchError, match="linearity groups"):
-        planned(("fine", "coarse_mid", "mux_out"))
+        jitter.split_groups(groups, jitter.KICK_RUNS)
+
+
+def test_kick_runs_share_the_groups_and_plan_each_on_its_own():
+    names = ("fine", "mux_out", "coarse_mid", "coarse_out", "path_t", "path_u", "path_v", "path_w")
+    groups = [{"name": name, "node": f"xdco.n{3 * k}", "count": 1, "charge": (k + 1) * 1e-17}
+              for k, name in enumerate(names)]
+    parts = jitter.split_groups(groups, 3)
+    assert len(parts) == 3
+    assert sorted(g["name"] for part in parts for g in part) == sorted(names)
+    sizes = [sum(jitter.kick_count(g) for g in part) for part in parts]
+    assert max(sizes) - min(sizes) <= 2 * len(jitter.OFFSETS) + 4
+    period = 333e-12
+    data = ring_nodes(0.0, 1.0, period, 1.8e-9)
+    for part in parts:
+        kicks, _ = jitter.plan_kicks(data, part, period, 0.3)
+        assert len(kicks) == sum(jitter.kick_count(g) for g in part)
+        for name in {g["name"] for g in part} & set(jitter.LINEAR_GROUPS):
+            roles = [k.get("role") for k in kicks if k["group"] == name]
+            assert roles.count("twin") == 2 and roles.count("undo") == 2 and roles.count("double") == 2
 
 
 def test_mux_path_follows_the_tree_at_band_ten():

@@ -96,9 +96,17 @@ def test_fine_curve_keeps_first_run_and_skips_repeat():
     assert periods.tolist() == [225, 225.25, 225.5, 259]
 
 
-def test_fine_curve_refuses_other_band():
+def test_fine_curve_leaves_out_other_bands():
     fit = dco_fit("tt")
     fit["sweep"]["sweep0"][1]["label"] = [3, 1]
+    legs, periods = tuning_plot.fine_curve(fit)
+    assert legs.tolist() == [0, 2, 120]
+    assert periods.tolist() == [225, 225.5, 259]
+
+
+def test_fine_curve_refuses_a_garbled_label():
+    fit = dco_fit("tt")
+    fit["sweep"]["sweep0"][1]["label"] = "three"
     with pytest.raises(pngplot.PlotError):
         tuning_plot.fine_curve(fit)
 

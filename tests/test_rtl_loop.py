@@ -43,12 +43,7 @@ DCO = {
 }
 
 
-SLOW_RELOCK = pytest.mark.xfail(strict=True, reason="with 0.1 ps legs one count at N = 8 is 19 legs, the jump lands "
-                                                    "30 legs short near the top of the fine range, and the relock "
-                                                    "to N = 8 takes 1.0 us")
-
-
-@pytest.mark.parametrize("dco", [pytest.param(name, marks=SLOW_RELOCK) if name == "0.1 ps" else name for name in DCO])
+@pytest.mark.parametrize("dco", list(DCO))
 def test_lock_and_every_far_n_change(image, dco):
     failures, log = run(image, "n_change", *DCO[dco])
     assert failures == 0, log

@@ -27,66 +27,66 @@ its figures; the runs are listed below the table.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|
-| lock_typical | ≥ 1 | 1 | 1 | 1 | loop | schematic | J |
-| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | J |
-| static_phase_error | ≥ -15 ps and ≤ 15 ps | -0.3019 | -2.439 | -0.5012 | loop | schematic | J |
-| period_jitter | ≤ 5 ps | 0.6275 | 0.747 | 0.8536 | loop | schematic | J |
-| analog_power | ≤ 12 mW | 0.9219 | 0.7822 | 1.171 | loop | schematic | J |
-| model_phase_step | ≤ 20 % | 18.54 | 0.9771 | 10.65 | loop | model against schematic | J |
-| model_n_step | ≤ 20 % | 1.495 | 2.216 | 0.9643 | loop | model against schematic | J |
-| ripple_jitter | ≤ 3 ps | 0.2403 | 0.9704 | 0.5613 | ripple | schematic | I |
-| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.2403 | 0.9704 | 0.5613 | ripple | schematic | I |
-| range_low | ≤ 2 GHz | 1.447 | 1.204 | 1.724 | dco | schematic | I |
-| range_high | ≥ 3.5 GHz | 4.444 | 3.791 | 5.23 | dco | schematic | I |
-| band_overlap | ≥ 25 % | 59.36 | 55.02 | 57.93 | dco | schematic | I |
-| fine_step_min | ≥ 0.1 ps | 0.1711 | 0.2079 | 0.1337 | dco | schematic | I |
-| fine_step_max | ≤ 0.5 ps | 0.3749 | 0.4429 | 0.3018 | dco | schematic | I |
-| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | I |
-| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | I |
-| halt_min_period | ≥ 271 ps | 284.5 | 285 | 289 | halt | schematic | I |
-| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | I |
-| lock_time | ≤ 2 us | 1.532 | 1.544 | 1.532 | model | model on schematic fits | I |
-| relock_time | ≤ 1 us | 0.7462 | 0.9077 | 0.6359 | model | model on schematic fits | I |
-| wake_time | ≤ 100 ns, stretch | 79.27 | 79.28 | 79.97 | model | model on schematic fits | I |
-| model_min_period | ≥ 271 ps | 284.7 | 284.1 | 284.6 | model | model on schematic fits | I |
-| lock_ripple | ≤ 2 us | 1.562 | 1.673 | 1.531 | model | model on schematic fits | I |
-| relock_ripple | ≤ 1 us | 0.7461 | 0.9411 | 0.6357 | model | model on schematic fits | I |
-| wake_ripple | ≤ 100 ns, stretch | 79.75 | 78.94 | 79.56 | model | model on schematic fits | I |
-| model_min_period_ripple | ≥ 271 ps | 284.6 | 284.2 | 284.8 | model | model on schematic fits | I |
-| integrated_jitter | ≤ 5 ps | 2.06 | 2.541 | 1.847 | jitter | estimate and model | I |
-| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | I |
-| logic_cases | ≥ 7 | 23 |  |  | logic | RTL around the model | I |
-| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | I |
-| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | I |
-| flow_setup_slack | ≥ 0 ns | 0.1288 |  |  | flow | RTL through the stock flow | I |
-| flow_hold_slack | ≥ 0 ns | 0.01994 |  |  | flow | RTL through the stock flow | I |
-| loop_start_drift | ≤ 10 % | 0.2745 | 1.785 | 0.1139 | loop | schematic | J |
-| model_phase_step_flip | ≤ 1 cycles | 0 | 0 | 0 | loop | model against schematic | J |
-| model_phase_step_mean | ≤ 1 | 0.3753 | 0.01794 | 0.2225 | loop | model against schematic | J |
-| ldo_dropout | ≤ 20 mV | 2.313 | 8.283 | 1.192 | ldo | schematic | I |
-| ldo_psrr | ≥ 21 dB | 46.72 | 27.38 | 54.41 | ldo | schematic | I |
-| ldo_start | ≤ 100 ns | 51.12 | 71.43 | 34.9 | ldo | schematic | I |
-| ldo_phase_margin | ≥ 45 deg | 94.16 | 96.01 | 95.66 | ldo | schematic | I |
-| ldo_vdco_error | ≤ 5 mV | 3.459 | 6.57 | 3.581 | ldo | schematic | I |
-| ldo_cout | ≤ 3000 pF | 3000 | 3600 | 2400 | ldo | schematic | I |
-| ldo_inrush | ≤ 20 mA | 109 | 57.88 | 189.7 | ldo | schematic | I |
-| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | I |
-| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | I |
-| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | I |
-| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | I |
-| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | I |
-| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | I |
-| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | I |
-| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | I |
-| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | I |
+| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | N |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | P, N |
+| static_phase_error | ≥ -15 ps and ≤ 15 ps | -1.509 | -1.928 | -0.07931 | loop | schematic | P, N |
+| period_jitter | ≤ 5 ps | 0.8326 | 0.6307 |  | loop | schematic | N |
+| analog_power | ≤ 12 mW | 0.9231 |  |  | loop | schematic | N |
+| model_phase_step | ≤ 20 % | 11.47 | 5.89 | 10.35 | loop | model against schematic | P, N |
+| model_n_step | ≤ 20 % | 1.45 | 2.044 | 1.045 | loop | model against schematic | P, N |
+| ripple_jitter | ≤ 3 ps | 0.2368 | 0.9234 | 0.3915 | ripple | schematic | N |
+| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.2368 | 0.9234 | 0.3915 | ripple | schematic | N |
+| range_low | ≤ 2 GHz | 1.467 | 1.22 | 1.747 | dco | schematic | N |
+| range_high | ≥ 3.5 GHz | 4.521 | 3.855 | 5.321 | dco | schematic | N |
+| band_overlap | ≥ 25 % | 51.75 | 46.24 | 50.73 | dco | schematic | N |
+| fine_step_min | ≥ 0.1 ps | 0.1571 | 0.1665 | 0.1206 | dco | schematic | N |
+| fine_step_max | ≤ 0.5 ps | 0.3826 | 0.4083 | 0.3017 | dco | schematic | N |
+| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | N |
+| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | N |
+| halt_min_period | ≥ 271 ps | 286.6 | 284.7 | 288 | halt | schematic | N |
+| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | N |
+| lock_time | ≤ 2 us | 1.536 | 1.639 | 1.503 | model | model on schematic fits | N |
+| relock_time | ≤ 1 us | 0.6437 | 0.6845 | 0.7791 | model | model on schematic fits | N |
+| wake_time | ≤ 100 ns, stretch | 79.48 | 79.96 | 79.91 | model | model on schematic fits | N |
+| model_min_period | ≥ 271 ps | 284.7 | 284.8 | 285 | model | model on schematic fits | N |
+| lock_ripple | ≤ 2 us | 1.536 | 1.655 | 1.502 | model | model on schematic fits | N |
+| relock_ripple | ≤ 1 us | 0.644 | 0.8332 | 0.7762 | model | model on schematic fits | N |
+| wake_ripple | ≤ 100 ns, stretch | 80 | 79.39 | 78.83 | model | model on schematic fits | N |
+| model_min_period_ripple | ≥ 271 ps | 284.7 | 284.9 | 285 | model | model on schematic fits | N |
+| integrated_jitter | ≤ 5 ps | 2.053 | 2.093 | 1.531 | jitter | estimate and model | N |
+| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | N |
+| logic_cases | ≥ 7 | 24 |  |  | logic | RTL around the model | N |
+| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | N |
+| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | N |
+| flow_setup_slack | ≥ 0 ns | 0.132 |  |  | flow | RTL through the stock flow | N |
+| flow_hold_slack | ≥ 0 ns | 0.01952 |  |  | flow | RTL through the stock flow | N |
+| loop_start_drift | ≤ 10 % | 0.3205 | 0.07773 | 0.1254 | loop | schematic | P, N |
+| model_phase_step_flip | ≤ 1 cycles | 1 | 0 | 0 | loop | model against schematic | P, N |
+| model_phase_step_mean | ≤ 1 | 0.1516 | 0.3171 | 0.4742 | loop | model against schematic | P, N |
+| ldo_dropout | ≤ 20 mV | 2.313 | 8.283 | 1.192 | ldo | schematic | N |
+| ldo_psrr | ≥ 21 dB | 46.72 | 27.38 | 54.41 | ldo | schematic | N |
+| ldo_start | ≤ 100 ns | 51.12 | 71.43 | 34.9 | ldo | schematic | N |
+| ldo_phase_margin | ≥ 45 deg | 94.16 | 96.01 | 95.66 | ldo | schematic | N |
+| ldo_vdco_error | ≤ 5 mV | 3.459 | 6.57 | 3.581 | ldo | schematic | N |
+| ldo_cout | ≤ 3000 pF | 3000 | 3600 | 2400 | ldo | schematic | N |
+| ldo_inrush | ≤ 20 mA | 109 | 57.88 | 189.7 | ldo | schematic | N |
+| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | N |
+| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | N |
+| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | N |
+| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | N |
+| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | N |
+| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | N |
+| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | N |
+| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | N |
+| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | N |
 
-(I) a rehearsal of CI, `bash .ci/run` under `/usr/bin/time` in a clean clone of commit fd642ff with an empty HOME and only the shared folder beside it, 08:36 to 09:36 on 2026-12-23 on an otherwise idle machine, which ran `make test`, `make build` and `signoff run signoff/amadco.toml`. Its verdict was SIGNOFF FAIL only because the pending row of model_phase_step_flip had become stale (the row was met at every corner); every other row met or missed as listed, and both faults were caught. (J) the loop bench alone at tt, ss and ff, `signoff sim signoff/amadco.toml loop --corner tt,ss,ff` at commit af20621 on 2026-12-23, after the proportional step came to be read at both dithered legs; its rows replace run I's loop rows, and every other bench is unchanged by that commit. A blank cell is a corner where the row does not apply.
+(N) a rehearsal of CI, `bash .ci/run` under `/usr/bin/time` in a clean clone of commit c144926 with an empty HOME and only the shared folder beside it, from 04:48 UTC on 2026-12-25 on an otherwise idle machine, which ran `make test`, `make build` and the spec check of `signoff run signoff/amadco.toml` and was stopped before its fault runs. Every row met or missed as listed except at ff in the loop bench, whose settling run, at a 1.5 ps step in that commit, stopped on a time step too small. Its benches are those of commit 753def5 but for that step and the flow's core count. The loop rows at tt and ss come from settling and N-step runs at 1.5 ps; rehearsal M (commit aae12d6, 2026-12-24) ran the same decks at 1 ps, as commit 753def5 does, with the same transistor runs, lock at every corner and model_n_step 1.45 % at tt. (P) the loop bench alone at ff, `signoff sim signoff/amadco.toml loop --corner ff` in a clean clone of commit 753def5 on 2026-12-25; its rows replace run N's at ff. A blank cell is a corner where the row does not apply or where no run gave a value.
 <!-- results end -->
 
 ## Status
 
 On the schematic, the loop locks at tt, ss and ff, and every row of the specification is met at every corner except
-three rows of the regulator: ldo_inrush at every corner (58 to 190 mA against 20 mA, for want of a soft start), and
+period_jitter at ff, which has no value (below), and three rows of the regulator: ldo_inrush at every corner (58 to 190 mA against 20 mA, for want of a soft start), and
 ldo_vdco_error (6.6 mV against 5 mV) and ldo_cout (3,600 pF against 3,000 pF) at ss. The regulator's second cut is
 the open work: a third redesign met five of its rows but not the start and the enable current, and is kept apart in
 `doc/alternatives/`. Beside the rows, `signoff/pending` lists what is not built yet (the crossings on the present
@@ -94,14 +94,21 @@ design, a whole transistor loop run to lock, the release run) and the risks foun
 rail sine's 10 MHz component at the output (below) and a gain table that is no longer a pure power of two. Every
 figure in the table above names its run.
 
-Work of 2026-12-23 not yet in that table (development runs, schematic or model as named): every relock after an N
-change now lands within 0.78 µs (model bench, tt, ss, ff, commit ab133ea), the model's LDO moves vdco with the
-ring's load, the halt bench holds a long halt from the halted domain's state (halt_min_period 284.3, 281.3 and
-289.0 ps, commit 13522ac), the ripple bench starts settled (0.241, 0.956 and 0.473 ps, commit 10b44ce), and four
-planted faults are caught (logic, DCO fine stage, sense amplifier, routed logic). The last clean-clone rehearsal on
-record (run I, commit fd642ff) took 59.6 minutes of wall time and 417 CPU minutes on an otherwise idle 8-core
-machine, and every bench but the jitter bench at ff (12.2 against 12 CPU minutes) stayed within the plan's CPU
-table. Runs, rehearsals and each bench's CPU are recorded in `doc/runs.md`.
+Outside the sign-off corners one crossing that the specification's ranges allow fails: at ss, -40 C and 0.665 V the
+present regulator does not regulate and the DCO does not run, so the range, band overlap and fine step rows fail
+there.
+
+The fine stages carry a held twin of the proportional leg on stages 1 to 6 and a 36 nm third input, and the dco
+bench measures every single code of the fine code's bottom and top octets: the largest fine step at ss fell from
+0.538 ps (dco bench, ss, 2026-12-24, the netlists of commit 30ea538) to 0.408 ps (rehearsal N). That ring keeps every row but one where it held: the loop's transistor run at ff
+ends before its limit cycle shows, so period_jitter has no value there (`signoff/pending`). Relock after an N
+change lands within 0.78 µs with the calibration taken at the present temperature.
+
+CI does not yet fit its 120 minutes with margin. In rehearsal N (commit c144926, 2026-12-25, `/usr/bin/time` on a
+clean clone) the benches took 717 CPU minutes of ngspice, the last of them ended 94 minutes into the spec check, and
+the spec check took 6606 s in all because the flow, started last, routed on one core; that and the loop bench's
+stop at ff are mended in commit 753def5, whose whole CI has not been rehearsed (pending ci_time).
+Runs, rehearsals and each bench's CPU are recorded in `doc/runs.md`.
 
 ### The rail sine at the output
 
@@ -186,7 +193,7 @@ tt (`doc/phase_noise_tt.png`) and the routed logic (`doc/routed_logic.png`). Eac
 | halted | out | 1 | DCO stopped low, codes kept |
 | reg_addr, reg_wdata, reg_we, reg_rdata | in, out | 5, 16, 1, 16 | register port on clk_ref |
 | vdd, vss | supply | | tile rail 0.70 V ±5 % with ripple, ground |
-| vref | in | | 0.60 V from the chip reference |
+| vref | in | | 0.60 V from the chip reference, steady for 60 µs before reset is released |
 
 Registers are read one reference cycle after the address is set.
 
@@ -234,7 +241,11 @@ ring through a balanced transmission-gate mux, and f (0 to 120) is the number of
 spread over the 8 fine stages so that stage i holds floor((f + i)/8) of them. Each fine stage is a NAND of 15
 identical unit legs in binary groups of 1, 2, 4 and 8. A leg is a two-input stack when its group's short device is
 on, and a three-input stack with a long third device when it is off, so the stage delay depends only on how many
-legs are in three-input mode and the fine line is monotonic by construction. Each coarse pair drives its tap
+legs are in three-input mode and the fine line is monotonic by construction. A stage's step grows with the legs already
+switched, so the last leg of each stage gives the largest step, and all eight of those lie in the top eighth of the
+code. Stages 1 to 6 therefore carry a sixteenth leg held in two-input mode, the twin of stage 0's proportional leg,
+which straightens their curve and evens them with stage 0. Stage 7 drives the enable gate, whose light load already
+gives it the smallest steps, and has no twin. Each coarse pair drives its tap
 through a small inverter on its own input, so every ring node carries the same load whatever band the mux
 selects, and the band step is the same at every boundary. The band changes only while the ring
 is stopped, and every control input of the DCO ends in an inverter on vdco, so no gate in the ring sees the
@@ -244,13 +255,18 @@ After reset the logic enables the LDO, searches the 32 bands at fine code 60, ca
 fine 0 and 120, and acquires frequency by adding each window's residue, scaled by the gain table, to the
 accumulator. Each table entry is a power of two with a 3-bit mantissa, and the step is also scaled for where the code
 sits in the fine range, because the leg step rises from about 0.6 to 1.4 of its mean across the range. The count is in DCO cycles, 8·C + J, from a Gray counter on pclk and the Johnson prescaler state J
-captured on the reference edge retimed into the DCO domain. Once the residue is within one count, the divider is
+captured on the reference edge retimed into the DCO domain. Calibration also measures the band period in legs from one more
+window eight bands away, which an N change uses to jump straight to the new band and legs. When acquisition has
+pinned fine at one end and the residue still points further out, by one count or more, the band steps by one. Once the residue is within one count, the divider is
 restarted on a reference edge (div_sync). Its first feedback edge comes a whole modulus later, within about half a
 DCO period of the next reference edge, and the bang-bang detector takes over. The proportional leg acts in the same reference
 cycle straight from the detector's latch, the integral path adds I·bb with 4 fractional bits dithered into fine by a
 first-order sigma-delta, and a gear shift brings P from up to 64 legs down to one leg. I is P/16 in the large gears,
 P/32 from P = 8 to 2, where the rail sine would otherwise leave the loop underdamped, and 1/16 leg in the last gear. Lock asserts after 32 cycles with the residue within one count, a bb sign change
-in every 32 cycles and the low-passed accumulator within 4 legs. The output gate opens only while lock is high, and
+in every 32 cycles and the low-passed accumulator within 4 legs. The calibration (gain table, band period and reference period in
+legs) is taken once after reset and kept, so relock_time holds with the calibration taken at the present
+temperature. After a large temperature change since calibration an N change can take longer than 1 µs to relock,
+and lock falls, with out_clk stopped, when the temperature moves the ring beyond its fine range. The output gate opens only while lock is high, and
 it closes and opens only in the DCO's low phase. On every N change, loss of lock, halt and reset the gate closes
 first, and nothing moves until its acknowledge returns from the DCO domain. A stopped ring cannot move the
 acknowledge, so the gate's flops are cleared while dco_en and gate_en are both low, and every wait for the
@@ -267,10 +283,10 @@ counts below are BSIM-CMG devices, parents expanded (`python3 benches/transistor
 |---|---|---|
 | ldo | 11 | two-stage FinFET error amplifier on vdco (255 µA first stage), vref filtered to 20 kHz, PMOS pass device, 3 nF output capacitor with a series zero, enable |
 | dco_fine | 56 | NAND of 15 unit legs in groups of 1, 2, 4 and 8, shared footer, group selects |
-| dco_prop | 8 | one unit leg on the first fine stage, switched by bb_now and prop_en |
+| dco_prop | 8 | one unit leg on the first fine stage, switched by bb_now and prop_en; held two-input on stages 1 to 6 |
 | dco_coarse | 6 | inverter pair with a tap buffer on its input |
 | dco_mux | 154 | 32-way balanced transmission-gate tree, driven by the tap buffers |
-| dco (parent) | 964 | enable NAND, 8 fine stages, proportional leg, 32 coarse pairs, mux, vdco control inverters |
+| dco (parent) | 1012 | enable NAND, 8 fine stages, proportional leg and its six held twins, 32 coarse pairs, mux, vdco control inverters |
 | prescaler | 60 | Johnson ring of four TSPC flops, forced to 0000 while disabled |
 | capture | 106 | reference retimed by two DCO-clocked flops, prescaler state captured on the strobe |
 | div23 | 54 | 2/3 cell of two TSPC flops, the logic merged into their first stages, with a weak keeper on every node that can float in a long clock phase |
@@ -281,7 +297,7 @@ counts below are BSIM-CMG devices, parents expanded (`python3 benches/transistor
 | outgate | 79 | DCO-clocked glitch-free gate with acknowledge, cleared while dco_en and gate_en are low |
 | lvlshift | 4 | 0.60 to 0.70 V shifter |
 | outbuf | 8 | tapered chain into 20 fF |
-| amadco_analog (whole loop) | 1550 | every block above, with nine level shifters (the ninth brings the DCO output to the logic) |
+| amadco_analog (whole loop) | 1598 | every block above, with nine level shifters (the ninth brings the DCO output to the logic) |
 
 ## Benches
 
@@ -291,9 +307,9 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 
 | Bench | What it runs | Rows | CPU a corner (development runs on a loaded machine) |
 |---|---|---|---|
-| dco | LDO and DCO: a probe of the corner's own ring at its own wire load sizes every window, then band 0 through every leg count of one stage and each further stage in four 0.5 ps transients, beside four 1 ps transients that launch each of bands 1 to 31 from a stopped ring at fine 0 and move it to fine 120 on its own edges, one measured cycle a code, each transient from the LDO's state at its group's load. The fast bands and whole-stage changes skip one cycle after a launch or a change, which runs short or overshoots. The period against vdco, which no row reads, runs only by `make dco-slope` | range_low, range_high, band_overlap (least of all 31 boundaries), fine_step_min, fine_step_max, fine_monotonic | 20.9 to 22.3 CPU min a corner in development runs of 2026-12-23 on a shared machine, 19.2 with doubled wires at ff; see the status for run I |
+| dco | LDO and DCO: a probe of the corner's own ring at its own wire load sizes every window. Four 0.5 ps transients then run band 0 through every code of the bottom octet and every eighth code above it, and the band of 3.0 GHz through every code of the bottom and the top octet, with the fine code spread over the stages as the logic spreads it. Beside them four 1 ps transients launch each of bands 1 to 31 from a stopped ring at fine 0 and move it to fine 120 on its own edges. Every run measures one cycle a code, from the LDO's state at its load. The fast bands skip one cycle after a launch or a change, which runs short or overshoots. fine_step_min and fine_step_max are the smallest and largest change of one code, where each code moves the first or the last leg of one stage. The period against vdco, which no row reads, runs only by `make dco-slope` | range_low, range_high, band_overlap (least of all 31 boundaries), fine_step_min, fine_step_max, fine_monotonic | 46 to 53 CPU min a corner in development runs of 2026-12-24 with eight or more runs on the machine, where the sweeps of before took 36 to 45; see the status for the last rehearsal |
 | ldo | LDO alone over 0.05 to 1 mA: dropout and vdco's error at the rail trough by DC sweep, PSRR and loop gain by AC with the loop broken at the sensing gates, the capacitance on vdco by AC with the regulator disabled, and start-up and the rail's peak current at enable by transient | ldo_dropout, ldo_psrr, ldo_start, ldo_phase_margin, ldo_vdco_error, ldo_cout, ldo_inrush | 1 min |
-| jitter | LDO and DCO at the 3.0 GHz codes: charge kicks on every node group of the loop and the conducting mux path (single, undone and double kicks at the same moment on both edges for the linearity check, the slower edge's charge scaled by its width), crossings fitted on the loop's own nodes, the proportional leg's step from its own 0.5 ps run read over whole periods, two short runs at vdco ± 5 mV for kv, `.noise` of the ring at its bias points with each pass gate weighted by the difference of its nodes' sensitivities, the LDO's and the reference path's noise, then the model's loop with each source alone and together, read 2048 reference cycles after lock over a window whose mean phase must hold still | integrated_jitter | 8.6 and 6.7 CPU min at tt and ss and 13.2 at ff (development runs of 2026-12-23); ff runs its kicks at a 0.5 ps step |
+| jitter | LDO and DCO at the 3.0 GHz codes: charge kicks on every node group of the loop and the conducting mux path (single, undone and double kicks at the same moment on both edges for the linearity check, the slower edge's charge scaled by its width), the kicks split by node group over three runs side by side, crossings fitted on the loop's own nodes, the proportional leg's step from its own 0.5 ps run read over whole periods, two short runs at vdco ± 5 mV for kv, `.noise` of the ring at its bias points with each pass gate weighted by the difference of its nodes' sensitivities, the LDO's and the reference path's noise, then the model's loop with each source alone and together, read 2048 reference cycles after lock over a window whose mean phase must hold still | integrated_jitter | 28.7, 18.9 and 27.8 CPU min at tt, ss and ff, with chains of 14.9, 9.8 and 13.9 min (development runs of 2026-12-25, beside other benches); tt and ff run the ring at a 0.5 ps step |
 | ripple | LDO on the rippled rail powering the DCO at its 3.0 GHz codes, with codes from kit cells on the same rail. The codes are searched with the rail at the sine's crest. The run starts settled, as the loop bench's does: the stopped domain held from a short snapshot, the LDO at its own state at the load the search measured, and a boot load that stands in for the ring until dco_en rises. Then one prescaler pattern (8 periods) of quiet run and a half ripple period with a fitted 10 MHz sine, whose fit residual is added to the figure | ripple_jitter, ripple_jitter_stretch | CPU a corner in `doc/runs.md` (26.5 to 31.8 CPU min in development runs of 2026-12-23 on a loaded machine) |
 | counters | prescaler at 2 to 10 GHz and from the illegal state 0100, divider moduli and restart at 4 GHz with three fb edges each, capture over 12 reference phases 1/12 of a DCO period apart. The 16 runs go three side by side. Where the capture, the detector or a level shifter only loads a net, its input gates stand in for it | prescaler_fmax, prescaler_recovers, divider_ratios, divider_restart_early, divider_restart_late, capture_phases | 4.1 CPU min at tt (20.9 M transistor-ps) and 1.4 min of wall time, against 5.9 CPU min (28.1 M) and 6.3 min run one after another before these cuts, development runs of 2026-12-22 on one machine; 11.4 to 13.2 CPU min a corner in run D |
 | counters_n_step | prescaler, capture and divider at 3.0 GHz through div_p 4 to 5 with div_sync on the sequencer's reference edges (JUMP cut to 2 cycles, sync held 1), against the model's prescaler, capture and divider on the same edges, every fb edge, strobe and captured state. The detector and level shifters, which only load their nets, are there as their input gates | counters_n_step | 2.8 CPU min at tt, 396 transistors over 34.2 ns (13.5 M transistor-ps), against 3.3 CPU min with 422 (14.4 M), development runs of 2026-12-22; 6.2 to 6.4 CPU min a corner in run D |
@@ -303,7 +319,7 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | loop | light fits, four settled runs of the whole domain at the preset's two legs with the proportional leg off and on, each read over one whole divider cycle, beside the flip search, then the settling run, the N-step run and the thirteen-cycle transistor run side by side, and the model on the same phase step and N step | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power, model_phase_step, model_n_step, loop_start_drift, model_phase_step_flip, model_phase_step_mean | 55 to 58 CPU min a corner in run E (fits 10 to 11 min of wall time, the transistor run 25 min of CPU over 54.5 ns of 1486 devices, the N-step run 13 min, the settling run 7 to 10 min), about twice that on CI's build |
 | logic | self-checking Verilator bench around the model, 24 scenarios | logic_failures, logic_cases | 13 s, once |
 | reset | Icarus power-up test with every flop unknown | reset_unknowns | seconds, once |
-| flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate | flow_violations, flow_setup_slack, flow_hold_slack | 18 to 20 min wall and about 37 CPU min on 4 cores with the machine loaded (2026-12-21), 8 min of it detailed routing; once |
+| flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate, on every core of the machine | flow_violations, flow_setup_slack, flow_hold_slack | 18 to 20 min wall and about 37 CPU min on 4 cores with the machine loaded (2026-12-21), 8 min of it detailed routing; once |
 
 The whole loop would take well over 30 minutes a corner to settle on transistors, so the loop bench makes the two
 runs the specification allows in its place, and a third for the N step. The code is split by what it does:
@@ -340,7 +356,7 @@ transistor LDO, detector and output path around the fitted oscillator and divide
 with the loop's counting and sequencing on those blocks. The counters bench's `counters_n_step` holds the
 prescaler, capture and divider themselves to the model on transistors, edge by edge, through the same step.
 
-The transistor run has every analog block as transistors (1486 devices) and the same RTL. It starts with lock forced
+The transistor run has every analog block as transistors (1534 devices) and the same RTL. It starts with lock forced
 (last gear, lock and gate on) from the preset, with fb 12 ps before the detector's flip point as the bench fits it,
 and runs thirteen reference cycles at N = 12. The preset centres the ring between its two proportional states, so
 the loop pulls in at about N·P/2 plus the integral path, 1.4 to 1.9 ps a cycle, and 12 ps gives six to eight cycles

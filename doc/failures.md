@@ -201,6 +201,29 @@ a window for band 27 that held no edge. The cause was not the window: the LDO's 
 1 mA state and fails when it lies more than 50 mV from vref, and the windows come from a probe of the corner's own
 ring at its own wire load (dco bench, ff and ss with cwire doubled to 0.3 fF, 2026-12-23, commit 1cb8685).
 
+**Largest fine step over 0.5 ps at ss.** The dco bench read fine_step_max as a mean over a whole stage's 15 legs
+(0.443 ps at ss), while single codes in the top eighth of the fine code moved the period by up to 0.548 ps at ss on
+band 3. A stage's step grows with the legs already switched, the fine map puts every stage's last leg in the top
+octet, and the stages differ by about 10 % (stage 0 carries the proportional leg, and on band 0 the short loop gives
+some stages a smaller step, 0.509 against 0.548 ps from band 3 up, 20 cycles a code on a fixed supply). The bench
+now measures every code of the bottom octet on band 0 and of both octets on the band of 3.0 GHz, and on the old
+circuit it read 0.538 ps at ss, band 3, 118 to 119 legs (dco bench, ss, 2026-12-24, the netlists of commit 30ea538). First attempt, which met the
+row: stages 1 to 6 carry a two-input twin of the proportional leg, and the third input is 36 nm instead of 40. The
+dco bench (2026-12-24, schematic) read a largest step of 0.383, 0.408 and 0.302 ps and a smallest of 0.157, 0.167 and
+0.121 ps at tt, ss and ff, with the least band overlap at 51.7, 46.2 and 50.7 %, and 30.8 % at ss with doubled wires
+(fine span 1.39 times the largest band step). A skipped cycle after each code
+moved single steps by 0.014 ps at most, so the bench keeps one measured cycle a code.
+That attempt does not keep every row: in rehearsal M (commit aae12d6, 2026-12-24, schematic) the jitter bench at tt
+stopped because its kicks were no longer linear (twice the charge gave 1.67 times the shift on the fine stage's
+rising edge and up to 2.12 elsewhere), and the loop's transistor run at ff flipped only at its tenth decision, so one
+change of decision left no limit cycle and period_jitter had no value. The first was the jitter bench's own 1 ps step
+at tt (the jitter section below). The second follows from the ring: at ff the proportional step is 0.202 ps (0.216
+before), the run started 11.4 ps before the fitted flip point and pulled in at 1.0 to 1.3 ps a cycle, and after the
+flip the fractional dither swung the error by about 1 ps a cycle, between -0.63 and +0.48 ps, all on the late side of
+the flip point at -1.38 ps, so the last four decisions were the same. The model flipped at the same decision. A run
+that goes on to four changes of decision, or a start nearer the flip point, would show the limit cycle; neither is
+built yet (pending period_jitter and fine_stage_regressions).
+
 ## Prescaler, capture and divider
 
 **TSPC divider cells lost their state.** At 4 GHz and tt, N = 8 came out as 9, 10 or 5. In the second and third
@@ -333,6 +356,15 @@ change after it went back to the band search and calibration instead of the band
 step run from a preset would have timed two cold starts instead of the relock that relock_time is about. The
 calibration registers now read back what an acquisition measured, and CONTROL bit 3 restores it. In the logic
 bench case restore_n_change the relock from N = 10 to 13 after a preset start in lock went through JUMP in 0.46 µs.
+
+**Relock past the end of the fine range after the ring's fine span shrank.** With the fine step mended (above) the
+model relocked from N = 12, 13 and 14 to 8 at ff in 4.5 µs and from 13 to 9 in 1.02 µs with the rail sine (model
+bench, ff, 2026-12-24). The band period B came from a window four bands from the calibration band, whose excess was
+about 10 counts at N = 8, so B read 57 legs against 59.1, and a 13 to 16 band jump landed 30 or more legs off, past
+the end of the fine range. Acquisition then handed off with fine pinned at 0 and a residue of -1, which tracking
+cannot reach. Two changes: the other window is eight bands away, which doubles the excess (B read 60), and
+acquisition steps the band whenever fine is pinned and the residue points further out, a count included. The model
+bench then read relock 0.644 to 0.779 µs and 0.644 to 0.833 µs with the sine (tt, ss, ff, 2026-12-24).
 
 ## Detector
 
@@ -642,6 +674,15 @@ of -78.2, 5.8 dB above the ring's 7.33 kT/P floor rather than 10.1 dB. The bench
 DCO term this way, so its tt and ss figures are upper bounds on this count. The fix (kicks at the selected tap, u and
 v, and pair sums in the noise deck) is on branch i7-jitter with known-answer tests and has no corner figure yet.
 
+**Kicks not linear at tt on the held twin leg.** Once the fine stages gained the held twin leg and the 36 nm third
+input, the jitter bench stopped at tt on its linearity check in rehearsal M (commit aae12d6, 2026-12-24): twice the
+charge gave 1.67 times the shift on the fine stage's rising edge, 1.82 on its fall and 1.88 on the coarse pair's
+rise, while ss and ff read 1.92 to 2.07. Refitting that run's kicks showed the fine kicks' own offset, the part of
+the shift that a kick and its opposite share, at -17 and +21 fs against single shifts of 170 to 190 fs: the 1 ps
+step no longer resolved the stage's edges at tt, as it had not at ff. The ring runs at tt now take 0.5 ps as those
+at ff do: the check then read 1.98 to 2.03 and the estimate 2.05 ps (jitter bench, tt, 2026-12-25, commit 6be8fc5,
+schematic), for 28.7 CPU minutes.
+
 ## CI time
 
 **Wall-clock limit on each ngspice run.** In the clean-clone rehearsal of 2026-12-22 (run F, 18:00 to 19:48, FARM_NGSPICE=0) the loop bench's whole-domain run passed the 3600 s that spicerun allowed every run, at every corner, because the machine carried twice its cores in runs. A wall-clock limit makes a figure depend on the machine's load, so runs now have none, and the bench's own limit in the sign-off configuration ends one that hangs. The jitter bench stopped at ss in the same run because its model's noise sequences had only 64 reference cycles beyond the measured ones, and the boot took more at ss; they now have 1024.
@@ -652,3 +693,35 @@ ngspice ran its device evaluation on two OpenMP threads. On a loaded machine a 1
 time", which the loop bench had reported as CPU, is wall time. Every run now goes through one function that puts
 `set num_threads=1` at the top of the deck's control section and refuses a deck without one, and each run's own CPU
 time is read from the child process into a ledger beside the decks.
+
+**The benches' CPU outgrew CI's 120 minutes.** CI on commit ebaa4a2 (2026-12-24) did not finish within its 120
+minutes. Rehearsal M (clean clone of commit aae12d6, 2026-12-24) ran with every ngspice run waiting for a core of its
+own, the loop's chain first: its sign-off check took 7870 s, its ngspice runs 899 CPU minutes (the dco bench at tt
+and ss stopped at its 90-minute limit, having waited behind the loop and ripple runs), and the CPU per
+transistor-picosecond was the same as in rehearsal L, where twenty or more runs shared the eight cores (loop 31 and
+31 µs, dco 48 and 49 to 54 µs, ripple 38 and 36 to 42 µs). So the time is the work itself: the loop bench took 141 to
+151 CPU minutes a corner against the plan's 75, the ripple bench 53 to 61 against 40, the jitter bench 21 to 30
+against 12 and the halt bench 13 to 15 against 10, on a machine where one device evaluation costs about 8 µs. The
+core pool was taken out again, since it cut no CPU and starved the dco bench into its time-out. Kept: KLU on the
+loop's transistor run, the same 3414 time points and 10100 iterations over its first 3 ns at tt with every saved
+node within 1 µV, and 8 % less CPU. The fix is fewer transistor-picoseconds (pending ci_time).
+
+**A shorter ripple window read less ripple.** To cut the ripple run's CPU, its window was cut from half a ripple
+period to 0.42 of one, a little over the fit's least span. At ss the fitted 10 MHz amplitude fell from 0.408 to
+0.369 ps, the residual from 0.107 to 0.078 ps and the figure from 0.923 to 0.815 ps (ripple bench, ss, 2026-12-25,
+commit 6be8fc5, schematic, against rehearsal M), so the shorter window understates the row and the window stays at
+half a period.
+
+**A longer step broke the settling run at ff.** The settling and N-step runs, whose ring is the fitted phasor,
+were given a largest step of 1.5 ps to cut their CPU. At tt they gave the same N-step codes and periods at all 88
+reference edges but the last and locked three cycles later (316 against 304 ns), for 949 and 892 s of CPU against
+1539 and 1466 s in rehearsal M; at 2 ps the N-step run at tt had already stopped on a time step too small 5 ns after a
+restart of the ring. In rehearsal N (commit c144926, 2026-12-25) the settling run at ff stopped the same way at
+2.7 ns, just after the reference was placed, so the loop bench gave no figure at ff. Both runs are back at 1 ps,
+where every corner has run in rehearsals L and M.
+
+
+**The flow on one core.** The stock flow was moved from four cores to `NUM_CORES=$(nproc)`. Under the sign-off,
+which sets OMP_NUM_THREADS to 1 for its benches, nproc printed 1, so in rehearsal N (commit c144926, 2026-12-25)
+detailed routing ran on one thread and the flow, started last, ended the spec check long after every other bench.
+It now counts every core with `nproc --all`.

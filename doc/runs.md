@@ -242,3 +242,144 @@ I). The loop bench's figures equal run J's, and relock_time read 0.684, 0.783 an
 and ff (schematic, and model on schematic fits for the model rows). The model's output phase under the rail sine
 read 17.9, 73.7 and 8.0 ps pp, with a 10 MHz component of 4.6, 23.5 and 0.9 ps. The jitter, counters and flow benches
 and the fault runs were still running, so run K has no verdict, wall time or CPU total.
+
+## Run M (rehearsal of commit aae12d6, 2026-12-24)
+
+Run M is a clean-clone rehearsal of CI on commit aae12d6, started at 22:16 UTC on an otherwise idle machine under
+`/usr/bin/time` with an empty HOME and only the shared folder beside the clone. In that commit every ngspice run
+waited for a core of its own, the loop's fits, snapshot and transistor run first, and the transistor run used KLU.
+Its spec check took 7870 s, the fault runs 1076 s more (all four faults caught), and the whole of `.ci/run` 2 h 31 min 48 s of wall time; the verdict was SIGNOFF FAIL with 38 of 49 spec items passed. Besides the three regulator
+rows on the pending list: the dco bench at tt and ss stopped at its 90-minute limit, having waited for cores behind
+the loop and ripple runs; the jitter bench at tt stopped because its kicks were no longer linear (twice the charge
+gave 1.67 to 2.12 times the shift); and the loop's transistor run at ff flipped only at its tenth decision and showed
+no limit cycle, so period_jitter had no value there. The loop locked at every corner (settling run 288.0 ns at ff),
+the dco bench at ff met every row (fine_step_max 0.302 ps, fine_step_min 0.121 ps, band_overlap 50.7 %), and the ripple, halt, ldo, model, detector, counters and logic rows held as listed.
+
+The CPU per transistor-picosecond was the same as in rehearsal L, where the benches ran twenty or more runs on the
+eight cores, so the core pool was taken out again after this run; KLU on the transistor run stays. The CPU of each
+bench a corner, from `python3 doc/cpu_table.py` over its sign-off folder (the dco bench at tt and ss cut short):
+
+| Bench | Corner | Runs | CPU min | Chain min | Transistor-ps | µs per transistor-ps |
+|---|---|---|---|---|---|---|
+| counters | ff | 16 | 9.1 | 2.0 | 22.3 M | 24.5 |
+| counters | ss | 16 | 11.2 | 7.9 | 22.3 M | 30.3 |
+| counters | tt | 16 | 8.7 | 3.9 | 22.3 M | 23.3 |
+| counters_n_step | ff | 1 | 5.8 | 5.8 | 14.2 M | 24.8 |
+| counters_n_step | ss | 1 | 7.0 | 7.0 | 14.2 M | 29.5 |
+| counters_n_step | tt | 1 | 7.3 | 7.3 | 14.2 M | 31.0 |
+| dco | ff | 18 | 48.5 | 15.6 | 60.6 M | 48.0 |
+| dco | ss | 10 | 13.9 | 10.7 | 17.1 M | 48.7 |
+| dco | tt | 14 | 28.0 | 23.2 | 31.0 M | 54.2 |
+| detector | ff | 16 | 2.3 | 2.3 | 1.0 M | 132.7 |
+| detector | ss | 16 | 2.7 | 2.7 | 1.1 M | 151.9 |
+| detector | tt | 16 | 2.2 | 2.2 | 1.0 M | 128.6 |
+| fine_group3_short_on_en | run | 14 | 8.2 | 1.0 | 59.7 M | 8.2 |
+| halt | ff | 8 | 13.4 | 13.4 | 34.1 M | 23.5 |
+| halt | ss | 10 | 14.9 | 14.9 | 39.3 M | 22.8 |
+| halt | tt | 8 | 13.3 | 13.3 | 34.1 M | 23.4 |
+| jitter | ff | 22 | 30.3 | 30.3 | 34.2 M | 50.5 |
+| jitter | ss | 22 | 20.7 | 20.7 | 36.0 M | 33.7 |
+| jitter | tt | 21 | 22.1 | 22.1 | 34.8 M | 38.0 |
+| ldo | ff | 7 | 1.2 | 1.2 | 3.3 M | 22.3 |
+| ldo | ss | 7 | 1.2 | 1.2 | 3.3 M | 21.0 |
+| ldo | tt | 7 | 1.2 | 1.2 | 3.3 M | 21.1 |
+| loop | ff | 35 | 150.6 | 75.5 | 274.7 M | 32.9 |
+| loop | ss | 31 | 143.7 | 74.6 | 281.1 M | 30.7 |
+| loop | tt | 27 | 141.1 | 77.6 | 270.2 M | 31.3 |
+| model | ff | 7 | 3.6 | 3.6 | 28.7 M | 7.5 |
+| model | ss | 7 | 4.2 | 4.2 | 30.3 M | 8.3 |
+| model | tt | 7 | 4.8 | 4.8 | 29.4 M | 9.8 |
+| ripple | ff | 9 | 61.1 | 61.1 | 87.2 M | 42.0 |
+| ripple | ss | 9 | 52.6 | 52.6 | 87.2 M | 36.2 |
+| ripple | tt | 9 | 55.6 | 55.6 | 87.1 M | 38.3 |
+| sense_amp_buffers_bypassed | run | 47 | 8.0 | 2.6 | 2.4 M | 201.3 |
+
+ngspice CPU of every run: 899 min
+
+## Development runs of 2026-12-25
+
+Single benches with `signoff sim signoff/amadco.toml BENCH --corner C`, several side by side on the 8 cores, on
+commit 6be8fc5 unless named (schematic):
+
+- The loop's settling and N-step decks of rehearsal M at tt, rerun at a largest step of 1.5 ps: the N-step run kept
+  the same band, legs and period at all 88 reference edges but the last, the settling run locked at 316.0 ns
+  against 304.0 ns at 1 ps, and they took 949 and 892 s of CPU against 1539 and 1466 s in rehearsal M. At 2 ps the
+  N-step run stopped on a time step too small 5 ns after a restart of the ring. The 1.5 ps step went into
+  commit 6be8fc5 and was taken back after the settling run at ff stopped the same way in rehearsal N.
+- loop at tt: every row met; the transistor run's figures equal rehearsal M's (static phase error -1.51 ps, period
+  jitter 0.83 ps, model_phase_step 11.5 %, four changes of decision), model_n_step 1.45 %, 107.3 CPU minutes and
+  57 minutes of wall time (fits 9.5 minutes), the transistor run 2820 s of CPU.
+- jitter at ff with its kicks in three runs side by side: integrated jitter 1.531 ps against 1.547 ps in rehearsal
+  M, linearity 1.91 to 2.08, 27.8 CPU minutes with a chain of 13.9 minutes against 30.3 and 30.3. At ss: 2.093
+  against 2.094 ps, 18.9 CPU minutes, chain 9.8. At tt with the ring runs at 0.5 ps: linearity 1.98 to 2.03 and
+  2.053 ps, 28.7 CPU minutes, chain 14.9.
+- ripple at ss with the window cut to 0.42 of a ripple period: 0.815 ps against 0.923 ps in rehearsal M (fitted
+  amplitude 0.369 against 0.408 ps), so the window went back to half a period (commit d73e833); 34.5 CPU minutes.
+- dco at tt and ss: every row met; fine_step_max 0.383 and 0.408 ps, fine_step_min 0.157 and 0.167 ps, band_overlap
+  51.7 and 46.2 %, range 1.467 to 4.521 GHz and 1.220 to 3.855 GHz; 46.3 and 49.9 CPU minutes, chains 10.8 and
+  11.7 minutes.
+
+## Run N (rehearsal of commit c144926, 2026-12-25)
+
+Run N is a clean-clone rehearsal of CI on commit c144926, started at 04:48 UTC on an otherwise idle machine under
+`/usr/bin/time` with an empty HOME and only the shared folder beside the clone. In that commit the settling and
+N-step runs of the loop bench took a largest step of 1.5 ps, the jitter bench ran its kicks in three runs side by
+side and its ring runs at 0.5 ps at tt and ff, and the flow took `NUM_CORES=$(nproc)`. `make test` and `make build`
+took 2 minutes, and the sign-off's spec check 6606 s (04:50:50 to 06:40:56), with the verdict ERROR for spec, 38 of
+49 items passed. Every row met or missed as listed except the loop bench at ff, where the settling run stopped on a
+time step too small at 2.7 ns and the bench gave no figure. Both of its findings are mended in commit 753def5: the
+settling and N-step runs are back at 1 ps, and the flow counts every core with `nproc --all`, since plain nproc
+followed the sign-off's OMP_NUM_THREADS of 1 and the flow, started last, ran its detailed routing on one thread
+from 06:03 to 06:40, long after every other bench had ended (the jitter bench at ff, the last, at 06:24, 94 minutes
+into the spec check). The run was stopped at 06:45, before its fault runs. They were not run on commit 753def5 either: `signoff run
+signoff/amadco.toml --only faults` begins with a clean run of every bench, which did not fit the session, and
+was stopped. All four were last caught in rehearsal M (commit aae12d6), and none of the files that they patch
+has changed since; the flow that one of them reruns now takes every core.
+
+The dco bench met every row at every corner (fine_step_max 0.383, 0.408 and 0.302 ps, fine_step_min 0.157, 0.167 and
+0.121 ps, band_overlap 51.7, 46.2 and 50.7 %), the jitter estimate read 2.05, 2.09 and 1.53 ps, and the loop at tt
+and ss met every row. The CPU of each bench a corner, from `python3 doc/cpu_table.py` over its sign-off folder (the
+loop at ff without its settling run):
+
+| Bench | Corner | Runs | CPU min | Chain min | Transistor-ps | µs per transistor-ps |
+|---|---|---|---|---|---|---|
+| counters | ff | 16 | 9.4 | 1.1 | 22.3 M | 25.2 |
+| counters | ss | 16 | 9.1 | 1.0 | 22.3 M | 24.5 |
+| counters | tt | 16 | 9.1 | 1.1 | 22.3 M | 24.4 |
+| counters_n_step | ff | 1 | 5.5 | 5.5 | 14.2 M | 23.2 |
+| counters_n_step | ss | 1 | 5.4 | 5.4 | 14.2 M | 22.9 |
+| counters_n_step | tt | 1 | 5.4 | 5.4 | 14.2 M | 22.7 |
+| dco | ff | 18 | 35.8 | 7.7 | 60.6 M | 35.4 |
+| dco | ss | 18 | 44.0 | 10.1 | 82.3 M | 32.1 |
+| dco | tt | 18 | 41.1 | 9.0 | 69.8 M | 35.4 |
+| detector | ff | 16 | 2.1 | 2.1 | 1.0 M | 124.2 |
+| detector | ss | 16 | 2.2 | 2.2 | 1.1 M | 125.2 |
+| detector | tt | 16 | 2.1 | 2.1 | 1.0 M | 118.4 |
+| halt | ff | 8 | 11.6 | 11.6 | 34.1 M | 20.4 |
+| halt | ss | 10 | 12.3 | 12.3 | 39.3 M | 18.8 |
+| halt | tt | 8 | 9.5 | 9.5 | 34.1 M | 16.7 |
+| jitter | ff | 24 | 29.6 | 14.9 | 37.0 M | 45.9 |
+| jitter | ss | 24 | 19.4 | 10.5 | 39.1 M | 29.0 |
+| jitter | tt | 24 | 31.0 | 15.6 | 38.0 M | 46.3 |
+| ldo | ff | 7 | 0.9 | 0.9 | 3.3 M | 15.6 |
+| ldo | ss | 7 | 0.9 | 0.9 | 3.3 M | 15.7 |
+| ldo | tt | 7 | 0.8 | 0.8 | 3.3 M | 14.8 |
+| loop | ff | 35 | 82.7 | 54.3 | 158.3 M | 31.4 |
+| loop | ss | 31 | 101.8 | 52.0 | 281.1 M | 21.7 |
+| loop | tt | 27 | 96.5 | 48.9 | 272.2 M | 21.3 |
+| model | ff | 7 | 3.0 | 3.0 | 28.7 M | 6.2 |
+| model | ss | 7 | 3.5 | 3.5 | 30.3 M | 7.0 |
+| model | tt | 7 | 3.8 | 3.8 | 29.4 M | 7.7 |
+| ripple | ff | 9 | 45.0 | 45.0 | 87.2 M | 31.0 |
+| ripple | ss | 9 | 38.7 | 38.7 | 87.2 M | 26.6 |
+| ripple | tt | 9 | 41.4 | 41.4 | 87.1 M | 28.5 |
+
+ngspice CPU of every run: 717 min
+
+## Run P (the loop bench at ff on commit 753def5, 2026-12-25)
+
+Run P is the loop bench alone at ff, `signoff sim signoff/amadco.toml loop --corner ff` in a clean clone of commit
+753def5 with an empty HOME, 06:34 to 07:41 UTC, beside a fault run for its first 20 minutes. With the settling and
+N-step runs back at 1 ps every loop row at ff was met except period_jitter, which had no value as in rehearsal M: the
+settling run locked at 288.0 ns, static phase error -0.08 ps, model_phase_step 10.3 %, model_n_step 1.05 %, and the
+transistor run's errors and decisions equal rehearsal M's, one change of decision after the first flip at the tenth.
