@@ -41,32 +41,30 @@ GAP_MIN = 20e-12
 EARLY_MARGIN = 20e-12
 
 # Band overlap at boundary b/b+1 is T(b, 120) - T(b + 1, 0) as a share of T(b, 120) - T(b, 0), the
-# fine span of the lower band. Every boundary is measured. Bands 1 to 31 run in a few transients, each
-# band launched from a stopped ring at fine 0 and then moved to fine 120 in the coarse part of its
-# measured cycle, one measured cycle a code. On the fast bands the first cycle after a launch runs short
-# (tt: -0.9 ps at band 0, -0.65 at band 1, -0.19 at band 3, nothing from band 5 on), and the first cycle
-# after a code change overshoots by nearly 1 % of the change (+0.27 ps from fine 0 to 120 at band 0,
-# +0.18 at band 1, +0.03 at band 3). The bands under SETTLE_BANDS skip one cycle after the launch and
-# one after the change, and so do the band 0 changes of a whole stage or more.
+# fine span of the lower band. Every boundary is measured. Each of bands 1 to 31 runs in its own short
+# transient, launched from the stopped ring at fine 0 and then moved to fine 120 in the coarse part of its
+# measured cycle, one measured cycle a code. A new transient costs an operating point and 20 ps, while a
+# stop inside a longer run costs half a period and 60 ps of a ring coming to rest. On the fast bands the
+# first cycle after a launch runs short (tt: -0.9 ps at band 0, -0.65 at band 1, -0.19 at band 3, nothing
+# from band 5 on), and the first cycle after a code change overshoots by nearly 1 % of the change (+0.27 ps
+# from fine 0 to 120 at band 0, +0.18 at band 1, +0.03 at band 3). The bands under SETTLE_BANDS skip one
+# cycle after the launch and one after the change, and so do the band 0 changes of a whole stage or more.
 SETTLE_BANDS = 8
 STAGE_LEGS = 15
 BANDS = 32
-BAND_RUNS = 4
-STOP_MARGIN = 30e-12
 LDO_STATE_ERROR = 0.05
 
-# The fine line in four 0.5 ps transients, each from its own launch. Band 0 runs every code of the bottom
-# octet, where each code moves the first leg of one stage, and every eighth code above, where all stages
-# move together. The band of 3.0 GHz runs every code of the bottom and the top octet, where each code moves
-# the last leg of one stage. On band 0 the short loop gives some stages a smaller step, so the largest step
-# comes from the other band (ss: 0.509 ps on band 0 against 0.548 from band 3 up, 20 cycles a code on a
-# fixed supply), while the smallest can come from either. Neighbouring runs share one code, so every step
+# The fine line in two 0.5 ps transients, one a band, each from its own launch. Band 0 runs every code of
+# the bottom octet, where each code moves the first leg of one stage, then every eighth code above, where
+# all stages move together, and fine 0 again. The band of 3.0 GHz runs every code of the bottom and the top
+# octet, where each code moves the last leg of one stage. On band 0 the short loop gives some stages a
+# smaller step, so the largest step comes from the other band (ss: 0.509 ps on band 0 against 0.548 from
+# band 3 up, 20 cycles a code on a fixed supply), while the smallest can come from either. Every step
 # compares two codes of one run.
 OCTET = 8
 BOTTOM = list(range(0, OCTET + 1))
 TOP = list(range(120 - OCTET, 121))
-SWEEPS = [("fast", BOTTOM), ("fast", list(range(OCTET, 121, OCTET)) + ["repeat"]), ("target", BOTTOM),
-          ("target", TOP)]
+SWEEPS = [("fast", BOTTOM + list(range(2 * OCTET, 121, OCTET)) + ["repeat"]), ("target", BOTTOM + TOP)]
 FILL_LEGS = sorted({legs for band, codes in SWEEPS if band == "fast" for legs in codes if legs != "repeat"})
 
 
@@ -237,19 +235,6 @@ class Schedule:
         self.windows.append({"label": label or (band, legs), "start": change, "end": self.time,
                              "edges": self.cycles + 1 + settle, "gap": (late, early), "skip": settle})
 
-    def stop(self, band, load_ma):
-        """Stop the ring, change to the band's fine 0 once the enable gate holds, and restart when the
-        new loop has come to rest.
-
-        The last edge launched by the stop runs through the new tap, mux and fine line and dies at the
-        enable gate, so half a bound of the new code covers it and any glitch of the select change."""
-        _, last_band, last_legs, _, _ = self.steps[-1]
-        self.rise = None
-        self.steps.append((self.time, last_band, last_legs, 0, load_ma))
-        self.time += STOP_MARGIN
-        self.steps.append((self.time, band, 0, 0, load_ma))
-        self.time += 0.5 * self.bound(band, 0) + STOP_MARGIN
-
     def sources(self):
         lines = []
         bits = [code_bits(band, legs) for _, band, legs, _, _ in self.steps]
@@ -270,8 +255,10 @@ class Schedule:
         return "\n".join(lines)
 
 
-def ring_deck(name, schedule, state=None, supply=None, step=STEP):
-    """One transient of the DCO on the LDO (state given) or on a bench supply (supply points given)."""
+def ring_deck(name, schedule, state=None, supply=None, step=STEP, stop_test=False):
+    """One transient of the DCO on the LDO (state given) or on a bench supply (supply points given).
+
+    With stop_test the run ends at the last measured rise of out instead of at the end of its window."""
     lines = [sr.header(["dco"]), "Vdd vdd 0 {vdd}"]
     if supply is None:
         lines.append("Vref vref_s 0 {vref}\nRref vref_s vref {10k*rscale}\nVen_ldo ldo_en 0 {vdd}")
@@ -301,8 +288,21 @@ def ring_deck(name, schedule, state=None, supply=None, step=STEP):
     lines.append(".options method=trap itl4=100 klu rshunt=1e12")
     source = "vdd" if supply is None else "vdco"
     lines.append(f".save v(out) v(vdco) {source}#branch")
-    lines.append(f".control\ntran {step} {schedule.time:.6g} 0 {step}\n"
-                 f"wrdata {name}.dat v(out) v(vdco) i({source})\nquit\n.endc")
+    control = [".control"]
+    if stop_test:
+        # The test arms a quarter period before the last measured rise is due and ends the run at out's
+        # next rise, which no step jumps over, since out then stays high for half a period. A ring late by
+        # more than a quarter period ends short of its last edge, which the window's edge count refuses.
+        # ngspice reports the pause with the last message it kept, often "Too many iterations without
+        # convergence" from the operating point's first attempt before gmin stepping, which is no failure.
+        if schedule.rise is None:
+            raise sr.SimulationError(f"{name}: a stop test needs the phase of the last measured rise")
+        _, band, legs, _, _ = schedule.steps[-1]
+        arm = schedule.rise - 0.25 * schedule.shape.period(band, legs)
+        control.append(f"stop when time > {arm:.6g} when v(out) > {0.8 * rail:.4g}")
+    control += [f"tran {step} {schedule.time:.6g} 0 {step}", f"wrdata {name}.dat v(out) v(vdco) i({source})",
+                "quit", ".endc"]
+    lines.append("\n".join(control))
     sr.run("\n".join(lines), name)
     t, (out, vdco, current) = sr.read_wrdata(sr.workdir() / f"{name}.dat", 3)
     return t, out, vdco, -current
@@ -336,14 +336,13 @@ def main():
     workers = ThreadPoolExecutor(max_workers=int(os.environ.get("DCO_BENCH_WORKERS", 2)))
 
     nominal = ldo_state("ldo_nominal", 1.0)
-    shape, ring_ma = probe_ring(nominal["vdco"])
+    shape, ring_ma = probe_ring(nominal["vdco"], workers)
     print(f"probe: {shape}, ring {ring_ma:.3f} mA", file=sys.stderr)
 
     bands = {"fast": 0, "target": target_band(shape)}
     jobs = [workers.submit(sweep, f"sweep{k}", bands[band], codes, shape, ring_ma, nominal)
             for k, (band, codes) in enumerate(SWEEPS)]
-    jobs += [workers.submit(band_run, f"bands{k}", group, shape, ring_ma, nominal)
-             for k, group in enumerate(band_groups(shape, BAND_RUNS))]
+    jobs += [workers.submit(band_run, f"band{band}", band, shape, ring_ma, nominal) for band in range(1, BANDS)]
     sweeps = {f"sweep{k}": job.result() for k, job in enumerate(jobs[:len(SWEEPS)])}
     ends = [window for job in jobs[len(SWEEPS):] for window in job.result()]
     workers.shutdown()
@@ -366,7 +365,7 @@ def sweep(name, band, codes, shape, ring_ma, nominal):
             schedule.follow(band, 0, label="repeat", settle=1)
         else:
             schedule.follow(band, legs, settle=1 if legs - before >= STAGE_LEGS else 0)
-    t, out, vdco, _ = ring_deck(name, schedule, state=state, step=FINE_STEP)
+    t, out, vdco, _ = ring_deck(name, schedule, state=state, step=FINE_STEP, stop_test=True)
     return measure(schedule, t, out, vdco)
 
 
@@ -381,30 +380,17 @@ def ring_load(ring_ma, band):
     return ring_ma / (1 + 0.0619 * band)
 
 
-def band_groups(shape, count):
-    """Bands 1 to 31 in consecutive groups of about equal ring time."""
-    cost = [(shape.period(band, 0) * 2 + shape.period(band, 120)) * (2 if band < SETTLE_BANDS else 1)
-            for band in range(1, BANDS)]
-    edges = np.searchsorted(np.cumsum(cost), np.sum(cost) * np.arange(1, count) / count)
-    return [group.tolist() for group in np.split(np.arange(1, BANDS), edges + 1) if group.size]
-
-
-def band_run(name, bands, shape, ring_ma, nominal):
-    """Both fine ends of each band, every band launched from a stopped ring, in one transient.
-
-    The LDO starts at the group's mean load and a bench current stands in for the ring while it is
-    stopped, so vdco stays near the level each band runs at."""
-    load = {band: ring_load(ring_ma, band) for band in bands}
-    state = ldo_state(f"ldo_{name}", float(np.mean(list(load.values()))), nominal)
+def band_run(name, band, shape, ring_ma, nominal):
+    """Both fine ends of one band from a launch of the stopped ring, with the LDO started at the band's load
+    and a bench current standing in for the ring until the launch."""
+    load = ring_load(ring_ma, band)
+    state = ldo_state(f"ldo_{name}", load, nominal)
     schedule = Schedule(shape)
-    schedule.steps = [(0.0, bands[0], 0, 0, load[bands[0]])]
-    for k, band in enumerate(bands):
-        if k:
-            schedule.stop(band, load[band])
-        settle = 1 if band < SETTLE_BANDS else 0
-        schedule.hold(band, 0, launch=True, settle=settle)
-        schedule.follow(band, 120, settle=settle)
-    t, out, vdco, _ = ring_deck(name, schedule, state=state)
+    schedule.steps = [(0.0, band, 0, 0, load)]
+    settle = 1 if band < SETTLE_BANDS else 0
+    schedule.hold(band, 0, launch=True, settle=settle)
+    schedule.follow(band, 120, settle=settle)
+    t, out, vdco, _ = ring_deck(name, schedule, state=state, stop_test=True)
     return measure(schedule, t, out, vdco)
 
 
@@ -434,25 +420,31 @@ def slope_main():
     sr.report(dT_dvdco_ps_per_mv=slope["ps_per_mv"])
 
 
-def probe_ring(level):
+def probe_ring(level, workers=None):
     """Ring shape and supply current on a bench supply at the LDO's level, with this corner's wire load.
 
-    Band 0 runs at fine 0, 120 and 60, then band 31 at fine 0 after a stop, and both launches give their
-    delay to the first edge. The shape sizes every later window and the current sets the LDO's start, so
-    the regulated runs begin without a load step."""
+    Band 0 runs at fine 0, 120 and 60, and band 31 at fine 0 in a transient of its own, and both launches
+    give their delay to the first edge. The shape sizes every later window and the current sets the LDO's
+    start, so the regulated runs begin without a load step."""
     guess = {"tt": 235e-12, "ss": 300e-12, "ff": 215e-12}.get(sr.corner()["name"], 300e-12)
-    schedule = Schedule(Shape.prior(guess), cycles=2, slack=PRIOR_SLACK)
-    schedule.hold(0, 0, launch=True)
-    schedule.cycles = 1
-    schedule.hold(0, 120)
-    schedule.hold(0, 60)
-    schedule.stop(BANDS - 1, 0.0)
-    schedule.hold(BANDS - 1, 0, launch=True)
-    t, out, vdco, current = ring_deck("probe", schedule, supply=[(0.0, level)])
-    found = measure(schedule, t, out, vdco)
-    launches = [step[0] for step, last in zip(schedule.steps[1:], schedule.steps) if step[3] and not last[3]]
-    shape = Shape(found[0]["period"], found[1]["period"], found[3]["period"],
-                  found[0]["first"] - launches[0], found[3]["first"] - launches[1], period_0m=found[2]["period"])
+    fast = Schedule(Shape.prior(guess), cycles=2, slack=PRIOR_SLACK)
+    fast.hold(0, 0, launch=True)
+    fast.cycles = 1
+    fast.hold(0, 120)
+    fast.hold(0, 60)
+    slow = Schedule(Shape.prior(guess), slack=PRIOR_SLACK)
+    slow.steps = [(0.0, BANDS - 1, 0, 0, 0.0)]
+    slow.hold(BANDS - 1, 0, launch=True)
+    runs = [("probe", fast), ("probe_slow", slow)]
+    if workers is None:
+        decks = [ring_deck(name, schedule, supply=[(0.0, level)]) for name, schedule in runs]
+    else:
+        jobs = [workers.submit(ring_deck, name, schedule, supply=[(0.0, level)]) for name, schedule in runs]
+        decks = [job.result() for job in jobs]
+    (t, out, vdco, current), (t_slow, out_slow, vdco_slow, _) = decks
+    found = measure(fast, t, out, vdco) + measure(slow, t_slow, out_slow, vdco_slow)
+    shape = Shape(found[0]["period"], found[1]["period"], found[3]["period"], found[0]["first"] - START,
+                  found[3]["first"] - START, period_0m=found[2]["period"])
 
     mask = (t >= found[0]["first"]) & (t <= found[0]["last"])
     if mask.sum() < 20:
@@ -463,12 +455,11 @@ def probe_ring(level):
 
 
 def fine_curve(runs):
-    """Band 0 period at each leg count, the fine steps, the repeat and the codes shared by two runs.
+    """Band 0 period at each leg count, the fine steps and the repeat.
 
-    runs holds the sweep runs in order of their codes. A step compares two neighbouring codes of one run
-    and is kept as (band, legs before, legs after, period change a leg). Only band 0 gives periods, and a
-    code measured in two runs keeps the first run's period."""
-    periods, steps, links, repeat = {}, [], {}, None
+    runs holds the sweep runs. A step compares two neighbouring codes of one run and is kept as (band, legs
+    before, legs after, period change a leg). Only band 0 gives periods."""
+    periods, steps, repeat = {}, [], None
     for run, windows in runs.items():
         found = [w for w in windows if w["label"] != "repeat"]
         for window in windows:
@@ -486,13 +477,12 @@ def fine_curve(runs):
             if band != 0:
                 continue
             if legs in periods:
-                links[legs] = window["period"] - periods[legs]
-            else:
-                periods[legs] = window["period"]
+                raise sr.SimulationError(f"{run}: band 0 at fine {legs} was measured twice")
+            periods[legs] = window["period"]
     missing = [legs for legs in FILL_LEGS if legs not in periods]
     if missing or repeat is None:
         raise sr.SimulationError(f"band 0 sweep lacks leg counts {missing}" + ("" if repeat else " and the repeat"))
-    return periods, steps, links, repeat - periods[0]
+    return periods, steps, repeat - periods[0]
 
 
 def single_steps(steps):
@@ -561,7 +551,7 @@ def span_to_step(table, boundaries):
 
 
 def report_figures(corner, sweeps, ends, shape, ring_ma):
-    periods, steps, links, repeat = fine_curve(sweeps)
+    periods, steps, repeat = fine_curve(sweeps)
     single = single_steps(steps)
     largest = max(single, key=lambda entry: entry[2])
     smallest = min(single, key=lambda entry: entry[2])
@@ -580,7 +570,6 @@ def report_figures(corner, sweeps, ends, shape, ring_ma):
                 "probe_period_31_0_ps": shape.period_310 * 1e12,
                 "probe_launch_ps": [shape.launch_0 * 1e12, shape.launch_31 * 1e12],
                 "probe_ring_ma": ring_ma, "repeat_ps": repeat_ps,
-                "shared_codes_ps": {str(legs): gap * 1e12 for legs, gap in links.items()},
                 "fine_step_max": {"band": largest[0], "to_legs": largest[1], "ps": largest[2]},
                 "fine_step_min": {"band": smallest[0], "to_legs": smallest[1], "ps": smallest[2]},
                 "band_overlap_pct": {f"{b}/{b + 1}": {"level": join_level(b), "pct": overlaps[b]} for b in overlaps},

@@ -232,9 +232,6 @@ def test_a_timed_change_needs_a_known_phase():
     schedule.hold(4, 60)
     with pytest.raises(SimulationError, match="known phase"):
         schedule.follow(4, 120)
-    schedule.stop(5, 0.3)
-    with pytest.raises(SimulationError, match="known phase"):
-        schedule.follow(5, 120)
 
 
 def test_a_timed_change_refuses_a_gap_too_short():
@@ -242,25 +239,6 @@ def test_a_timed_change_refuses_a_gap_too_short():
     schedule.hold(0, 0, launch=True)
     with pytest.raises(SimulationError, match="leaves 10 ps"):
         schedule.follow(0, 1)
-
-
-def test_a_stop_holds_the_ring_while_the_band_changes():
-    schedule = dco.Schedule(tt_shape())
-    schedule.hold(5, 120, launch=True)
-    stopped = schedule.time
-    schedule.stop(6, 0.3)
-    assert schedule.steps[-2] == (stopped, 5, 120, 0, 0.3)
-    assert schedule.steps[-1] == (pytest.approx(stopped + dco.STOP_MARGIN), 6, 0, 0, 0.3)
-    assert schedule.time - stopped == pytest.approx(0.5 * schedule.bound(6, 0) + 2 * dco.STOP_MARGIN)
-    schedule.hold(6, 0, launch=True)
-    assert schedule.steps[-1][1:4] == (6, 0, 1)
-
-
-def test_band_groups_cover_every_band_once_in_order():
-    groups = dco.band_groups(tt_shape(), dco.BAND_RUNS)
-    assert len(groups) == dco.BAND_RUNS
-    assert [band for group in groups for band in group] == list(range(1, 32))
-    assert len(groups[0]) > len(groups[-1])
 
 
 # overlap
@@ -394,76 +372,67 @@ def test_report_counts_a_fine_reversal(monkeypatch, tmp_path, capsys):
 # band 0 fine curve
 
 def test_fine_curve_of_a_linear_line():
-    periods, steps, links, repeat = dco.fine_curve(band0_sweep())
+    periods, steps, repeat = dco.fine_curve(band0_sweep())
     assert sorted(periods) == dco.FILL_LEGS
     assert dco.FILL_LEGS == list(range(9)) + list(range(16, 121, 8))
     assert periods[120] == pytest.approx((224 + 32) * PS)
-    assert len(steps) == 8 + 14 + 8 + 8
-    assert [step for _, _, _, step in steps] == pytest.approx(np.full(38, 32 / 120 * PS))
-    assert [high - low for _, low, high, _ in steps] == [1] * 8 + [8] * 14 + [1] * 16
-    assert [band for band, _, _, _ in steps] == [0] * 22 + [TARGET] * 16
-    assert links == {8: pytest.approx(0.0)}
+    assert len(steps) == 8 + 14 + 8 + 1 + 8
+    assert [step for _, _, _, step in steps] == pytest.approx(np.full(39, 32 / 120 * PS))
+    assert [high - low for _, low, high, _ in steps] == [1] * 8 + [8] * 14 + [1] * 8 + [104] + [1] * 8
+    assert [band for band, _, _, _ in steps] == [0] * 22 + [TARGET] * 17
     assert repeat == pytest.approx(0.0)
 
 
 def test_fine_curve_divides_an_octet_step_by_its_eight_codes():
     band0 = band0_sweep()
-    for window in band0["sweep1"]:
+    for window in band0["sweep0"]:
         if window["label"] == (0, 48):
             window["period"] += 3 * PS
-    _, steps, _, _ = dco.fine_curve(band0)
+    _, steps, _ = dco.fine_curve(band0)
     assert steps[12] == (0, 40, 48, pytest.approx((32 / 120 + 3 / 8) * PS))
     assert steps[13] == (0, 48, 56, pytest.approx((32 / 120 - 3 / 8) * PS))
 
 
-@pytest.mark.parametrize("run, sign", [("sweep0", -1), ("sweep1", 1)])
-def test_a_shared_code_keeps_the_first_runs_period_in_either_order(run, sign):
+def test_fine_curve_refuses_a_band_0_code_measured_twice():
     band0 = band0_sweep()
-    for window in band0[run]:
-        if window["label"] == (0, 8):
-            window["period"] += 0.3 * PS
-    periods, steps, links, _ = dco.fine_curve(band0)
-    assert links[8] == pytest.approx(sign * 0.3 * PS)
-    assert periods[8] == pytest.approx((224 + 8 * 32 / 120 + (0.3 if run == "sweep0" else 0)) * PS)
-    if run == "sweep0":
-        assert steps[7][3] == pytest.approx((32 / 120 + 0.3) * PS)
-    else:
-        assert steps[8][3] == pytest.approx((32 / 120 - 0.3 / 8) * PS)
+    band0["again"] = [dict(band0["sweep0"][8])]
+    with pytest.raises(SimulationError, match="fine 8 was measured twice"):
+        dco.fine_curve(band0)
 
 
 def test_fine_curve_reads_the_repeat_against_fine_0():
     band0 = band0_sweep()
-    band0["sweep1"][-1]["period"] += 0.02 * PS
-    assert dco.fine_curve(band0)[3] == pytest.approx(0.02 * PS)
+    band0["sweep0"][-1]["period"] += 0.02 * PS
+    assert dco.fine_curve(band0)[2] == pytest.approx(0.02 * PS)
 
 
 def test_fine_curve_refuses_a_missing_code_or_repeat():
     band0 = band0_sweep()
-    band0["sweep1"] = [w for w in band0["sweep1"] if w["label"] != (0, 48)]
+    band0["sweep0"] = [w for w in band0["sweep0"] if w["label"] != (0, 48)]
     with pytest.raises(SimulationError, match=r"\[48\]"):
         dco.fine_curve(band0)
     band0 = band0_sweep()
-    band0["sweep1"].pop()
+    band0["sweep0"].pop()
     with pytest.raises(SimulationError, match="repeat"):
         dco.fine_curve(band0)
 
 
 def test_fine_curve_refuses_codes_out_of_order_or_off_band_0():
     band0 = band0_sweep()
-    band0["sweep1"][2], band0["sweep1"][3] = band0["sweep1"][3], band0["sweep1"][2]
+    band0["sweep0"][10], band0["sweep0"][11] = band0["sweep0"][11], band0["sweep0"][10]
     with pytest.raises(SimulationError, match="not in order"):
         dco.fine_curve(band0)
     band0 = band0_sweep()
-    band0["sweep1"][2]["label"] = (1, 24)
+    band0["sweep0"][10]["label"] = (1, 24)
     with pytest.raises(SimulationError, match="on two bands"):
         dco.fine_curve(band0)
 
 
 def test_fine_curve_takes_periods_from_band_0_alone():
-    periods, _, links, _ = dco.fine_curve(band0_sweep())
+    periods, _, _ = dco.fine_curve(band0_sweep())
     assert periods[0] == pytest.approx(224 * PS)
     assert periods[112] == pytest.approx((224 + 112 * 32 / 120) * PS)
-    assert 116 not in periods and set(links) == {8}
+    assert 116 not in periods
 
 
 # single-code steps
@@ -507,7 +476,7 @@ def test_the_rows_take_the_largest_and_smallest_single_step_in_either_order(monk
 def test_an_octet_mean_outside_the_single_steps_counts_only_as_a_reversal(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(spicerun, "workdir", lambda: tmp_path)
     band0 = curved_sweep([0.4] * 8, [0.2] * 8, mid_ps=0.3)
-    for window in band0["sweep1"]:
+    for window in band0["sweep0"]:
         if window["label"] == (0, 64):
             window["period"] -= 3.0 * PS
     dco.report_figures("tt", band0, band_windows("band_ends.json"), tt_shape(), 0.5)
@@ -531,7 +500,7 @@ def test_the_smallest_step_may_come_from_either_band(monkeypatch, tmp_path, caps
 
 
 def test_single_steps_refuse_sweeps_short_of_an_octet_code_or_a_band():
-    _, steps, _, _ = dco.fine_curve(band0_sweep())
+    _, steps, _ = dco.fine_curve(band0_sweep())
     assert len(dco.single_steps(steps)) == 24
     with pytest.raises(SimulationError, match="not the bottom octet"):
         dco.single_steps(steps[:-1])
@@ -624,7 +593,7 @@ def schedules_without_runs(monkeypatch):
     """The schedules the bench builds, each stopped before its deck runs."""
     seen = []
 
-    def deck(name, schedule, state=None, step=None):
+    def deck(name, schedule, state=None, step=None, stop_test=False):
         seen.append(schedule)
         raise SimulationError("stop here")
 
@@ -633,17 +602,55 @@ def schedules_without_runs(monkeypatch):
     return seen
 
 
-def test_the_fast_bands_skip_a_cycle_after_their_launch(monkeypatch):
+def test_a_band_runs_alone_from_its_own_load_and_the_fast_bands_settle(monkeypatch):
     seen = schedules_without_runs(monkeypatch)
-    with pytest.raises(SimulationError):
-        dco.band_run("bands0", [dco.SETTLE_BANDS - 1, dco.SETTLE_BANDS], tt_shape(), 0.8, {"vdco": 0.6})
-    windows = seen[0].windows
+    for band in (dco.SETTLE_BANDS - 1, dco.SETTLE_BANDS):
+        with pytest.raises(SimulationError):
+            dco.band_run(f"band{band}", band, tt_shape(), 0.8, {"vdco": 0.6})
     shape = tt_shape()
-    fast, slow = windows[0], windows[2]
-    assert fast["start"] - seen[0].steps[1][0] == pytest.approx(
-        shape.launch(dco.SETTLE_BANDS - 1) + 0.5 * shape.period(dco.SETTLE_BANDS - 1, 0))
-    launch = [step for step in seen[0].steps if step[1:4] == (dco.SETTLE_BANDS, 0, 1)][0]
-    assert slow["start"] == pytest.approx(launch[0])
+    fast, slow = seen
+    assert fast.steps[0] == (0.0, dco.SETTLE_BANDS - 1, 0, 0, pytest.approx(dco.ring_load(0.8, dco.SETTLE_BANDS - 1)))
+    assert [w["label"] for w in fast.windows] == [(dco.SETTLE_BANDS - 1, 0), (dco.SETTLE_BANDS - 1, 120)]
+    assert fast.windows[0]["start"] == pytest.approx(
+        dco.START + shape.launch(dco.SETTLE_BANDS - 1) + 0.5 * shape.period(dco.SETTLE_BANDS - 1, 0))
+    assert fast.windows[1]["skip"] == 1
+    assert slow.windows[0]["start"] == pytest.approx(dco.START) and slow.windows[1]["skip"] == 0
+    assert all(step[3] for step in slow.steps[1:])
+
+
+def stop_test_deck(monkeypatch, tmp_path, schedule):
+    """The deck ring_deck writes for a schedule on the LDO, with a stop test."""
+    decks = []
+
+    def run(deck, name):
+        decks.append(deck)
+        t = np.arange(0.0, 1e-9, 1e-12)
+        np.savetxt(tmp_path / f"{name}.dat", np.column_stack([t, t * 0, t, t * 0 + 0.6, t, t * 0]))
+
+    monkeypatch.setattr(spicerun, "workdir", lambda: tmp_path)
+    monkeypatch.setattr(spicerun, "header", lambda parents=(): "* header\n")
+    monkeypatch.setattr(spicerun, "run", run)
+    monkeypatch.setattr(dco, "clock_pin_load", lambda: "* load")
+    dco.ring_deck("band4", schedule, state={"vdco": 0.6}, stop_test=True)
+    return decks[0]
+
+
+def test_a_stop_test_ends_the_run_at_the_rise_after_a_quarter_period_before_the_last(monkeypatch, tmp_path):
+    schedule = timed_schedule()
+    deck = stop_test_deck(monkeypatch, tmp_path, schedule)
+    arm = schedule.rise - 0.25 * tt_shape().period(4, 120)
+    lines = deck.splitlines()
+    stop = [line for line in lines if line.startswith("stop when")]
+    assert stop == [f"stop when time > {arm:.6g} when v(out) > 0.48"]
+    assert lines.index(stop[0]) < [k for k, line in enumerate(lines) if line.startswith("tran ")][0]
+
+
+def test_a_stop_test_needs_a_known_phase(monkeypatch, tmp_path):
+    schedule = dco.Schedule(tt_shape())
+    schedule.hold(4, 0, launch=True)
+    schedule.hold(4, 60)
+    with pytest.raises(SimulationError, match="phase of the last measured rise"):
+        stop_test_deck(monkeypatch, tmp_path, schedule)
 
 
 def test_a_settled_change_skips_the_overshoot_of_its_first_cycle():
@@ -663,16 +670,17 @@ def test_a_settled_change_skips_the_overshoot_of_its_first_cycle():
     assert found[1]["first"] == pytest.approx(rises[2], abs=0.01 * PS)
 
 
-def test_sweeps_settle_after_the_repeat_only(monkeypatch):
+def test_sweeps_settle_after_a_whole_stage_and_the_repeat_only(monkeypatch):
     seen = schedules_without_runs(monkeypatch)
     for band, codes in dco.SWEEPS:
         with pytest.raises(SimulationError):
             dco.sweep("sweep", {"fast": 0, "target": TARGET}[band], codes, tt_shape(), 0.8, {"vdco": 0.6})
-    assert [w.get("skip", 0) for w in seen[0].windows[1:]] == [0] * 8
-    assert [w.get("skip", 0) for w in seen[1].windows[1:]] == [0] * 14 + [1]
-    assert seen[1].windows[-1]["label"] == "repeat"
-    assert [w["label"] for w in seen[3].windows] == [(TARGET, legs) for legs in dco.TOP]
-    assert seen[3].steps[0] == (0.0, TARGET, 112, 0, pytest.approx(dco.ring_load(0.8, TARGET)))
+    fast, target = seen
+    assert [w.get("skip", 0) for w in fast.windows[1:]] == [0] * 8 + [0] * 14 + [1]
+    assert fast.windows[-1]["label"] == "repeat"
+    assert [w["label"] for w in target.windows] == [(TARGET, legs) for legs in dco.BOTTOM + dco.TOP]
+    assert [w.get("skip", 0) for w in target.windows[1:]] == [0] * 8 + [1] + [0] * 8
+    assert target.steps[0] == (0.0, TARGET, 0, 0, pytest.approx(dco.ring_load(0.8, TARGET)))
 
 
 def test_the_target_band_holds_3_ghz_at_mid_code():
