@@ -45,10 +45,12 @@ EARLY_MARGIN = 20e-12
 # transient, launched from the stopped ring at fine 0 and then moved to fine 120 in the coarse part of its
 # measured cycle, one measured cycle a code. A new transient costs an operating point and 20 ps, while a
 # stop inside a longer run costs half a period and 60 ps of a ring coming to rest. On the fast bands the
-# first cycle after a launch runs short (tt: -0.9 ps at band 0, -0.65 at band 1, -0.19 at band 3, nothing
-# from band 5 on), and the first cycle after a code change overshoots by nearly 1 % of the change (+0.27 ps
-# from fine 0 to 120 at band 0, +0.18 at band 1, +0.03 at band 3). The bands under SETTLE_BANDS skip one
-# cycle after the launch and one after the change, and so do the band 0 changes of a whole stage or more.
+# first cycle after a launch runs short and the first cycle after a code change overshoots by nearly 1 % of
+# the change. At tt and ss the launch cost -0.71 and -0.99 ps at band 1, -0.12 and -0.20 at band 4, and
+# still up to -0.07 and -0.09 at bands 5 to 7, and the change from fine 0 to 120 +0.18 and +0.24 ps at band 1
+# and +0.02 to +0.05 at bands 5 to 7 (dco bench, 2026-12-25, commit e030ad6, schematic; at ff the 1 ps grid
+# moves these single cycles by up to 0.28 ps). The bands under SETTLE_BANDS skip one cycle after the launch
+# and one after the change, and so do the band 0 changes of a whole stage or more.
 SETTLE_BANDS = 8
 STAGE_LEGS = 15
 BANDS = 32
