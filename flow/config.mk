@@ -16,10 +16,12 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
 
-export CORE_UTILIZATION = 40
+# The padded cells fill two thirds of the core, so the density sits just above
+# that. The smaller core still routes without a violation, and sooner.
+export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.55
+export PLACE_DENSITY    = 0.70
 
 # Every cell keeps a free site on each side, because pin access between
 # abutting cells took minutes in both routing steps.
@@ -29,3 +31,7 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # The clock trunks get no non-default rule, because the default one doubled
 # the detailed routing time.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none
+
+# Signals stop at M5. Nothing but a few microns was ever routed higher, and
+# the detailed router's grid is smaller without M6 and M7.
+export MAX_ROUTING_LAYER = M5

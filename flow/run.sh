@@ -4,6 +4,12 @@
 set -e
 AMADCO_ROOT=$(cd "$(dirname "$0")/.." && pwd)
 export AMADCO_ROOT
+
+# Waiting OpenMP threads sleep instead of spinning. The placer's parallel loops are
+# too short on this small design to share out, and spinning threads multiplied its
+# CPU on a busy machine without moving a cell.
+export OMP_WAIT_POLICY=PASSIVE
+
 exec make -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$AMADCO_ROOT/flow/config.mk" \
     WORK_HOME="$AMADCO_ROOT/build/flow" \
