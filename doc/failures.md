@@ -725,3 +725,18 @@ where every corner has run in rehearsals L and M.
 which sets OMP_NUM_THREADS to 1 for its benches, nproc printed 1, so in rehearsal N (commit c144926, 2026-12-25)
 detailed routing ran on one thread and the flow, started last, ended the spec check long after every other bench.
 It now counts every core with `nproc --all`.
+
+**The jitter bench would not come down to its budget.** Three cuts were tried on 2026-12-25 (jitter bench,
+schematic, against the bench of commit aad85bd at tt and ss and rehearsal N at ff). Kicks 0.3 instead of 0.4 periods
+apart shortened each kick run from 20.25 to 18.15 ns and refitted the old runs within 2 fs rms, but the kicks then
+landed at other moments of the cycle, the ring's white term moved by -3 % and its flicker term by -11 %, and the
+estimate read 2.133 against 2.053 ps at tt. Two kick runs instead of three failed at tt, because the noise fit
+rejected one bias point with a negative flicker part. Folding the proportional-step run into the state run and the
+load run into the kv runs cut 4 to 8 % of the transistor-picoseconds and left the ring's own terms where they were
+(open-loop 4.0267 against 4.0265 ps at tt), but the estimate moved by +0.056, +0.063 and +0.013 ps at tt, ss and ff.
+The cause is the model's bang-bang limit cycle, which is chaotic in its inputs: a change of 1e-5 in the
+proportional step moves the estimate by up to 0.06 ps at tt, and over 30 draws within the inputs' own scatter one
+evaluation scatters by 0.025 to 0.031 ps rms at tt and 0.09 to 0.22 ps at ss. That cut saved too little to be
+taken on such a figure. Resuming the kick runs from a saved state (`snsave` and `snload`) crashed ngspice 45 with
+either solver. The kick runs are about 60 % of the bench and near their floor, so the budget needs a change of
+method, for example kicks wide enough for a 1 ps step.
