@@ -14,10 +14,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model as system_model  # noqa: E402
 import periodjitter  # noqa: E402
 from loop_decks import (LEAVES, N, N_STEP_CYCLE, N_STEP_LIMIT, N_STEP_TO, PARENTS, REG_CALIBRATION,  # noqa: E402
-                        T_REF, build_logic, logic_block, settling_deck, transistor_deck)
+                        T_REF, TRANSISTOR_LIMIT, build_logic, logic_block, settling_deck, transistor_deck)
 from loop_fits import fits  # noqa: E402
 from loop_model import acquire, compare_relock, n_step, phase_step, relock_parameters  # noqa: E402
-from loop_runs import (analyse_settling, analyse_transistor, count_transistors, inside,  # noqa: E402
+from loop_runs import (analyse_settling, analyse_transistor, count_transistors, decided, inside,  # noqa: E402
                        n_step_cycles, started, stopped_nodes, usage)
 from spicerun import ROOT, SimulationError, corner, header, read_raw, report, run, run_all, workdir  # noqa: E402
 
@@ -58,7 +58,7 @@ def main():
     transistor_logic = logic_block(library, order, vdd, False, in_lock=True)
     run(head + transistor_deck(c, fit, transistor_logic, "snapshot.raw", 0), "snapshot")
     stopped = stopped_nodes(read_raw(folder / "snapshot.raw"))
-    whole_deck = head + transistor_deck(c, fit, transistor_logic, "whole.raw", 60e-9, stopped)
+    whole_deck = head + transistor_deck(c, fit, transistor_logic, "whole.raw", TRANSISTOR_LIMIT, stopped)
     with ThreadPoolExecutor(max_workers=1) as modeller:
         model_step = modeller.submit(n_step, binary, relock, calibration, folder)
         settle_log, step_log, whole_log = run_all([(settle_deck, "settle"), (step_deck, "n_step"),
@@ -74,6 +74,10 @@ def main():
                               T_REF / N_STEP_TO * 1e12, (T_REF / N - T_REF / N_STEP_TO) * 1e12)
     whole_data = inside(read_raw(folder / "whole.raw"))
     whole = analyse_transistor(whole_data, vdd, fit["period"], fit["prop"], fit["per_volt"])
+    script = decided(whole_log)
+    if script != (whole["errors"].size, whole["turns"]):
+        raise SimulationError(f"the transistor run's script counted {script[0]} decisions and {script[1]} changes, "
+                              f"the analysis {whole['errors'].size} and {whole['turns']}")
     model, step = phase_step(binary, c, fit, whole["errors"], whole["early"], folder)
 
     cpu, points = usage(whole_log)
@@ -113,6 +117,8 @@ def main():
         transistor_count_right=int(whole["counted"]),
         transistor_sign_right=int(whole["sign_right"]),
         transistor_response_ps=whole["response"] * 1e12,
+        transistor_cycles=whole["errors"].size,
+        transistor_turns=whole["turns"],
         fit_band=fit["band"],
         fit_legs=fit["legs"],
         fit_leg_step_ps=fit["per_leg"] * 1e12,

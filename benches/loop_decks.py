@@ -20,13 +20,23 @@ SETTLE_ERROR = 30e-12          # fb late at the first decision of the settling r
 TRANSISTOR_ERROR = 12e-12
 SETTLE_LIMIT = 0.4e-6          # the settling run gives up here, over twice its lock time at every corner
 LOCK_HOLD = 12 * T_REF         # lock must stay up this long
-N_STEP_TAIL = 8 * T_REF        # the N-step run goes on this long after the loop is back in tracking
+# The N-step run is read up to the cycle where the loop is back in tracking, 100 ps after its reference edge, and
+# prop_en rises some 40 ps after that edge, so the run stops a little after.
+N_STEP_TAIL = 0.5e-9
 N_STEP_TO = 13                 # the N step: N changes from N to N_STEP_TO on reference edge N_STEP_CYCLE
 N_STEP_CYCLE = 1
 N_STEP_CYCLES = 250            # the model's N step runs this many reference cycles
 N_STEP_LIMIT = 1.5e-6          # the settling run's N step gives up here
 TRANSISTOR_CYCLES = 13
-DECISION_TAIL = 1.6e-9         # a decision is read this long after its reference edge
+# The transistor run goes on past TRANSISTOR_CYCLES until its decision has changed LIMIT_TURNS times and
+# JITTER_CYCLES cycles have followed the first change, which at ff with its slow limit cycle took more than
+# thirteen cycles. The control script counts the decisions, so the stop needs no time guessed ahead.
+LIMIT_TURNS = 3
+JITTER_CYCLES = 4              # the shortest window for period jitter after the first flip
+TRANSISTOR_CAP = 24            # reference cycles at most
+TRANSISTOR_LIMIT = (TRANSISTOR_CAP + 3) * T_REF
+DECISION_READ = 1.0e-9         # bb_now is read this long after its reference edge
+DECISION_TAIL = 1.6e-9         # a decision is kept once the run has gone on this long after its reference edge
 # Every run keeps one step of at most 1 ps. A step of 0.5 ps moves the ring's period by 0.3 ps, which is a
 # frequency step of 3.6 ps a reference cycle for the loop, twice its proportional correction. At 1 ps the
 # periods of a free ring scatter by about 0.1 ps more than at 0.5 ps, which the jitter figure carries.
@@ -181,9 +191,10 @@ def control(vdd, t_stop, saves, mode, fit, lead, target, raw, start="uic", optio
     then run on.
 
     The feedback edge is placed from the fits, lead after the ring's first edge. The settling run ("settle")
-    stops once lock has held for LOCK_HOLD; the N-step run ("n_step") once the loop has left tracking after
-    the step and come back into the bang-bang window for N_STEP_TAIL; the transistor run ("transistor") after
-    TRANSISTOR_CYCLES decisions. Every stop tests for a time past its mark, which a step cannot jump over."""
+    stops once lock has held for LOCK_HOLD; the N-step run ("n_step") N_STEP_TAIL after the loop has left
+    tracking after the step and come back into the bang-bang window; the transistor run ("transistor") once
+    its decisions show the limit cycle (decided_cycles). Every stop tests for a time past its mark, which a
+    step cannot jump over."""
     half = vdd / 2
     period = fit["period_start"]
     lines = [
@@ -224,12 +235,49 @@ def control(vdd, t_stop, saves, mode, fit, lead, target, raw, start="uic", optio
                   "let now = time[length(time) - 1]", f"if now < {t_stop * 0.999:.4e}",
                   *[f"  {line}" for line in run_for(N_STEP_TAIL)], "end"]
     elif mode == "transistor":
-        lines += [f"let mark = feedback_edge + {(TRANSISTOR_CYCLES - 1) * T_REF + DECISION_TAIL:.4g}",
-                  "stop when time > $&mark", "resume"]
+        lines += decided_cycles(half, target)
     else:
         raise ValueError(f"unknown run {mode}")
     lines += [f"write {raw} {' '.join(saves)}", "rusage all", ".endc"]
     return "\n".join(lines)
+
+
+def decided_cycles(half, target):
+    """Control lines that stop at each decision of the transistor run, read it as the analysis does, and end the
+    run DECISION_TAIL after the decision that meets the limit cycle's count, or after TRANSISTOR_CAP.
+
+    The stops test for a time past their mark, so no time step can go over one."""
+    lines = [
+        f"let reference_edge = feedback_edge - {target:.6e}",
+        "let cycle = 0",
+        "let turns = 0",
+        "let flipped = -1",
+        "let last = -1",
+        f"while cycle lt {TRANSISTOR_CAP}",
+        f"  let mark = reference_edge + cycle * {T_REF:.4g} + {DECISION_READ:.4g}",
+        "  delete all",
+        "  stop when time > $&mark",
+        "  resume",
+        f"  let decided = v(bb_now)[length(time) - 1] gt {half:.4g}",
+        "  if last ge 0 and decided ne last",
+        "    let turns = turns + 1",
+        "    if flipped lt 0",
+        "      let flipped = cycle",
+        "    end",
+        "  end",
+        "  let last = decided",
+        "  let cycle = cycle + 1",
+        f"  if cycle ge {TRANSISTOR_CYCLES} and turns ge {LIMIT_TURNS} and cycle - 1 - flipped ge {JITTER_CYCLES}",
+        "    break",
+        "  end",
+        "end",
+        "echo decided $&cycle $&turns",
+        f"let mark = reference_edge + (cycle - 1) * {T_REF:.4g} + {DECISION_TAIL:.4g}",
+        "delete all",
+        "stop when time > $&mark",
+        "resume",
+    ]
+    return lines
 
 
 # the two decks
@@ -377,7 +425,8 @@ def transistor_deck(c, fit, logic_lines, raw, t_stop, stopped=None):
     deck = "\n".join(body) + "\n" + control(vdd, t_stop, saves, "transistor", fit, lead,
                                                fit["flip_error"] - TRANSISTOR_ERROR, raw, start="",
                                                options=TRANSISTOR_OPTIONS)
-    return deck.replace("v(fb)", "v(xana.fb)").replace("v(dco_out)", "v(xana.dco)")
+    return deck.replace("v(fb)", "v(xana.fb)").replace("v(dco_out)", "v(xana.dco)").replace("v(bb_now)",
+                                                                                          "v(xana.bb_now)")
 
 
 def leg_count(vdd):

@@ -85,7 +85,8 @@ def placed(binary, parameters, start_ps, name, folder):
 def phase_step(binary, c, fit, errors, early, folder):
     """The model from the same codes and the same first error relative to the flip point, over the same
     cycles. Returns the model's errors (fb minus reference) and the comparison."""
-    found = placed(binary, model_parameters(c, fit), (errors[0] - fit["flip_error"]) * 1e12, "model_step", folder)
+    parameters = {**model_parameters(c, fit), "cycles": len(errors)}
+    found = placed(binary, parameters, (errors[0] - fit["flip_error"]) * 1e12, "model_step", folder)
     model, model_early = [], []
     for _, _, value, decision in (line for line in found if line[0] == "error"):
         error = float(value)

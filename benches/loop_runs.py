@@ -6,11 +6,11 @@ import numpy as np
 
 import periodjitter
 import transistors
-from loop_decks import BRIDGE_EDGE, DECISION_TAIL, LOCK_HOLD, N, POWER_ON, T_REF, TRANSISTOR_CYCLES, held_values
+from loop_decks import (BRIDGE_EDGE, DECISION_READ, DECISION_TAIL, JITTER_CYCLES, LOCK_HOLD, N, POWER_ON, T_REF,
+                        TRANSISTOR_CYCLES, held_values)
 from spicerun import SimulationError, crossings, sample
 
 CLEAR = 4e-12                  # an error this far from the lock point is outside the limit cycle
-JITTER_CYCLES = 4              # the shortest window for period jitter: the longest limit cycle seen, at ff
 
 JOHNSON = {(0, 0, 0, 0): 0, (1, 0, 0, 0): 1, (1, 1, 0, 0): 2, (1, 1, 1, 0): 3,
            (1, 1, 1, 1): 4, (0, 1, 1, 1): 5, (0, 0, 1, 1): 6, (0, 0, 0, 1): 7}
@@ -46,7 +46,7 @@ def decisions(data, vdd):
     kept = np.array(kept)
     if kept.size < 3:
         raise SimulationError("fewer than three decisions with a feedback edge nearby")
-    early = sample(t, data["bb_now"], kept + 1.0e-9) > vdd / 2
+    early = sample(t, data["bb_now"], kept + DECISION_READ) > vdd / 2
     return kept, np.array(errors), early
 
 
@@ -161,11 +161,11 @@ def analyse_transistor(data, vdd, period, prop, per_volt):
     per_cycle, steps = count_check(data, edges, vdd, period)
     counted = bool(per_cycle.size >= TRANSISTOR_CYCLES - 1 and np.all(per_cycle == N)
                    and steps.size >= TRANSISTOR_CYCLES - 2 and np.all(steps == N))
-    change, drift = vdco_drift(data, edges, period, per_volt)
+    change, drift = vdco_drift(data, edges[:TRANSISTOR_CYCLES], period, per_volt)
 
-    # Static error, jitter and power are read from the first flip on, over at least one whole limit cycle
-    # (four reference cycles at ff). Without a limit cycle there is no lock point, so no static error or
-    # jitter, and power is read over the last JITTER_CYCLES.
+    # vdco's drift is read over the first TRANSISTOR_CYCLES, as in a run that stops there. Static error,
+    # jitter and power are read from the first flip to the end of the run. Without a limit cycle there is no
+    # lock point, so no static error or jitter, and power is read over the last JITTER_CYCLES.
     judged = judge(errors, early, prop)
     t = data["time"]
     start = edges[-1] - JITTER_CYCLES * T_REF
@@ -208,6 +208,14 @@ def usage(log):
     if not found or not points:
         raise SimulationError("ngspice printed no run statistics")
     return float(found[1]), int(points[1])
+
+
+def decided(log):
+    """Decisions and changes of decision that the transistor run's control script counted before it stopped."""
+    found = re.search(r"^decided\s+(\S+)\s+(\S+)", log, re.M)
+    if not found:
+        raise SimulationError("the transistor run printed no count of its decisions")
+    return int(float(found[1])), int(float(found[2]))
 
 
 def n_step_cycles(data, vdd, settle_started):

@@ -379,3 +379,52 @@ def test_a_loop_that_never_leaves_tracking_fails():
     rows = [(k, 333.0, 6, 62, 1) for k in range(40)]
     with pytest.raises(SimulationError):
         loop_model.compare_relock(rows, rows, 1, TARGET, CHANGE)
+
+
+# The transistor run's stop, on a stand-in deck whose decision follows a set pattern
+
+def decision_deck(pattern, raw):
+    """Sources for the nets that the control script waits on, and bb_now switching 100 ps after each reference
+    edge to the next decision of pattern."""
+    fit = {"period_start": 333e-12, "refbuf_delay": 20e-12}
+    target, lead = -13e-12, 4e-9
+    first_reference = 1.205e-9 + lead - target
+    points = ["0 0"]
+    for k, decision in enumerate(pattern):
+        when = first_reference + k * loop_decks.T_REF + 0.1e-9
+        points += [f"{when:.6e} {points[-1].split()[1]}", f"{when + 10e-12:.6e} {VDD * decision}"]
+    saves = ["clk_ref", "bb_now", "refsrc", "l_dco_en", "dco_out"]
+    return "\n".join([
+        "* decisions",
+        f"Ven l_dco_en 0 pwl(0 0 1n 0 1.02n {VDD})",
+        "Vdco dco_out 0 pulse(0 0.6 1.2n 10p 10p 150p 333p)",
+        f"Vbb bb_now 0 pwl({' '.join(points)})",
+        loop_decks.reference(VDD),
+        "Rbuffer refpad clk_ref 1k",
+        "Cbuffer clk_ref 0 1f",
+        loop_decks.control(VDD, loop_decks.TRANSISTOR_LIMIT, saves, "transistor", fit, lead, target, raw,
+                           options=".options reltol=1e-3"),
+    ])
+
+
+@pytest.mark.parametrize("pattern, cycles, turns", [
+    ("1" * 9 + "00000111001111111111", 18, 3),     # a late flip and a slow limit cycle run past thirteen cycles
+    ("1" * 9 + "0" + "1" * 20, loop_decks.TRANSISTOR_CAP, 2),
+    ("1101010101010101", loop_decks.TRANSISTOR_CYCLES, 11),
+    ("1" * 11 + "01010101", 16, 5),                # four cycles must follow the first flip
+])
+def test_the_transistor_run_stops_on_its_count_of_decisions(tmp_path, pattern, cycles, turns):
+    log = spicerun.run(decision_deck([int(x) for x in pattern], tmp_path / "decisions.raw"), "decisions", tmp_path)
+    assert loop_runs.decided(log) == (cycles, turns)
+    data = spicerun.read_raw(tmp_path / "decisions.raw")
+    t = data["time"]
+    edges = spicerun.crossings(t, data["clk_ref"], VDD / 2)
+    edges = edges[edges + loop_decks.DECISION_TAIL - 0.1e-9 < t[-1]]
+    early = spicerun.sample(t, data["bb_now"], edges + loop_decks.DECISION_READ) > VDD / 2
+    assert "".join(str(int(x)) for x in early) == pattern[:cycles]
+    assert np.count_nonzero(early[1:] != early[:-1]) == turns
+
+
+def test_a_run_without_its_count_of_decisions_fails():
+    with pytest.raises(SimulationError, match="no count"):
+        loop_runs.decided("placed 1 2 3 4\n")
