@@ -243,22 +243,31 @@ def control(vdd, t_stop, saves, mode, fit, lead, target, raw, start="uic", optio
 
 
 def decided_cycles(half, target):
-    """Control lines that stop at each decision of the transistor run, read it as the analysis does, and end the
-    run DECISION_TAIL after the decision that meets the limit cycle's count, or after TRANSISTOR_CAP.
+    """Control lines that run the transistor run to its first TRANSISTOR_CYCLES decisions, then read each
+    decision as the analysis does and run on a cycle at a time until the limit cycle's count is met, or to
+    TRANSISTOR_CAP.
 
-    The stops test for a time past their mark, so no time step can go over one."""
-    lines = [
+    Every stop puts a time point on its mark and moves the run's later steps by a little, so the first
+    TRANSISTOR_CYCLES take one stop as before and are read only once it has passed."""
+    return [
+        f"let mark = feedback_edge + {(TRANSISTOR_CYCLES - 1) * T_REF + DECISION_TAIL:.4g}",
+        "stop when time > $&mark",
+        "resume",
         f"let reference_edge = feedback_edge - {target:.6e}",
         "let cycle = 0",
         "let turns = 0",
         "let flipped = -1",
         "let last = -1",
         f"while cycle lt {TRANSISTOR_CAP}",
-        f"  let mark = reference_edge + cycle * {T_REF:.4g} + {DECISION_READ:.4g}",
-        "  delete all",
-        "  stop when time > $&mark",
-        "  resume",
-        f"  let decided = v(bb_now)[length(time) - 1] gt {half:.4g}",
+        f"  let mark = feedback_edge + cycle * {T_REF:.4g} + {DECISION_TAIL:.4g}",
+        "  if mark gt time[length(time) - 1]",
+        "    delete all",
+        "    stop when time > $&mark",
+        "    resume",
+        "  end",
+        f"  let read = reference_edge + cycle * {T_REF:.4g} + {DECISION_READ:.4g}",
+        "  meas tran decision find v(bb_now) at=$&read",
+        f"  let decided = decision gt {half:.4g}",
         "  if last ge 0 and decided ne last",
         "    let turns = turns + 1",
         "    if flipped lt 0",
@@ -272,12 +281,7 @@ def decided_cycles(half, target):
         "  end",
         "end",
         "echo decided $&cycle $&turns",
-        f"let mark = reference_edge + (cycle - 1) * {T_REF:.4g} + {DECISION_TAIL:.4g}",
-        "delete all",
-        "stop when time > $&mark",
-        "resume",
     ]
-    return lines
 
 
 # the two decks

@@ -1,5 +1,6 @@
 """Measurements of the loop bench against signals with known answers."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -416,6 +417,8 @@ def decision_deck(pattern, raw):
 def test_the_transistor_run_stops_on_its_count_of_decisions(tmp_path, pattern, cycles, turns):
     log = spicerun.run(decision_deck([int(x) for x in pattern], tmp_path / "decisions.raw"), "decisions", tmp_path)
     assert loop_runs.decided(log) == (cycles, turns)
+    # the first TRANSISTOR_CYCLES take one stop, as a run that stopped there did
+    assert len(re.findall(r"condition met: stop\s+when time >", log)) == 1 + cycles - loop_decks.TRANSISTOR_CYCLES
     data = spicerun.read_raw(tmp_path / "decisions.raw")
     t = data["time"]
     edges = spicerun.crossings(t, data["clk_ref"], VDD / 2)
