@@ -307,7 +307,7 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 
 | Bench | What it runs | Rows | CPU a corner (development runs on a loaded machine) |
 |---|---|---|---|
-| dco | LDO and DCO: a probe of the corner's own ring at its own wire load sizes every window. Four 0.5 ps transients then run band 0 through every code of the bottom octet and every eighth code above it, and the band of 3.0 GHz through every code of the bottom and the top octet, with the fine code spread over the stages as the logic spreads it. Beside them four 1 ps transients launch each of bands 1 to 31 from a stopped ring at fine 0 and move it to fine 120 on its own edges. Every run measures one cycle a code, from the LDO's state at its load. The fast bands skip one cycle after a launch or a change, which runs short or overshoots. fine_step_min and fine_step_max are the smallest and largest change of one code, where each code moves the first or the last leg of one stage. The period against vdco, which no row reads, runs only by `make dco-slope` | range_low, range_high, band_overlap (least of all 31 boundaries), fine_step_min, fine_step_max, fine_monotonic | 46 to 53 CPU min a corner in development runs of 2026-12-24 with eight or more runs on the machine, where the sweeps of before took 36 to 45; see the status for the last rehearsal |
+| dco | LDO and DCO: a probe of the corner's own ring at its own wire load sizes every window. Two 0.5 ps transients then run band 0 through every code of the bottom octet and every eighth code above it, and the band of 3.0 GHz through every code of the bottom and the top octet, with the fine code spread over the stages as the logic spreads it. Beside them a 1 ps transient for each of bands 1 to 31 launches the stopped ring at fine 0 and moves it to fine 120 on its own edges. Every run starts from the LDO's state at its band's load, measures one cycle a code and stops at its last measured edge. The fast bands skip one cycle after a launch or a change, which runs short or overshoots. fine_step_min and fine_step_max are the smallest and largest change of one code, where each code moves the first or the last leg of one stage. The period against vdco, which no row reads, runs only by `make dco-slope` | range_low, range_high, band_overlap (least of all 31 boundaries), fine_step_min, fine_step_max, fine_monotonic | 46 to 53 CPU min a corner in development runs of 2026-12-24 with eight or more runs on the machine, where the sweeps of before took 36 to 45; see the status for the last rehearsal |
 | ldo | LDO alone over 0.05 to 1 mA: dropout and vdco's error at the rail trough by DC sweep, PSRR and loop gain by AC with the loop broken at the sensing gates, the capacitance on vdco by AC with the regulator disabled, and start-up and the rail's peak current at enable by transient | ldo_dropout, ldo_psrr, ldo_start, ldo_phase_margin, ldo_vdco_error, ldo_cout, ldo_inrush | 1 min |
 | jitter | LDO and DCO at the 3.0 GHz codes: charge kicks on every node group of the loop and the conducting mux path (single, undone and double kicks at the same moment on both edges for the linearity check, the slower edge's charge scaled by its width), the kicks split by node group over three runs side by side, crossings fitted on the loop's own nodes, the proportional leg's step from its own 0.5 ps run read over whole periods, two short runs at vdco ± 5 mV for kv, `.noise` of the ring at its bias points with each pass gate weighted by the difference of its nodes' sensitivities, the LDO's and the reference path's noise, then the model's loop with each source alone and together, read 2048 reference cycles after lock over a window whose mean phase must hold still | integrated_jitter | 28.7, 18.9 and 27.8 CPU min at tt, ss and ff, with chains of 14.9, 9.8 and 13.9 min (development runs of 2026-12-25, beside other benches); tt and ff run the ring at a 0.5 ps step |
 | ripple | LDO on the rippled rail powering the DCO at its 3.0 GHz codes, with codes from kit cells on the same rail. The codes are searched with the rail at the sine's crest. The run starts settled, as the loop bench's does: the stopped domain held from a short snapshot, the LDO at its own state at the load the search measured, and a boot load that stands in for the ring until dco_en rises. Then one prescaler pattern (8 periods) of quiet run and a half ripple period with a fitted 10 MHz sine, whose fit residual is added to the figure | ripple_jitter, ripple_jitter_stretch | CPU a corner in `doc/runs.md` (26.5 to 31.8 CPU min in development runs of 2026-12-23 on a loaded machine) |
@@ -316,10 +316,10 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 | detector | refbuf, sense amp and retime over 100 fixed mismatch seeds, flip point by bisection to 0.1 ps | detector_offset | 2 min |
 | halt | LDO and DCO with outgate, lvlshift and outbuf. A characterization run starts with the gate powered up open and reads the domain's current, and the sequence starts the LDO where it holds that load: halt, the shortest halt (dco_en low one reference period) with a band change, wake at the 3.5 GHz codes with the gate open for one reference period, and a second halt. A long halt then starts from the whole domain's operating point with the ring stopped and the LDO at its own state at the halted load it measures, wakes at the same codes for one reference period on transistors, and replays the domain's current into the LDO alone for the recovery of vdco | halt_stopped_low, halt_min_period (shortest of both cases), halt_open_start_ack, halt_open_start_pulses | CPU a corner in `doc/runs.md` (6.4 to 7.5 CPU min in development runs of 2026-12-23) |
 | model | DCO and LDO fits on transistors (the ring's period and charge per period, the LDO's start, its rejection at the ring's load, its load regulation and its recovery at a step of the load), then the real-number model around the RTL: lock at every N, all 42 N changes, halt and wake with the ring's current moving vdco, with and without the rail sine, and the locked output's phase under the sine over 2 µs | lock_time, relock_time, wake_time, model_min_period and their forms with the sine | 1.9 to 2.7 CPU min a corner |
-| loop | light fits, four settled runs of the whole domain at the preset's two legs with the proportional leg off and on, each read over one whole divider cycle, beside the flip search, then the settling run, the N-step run and the thirteen-cycle transistor run side by side, and the model on the same phase step and N step | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power, model_phase_step, model_n_step, loop_start_drift, model_phase_step_flip, model_phase_step_mean | 55 to 58 CPU min a corner in run E (fits 10 to 11 min of wall time, the transistor run 25 min of CPU over 54.5 ns of 1486 devices, the N-step run 13 min, the settling run 7 to 10 min), about twice that on CI's build |
+| loop | light fits, four settled runs of the whole domain at the preset's two legs with the proportional leg off and on, each read over one whole divider cycle, beside the flip search, then the settling run, the N-step run and the transistor run side by side. The transistor run takes thirteen reference cycles and runs on a cycle at a time, to 24 at most, until its decision has changed three times with four cycles after the first change, and the model on the same phase step and N step | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power, model_phase_step, model_n_step, loop_start_drift, model_phase_step_flip, model_phase_step_mean | 55 to 58 CPU min a corner in run E (fits 10 to 11 min of wall time, the transistor run 25 min of CPU over 54.5 ns of 1486 devices, the N-step run 13 min, the settling run 7 to 10 min), about twice that on CI's build |
 | logic | self-checking Verilator bench around the model, 24 scenarios | logic_failures, logic_cases | 13 s, once |
 | reset | Icarus power-up test with every flop unknown | reset_unknowns | seconds, once |
-| flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate, on every core of the machine | flow_violations, flow_setup_slack, flow_hold_slack | 18 to 20 min wall and about 37 CPU min on 4 cores with the machine loaded (2026-12-21), 8 min of it detailed routing; once |
+| flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate, on every core of the machine | flow_violations, flow_setup_slack, flow_hold_slack | about 9 min of wall time and 21 to 23 CPU min on every core, with other runs on the machine (flow bench, 2026-12-25, commit 6952235), two thirds of it detailed routing; once |
 
 The whole loop would take well over 30 minutes a corner to settle on transistors, so the loop bench makes the two
 runs the specification allows in its place, and a third for the N step. The code is split by what it does:

@@ -383,3 +383,27 @@ Run P is the loop bench alone at ff, `signoff sim signoff/amadco.toml loop --cor
 N-step runs back at 1 ps every loop row at ff was met except period_jitter, which had no value as in rehearsal M: the
 settling run locked at 288.0 ns, static phase error -0.08 ps, model_phase_step 10.3 %, model_n_step 1.05 %, and the
 transistor run's errors and decisions equal rehearsal M's, one change of decision after the first flip at the tenth.
+
+## Development runs of 2026-12-25, afternoon
+
+Single benches with `signoff sim signoff/amadco.toml BENCH --corner C`, up to four side by side on the 8 cores
+(schematic):
+
+- dco, a transient a band and one sweep run a band (commit e030ad6): every row met at every corner, with no
+  figure moved by more than 0.24 % of overlap, 0.001 ps of fine step or 0.0004 GHz of range against rehearsal N.
+  fine_step_max 0.381, 0.409 and 0.303 ps, fine_step_min 0.157, 0.167 and 0.121 ps, band_overlap 51.7, 46.5 and
+  50.7 % at tt, ss and ff. The bench fell from 69.8, 82.3 and 60.6 to 57.6, 67.5 and 50.2 M transistor-ps, and took
+  29.7, 30.1 and 25.8 CPU minutes (the bench of commit aad85bd took 30.7 at tt beside it).
+- flow, sleeping OpenMP threads, a core at 50 % and signals up to M5 (commit 6952235): 2045 CPU s and 16:17 of wall
+  time before, 1363 CPU s and 8:49 after, no violation, setup slack 0.132 and 0.127 ns, hold slack 0.0195 and
+  0.0195 ns. With the planted fault loop_filter_bb_late applied to a copy the setup slack read -0.142 ns.
+- loop at ff (commit 62585ee, the transistor run stopped at each decision): every loop row met, period_jitter
+  0.648 ps, model_phase_step 12.1 %; the stops added time points and moved the run from its first cycles. The
+  transistor deck of commit a317e5c, which reads its first thirteen decisions after one stop, was then run alone from
+  the same fits and snapshot: its first thirteen cycles equal run P's, and it ran 18 cycles with three changes of
+  decision, period_jitter 0.761 ps, static phase error -0.27 ps, model_phase_step 10.35 %, 2972 CPU s over 74.5 ns.
+  The N-step run, which now stops 0.5 ns after the loop is back in tracking, ran 325.6 ns against 357.6 ns with the
+  same figures (model_n_step 1.045 %).
+- jitter at tt, ss and ff with the proportional-step and load runs folded into others: 4 to 8 % fewer
+  transistor-picoseconds, integrated_jitter 2.109, 2.156 and 1.544 ps against 2.053, 2.093 and 1.531 ps. Not taken
+  (design failures, CI time).
