@@ -27,66 +27,66 @@ its figures; the runs are listed below the table.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|
-| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | N |
-| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | P, N |
-| static_phase_error | ≥ -15 ps and ≤ 15 ps | -1.509 | -1.928 | -0.07931 | loop | schematic | P, N |
-| period_jitter | ≤ 5 ps | 0.8326 | 0.6307 |  | loop | schematic | N |
-| analog_power | ≤ 12 mW | 0.9231 |  |  | loop | schematic | N |
-| model_phase_step | ≤ 20 % | 11.47 | 5.89 | 10.35 | loop | model against schematic | P, N |
-| model_n_step | ≤ 20 % | 1.45 | 2.044 | 1.045 | loop | model against schematic | P, N |
-| ripple_jitter | ≤ 3 ps | 0.2368 | 0.9234 | 0.3915 | ripple | schematic | N |
-| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.2368 | 0.9234 | 0.3915 | ripple | schematic | N |
-| range_low | ≤ 2 GHz | 1.467 | 1.22 | 1.747 | dco | schematic | N |
-| range_high | ≥ 3.5 GHz | 4.521 | 3.855 | 5.321 | dco | schematic | N |
-| band_overlap | ≥ 25 % | 51.75 | 46.24 | 50.73 | dco | schematic | N |
-| fine_step_min | ≥ 0.1 ps | 0.1571 | 0.1665 | 0.1206 | dco | schematic | N |
-| fine_step_max | ≤ 0.5 ps | 0.3826 | 0.4083 | 0.3017 | dco | schematic | N |
-| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | N |
-| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | N |
-| halt_min_period | ≥ 271 ps | 286.6 | 284.7 | 288 | halt | schematic | N |
-| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | N |
-| lock_time | ≤ 2 us | 1.536 | 1.639 | 1.503 | model | model on schematic fits | N |
-| relock_time | ≤ 1 us | 0.6437 | 0.6845 | 0.7791 | model | model on schematic fits | N |
-| wake_time | ≤ 100 ns, stretch | 79.48 | 79.96 | 79.91 | model | model on schematic fits | N |
-| model_min_period | ≥ 271 ps | 284.7 | 284.8 | 285 | model | model on schematic fits | N |
-| lock_ripple | ≤ 2 us | 1.536 | 1.655 | 1.502 | model | model on schematic fits | N |
-| relock_ripple | ≤ 1 us | 0.644 | 0.8332 | 0.7762 | model | model on schematic fits | N |
-| wake_ripple | ≤ 100 ns, stretch | 80 | 79.39 | 78.83 | model | model on schematic fits | N |
-| model_min_period_ripple | ≥ 271 ps | 284.7 | 284.9 | 285 | model | model on schematic fits | N |
-| integrated_jitter | ≤ 5 ps | 2.053 | 2.093 | 1.531 | jitter | estimate and model | N |
-| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | N |
-| logic_cases | ≥ 7 | 24 |  |  | logic | RTL around the model | N |
-| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | N |
-| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | N |
-| flow_setup_slack | ≥ 0 ns | 0.132 |  |  | flow | RTL through the stock flow | N |
-| flow_hold_slack | ≥ 0 ns | 0.01952 |  |  | flow | RTL through the stock flow | N |
-| loop_start_drift | ≤ 10 % | 0.3205 | 0.07773 | 0.1254 | loop | schematic | P, N |
-| model_phase_step_flip | ≤ 1 cycles | 1 | 0 | 0 | loop | model against schematic | P, N |
-| model_phase_step_mean | ≤ 1 | 0.1516 | 0.3171 | 0.4742 | loop | model against schematic | P, N |
-| ldo_dropout | ≤ 20 mV | 2.313 | 8.283 | 1.192 | ldo | schematic | N |
-| ldo_psrr | ≥ 21 dB | 46.72 | 27.38 | 54.41 | ldo | schematic | N |
-| ldo_start | ≤ 100 ns | 51.12 | 71.43 | 34.9 | ldo | schematic | N |
-| ldo_phase_margin | ≥ 45 deg | 94.16 | 96.01 | 95.66 | ldo | schematic | N |
-| ldo_vdco_error | ≤ 5 mV | 3.459 | 6.57 | 3.581 | ldo | schematic | N |
-| ldo_cout | ≤ 3000 pF | 3000 | 3600 | 2400 | ldo | schematic | N |
-| ldo_inrush | ≤ 20 mA | 109 | 57.88 | 189.7 | ldo | schematic | N |
-| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | N |
-| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | N |
-| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | N |
-| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | N |
-| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | N |
-| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | N |
-| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | N |
-| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | N |
-| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | N |
+| lock_typical | ≥ 1 | 1 |  |  | loop | schematic | Q |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic | Q |
+| static_phase_error | ≥ -15 ps and ≤ 15 ps | -1.509 | -1.928 | -0.2701 | loop | schematic | Q |
+| period_jitter | ≤ 5 ps | 0.8326 | 0.6307 | 0.7612 | loop | schematic | Q |
+| analog_power | ≤ 12 mW | 0.9231 |  |  | loop | schematic | Q |
+| model_phase_step | ≤ 20 % | 11.47 | 5.89 | 10.35 | loop | model against schematic | Q |
+| model_n_step | ≤ 20 % | 1.45 | 2.044 | 1.045 | loop | model against schematic | Q |
+| ripple_jitter | ≤ 3 ps | 0.2368 | 0.9234 | 0.3915 | ripple | schematic | Q |
+| ripple_jitter_stretch | ≤ 1.5 ps, stretch | 0.2368 | 0.9234 | 0.3915 | ripple | schematic | Q |
+| range_low | ≤ 2 GHz | 1.467 | 1.22 | 1.747 | dco | schematic | Q |
+| range_high | ≥ 3.5 GHz | 4.521 | 3.855 | 5.321 | dco | schematic | Q |
+| band_overlap | ≥ 25 % | 51.71 | 46.48 | 50.68 | dco | schematic | Q |
+| fine_step_min | ≥ 0.1 ps | 0.1571 | 0.1665 | 0.1206 | dco | schematic | Q |
+| fine_step_max | ≤ 0.5 ps | 0.3809 | 0.4088 | 0.3027 | dco | schematic | Q |
+| fine_monotonic | ≤ 0 | 0 | 0 | 0 | dco | schematic | Q |
+| halt_stopped_low | ≥ 1 | 1 | 1 | 1 | halt | schematic | Q |
+| halt_min_period | ≥ 271 ps | 286.6 | 284.7 | 288 | halt | schematic | Q |
+| detector_offset | ≤ 8 ps | 1.289 | 1.756 | 0.9341 | detector | schematic | Q |
+| lock_time | ≤ 2 us | 1.536 | 1.639 | 1.503 | model | model on schematic fits | Q |
+| relock_time | ≤ 1 us | 0.6437 | 0.6845 | 0.7791 | model | model on schematic fits | Q |
+| wake_time | ≤ 100 ns, stretch | 79.48 | 79.96 | 79.91 | model | model on schematic fits | Q |
+| model_min_period | ≥ 271 ps | 284.7 | 284.8 | 285 | model | model on schematic fits | Q |
+| lock_ripple | ≤ 2 us | 1.536 | 1.655 | 1.502 | model | model on schematic fits | Q |
+| relock_ripple | ≤ 1 us | 0.644 | 0.8332 | 0.7762 | model | model on schematic fits | Q |
+| wake_ripple | ≤ 100 ns, stretch | 80 | 79.39 | 78.83 | model | model on schematic fits | Q |
+| model_min_period_ripple | ≥ 271 ps | 284.7 | 284.9 | 285 | model | model on schematic fits | Q |
+| integrated_jitter | ≤ 5 ps | 2.053 | 2.093 | 1.531 | jitter | estimate and model | Q |
+| logic_failures | ≤ 0 | 0 |  |  | logic | RTL around the model | Q |
+| logic_cases | ≥ 7 | 24 |  |  | logic | RTL around the model | Q |
+| reset_unknowns | ≤ 0 | 0 |  |  | reset | RTL (Icarus) | Q |
+| flow_violations | ≤ 0 | 0 |  |  | flow | RTL through the stock flow | Q |
+| flow_setup_slack | ≥ 0 ns | 0.1274 |  |  | flow | RTL through the stock flow | Q |
+| flow_hold_slack | ≥ 0 ns | 0.01955 |  |  | flow | RTL through the stock flow | Q |
+| loop_start_drift | ≤ 10 % | 0.3205 | 0.07773 | 0.1254 | loop | schematic | Q |
+| model_phase_step_flip | ≤ 1 cycles | 1 | 0 | 0 | loop | model against schematic | Q |
+| model_phase_step_mean | ≤ 1 | 0.1516 | 0.3171 | 0.02951 | loop | model against schematic | Q |
+| ldo_dropout | ≤ 20 mV | 2.313 | 8.283 | 1.192 | ldo | schematic | Q |
+| ldo_psrr | ≥ 21 dB | 46.72 | 27.38 | 54.41 | ldo | schematic | Q |
+| ldo_start | ≤ 100 ns | 51.12 | 71.43 | 34.9 | ldo | schematic | Q |
+| ldo_phase_margin | ≥ 45 deg | 94.16 | 96.01 | 95.66 | ldo | schematic | Q |
+| ldo_vdco_error | ≤ 5 mV | 3.459 | 6.57 | 3.581 | ldo | schematic | Q |
+| ldo_cout | ≤ 3000 pF | 3000 | 3600 | 2400 | ldo | schematic | Q |
+| ldo_inrush | ≤ 20 mA | 109 | 57.88 | 189.7 | ldo | schematic | Q |
+| prescaler_fmax | ≥ 8 GHz | 10 | 10 | 10 | counters | schematic | Q |
+| prescaler_recovers | ≥ 1 | 1 | 1 | 1 | counters | schematic | Q |
+| divider_ratios | ≤ 0 | 0 | 0 | 0 | counters | schematic | Q |
+| divider_restart_late | ≤ 0 cycles | 0 | 0 | 0 | counters | schematic | Q |
+| divider_restart_early | ≥ 0 cycles | 0 | 0 | 0 | counters | schematic | Q |
+| halt_open_start_ack | ≥ 1 | 1 | 1 | 1 | halt | schematic | Q |
+| halt_open_start_pulses | ≤ 0 | 0 | 0 | 0 | halt | schematic | Q |
+| capture_phases | ≤ 0 | 0 | 0 | 0 | counters | schematic | Q |
+| counters_n_step | ≤ 0 | 0 | 0 | 0 | counters_n_step | schematic | Q |
 
-(N) a rehearsal of CI, `bash .ci/run` under `/usr/bin/time` in a clean clone of commit c144926 with an empty HOME and only the shared folder beside it, from 04:48 UTC on 2026-12-25 on an otherwise idle machine, which ran `make test`, `make build` and the spec check of `signoff run signoff/amadco.toml` and was stopped before its fault runs. Every row met or missed as listed except at ff in the loop bench, whose settling run, at a 1.5 ps step in that commit, stopped on a time step too small. Its benches are those of commit 753def5 but for that step and the flow's core count. The loop rows at tt and ss come from settling and N-step runs at 1.5 ps; rehearsal M (commit aae12d6, 2026-12-24) ran the same decks at 1 ps, as commit 753def5 does, with the same transistor runs, lock at every corner and model_n_step 1.45 % at tt. (P) the loop bench alone at ff, `signoff sim signoff/amadco.toml loop --corner ff` in a clean clone of commit 753def5 on 2026-12-25; its rows replace run N's at ff. A blank cell is a corner where the row does not apply or where no run gave a value.
+(Q) a rehearsal of CI, `bash .ci/run` under `/usr/bin/time` in a clean clone of commit efb2cce with an empty HOME and only the shared folder beside it, from 12:01 UTC on 2026-12-25 on an otherwise idle machine: `make test`, `make build`, the spec check of `signoff run signoff/amadco.toml` (4925 s) and its four fault runs (460 s, every fault caught), 1 h 31 min 26 s of wall time in all and SIGNOFF OPEN, with every row met but the three regulator rows on the pending list. Commits after efb2cce change documents and the wording of the datasheet generator only.
 <!-- results end -->
 
 ## Status
 
 On the schematic, the loop locks at tt, ss and ff, and every row of the specification is met at every corner except
-period_jitter at ff, which has no value (below), and three rows of the regulator: ldo_inrush at every corner (58 to 190 mA against 20 mA, for want of a soft start), and
+three rows of the regulator: ldo_inrush at every corner (58 to 190 mA against 20 mA, for want of a soft start), and
 ldo_vdco_error (6.6 mV against 5 mV) and ldo_cout (3,600 pF against 3,000 pF) at ss. The regulator's second cut is
 the open work: a third redesign met five of its rows but not the start and the enable current, and is kept apart in
 `doc/alternatives/`. Beside the rows, `signoff/pending` lists what is not built yet (the crossings on the present
@@ -100,14 +100,16 @@ there.
 
 The fine stages carry a held twin of the proportional leg on stages 1 to 6 and a 36 nm third input, and the dco
 bench measures every single code of the fine code's bottom and top octets: the largest fine step at ss fell from
-0.538 ps (dco bench, ss, 2026-12-24, the netlists of commit 30ea538) to 0.408 ps (rehearsal N). That ring keeps every row but one where it held: the loop's transistor run at ff
-ends before its limit cycle shows, so period_jitter has no value there (`signoff/pending`). Relock after an N
+0.538 ps (dco bench, ss, 2026-12-24, the netlists of commit 30ea538) to 0.409 ps (rehearsal Q), and every row that
+held before still holds. At ff the loop's transistor run pulls in slowly and flips late, so it runs on past its
+thirteen reference cycles until its decision has changed three times (18 cycles in rehearsal Q). Relock after an N
 change lands within 0.78 µs with the calibration taken at the present temperature.
 
-CI does not yet fit its 120 minutes with margin. In rehearsal N (commit c144926, 2026-12-25, `/usr/bin/time` on a
-clean clone) the benches took 717 CPU minutes of ngspice, the last of them ended 94 minutes into the spec check, and
-the spec check took 6606 s in all because the flow, started last, routed on one core; that and the loop bench's
-stop at ff are mended in commit 753def5, whose whole CI has not been rehearsed (pending ci_time).
+CI took 1 h 31 min 26 s in rehearsal Q (commit efb2cce, 2026-12-25, `/usr/bin/time` on a clean clone with an empty
+HOME): 639 CPU minutes, of which ngspice took 583, a spec check of 4925 s and fault runs of 460 s. The spec check
+ends with the loop bench at ff, whose fits and 18-cycle transistor run took 82 minutes of wall time. The loop, dco
+and jitter benches are still over the plan's CPU table, so a slower machine would bring CI near its 120 minutes
+(pending ci_time).
 Runs, rehearsals and each bench's CPU are recorded in `doc/runs.md`.
 
 ### The rail sine at the output
@@ -307,16 +309,16 @@ Benches are in `benches/`, named as the rows name them, and run through `signoff
 
 | Bench | What it runs | Rows | CPU a corner (development runs on a loaded machine) |
 |---|---|---|---|
-| dco | LDO and DCO: a probe of the corner's own ring at its own wire load sizes every window. Two 0.5 ps transients then run band 0 through every code of the bottom octet and every eighth code above it, and the band of 3.0 GHz through every code of the bottom and the top octet, with the fine code spread over the stages as the logic spreads it. Beside them a 1 ps transient for each of bands 1 to 31 launches the stopped ring at fine 0 and moves it to fine 120 on its own edges. Every run starts from the LDO's state at its band's load, measures one cycle a code and stops at its last measured edge. The fast bands skip one cycle after a launch or a change, which runs short or overshoots. fine_step_min and fine_step_max are the smallest and largest change of one code, where each code moves the first or the last leg of one stage. The period against vdco, which no row reads, runs only by `make dco-slope` | range_low, range_high, band_overlap (least of all 31 boundaries), fine_step_min, fine_step_max, fine_monotonic | 46 to 53 CPU min a corner in development runs of 2026-12-24 with eight or more runs on the machine, where the sweeps of before took 36 to 45; see the status for the last rehearsal |
+| dco | LDO and DCO: a probe of the corner's own ring at its own wire load sizes every window. Two 0.5 ps transients then run band 0 through every code of the bottom octet and every eighth code above it, and the band of 3.0 GHz through every code of the bottom and the top octet, with the fine code spread over the stages as the logic spreads it. Beside them a 1 ps transient for each of bands 1 to 31 launches the stopped ring at fine 0 and moves it to fine 120 on its own edges. Every run starts from the LDO's state at its band's load, measures one cycle a code and stops at its last measured edge. The fast bands skip one cycle after a launch or a change, which runs short or overshoots. fine_step_min and fine_step_max are the smallest and largest change of one code, where each code moves the first or the last leg of one stage. The period against vdco, which no row reads, runs only by `make dco-slope` | range_low, range_high, band_overlap (least of all 31 boundaries), fine_step_min, fine_step_max, fine_monotonic | 27.1, 28.7 and 26.9 CPU min at tt, ss and ff in rehearsal Q (57.6, 67.5 and 50.2 M transistor-ps) |
 | ldo | LDO alone over 0.05 to 1 mA: dropout and vdco's error at the rail trough by DC sweep, PSRR and loop gain by AC with the loop broken at the sensing gates, the capacitance on vdco by AC with the regulator disabled, and start-up and the rail's peak current at enable by transient | ldo_dropout, ldo_psrr, ldo_start, ldo_phase_margin, ldo_vdco_error, ldo_cout, ldo_inrush | 1 min |
-| jitter | LDO and DCO at the 3.0 GHz codes: charge kicks on every node group of the loop and the conducting mux path (single, undone and double kicks at the same moment on both edges for the linearity check, the slower edge's charge scaled by its width), the kicks split by node group over three runs side by side, crossings fitted on the loop's own nodes, the proportional leg's step from its own 0.5 ps run read over whole periods, two short runs at vdco ± 5 mV for kv, `.noise` of the ring at its bias points with each pass gate weighted by the difference of its nodes' sensitivities, the LDO's and the reference path's noise, then the model's loop with each source alone and together, read 2048 reference cycles after lock over a window whose mean phase must hold still | integrated_jitter | 28.7, 18.9 and 27.8 CPU min at tt, ss and ff, with chains of 14.9, 9.8 and 13.9 min (development runs of 2026-12-25, beside other benches); tt and ff run the ring at a 0.5 ps step |
+| jitter | LDO and DCO at the 3.0 GHz codes: charge kicks on every node group of the loop and the conducting mux path (single, undone and double kicks at the same moment on both edges for the linearity check, the slower edge's charge scaled by its width), the kicks split by node group over three runs side by side, crossings fitted on the loop's own nodes, the proportional leg's step from its own 0.5 ps run read over whole periods, two short runs at vdco ± 5 mV for kv, `.noise` of the ring at its bias points with each pass gate weighted by the difference of its nodes' sensitivities, the LDO's and the reference path's noise, then the model's loop with each source alone and together, read 2048 reference cycles after lock over a window whose mean phase must hold still | integrated_jitter | 21.8, 14.0 and 21.3 CPU min at tt, ss and ff, with chains of 10.8, 7.3 and 10.5 min, in rehearsal Q; tt and ff run the ring at a 0.5 ps step |
 | ripple | LDO on the rippled rail powering the DCO at its 3.0 GHz codes, with codes from kit cells on the same rail. The codes are searched with the rail at the sine's crest. The run starts settled, as the loop bench's does: the stopped domain held from a short snapshot, the LDO at its own state at the load the search measured, and a boot load that stands in for the ring until dco_en rises. Then one prescaler pattern (8 periods) of quiet run and a half ripple period with a fitted 10 MHz sine, whose fit residual is added to the figure | ripple_jitter, ripple_jitter_stretch | CPU a corner in `doc/runs.md` (26.5 to 31.8 CPU min in development runs of 2026-12-23 on a loaded machine) |
 | counters | prescaler at 2 to 10 GHz and from the illegal state 0100, divider moduli and restart at 4 GHz with three fb edges each, capture over 12 reference phases 1/12 of a DCO period apart. The 16 runs go three side by side. Where the capture, the detector or a level shifter only loads a net, its input gates stand in for it | prescaler_fmax, prescaler_recovers, divider_ratios, divider_restart_early, divider_restart_late, capture_phases | 4.1 CPU min at tt (20.9 M transistor-ps) and 1.4 min of wall time, against 5.9 CPU min (28.1 M) and 6.3 min run one after another before these cuts, development runs of 2026-12-22 on one machine; 11.4 to 13.2 CPU min a corner in run D |
 | counters_n_step | prescaler, capture and divider at 3.0 GHz through div_p 4 to 5 with div_sync on the sequencer's reference edges (JUMP cut to 2 cycles, sync held 1), against the model's prescaler, capture and divider on the same edges, every fb edge, strobe and captured state. The detector and level shifters, which only load their nets, are there as their input gates | counters_n_step | 2.8 CPU min at tt, 396 transistors over 34.2 ns (13.5 M transistor-ps), against 3.3 CPU min with 422 (14.4 M), development runs of 2026-12-22; 6.2 to 6.4 CPU min a corner in run D |
 | detector | refbuf, sense amp and retime over 100 fixed mismatch seeds, flip point by bisection to 0.1 ps | detector_offset | 2 min |
 | halt | LDO and DCO with outgate, lvlshift and outbuf. A characterization run starts with the gate powered up open and reads the domain's current, and the sequence starts the LDO where it holds that load: halt, the shortest halt (dco_en low one reference period) with a band change, wake at the 3.5 GHz codes with the gate open for one reference period, and a second halt. A long halt then starts from the whole domain's operating point with the ring stopped and the LDO at its own state at the halted load it measures, wakes at the same codes for one reference period on transistors, and replays the domain's current into the LDO alone for the recovery of vdco | halt_stopped_low, halt_min_period (shortest of both cases), halt_open_start_ack, halt_open_start_pulses | CPU a corner in `doc/runs.md` (6.4 to 7.5 CPU min in development runs of 2026-12-23) |
 | model | DCO and LDO fits on transistors (the ring's period and charge per period, the LDO's start, its rejection at the ring's load, its load regulation and its recovery at a step of the load), then the real-number model around the RTL: lock at every N, all 42 N changes, halt and wake with the ring's current moving vdco, with and without the rail sine, and the locked output's phase under the sine over 2 µs | lock_time, relock_time, wake_time, model_min_period and their forms with the sine | 1.9 to 2.7 CPU min a corner |
-| loop | light fits, four settled runs of the whole domain at the preset's two legs with the proportional leg off and on, each read over one whole divider cycle, beside the flip search, then the settling run, the N-step run and the transistor run side by side. The transistor run takes thirteen reference cycles and runs on a cycle at a time, to 24 at most, until its decision has changed three times with four cycles after the first change, and the model on the same phase step and N step | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power, model_phase_step, model_n_step, loop_start_drift, model_phase_step_flip, model_phase_step_mean | 55 to 58 CPU min a corner in run E (fits 10 to 11 min of wall time, the transistor run 25 min of CPU over 54.5 ns of 1486 devices, the N-step run 13 min, the settling run 7 to 10 min), about twice that on CI's build |
+| loop | light fits, four settled runs of the whole domain at the preset's two legs with the proportional leg off and on, each read over one whole divider cycle, beside the flip search, then the settling run, the N-step run and the transistor run side by side. The transistor run takes thirteen reference cycles and runs on a cycle at a time, to 24 at most, until its decision has changed three times with four cycles after the first change, and the model on the same phase step and N step | lock_typical, lock_corners, static_phase_error, period_jitter, analog_power, model_phase_step, model_n_step, loop_start_drift, model_phase_step_flip, model_phase_step_mean | 82.9, 85.2 and 98.9 CPU min at tt, ss and ff in rehearsal Q: the fits 21 to 27 CPU min, the settling and N-step runs 13 to 15 each, the transistor run 33, 31 and 46 (54.5 ns at tt and ss, 74.5 ns at ff, 1598 devices); 82 min of wall time at ff |
 | logic | self-checking Verilator bench around the model, 24 scenarios | logic_failures, logic_cases | 13 s, once |
 | reset | Icarus power-up test with every flop unknown | reset_unknowns | seconds, once |
 | flow | stock ORFS flow of the logic, slow and fast corners, 5 % derate, on every core of the machine | flow_violations, flow_setup_slack, flow_hold_slack | about 9 min of wall time and 21 to 23 CPU min on every core, with other runs on the machine (flow bench, 2026-12-25, commit 6952235), two thirds of it detailed routing; once |

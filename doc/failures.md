@@ -220,9 +220,11 @@ change of decision left no limit cycle and period_jitter had no value. The first
 at tt (the jitter section below). The second follows from the ring: at ff the proportional step is 0.202 ps (0.216
 before), the run started 11.4 ps before the fitted flip point and pulled in at 1.0 to 1.3 ps a cycle, and after the
 flip the fractional dither swung the error by about 1 ps a cycle, between -0.63 and +0.48 ps, all on the late side of
-the flip point at -1.38 ps, so the last four decisions were the same. The model flipped at the same decision. A run
-that goes on to four changes of decision, or a start nearer the flip point, would show the limit cycle; neither is
-built yet (pending period_jitter and fine_stage_regressions).
+the flip point at -1.38 ps, so the last four decisions were the same. The model flipped at the same decision. The transistor run now goes on past its thirteen cycles, a
+reference cycle at a time and to 24 at most, until its decision has changed three times with four cycles after the
+first change; it keeps its start 12 ps before the flip point. In rehearsal Q (commit efb2cce, 2026-12-25,
+schematic) it ran 18 cycles at ff with period_jitter 0.761 ps and model_phase_step 10.3 %, and 13 cycles at tt and
+ss with the figures of before.
 
 ## Prescaler, capture and divider
 

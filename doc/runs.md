@@ -407,3 +407,55 @@ Single benches with `signoff sim signoff/amadco.toml BENCH --corner C`, up to fo
 - jitter at tt, ss and ff with the proportional-step and load runs folded into others: 4 to 8 % fewer
   transistor-picoseconds, integrated_jitter 2.109, 2.156 and 1.544 ps against 2.053, 2.093 and 1.531 ps. Not taken
   (design failures, CI time).
+
+## Run Q (rehearsal of commit efb2cce, 2026-12-25)
+
+Run Q is a clean-clone rehearsal of CI on commit efb2cce, started at 12:01 UTC on an otherwise idle machine under
+`/usr/bin/time` with an empty HOME and only the shared folder beside the clone. It took 1 h 31 min 26 s of wall time
+and 38044 s of user CPU: `make test` and `make build` about 2 minutes, the spec check 4925 s and the four fault runs
+460 s, every fault caught. The verdict was SIGNOFF OPEN with 46 of 49 spec items passed, the three failures being the
+regulator rows on the pending list. The loop bench at ff ran its transistor run to 18 reference cycles (three
+changes of decision) and gave period_jitter 0.761 ps; tt and ss ran 13 cycles with the figures of rehearsal N.
+
+The sign-off runs eight bench corners at a time. The loop and ripple corners started first, and once the ripple
+runs ended at about 40 minutes the other benches and the flow went through the free places; every bench but the
+loop at ff had ended 77 minutes into the spec check, and the loop at ff, whose fits took 15 minutes and whose
+transistor run took the rest, ended at 82. The CPU of each bench a corner, from `python3 doc/cpu_table.py` over its
+sign-off folder:
+
+| Bench | Corner | Runs | CPU min | Chain min | Transistor-ps | µs per transistor-ps |
+|---|---|---|---|---|---|---|
+| counters | ff | 16 | 6.1 | 0.8 | 22.3 M | 16.4 |
+| counters | ss | 16 | 6.2 | 0.9 | 22.3 M | 16.6 |
+| counters | tt | 16 | 5.4 | 0.6 | 22.3 M | 14.5 |
+| counters_n_step | ff | 1 | 3.3 | 3.3 | 14.2 M | 14.2 |
+| counters_n_step | ss | 1 | 3.4 | 3.4 | 14.2 M | 14.6 |
+| counters_n_step | tt | 1 | 3.8 | 3.8 | 14.2 M | 16.1 |
+| dco | ff | 69 | 26.9 | 6.4 | 50.2 M | 32.2 |
+| dco | ss | 69 | 28.7 | 5.3 | 67.5 M | 25.5 |
+| dco | tt | 69 | 27.1 | 5.2 | 57.6 M | 28.2 |
+| detector | ff | 16 | 1.4 | 1.4 | 1.0 M | 81.8 |
+| detector | ss | 16 | 1.5 | 1.5 | 1.1 M | 83.3 |
+| detector | tt | 16 | 1.6 | 1.6 | 1.0 M | 90.1 |
+| fine_group3_short_on_en | run | 21 | 6.5 | 2.7 | 74.6 M (15 runs not counted, their netlists are gone) | 0.2 |
+| halt | ff | 8 | 8.1 | 8.1 | 34.1 M | 14.2 |
+| halt | ss | 10 | 9.3 | 9.3 | 39.3 M | 14.3 |
+| halt | tt | 8 | 8.4 | 8.4 | 34.1 M | 14.7 |
+| jitter | ff | 24 | 21.3 | 10.5 | 37.0 M | 33.3 |
+| jitter | ss | 24 | 14.0 | 7.3 | 39.1 M | 20.8 |
+| jitter | tt | 24 | 21.8 | 10.8 | 38.0 M | 32.7 |
+| ldo | ff | 7 | 0.5 | 0.5 | 3.3 M | 9.6 |
+| ldo | ss | 7 | 0.5 | 0.5 | 3.3 M | 9.2 |
+| ldo | tt | 7 | 0.6 | 0.6 | 3.3 M | 11.1 |
+| loop | ff | 35 | 98.9 | 53.4 | 301.4 M | 19.7 |
+| loop | ss | 31 | 85.2 | 40.5 | 275.9 M | 18.5 |
+| loop | tt | 27 | 82.9 | 39.5 | 264.9 M | 18.8 |
+| model | ff | 7 | 1.9 | 1.9 | 28.7 M | 4.0 |
+| model | ss | 7 | 2.2 | 2.2 | 30.3 M | 4.4 |
+| model | tt | 7 | 2.5 | 2.5 | 29.4 M | 5.2 |
+| ripple | ff | 9 | 35.0 | 35.0 | 87.2 M | 24.1 |
+| ripple | ss | 9 | 30.6 | 30.6 | 87.2 M | 21.0 |
+| ripple | tt | 9 | 32.9 | 32.9 | 87.1 M | 22.6 |
+| sense_amp_buffers_bypassed | run | 48 | 4.4 | 2.0 | 3.1 M | 84.7 |
+
+ngspice CPU of every run: 583 min
