@@ -222,7 +222,10 @@ before), the run started 11.4 ps before the fitted flip point and pulled in at 1
 flip the fractional dither swung the error by about 1 ps a cycle, between -0.63 and +0.48 ps, all on the late side of
 the flip point at -1.38 ps, so the last four decisions were the same. The model flipped at the same decision. The transistor run now goes on past its thirteen cycles, a
 reference cycle at a time and to 24 at most, until its decision has changed three times with four cycles after the
-first change; it keeps its start 12 ps before the flip point. In rehearsal Q (commit efb2cce, 2026-12-25,
+first change; it keeps its start 12 ps before the flip point. A first version stopped at every decision to
+read it, and each stop put a time point on its mark, which moved the run from its first cycles (model_phase_step
+12.1 % against 10.35 % at ff, loop bench, ff, 2026-12-25, commit 62585ee, schematic); the run now reads its first
+thirteen decisions after one stop, as before. In rehearsal Q (commit efb2cce, 2026-12-25,
 schematic) it ran 18 cycles at ff with period_jitter 0.761 ps and model_phase_step 10.3 %, and 13 cycles at tt and
 ss with the figures of before.
 
